@@ -1,0 +1,69 @@
+* PIPRA analog top (parent): every analog block of the loop, wired as architecture.md's block diagram.
+* Included by the benches' decks (a parent is never a listed cell). Ports:
+*   vdd vss       supplies
+*   ref           reference at the pin (250 MHz)
+*   on            bias enable (chip enable); en = DCO enable from the logic, retimed here on a reference edge
+*   c0..c4 f0..f5 DCO coarse and fine codes (code up = more load = lower frequency)
+*   n0..n2 sync os  divider ratio N = 10 + n, hold, one-shot; cal = phase selector's NTAP mode
+*   p0..p7        the eight taps at the pins (each loaded with 3 fF of interpolator and wire)
+*   sec0..sec7 t0..t15  sector samples and TDC thermometer to the logic
+*   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output (the logic's ckr
+*                 is ref2 inverted, inside the logic)
+.subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
++ p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2
+
+* bias and the ring
+Xbias vdd vss on vbn vbp bias
+Xdco  vdd vss enr vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 r0 r1 r2 r3 r4 r5 r6 r7 dco
+
+* taps: every ring node drives one tapbuf; r0 also clocks the divider, r1..r7 carry a dummy of that input
+* (an ideal capacitor equal to the divider's clock-input capacitance, cdivin, set by the bench deck)
+Xtb0 vdd vss r0 p0 tapbuf
+Xtb1 vdd vss r1 p1 tapbuf
+Xtb2 vdd vss r2 p2 tapbuf
+Xtb3 vdd vss r3 p3 tapbuf
+Xtb4 vdd vss r4 p4 tapbuf
+Xtb5 vdd vss r5 p5 tapbuf
+Xtb6 vdd vss r6 p6 tapbuf
+Xtb7 vdd vss r7 p7 tapbuf
+Cdm1 r1 vss {cdivin*kc}
+Cdm2 r2 vss {cdivin*kc}
+Cdm3 r3 vss {cdivin*kc}
+Cdm4 r4 vss {cdivin*kc}
+Cdm5 r5 vss {cdivin*kc}
+Cdm6 r6 vss {cdivin*kc}
+Cdm7 r7 vss {cdivin*kc}
+
+* each tap pin: 3 fF of interpolator and wire (the later per-lane interpolator), then a refbuf replica so
+* that the detector sees the taps pin-referred, buffered exactly like the reference
+Cpin0 p0 vss {3f*kc}
+Cpin1 p1 vss {3f*kc}
+Cpin2 p2 vss {3f*kc}
+Cpin3 p3 vss {3f*kc}
+Cpin4 p4 vss {3f*kc}
+Cpin5 p5 vss {3f*kc}
+Cpin6 p6 vss {3f*kc}
+Cpin7 p7 vss {3f*kc}
+Xrp0 vdd vss p0 q0 refbuf
+Xrp1 vdd vss p1 q1 refbuf
+Xrp2 vdd vss p2 q2 refbuf
+Xrp3 vdd vss p3 q3 refbuf
+Xrp4 vdd vss p4 q4 refbuf
+Xrp5 vdd vss p5 q5 refbuf
+Xrp6 vdd vss p6 q6 refbuf
+Xrp7 vdd vss p7 q7 refbuf
+
+* the reference: refbuf feeds only the detector (loaded like each replica); refbuf2 drives the rest
+Xrb  vdd vss ref ref_s refbuf
+Xrb2 vdd vss ref ref2 refbuf
+
+Xps vdd vss ref_s q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
+Xtdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
+
+* divider on r0, its early/late sampler and the DCO enable retimed on a reference edge (DR-1: the DCO
+* restarts on a reference edge, the divider counts from its first cycle)
+Xdiv vdd vss r0 sync os n0 n1 n2 fb div
+Xel  vdd vss ref2 fb elq sampler
+Xen  vdd vss ref2 en enr sampler
+.ends pipra_analog

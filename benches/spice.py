@@ -1,0 +1,125 @@
+"""ngspice runs for PIPRA's command benches.
+
+A bench writes plain ngspice decks whose `.include MODELS` and `.include CELLS` lines name the corner's
+header (models, temperature, vdd, kr, kc from signoff) and the cell netlist (the leaf cells from signoff
+plus the parents in analog/ that the decks include themselves). Each deck runs in a folder of its own with
+one ngspice thread; a run whose log shows an error, an abort or a missing figure raises SimError, so the
+bench exits non-zero (a check that can't run fails).
+"""
+import math
+import os
+import re
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+ANALOG = ROOT / "analog"
+PARENTS = ["dco.sp", "phsel.sp", "top.sp"]          # included by decks, never listed as cells
+STANDIN = ROOT / "benches" / "standin"
+SMALL = ("tapbuf", "refbuf", "bias", "sampler", "div")  # stand-ins kept together in standin/buffers.sp
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+BAD = re.compile(r"(?i)(^|\s)(error|aborted|timestep too small|singular matrix|"
+                 r"no such vector|fatal|could not find)")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+class Corner:
+    """The corner as signoff hands it to a command bench (SIGNOFF_* variables)."""
+
+    def __init__(self):
+        missing = [v for v in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                   if not os.environ.get(v)]
+        if missing:
+            raise SimError("run under signoff (signoff sim/run): missing " + ", ".join(missing))
+        self.name = os.environ["SIGNOFF_CORNER"]
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.kc = float(os.environ.get("SIGNOFF_KC", "1"))
+        self.kr = float(os.environ.get("SIGNOFF_KR", "1"))
+        self.seed = os.environ.get("SIGNOFF_SEED") or "1"
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.dir = Path(os.environ["SIGNOFF_DIR"])
+        self.cells = self.dir / "cells_and_parents.spice"
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        # PIPRA_STANDIN="dco,phsel,..." swaps blocks for their behavioural stand-ins (closing the loop
+        # before the transistors); sign-off runs never set it, and a bench run with it says so.
+        self.standins = [b for b in os.environ.get("PIPRA_STANDIN", "").split(",") if b]
+        for p in PARENTS:
+            if p[:-3] in self.standins:
+                continue
+            f = ANALOG / p
+            if not f.exists():
+                raise SimError(f"parent netlist {f} is missing")
+            text += f"\n* parent {p} (included by the bench, not a listed cell)\n" + f.read_text()
+        for b in self.standins:
+            text = re.sub(rf"(?ims)^\.subckt\s+{b}\s.*?^\.ends.*?$", "", text)
+            f = STANDIN / ("buffers.sp" if b in SMALL else f"{b}.sp")
+            text += f"\n* behavioural stand-in of {b}\n" + re.sub(
+                r"(?ims)^\.subckt\s+(\w+)\s.*?^\.ends.*?$",
+                lambda m: m.group(0) if m.group(1) == b else "", f.read_text())
+        self.cells.write_text(text)
+
+
+def deck(template, **params):
+    """Fill a deck: `{name}` fields from params (str.format), then MODELS/CELLS by the runner."""
+    text = Path(template).read_text() if isinstance(template, Path) else template
+    return text.format(**params) if params else text
+
+
+def run(corner, name, text, figures=(), may_fail=()):
+    """Run one deck in SIGNOFF_DIR/name; return the printed figures and the run folder."""
+    d = corner.dir / name
+    d.mkdir(parents=True, exist_ok=True)
+    (d / ".spiceinit").write_text(f"osdi {OSDI}\nset num_threads=1\n")
+    text = re.sub(r"(?m)^\.include\s+MODELS\s*$", f".include {corner.header}", text)
+    text = re.sub(r"(?m)^\.include\s+CELLS\s*$", f".include {corner.cells}", text)
+    (d / "deck.sp").write_text(text)
+    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
+    log = p.stdout + "\n" + p.stderr
+    (d / "run.log").write_text(log)
+    bad = [ln for ln in log.splitlines() if BAD.search(ln) and "warning" not in ln.lower()]
+    if p.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice exit {p.returncode}; {bad[:3]} (see {d / 'run.log'})")
+    got = {}
+    for ln in log.splitlines():
+        m = FIGURE.match(ln)
+        if m:
+            got[m.group(1).lower()] = float(m.group(2))
+    for f in figures:
+        if f not in got or (not math.isfinite(got[f]) and f not in may_fail):
+            if f in may_fail:
+                got.setdefault(f, float("nan"))
+                continue
+            raise SimError(f"{name}: figure {f} not printed (see {d / 'run.log'})")
+    return got, d
+
+
+def run_many(corner, jobs, workers=None):
+    """jobs: list of (name, text, figures); results in order. Workers from PIPRA_JOBS (default 1)."""
+    workers = workers or int(os.environ.get("PIPRA_JOBS", "1"))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as ex:
+        futs = [ex.submit(run, corner, n, t, f) for n, t, f in jobs]
+        return [f.result() for f in futs]
+
+
+def crossings(t, v, level, rising=True):
+    """Interpolated times where v crosses level (rising or falling)."""
+    out = []
+    for i in range(len(t) - 1):
+        a, b = v[i] - level, v[i + 1] - level
+        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
+            out.append(t[i] + (t[i + 1] - t[i]) * (-a) / (b - a))
+    return out
+
+
+def read_wrdata(path, ncols):
+    """ngspice wrdata file: pairs of (time, value) columns; returns time and the value columns."""
+    rows = [ln.split() for ln in Path(path).read_text().splitlines() if ln.strip()]
+    t = [float(r[0]) for r in rows]
+    cols = [[float(r[2 * k + 1]) for r in rows] for k in range(ncols)]
+    return t, cols
