@@ -26,11 +26,15 @@ module loop_top #(
   assign ckr = ~ref2;              // ckr is the buffered reference inverted (architecture, Logic)
 
   // power-on reset for the first two ckr cycles (bench stimulus)
+  // then `preset` for the first edge after the release, so the integrator loads UPRESET (preset is a
+  // synchronous load and the asynchronous reset overrides it)
   logic [1:0] rcnt = 2'd0;
   logic rst_n = 1'b0;
+  logic pre_q = 1'b1;
   always @(posedge ckr) begin
     if (rcnt != 2'd3) rcnt <= rcnt + 2'd1;
     rst_n <= (rcnt == 2'd3);
+    pre_q <= ~rst_n;
   end
 
   logic [4:0] coarse;
@@ -43,7 +47,7 @@ module loop_top #(
     .ckr(ckr), .rst_n(rst_n),
     .sec(sec), .tdc(tdc), .ntap(NTAP[7:0]),
     .kp(KP[11:0]), .ki(KI[15:0]),
-    .coarse_in(COARSE[4:0]), .u_preset(UPRESET[13:0]), .preset(~rst_n), .freeze(1'b0),
+    .coarse_in(COARSE[4:0]), .u_preset(UPRESET[13:0]), .preset(pre_q), .freeze(1'b0),
     .coarse(coarse), .fine(fine),
     .en(en), .sync(sync), .os(os), .cal(cal), .nsel(nsel), .nsel_in(NSEL[2:0]),
     .locked(locked), .lol(lol), .e_q3(e_q3)

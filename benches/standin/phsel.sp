@@ -47,9 +47,10 @@ Aeg [anyx ev] xg g0
 Adrw dr drw pulse_w
 Adrwb drw drwb inv0
 Apre [dr drwb] pre g0
-Aone one hi
-.model hi d_pullup
-Astp one xg NULL pre stopd stopb ff0
+.model nor0 d_nor(rise_delay=1e-12 fall_delay=1e-12)
+* stop latch: set by the first selected edge (xg), reset by the precharge pulse (two cross-coupled NORs)
+Aq [pre stopb] stopd nor0
+Aqb [xg stopd] stopb nor0
 Ast drd std dly_m
 Ada [s0 s1 s2 s3 s4 s5 s6 s7 std stopd] [sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop] sd2a
 .ends phsel

@@ -1,0 +1,85 @@
+#!/usr/bin/env bash
+# The logic bench: lint (Verilator -Wall) and a Yosys read_slang synthesis of rtl/, then the Verilator
+# benches of rtl/tb/ (one a module, and pipra_core in a behavioural loop).
+# Each check prints PASS or FAIL; the last line is `failures = N`. A build or run that does not complete
+# (compile error, crash, timeout, a missing DONE line or fewer results than the bench announced) counts as
+# a failure and makes the script exit non-zero; failed checks alone are reported in the figure.
+# Builds go to $SIGNOFF_DIR/logic when run by signoff, else build/logic/ (outside the sources).
+# Environment: LOGIC_JOBS (parallel compile jobs, default 2), LOGIC_TIMEOUT (s a bench, default 300).
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+build=${SIGNOFF_DIR:+$SIGNOFF_DIR/logic}
+build=${build:-$root/build/logic}
+jobs=${LOGIC_JOBS:-2}
+tmo=${LOGIC_TIMEOUT:-300}
+rtl="$root/rtl"
+modules="pd_decode lf lock_det pipra_core"
+sources=""
+for m in $modules; do sources="$sources $rtl/$m.sv"; done
+
+mkdir -p "$build"
+failures=0
+incomplete=0
+
+result() {   # result OK|FAIL "what"
+    if [ "$1" = OK ]; then echo "PASS logic: $2"; else echo "FAIL logic: $2"; failures=$((failures + 1)); fi
+}
+
+# 1. Lint each module alone and the top with its children.
+for m in pd_decode lf lock_det; do
+    if verilator --lint-only -Wall --top-module "$m" "$rtl/$m.sv" >"$build/lint_$m.log" 2>&1; then
+        result OK "verilator -Wall lint of $m"
+    else
+        result FAIL "verilator -Wall lint of $m (see $build/lint_$m.log)"
+    fi
+done
+if verilator --lint-only -Wall --top-module pipra_core $sources >"$build/lint_pipra_core.log" 2>&1; then
+    result OK "verilator -Wall lint of pipra_core"
+else
+    result FAIL "verilator -Wall lint of pipra_core (see $build/lint_pipra_core.log)"
+fi
+
+# 2. Yosys: read_slang, no latches, generic synthesis, no problems found.
+if command -v yosys >/dev/null 2>&1 &&
+   yosys -q -l "$build/yosys.log" -p "read_slang $sources --top pipra_core; hierarchy -check -top pipra_core; \
+        proc; select -assert-none t:\$dlatch t:\$sr; synth -top pipra_core; check -assert; stat" \
+        >/dev/null 2>&1; then
+    result OK "yosys read_slang and synth of pipra_core: no latches, check clean"
+else
+    result FAIL "yosys read_slang and synth of pipra_core (see $build/yosys.log)"
+    incomplete=1
+fi
+
+# 3. The Verilator benches.
+run_bench() {   # run_bench tb_name source...
+    local tb=$1; shift
+    local dir="$build/$tb"
+    rm -rf "$dir"; mkdir -p "$dir"
+    if ! verilator --binary --timing --timescale 1ps/1ps -j "$jobs" --top-module "$tb" -Mdir "$dir/obj" \
+            "$@" "$rtl/tb/$tb.sv" >"$dir/build.log" 2>&1; then
+        result FAIL "$tb did not build (see $dir/build.log)"
+        incomplete=1
+        return
+    fi
+    local rc=0
+    timeout "$tmo" "$dir/obj/V$tb" >"$dir/run.log" 2>&1 || rc=$?
+    grep -E '^(PASS|FAIL) ' "$dir/run.log"
+    grep -vE '^(PASS|FAIL|DONE|- )' "$dir/run.log" | sed "s/^/  /"
+    local npass nfail nann
+    npass=$(grep -c '^PASS ' "$dir/run.log")
+    nfail=$(grep -c '^FAIL ' "$dir/run.log")
+    nann=$(sed -n 's/^DONE checks = \([0-9]*\)$/\1/p' "$dir/run.log")
+    failures=$((failures + nfail))
+    if [ "$rc" -ne 0 ] || [ -z "$nann" ] || [ $((npass + nfail)) -ne "${nann:-0}" ]; then
+        result FAIL "$tb did not complete (exit $rc, $((npass + nfail)) results of ${nann:-?} announced)"
+        incomplete=1
+    fi
+}
+
+run_bench tb_pd_decode   "$rtl/pd_decode.sv"
+run_bench tb_lf          "$rtl/lf.sv"
+run_bench tb_lock_det    "$rtl/lock_det.sv"
+run_bench tb_pipra_core  $sources
+
+echo "failures = $failures"
+[ "$incomplete" -eq 0 ]

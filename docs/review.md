@@ -1,0 +1,57 @@
+# PIPRA review table
+
+Each finding of the plan's design review (`design-review.md` in the shared folder, DR-1 to DR-10) and of the
+second review of the plan (cases S-1 to S-6 below) with the test that covers it in this project, or 'not yet'
+and why. A test named here can fail; where only part of a finding is tested, the rest is said plainly.
+
+## First review (DR-1 to DR-10)
+
+| finding | test | status |
+|---|---|---|
+| DR-1 band search aliases | `tests/test_dr1.py`: divider (transistors) in one-shot mode plus the early/late `sampler` (transistors), ideal DCO clock 9 % fast and 13 % slow (and ±2 %) at N = 12 and 13, tt; the sample at the 4th reference edge must read fast = 1, slow = 0. Deck: `benches/decks/div_dr1.sp` | partly: the transistor case is tested; the model and RTL band search at N = 10..14 over corners is not yet (band search is not built) |
+| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`) at every corner | partly: L is measured; the model run of band and fine search with L is not yet (no band search, no model) |
+| DR-3 capture and N ± 1 | not yet: fine search, CAL window, ACQUIRE timeout and the lock detector's frequency check are not built (`lock_det` has the phase criterion only); listed in `signoff/pending` | open |
+| DR-4 NTAP before BAND | not yet: NTAP calibration is not built; the loop bench hands the logic the measured T/8 over the TDC step | open |
+| DR-5 TDC overwritten | `tests/test_dr5.py`: phsel and tdc on transistors with an ideal 8-phase 3.0 GHz source: exactly one start and one stop edge a cycle, the code at the logic's instant as expected and held to the next reference edge, and monotonic as the reference sweeps one tap. Deck: `benches/decks/phsel_dr5.sp` | tested at tt |
+| DR-6 static phase error by design | `tests/test_dr6.py`: detector offset at N = 12, tt, pin-referred (reference at its pin against tap 0 at its pin, through refbuf and tapbuf + replica); the loop bench prints `spe_ps` at the pins | tested at tt, N = 12; N = 10 and 14 and the other corners not yet |
+| DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt | partly: the model sweep across one fine LSB at ss is not yet (no block models) |
+| DR-8 NO_REF in the stopped domain | not yet: `apb` and `seq` are not built | open |
+| DR-9 loop bench length and CI time | the loop bench runs 200 reference cycles and prints `lock_cycle` and `sim_rate_ms_per_ns`; the README gives CI's measured wall time | tested at tt |
+| DR-10 spacing budget | not yet: the spacing bench (20 seeds of DELVTRAND) is not built; the dcell and tapbuf devices that set each edge were sized with 16 fins for it | open |
+
+## Second review (cases S-1 to S-6, found by reading the plan)
+
+Each case was checked against the plan as it stands here; each held for the plan. None of the parts that
+they concern is built yet, so each is written into the description of the part that will carry it and
+stays on the pending list.
+
+- **S-1 The model-agreement row passes a model whose bandwidth is wrong by a factor of two.** A phase step
+  decaying as exp(-0.2n) against a model at exp(-0.4n) gives an RMS difference of 8.1 % of the step over
+  64 cycles (11.4 % for a model half as fast), both under the 20 % limit, because most of the window comes
+  after settling (computed, not simulated). Rule for the step run of the loop bench when it is built:
+  take the RMS only until the model has settled within 10 % of its final value, and divide by the RMS of
+  the model's remaining error over those same cycles. Pending: `model_agreement`.
+- **S-2 The half-period path from TDC to DCO code is not covered by the timing row.** The code register
+  captures decode, PI filter and ΣΔ at the first `ckr` edge after the reference edge; the flow has no
+  arrival times for `sec` and `tdc`, so a default input delay would let a too-slow path show positive
+  slack. Rule for the flow bench when it is built: constrain `sec` and `tdc` to arrive at the reference
+  edge plus their worst analog delay, captured half a period after that edge (1.6 ns at 40 % duty), and
+  count these paths in `setup_slack_ns` (written into `rtl/pipra_core.sv`'s header). Pending: `logic_setup`.
+- **S-3 Register writes made while the reference is missing are lost.** With NO_REF cancelling pending
+  requests, a CTRL, KP0 or KI0 written while `ckr` is stopped is never transferred. Rule for `apb`/`seq`:
+  after every release of the loop reset, transfer CTRL, KP0 and KI0 again from the `pclk` registers and
+  hold `seq` in RESET until that transfer is acknowledged; the firmware case writes N while the reference
+  is away and checks the lock frequency after it returns. Pending: `apb`, `seq`, `firmware`.
+- **S-4 Band tracking uses a band step that nothing measures.** BAND's early/late decisions give no step
+  size. Rule for `gain_cal`/`band_track`: in CAL also measure the phase ramp in the adjacent band with the
+  fine code offset by the nominal step and derive the true step with G; the loop bench gets a locked band
+  change. Pending: `band_track`.
+- **S-5 Averaging eight equal NTAP readings gives no fractional bits.** A tap-to-tap reading of a
+  delay line started by the tap itself always floors to the same integer (5 for 5.95 steps at ss), so the
+  mean of eight is 5.0 and G reads 16 % low. Rule for NTAP: derive it from at least 64 tap-to-reference
+  readings while the free-running phase sweeps evenly across the taps (their mean is half a tap interval).
+  Pending: `ntap_cal`.
+- **S-6 The band search can choose a band that cannot reach the target or be calibrated.** With fine held
+  at 32 during BAND, the wanted code can lie at 32..73, beyond 63, or clip the ±8 CAL ramps. Rule for
+  `band_search`: hold fine at 11 during BAND and keep the fastest band not above the target, so the wanted
+  code lies at about 11..52. Pending: `band_search`.
