@@ -1,0 +1,113 @@
+#!/usr/bin/env bash
+# flow: the stock ORFS asap7 flow on the loop logic (rtl/pipra_core.sv), synthesis to the routed database,
+# GDS and KLayout DRC, in a build folder outside the sources. Prints, as its last lines, figures parsed
+# from the flow's final reports:
+#   cells, area_um2, power_mw (slow corner), setup_slack_ns (slow), hold_slack_ns (fast), drc_errors
+# Any failed step or missing figure: the reason on stderr and a non-zero exit.
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+BUILD=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
+BUILD=${BUILD:-$ROOT/build/flow}
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+NUM_CORES=${NUM_CORES:-$(nproc)}
+
+die() { echo "flow: $*" >&2; exit 1; }
+
+[ -f "$FLOW_HOME/Makefile" ] || die "no ORFS Makefile in FLOW_HOME=$FLOW_HOME"
+command -v yosys >/dev/null || die "yosys not on PATH"
+command -v openroad >/dev/null || die "openroad not on PATH"
+command -v klayout >/dev/null || die "klayout not on PATH"
+
+# Each run starts clean: the bench keeps no results between runs.
+rm -rf "$BUILD"
+mkdir -p "$BUILD"
+BUILD=$(cd "$BUILD" && pwd)
+
+# Post-CTS hook: port budgets follow the tree. Read the SDC again with the tree built (its input and output
+# delays then count from the registers' mean clock arrival), then the timing repair the flow skipped.
+cat > "$BUILD/post_cts.tcl" <<'TCL'
+set ::clock_tree_built 1
+log_cmd source $::env(PIPRA_SDC)
+log_cmd estimate_parasitics -placement
+repair_timing_helper
+set result [catch { detailed_placement } msg]
+if { $result != 0 } {
+  error "Detailed placement failed after post-CTS repair: $msg"
+}
+check_placement -verbose
+TCL
+
+# Final-report hook: the worst paths by corner, on the extracted parasitics the final report has read.
+cat > "$BUILD/post_final_report.tcl" <<'TCL'
+set fields {slew cap input net fanout}
+report_checks -path_delay max -scenes slow -format full_clock_expanded -fields $fields \
+  > $::env(REPORTS_DIR)/6_setup_slow.rpt
+report_checks -path_delay min -scenes fast -format full_clock_expanded -fields $fields \
+  > $::env(REPORTS_DIR)/6_hold_fast.rpt
+report_worst_slack -max >> $::env(REPORTS_DIR)/6_setup_slow.rpt
+report_worst_slack -min >> $::env(REPORTS_DIR)/6_hold_fast.rpt
+TCL
+
+MAKE_ARGS=(-C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$BUILD" NUM_CORES="$NUM_CORES")
+LOG=$BUILD/flow.log
+start=$(date +%s)
+echo "flow: ORFS asap7 on pipra_core in $BUILD with NUM_CORES=$NUM_CORES" >&2
+make "${MAKE_ARGS[@]}" finish >"$LOG" 2>&1 || { tail -30 "$LOG" >&2; die "the flow failed (log: $LOG)"; }
+make "${MAKE_ARGS[@]}" drc >>"$LOG" 2>&1 || { tail -30 "$LOG" >&2; die "KLayout DRC failed (log: $LOG)"; }
+echo "flow: done in $(( $(date +%s) - start )) s" >&2
+
+REP=$BUILD/reports/asap7/pipra_core/base
+LOGS=$BUILD/logs/asap7/pipra_core/base
+RES=$BUILD/results/asap7/pipra_core/base
+for f in "$RES/6_final.odb" "$RES/6_final.gds"; do
+  [ -s "$f" ] || die "missing $f"
+done
+
+# Worst slack over the listed path ends ('  X  slack (MET|VIOLATED)'), in ps, as ns.
+worst_slack() {
+  local file=$1
+  [ -s "$file" ] || die "missing report $file"
+  grep -q "No paths found" "$file" && die "no constrained paths in $file"
+  awk '/slack \((MET|VIOLATED)\)/ { v = $1 + 0; if (!n || v < w) w = v; n++ }
+       END { if (!n) exit 1; printf "%.4f\n", w / 1000 }' "$file" \
+    || die "no slack line in $file"
+}
+setup=$(worst_slack "$REP/6_setup_slow.rpt")
+hold=$(worst_slack "$REP/6_hold_fast.rpt")
+
+# DRC: the flow's count of KLayout report items (6_drc_count.rpt, from 6_drc.lyrdb).
+[ -s "$REP/6_drc.lyrdb" ] || die "missing $REP/6_drc.lyrdb"
+[ -s "$REP/6_drc_count.rpt" ] || die "missing $REP/6_drc_count.rpt"
+drc=$(tr -d '[:space:]' < "$REP/6_drc_count.rpt")
+[[ $drc =~ ^[0-9]+$ ]] || die "unreadable DRC count '$drc' in $REP/6_drc_count.rpt"
+
+# Cells and area: the final report's 'Design area N um^2 U% utilization.' and cell usage total.
+FIN=$LOGS/6_report.log
+[ -s "$FIN" ] || die "missing $FIN"
+area=$(awk '/^Design area/ { a = $3 } END { if (a == "") exit 1; print a }' "$FIN") \
+  || die "no 'Design area' line in $FIN"
+# Cells: the final cell usage report's Total less its physical-only rows (Fill cell, Tap cell).
+cells=$(awk '/^Cell type report/ { in_t = 1; next }
+             in_t && /^ *Fill cell/ { phys += $3 } in_t && /^ *Tap cell/ { phys += $3 }
+             in_t && /^ *Total/ { n = $2 - phys; in_t = 0 }
+             END { if (n == "") exit 1; print n }' "$FIN") \
+  || die "no cell usage total in $FIN"
+
+# Power: report_power's Total row (W) for each corner in 6_finish.rpt, as mW; the slow corner's is power_mw.
+# It is OpenSTA's default-activity estimate (no switching activity file is given to the flow).
+RPT=$REP/6_finish.rpt
+[ -s "$RPT" ] || die "missing $RPT"
+power_of() {
+  awk -v c="$1" '/report_power$/ { in_p = 1 } in_p && /^Corner: / { in_c = ($2 == c) }
+                 in_p && in_c && /^Total/ { printf "%.3f\n", $(NF-1) * 1000; exit }' "$RPT"
+}
+p_slow=$(power_of slow); p_fast=$(power_of fast)
+
+echo "cells = $cells"
+echo "area_um2 = $area"
+[ -n "$p_slow" ] && echo "power_mw = $p_slow"
+[ -n "$p_fast" ] && echo "power_fast_mw = $p_fast"
+echo "setup_slack_ns = $setup"
+echo "hold_slack_ns = $hold"
+echo "drc_errors = $drc"
