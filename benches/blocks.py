@@ -129,7 +129,8 @@ def latency(c, wire):
 
 
 def tdc_deck(c, wire, dts_ps):
-    """One start/stop pair every 0.5 ns; stop delayed by dt; code read 0.35 ns after start."""
+    """One start/stop pair every 0.5 ns; stop delayed by dt; code read 0.35 ns after start.
+    Maximum step 1 ps: at 2 ps this deck stopped on 'timestep too small' (docs/failures.md)."""
     n = len(dts_ps)
     per = 0.5
     st, sp = [], []
@@ -150,7 +151,7 @@ Vdd vdd 0 {c.vdd}
 Vst start 0 PWL(0 0 {' '.join(st)})
 Vsp stop 0 PWL(0 {c.vdd} 0.05n {c.vdd} 0.065n 0 {' '.join(sp)})
 Xtdc vdd 0 start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
-.tran 2p {0.1 + n * per:.3f}n 0 2p
+.tran 1p {0.1 + n * per:.3f}n 0 1p
 .control
 run
 wrdata tdc.txt {probes}
