@@ -76,6 +76,10 @@ Ven en 0 PWL(0 0 {START_NS}n 0 {START_NS + 0.01}n {c.vdd})
 Xbias vdd 0 on vbn vbp bias
 Xdco vdd 0 en vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 r0 r1 r2 r3 r4 r5 r6 r7 dco
 {RING_LOADS}
+* the held state (en low: a0 high, b0 low) as the operating point's start, and a 1 GOhm shunt on every
+* node: the switched-capacitor plates and the held latch have no DC path otherwise
+.options rshunt=1e9
+.nodeset v(r0)={c.vdd} v(r5)=0 v(r2)={c.vdd} v(r7)=0 v(r4)=0 v(r1)={c.vdd} v(r6)=0 v(r3)={c.vdd}
 .tran 2p {stop_ns}n 0 2p
 .control
 run
@@ -247,7 +251,7 @@ Vos os 0 0
 Vcal cal 0 0
 Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal {pins} {secs} {ts} elq ref2
 + pipra_analog
-.tran 2p 11n 0 2p
+.tran 2p 11n 0 2p uic
 .control
 run
 meas tran iavg avg i(Vdd) from=3n to=11n

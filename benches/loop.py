@@ -113,7 +113,7 @@ Acore [{' '.join('d_' + s for s in ins)}] [{' '.join('d_' + s for s in outs)}] c
 * logic to analog: the code and control registers' outputs, 10 ps edges
 .model d2a dac_bridge(out_low=0 out_high={c.vdd} t_rise=10e-12 t_fall=10e-12)
 Ad2a [{' '.join('d_' + s for s in outs)}] [{' '.join(outs)}] d2a
-.tran {MAXSTEP_PS}p {stop_ns}n 0 {MAXSTEP_PS}p
+.tran {MAXSTEP_PS}p {stop_ns}n 0 {MAXSTEP_PS}p uic
 .save v(ref) v(p0) v(p4) v(ref2)
 .control
 run
