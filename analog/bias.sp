@@ -1,6 +1,9 @@
-* bias: tail-gate levels of the DCO ring (8 FinFETs, ~20 uW at tt).
-* vbn = Vgs of an NMOS diode fed from vdd through 15 kOhm (0.45 V at tt, 0.44 ss, 0.45 ff);
-* vbp = vdd - Vsg of a PMOS diode drained through 22 kOhm (vdd - 0.44 V). Near 0.45 V the ring's
+* bias: tail-gate levels of the DCO ring (8 FinFETs, ~0.08 mW at tt).
+* vbn = Vgs of an NMOS diode fed from vdd through 3.75 kOhm (0.45 V at tt, 0.44 ss, 0.45 ff);
+* vbp = vdd - Vsg of a PMOS diode drained through 5.5 kOhm (vdd - 0.44 V). Both branches are four times
+* stiffer than a bare 1-fin diode needs: the 64 restore switches draw a net charge each cycle once the
+* ring runs, and a 15 kOhm branch let vbn sag for ~2.5 ns after every restart (the period drifted 2.6 %,
+* docs/failures.md); here the ring settles within 1 ns of en. Near 0.45 V the ring's
 * frequency moves only ~4 % per 100 mV (the boosted tails are nearly switches), so the levels
 * are set for a firm restore (Nrn, Nrp in dcell need out - vbn > Vt) rather than for tuning.
 * en low cuts both branches (no static current) and parks vbn at vss and vbp at vdd: tails off.
@@ -10,15 +13,15 @@
 * en inverter for the branch switches and the parking devices
 Neip enb en  vdd vdd pmos_lvt nfin=1
 Nein enb en  vss vss nmos_lvt nfin=1
-* n branch: switch, resistor, diode (1 fin: ~15 uA puts it near 0.45 V), parking switch
-Nswp na  enb vdd vdd pmos_lvt nfin=4
-Rbn  na  vbn {15k*kr}
-Ndn  vbn vbn vss vss nmos_lvt nfin=1
+* n branch: switch, resistor, diode (4 fins: ~60 uA puts it near 0.45 V), parking switch
+Nswp na  enb vdd vdd pmos_lvt nfin=16
+Rbn  na  vbn {3.75k*kr}
+Ndn  vbn vbn vss vss nmos_lvt nfin=4
 Npdn vbn enb vss vss nmos_lvt nfin=1
 * p branch: diode, resistor, switch, parking switch
-Ndp  vbp vbp vdd vdd pmos_lvt nfin=1
-Rbp  vbp nb  {22k*kr}
-Nswn nb  en  vss vss nmos_lvt nfin=4
+Ndp  vbp vbp vdd vdd pmos_lvt nfin=4
+Rbp  vbp nb  {5.5k*kr}
+Nswn nb  en  vss vss nmos_lvt nfin=16
 Npup vbp en  vdd vdd pmos_lvt nfin=1
 * decoupling: holds the levels against the kick-back of the 64 restore switches
 Cdn  vbn vss {100f*kc}

@@ -168,4 +168,35 @@ Cw29 yc2 vss {0.15f*kc*wire}
 Cw30 c2 vss {0.15f*kc*wire}
 Cw31 hb vss {0.15f*kc*wire}
 Cw32 fb vss {1f*kc*wire}
+* local wire on the internal stack nets too (every local net carries 0.15 fF; without it these nodes
+* float on device capacitance alone and the solver stopped with 'timestep too small', docs/failures.md)
+Cw_a2 a2 vss {0.15f*kc*wire}
+Cw_aj2 aj2 vss {0.15f*kc*wire}
+Cw_aj3 aj3 vss {0.15f*kc*wire}
+Cw_g1 g1 vss {0.15f*kc*wire}
+Cw_hd hd vss {0.15f*kc*wire}
+Cw_hu hu vss {0.15f*kc*wire}
+Cw_m0 m0 vss {0.15f*kc*wire}
+Cw_m1 m1 vss {0.15f*kc*wire}
+Cw_m10 m10 vss {0.15f*kc*wire}
+Cw_m11 m11 vss {0.15f*kc*wire}
+Cw_m12 m12 vss {0.15f*kc*wire}
+Cw_m13 m13 vss {0.15f*kc*wire}
+Cw_m2 m2 vss {0.15f*kc*wire}
+Cw_m3 m3 vss {0.15f*kc*wire}
+Cw_m4 m4 vss {0.15f*kc*wire}
+Cw_m5 m5 vss {0.15f*kc*wire}
+Cw_m6 m6 vss {0.15f*kc*wire}
+Cw_m7 m7 vss {0.15f*kc*wire}
+Cw_m8 m8 vss {0.15f*kc*wire}
+Cw_m9 m9 vss {0.15f*kc*wire}
+Cw_ma ma vss {0.15f*kc*wire}
+Cw_mb mb vss {0.15f*kc*wire}
+Cw_mc0 mc0 vss {0.15f*kc*wire}
+Cw_mcc mcc vss {0.15f*kc*wire}
+Cw_md md vss {0.15f*kc*wire}
+Cw_me me vss {0.15f*kc*wire}
+Cw_mf mf vss {0.15f*kc*wire}
+Cw_mg mg vss {0.15f*kc*wire}
+Cw_mh mh vss {0.15f*kc*wire}
 .ends div

@@ -22,9 +22,21 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice  # noqa: E402
 
 FINE = [0, 16, 32, 48, 63]
-SEG_NS = 1.2          # each fine code held this long; the period is taken over its last 0.7 ns
+SEG_NS = 2.4          # each fine code held this long; the period is taken over all but its first 0.25 ns
+SETTLE_NS = 0.25     # (two periods or more down to 0.93 GHz, the slowest band at ss)
+WARM_NS = 1.0        # the first code is held this much longer: the ring's start-up (bias, tail gates)
 START_NS = 0.3        # en rises here
 CDIVIN = "0.3f"       # divider clock-input capacitance, copied as a dummy on r1..r7 (see analog/top.sp)
+
+
+def seg_start(s):
+    """Start of fine segment s (ns): the ring starts at START_NS; segment 0 is WARM_NS longer."""
+    return START_NS + (WARM_NS if s else 0) + s * SEG_NS
+
+
+def seg_window(s):
+    """The part of segment s over which the period is taken (ns)."""
+    return seg_start(s) + (WARM_NS if s == 0 else SETTLE_NS), seg_start(s + 1)
 
 
 def bits(value, n, prefix):
@@ -43,10 +55,11 @@ def code_sources(vdd, cc, fine_steps=None, ff=0):
         for i in range(6):
             pts = []
             for s, code in enumerate(fine_steps):
+                # segment s holds its code from seg_start(s) (the ring starts at START_NS)
                 v = vdd * ((code >> i) & 1)
-                t0 = s * SEG_NS
+                t0 = seg_start(s) if s else 0
                 pts.append(f"{t0 + (0.01 if s else 0):.3f}n {v}")
-                pts.append(f"{t0 + SEG_NS:.3f}n {v}")
+                pts.append(f"{seg_start(s + 1):.3f}n {v}")
             lines.append(f"Vf{i} f{i} 0 PWL({' '.join(pts)})")
     return "\n".join(lines)
 
@@ -93,14 +106,14 @@ echo done = 1
 def periods(t, v, level, t0, t1):
     tc = [x for x in spice.crossings(t, v, level) if t0 <= x <= t1]
     if len(tc) < 2:
-        return float("nan")
+        raise spice.SimError(f"fewer than two r0 edges between {t0 * 1e9:.2f} and {t1 * 1e9:.2f} ns")
     return (tc[-1] - tc[0]) / (len(tc) - 1)
 
 
 def measure_dco(c, wire):
     jobs = []
     for cc in range(32):
-        stop = START_NS + SEG_NS * len(FINE)
+        stop = seg_start(len(FINE))
         jobs.append((f"dco_c{cc:02d}", dco_deck(c, wire, cc, FINE, stop), ["done"]))
     res = spice.run_many(c, jobs)
     table = {}
@@ -108,8 +121,8 @@ def measure_dco(c, wire):
         t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
         row = []
         for s, _ in enumerate(FINE):
-            t1 = START_NS * 1e-9 + (s + 1) * SEG_NS * 1e-9
-            T = periods(t, r0, c.vdd / 2, t1 - 0.7e-9, t1)
+            w0, w1 = seg_window(s)
+            T = periods(t, r0, c.vdd / 2, w0 * 1e-9, w1 * 1e-9)
             row.append(1e-9 / T if T > 0 else float("nan"))       # GHz
         table[cc] = row
     return table
@@ -119,7 +132,7 @@ def latency(c, wire):
     """Restart latency: en crossing vdd/2 to the first edge of r0 (a0) or r4 (b0); phase of r4 against r0."""
     out = []
     for cc, ff in ((0, 0), (16, 32), (31, 63)):
-        text = dco_deck(c, wire, cc, None, START_NS + 1.5, ff)
+        text = dco_deck(c, wire, cc, None, START_NS + 3.0, ff)
         _, d = spice.run(c, f"lat_c{cc}_f{ff}", text, ["done"])
         t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
         te = spice.crossings(t, en, c.vdd / 2)[0]

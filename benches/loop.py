@@ -41,14 +41,14 @@ RUN_CORNERS = ("tt",)     # see the decline message below
 
 
 def dco_at(c, cc, fines):
-    stop = blocks.START_NS + blocks.SEG_NS * len(fines)
+    stop = blocks.seg_start(len(fines))
     _, d = spice.run(c, f"kdco_c{cc:02d}_" + "_".join(map(str, fines)),
                      blocks.dco_deck(c, 1, cc, fines, stop), ["done"])
     t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
     out = []
     for s, _ in enumerate(fines):
-        t1 = (blocks.START_NS + (s + 1) * blocks.SEG_NS) * 1e-9
-        out.append(1 / blocks.periods(t, r0, c.vdd / 2, t1 - 0.7e-9, t1))
+        w0, w1 = blocks.seg_window(s)
+        out.append(1 / blocks.periods(t, r0, c.vdd / 2, w0 * 1e-9, w1 * 1e-9))
     return out
 
 

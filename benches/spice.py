@@ -79,9 +79,9 @@ def run(corner, name, text, figures=(), may_fail=()):
     text = re.sub(r"(?m)^\.include\s+MODELS\s*$", f".include {corner.header}", text)
     text = re.sub(r"(?m)^\.include\s+CELLS\s*$", f".include {corner.cells}", text)
     (d / "deck.sp").write_text(text)
-    p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, capture_output=True, text=True)
-    log = p.stdout + "\n" + p.stderr
-    (d / "run.log").write_text(log)
+    with open(d / "run.log", "w") as lf:      # written as it runs, so a long run can be watched
+        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf, stderr=subprocess.STDOUT, text=True)
+    log = (d / "run.log").read_text(errors="replace")
     bad = [ln for ln in log.splitlines() if BAD.search(ln) and "warning" not in ln.lower()]
     if p.returncode != 0 or bad:
         raise SimError(f"{name}: ngspice exit {p.returncode}; {bad[:3]} (see {d / 'run.log'})")
