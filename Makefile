@@ -2,6 +2,7 @@
 #   make signoff   the main job: set-up, then `signoff run signoff/pipra.toml` (every bench at every corner)
 #   make test      set-up, the unit tests, then the sign-off run; fails unless it ends SIGNOFF PASS or OPEN
 #   make logic     the RTL benches alone (Verilator)
+#   make loop      the loop bench's 200-cycle transistor main run at tt (about two hours of one core)
 #   make plots     the datasheet plots from the last sign-off run's bench output
 SHELL   := /bin/bash
 VENV    := build/venv
@@ -9,7 +10,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_CACHE_DIR := $(abspath build/pip-cache)
 
-.PHONY: setup signoff test unit logic plots clean
+.PHONY: setup signoff test unit logic loop plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -27,6 +28,9 @@ unit: setup
 
 logic: setup
 	bash benches/logic.sh
+
+loop: setup
+	PIPRA_LOOP_FULL=1 signoff sim signoff/pipra.toml loop --corner tt 2>&1 | tee build/loop.log
 
 test: unit signoff
 	@echo "---- signoff/pending: what is not met or not built yet"

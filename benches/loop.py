@@ -37,7 +37,12 @@ MAIN_CYCLES = 200
 RESET_CYCLES = 4          # the wrapper holds reset for its first ckr cycles
 MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "2"))
 CYCLES = int(os.environ.get("PIPRA_LOOP_CYCLES", str(MAIN_CYCLES)))   # fewer only while designing
-RUN_CORNERS = ("tt",)     # see the decline message below
+if CYCLES < MAIN_CYCLES:
+    print(f"loop: a design run of {CYCLES} cycles, shorter than the {MAIN_CYCLES}-cycle main run: its figures "
+          f"are not the rows' figures", file=sys.stderr)
+RUN_CORNERS = ("tt",)     # see the decline messages below
+SMOKE_CYCLES = 12         # CI's short run: builds and runs the whole deck, measures the rate, judges nothing
+FULL = os.environ.get("PIPRA_LOOP_FULL") == "1"
 
 
 def dco_at(c, cc, fines):
@@ -163,9 +168,10 @@ def analyse(c, d, cycles, cpu_s, sim_ns):
 def main():
     c = spice.Corner()
     if c.name not in RUN_CORNERS:
-        print(f"loop: declined at {c.name}: the transistor loop runs at tt only, since at the measured rate "
-              f"three corners would take CI past its 60-minute target (README, CI time)", file=sys.stderr)
+        print(f"loop: declined at {c.name}: the transistor loop runs at tt only: at the measured rate one "
+              f"200-cycle main run takes about two hours of one core (README, CI time)", file=sys.stderr)
         sys.exit(3)
+    cycles = CYCLES if FULL else SMOKE_CYCLES
     t0 = time.time()
     pre = preset(c)
     tdc = blocks.measure_tdc(c, 1)
@@ -186,15 +192,23 @@ def main():
     print(f"ntap = {ntap_q3 / 8:.3f}")
     d = c.dir / "main"
     so = build_cosim(c, d, params)
-    text = loop_deck(c, so, CYCLES)
+    text = loop_deck(c, so, cycles)
     ts = time.time()
     got, d = spice.run(c, "main", text, ["done"])
     wall = time.time() - ts
     log = (d / "run.log").read_text()
     m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     cpu = float(m.group(1)) if m else wall
-    sim_ns = (RESET_CYCLES + CYCLES + 1) * 4
-    r = analyse(c, d, CYCLES, cpu, sim_ns)
+    sim_ns = (RESET_CYCLES + cycles + 1) * 4
+    if not FULL:
+        print(f"sim_rate_ms_per_ns = {cpu * 1e3 / sim_ns:.1f}")
+        print(f"loop: declined: a short run of {cycles} cycles built and ran the whole transistor deck with the "
+              f"RTL at {cpu * 1e3 / sim_ns:.0f} ms of CPU per simulated ns; the {MAIN_CYCLES}-cycle main run would "
+              f"take about {cpu / sim_ns * (RESET_CYCLES + MAIN_CYCLES + 1) * 4 / 60:.0f} minutes of one core; CI "
+              f"(120 minutes for everything) runs only this short one, `make loop` the main run "
+              f"(PIPRA_LOOP_FULL=1)", file=sys.stderr)
+        sys.exit(3)
+    r = analyse(c, d, cycles, cpu, sim_ns)
     print(f"locked = {r['locked']}")
     print(f"lock_cycle = {r['lock_cycle']}")
     print(f"dj_pp_ps = {r['dj']:.3f}")
