@@ -13,7 +13,10 @@
    cycles against a fitted ideal clock), spe_ps (|mean(t_ref - t_p0)| at the pins over the same cycles) and
    sim_rate_ms_per_ns (ngspice CPU milliseconds per simulated nanosecond).
 The second run (a T/8 reference step, step_err_pct against the model) needs the block models, which are
-not built yet: signoff/pending says so.
+not built yet: signoff/pending says so. When it is built (second review, case S-1): the RMS difference is
+taken only over the cycles until the model has settled within 10 % of its final value, and divided by the RMS
+of the model's own remaining error over those cycles, not by the step, so that a model twice as fast or half
+as fast as the transistors (8 % and 11 % of the step over 64 cycles) cannot pass.
 """
 import json
 import os

@@ -90,7 +90,7 @@ Xrb2 vdd 0 ref ref2 refbuf
 Cr2 ref2 0 {{2f*kc}}
 Xps vdd 0 ref_s {tq} cal {secs} start stop phsel
 Xtdc vdd 0 start stop {ts} tdc
-.tran 2p 9n 0 2p uic
+.tran 1p 9n 0 1p uic
 .control
 run
 wrdata dr5.txt {probes}

@@ -10,7 +10,9 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 BUILD=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
 BUILD=${BUILD:-$ROOT/build/flow}
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-NUM_CORES=${NUM_CORES:-$(nproc)}
+# `nproc` honours OMP_NUM_THREADS, which the sign-off run sets to 1 for ngspice: count the cores
+# themselves, and leave half of them to the analog benches that run beside the flow
+NUM_CORES=${NUM_CORES:-$(( $(nproc --all) / 2 > 0 ? $(nproc --all) / 2 : 1 ))}
 
 die() { echo "flow: $*" >&2; exit 1; }
 

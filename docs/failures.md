@@ -78,3 +78,26 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   overrides the synchronous load. Fix: `preset` for the first edge after the release.
 - **Loop deck's operating point failed with the transistor blocks.** Cause: the phase selector's and the
   divider's dynamic nodes and the held ring. Fix: `uic`, the circuit starting from zero as at power-up.
+- **The transistor loop runs at about 10 s of CPU per simulated ns** (708 BSIM-CMG instances; 2 ps steps,
+  2.25 Newton iterations a step, 7.5 ms a load; `.options acct` of an 8 ns run at tt), so the 200-cycle main
+  run (812 ns) needs about two hours of one core, against the plan's 32..56 minutes (DR-9 assumed 4..7 ms a
+  time point for 1,100..1,300 instances: a fifth of the measured cost an instance). Tried: a maximum step of
+  2.5..5 ps (stops with "timestep too small" at the first reference edge, in the samplers' regeneration;
+  with forced small steps around the reference edges it runs but rejects so many steps that it is no faster),
+  the gear method (26 ms a step, slower), reltol 2e-3, bypass, KLU (no gain). Fix: not found this session;
+  CI runs a 12-cycle run of the whole deck and the main run is `make loop`.
+- **A maximum step above 2 ps stopped the DCO-and-divider deck with "timestep too small".** Cause: 29 stack
+  nets of the divider without any capacitance (no junctions are modelled), floating on device charge alone.
+  Tried: the 0.15 fF local wire on each; the deck then ran at 5 ps, but the one-shot counter miscounted
+  (fb high after N instead of 4N cycles at tt and ss, review bench DR-1). Fix: reverted; the loop runs at
+  2 ps, and the divider's stack nets without wire load stay an open item.
+- **The DCO's period drifted 2.6 % over the first 2.5 ns after every restart.** Cause: the 15 kΩ bias
+  branches sagged as the restore switches started drawing charge. Fix: branches four times stiffer
+  (3.75 kΩ and 5.5 kΩ, 4-fin diodes): settled within 1 ns.
+- **The DCO sweep read fine code 16 as no slower than 0 in the slow bands.** Cause: the first code was read
+  while the ring was still settling after en, and the fine codes' PWL was offset from the measuring windows
+  by the start time. Fix: the first code held 1 ns longer, windows aligned with the codes.
+- **Restructured logic for timing: −4.39 ns became −0.42 ns but the logic grew from 3,400 to 18,700 cells.**
+  Cause: synthesis (ABC) does not see the 2.8 ns input delay and rebuilds the fast adders of the short path as
+  ripple chains; tables of registered products took the area. Fix: not adopted (five times the area, and a
+  flow run past CI's time); the single-cycle first cut stands and the row is pending.

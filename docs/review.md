@@ -16,14 +16,14 @@ and why. A test named here can fail; where only part of a finding is tested, the
 | DR-6 static phase error by design | `tests/test_dr6.py`: detector offset at N = 12, tt, pin-referred (reference at its pin against tap 0 at its pin, through refbuf and tapbuf + replica); the loop bench prints `spe_ps` at the pins | tested at tt, N = 12; N = 10 and 14 and the other corners not yet |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt | partly: the model sweep across one fine LSB at ss is not yet (no block models) |
 | DR-8 NO_REF in the stopped domain | not yet: `apb` and `seq` are not built | open |
-| DR-9 loop bench length and CI time | the loop bench runs 200 reference cycles and prints `lock_cycle` and `sim_rate_ms_per_ns`; the README gives CI's measured wall time | tested at tt |
+| DR-9 loop bench length and CI time | the loop bench prints `sim_rate_ms_per_ns` in every run (CI runs 12 cycles of the whole deck) and, in its 200-cycle main run (`make loop`), `lock_cycle`; the README gives CI's measured wall time | open: the measured rate (about 10 s of CPU per simulated ns at tt, five times the plan's estimate an instance) puts the 200-cycle main run at about two hours of one core, past CI's 120 minutes, so CI does not run it; see docs/failures.md |
 | DR-10 spacing budget | not yet: the spacing bench (20 seeds of DELVTRAND) is not built; the dcell and tapbuf devices that set each edge were sized with 16 fins for it | open |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
 
-Each case was checked against the plan as it stands here; each held for the plan. None of the parts that
-they concern is built yet, so each is written into the description of the part that will carry it and
-stays on the pending list.
+Each case was checked against the plan as it stands here; each held for the plan (S-1's and S-5's numbers
+were recomputed, nothing was simulated for them). Only S-2's part, the flow, is built; for the others the
+rule is written here, for the part that will carry it, and the case stays on the pending list.
 
 - **S-1 The model-agreement row passes a model whose bandwidth is wrong by a factor of two.** A phase step
   decaying as exp(-0.2n) against a model at exp(-0.4n) gives an RMS difference of 8.1 % of the step over
@@ -32,11 +32,12 @@ stays on the pending list.
   take the RMS only until the model has settled within 10 % of its final value, and divide by the RMS of
   the model's remaining error over those same cycles. Pending: `model_agreement`.
 - **S-2 The half-period path from TDC to DCO code is not covered by the timing row.** The code register
-  captures decode, PI filter and ΣΔ at the first `ckr` edge after the reference edge; the flow has no
-  arrival times for `sec` and `tdc`, so a default input delay would let a too-slow path show positive
-  slack. Rule for the flow bench when it is built: constrain `sec` and `tdc` to arrive at the reference
-  edge plus their worst analog delay, captured half a period after that edge (1.6 ns at 40 % duty), and
-  count these paths in `setup_slack_ns` (written into `rtl/pipra_core.sv`'s header). Pending: `logic_setup`.
+  captures decode, PI filter and ΣΔ at the first `ckr` edge after the reference edge; with a default input
+  delay a too-slow path would show positive slack. Done in this issue: the flow's SDC (`flow/constraint.sdc`)
+  gives `sec` and `tdc` an input delay of 2.8 ns against `ckr` (the reference edge plus 400 ps of analog
+  delay, captured 1.6 ns after the reference edge at 40 % duty), so these paths count in `setup_slack_ns`.
+  The first-cut logic misses it by 4.39 ns (decode, both multipliers and the ΣΔ in one path): still open,
+  listed under `logic_setup`.
 - **S-3 Register writes made while the reference is missing are lost.** With NO_REF cancelling pending
   requests, a CTRL, KP0 or KI0 written while `ckr` is stopped is never transferred. Rule for `apb`/`seq`:
   after every release of the loop reset, transfer CTRL, KP0 and KI0 again from the `pclk` registers and

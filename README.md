@@ -1,0 +1,52 @@
+# PIPRA: eight-phase 3.0 GHz all-digital PLL on ASAP7
+
+PIPRA multiplies a 250 MHz reference by N = 10..14 (2.5 to 3.5 GHz, 3.0 GHz at N = 12) and delivers eight
+phases 45° apart: the shared receive clock of a four-lane 12 Gb/s quarter-rate SerDes. It is a pre-layout
+design on the ASAP7 predictive low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`), 0.7 V ±5 %, -40 to 125 °C,
+simulated in ngspice; its logic is synthesisable SystemVerilog. This is the first cut: every analog block on
+transistors, the tracking loop's logic, and the benches that judge them. Band search, gain calibration, the
+sequencer, APB, the block models and the firmware come next (`signoff/pending`).
+
+## Block diagram
+
+```
+ ref ─► refbuf ─► ref_s ─► phsel (8 samplers at ref_s+δ, next-tap select, one start/stop) ─► tdc (16) ─┐
+   └──► refbuf2 ─► ref2 ─► en retime sampler, early/late sampler, logic clock ckr = NOT ref2           │
+ bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7          │
+        r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 ─► phsel                │
+        r0 ─► div (TSPC /10../14, one-shot) ─► fb ─► early/late sampler                                 │
+ coarse[4:0] fine[5:0] en ◄── logic (pd_decode ─► PI filter + ΣΔ ─► codes; lock_det) ◄── sec, t ───────┘
+```
+
+Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
+`phsel`, `tdc`, `div`, and the analog top `top.sp`); `rtl/` the logic; `model/coeffs.py` the loop
+coefficients; `benches/` the sign-off benches (`blocks`, `loop`, `review`, `logic`) and the block decks under
+`benches/decks/`; `flow/` the ORFS asap7 flow of the logic; `docs/` the review table and design failures.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator, Yosys,
+OpenROAD-flow-scripts and the ASAP7 kit in `$PDK_ROOT`; Python packages go into `build/venv`):
+
+    make signoff     # the main job: every bench at every corner, judged by `signoff run signoff/pipra.toml`
+    make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
+
+`.ci/run` installs what is missing and calls `make test`. `make loop` runs the loop bench's 200-cycle main run
+at tt (about two hours of one core), `make logic` the RTL benches alone, `make plots` the plots below from the
+last sign-off run.
+
+The project needs the `signoff` tool (on PATH): it runs every bench at every corner and judges the
+specification's locked limits (`signoff/pipra.limits.toml`, an exact copy of the shared lock) and the
+project's own rows (`signoff/pipra.toml`). Its last line is the verdict, and only **SIGNOFF PASS** is signed
+off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`, which
+CI prints.
+
+CI_TIME
+
+## Plots
+
+PLOTS
