@@ -8,12 +8,12 @@ and why. A test named here can fail; where only part of a finding is tested, the
 
 | finding | test | status |
 |---|---|---|
-| DR-1 band search aliases | `tests/test_dr1.py`: divider (transistors) in one-shot mode plus the early/late `sampler` (transistors), ideal DCO clock 9 % fast and 13 % slow (and ±2 %) at N = 12 and 13, tt; the sample at the 4th reference edge must read fast = 1, slow = 0. Deck: `benches/decks/div_dr1.sp` | partly: the transistor case is tested; the model and RTL band search at N = 10..14 over corners is not yet (band search is not built) |
+| DR-1 band search aliases | review bench, row `dr1_one_shot`: divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, started on the reference edge where sync falls; the sample after the 4th reference edge must read 1 for fast, 0 for slow | met at tt, ss, ff (0 wrong reads); the model and RTL band search at N = 10..14 is not yet (band search not built) |
 | DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`) at every corner | partly: L is measured; the model run of band and fine search with L is not yet (no band search, no model) |
 | DR-3 capture and N ± 1 | not yet: fine search, CAL window, ACQUIRE timeout and the lock detector's frequency check are not built (`lock_det` has the phase criterion only); listed in `signoff/pending` | open |
 | DR-4 NTAP before BAND | not yet: NTAP calibration is not built; the loop bench hands the logic the measured T/8 over the TDC step | open |
-| DR-5 TDC overwritten | `tests/test_dr5.py`: phsel and tdc on transistors with an ideal 8-phase 3.0 GHz source: exactly one start and one stop edge a cycle, the code at the logic's instant as expected and held to the next reference edge, and monotonic as the reference sweeps one tap. Deck: `benches/decks/phsel_dr5.sp` | tested at tt |
-| DR-6 static phase error by design | `tests/test_dr6.py`: detector offset at N = 12, tt, pin-referred (reference at its pin against tap 0 at its pin, through refbuf and tapbuf + replica); the loop bench prints `spe_ps` at the pins | tested at tt, N = 12; N = 10 and 14 and the other corners not yet |
+| DR-5 TDC overwritten | review bench (`benches/review.py`, row `dr5_one_edge_held`): phsel and tdc on transistors behind tapbufs, pins and replicas, with an ideal 8-phase 3.0 GHz source, the reference swept over nine phases across one tap: exactly one start and one stop edge a cycle, the code at the logic's instant (reference falling edge) equal to the code just before the next reference edge, one valid sector, and the position (sector, then TDC count) non-decreasing with the phase | met at tt, ss, ff; but at ss the TDC reads 0 at every phase (the start is late), which the check accepts as non-decreasing and DR-6 catches |
+| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep at N = 12, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero; the loop bench prints `spe_ps` at the pins in its main run | tt 0.7 ps, ff 5.4 ps, ss 14.1 ps (limit 7): open at ss; N = 10 and 14 not yet |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt | partly: the model sweep across one fine LSB at ss is not yet (no block models) |
 | DR-8 NO_REF in the stopped domain | not yet: `apb` and `seq` are not built | open |
 | DR-9 loop bench length and CI time | the loop bench prints `sim_rate_ms_per_ns` in every run (CI runs 12 cycles of the whole deck) and, in its 200-cycle main run (`make loop`), `lock_cycle`; the README gives CI's measured wall time | open: the measured rate (about 10 s of CPU per simulated ns at tt, five times the plan's estimate an instance) puts the 200-cycle main run at about two hours of one core, past CI's 120 minutes, so CI does not run it; see docs/failures.md |
