@@ -45,8 +45,22 @@ project's own rows (`signoff/pipra.toml`). Its last line is the verdict, and onl
 off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`, which
 CI prints.
 
-CI_TIME
+CI time: `.ci/run` runs every bench at every corner side by side (eight at a time). Its longest runs are the
+review bench's DR-5 sweep, the DCO sweep of `blocks` and `wire2` (about 35 minutes each on a loaded core) and
+the flow (about 35 minutes on four cores); the loop bench runs a 12-cycle run of the whole transistor deck
+at tt (CI's figure `sim_rate_ms_per_ns`: 13,920 ms of CPU a simulated ns on the loaded machine, about 9,400
+unloaded) and declines its 200-cycle main run, which would take about two hours of one core: that run is
+`make loop`, outside CI. CI_WALL
 
 ## Plots
 
-PLOTS
+![DCO tuning at tt](plots/dco_tuning_tt.png)
+
+DCO tuning curves at tt: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks bench
+(`benches/plots.py`; the run is named at the foot of the plot).
+
+![Lock transient at tt](plots/lock_transient_tt.png)
+
+Lock transient of the transistor loop at tt, N = 12, from a 60-cycle design run of the loop bench
+(`PIPRA_LOOP_CYCLES=60`, the same deck and RTL as the main run, started at the tt corner's header): the phase
+error in TDC steps and the fine code each reference cycle. It is not the row's 200-cycle main run.
