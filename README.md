@@ -25,7 +25,44 @@ coefficients; `benches/` the sign-off benches (`blocks`, `loop`, `review`, `logi
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (and the project's own rows, in italics), as measured. Figures of the
+blocks, logic and flow benches come from `.ci/run` on a clean clone of commit 87982ae (on this machine,
+2026-12-20; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`); the review bench's from
+`signoff sim signoff/pipra.toml review` on commit 59cdaf0 (same analog blocks and bench). Power is judged at
+tt only, the TDC step at ss only, the fine LSB at ss only. The transistor loop locked in a 60-cycle design run
+(plot below: lock flag from cycle 57), which is not the rows' 200-cycle main run. Every row not met is in
+`signoff/pending` with its reason.
+
+| row | figure | tt | ss | ff | limit | met |
+|---|---|---|---|---|---|---|
+| Output range, low end | `blocks.f_min_ghz` | 1.6006 | 1.0028 | 2.3252 | ≤ 2.5 GHz | yes |
+| Output range, high end | `blocks.f_max_ghz` | 5.3651 | 4.0447 | 6.6981 | ≥ 3.5 GHz | yes |
+| Adjacent-band overlap | `blocks.band_overlap_pct` | 43.01 | 19.25 | 62.12 | ≥ 25 % | no |
+| Power at 3.0 GHz, tap buffers included | `blocks.power_mw` | 0.613 | 0.447 | – | ≤ 32 mW (stretch ≤ 24) | yes |
+| TDC step | `blocks.tdc_step_ps` | 5.341 | 7.414 | 4.083 | ≤ 12 ps at ss | yes |
+| TDC span, 16 steps | `blocks.tdc_span_taps` | 1.709 | 2.373 | 1.306 | ≥ 1 tap at 2.5 GHz | yes |
+| Divider at 1.1 × f_max, wrong counts | `blocks.div_errors` | 0 | 0 | 0 | 0 | yes |
+| Logic benches, failed checks | `logic.failures` | 0 | – | – | 0 | yes |
+| Logic setup slack, slow corner | `flow.setup_slack_ns` | -4.3937 | – | – | ≥ 0 ns | no |
+| Logic hold slack, fast corner | `flow.hold_slack_ns` | 0.0174 | – | – | ≥ 0 ns | yes |
+| Logic DRC (flow's KLayout deck) | `flow.drc_errors` | 115 | – | – | 0 | no |
+| *Project:* DCO restart latency | `blocks.restart_latency_ps` | 68.6 | 89.73 | 50.8 | ≤ 50 ps | no |
+| *Project:* chains 180° apart after en | `blocks.start_phase_err_deg` | 0.81 | 0.3 | 0.92 | ≤ 10° | yes |
+| *Project:* fine LSB | `blocks.fine_lsb_mhz` | 3.571 | 4.391 | 3.254 | ≤ 3 MHz at ss | no |
+| *Project:* fine code monotonic | `blocks.fine_monotonic` | 1 | 1 | 1 | 1 | yes |
+| *Project:* TDC monotonic | `blocks.tdc_monotonic` | 1 | 1 | 1 | 1 | yes |
+| *Project:* DR-1 one-shot reads wrong | `review.dr1_errors` | 0 | 0 | 0 | 0 | yes |
+| *Project:* DR-5 edges and hold, faults | `review.dr5_errors` | 0 | 0 | 0 | 0 | yes |
+| *Project:* DR-6 detector offset, pin-referred | `review.dr6_abs_offset_ps` | 0.69 | 14.111 | 5.374 | ≤ 7 ps | no |
+| Random jitter, 10 kHz..125 MHz, ss (estimate) | `blocks.rj_ps` | – | – | – | ≤ 5 ps rms (stretch ≤ 4) | not built: noise budget and block models |
+| Bandwidth after gain calibration | `blocks.bw_min_mhz, bw_max_mhz` | – | – | – | 10..15 MHz | not built: block models, gain calibration |
+| Phase margin after gain calibration | `blocks.pm_min_deg` | – | – | – | ≥ 50° | not built: block models, gain calibration |
+| Lock from reset, calibration included | `blocks.lock_us` | – | – | – | ≤ 2 µs | not built: search, calibration, sequencer, models |
+| Adjacent-phase spacing error | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built: spacing bench |
+| Transistor loop locked at tt | `loop.locked` | – | – | – | 1 | not measured in CI: the 200-cycle main run takes about two hours (make loop) |
+| Deterministic jitter | `loop.dj_pp_ps` | – | – | – | ≤ 10 ps pk-pk | not measured in CI (as above) |
+| Static phase error | `loop.spe_ps` | – | – | – | ≤ 12 ps | not measured in CI (as above) |
+| Model against transistors, phase step | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built: block models |
 
 ## Set-up and use
 
@@ -50,7 +87,12 @@ review bench's DR-5 sweep, the DCO sweep of `blocks` and `wire2` (about 35 minut
 the flow (about 35 minutes on four cores); the loop bench runs a 12-cycle run of the whole transistor deck
 at tt (CI's figure `sim_rate_ms_per_ns`: 13,920 ms of CPU a simulated ns on the loaded machine, about 9,400
 unloaded) and declines its 200-cycle main run, which would take about two hours of one core: that run is
-`make loop`, outside CI. CI_WALL
+`make loop`, outside CI. Measured here: `.ci/run` of commit 87982ae on a clean clone
+started at 11:00; set-up and the unit tests took one minute, and every bench but `review` had ended by 11:47
+(blocks and wire2 about 45 minutes each, the flow 46). That run still listed `review` last, so its ss and ff
+runs only started at about 11:40 and were still running when this was written (about 35 minutes more at the
+rate seen: a projected 75 minutes in all, inside CI's 120). `review` is listed first since, so that it starts
+with the first benches.
 
 ## Plots
 
