@@ -247,6 +247,8 @@ def power_deck(c, wire, cc, ff):
     pins = " ".join(f"p{k}" for k in range(8))
     secs = " ".join(f"sec{k}" for k in range(8))
     ts = " ".join(f"t{k}" for k in range(16))
+    # 1 ps steps: at 2 ps the ff deck stopped with "timestep too small" about 1.1 to 2.8 ns in, in the
+    # divider's first cycles (docs/failures.md); at 1 and 1.5 ps it ran through with the same power.
     return f"""* PIPRA blocks bench: power of every analog block at 3.0 GHz with the reference
 .include MODELS
 .include CELLS
@@ -264,7 +266,7 @@ Vos os 0 0
 Vcal cal 0 0
 Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal {pins} {secs} {ts} elq ref2
 + pipra_analog
-.tran 2p 11n 0 2p uic
+.tran 1p 11n 0 1p uic
 .control
 run
 meas tran iavg avg i(Vdd) from=3n to=11n

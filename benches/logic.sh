@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # The logic bench: lint (Verilator -Wall) and a Yosys read_slang synthesis of rtl/, then the Verilator
-# benches of rtl/tb/ (one a module, and pipra_core in a behavioural loop).
+# benches of rtl/tb/ (one a module, and pipra_core in a behavioural loop), and the widths of the code and
+# sample buses against the analog cells of $SIGNOFF_NETLIST.
 # Each check prints PASS or FAIL; the last line is `failures = N`. A build or run that does not complete
 # (compile error, crash, timeout, a missing DONE line or fewer results than the bench announced) counts as
 # a failure and makes the script exit non-zero; failed checks alone are reported in the figure.
@@ -48,6 +49,39 @@ if command -v yosys >/dev/null 2>&1 &&
 else
     result FAIL "yosys read_slang and synth of pipra_core (see $build/yosys.log)"
     incomplete=1
+fi
+
+# 2b. Interface: the code and sample buses of pipra_core against the analog cells that sign-off hands the
+# bench ($SIGNOFF_NETLIST): coarse and fine as wide as dload's c and f code inputs, tdc as wide as the
+# TDC's thermometer outputs. A missing netlist or cell fails.
+if [ -z "${SIGNOFF_NETLIST:-}" ] || [ ! -r "${SIGNOFF_NETLIST:-}" ]; then
+    result FAIL "interface: no analog netlist (SIGNOFF_NETLIST; run under signoff)"
+    incomplete=1
+elif out=$(python3 - "$SIGNOFF_NETLIST" "$rtl/pipra_core.sv" <<'PY'
+import re, sys
+net, sv = open(sys.argv[1]).read(), open(sys.argv[2]).read()
+def ports(cell):
+    m = re.search(r"(?im)^\.subckt\s+%s\s+(.*(?:\n\+.*)*)" % cell, net)
+    if not m:
+        sys.exit(f"no subcircuit {cell} in the netlist")
+    return m.group(1).replace("\n+", " ").split()
+def width(name):
+    m = re.search(r"(?m)^\s*(?:input|output)\s+logic\s*(?:signed\s*)?(?:\[(\d+):0\])?\s*%s\s*[,)]?\s*$" % name, sv)
+    if not m:
+        sys.exit(f"no port {name} in pipra_core")
+    return int(m.group(1)) + 1 if m.group(1) else 1
+d, t = ports("dload"), ports("tdc")
+pairs = [("coarse", sum(bool(re.fullmatch(r"c\d+", p)) for p in d), "dload c inputs"),
+         ("fine", sum(bool(re.fullmatch(r"f\d+", p)) for p in d), "dload f inputs"),
+         ("tdc", sum(bool(re.fullmatch(r"t\d+", p)) for p in t), "tdc t outputs")]
+bad = [f"{n}[{width(n)}] vs {k} {w}" for n, w, k in pairs if width(n) != w or w == 0]
+print("; ".join(f"{n} {width(n)} = {k} {w}" for n, w, k in pairs))
+sys.exit("mismatch: " + "; ".join(bad) if bad else 0)
+PY
+); then
+    result OK "interface of pipra_core and the analog cells: $out"
+else
+    result FAIL "interface of pipra_core and the analog cells: $out"
 fi
 
 # 3. The Verilator benches.

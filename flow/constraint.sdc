@@ -13,6 +13,12 @@ set_clock_uncertainty 50 [get_clocks ckr]
 # Drive: every input, the clock too, from a BUFx2; load: 1 fF on every output.
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs]
 set_load 1 [all_outputs]
+# The DCO code outputs drive eight dload cells each: their loads come from the analog netlist
+# (flow/loads.py, run by flow/run.sh, which exports the file's name). Without it the flow stops.
+if {![info exists ::env(PIPRA_LOADS)] || ![file readable $::env(PIPRA_LOADS)]} {
+  error "PIPRA_LOADS is not set or not readable: flow/run.sh writes the code outputs' loads"
+}
+source $::env(PIPRA_LOADS)
 
 # '-clock ckr' before the tree; '-clock ckr -reference_pin <register nearest the mean arrival>' after it.
 set outside [at_mean_arrival ckr]

@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 # flow: the stock ORFS asap7 flow on the loop logic (rtl/pipra_core.sv), synthesis to the routed database,
-# GDS and KLayout DRC, in a build folder outside the sources. Prints, as its last lines, figures parsed
+# GDS and KLayout DRC, in a build folder outside the sources. The DCO code outputs carry the loads of the
+# analog cells they drive ($SIGNOFF_NETLIST, measured by flow/loads.py). Prints, as its last lines, figures parsed
 # from the flow's final reports:
 #   cells, area_um2, power_mw (slow corner), setup_slack_ns (slow), hold_slack_ns (fast), drc_errors
 # Any failed step or missing figure: the reason on stderr and a non-zero exit.
@@ -50,6 +51,10 @@ report_checks -path_delay min -scenes fast -format full_clock_expanded -fields $
 report_worst_slack -max >> $::env(REPORTS_DIR)/6_setup_slow.rpt
 report_worst_slack -min >> $::env(REPORTS_DIR)/6_hold_fast.rpt
 TCL
+
+# The DCO code outputs' loads, from the analog cells that sign-off hands the bench (flow/loads.py).
+export PIPRA_LOADS=$BUILD/loads.sdc
+python3 "$ROOT/flow/loads.py" "$PIPRA_LOADS" >&2 || die "the code outputs' loads could not be measured"
 
 MAKE_ARGS=(-C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$BUILD" NUM_CORES="$NUM_CORES")
 LOG=$BUILD/flow.log

@@ -101,3 +101,14 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   Cause: synthesis (ABC) does not see the 2.8 ns input delay and rebuilds the fast adders of the short path as
   ripple chains; tables of registered products took the area. Fix: not adopted (five times the area, and a
   flow run past CI's time); the single-cycle first cut stands and the row is pending.
+- **CI's blocks and wire2 benches stopped at ff in the power deck ("timestep too small", 1.1 to 2.8 ns in).**
+  Cause: the whole-top deck at 2 ps steps, in the divider's first cycles on the real ring (the divider's
+  one-shot counter nodes sit near mid-rail between its clock edges there); with the divider's behavioural
+  stand-in the same deck ran through. The dev runs before had not reached this corner's power deck. Fix: the
+  power deck runs at 1 ps (ff, wire 1 and 2, ss and tt then ran through: 0.845, 0.865, 0.446 and 0.613 mW).
+- **CI read no figure from the logic and flow benches: "never read $SIGNOFF_NETLIST".** Cause: the RTL
+  benches and the flow used no analog cell. Fix: the logic bench checks the code and sample bus widths of
+  pipra_core against the dload and tdc cells, and the flow takes the DCO code outputs' loads from the dload
+  cell (flow/loads.py: one dload simulated with the corner's models, eight on each code line: 1.4 to 8.1 fF
+  at tt, where the SDC had 1 fF).
+
