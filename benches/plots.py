@@ -17,6 +17,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 FINE = [0, 16, 32, 48, 63]
 
 
+def where(f):
+    """The run folder as the plot's footer names it: relative to the project when it lies inside."""
+    try:
+        return str(Path(f).resolve().relative_to(Path.cwd().resolve()))
+    except ValueError:
+        return str(f)
+
+
 def find(run, bench, corner, name):
     hits = sorted(Path(run).glob(f"**/{bench}/{corner}/**/{name}")) + \
         sorted(Path(run).glob(f"**/{bench}/{corner}/{name}"))
@@ -36,7 +44,7 @@ def tuning(run, out):
     ax.set_ylabel("frequency (GHz)")
     ax.set_title("DCO tuning, 32 coarse bands, tt (transistors)", fontsize=10)
     ax.legend(loc="upper right", fontsize=8)
-    fig.text(0.01, 0.01, f"run: {f.parent}", fontsize=6, color="0.4")
+    fig.text(0.01, 0.01, f"run: {where(f.parent)}", fontsize=6, color="0.4")
     fig.tight_layout()
     fig.savefig(out / "dco_tuning_tt.png")
 
@@ -77,7 +85,7 @@ def lock(run, out, title):
         for a in (a1, a2):
             a.axvline(lc, color="C3", lw=0.8, ls="--")
     a1.set_title(f"{title} (lock flag from cycle {lc})" if lc >= 0 else f"{title} (no lock flag yet)", fontsize=9)
-    fig.text(0.01, 0.01, f"run: {f.parent}", fontsize=6, color="0.4")
+    fig.text(0.01, 0.01, f"run: {where(f.parent)}", fontsize=6, color="0.4")
     fig.tight_layout()
     fig.savefig(out / "lock_transient_tt.png")
 
