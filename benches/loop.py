@@ -41,7 +41,8 @@ MAIN_CYCLES = 200
 RESET_CYCLES = 4          # the wrapper holds reset for its first ckr cycles
 # Largest time step. 3 ps is the largest that the samplers survive: at 4 ps and above a precharged node over a
 # clocked FinFET stack (the StrongARM front ends; three FinFETs alone show it) stops the run with "timestep
-# too small" at a clock edge, at every tolerance tried (docs/failures.md). 3 ps ran the whole main run.
+# too small" at a clock edge, at every tolerance tried (docs/failures.md); at 3 ps the sampler alone ran at
+# every clock offset tried, and the whole deck through its first 24 ns (six reference edges).
 MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "3"))
 CYCLES = int(os.environ.get("PIPRA_LOOP_CYCLES", str(MAIN_CYCLES)))   # fewer only while designing
 if CYCLES < MAIN_CYCLES:
