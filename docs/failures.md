@@ -95,8 +95,8 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   gated by the clock); with the precharge device removed the sampler runs. No ngspice setting cured it in
   the sampler (abstol 1e-12..1e-9, vntol, chgtol, itl4 up to 200, reltol, xmu, gmin, rshunt, gear,
   maxord, trtol, minbreak; the gear method only moved the stop to a later edge). Fix: the loop runs at
-  3 ps. No circuit fault was seen behind it: at 3 ps and below the samplers read every case of the review
-  bench's DR-1 and DR-5 runs right.
+  3 ps. No circuit fault was seen behind it: in the review bench's DR-1 (2 ps) and DR-5 (1 ps) runs the
+  samplers read every case right.
 - **A maximum step above 2 ps stopped the DCO-and-divider deck with "timestep too small".** Cause: 29 stack
   nets of the divider without any capacitance (no junctions are modelled), floating on device charge alone.
   Tried: the 0.15 fF local wire on each; the deck then ran at 5 ps, but the one-shot counter miscounted
