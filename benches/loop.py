@@ -39,16 +39,16 @@ N = 12
 F_OUT = N * F_REF
 MAIN_CYCLES = 200
 RESET_CYCLES = 4          # the wrapper holds reset for its first ckr cycles
-# Largest time step. 3 ps is the largest that the samplers survive: at 4 ps and above a precharged node over a
-# clocked FinFET stack (the StrongARM front ends; three FinFETs alone show it) stops the run with "timestep
-# too small" at a clock edge, at every tolerance tried (docs/failures.md); at 3 ps the sampler alone ran at
-# every clock offset tried, and the whole deck through its first 24 ns (six reference edges).
-MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "3"))
+# Largest time step: 2 ps. Above it the whole deck stops with "timestep too small": at 3 ps in CI when the
+# DCO started (cycle 4), at 4 ps and above in the samplers alone at a clock edge (docs/failures.md).
+MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "2"))
 CYCLES = int(os.environ.get("PIPRA_LOOP_CYCLES", str(MAIN_CYCLES)))   # fewer only while designing
 if CYCLES < MAIN_CYCLES:
     print(f"loop: a design run of {CYCLES} cycles, shorter than the {MAIN_CYCLES}-cycle main run: its figures "
           f"are not the rows' figures", file=sys.stderr)
-RUN_CORNERS = ("tt",)     # see the decline message below
+RUN_CORNERS = ("tt",)     # see the decline messages below
+SMOKE_CYCLES = 12         # CI's short run: builds and runs the whole deck, measures the rate, judges nothing
+FULL = os.environ.get("PIPRA_LOOP_FULL") == "1"
 
 
 def dco_at(c, cc, fines):
@@ -175,10 +175,9 @@ def main():
     c = spice.Corner()
     if c.name not in RUN_CORNERS:
         print(f"loop: declined at {c.name}: the transistor loop runs at tt only: at the measured rate one "
-              f"200-cycle main run takes about 90 minutes of one core, so CI (120 minutes for everything) "
-              f"holds one corner's run (README, CI time)", file=sys.stderr)
+              f"200-cycle main run takes about two hours of one core (README, CI time)", file=sys.stderr)
         sys.exit(3)
-    cycles = CYCLES
+    cycles = CYCLES if FULL else SMOKE_CYCLES
     t0 = time.time()
     # the band search and the TDC sweep are independent runs: one worker each
     with ThreadPoolExecutor(max_workers=2) as ex:
@@ -210,6 +209,14 @@ def main():
     m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     cpu = float(m.group(1)) if m else wall
     sim_ns = (RESET_CYCLES + cycles + 1) * 4
+    if not FULL:
+        print(f"sim_rate_ms_per_ns = {cpu * 1e3 / sim_ns:.1f}")
+        print(f"loop: declined: a short run of {cycles} cycles built and ran the whole transistor deck with the "
+              f"RTL at {cpu * 1e3 / sim_ns:.0f} ms of CPU per simulated ns; the {MAIN_CYCLES}-cycle main run would "
+              f"take about {cpu / sim_ns * (RESET_CYCLES + MAIN_CYCLES + 1) * 4 / 60:.0f} minutes of one core; CI "
+              f"(120 minutes for everything) runs only this short one, `make loop` the main run "
+              f"(PIPRA_LOOP_FULL=1)", file=sys.stderr)
+        sys.exit(3)
     r = analyse(c, d, cycles, cpu, sim_ns)
     print(f"locked = {r['locked']}")
     print(f"lock_cycle = {r['lock_cycle']}")

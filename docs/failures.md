@@ -84,18 +84,22 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   time point for 1,100..1,300 instances: a fifth of the measured cost an instance). Tried: a maximum step of
   2.5..5 ps (stops with "timestep too small" at the first reference edge, in the samplers' regeneration;
   with forced small steps around the reference edges it runs but rejects so many steps that it is no faster),
-  the gear method (26 ms a step, slower), reltol 2e-3, bypass, KLU (no gain). Fix (second attempt): a 3 ps
-  maximum step (below). Every step of the 24 ns trial was at the maximum (12,114 steps at 2 ps, 8,101 at
-  3 ps, 2.7 Newton iterations a step), so the rate follows the step: 9.3 s of CPU a simulated ns at 2 ps,
-  6.7 at 3 ps, which puts the main run near 90 minutes of one core; CI runs it at tt, listed first.
-- **The samplers stopped every run above a 3 ps maximum step with "timestep too small".** Symptom: at 4, 5,
+  the gear method (26 ms a step, slower), reltol 2e-3, bypass, KLU (no gain). Second attempt: a 3 ps
+  maximum step. Every step of a 24 ns trial was at the maximum (12,114 steps at 2 ps, 8,101 at 3 ps, 2.7
+  Newton iterations a step), so the rate follows the step: 9.3 s of CPU a simulated ns at 2 ps, 6.7 at 3 ps,
+  about 90 minutes for the main run. The trial ran through, but in CI (commit 0c492e2, listed first) the main
+  run stopped at 17.8 ns with "timestep too small", as the DCO started in cycle 4. A profile of a 6 ns run
+  puts about 80 % of the time in the BSIM-CMG evaluation (the model and its log, pow and exp), so no solver
+  setting is left to win. Fix: none within CI's 120 minutes; the main run stays `make loop` (2 ps), and
+  known-here's 200 steps a cycle for jitter asks for about this step anyway.
+- **The samplers stopped every run at a 4 ps maximum step and above with "timestep too small".** Symptom: at 4, 5,
   6 and 8 ps the sampler alone (d high) stops about 12 ps into a clock edge, with the step cut to 1e-23 s,
   at every clock offset tried; at 3 ps it runs at all of them. Cause: a precharged node over a clocked
   FinFET stack: three FinFETs show it (a 1-fin precharge PMOS and a 4-fin NMOS over an 8-fin NMOS, all
   gated by the clock); with the precharge device removed the sampler runs. No ngspice setting cured it in
   the sampler (abstol 1e-12..1e-9, vntol, chgtol, itl4 up to 200, reltol, xmu, gmin, rshunt, gear,
-  maxord, trtol, minbreak; the gear method only moved the stop to a later edge). Fix: the loop runs at
-  3 ps. No circuit fault was seen behind it: in the review bench's DR-1 (2 ps) and DR-5 (1 ps) runs the
+  maxord, trtol, minbreak; the gear method only moved the stop to a later edge). Fix: none; the loop runs
+  at 2 ps. No circuit fault was seen behind it: in the review bench's DR-1 (2 ps) and DR-5 (1 ps) runs the
   samplers read every case right.
 - **A maximum step above 2 ps stopped the DCO-and-divider deck with "timestep too small".** Cause: 29 stack
   nets of the divider without any capacitance (no junctions are modelled), floating on device charge alone.
