@@ -26,19 +26,19 @@ coefficients; `benches/` the sign-off benches (`blocks`, `loop`, `review`, `logi
 ## Results
 
 Every row of the specification (and the project's own rows, in italics), as measured. Figures of the
-blocks, logic and flow benches come from `.ci/run` on a clean clone of commit 87982ae (on this machine,
-2026-12-20; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`); the review bench's from
-`signoff sim signoff/pipra.toml review` on commit 59cdaf0 (same analog blocks and bench). Power is judged at
-tt only, the TDC step at ss only, the fine LSB at ss only. The transistor loop locked in a 60-cycle design run
-(plot below: lock flag from cycle 57), which is not the rows' 200-cycle main run. Every row not met is in
-`signoff/pending` with its reason.
+blocks, wire2, review, logic and flow benches come from `.ci/run` on a clean clone of commit 0002d95 (on this
+machine, 2026-12-20, started 14:25; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). Power is
+judged at tt only, the TDC step at ss only, the fine LSB at ss only. CI runs the loop bench's 12-cycle run of
+the whole transistor deck and declines the 200-cycle main run (see CI time below); the loop rows' figures
+come from that main run outside CI (`make loop` on commit 0002d95, `build/signoff/pipra.sim.loop/spec/loop/tt`),
+which is not a CI figure. Every row not met in CI is in `signoff/pending` with its reason.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
 | Output range, low end | `blocks.f_min_ghz` | 1.6006 | 1.0028 | 2.3252 | ≤ 2.5 GHz | yes |
 | Output range, high end | `blocks.f_max_ghz` | 5.3651 | 4.0447 | 6.6981 | ≥ 3.5 GHz | yes |
 | Adjacent-band overlap | `blocks.band_overlap_pct` | 43.01 | 19.25 | 62.12 | ≥ 25 % | no |
-| Power at 3.0 GHz, tap buffers included | `blocks.power_mw` | 0.613 | 0.447 | – | ≤ 32 mW (stretch ≤ 24) | yes |
+| Power at 3.0 GHz, tap buffers included | `blocks.power_mw` | 0.613 | 0.447 | 0.835 | ≤ 32 mW (stretch ≤ 24) | yes |
 | TDC step | `blocks.tdc_step_ps` | 5.341 | 7.414 | 4.083 | ≤ 12 ps at ss | yes |
 | TDC span, 16 steps | `blocks.tdc_span_taps` | 1.709 | 2.373 | 1.306 | ≥ 1 tap at 2.5 GHz | yes |
 | Divider at 1.1 × f_max, wrong counts | `blocks.div_errors` | 0 | 0 | 0 | 0 | yes |
@@ -73,7 +73,7 @@ OpenROAD-flow-scripts and the ASAP7 kit in `$PDK_ROOT`; Python packages go into 
     make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
 
 `.ci/run` installs what is missing and calls `make test`. `make loop` runs the loop bench's 200-cycle main run
-at tt (about two hours of one core), `make logic` the RTL benches alone, `make plots` the plots below from the
+at tt (about two hours of one core alone; the bench's time-out is 180 minutes), `make logic` the RTL benches alone, `make plots` the plots below from the
 last sign-off run.
 
 The project needs the `signoff` tool (on PATH): it runs every bench at every corner and judges the
@@ -82,17 +82,15 @@ project's own rows (`signoff/pipra.toml`). Its last line is the verdict, and onl
 off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`, which
 CI prints.
 
-CI time: `.ci/run` runs every bench at every corner side by side (eight at a time). Its longest runs are the
-review bench's DR-5 sweep, the DCO sweep of `blocks` and `wire2` (about 35 minutes each on a loaded core) and
-the flow (about 35 minutes on four cores); the loop bench runs a 12-cycle run of the whole transistor deck
-at tt (CI's figure `sim_rate_ms_per_ns`: 13,920 ms of CPU a simulated ns on the loaded machine, about 9,400
-unloaded) and declines its 200-cycle main run, which would take about two hours of one core: that run is
-`make loop`, outside CI. Measured here: `.ci/run` of commit 87982ae on a clean clone
-started at 11:00; set-up and the unit tests took one minute, and every bench but `review` had ended by 11:47
-(blocks and wire2 about 45 minutes each, the flow 46). That run still listed `review` last, so its ss and ff
-runs only started at about 11:40 and were still running when this was written (about 35 minutes more at the
-rate seen: a projected 75 minutes in all, inside CI's 120). `review` is listed first since, so that it starts
-with the first benches.
+CI time: `.ci/run` of commit 0002d95 on a clean clone (empty HOME, this machine's 8 cores) ran from 14:25 to
+15:39, 74 minutes, inside CI's 120, ending SIGNOFF OPEN. Set-up and the unit tests took one minute; signoff
+then starts up to eight bench runs at once, the benches of the specification's rows first and the review
+bench last. From the logs' times: blocks and wire2 42 to 47 minutes at each corner, the flow about 50 (on four
+cores), the review bench about 30 at tt and about 25 to 30 at ss and ff, which ended the run. The loop bench's
+12-cycle run of the whole transistor deck at tt took 20 minutes and printed `sim_rate_ms_per_ns` = 15,343 on
+the loaded machine (about 9,300 alone, docs/failures.md). At that rate the 200-cycle main run takes about two
+hours of one core alone and about two and a half beside the other benches, so CI declines it and `make loop`
+runs it (DR-9 in docs/review.md).
 
 ## Plots
 
