@@ -39,8 +39,9 @@ N = 12
 F_OUT = N * F_REF
 MAIN_CYCLES = 200
 RESET_CYCLES = 4          # the wrapper holds reset for its first ckr cycles
-# Largest time step: 2 ps. Above it the whole deck stops with "timestep too small": at 3 ps in CI when the
-# DCO started (cycle 4), at 4 ps and above in the samplers alone at a clock edge (docs/failures.md).
+# Largest time step: 2 ps. Above it the whole deck stops with "timestep too small": at 3 ps in a clean-clone
+# .ci/run as the DCO started (cycle 4), at 4 ps and above in the samplers alone at a clock edge
+# (docs/failures.md).
 MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "2"))
 CYCLES = int(os.environ.get("PIPRA_LOOP_CYCLES", str(MAIN_CYCLES)))   # fewer only while designing
 if CYCLES < MAIN_CYCLES:

@@ -87,8 +87,8 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   the gear method (26 ms a step, slower), reltol 2e-3, bypass, KLU (no gain). Second attempt: a 3 ps
   maximum step. Every step of a 24 ns trial was at the maximum (12,114 steps at 2 ps, 8,101 at 3 ps, 2.7
   Newton iterations a step), so the rate follows the step: 9.3 s of CPU a simulated ns at 2 ps, 6.7 at 3 ps,
-  about 90 minutes for the main run. The trial ran through, but in CI (commit 0c492e2, listed first) the main
-  run stopped at 17.8 ns with "timestep too small", as the DCO started in cycle 4. A profile of a 6 ns run
+  about 90 minutes for the main run. The trial ran through, but in a clean-clone `.ci/run` of commit 0c492e2
+  the main run stopped at 17.8 ns with "timestep too small", as the DCO started in cycle 4. A profile of a 6 ns run
   puts about 80 % of the time in the BSIM-CMG evaluation (the model and its log, pow and exp), so no solver
   setting is left to win. Fix: none within CI's 120 minutes; the main run stays `make loop` (2 ps), and
   known-here's 200 steps a cycle for jitter asks for about this step anyway.
