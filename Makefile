@@ -2,7 +2,7 @@
 #   make signoff   the main job: set-up, then `signoff run signoff/pipra.toml` (every bench at every corner)
 #   make test      set-up, the unit tests, then the sign-off run; fails unless it ends SIGNOFF PASS or OPEN
 #   make logic     the RTL benches alone (Verilator)
-#   make loop      the loop bench's 200-cycle transistor main run at tt (about two hours of one core)
+#   make loop      the loop bench's 200-cycle transistor main run at tt (about three hours of one core)
 #   make plots     the datasheet plots from the last sign-off run's bench output
 SHELL   := /bin/bash
 VENV    := build/venv

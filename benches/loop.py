@@ -176,7 +176,7 @@ def main():
     c = spice.Corner()
     if c.name not in RUN_CORNERS:
         print(f"loop: declined at {c.name}: the transistor loop runs at tt only: at the measured rate one "
-              f"200-cycle main run takes about two hours of one core (README, CI time)", file=sys.stderr)
+              f"200-cycle main run takes about three hours of one core (README, CI time)", file=sys.stderr)
         sys.exit(3)
     cycles = CYCLES if FULL else SMOKE_CYCLES
     t0 = time.time()

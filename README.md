@@ -29,9 +29,12 @@ Every row of the specification (and the project's own rows, in italics), as meas
 blocks, wire2, review, logic and flow benches come from `.ci/run` on a clean clone of commit 0002d95 (on this
 machine, 2026-12-20, started 14:25; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). Power is
 judged at tt only, the TDC step at ss only, the fine LSB at ss only. CI runs the loop bench's 12-cycle run of
-the whole transistor deck and declines the 200-cycle main run (see CI time below); the loop rows' figures
-come from that main run outside CI (`make loop` on commit 0002d95, `build/signoff/pipra.sim.loop/spec/loop/tt`),
-which is not a CI figure. Every row not met in CI is in `signoff/pending` with its reason.
+the whole transistor deck and declines the 200-cycle main run (see CI time below), so the loop rows have no
+figure. Outside CI, `make loop`'s main run at tt (commit 0002d95, `build/signoff/pipra.sim.loop/spec/loop/tt`)
+raised the lock flag at reference cycle 57 and held it through cycle 189, the phase error within -0.75 to
++1.25 TDC steps and the fine code within 32..34 from cycle 57 on; the bench's then 180-minute time-out
+stopped it there, before the 200 cycles that the rows' figures need (about three hours of one core: the
+time-out is 240 minutes since). Every row not met in CI is in `signoff/pending` with its reason.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
@@ -59,7 +62,7 @@ which is not a CI figure. Every row not met in CI is in `signoff/pending` with i
 | Phase margin after gain calibration | `blocks.pm_min_deg` | – | – | – | ≥ 50° | not built: block models, gain calibration |
 | Lock from reset, calibration included | `blocks.lock_us` | – | – | – | ≤ 2 µs | not built: search, calibration, sequencer, models |
 | Adjacent-phase spacing error | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built: spacing bench |
-| Transistor loop locked at tt | `loop.locked` | – | – | – | 1 | not measured in CI: the 200-cycle main run takes about two hours (make loop) |
+| Transistor loop locked at tt | `loop.locked` | – | – | – | 1 | not measured in CI: the 200-cycle main run takes about three hours (`make loop`: lock flag from cycle 57, held through cycle 189, where its time-out stopped it) |
 | Deterministic jitter | `loop.dj_pp_ps` | – | – | – | ≤ 10 ps pk-pk | not measured in CI (as above) |
 | Static phase error | `loop.spe_ps` | – | – | – | ≤ 12 ps | not measured in CI (as above) |
 | Model against transistors, phase step | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built: block models |
@@ -73,7 +76,7 @@ OpenROAD-flow-scripts and the ASAP7 kit in `$PDK_ROOT`; Python packages go into 
     make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
 
 `.ci/run` installs what is missing and calls `make test`. `make loop` runs the loop bench's 200-cycle main run
-at tt (about two hours of one core alone; the bench's time-out is 180 minutes), `make logic` the RTL benches alone, `make plots` the plots below from the
+at tt (about three hours of one core; the bench's time-out is 240 minutes), `make logic` the RTL benches alone, `make plots` the plots below from the
 last sign-off run.
 
 The project needs the `signoff` tool (on PATH): it runs every bench at every corner and judges the
@@ -88,19 +91,19 @@ then starts up to eight bench runs at once, the benches of the specification's r
 bench last. From the logs' times: blocks and wire2 42 to 47 minutes at each corner, the flow about 50 (on four
 cores), the review bench about 30 at tt and about 25 to 30 at ss and ff, which ended the run. The loop bench's
 12-cycle run of the whole transistor deck at tt took 20 minutes and printed `sim_rate_ms_per_ns` = 15,343 on
-the loaded machine (about 9,300 alone, docs/failures.md). At that rate the 200-cycle main run takes about two
-hours of one core alone and about two and a half beside the other benches, so CI declines it and `make loop`
-runs it (DR-9 in docs/review.md).
+the loaded machine (`make loop`'s main run: about 13,000 alone once the DCO runs, docs/failures.md). At that
+rate the 200-cycle main run takes about three hours of one core, past CI's 120 minutes for everything, so CI
+declines it and `make loop` runs it (DR-9 in docs/review.md).
 
 ## Plots
 
 ![DCO tuning at tt](plots/dco_tuning_tt.png)
 
-DCO tuning curves at tt: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks bench
-(`benches/plots.py`; the run is named at the foot of the plot).
+DCO tuning curves at tt: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks bench of
+the clean-clone CI run above (`benches/plots.py`; the run is named at the foot of the plot).
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
-Lock transient of the transistor loop at tt, N = 12, from a 60-cycle design run of the loop bench
-(`PIPRA_LOOP_CYCLES=60`, the same deck and RTL as the main run, started at the tt corner's header): the phase
-error in TDC steps and the fine code each reference cycle. It is not the row's 200-cycle main run.
+Lock transient of the transistor loop at tt, N = 12, from `make loop`'s main run on commit 0002d95, through
+cycle 189 where its time-out stopped it: the phase error in TDC steps and the fine code each reference
+cycle, read from the run's ngspice log. It is not a row's figure (the run did not reach 200 cycles).

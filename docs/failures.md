@@ -78,20 +78,24 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   overrides the synchronous load. Fix: `preset` for the first edge after the release.
 - **Loop deck's operating point failed with the transistor blocks.** Cause: the phase selector's and the
   divider's dynamic nodes and the held ring. Fix: `uic`, the circuit starting from zero as at power-up.
-- **The transistor loop runs at about 10 s of CPU per simulated ns** (708 BSIM-CMG instances; 2 ps steps,
-  2.25 Newton iterations a step, 7.5 ms a load; `.options acct` of an 8 ns run at tt), so the 200-cycle main
-  run (812 ns) needs about two hours of one core, against the plan's 32..56 minutes (DR-9 assumed 4..7 ms a
-  time point for 1,100..1,300 instances: a fifth of the measured cost an instance). Tried: a maximum step of
+- **The transistor loop runs at about 13 s of CPU per simulated ns once the DCO runs** (708 BSIM-CMG
+  instances, 2 ps steps), so the 200-cycle main run (820 ns) needs about three hours of one core, against the
+  plan's 32..56 minutes (DR-9 assumed 4..7 ms a time point for 1,100..1,300 instances). Measured: `make loop`'s
+  main run at tt used 5,278 s of CPU for its first 407 ns; CI's 12-cycle run 1,043 s for 68 ns (15.3 s/ns on
+  the loaded machine). A profile of a 6 ns run puts about 80 % of the time in the BSIM-CMG evaluation (the
+  model and its log, pow and exp), so no solver setting is left to win. Tried first: a maximum step of
   2.5..5 ps (stops with "timestep too small" at the first reference edge, in the samplers' regeneration;
   with forced small steps around the reference edges it runs but rejects so many steps that it is no faster),
   the gear method (26 ms a step, slower), reltol 2e-3, bypass, KLU (no gain). Second attempt: a 3 ps
   maximum step. Every step of a 24 ns trial was at the maximum (12,114 steps at 2 ps, 8,101 at 3 ps, 2.7
-  Newton iterations a step), so the rate follows the step: 9.3 s of CPU a simulated ns at 2 ps, 6.7 at 3 ps,
-  about 90 minutes for the main run. The trial ran through, but in a clean-clone `.ci/run` of commit 0c492e2
-  the main run stopped at 17.8 ns with "timestep too small", as the DCO started in cycle 4. A profile of a 6 ns run
-  puts about 80 % of the time in the BSIM-CMG evaluation (the model and its log, pow and exp), so no solver
-  setting is left to win. Fix: none within CI's 120 minutes; the main run stays `make loop` (2 ps), and
-  known-here's 200 steps a cycle for jitter asks for about this step anyway.
+  Newton iterations a step), so the rate follows the step: 9.3 s of CPU a simulated ns at 2 ps, 6.7 at 3 ps.
+  That trial ran mostly before the DCO starts (cycle 4, 17 ns), so it read the rate low: scaled to the main
+  run's, 3 ps would still take about two hours. The trial ran through, but in a clean-clone `.ci/run` of
+  commit 0c492e2 the main run stopped at 17.8 ns with "timestep too small", as the DCO started. Fix: none
+  within CI's 120 minutes; the main run stays `make loop` (2 ps), and known-here's 200 steps a cycle for
+  jitter ask for about this step anyway. `make loop` itself then stopped at its 180-minute time-out in
+  cycle 189 of 205 (758 ns simulated, after the lock flag had held from cycle 57): the time-out is 240
+  minutes now.
 - **The samplers stopped every run at a 4 ps maximum step and above with "timestep too small".** Symptom: at 4, 5,
   6 and 8 ps the sampler alone (d high) stops about 12 ps into a clock edge, with the step cut to 1e-23 s,
   at every clock offset tried; at 3 ps it runs at all of them. Cause: a precharged node over a clocked

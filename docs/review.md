@@ -16,7 +16,7 @@ and why. A test named here can fail; where only part of a finding is tested, the
 | DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep at N = 12, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero; the loop bench prints `spe_ps` at the pins in its main run | tt 0.7 ps, ff 5.4 ps, ss 14.1 ps (limit 7): open at ss; N = 10 and 14 not yet |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt | partly: the model sweep across one fine LSB at ss is not yet (no block models) |
 | DR-8 NO_REF in the stopped domain | not yet: `apb` and `seq` are not built | open |
-| DR-9 loop bench length and CI time | the loop bench prints `sim_rate_ms_per_ns` in every run (CI runs 12 cycles of the whole deck) and, in its 200-cycle main run (`make loop`), `lock_cycle`; the README gives CI's measured wall time | open: the measured rate (9.3 s of CPU a simulated ns at tt and 2 ps steps: 2.7 Newton iterations a step, about 10 µs a BSIM-CMG evaluation, so about 28 µs an instance a time point against the plan's 4.5) puts the 200-cycle main run at about two hours of one core, past CI's 120 minutes, so CI does not run it. A 3 ps step (about 90 minutes) stopped in CI as the DCO started, and 200 steps a cycle for jitter ask for about 2 ps anyway; fitting CI would take half the 708 instances. See docs/failures.md |
+| DR-9 loop bench length and CI time | the loop bench prints `sim_rate_ms_per_ns` in every run (CI runs 12 cycles of the whole deck) and, in its 200-cycle main run (`make loop`), `lock_cycle`; the README gives CI's measured wall time | open: the measured rate (about 13 s of CPU a simulated ns at tt once the DCO runs: 26 ms a 2 ps step, about 37 µs an instance a time point against the plan's 3 to 6) puts the 200-cycle main run at about three hours of one core, past CI's 120 minutes, so CI does not run it. A 3 ps step (still about two hours) stopped in a clean-clone CI run as the DCO started, and 200 steps a cycle for jitter ask for about 2 ps anyway; fitting CI would take well under half the 708 instances. See docs/failures.md |
 | DR-10 spacing budget | not yet: the spacing bench (20 seeds of DELVTRAND) is not built; the dcell and tapbuf devices that set each edge were sized with 16 fins for it | open |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
