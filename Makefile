@@ -3,7 +3,7 @@
 #   make test      set-up, the unit tests, then the sign-off run; fails unless it ends SIGNOFF PASS or OPEN
 #   make logic     the RTL benches alone (Verilator)
 #   make loop      the loop bench's 200-cycle transistor main run at tt (about three hours of one core)
-#   make plots     the datasheet plots from the last sign-off run's bench output
+#   make plots     the datasheet plots: DCO tuning from the last sign-off run, the lock transient from make loop
 SHELL   := /bin/bash
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -37,7 +37,7 @@ test: unit signoff
 	@cat signoff/pending
 
 plots: setup
-	$(PY) benches/plots.py build/signoff/pipra
+	$(PY) benches/plots.py build/signoff/pipra build/signoff/pipra.sim.loop/spec/loop/tt
 
 clean:
 	rm -rf build

@@ -76,8 +76,9 @@ OpenROAD-flow-scripts and the ASAP7 kit in `$PDK_ROOT`; Python packages go into 
     make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
 
 `.ci/run` installs what is missing and calls `make test`. `make loop` runs the loop bench's 200-cycle main run
-at tt (about three hours of one core; the bench's time-out is 240 minutes), `make logic` the RTL benches alone, `make plots` the plots below from the
-last sign-off run.
+at tt (about three hours of one core; the bench's time-out is 240 minutes), `make logic` the RTL benches
+alone, `make plots` the plots below (the tuning curves from the last sign-off run, the lock transient from
+the last `make loop`).
 
 The project needs the `signoff` tool (on PATH): it runs every bench at every corner and judges the
 specification's locked limits (`signoff/pipra.limits.toml`, an exact copy of the shared lock) and the

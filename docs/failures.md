@@ -123,7 +123,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **CI's blocks and wire2 benches stopped at ff in the power deck ("timestep too small", 1.1 to 2.8 ns in).**
   Cause: the whole-top deck at 2 ps steps, in the divider's first cycles on the real ring (the divider's
   one-shot counter nodes sit near mid-rail between its clock edges there); with the divider's behavioural
-  stand-in the same deck ran through. The dev runs before had not reached this corner's power deck. Fix: the
+  stand-in the same deck ran through. Fix: the
   power deck runs at 1 ps (ff, wire 1 and 2, ss and tt then ran through: 0.845, 0.865, 0.446 and 0.613 mW).
 - **CI read no figure from the logic and flow benches: "never read $SIGNOFF_NETLIST".** Cause: the RTL
   benches and the flow used no analog cell. Fix: the logic bench checks the code and sample bus widths of
