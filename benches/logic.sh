@@ -51,15 +51,21 @@ else
     incomplete=1
 fi
 
-# 2b. Interface: the code and sample buses of pipra_core against the analog cells that sign-off hands the
-# bench ($SIGNOFF_NETLIST): coarse and fine as wide as dload's c and f code inputs, tdc as wide as the
-# TDC's thermometer outputs. A missing netlist or cell fails.
-if [ -z "${SIGNOFF_NETLIST:-}" ] || [ ! -r "${SIGNOFF_NETLIST:-}" ]; then
-    result FAIL "interface: no analog netlist (SIGNOFF_NETLIST; run under signoff)"
+# 2b. Interface: the code and sample buses of pipra_core against the analog cells: the netlist that sign-off
+# hands the bench ($SIGNOFF_NETLIST), or outside sign-off (make logic) the cells in analog/: coarse and fine
+# as wide as dload's c and f code inputs, tdc as wide as the TDC's thermometer outputs. A missing netlist
+# or cell fails.
+if [ -n "${SIGNOFF_NETLIST:-}" ]; then
+    netlists="$SIGNOFF_NETLIST"
+else
+    netlists="$root/analog/dload.sp $root/analog/tdc.sp"
+fi
+if ! cat $netlists >/dev/null 2>&1; then
+    result FAIL "interface: analog netlist not readable ($netlists)"
     incomplete=1
-elif out=$(python3 - "$SIGNOFF_NETLIST" "$rtl/pipra_core.sv" <<'PY'
+elif out=$(python3 - "$rtl/pipra_core.sv" $netlists <<'PY'
 import re, sys
-net, sv = open(sys.argv[1]).read(), open(sys.argv[2]).read()
+sv, net = open(sys.argv[1]).read(), "".join(open(f).read() for f in sys.argv[2:])
 def ports(cell):
     m = re.search(r"(?im)^\.subckt\s+%s\s+(.*(?:\n\+.*)*)" % cell, net)
     if not m:

@@ -21,8 +21,9 @@
 //   u        unsigned Q6.10 (u_out, registered, for the benches): Kp*e has 11 fractional bits, the sum
 //            is truncated to 10 before the sigma-delta (resolution KDCO/1024, about 2 kHz)
 //   u_preset unsigned Q6.8
-// Control: preset loads acc with u_preset (and clears e[n-1], so that the integrator restarts from no
-// history); freeze holds acc (the proportional path still acts); preset wins over freeze.
+// Control: preset loads acc with u_preset and sets u = u_preset (no proportional term: the error seen while
+// presetting, e.g. before the DCO runs, must not move the code), and clears e[n-1], so that the integrator
+// restarts from no history; freeze holds acc (the proportional path still acts); preset wins over freeze.
 // Reset: acc at mid-range 32.0, fine 32.
 module lf (
     input  logic               clk,       // ckr
@@ -67,7 +68,7 @@ module lf (
     logic signed [35:0] u_sat;                              // in [0, TOP]; bits below Q.10 are dropped
     /* verilator lint_on UNUSEDSIGNAL */
     assign pprod = $signed({1'b0, kp}) * e;
-    assign u_sum = acc_next + (36'(pprod) <<< (AF - 11));
+    assign u_sum = preset ? acc_next : acc_next + (36'(pprod) <<< (AF - 11));
     always_comb begin
         if (u_sum < 0)        u_sat = '0;
         else if (u_sum > TOP) u_sat = TOP;

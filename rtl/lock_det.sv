@@ -1,6 +1,6 @@
 // lock_det: lock and loss-of-lock flags (first cut).
 //
-//   locked : set at the ckr edge that sees the 32nd consecutive good cycle, good = |e| <= 2 TDC steps
+//   locked : set at the ckr edge that sees the 16th consecutive good cycle (architecture: 16 cycles), good = |e| <= 2 TDC steps
 //            and a valid sector. Between 2 steps and ntap the flag holds (hysteresis).
 //   lol    : while locked, set at the edge that sees the 4th consecutive bad cycle (|e| > ntap, or an
 //            invalid sector pattern), or the 4th consecutive cycle with the fine code register at 0 or
@@ -9,7 +9,7 @@
 //
 // PENDING (not in this cut, DR-3): the one-shot frequency check that fb and ref agree within one DCO
 // period, so that the loop cannot report a lock at N - 1 or N + 1. This module has no fb input yet and
-// does not claim that check; locked here means "phase error small for 32 cycles" only.
+// does not claim that check; locked here means "phase error small for 16 cycles" only.
 module lock_det (
     input  logic               clk,      // ckr
     input  logic               rst_n,
@@ -28,7 +28,7 @@ module lock_det (
     assign bad    = sec_err || (mag > {4'd0, ntap});
     assign pinned = (fine == 6'd0) || (fine == 6'd63);
 
-    logic [4:0] n_good;                  // 0 .. 31
+    logic [3:0] n_good;                  // 0 .. 15
     logic [1:0] n_bad, n_pin;            // 0 .. 3
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -42,8 +42,8 @@ module lock_det (
             n_bad <= '0;
             n_pin <= '0;
             if (!good)                    n_good <= '0;
-            else if (n_good == 5'd31)     locked <= 1'b1;
-            else                          n_good <= n_good + 5'd1;
+            else if (n_good == 4'd15)     locked <= 1'b1;
+            else                          n_good <= n_good + 4'd1;
         end else if (locked) begin
             n_good <= '0;
             n_bad  <= bad    ? n_bad + 2'd1 : 2'd0;

@@ -38,7 +38,7 @@ module tb_lf;
                                     input bit pre, input real upre);
         if (pre)       acc_r = upre;
         else if (!frz) acc_r = clamp(acc_r + kiv * (ev + ep_r) / 2.0);
-        u_r  = clamp(acc_r + kpv * ev);
+        u_r  = pre ? acc_r : clamp(acc_r + kpv * ev);
         ep_r = pre ? 0.0 : ev;
         return 1'b1;
     endfunction
@@ -161,6 +161,22 @@ module tb_lf;
         mean = real'(sum) / 1024.0;
         check(mean - (17.0 + 5.0 / 1024.0) <= 1.0 / 1024.0 && (17.0 + 5.0 / 1024.0) - mean <= 1.0 / 1024.0,
               $sformatf("sigma-delta: u = 17 + 5/1024, mean fine over 1024 cycles = %.6f", mean));
+
+        // 7. While preset, the code is the preset whatever e is (an error read before the DCO runs must not
+        // move it); the cycle after, the proportional path acts again.
+        kp = 12'd256;
+        u_preset = 14'(int'(25.5 * 256.0));
+        preset = 1'b1;
+        cycle(11.5, m);
+        check(m && u_out == 16'(int'(25.5 * 1024.0)),
+              $sformatf("preset with e = 11.5: u = 25.5 (u %.4f)", real'(u_out) / 1024.0));
+        cycle(-7.0, m);
+        check(m && u_out == 16'(int'(25.5 * 1024.0)),
+              $sformatf("preset held with e = -7: u = 25.5 (u %.4f)", real'(u_out) / 1024.0));
+        preset = 1'b0;
+        cycle(1.0, m);
+        check(m, $sformatf("after the preset, u follows acc + Kp*e again (u %.4f, reference %.4f)",
+                           real'(u_out) / 1024.0, u_r));
 
         $display("DONE checks = %0d", checks);
         $finish;

@@ -1,4 +1,4 @@
-// Bench of lock_det: lock after exactly 32 good cycles and not after 31; lol after 4 bad cycles and not
+// Bench of lock_det: lock after exactly 16 good cycles and not after 15; lol after 4 bad cycles and not
 // after 3; the pinned fine code; hysteresis; stickiness; nothing counts towards lol before lock.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
@@ -43,36 +43,36 @@ module tb_lock_det;
 
     task automatic lock_up();
         reset();
-        run(32, 0.5);
+        run(16, 0.5);
     endtask
 
     initial begin
         reset();
         check(!locked && !lol, "reset: not locked, no lol");
 
-        // 1. Exactly 32 good cycles; the bounds +-2.0 count as good.
-        run(31, 2.0);
-        check(!locked, "31 good cycles (|e| = 2.0): not locked");
+        // 1. Exactly 16 good cycles; the bounds +-2.0 count as good.
+        run(15, 2.0);
+        check(!locked, "15 good cycles (|e| = 2.0): not locked");
         run(1, -2.0);
-        check(locked && !lol, "32nd good cycle: locked");
+        check(locked && !lol, "16th good cycle: locked");
 
-        // 2. A bad cycle restarts the count: 31 good, 1 at 2.125, 31 good -> not locked, 1 more -> locked.
+        // 2. A bad cycle restarts the count: 15 good, 1 at 2.125, 15 good -> not locked, 1 more -> locked.
         reset();
-        run(31, -1.5);
+        run(15, -1.5);
         run(1, 2.125);
-        run(31, 0.5);
-        check(!locked, "31 good, one at |e| = 2.125, 31 good: not locked");
+        run(15, 0.5);
+        check(!locked, "15 good, one at |e| = 2.125, 15 good: not locked");
         run(1, 0.5);
-        check(locked, "... and the 32nd good after it: locked");
+        check(locked, "... and the 16th good after it: locked");
 
         // 3. An invalid sector restarts the count too.
         reset();
-        run(20, 0.5);
+        run(12, 0.5);
         run(1, 0.5, 6'd32, 1'b1);
-        run(31, 0.5);
-        check(!locked, "invalid sector after 20 good, then 31 good: not locked");
+        run(15, 0.5);
+        check(!locked, "invalid sector after 12 good, then 15 good: not locked");
         run(1, 0.5);
-        check(locked, "... and the 32nd good after it: locked");
+        check(locked, "... and the 16th good after it: locked");
 
         // 4. Hysteresis: 2 < |e| <= ntap keeps the lock and does not count as bad.
         lock_up();

@@ -124,7 +124,7 @@ module tb_pipra_core;
         $display("%s: lead_max_last100 = %.3f", name, max_l);
         $display("%s: lead_mean_last100 = %.3f", name, mean_l);
         $display("%s: fine_mean_last100 = %.3f", name, mean_f);
-        check(lock_cycle >= 31 && lock_cycle < 150 && locked_hist[n_cycles - 1] && !lol_hist[n_cycles - 1],
+        check(lock_cycle >= 15 && lock_cycle < 150 && locked_hist[n_cycles - 1] && !lol_hist[n_cycles - 1],
               $sformatf("%s: locks from %.1f steps and %.2f LSB off within 150 cycles (cycle %0d), no lol",
                         name, lead0, c0 - u0, lock_cycle));
         check(max_e <= 2.0 && max_l <= 2.0,
