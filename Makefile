@@ -2,8 +2,10 @@
 #   make signoff   the main job: set-up, then `signoff run signoff/pipra.toml` (every bench at every corner)
 #   make test      set-up, the unit tests, then the sign-off run; fails unless it ends SIGNOFF PASS or OPEN
 #   make logic     the RTL benches alone (Verilator)
-#   make loop      the loop bench's 200-cycle transistor main run at tt (about three hours of one core)
-#   make plots     the datasheet plots: DCO tuning from the last sign-off run, the lock transient from make loop
+#   make setup     the Python packages into build/venv (the other targets do it first)
+#   make unit      the unit tests alone (pytest, a minute)
+#   make loop      the loop bench at one corner, as sign-off runs it (CORNER=tt by default; about an hour)
+#   make plots     the datasheet plots: DCO tuning and lock transients from the last sign-off run
 SHELL   := /bin/bash
 VENV    := build/venv
 PY      := $(VENV)/bin/python
@@ -29,8 +31,9 @@ unit: setup
 logic: setup
 	bash benches/logic.sh
 
+CORNER ?= tt
 loop: setup
-	PIPRA_LOOP_FULL=1 signoff sim signoff/pipra.toml loop --corner tt 2>&1 | tee build/loop.log
+	signoff sim signoff/pipra.toml loop --corner $(CORNER) 2>&1 | tee build/loop.log
 
 test: unit signoff
 	@echo "---- signoff/pending: what is not met or not built yet"

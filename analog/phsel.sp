@@ -1,148 +1,139 @@
-* phsel: phase selector (parent). The reference edge samples the eight pin-referred taps; a domino OR
-* selects the next tap to rise and passes exactly one start and one stop edge per reference cycle.
-* After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2 (phase selector with matched
-* delays: every path waits in a delay element until the select has settled).
-*   ref      the reference after refbuf;  p0..p7  the taps after tapbuf and a refbuf replica
-*   ref_sd = ref + delta (two inverters, about 3 TDC steps) clocks the eight samplers: sec_j = p_j
-*            high at ref_sd, held until the next reference rising edge
-*   selection: k = the last tap risen, the stack of tap k+1 is enabled. The ring is pseudo-differential
-*            (p_(j+4) = NOT p_j), so "sec_(j-1) = 1" is read as "sec_(j+3) = 0": each enable is a PMOS
-*            gated directly by a sampler output, no inverters. Where the two samplers disagree at a
-*            boundary both neighbouring stacks are enabled and the earlier tap wins (never none, as
-*            long as a rising tap is read high no earlier than its falling partner is read low: the
-*            sampler threshold sits above mid-rail, which gives that order).
-*   stop:    p-domino node x, predischarged by a pulse pc at ref rising that lasts until the select
-*            has settled; eight 3-PMOS stacks (tap delayed and inverted, sec_(j+3), sec_j) under a
-*            shared header. x can only rise once a cycle: one stop edge, held until the next pc (DR-5).
-*   start:   ref_sd through a replica of the tap path (same inverter and load, same stack, same output
-*            inverters); falls when ref falls. stop - start = t(tap k+1) - t(ref_sd), in [0, T/8).
-*   cal:     port present, NOT implemented (cal = 0 behaviour only; the device budget is spent).
+* phsel: phase selector (parent). 128 FinFETs: 4 samplers of 17 and 60 of its own.
+* The reference edge samples the eight pin-referred taps; an n-domino passes the first enabled tap edge
+* as the stop, and a replica of that path passes the reference as the start: exactly one start and one
+* stop edge per reference cycle. After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2
+* (phase selector with matched delays: every path waits in a delay element until the select has settled).
+* Inputs (all inverted, from one-stage refbufs; every input carries 6 fins of gate and 1 fF of wire):
+*   ref       NOT reference (falls when the reference rises)
+*   p0..p7    NOT tap j (p_j falls when tap j rises); the ring is pseudo-differential: p_(j+4) = NOT p_j
+* Reference chain: ra = NOT ref (3+3 fins: the 6 fins a tap input carries), then
+*   rb = NOT ra, a copy of refbuf with a tap input's load (the replica's tap-delay inverter, 1 fF of
+*        wire and Cdm standing in for a sampler input's gate), so the start replica sees a tap path's
+*        edge at every corner;
+*   ck = ra through a 2-fin and an 8-fin inverter: clocks the four samplers, delta after the reference
+*        (28 ps at tt, 38 at ss); with a 12-fin driver the ff sweep stopped at 3 ps in its first cycle.
+* Samplers: sampler j compares p_(j+4) (d, high when tap j is high) with p_j (db): sec_j = q, sec_(j+4) =
+*   qb, so the eight sector bits are always consistent (four high, four low). Held until the next ck.
+* Select and stop: stack j (n-domino) conducts when tap j was low at the sample (gate sec_(j+4)) and tap j
+*   has risen since (tb_j, tap j through a 1-fin inverter and the delay capacitor: D_m). Of the four
+*   enabled taps the first to rise is tap k+1, the one after the last tap risen: the first stack to
+*   conduct pulls x down, stop rises and stays high until the next precharge (x can fall once a cycle).
+*   pcb (NAND of ra and y): low from the reference edge until y falls, y = ck through a 1-fin inverter
+*   into 1 fF. While pcb is low x is precharged and the footer is off, so the enables may change; it ends
+*   after the samplers' clock-to-q and before D_m after ck, the earliest a tap can reach a stack.
+* Start: rb through a replica of one tap path (same inverter and delay capacitor, the same two-device
+*   stack with its enable at vdd, a footer copy at vdd, the same keeper and output inverter); xs is reset
+*   by ra while the reference is low. stop - start = t(tap k+1) - t(ref) - (ra + rb delays) at the pins,
+*   plus whatever the two paths do not match (measured: the slower tap-pin edge through refbuf, x/xs).
+* cal: port present, NOT implemented (cal = 0 behaviour only).
 .subckt phsel vdd vss ref p0 p1 p2 p3 p4 p5 p6 p7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + start stop
-
-* reference path. ref sees the same load as each tap (sampler input 8 fins + tap inverter 2 fins):
-* Ni1 (3+3 fins) plus a 4-fin dummy gate. Ni1 -> Ni2 (8+8 fins) drives the eight sampler clocks.
-Nr1p rb  ref vdd vdd pmos_lvt nfin=3
-Nr1n rb  ref vss vss nmos_lvt nfin=3
-Nrdm vss ref vss vss nmos_lvt nfin=4
-Nr2p rsd rb  vdd vdd pmos_lvt nfin=8
-Nr2n rsd rb  vss vss nmos_lvt nfin=8
-* samplers at ref_sd
-Xs0 vdd vss rsd p0 sec0 sampler
-Xs1 vdd vss rsd p1 sec1 sampler
-Xs2 vdd vss rsd p2 sec2 sampler
-Xs3 vdd vss rsd p3 sec3 sampler
-Xs4 vdd vss rsd p4 sec4 sampler
-Xs5 vdd vss rsd p5 sec5 sampler
-Xs6 vdd vss rsd p6 sec6 sampler
-Xs7 vdd vss rsd p7 sec7 sampler
-
-* tap delay D_m: one 1-fin inverter into 6f*kc per tap. It must outlast the select (delta + sampler
-* clk-to-q) so that the enable is settled before any tap edge reaches the stacks.
+* reference chain
+NAp ra  ref vdd vdd pmos_lvt nfin=3
+NAn ra  ref vss vss nmos_lvt nfin=3
+NBp rb  ra  vdd vdd pmos_lvt nfin=3
+NBn rb  ra  vss vss nmos_lvt nfin=3
+NC1p rc ra  vdd vdd pmos_lvt nfin=2
+NC1n rc ra  vss vss nmos_lvt nfin=2
+NC2p ck rc  vdd vdd pmos_lvt nfin=8
+NC2n ck rc  vss vss nmos_lvt nfin=8
+* rb: a tap input's load; Cdm stands in for a sampler's 4-fin input gate (0.2 fF: an estimate, not fitted)
+Cdm rb  vss {0.2f*kc}
+Cwrb rb vss {1f*kc*wire}
+* samplers at ck: d = NOT tap (j+4) input = high when tap j is high, db = tap j's input
+Xs0 vdd vss ck p4 p0 sec0 sec4 sampler
+Xs1 vdd vss ck p5 p1 sec1 sec5 sampler
+Xs2 vdd vss ck p6 p2 sec2 sec6 sampler
+Xs3 vdd vss ck p7 p3 sec3 sec7 sampler
+* tap delay D_m: tb_j = NOT p_j, a 1-fin inverter into 3 fF*kc (about 37 ps at tt, 62 at ss); D_m must
+* outlast the precharge window after ck (samplers' clock-to-q plus margin) at every corner
 Ntp0 tb0 p0 vdd vdd pmos_lvt nfin=1
 Ntn0 tb0 p0 vss vss nmos_lvt nfin=1
-Ct0  tb0 vss {6f*kc}
+Ct0  tb0 vss {3f*kc}
 Ntp1 tb1 p1 vdd vdd pmos_lvt nfin=1
 Ntn1 tb1 p1 vss vss nmos_lvt nfin=1
-Ct1  tb1 vss {6f*kc}
+Ct1  tb1 vss {3f*kc}
 Ntp2 tb2 p2 vdd vdd pmos_lvt nfin=1
 Ntn2 tb2 p2 vss vss nmos_lvt nfin=1
-Ct2  tb2 vss {6f*kc}
+Ct2  tb2 vss {3f*kc}
 Ntp3 tb3 p3 vdd vdd pmos_lvt nfin=1
 Ntn3 tb3 p3 vss vss nmos_lvt nfin=1
-Ct3  tb3 vss {6f*kc}
+Ct3  tb3 vss {3f*kc}
 Ntp4 tb4 p4 vdd vdd pmos_lvt nfin=1
 Ntn4 tb4 p4 vss vss nmos_lvt nfin=1
-Ct4  tb4 vss {6f*kc}
+Ct4  tb4 vss {3f*kc}
 Ntp5 tb5 p5 vdd vdd pmos_lvt nfin=1
 Ntn5 tb5 p5 vss vss nmos_lvt nfin=1
-Ct5  tb5 vss {6f*kc}
+Ct5  tb5 vss {3f*kc}
 Ntp6 tb6 p6 vdd vdd pmos_lvt nfin=1
 Ntn6 tb6 p6 vss vss nmos_lvt nfin=1
-Ct6  tb6 vss {6f*kc}
+Ct6  tb6 vss {3f*kc}
 Ntp7 tb7 p7 vdd vdd pmos_lvt nfin=1
 Ntn7 tb7 p7 vss vss nmos_lvt nfin=1
-Ct7  tb7 vss {6f*kc}
-
-* precharge pulse pc: high from ref rising (rb falls) until z rises, delta + the sampler's clk-to-q
-* plus margin after ref_sd, and before the earliest delayed tap edge can open a stack
-Nyp y   rsd vdd vdd pmos_lvt nfin=1
-Nyn y   rsd vss vss nmos_lvt nfin=1
-Cy  y   vss {1.2f*kc}
-Nzp z   y   vdd vdd pmos_lvt nfin=1
-Nzn z   y   vss vss nmos_lvt nfin=1
-Npc1 pcm rb  vdd vdd pmos_lvt nfin=2
-Npc2 pc  z   pcm vdd pmos_lvt nfin=2
-Npc3 pc  rb  vss vss nmos_lvt nfin=1
-Npc4 pc  z   vss vss nmos_lvt nfin=1
-* domino: header (8 fins, off during pc), predischarge (4 fins), eight stacks of 3-fin PMOS
-Nhd  h   pc  vdd vdd pmos_lvt nfin=8
-Npd  x   pc  vss vss nmos_lvt nfin=4
-Nk0a n10 tb0 h   vdd pmos_lvt nfin=3
-Nk0b n20 sec3 n10 vdd pmos_lvt nfin=3
-Nk0c x   sec0 n20 vdd pmos_lvt nfin=3
-Nk1a n11 tb1 h   vdd pmos_lvt nfin=3
-Nk1b n21 sec4 n11 vdd pmos_lvt nfin=3
-Nk1c x   sec1 n21 vdd pmos_lvt nfin=3
-Nk2a n12 tb2 h   vdd pmos_lvt nfin=3
-Nk2b n22 sec5 n12 vdd pmos_lvt nfin=3
-Nk2c x   sec2 n22 vdd pmos_lvt nfin=3
-Nk3a n13 tb3 h   vdd pmos_lvt nfin=3
-Nk3b n23 sec6 n13 vdd pmos_lvt nfin=3
-Nk3c x   sec3 n23 vdd pmos_lvt nfin=3
-Nk4a n14 tb4 h   vdd pmos_lvt nfin=3
-Nk4b n24 sec7 n14 vdd pmos_lvt nfin=3
-Nk4c x   sec4 n24 vdd pmos_lvt nfin=3
-Nk5a n15 tb5 h   vdd pmos_lvt nfin=3
-Nk5b n25 sec0 n15 vdd pmos_lvt nfin=3
-Nk5c x   sec5 n25 vdd pmos_lvt nfin=3
-Nk6a n16 tb6 h   vdd pmos_lvt nfin=3
-Nk6b n26 sec1 n16 vdd pmos_lvt nfin=3
-Nk6c x   sec6 n26 vdd pmos_lvt nfin=3
-Nk7a n17 tb7 h   vdd pmos_lvt nfin=3
-Nk7b n27 sec2 n17 vdd pmos_lvt nfin=3
-Nk7c x   sec7 n27 vdd pmos_lvt nfin=3
-* keeper (holds x high for the rest of the cycle), output inverters
-Nkp  x   xb  vdd vdd pmos_lvt nfin=1
-Nxp  xb  x   vdd vdd pmos_lvt nfin=1
-Nxn  xb  x   vss vss nmos_lvt nfin=1
-Nop  stop xb vdd vdd pmos_lvt nfin=4
-Non  stop xb vss vss nmos_lvt nfin=4
-* start: replica of one tap path from ref_sd (same inverter; its load 4.9f*kc, less than a tap's,
-* because ref_sd's edge is slower than a tap's (8 sampler clocks); header and stack with the enables
-* tied on, same output inverters); xs is pulled low while ref is low (rb high), so it does not fight the stack, 0.3f*kc stands in for
-* the seven idle stacks and the keeper on x
-Nsip rtb rsd vdd vdd pmos_lvt nfin=1
-Nsin rtb rsd vss vss nmos_lvt nfin=1
-Csi  rtb vss {4.9f*kc}
-Nsh  hs  vss vdd vdd pmos_lvt nfin=8
-Nsa  s1  rtb hs  vdd pmos_lvt nfin=3
-Nsb  s2  vss s1  vdd pmos_lvt nfin=3
-Nsc  xs  vss s2  vdd pmos_lvt nfin=3
-Nspd xs  rb  vss vss nmos_lvt nfin=4
-Cxs  xs  vss {0.3f*kc}
-Nxsp xsb xs  vdd vdd pmos_lvt nfin=1
-Nxsn xsb xs  vss vss nmos_lvt nfin=1
-* stands in for the keeper gate that xb carries
-Cxsb xsb vss {0.2f*kc}
-Nstp start xsb vdd vdd pmos_lvt nfin=4
-Nstn start xsb vss vss nmos_lvt nfin=4
+Ct7  tb7 vss {3f*kc}
+* precharge window: y = NOT ck (1 fin into 1 fF*kc), pcb = NAND(ra, y): low from the reference edge until
+* y falls (measured: 22 to 62 ps after the reference at tt, 29 to 87 at ss), after the samplers' clock-to-q
+Nyp y   ck  vdd vdd pmos_lvt nfin=1
+Nyn y   ck  vss vss nmos_lvt nfin=1
+Cy  y   vss {1f*kc}
+Npa pcb ra  vdd vdd pmos_lvt nfin=1
+Npy pcb y   vdd vdd pmos_lvt nfin=1
+Nna pcb ra  m   vss nmos_lvt nfin=2
+Nny m   y   vss vss nmos_lvt nfin=2
+* n-domino: precharge 2 fins (x must reach vdd within the window), footer 8 fins (shared; one stack
+* conducts at a time), stacks of two 2-fin NMOS: enable (sampler output) on top, tap below
+Npre x  pcb vdd vdd pmos_lvt nfin=2
+Nft  f  pcb vss vss nmos_lvt nfin=8
+Ne0 x sec4 n0 vss nmos_lvt nfin=2
+Ns0 n0 tb0 f vss nmos_lvt nfin=2
+Ne1 x sec5 n1 vss nmos_lvt nfin=2
+Ns1 n1 tb1 f vss nmos_lvt nfin=2
+Ne2 x sec6 n2 vss nmos_lvt nfin=2
+Ns2 n2 tb2 f vss nmos_lvt nfin=2
+Ne3 x sec7 n3 vss nmos_lvt nfin=2
+Ns3 n3 tb3 f vss nmos_lvt nfin=2
+Ne4 x sec0 n4 vss nmos_lvt nfin=2
+Ns4 n4 tb4 f vss nmos_lvt nfin=2
+Ne5 x sec1 n5 vss nmos_lvt nfin=2
+Ns5 n5 tb5 f vss nmos_lvt nfin=2
+Ne6 x sec2 n6 vss nmos_lvt nfin=2
+Ns6 n6 tb6 f vss nmos_lvt nfin=2
+Ne7 x sec3 n7 vss nmos_lvt nfin=2
+Ns7 n7 tb7 f vss nmos_lvt nfin=2
+* keeper (1 fin: holds x high between precharge and the first stack; x low is refreshed by the enabled
+* stacks every half tap period) and the stop inverter (6 fins: drives the TDC's stop input)
+Nkp x stop vdd vdd pmos_lvt nfin=1
+Nop stop x vdd vdd pmos_lvt nfin=6
+Non stop x vss vss nmos_lvt nfin=6
+* start replica: rb -> the tap inverter and its capacitor -> stack (enable at vdd) -> footer copy at vdd
+* -> xs with the keeper and the stop inverter; Cxs (0.3 fF, an estimate) stands in for the seven idle
+* stacks and the precharge device on x; xs is reset through a 1-fin PMOS by ra while the reference is low
+Nrtp rtb rb vdd vdd pmos_lvt nfin=1
+Nrtn rtb rb vss vss nmos_lvt nfin=1
+Crt  rtb vss {3f*kc}
+Nse xs vdd ns vss nmos_lvt nfin=2
+Nss ns rtb fs vss nmos_lvt nfin=2
+Nsf fs vdd vss vss nmos_lvt nfin=8
+Nsu xs ra  vdd vdd pmos_lvt nfin=1
+Nsk xs start vdd vdd pmos_lvt nfin=1
+Cxs xs vss {0.3f*kc}
+Nstp start xs vdd vdd pmos_lvt nfin=6
+Nstn start xs vss vss nmos_lvt nfin=6
+* Cst (1 fF, an estimate) stands in for the difference between the TDC's stop input and its start input
+Cst start vss {1f*kc}
 * wire: local nets 0.15 fF, output nets (start, stop) 1 fF; the sec nets carry theirs in the samplers
-Cw_rb rb vss {0.15f*kc*wire}
-Cw_rsd rsd vss {0.15f*kc*wire}
+Cw_ra ra vss {0.15f*kc*wire}
+Cw_rc rc vss {0.15f*kc*wire}
+Cw_ck ck vss {0.15f*kc*wire}
 Cw_y y vss {0.15f*kc*wire}
-Cw_z z vss {0.15f*kc*wire}
-Cw_pcm pcm vss {0.15f*kc*wire}
-Cw_pc pc vss {0.15f*kc*wire}
-Cw_h h vss {0.15f*kc*wire}
+Cw_pcb pcb vss {0.15f*kc*wire}
+Cw_m m vss {0.15f*kc*wire}
 Cw_x x vss {0.15f*kc*wire}
-Cw_xb xb vss {0.15f*kc*wire}
-Cw_rtb rtb vss {0.15f*kc*wire}
-Cw_hs hs vss {0.15f*kc*wire}
-Cw_s1 s1 vss {0.15f*kc*wire}
-Cw_s2 s2 vss {0.15f*kc*wire}
+Cw_f f vss {0.15f*kc*wire}
 Cw_xs xs vss {0.15f*kc*wire}
-Cw_xsb xsb vss {0.15f*kc*wire}
+Cw_ns ns vss {0.15f*kc*wire}
+Cw_fs fs vss {0.15f*kc*wire}
+Cw_rtb rtb vss {0.15f*kc*wire}
 Cw_tb0 tb0 vss {0.15f*kc*wire}
 Cw_tb1 tb1 vss {0.15f*kc*wire}
 Cw_tb2 tb2 vss {0.15f*kc*wire}
@@ -151,22 +142,14 @@ Cw_tb4 tb4 vss {0.15f*kc*wire}
 Cw_tb5 tb5 vss {0.15f*kc*wire}
 Cw_tb6 tb6 vss {0.15f*kc*wire}
 Cw_tb7 tb7 vss {0.15f*kc*wire}
-Cw_n10 n10 vss {0.15f*kc*wire}
-Cw_n11 n11 vss {0.15f*kc*wire}
-Cw_n12 n12 vss {0.15f*kc*wire}
-Cw_n13 n13 vss {0.15f*kc*wire}
-Cw_n14 n14 vss {0.15f*kc*wire}
-Cw_n15 n15 vss {0.15f*kc*wire}
-Cw_n16 n16 vss {0.15f*kc*wire}
-Cw_n17 n17 vss {0.15f*kc*wire}
-Cw_n20 n20 vss {0.15f*kc*wire}
-Cw_n21 n21 vss {0.15f*kc*wire}
-Cw_n22 n22 vss {0.15f*kc*wire}
-Cw_n23 n23 vss {0.15f*kc*wire}
-Cw_n24 n24 vss {0.15f*kc*wire}
-Cw_n25 n25 vss {0.15f*kc*wire}
-Cw_n26 n26 vss {0.15f*kc*wire}
-Cw_n27 n27 vss {0.15f*kc*wire}
+Cw_n0 n0 vss {0.15f*kc*wire}
+Cw_n1 n1 vss {0.15f*kc*wire}
+Cw_n2 n2 vss {0.15f*kc*wire}
+Cw_n3 n3 vss {0.15f*kc*wire}
+Cw_n4 n4 vss {0.15f*kc*wire}
+Cw_n5 n5 vss {0.15f*kc*wire}
+Cw_n6 n6 vss {0.15f*kc*wire}
+Cw_n7 n7 vss {0.15f*kc*wire}
 Cw_start start vss {1f*kc*wire}
-Cw_stop  stop  vss {1f*kc*wire}
+Cw_stop stop vss {1f*kc*wire}
 .ends phsel

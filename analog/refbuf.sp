@@ -1,15 +1,16 @@
-* refbuf: non-inverting input buffer. 4 FinFETs. The same cell buffers the reference into the phase
-* selector, each tap pin into the phase selector (the replica that makes both detector inputs
-* pin-referred) and, as refbuf2, the reference into the divider sync, early/late sampler and logic.
-* Where it feeds phsel, phsel presents the same input load on ref and on every tap (a sampler input and
-* a tap delay inverter; on ref, an inverter and a dummy gate of equal fins), so every detector copy sees
-* one load and the buffer delays cancel. First stage 2+2 fins: a small load on the tap pin. Second
-* stage 6+6 fins: drives about 1 fF of phsel input plus 1 fF of wire with a sharp (about 10 ps) edge.
+* refbuf: inverting input buffer, one stage. 2 FinFETs.
+* The same cell buffers the reference into the phase selector (ref_s = NOT ref), each tap pin into the
+* phase selector (the replica that makes both detector inputs pin-referred: q_j = NOT p_j), and, as
+* refbuf2 (two cells in series, so ref2 keeps the reference's polarity), the reference into the divider
+* sync, the early/late sampler, the enable retimer and the logic.
+* One stage, so the reference's rising edge and every tap's rising edge both leave the buffer as a
+* falling edge through the same NMOS: ref and tap paths see matched transitions, not one of each.
+* Where it feeds phsel, every copy carries the same load: 1 fF of wire and 6 fins of gate (a sampler
+* input of 4 fins and a tap-delay inverter of 1+1 on each tap; the reference inverter of 3+3 on ref).
+* 3+3 fins: about a fan-out of 2 with the wire, a sharp edge (about 10 ps at tt) that tracks across
+* corners like the phsel's own inverters; on the tap pin it adds 6 fins to the 3 fF already there.
 .subckt refbuf vdd vss in out
-Np1 m  in vdd vdd pmos_lvt nfin=2
-Nn1 m  in vss vss nmos_lvt nfin=2
-Np2 out m vdd vdd pmos_lvt nfin=6
-Nn2 out m vss vss nmos_lvt nfin=6
-Cwm  m   vss {0.15f*kc*wire}
-Cwo  out vss {1f*kc*wire}
+Np out in vdd vdd pmos_lvt nfin=3
+Nn out in vss vss nmos_lvt nfin=3
+Cwo out vss {1f*kc*wire}
 .ends refbuf

@@ -1,245 +1,248 @@
 * tdc: 16-cell delay-line time-to-digital converter (PIPRA phase detector fine stage)
 * Ports: vdd vss start stop t0..t15 (thermometer, t0 first).
-* t_i = 1 when the start edge has passed cell i before stop rose; the code is captured at stop
-* rising and held statically (resistive keeper loop, no purely dynamic node) until stop falls at
-* the next reference edge. One inverter per step, alternate polarity: even cells see their node
-* fall, odd cells see it rise; even cells read qb (inverted), odd cells read r (true level).
-* Cell: transmission gate (n: sb, p: stop) writes q from the delay node while stop is low;
-* I1 q->qb, I2 qb->r, keeper resistor r->q closes the loop. The port hangs on qb or r, never on
-* q, so its 1 fF*wire does not load the delay line; the other of qb/r gets an equal dummy so
-* every cell is identical. FinFETs: 16 x 2 delay + 2 stop inverter + 16 x 6 latch = 130.
+* t_i = 1 when the start edge has passed cell i before stop rose. The code is captured at stop rising and
+* held statically (resistive keeper loop, no purely dynamic node) until stop falls at the next reference
+* edge; start may fall while stop is high.
+* Line: start = m0 -> m1 -> ... -> m15, one inverter a step; cell i samples m_i, which rises for even i
+* and falls for odd i (cell 0 samples start itself, as the phase selector drives it).
+* No memory: each cell has ONE pass device, of the polarity that carries the line's reset level strongly:
+* an NMOS gated by sb for the rising cells (their reset level is low), a PMOS gated by sd for the falling
+* cells (reset level high). While stop is low the pass forces q to the line's level through its strong
+* direction, against the 200 kOhm keeper, so whatever the last cycle left is overwritten well inside the
+* window between stop falling and start rising, and every decision starts from the same state.
+* The decision is the pass's weak direction (NMOS passing a high, PMOS passing a low): q only has to cross
+* the latch's trip before the pass turns off, so the first inverter's trip sits well inside the weak
+* level (rising cells low, falling cells high, mirror images) and the keeper completes the decision.
+* Clocks: stop is first squared by one inverter (s1), so neither clock depends on stop's slope;
+* sd = NOT s1 (an inverter) and sb = s1 through an always-on transmission gate; both are strong, so the
+* instant they close the passes hardly depends on how many passes are conducting (the code).
+* Sizes of the clocks and of the falling cells' first inverter were set by the alternating TDC sweep
+* (benches/tdc_meas.py) at ss and ff, so that rising and falling cells decide at one instant: the falling
+* cells' 4p/1n against the rising cells' 1p/3n brings the slower PMOS low in line at ff, the 6-fin sd
+* inverter and 3-fin gate centre the two clocks between ss and ff (cell 15: see its I1).
+* Latch: I1 q -> x, I2 x -> y, keeper resistor y -> q. The port hangs on y (rising cells) or x (falling
+* cells), never on q, so its 1 fF*wire does not load the line; the other of x, y carries an equal dummy,
+* so every cell's loads are the same.
+* FinFETs: 2 stop inverter + 2 gate + 2 inverter + 15 x 2 delay + 16 x (1 pass + 4 latch) = 116
+* (a cell with its delay stage: 7).
 * Uses kc, kr, wire from the deck.
 .subckt tdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-* shared stop inverter: sb = not stop drives the 16 n-halves of the transmission gates
-Nsp sb stop vdd vdd pmos_lvt nfin=6   $ 16 gates of 1 fin: 6 fins keep the sb fall near 3 ps, small skew to stop
-Nsn sb stop vss vss nmos_lvt nfin=6   $ balanced with the p side
+* clocks
+Nbp s1 stop vdd vdd pmos_lvt nfin=6   $ 6 fins: a sharp s1 whatever stop's slope
+Nbn s1 stop vss vss nmos_lvt nfin=6   $ balanced with the p side
+Cs1 s1 vss {0.15f*kc*wire}
+Ntn sb vdd s1 vss nmos_lvt nfin=3   $ always-on gate, 3 fins a half: sb closes the 8 NMOS passes as sd the PMOS ones
+Ntp sb vss s1 vdd pmos_lvt nfin=3   $ both halves on, so sb follows s1 both ways
 Csb sb vss {0.15f*kc*wire}
-* delay line, one inverter per step
-
-Nd0p n1 start vdd vdd pmos_lvt nfin=3  $ 3/3 fins: about 5.4 ps per step at tt with the latch load, P/N balanced for equal rise/fall
-Nd0n n1 start vss vss nmos_lvt nfin=3
-Cn1 n1 vss {0.15f*kc*wire}
-Nd1p n2 n1 vdd vdd pmos_lvt nfin=3
-Nd1n n2 n1 vss vss nmos_lvt nfin=3
-Cn2 n2 vss {0.15f*kc*wire}
-Nd2p n3 n2 vdd vdd pmos_lvt nfin=3
-Nd2n n3 n2 vss vss nmos_lvt nfin=3
-Cn3 n3 vss {0.15f*kc*wire}
-Nd3p n4 n3 vdd vdd pmos_lvt nfin=3
-Nd3n n4 n3 vss vss nmos_lvt nfin=3
-Cn4 n4 vss {0.15f*kc*wire}
-Nd4p n5 n4 vdd vdd pmos_lvt nfin=3
-Nd4n n5 n4 vss vss nmos_lvt nfin=3
-Cn5 n5 vss {0.15f*kc*wire}
-Nd5p n6 n5 vdd vdd pmos_lvt nfin=3
-Nd5n n6 n5 vss vss nmos_lvt nfin=3
-Cn6 n6 vss {0.15f*kc*wire}
-Nd6p n7 n6 vdd vdd pmos_lvt nfin=3
-Nd6n n7 n6 vss vss nmos_lvt nfin=3
-Cn7 n7 vss {0.15f*kc*wire}
-Nd7p n8 n7 vdd vdd pmos_lvt nfin=3
-Nd7n n8 n7 vss vss nmos_lvt nfin=3
-Cn8 n8 vss {0.15f*kc*wire}
-Nd8p n9 n8 vdd vdd pmos_lvt nfin=3
-Nd8n n9 n8 vss vss nmos_lvt nfin=3
-Cn9 n9 vss {0.15f*kc*wire}
-Nd9p n10 n9 vdd vdd pmos_lvt nfin=3
-Nd9n n10 n9 vss vss nmos_lvt nfin=3
-Cn10 n10 vss {0.15f*kc*wire}
-Nd10p n11 n10 vdd vdd pmos_lvt nfin=3
-Nd10n n11 n10 vss vss nmos_lvt nfin=3
-Cn11 n11 vss {0.15f*kc*wire}
-Nd11p n12 n11 vdd vdd pmos_lvt nfin=3
-Nd11n n12 n11 vss vss nmos_lvt nfin=3
-Cn12 n12 vss {0.15f*kc*wire}
-Nd12p n13 n12 vdd vdd pmos_lvt nfin=3
-Nd12n n13 n12 vss vss nmos_lvt nfin=3
-Cn13 n13 vss {0.15f*kc*wire}
-Nd13p n14 n13 vdd vdd pmos_lvt nfin=3
-Nd13n n14 n13 vss vss nmos_lvt nfin=3
-Cn14 n14 vss {0.15f*kc*wire}
-Nd14p n15 n14 vdd vdd pmos_lvt nfin=3
-Nd14n n15 n14 vss vss nmos_lvt nfin=3
-Cn15 n15 vss {0.15f*kc*wire}
-Nd15p n16 n15 vdd vdd pmos_lvt nfin=3
-Nd15n n16 n15 vss vss nmos_lvt nfin=3
-Cn16 n16 vss {0.15f*kc*wire}
-Cdum n16 vss {0.36f*kc}   $ dummy for the gate of a 17th 3/3 inverter (0.36 fF measured at tt) so the last step matches
-* latch cells
-* cell 0: node n1 falls when the start edge passes; t0 = qb
-Nw0 q0 sb n1 vss nmos_lvt nfin=1  $ TG n half: 1 fin, closes last (sb), small so the falling write does not outrun the rising one
-Nv0 q0 stop n1 vdd pmos_lvt nfin=2  $ TG p half: 2 fins, closes first (stop), sized so odd and even cells decide at equal offsets at tt
-Na0p t0 q0 vdd vdd pmos_lvt nfin=1  $ I1: trip point pulled low (1p/3n) to balance the rising and falling decisions
-Na0n t0 q0 vss vss nmos_lvt nfin=3
-Nk0p r0 t0 vdd vdd pmos_lvt nfin=2  $ I2: drives the 1 fF on r and the keeper
-Nk0n r0 t0 vss vss nmos_lvt nfin=2
-Rk0 r0 q0 {200k*kr}  $ keeper: weak enough that the TG writes q without a fight, holds q static against leakage
+Nip sd s1 vdd vdd pmos_lvt nfin=6   $ 6 fins into the 8 PMOS passes: strong, so sd's edge hardly moves with the code
+Nin sd s1 vss vss nmos_lvt nfin=6   $ balanced with the p side
+Csd sd vss {0.15f*kc*wire}
+* delay line, one inverter a step
+Nd1p m1 start vdd vdd pmos_lvt nfin=5   $ 5 fins: step <= 7 ps at ss with the passes' load
+Nd1n m1 start vss vss nmos_lvt nfin=4   $ 4 fins: rise about as fast as fall; 16 steps >= 55 ps at ff
+Cm1 m1 vss {0.15f*kc*wire}
+Nd2p m2 m1 vdd vdd pmos_lvt nfin=5
+Nd2n m2 m1 vss vss nmos_lvt nfin=4
+Cm2 m2 vss {0.15f*kc*wire}
+Nd3p m3 m2 vdd vdd pmos_lvt nfin=5
+Nd3n m3 m2 vss vss nmos_lvt nfin=4
+Cm3 m3 vss {0.15f*kc*wire}
+Nd4p m4 m3 vdd vdd pmos_lvt nfin=5
+Nd4n m4 m3 vss vss nmos_lvt nfin=4
+Cm4 m4 vss {0.15f*kc*wire}
+Nd5p m5 m4 vdd vdd pmos_lvt nfin=5
+Nd5n m5 m4 vss vss nmos_lvt nfin=4
+Cm5 m5 vss {0.15f*kc*wire}
+Nd6p m6 m5 vdd vdd pmos_lvt nfin=5
+Nd6n m6 m5 vss vss nmos_lvt nfin=4
+Cm6 m6 vss {0.15f*kc*wire}
+Nd7p m7 m6 vdd vdd pmos_lvt nfin=5
+Nd7n m7 m6 vss vss nmos_lvt nfin=4
+Cm7 m7 vss {0.15f*kc*wire}
+Nd8p m8 m7 vdd vdd pmos_lvt nfin=5
+Nd8n m8 m7 vss vss nmos_lvt nfin=4
+Cm8 m8 vss {0.15f*kc*wire}
+Nd9p m9 m8 vdd vdd pmos_lvt nfin=5
+Nd9n m9 m8 vss vss nmos_lvt nfin=4
+Cm9 m9 vss {0.15f*kc*wire}
+Nd10p m10 m9 vdd vdd pmos_lvt nfin=5
+Nd10n m10 m9 vss vss nmos_lvt nfin=4
+Cm10 m10 vss {0.15f*kc*wire}
+Nd11p m11 m10 vdd vdd pmos_lvt nfin=5
+Nd11n m11 m10 vss vss nmos_lvt nfin=4
+Cm11 m11 vss {0.15f*kc*wire}
+Nd12p m12 m11 vdd vdd pmos_lvt nfin=5
+Nd12n m12 m11 vss vss nmos_lvt nfin=4
+Cm12 m12 vss {0.15f*kc*wire}
+Nd13p m13 m12 vdd vdd pmos_lvt nfin=5
+Nd13n m13 m12 vss vss nmos_lvt nfin=4
+Cm13 m13 vss {0.15f*kc*wire}
+Nd14p m14 m13 vdd vdd pmos_lvt nfin=5
+Nd14n m14 m13 vss vss nmos_lvt nfin=4
+Cm14 m14 vss {0.15f*kc*wire}
+Nd15p m15 m14 vdd vdd pmos_lvt nfin=5
+Nd15n m15 m14 vss vss nmos_lvt nfin=4
+Cm15 m15 vss {0.15f*kc*wire}
+Cdum m15 vss {0.54f*kc}   $ the gate of a 16th 5/4 inverter (0.06 fF a fin), so m15 sees every other node's load
+* cells
+* cell 0: start rises when the start edge passes; NMOS pass on sb; t0 = y (true q)
+Nw0 q0 sb start vss nmos_lvt nfin=4   $ NMOS pass, 4 fins: resets q low strongly; its load sets the step
+Na0p x0 q0 vdd vdd pmos_lvt nfin=1   $ I1 1p/3n: trip well below the NMOS's weak high (about vdd - Vt)
+Na0n x0 q0 vss vss nmos_lvt nfin=3   $ mirror of the falling cells' I1
+Nk0p t0 x0 vdd vdd pmos_lvt nfin=2   $ I2, 2 fins: drives the keeper and 1 fF
+Nk0n t0 x0 vss vss nmos_lvt nfin=2
+Rk0 t0 q0 {200k*kr}   $ keeper: weak against the pass both ways, holds q static
 Cq0 q0 vss {0.15f*kc*wire}
-Ct0 t0 vss {1f*kc*wire}  $ output port wire
-Cr0 r0 vss {1f*kc*wire}  $ dummy equal to the port wire: every cell identical
-* cell 1: node n2 rises when the start edge passes; t1 = r
-Nw1 q1 sb n2 vss nmos_lvt nfin=1
-Nv1 q1 stop n2 vdd pmos_lvt nfin=2
-Na1p qb1 q1 vdd vdd pmos_lvt nfin=1
-Na1n qb1 q1 vss vss nmos_lvt nfin=3
-Nk1p t1 qb1 vdd vdd pmos_lvt nfin=2
-Nk1n t1 qb1 vss vss nmos_lvt nfin=2
-Rk1 t1 q1 {200k*kr}
+Cx0 x0 vss {1f*kc*wire}   $ dummy equal to the port wire
+Ct0 t0 vss {1f*kc*wire}   $ output port wire
+* cell 1: m1 falls when the start edge passes; PMOS pass on sd; t1 = x (inverted q)
+Nw1 q1 sd m1 vdd pmos_lvt nfin=4   $ PMOS pass, 4 fins: resets q high strongly; mirror of the NMOS pass
+Na1p t1 q1 vdd vdd pmos_lvt nfin=4   $ I1 4p/1n: trip well above the PMOS's weak low (about |Vt|); 4 not 3: the PMOS low is the slower at ff
+Na1n t1 q1 vss vss nmos_lvt nfin=1   $ mirror of the rising cells' I1
+Nk1p y1 t1 vdd vdd pmos_lvt nfin=2   $ I2, 2 fins: drives the keeper and 1 fF
+Nk1n y1 t1 vss vss nmos_lvt nfin=2
+Rk1 y1 q1 {200k*kr}   $ keeper: weak against the pass both ways, holds q static
 Cq1 q1 vss {0.15f*kc*wire}
-Cqb1 qb1 vss {1f*kc*wire}
-Ct1 t1 vss {1f*kc*wire}
-* cell 2: node n3 falls when the start edge passes; t2 = qb
-Nw2 q2 sb n3 vss nmos_lvt nfin=1
-Nv2 q2 stop n3 vdd pmos_lvt nfin=2
-Na2p t2 q2 vdd vdd pmos_lvt nfin=1
-Na2n t2 q2 vss vss nmos_lvt nfin=3
-Nk2p r2 t2 vdd vdd pmos_lvt nfin=2
-Nk2n r2 t2 vss vss nmos_lvt nfin=2
-Rk2 r2 q2 {200k*kr}
+Ct1 t1 vss {1f*kc*wire}   $ output port wire
+Cy1 y1 vss {1f*kc*wire}   $ dummy equal to the port wire
+* cell 2: m2 rises when the start edge passes; NMOS pass on sb; t2 = y (true q)
+Nw2 q2 sb m2 vss nmos_lvt nfin=4
+Na2p x2 q2 vdd vdd pmos_lvt nfin=1
+Na2n x2 q2 vss vss nmos_lvt nfin=3
+Nk2p t2 x2 vdd vdd pmos_lvt nfin=2
+Nk2n t2 x2 vss vss nmos_lvt nfin=2
+Rk2 t2 q2 {200k*kr}
 Cq2 q2 vss {0.15f*kc*wire}
+Cx2 x2 vss {1f*kc*wire}
 Ct2 t2 vss {1f*kc*wire}
-Cr2 r2 vss {1f*kc*wire}
-* cell 3: node n4 rises when the start edge passes; t3 = r
-Nw3 q3 sb n4 vss nmos_lvt nfin=1
-Nv3 q3 stop n4 vdd pmos_lvt nfin=2
-Na3p qb3 q3 vdd vdd pmos_lvt nfin=1
-Na3n qb3 q3 vss vss nmos_lvt nfin=3
-Nk3p t3 qb3 vdd vdd pmos_lvt nfin=2
-Nk3n t3 qb3 vss vss nmos_lvt nfin=2
-Rk3 t3 q3 {200k*kr}
+* cell 3: m3 falls when the start edge passes; PMOS pass on sd; t3 = x (inverted q)
+Nw3 q3 sd m3 vdd pmos_lvt nfin=4
+Na3p t3 q3 vdd vdd pmos_lvt nfin=4
+Na3n t3 q3 vss vss nmos_lvt nfin=1
+Nk3p y3 t3 vdd vdd pmos_lvt nfin=2
+Nk3n y3 t3 vss vss nmos_lvt nfin=2
+Rk3 y3 q3 {200k*kr}
 Cq3 q3 vss {0.15f*kc*wire}
-Cqb3 qb3 vss {1f*kc*wire}
 Ct3 t3 vss {1f*kc*wire}
-* cell 4: node n5 falls when the start edge passes; t4 = qb
-Nw4 q4 sb n5 vss nmos_lvt nfin=1
-Nv4 q4 stop n5 vdd pmos_lvt nfin=2
-Na4p t4 q4 vdd vdd pmos_lvt nfin=1
-Na4n t4 q4 vss vss nmos_lvt nfin=3
-Nk4p r4 t4 vdd vdd pmos_lvt nfin=2
-Nk4n r4 t4 vss vss nmos_lvt nfin=2
-Rk4 r4 q4 {200k*kr}
+Cy3 y3 vss {1f*kc*wire}
+* cell 4: m4 rises when the start edge passes; NMOS pass on sb; t4 = y (true q)
+Nw4 q4 sb m4 vss nmos_lvt nfin=4
+Na4p x4 q4 vdd vdd pmos_lvt nfin=1
+Na4n x4 q4 vss vss nmos_lvt nfin=3
+Nk4p t4 x4 vdd vdd pmos_lvt nfin=2
+Nk4n t4 x4 vss vss nmos_lvt nfin=2
+Rk4 t4 q4 {200k*kr}
 Cq4 q4 vss {0.15f*kc*wire}
+Cx4 x4 vss {1f*kc*wire}
 Ct4 t4 vss {1f*kc*wire}
-Cr4 r4 vss {1f*kc*wire}
-* cell 5: node n6 rises when the start edge passes; t5 = r
-Nw5 q5 sb n6 vss nmos_lvt nfin=1
-Nv5 q5 stop n6 vdd pmos_lvt nfin=2
-Na5p qb5 q5 vdd vdd pmos_lvt nfin=1
-Na5n qb5 q5 vss vss nmos_lvt nfin=3
-Nk5p t5 qb5 vdd vdd pmos_lvt nfin=2
-Nk5n t5 qb5 vss vss nmos_lvt nfin=2
-Rk5 t5 q5 {200k*kr}
+* cell 5: m5 falls when the start edge passes; PMOS pass on sd; t5 = x (inverted q)
+Nw5 q5 sd m5 vdd pmos_lvt nfin=4
+Na5p t5 q5 vdd vdd pmos_lvt nfin=4
+Na5n t5 q5 vss vss nmos_lvt nfin=1
+Nk5p y5 t5 vdd vdd pmos_lvt nfin=2
+Nk5n y5 t5 vss vss nmos_lvt nfin=2
+Rk5 y5 q5 {200k*kr}
 Cq5 q5 vss {0.15f*kc*wire}
-Cqb5 qb5 vss {1f*kc*wire}
 Ct5 t5 vss {1f*kc*wire}
-* cell 6: node n7 falls when the start edge passes; t6 = qb
-Nw6 q6 sb n7 vss nmos_lvt nfin=1
-Nv6 q6 stop n7 vdd pmos_lvt nfin=2
-Na6p t6 q6 vdd vdd pmos_lvt nfin=1
-Na6n t6 q6 vss vss nmos_lvt nfin=3
-Nk6p r6 t6 vdd vdd pmos_lvt nfin=2
-Nk6n r6 t6 vss vss nmos_lvt nfin=2
-Rk6 r6 q6 {200k*kr}
+Cy5 y5 vss {1f*kc*wire}
+* cell 6: m6 rises when the start edge passes; NMOS pass on sb; t6 = y (true q)
+Nw6 q6 sb m6 vss nmos_lvt nfin=4
+Na6p x6 q6 vdd vdd pmos_lvt nfin=1
+Na6n x6 q6 vss vss nmos_lvt nfin=3
+Nk6p t6 x6 vdd vdd pmos_lvt nfin=2
+Nk6n t6 x6 vss vss nmos_lvt nfin=2
+Rk6 t6 q6 {200k*kr}
 Cq6 q6 vss {0.15f*kc*wire}
+Cx6 x6 vss {1f*kc*wire}
 Ct6 t6 vss {1f*kc*wire}
-Cr6 r6 vss {1f*kc*wire}
-* cell 7: node n8 rises when the start edge passes; t7 = r
-Nw7 q7 sb n8 vss nmos_lvt nfin=1
-Nv7 q7 stop n8 vdd pmos_lvt nfin=2
-Na7p qb7 q7 vdd vdd pmos_lvt nfin=1
-Na7n qb7 q7 vss vss nmos_lvt nfin=3
-Nk7p t7 qb7 vdd vdd pmos_lvt nfin=2
-Nk7n t7 qb7 vss vss nmos_lvt nfin=2
-Rk7 t7 q7 {200k*kr}
+* cell 7: m7 falls when the start edge passes; PMOS pass on sd; t7 = x (inverted q)
+Nw7 q7 sd m7 vdd pmos_lvt nfin=4
+Na7p t7 q7 vdd vdd pmos_lvt nfin=4
+Na7n t7 q7 vss vss nmos_lvt nfin=1
+Nk7p y7 t7 vdd vdd pmos_lvt nfin=2
+Nk7n y7 t7 vss vss nmos_lvt nfin=2
+Rk7 y7 q7 {200k*kr}
 Cq7 q7 vss {0.15f*kc*wire}
-Cqb7 qb7 vss {1f*kc*wire}
 Ct7 t7 vss {1f*kc*wire}
-* cell 8: node n9 falls when the start edge passes; t8 = qb
-Nw8 q8 sb n9 vss nmos_lvt nfin=1
-Nv8 q8 stop n9 vdd pmos_lvt nfin=2
-Na8p t8 q8 vdd vdd pmos_lvt nfin=1
-Na8n t8 q8 vss vss nmos_lvt nfin=3
-Nk8p r8 t8 vdd vdd pmos_lvt nfin=2
-Nk8n r8 t8 vss vss nmos_lvt nfin=2
-Rk8 r8 q8 {200k*kr}
+Cy7 y7 vss {1f*kc*wire}
+* cell 8: m8 rises when the start edge passes; NMOS pass on sb; t8 = y (true q)
+Nw8 q8 sb m8 vss nmos_lvt nfin=4
+Na8p x8 q8 vdd vdd pmos_lvt nfin=1
+Na8n x8 q8 vss vss nmos_lvt nfin=3
+Nk8p t8 x8 vdd vdd pmos_lvt nfin=2
+Nk8n t8 x8 vss vss nmos_lvt nfin=2
+Rk8 t8 q8 {200k*kr}
 Cq8 q8 vss {0.15f*kc*wire}
+Cx8 x8 vss {1f*kc*wire}
 Ct8 t8 vss {1f*kc*wire}
-Cr8 r8 vss {1f*kc*wire}
-* cell 9: node n10 rises when the start edge passes; t9 = r
-Nw9 q9 sb n10 vss nmos_lvt nfin=1
-Nv9 q9 stop n10 vdd pmos_lvt nfin=2
-Na9p qb9 q9 vdd vdd pmos_lvt nfin=1
-Na9n qb9 q9 vss vss nmos_lvt nfin=3
-Nk9p t9 qb9 vdd vdd pmos_lvt nfin=2
-Nk9n t9 qb9 vss vss nmos_lvt nfin=2
-Rk9 t9 q9 {200k*kr}
+* cell 9: m9 falls when the start edge passes; PMOS pass on sd; t9 = x (inverted q)
+Nw9 q9 sd m9 vdd pmos_lvt nfin=4
+Na9p t9 q9 vdd vdd pmos_lvt nfin=4
+Na9n t9 q9 vss vss nmos_lvt nfin=1
+Nk9p y9 t9 vdd vdd pmos_lvt nfin=2
+Nk9n y9 t9 vss vss nmos_lvt nfin=2
+Rk9 y9 q9 {200k*kr}
 Cq9 q9 vss {0.15f*kc*wire}
-Cqb9 qb9 vss {1f*kc*wire}
 Ct9 t9 vss {1f*kc*wire}
-* cell 10: node n11 falls when the start edge passes; t10 = qb
-Nw10 q10 sb n11 vss nmos_lvt nfin=1
-Nv10 q10 stop n11 vdd pmos_lvt nfin=2
-Na10p t10 q10 vdd vdd pmos_lvt nfin=1
-Na10n t10 q10 vss vss nmos_lvt nfin=3
-Nk10p r10 t10 vdd vdd pmos_lvt nfin=2
-Nk10n r10 t10 vss vss nmos_lvt nfin=2
-Rk10 r10 q10 {200k*kr}
+Cy9 y9 vss {1f*kc*wire}
+* cell 10: m10 rises when the start edge passes; NMOS pass on sb; t10 = y (true q)
+Nw10 q10 sb m10 vss nmos_lvt nfin=4
+Na10p x10 q10 vdd vdd pmos_lvt nfin=1
+Na10n x10 q10 vss vss nmos_lvt nfin=3
+Nk10p t10 x10 vdd vdd pmos_lvt nfin=2
+Nk10n t10 x10 vss vss nmos_lvt nfin=2
+Rk10 t10 q10 {200k*kr}
 Cq10 q10 vss {0.15f*kc*wire}
+Cx10 x10 vss {1f*kc*wire}
 Ct10 t10 vss {1f*kc*wire}
-Cr10 r10 vss {1f*kc*wire}
-* cell 11: node n12 rises when the start edge passes; t11 = r
-Nw11 q11 sb n12 vss nmos_lvt nfin=1
-Nv11 q11 stop n12 vdd pmos_lvt nfin=2
-Na11p qb11 q11 vdd vdd pmos_lvt nfin=1
-Na11n qb11 q11 vss vss nmos_lvt nfin=3
-Nk11p t11 qb11 vdd vdd pmos_lvt nfin=2
-Nk11n t11 qb11 vss vss nmos_lvt nfin=2
-Rk11 t11 q11 {200k*kr}
+* cell 11: m11 falls when the start edge passes; PMOS pass on sd; t11 = x (inverted q)
+Nw11 q11 sd m11 vdd pmos_lvt nfin=4
+Na11p t11 q11 vdd vdd pmos_lvt nfin=4
+Na11n t11 q11 vss vss nmos_lvt nfin=1
+Nk11p y11 t11 vdd vdd pmos_lvt nfin=2
+Nk11n y11 t11 vss vss nmos_lvt nfin=2
+Rk11 y11 q11 {200k*kr}
 Cq11 q11 vss {0.15f*kc*wire}
-Cqb11 qb11 vss {1f*kc*wire}
 Ct11 t11 vss {1f*kc*wire}
-* cell 12: node n13 falls when the start edge passes; t12 = qb
-Nw12 q12 sb n13 vss nmos_lvt nfin=1
-Nv12 q12 stop n13 vdd pmos_lvt nfin=2
-Na12p t12 q12 vdd vdd pmos_lvt nfin=1
-Na12n t12 q12 vss vss nmos_lvt nfin=3
-Nk12p r12 t12 vdd vdd pmos_lvt nfin=2
-Nk12n r12 t12 vss vss nmos_lvt nfin=2
-Rk12 r12 q12 {200k*kr}
+Cy11 y11 vss {1f*kc*wire}
+* cell 12: m12 rises when the start edge passes; NMOS pass on sb; t12 = y (true q)
+Nw12 q12 sb m12 vss nmos_lvt nfin=4
+Na12p x12 q12 vdd vdd pmos_lvt nfin=1
+Na12n x12 q12 vss vss nmos_lvt nfin=3
+Nk12p t12 x12 vdd vdd pmos_lvt nfin=2
+Nk12n t12 x12 vss vss nmos_lvt nfin=2
+Rk12 t12 q12 {200k*kr}
 Cq12 q12 vss {0.15f*kc*wire}
+Cx12 x12 vss {1f*kc*wire}
 Ct12 t12 vss {1f*kc*wire}
-Cr12 r12 vss {1f*kc*wire}
-* cell 13: node n14 rises when the start edge passes; t13 = r
-Nw13 q13 sb n14 vss nmos_lvt nfin=1
-Nv13 q13 stop n14 vdd pmos_lvt nfin=2
-Na13p qb13 q13 vdd vdd pmos_lvt nfin=1
-Na13n qb13 q13 vss vss nmos_lvt nfin=3
-Nk13p t13 qb13 vdd vdd pmos_lvt nfin=2
-Nk13n t13 qb13 vss vss nmos_lvt nfin=2
-Rk13 t13 q13 {200k*kr}
+* cell 13: m13 falls when the start edge passes; PMOS pass on sd; t13 = x (inverted q)
+Nw13 q13 sd m13 vdd pmos_lvt nfin=4
+Na13p t13 q13 vdd vdd pmos_lvt nfin=4
+Na13n t13 q13 vss vss nmos_lvt nfin=1
+Nk13p y13 t13 vdd vdd pmos_lvt nfin=2
+Nk13n y13 t13 vss vss nmos_lvt nfin=2
+Rk13 y13 q13 {200k*kr}
 Cq13 q13 vss {0.15f*kc*wire}
-Cqb13 qb13 vss {1f*kc*wire}
 Ct13 t13 vss {1f*kc*wire}
-* cell 14: node n15 falls when the start edge passes; t14 = qb
-Nw14 q14 sb n15 vss nmos_lvt nfin=1
-Nv14 q14 stop n15 vdd pmos_lvt nfin=2
-Na14p t14 q14 vdd vdd pmos_lvt nfin=1
-Na14n t14 q14 vss vss nmos_lvt nfin=3
-Nk14p r14 t14 vdd vdd pmos_lvt nfin=2
-Nk14n r14 t14 vss vss nmos_lvt nfin=2
-Rk14 r14 q14 {200k*kr}
+Cy13 y13 vss {1f*kc*wire}
+* cell 14: m14 rises when the start edge passes; NMOS pass on sb; t14 = y (true q)
+Nw14 q14 sb m14 vss nmos_lvt nfin=4
+Na14p x14 q14 vdd vdd pmos_lvt nfin=1
+Na14n x14 q14 vss vss nmos_lvt nfin=3
+Nk14p t14 x14 vdd vdd pmos_lvt nfin=2
+Nk14n t14 x14 vss vss nmos_lvt nfin=2
+Rk14 t14 q14 {200k*kr}
 Cq14 q14 vss {0.15f*kc*wire}
+Cx14 x14 vss {1f*kc*wire}
 Ct14 t14 vss {1f*kc*wire}
-Cr14 r14 vss {1f*kc*wire}
-* cell 15: node n16 rises when the start edge passes; t15 = r
-Nw15 q15 sb n16 vss nmos_lvt nfin=1
-Nv15 q15 stop n16 vdd pmos_lvt nfin=2
-Na15p qb15 q15 vdd vdd pmos_lvt nfin=1
-Na15n qb15 q15 vss vss nmos_lvt nfin=3
-Nk15p t15 qb15 vdd vdd pmos_lvt nfin=2
-Nk15n t15 qb15 vss vss nmos_lvt nfin=2
-Rk15 t15 q15 {200k*kr}
+* cell 15: m15 falls when the start edge passes; PMOS pass on sd; t15 = x (inverted q)
+Nw15 q15 sd m15 vdd pmos_lvt nfin=4
+Na15p t15 q15 vdd vdd pmos_lvt nfin=5   $ 5p/1n: the line's last cell decided about 2 ps late at ff and 0.6 at ss with 4p (measured, sweep); cause not found
+Na15n t15 q15 vss vss nmos_lvt nfin=1
+Nk15p y15 t15 vdd vdd pmos_lvt nfin=2
+Nk15n y15 t15 vss vss nmos_lvt nfin=2
+Rk15 y15 q15 {200k*kr}
 Cq15 q15 vss {0.15f*kc*wire}
-Cqb15 qb15 vss {1f*kc*wire}
 Ct15 t15 vss {1f*kc*wire}
+Cy15 y15 vss {1f*kc*wire}
 .ends tdc

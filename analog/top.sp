@@ -7,8 +7,11 @@
 *   n0..n2 sync os  divider ratio N = 10 + n, hold, one-shot; cal = phase selector's NTAP mode
 *   p0..p7        the eight taps at the pins (each loaded with 3 fF of interpolator and wire)
 *   sec0..sec7 t0..t15  sector samples and TDC thermometer to the logic
-*   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output (the logic's ckr
-*                 is ref2 inverted, inside the logic)
+*   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output, the reference's
+*                 polarity (the logic's ckr is ref2 inverted, inside the logic)
+* FinFETs: bias 8, dco 156, tapbuf 8 x 4, refbuf 11 x 2 (detector reference, 8 tap replicas, refbuf2 as two),
+* phsel 128 (4 samplers of 17), tdc 116, div 102, the early/late and enable samplers 2 x 17: 598 (the loop
+* deck's budget is 600: architecture.md, Budgets).
 .subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
 + p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2
@@ -18,7 +21,8 @@ Xbias vdd vss on vbn vbp bias
 Xdco  vdd vss enr vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 r0 r1 r2 r3 r4 r5 r6 r7 dco
 
 * taps: every ring node drives one tapbuf; r0 also clocks the divider, r1..r7 carry a dummy of that input
-* (an ideal capacitor equal to the divider's clock-input capacitance, cdivin, set by the bench deck)
+* (an ideal capacitor equal to the divider's clock-input capacitance, cdivin, set by the bench deck: about
+* 0.12 fF, its charge per edge over vdd measured at tt; 0.105 at ss and 0.14 at ff)
 Xtb0 vdd vss r0 p0 tapbuf
 Xtb1 vdd vss r1 p1 tapbuf
 Xtb2 vdd vss r2 p2 tapbuf
@@ -36,7 +40,8 @@ Cdm6 r6 vss {cdivin*kc}
 Cdm7 r7 vss {cdivin*kc}
 
 * each tap pin: 3 fF of interpolator and wire (the later per-lane interpolator), then a refbuf replica so
-* that the detector sees the taps pin-referred, buffered exactly like the reference
+* that the detector sees the taps pin-referred, buffered exactly like the reference (refbuf inverts: phsel
+* takes the inverted reference and taps, q_j = NOT p_j)
 Cpin0 p0 vss {3f*kc}
 Cpin1 p1 vss {3f*kc}
 Cpin2 p2 vss {3f*kc}
@@ -54,16 +59,20 @@ Xrp5 vdd vss p5 q5 refbuf
 Xrp6 vdd vss p6 q6 refbuf
 Xrp7 vdd vss p7 q7 refbuf
 
-* the reference: refbuf feeds only the detector (loaded like each replica); refbuf2 drives the rest
+* the reference: refbuf feeds only the detector (loaded like each replica); refbuf2, two refbufs in series
+* so that ref2 keeps the reference's polarity, drives the rest
 Xrb  vdd vss ref ref_s refbuf
-Xrb2 vdd vss ref ref2 refbuf
+Xrb2a vdd vss ref ref2m refbuf
+Xrb2b vdd vss ref2m ref2 refbuf
 
 Xps vdd vss ref_s q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
 Xtdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
 
 * divider on r0, its early/late sampler and the DCO enable retimed on a reference edge (DR-1: the DCO
-* restarts on a reference edge, the divider counts from its first cycle)
+* restarts on a reference edge, the divider counts from its first cycle). Both samplers are used single-
+* ended: db at vdd (the sampler reads d high against it by its own offset: analog/sampler.sp); elqb and
+* enrb carry only the cell's own output wire.
 Xdiv vdd vss r0 sync os n0 n1 n2 fb div
-Xel  vdd vss ref2 fb elq sampler
-Xen  vdd vss ref2 en enr sampler
+Xel  vdd vss ref2 fb vdd elq elqb sampler
+Xen  vdd vss ref2 en vdd enr enrb sampler
 .ends pipra_analog

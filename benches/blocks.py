@@ -1,106 +1,97 @@
 """Command bench `blocks` (and `wire2` with --wire 2): every leaf block on transistors at the corner.
 
-Measures, with decks written here and run by ngspice:
-  DCO   all 32 coarse bands at fine 0, 16, 32, 48, 63 (one run a band, the fine code stepped inside it),
-        every ring node loaded as in the loop (tapbuf, 3 fF pin, refbuf replica), the divider's clock input
-        on every node as its capacitance (the dummy of analog/top.sp; the divider itself is measured apart);
-        restart latency L from en to the first ring edge, and the chains' phase after the start
-  TDC   thermometer count against a swept start-stop interval: step, span in tap intervals at 2.5 GHz
+Measures, with the plain decks under benches/decks/ (values set by .param) and the TDC and divider
+measurements of tdc_meas.py and div_meas.py, all run by ngspice:
+  DCO   all 32 coarse bands at fine 0, 16, 32, 48, 63 (decks/dco_band.sp, one run a band, the fine code
+        stepped inside it), every ring node loaded as in the loop (tapbuf, 3 fF pin, refbuf replica, the
+        divider's clock-input capacitance); each band at about 50 steps a cycle of its own fastest code,
+        each code held for MEAS_CYC periods after its switch; the extreme points (f_max, f_min) again at
+        200 steps a cycle (the same runs: fine 0 alone for f_max, the five codes for f_min), which give
+        f_min_ghz and f_max_ghz, and the sweep's own step error there (dco_step_err_ppm)
+  start restart latency L from en to the first ring edge, and the chains' phase after the start, at three
+        band and fine codes (the same deck with a static code, 200 steps a cycle, at most 2 ps)
+  TDC   thermometer code against a swept start-stop interval: step, worst bin, span in tap intervals
   div   every ratio 10..14 clocked at 1.1 x the DCO's measured top frequency: wrong counts
-  power all analog blocks together at 3.0 GHz with the reference (the analog top with static codes)
-and prints `name = number` figures. The model rows (bandwidth, phase margin, lock time, random jitter)
-need the fitted block models and the calibration logic, which are not built yet: this bench does not
-print them, and signoff/pending says so.
+  power all analog blocks together at 3.0 GHz with the reference (decks/power.sp: the analog top with
+        static codes, one reference period after the start)
+and prints `name = number` figures, the CPU minutes of each part and bench_wall_min. The model rows
+(bandwidth, phase margin, lock time, random jitter) need the fitted block models and the calibration
+logic, which are not built yet: this bench does not print them, and signoff/pending says so.
 """
 import argparse
 import json
-import math
+import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
+from tdc_meas import measure_tdc  # noqa: E402
+from div_meas import measure_div  # noqa: E402
 
+DECKS = HERE / "decks"
 FINE = [0, 16, 32, 48, 63]
-SEG_NS = 2.4          # each fine code held this long; the period is taken over all but its first 0.25 ns
-SETTLE_NS = 0.25     # (two periods or more down to 0.93 GHz, the slowest band at ss)
-WARM_NS = 1.0        # the first code is held this much longer: the ring's start-up (bias, tail gates)
-START_NS = 0.3        # en rises here
-CDIVIN = "0.3f"       # divider clock-input capacitance, copied as a dummy on r1..r7 (see analog/top.sp)
+CDIVIN = "0.12f"      # divider clock-input capacitance at tt, copied as a dummy on every ring node (see analog/top.sp)
+
+# The DCO sweep. Known here: 50 steps a cycle for a frequency. The trapezoidal step lengthens the period by
+# about 6 (h/T)^2 (216 ppm at 2 ps at tt, 3.3 GHz; the sweep read f_max 2435 ppm low at tt, 1801 at ss), the
+# same share in bands at the same steps a cycle, so the overlap and the fine LSB (ratios of neighbouring
+# frequencies) carry little of it; f_min and f_max are measured again at REF_STEPS a cycle, and the
+# difference is printed (dco_step_err_ppm).
+STEPS = 50            # steps a cycle of the band's fastest code
+REF_STEPS = 200       # steps a cycle for f_min, f_max and the restart latency
+TEN_NS = 0.1          # en rises here (the bias is on from the operating point)
+WARM_NS = 1.0         # the first code is held this much longer: the ring settles within 1 ns of en
+SWITCH_NS = 0.01      # a fine code switches over 10 ps; every r0 period that starts after it is the new code's
+MEAS_CYC = 2          # periods measured for each fine code (flat within 0.05 % after the first, at tt)
+SLACK_CYC = 1.3       # a segment holds SLACK_CYC + MEAS_CYC periods: its first r0 edge comes within one
+MARGIN = 1.03         # period of the switch; sized for periods this much longer than predicted
+MIN_STEPS = 40        # a band run with fewer steps a cycle than this, or a window with fewer than
+                      # MEAS_CYC periods, is run again at its measured periods
+STALL_SHRINK = 0.9    # a band run that stops with "timestep too small" is run again at this much of its
+                      # step, and no later band runs at a larger step (the corner's largest step that runs);
+                      # small, so that adjacent bands differ in step by at most this factor
+FIRST_SHRINK = 0.75   # the same for the first two bands (band 31 runs again at the final cap if above it)
+MAX_STALLS = 6        # a band that stops more often than this fails the bench
+
+# The loop bench's preset runs (benches/loop.py): its own timing, 2 ps (the loop deck's step)
+SEG_NS = 2.4
+SETTLE_NS = 0.25
+START_NS = 0.3
 
 
-def seg_start(s):
-    """Start of fine segment s (ns): the ring starts at START_NS; segment 0 is WARM_NS longer."""
-    return START_NS + (WARM_NS if s else 0) + s * SEG_NS
+def seg_start(s, ten=START_NS, warm=WARM_NS, seg=SEG_NS):
+    """Start of fine segment s (ns): the ring starts at ten; segment 0 is warm longer."""
+    return ten + (warm if s else 0) + s * seg
 
 
-def seg_window(s):
+def seg_window(s, ten=START_NS, warm=WARM_NS, seg=SEG_NS, settle=SETTLE_NS):
     """The part of segment s over which the period is taken (ns)."""
-    return seg_start(s) + (WARM_NS if s == 0 else SETTLE_NS), seg_start(s + 1)
+    return seg_start(s, ten, warm, seg) + (warm if s == 0 else settle), seg_start(s + 1, ten, warm, seg)
 
 
 def bits(value, n, prefix):
     return {f"{prefix}{i}": (value >> i) & 1 for i in range(n)}
 
 
-def code_sources(vdd, cc, fine_steps=None, ff=0):
-    """Voltage sources for the codes; fine either static (ff) or stepped through fine_steps."""
-    lines = []
-    for name, b in bits(cc, 5, "c").items():
-        lines.append(f"V{name} {name} 0 {vdd * b}")
-    if fine_steps is None:
-        for name, b in bits(ff, 6, "f").items():
-            lines.append(f"V{name} {name} 0 {vdd * b}")
-    else:
-        for i in range(6):
-            pts = []
-            for s, code in enumerate(fine_steps):
-                # segment s holds its code from seg_start(s) (the ring starts at START_NS)
-                v = vdd * ((code >> i) & 1)
-                t0 = seg_start(s) if s else 0
-                pts.append(f"{t0 + (0.01 if s else 0):.3f}n {v}")
-                pts.append(f"{seg_start(s + 1):.3f}n {v}")
-            lines.append(f"Vf{i} f{i} 0 PWL({' '.join(pts)})")
-    return "\n".join(lines)
-
-
-RING_LOADS = """
-Xtb0 vdd 0 r0 p0 tapbuf
-Xtb1 vdd 0 r1 p1 tapbuf
-Xtb2 vdd 0 r2 p2 tapbuf
-Xtb3 vdd 0 r3 p3 tapbuf
-Xtb4 vdd 0 r4 p4 tapbuf
-Xtb5 vdd 0 r5 p5 tapbuf
-Xtb6 vdd 0 r6 p6 tapbuf
-Xtb7 vdd 0 r7 p7 tapbuf
-""" + "\n".join(f"Cpin{k} p{k} 0 {{3f*kc}}\nXrp{k} vdd 0 p{k} q{k} refbuf" for k in range(8)) + """
-""" + "\n".join(f"Cdm{k} r{k} 0 {{cdivin*kc}}" for k in range(0, 8))
+def band_text(wire, cc, fines, ten_ns, warm_ns, seg_ns, stop_ns, step_ps):
+    """decks/dco_band.sp with its parameters; fines: up to five codes, the last one held to the end."""
+    fs = list(fines) + [fines[-1]] * (5 - len(fines))
+    if len(fs) != 5:
+        raise spice.SimError(f"dco_band.sp takes at most five fine codes, not {fines}")
+    return spice.set_params((DECKS / "dco_band.sp").read_text(), wire=wire, cdivin=CDIVIN, cc=cc,
+                            **{f"fs{i}": f for i, f in enumerate(fs)}, ten=f"{ten_ns:.4f}n",
+                            twarm=f"{warm_ns:.4f}n", tseg=f"{seg_ns:.4f}n", tstop=f"{stop_ns:.4f}n",
+                            step=f"{step_ps:.4f}p")
 
 
 def dco_deck(c, wire, cc, fine_steps, stop_ns, ff=0):
-    return f"""* PIPRA blocks bench: DCO band {cc}, fine {fine_steps}
-.include MODELS
-.include CELLS
-.param wire={wire} cdivin={CDIVIN}
-Vdd vdd 0 {c.vdd}
-Von on 0 {c.vdd}
-Ven en 0 PWL(0 0 {START_NS}n 0 {START_NS + 0.01}n {c.vdd})
-{code_sources(c.vdd, cc, fine_steps, ff)}
-Xbias vdd 0 on vbn vbp bias
-Xdco vdd 0 en vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 r0 r1 r2 r3 r4 r5 r6 r7 dco
-{RING_LOADS}
-* the held state (en low: a0 high, b0 low) as the operating point's start, and a 1 GOhm shunt on every
-* node: the switched-capacitor plates and the held latch have no DC path otherwise
-.options rshunt=1e9
-.nodeset v(r0)={c.vdd} v(r5)=0 v(r2)={c.vdd} v(r7)=0 v(r4)=0 v(r1)={c.vdd} v(r6)=0 v(r3)={c.vdd}
-.tran 2p {stop_ns}n 0 2p
-.control
-run
-wrdata ring.txt v(r0) v(r4) v(en)
-echo done = 1
-.endc
-.end
-"""
+    """The loop bench's preset deck: band cc, fine_steps (or the static code ff) on seg_start/seg_window's
+    timing, at the loop deck's 2 ps step."""
+    return band_text(wire, cc, fine_steps or [ff], START_NS, WARM_NS, SEG_NS, stop_ns, 2.0)
 
 
 def periods(t, v, level, t0, t1):
@@ -110,185 +101,232 @@ def periods(t, v, level, t0, t1):
     return (tc[-1] - tc[0]) / (len(tc) - 1)
 
 
-def measure_dco(c, wire):
-    jobs = []
-    for cc in range(32):
-        stop = seg_start(len(FINE))
-        jobs.append((f"dco_c{cc:02d}", dco_deck(c, wire, cc, FINE, stop), ["done"]))
-    res = spice.run_many(c, jobs)
-    table = {}
-    for cc, (_, d) in enumerate(res):
+def window_periods(t, v, level, t0, t1):
+    """Mean period and the number of whole periods between t0 and t1."""
+    tc = [x for x in spice.crossings(t, v, level) if t0 <= x <= t1]
+    if len(tc) < 2:
+        return float("nan"), 0
+    return (tc[-1] - tc[0]) / (len(tc) - 1), len(tc) - 1
+
+
+class Band:
+    """One run of decks/dco_band.sp sized from predicted periods (s) of the band's fastest and slowest
+    code: the step at STEPS a cycle of the fastest (at most cap_ps), each segment MEAS_CYC + SLACK_CYC
+    slowest periods; a segment's periods are taken from its first r0 edge after the code has switched."""
+
+    def __init__(self, cc, t_fast, t_slow, fines=FINE, steps=STEPS, cap_ps=None):
+        self.cc, self.fines, self.steps = cc, list(fines), steps
+        self.t_fast, self.t_slow = t_fast, t_slow
+        self.step_ps = t_fast / steps * 1e12
+        if cap_ps is not None:
+            self.step_ps = min(self.step_ps, cap_ps)
+        self.seg_ns = (MEAS_CYC + SLACK_CYC) * t_slow * MARGIN * 1e9
+        self.stop_ns = TEN_NS + WARM_NS + len(self.fines) * self.seg_ns
+
+    def text(self, wire):
+        return band_text(wire, self.cc, self.fines, TEN_NS, WARM_NS, self.seg_ns, self.stop_ns, self.step_ps)
+
+    def read(self, c, d):
+        """Frequencies (GHz) of the segments; None when the run was not sized right for its periods."""
         t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
-        row = []
-        for s, _ in enumerate(FINE):
-            w0, w1 = seg_window(s)
-            T = periods(t, r0, c.vdd / 2, w0 * 1e-9, w1 * 1e-9)
-            row.append(1e-9 / T if T > 0 else float("nan"))       # GHz
-        table[cc] = row
-    return table
+        out, ok = [], True
+        for s in range(len(self.fines)):
+            w0, w1 = seg_window(s, TEN_NS, WARM_NS, self.seg_ns, SWITCH_NS)
+            T, n = window_periods(t, r0, c.vdd / 2, w0 * 1e-9, w1 * 1e-9)
+            if n < MEAS_CYC or T * 1e12 < MIN_STEPS * self.step_ps:
+                ok = False
+            out.append((T, n))
+        self.measured = out
+        return [1e-9 / T for T, _ in out] if ok else None
 
 
-def latency(c, wire):
-    """Restart latency: en crossing vdd/2 to the first edge of r0 (a0) or r4 (b0); phase of r4 against r0."""
+def run_bands(c, wire, plans, cap, tag="dco", shrink=STALL_SHRINK):
+    """Run Band plans in order, PIPRA_JOBS at a time. A band not sized right for its measured periods is
+    run once more at them; a band that stops with "timestep too small" is run again at STALL_SHRINK of its
+    step, and cap[0] (the largest step to use, ps) comes down with it. Returns rows and the reruns."""
+    rows, reruns, todo = {}, dict(sized=0, stalled=0), list(plans)
+    jobs = max(1, int(os.environ.get("PIPRA_JOBS", "1")))
+    while todo:
+        chunk, todo = todo[:jobs], todo[jobs:]
+        for b in chunk:
+            if cap[0] is not None and b.step_ps > cap[0]:
+                b.step_ps = cap[0]
+        names = [f"{tag}_c{b.cc:02d}_h{b.step_ps:.2f}" for b in chunk]
+        res = [None] * len(chunk)
+
+        def one(i):
+            try:
+                res[i] = spice.run(c, names[i], chunk[i].text(wire), ["done"])[1]
+            except spice.SimError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
+                res[i] = e
+        if len(chunk) == 1:
+            one(0)
+        else:
+            with ThreadPoolExecutor(max_workers=len(chunk)) as ex:
+                list(ex.map(one, range(len(chunk))))
+        again = []
+        for b, d in zip(chunk, res):
+            if isinstance(d, spice.SimError):
+                reruns["stalled"] += 1
+                b.stalls = getattr(b, "stalls", 0) + 1
+                new = b.step_ps * shrink
+                if b.stalls > MAX_STALLS:
+                    raise spice.SimError(f"DCO band {b.cc}: stopped {b.stalls} times, down to {b.step_ps:.2f} ps: {d}")
+                cap[0] = new if cap[0] is None else min(cap[0], new)
+                b.step_ps = new
+                again.append(b)
+                continue
+            row = b.read(c, d)
+            if row is None:
+                if getattr(b, "resized", False):
+                    raise spice.SimError(f"DCO band {b.cc}: periods {b.measured} do not fit the run sized "
+                                         f"for them (see {d})")
+                reruns["sized"] += 1
+                Ts = [T for T, n in b.measured if n >= 1]
+                full = len(Ts) == len(b.fines)
+                nb = Band(b.cc, min(Ts) if Ts else b.t_fast, (max(Ts) if full else 2 * b.t_slow), b.fines,
+                          b.steps, cap[0])
+                nb.resized = True
+                again.append(nb)
+            else:
+                rows[b.cc] = (row, b)
+        todo = again + todo
+    return rows, reruns
+
+
+def point_ref(c, wire, cc, fines, t_fast, t_slow, name, cap_ps=None):
+    """The band run again at REF_STEPS a cycle (at most cap_ps) with the sweep's own timing: fines as in
+    the sweep up to the code wanted (the last one). Returns (GHz of the last code, step_ps)."""
+    for _ in range(2):
+        b = Band(cc, t_fast, t_slow, fines, steps=REF_STEPS, cap_ps=cap_ps)
+        _, d = spice.run(c, name, b.text(wire), ["done"])
+        f = b.read(c, d)
+        if f is not None:
+            return f[-1], b.step_ps
+        Ts = [T for T, n in b.measured if n >= 1]
+        t_fast, t_slow = (min(Ts), max(Ts)) if len(Ts) == len(fines) else (t_fast, 2 * t_slow)
+        name += "_again"
+    raise spice.SimError(f"DCO band {cc} fine {fines[-1]}: no settled period at {REF_STEPS} steps a cycle")
+
+
+def measure_dco(c, wire):
+    """All bands at STEPS a cycle of their own frequency, from periods predicted by bands 0 and 31."""
+    cap = [None]
+    # bands 0 and 31 first, from a first guess of their periods (a wrong guess costs a rerun)
+    first, n0 = run_bands(c, wire, [Band(0, 1 / 5e9, 1.1 / 5e9), Band(31, 1 / 1.8e9, 1.1 / 1.8e9)], cap,
+                          shrink=FIRST_SHRINK)
+    (r0_, _), (r31, _) = first[0], first[31]
+    # the period grows nearly in proportion to the coarse code (binary-weighted load capacitors)
+    tf = lambda cc: (1 / r0_[0] + (1 / r31[0] - 1 / r0_[0]) * cc / 31) * 1e-9      # noqa: E731
+    ts = lambda cc: (1 / r0_[-1] + (1 / r31[-1] - 1 / r0_[-1]) * cc / 31) * 1e-9   # noqa: E731
+    rest, n1 = run_bands(c, wire, [Band(cc, tf(cc), ts(cc), cap_ps=cap[0]) for cc in range(1, 31)], cap)
+    rows = {**first, **rest}
+    if cap[0] is not None and rows[31][1].step_ps > 1.02 * cap[0]:
+        # band 31 ran before the cap came down: again at the cap, like its neighbour
+        row = rows[31][0]
+        last, n2 = run_bands(c, wire, [Band(31, 1e-9 / row[0], 1e-9 / row[-1], cap_ps=cap[0])], cap,
+                             tag="dco_last")
+        rows[31] = last[31]
+        n1 = {k: n1[k] + n2[k] for k in n1}
+        n1["capped"] = 1
+    table = {cc: rows[cc][0] for cc in range(32)}
+    steps = {cc: rows[cc][1].step_ps for cc in range(32)}
+    reruns = {k: n0[k] + n1[k] for k in n0}
+    reruns["capped"] = n1.get("capped", 0)
+    return table, steps, reruns, cap[0]
+
+
+def latency(c, wire, table):
+    """Restart latency: en crossing vdd/2 to the first edge of r0 (a0) or r4 (b0); phase of r4 against r0.
+    Static code, REF_STEPS a cycle of its own period (at most 2 ps)."""
     out = []
-    for cc, ff in ((0, 0), (16, 32), (31, 63)):
-        text = dco_deck(c, wire, cc, None, START_NS + 3.0, ff)
+    for cc, ff, col in ((0, 0, 0), (16, 32, 2), (31, 63, 4)):
+        T = 1e-9 / table[cc][col]
+        step_ps = min(2.0, T / REF_STEPS * 1e12)
+        stop = TEN_NS + 0.5 + 3.0 * T * 1e9 * MARGIN
+        text = band_text(wire, cc, [ff], TEN_NS, WARM_NS, SEG_NS, stop, step_ps)
         _, d = spice.run(c, f"lat_c{cc}_f{ff}", text, ["done"])
         t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
         te = spice.crossings(t, en, c.vdd / 2)[0]
-        first = min(x for x in spice.crossings(t, r0, c.vdd / 2, False) + spice.crossings(t, r4, c.vdd / 2)
-                    + spice.crossings(t, r0, c.vdd / 2) + spice.crossings(t, r4, c.vdd / 2, False) if x > te)
+        edges = [x for x in spice.crossings(t, r0, c.vdd / 2, False) + spice.crossings(t, r4, c.vdd / 2)
+                 + spice.crossings(t, r0, c.vdd / 2) + spice.crossings(t, r4, c.vdd / 2, False) if x > te]
         r0r = [x for x in spice.crossings(t, r0, c.vdd / 2) if x > te + 0.5e-9]
-        r4r = [x for x in spice.crossings(t, r4, c.vdd / 2) if x > r0r[0]]
-        T = r0r[1] - r0r[0]
-        out.append(dict(cc=cc, ff=ff, lat_ps=(first - te) * 1e12, diff_deg=360 * (r4r[0] - r0r[0]) / T))
+        r4r = [x for x in spice.crossings(t, r4, c.vdd / 2) if r0r and x > r0r[0]]
+        if not edges or len(r0r) < 2 or not r4r:
+            raise spice.SimError(f"restart at band {cc}, fine {ff}: too few ring edges (see {d})")
+        Tm = r0r[1] - r0r[0]
+        out.append(dict(cc=cc, ff=ff, step_ps=step_ps, lat_ps=(min(edges) - te) * 1e12,
+                        diff_deg=360 * (r4r[0] - r0r[0]) / Tm))
     return out
 
 
-def tdc_deck(c, wire, dts_ps):
-    """One start/stop pair every 0.5 ns; stop delayed by dt; code read 0.35 ns after start.
-    Maximum step 1 ps: at 2 ps this deck stopped on 'timestep too small' (docs/failures.md)."""
-    n = len(dts_ps)
-    per = 0.5
-    st, sp = [], []
-    for i, dt in enumerate(dts_ps):
-        t0 = 0.1 + i * per
-        st += [f"{t0:.4f}n 0", f"{t0 + 0.015:.4f}n {c.vdd}", f"{t0 + 0.25:.4f}n {c.vdd}",
-               f"{t0 + 0.265:.4f}n 0"]
-        ts = t0 + dt * 1e-3
-        sp += [f"{ts:.4f}n 0", f"{ts + 0.015:.4f}n {c.vdd}", f"{t0 + 0.45:.4f}n {c.vdd}",
-               f"{t0 + 0.465:.4f}n 0"]
-    tout = " ".join(f"{0.1 + i * per + 0.35:.4f}n" for i in range(n))
-    probes = " ".join(f"v(t{i})" for i in range(16))
-    return f"""* PIPRA blocks bench: TDC code against the start-stop interval
-.include MODELS
-.include CELLS
-.param wire={wire}
-Vdd vdd 0 {c.vdd}
-Vst start 0 PWL(0 0 {' '.join(st)})
-Vsp stop 0 PWL(0 {c.vdd} 0.05n {c.vdd} 0.065n 0 {' '.join(sp)})
-Xtdc vdd 0 start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
-.tran 1p {0.1 + n * per:.3f}n 0 1p
-.control
-run
-wrdata tdc.txt {probes}
-echo done = 1
-.endc
-.end
-""", [0.1e-9 + i * per * 1e-9 + 0.35e-9 for i in range(n)]
+def code_near(table, f_ghz):
+    """The band and fine code nearest f_ghz (fine interpolated on the five measured codes)."""
+    cc = min(table, key=lambda k: abs(table[k][2] - f_ghz))
+    row = table[cc]
+
+    def f_at(x):
+        s = min(3, x // 16)
+        return row[s] + (row[s + 1] - row[s]) * (x - FINE[s]) / (FINE[s + 1] - FINE[s])
+    return cc, min(range(64), key=lambda x: abs(f_at(x) - f_ghz))
 
 
-def measure_tdc(c, wire):
-    dts = list(range(0, 92, 2))
-    text, tread = tdc_deck(c, wire, dts)
-    _, d = spice.run(c, "tdc_sweep", text, ["done"])
-    t, cols = spice.read_wrdata(d / "tdc.txt", 16)
-    codes = []
-    for tr in tread:
-        i = min(range(len(t)), key=lambda j: abs(t[j] - tr))
-        codes.append(sum(1 for k in range(16) if cols[k][i] > c.vdd / 2))
-    lin = [(dt, cd) for dt, cd in zip(dts, codes) if 0 < cd < 16]
-    if len(lin) < 3:
-        raise spice.SimError(f"TDC: too few codes inside the range: {codes}")
-    n = len(lin)
-    mx = sum(x for x, _ in lin) / n
-    my = sum(y for _, y in lin) / n
-    slope = sum((x - mx) * (y - my) for x, y in lin) / sum((x - mx) ** 2 for x, _ in lin)
-    step = 1 / slope
-    mono = all(b >= a for a, b in zip(codes, codes[1:]))
-    return dict(step_ps=step, codes=codes, dts=dts, monotonic=mono)
+# The power run: the window is one reference period (4 ns) from 3 ns: the ring starts on the 1 ns reference
+# edge and settles within 1 ns; the divider's fb (N = 12 at 3.0 GHz) has one period in it. The step: 2 ps
+# where the deck runs through (at tt 0.6150 mW against 0.6149 at 1 ps); at ff the whole top stops at 2 ps
+# with "timestep too small" (docs/failures.md), so a run that stops is run again at the next step down.
+POWER_STEPS_PS = (2.0, 1.5, 1.0)
+POWER_FROM_NS, POWER_TO_NS = 3.0, 7.0
 
 
-def div_deck(c, wire, nsel, fclk_ghz, ncyc):
-    T = 1 / fclk_ghz
-    stop = 0.2 + (ncyc + 2) * T
-    nb = bits(nsel, 3, "n")
-    return f"""* PIPRA blocks bench: divider at N = {10 + nsel}, clock {fclk_ghz:.3f} GHz
-.include MODELS
-.include CELLS
-.param wire={wire}
-Vdd vdd 0 {c.vdd}
-Vclk clk 0 PULSE(0 {c.vdd} 0.2n 15p 15p {T / 2 - 0.015:.5f}n {T:.5f}n)
-Vsync sync 0 PWL(0 {c.vdd} 0.1n {c.vdd} 0.11n 0)
-Vos os 0 0
-Vn0 n0 0 {c.vdd * nb['n0']}
-Vn1 n1 0 {c.vdd * nb['n1']}
-Vn2 n2 0 {c.vdd * nb['n2']}
-Xdiv vdd 0 clk sync os n0 n1 n2 fb div
-.tran 2p {stop:.3f}n 0 2p
-.control
-run
-wrdata div.txt v(clk) v(fb)
-echo done = 1
-.endc
-.end
-"""
+def power(c, wire, cc, fc):
+    """Mean supply power (mW) over the window, the ring's frequency there (GHz) and the step (ps)."""
+    for step_ps in POWER_STEPS_PS:
+        text = spice.set_params((DECKS / "power.sp").read_text(), wire=wire, cdivin=CDIVIN, cc=cc, fc=fc,
+                                nsel=2, tfrom=f"{POWER_FROM_NS}n", tto=f"{POWER_TO_NS}n",
+                                tstop=f"{POWER_TO_NS + 0.1}n", step=f"{step_ps}p")
+        try:
+            got, d = spice.run(c, f"power_h{step_ps:g}", text, ["power_mw"])
+            break
+        except spice.SimError as e:
+            if "timestep too small" not in str(e).lower() or step_ps == POWER_STEPS_PS[-1]:
+                raise
+            print(f"blocks: power run stopped at {step_ps:g} ps (timestep too small): run again", file=sys.stderr)
+    t, (p0,) = spice.read_wrdata(d / "ring.txt", 1)
+    T, n = window_periods(t, p0, c.vdd / 2, POWER_FROM_NS * 1e-9, POWER_TO_NS * 1e-9)
+    if n < 2:
+        raise spice.SimError(f"power run: the ring did not run in the window (see {d})")
+    return got["power_mw"], 1e-9 / T, step_ps
 
 
-def measure_div(c, wire, fclk_ghz):
-    errors, detail = 0, {}
-    for nsel in range(5):
-        N = 10 + nsel
-        _, d = spice.run(c, f"div_n{N}", div_deck(c, wire, nsel, fclk_ghz, 8 * N), ["done"])
-        t, (clk, fb) = spice.read_wrdata(d / "div.txt", 2)
-        ck = spice.crossings(t, clk, c.vdd / 2)
-        fr = spice.crossings(t, fb, c.vdd / 2)
-        counts = [sum(1 for x in ck if a < x <= b) for a, b in zip(fr, fr[1:])]
-        bad = sum(1 for k in counts if k != N)
-        if len(counts) < 5:
-            bad += 5 - len(counts)          # missing fb edges are wrong counts too
-        errors += bad
-        detail[N] = counts
-    return errors, detail
-
-
-def power_deck(c, wire, cc, ff):
-    codes = code_sources(c.vdd, cc, None, ff)
-    pins = " ".join(f"p{k}" for k in range(8))
-    secs = " ".join(f"sec{k}" for k in range(8))
-    ts = " ".join(f"t{k}" for k in range(16))
-    # 1 ps steps: at 2 ps the ff deck stopped with "timestep too small" about 1.1 to 2.8 ns in, in the
-    # divider's first cycles (docs/failures.md); at 1 and 1.5 ps it ran through with the same power.
-    return f"""* PIPRA blocks bench: power of every analog block at 3.0 GHz with the reference
-.include MODELS
-.include CELLS
-.param wire={wire} cdivin={CDIVIN}
-Vdd vdd 0 {c.vdd}
-Vref ref 0 PULSE(0 {c.vdd} 1n 20p 20p 1.98n 4n)
-Von on 0 {c.vdd}
-Ven en 0 {c.vdd}
-{codes}
-Vn0 n0 0 0
-Vn1 n1 0 {c.vdd}
-Vn2 n2 0 0
-Vsync sync 0 0
-Vos os 0 0
-Vcal cal 0 0
-Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal {pins} {secs} {ts} elq ref2
-+ pipra_analog
-.tran 1p 11n 0 1p uic
-.control
-run
-meas tran iavg avg i(Vdd) from=3n to=11n
-let pw = -iavg * {c.vdd} * 1e3
-echo power_mw = $&pw
-.endc
-.end
-"""
+def part_rate(part, i0, c, out):
+    """Print the CPU minutes of the runs since spice.RUNS[i0] (one part of the bench) and their rate; write
+    blocks.json with the parts so far."""
+    runs = spice.RUNS[i0:]
+    cpu = sum(r["cpu_s"] for r in runs)
+    pts = sum(r["points"] or 0 for r in runs)
+    rate = f", {pts} time points, {cpu * 1e3 / pts:.1f} ms a point" if pts and all(r["points"] for r in runs) else ""
+    print(f"cpu_min_{part} = {cpu / 60:.2f}")
+    print(f"blocks: {part}: {len(runs)} runs, {cpu / 60:.2f} CPU minutes{rate}", file=sys.stderr)
+    out["runs"] = spice.RUNS
+    (c.dir / "blocks.json").write_text(json.dumps(out, indent=1))
+    return len(spice.RUNS)
 
 
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--wire", type=float, default=1.0)
     a = ap.parse_args()
+    t_start = time.time()
     c = spice.Corner()
     wire = a.wire
     out = {}
 
-    table = measure_dco(c, wire)
+    i0 = 0
+    table, steps, reruns, cap = measure_dco(c, wire)
     bands = sorted(table.values(), key=lambda r: -r[0])           # fastest band first (code up = slower)
-    f_max = max(r[0] for r in bands)
-    f_min = min(r[-1] for r in bands)
     overl = []
     for hi, lo in zip(bands, bands[1:]):
         # lower band lo: range [lo[-1], lo[0]]; next band up hi: [hi[-1], hi[0]]
@@ -297,39 +335,62 @@ def main():
     # fine LSB near 3.0 GHz: the band whose fine range holds 3.0 GHz, slope over fine 16..48
     near = min(bands, key=lambda r: abs(r[2] - 3.0))
     lsb_mhz = (near[1] - near[3]) / 32 * 1e3
+    # f_max and f_min again at REF_STEPS a cycle, at the sweep's extreme points
+    c_max = max(table, key=lambda k: table[k][0])
+    c_min = min(table, key=lambda k: table[k][-1])
+    f_max, h_max = point_ref(c, wire, c_max, FINE[:1], 1e-9 / table[c_max][0], 1e-9 / table[c_max][0],
+                             f"fmax_c{c_max:02d}", cap)
+    f_min, h_min = point_ref(c, wire, c_min, FINE, 1e-9 / table[c_min][0], 1e-9 / table[c_min][-1],
+                             f"fmin_c{c_min:02d}", cap)
+    err_ppm = max(abs(table[c_max][0] / f_max - 1), abs(table[c_min][-1] / f_min - 1)) * 1e6
     print(f"f_min_ghz = {f_min:.4f}")
     print(f"f_max_ghz = {f_max:.4f}")
     print(f"band_overlap_pct = {min(overl):.2f}")
     print(f"fine_lsb_mhz = {lsb_mhz:.3f}")
     print(f"fine_monotonic = {1 if mono else 0}")
+    print(f"dco_step_err_ppm = {err_ppm:.0f}")
+    print(f"dco: {STEPS} steps a cycle: {min(steps.values()):.2f} to {max(steps.values()):.2f} ps over the bands; "
+          f"run again: {reruns['sized']} sized anew, {reruns['stalled']} stopped (timestep too small; largest "
+          f"step since {f'{cap:.2f}' if cap else 'none'} ps), {reruns['capped']} at that step; f_max at band {c_max} and f_min at band {c_min} again at {REF_STEPS} steps a "
+          f"cycle ({h_max:.2f} and {h_min:.2f} ps): the sweep reads them {err_ppm:.0f} ppm apart",
+          file=sys.stderr)
     out["dco"] = {str(k): v for k, v in table.items()}
+    out["dco_step_ps"] = {str(k): v for k, v in steps.items()}
+    out["dco_ref"] = dict(f_max=[c_max, FINE[0], f_max, h_max], f_min=[c_min, FINE[-1], f_min, h_min])
+    i0 = part_rate("dco", i0, c, out)
 
-    lat = latency(c, wire)
+    lat = latency(c, wire, table)
     print(f"restart_latency_ps = {max(x['lat_ps'] for x in lat):.2f}")
     print(f"start_phase_err_deg = {max(abs(x['diff_deg'] - 180) for x in lat):.2f}")
     out["latency"] = lat
+    i0 = part_rate("start", i0, c, out)
+
+    cc, ff = code_near(table, 3.0)
+    mw, f_run, h_pw = power(c, wire, cc, ff)
+    print(f"power_mw = {mw:.3f}")
+    print(f"power_dco_ghz = {f_run:.4f}")
+    print(f"power_step_ps = {h_pw:g}")
+    out["power"] = dict(coarse=cc, fine=ff, mw=mw, dco_ghz=f_run, step_ps=h_pw)
+    i0 = part_rate("power", i0, c, out)
 
     tdc = measure_tdc(c, wire)
+    if "bin_max_steps" not in tdc:
+        raise spice.SimError("measure_tdc returned no bin_max_steps (the TDC's worst bin in steps)")
     print(f"tdc_step_ps = {tdc['step_ps']:.3f}")
     print(f"tdc_span_taps = {16 * tdc['step_ps'] / 50.0:.3f}")
     print(f"tdc_monotonic = {1 if tdc['monotonic'] else 0}")
+    print(f"tdc_bin_max_steps = {tdc['bin_max_steps']:.3f}")
     out["tdc"] = tdc
+    i0 = part_rate("tdc", i0, c, out)
 
     errs, detail = measure_div(c, wire, 1.1 * f_max)
     print(f"div_clock_ghz = {1.1 * f_max:.3f}")
     print(f"div_errors = {errs}")
     out["div"] = detail
+    i0 = part_rate("div", i0, c, out)
 
-    # the band and fine code nearest 3.0 GHz for the power run (fine interpolated on the 5 points)
-    cc = min(table, key=lambda k: abs(table[k][2] - 3.0))
-    row = table[cc]
-    ff = min(range(64), key=lambda x: abs(
-        (row[min(4, x // 16)] + (row[min(4, x // 16 + 1)] - row[min(4, x // 16)]) * (x % 16) / 16) - 3.0))
-    got, _ = spice.run(c, "power", power_deck(c, wire, cc, ff), ["power_mw"])
-    print(f"power_mw = {got['power_mw']:.3f}")
-    out["power"] = dict(coarse=cc, fine=ff, mw=got["power_mw"])
-
-    (c.dir / "blocks.json").write_text(json.dumps(out, indent=1))
+    print(f"cpu_min_total = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
+    print(f"bench_wall_min = {(time.time() - t_start) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,234 +1,308 @@
-"""Command bench `loop`: the whole transistor loop with the real RTL through d_cosim, at 3.0 GHz (N = 12).
+"""Command bench `loop`: the whole transistor loop with the real RTL through d_cosim, at 3.0 GHz (N = 12),
+one run a corner (architecture.md, `loop`; design review DR-9 revised, P-1 to P-4).
 
-1. Measures what the loop and the model comparison need, on transistors at this corner: the DCO band
-   holding 3.0 GHz at mid fine code and its gain KDCO there, and the TDC step.
-2. Derives Kp and Ki from them with model/coeffs.py (bandwidth 12.5 MHz, phase margin 60 deg) and the
-   preset codes (band, and the integrator at the fine code of 3.0 GHz), and NTAP = T/8 over the step (the
-   NTAP calibration is not built yet, so the bench hands the logic the measured value).
-3. Compiles analog-facing wrapper benches/cosim/loop_top.v around rtl/pipra_core.sv with Verilator
-   (`ngspice vlnggen`) and runs the transistor deck (analog/top.sp: every analog block on transistors) for
-   the main run of MAIN_CYCLES reference cycles, noiseless.
-4. Prints: locked (1 when the lock flag is high and |e| <= 2 TDC steps over the last 100 cycles),
-   lock_cycle (the reference cycle from which the flag stays high), dj_pp_ps (TIE of p0 over the last 100
-   cycles against a fitted ideal clock), spe_ps (|mean(t_ref - t_p0)| at the pins over the same cycles) and
-   sim_rate_ms_per_ns (ngspice CPU milliseconds per simulated nanosecond).
-The second run (a T/8 reference step, step_err_pct against the model) needs the block models, which are
-not built yet: signoff/pending says so. When it is built (second review, case S-1): the RMS difference is
-taken only over the cycles until the model has settled within 10 % of its final value, and divided by the RMS
-of the model's own remaining error over those cycles, not by the step, so that a model twice as fast or half
-as fast as the transistors (8 % and 11 % of the step over 64 cycles) cannot pass.
+1. Measures on transistors, at this corner and at the loop deck's own maximum step (STEP_PS), what the run
+   needs: the band holding 3.0 GHz and the fine code of 3.0 GHz in it, with KDCO (benches/decks/loop_dco.sp:
+   the DCO with every load it has in the loop), and the TDC step (benches/tdc_meas.py). Kp and Ki come from
+   model/coeffs.py (12.5 MHz, 60 deg); NTAP = T/8 over the TDC step (the NTAP calibration is not built yet,
+   so the bench hands the logic the measured value).
+2. A start run (benches/decks/loop.sp, the whole deck, with the reference left low after the DCO's start
+   edge, so that the code stays as the start left it): the DCO's frequency in the loop deck at the code in
+   force corrects the integrator preset, and the tap-0 pin edge nearest the first tracking reference edge,
+   moved by the corrected preset's start codes, is the start offset.
+3. The main run: a 4-cycle reset, the DCO started on a reference edge from the preset codes, and 64
+   tracking cycles whose reference edges are placed on the measured tap-0 edge plus T/16 (the reference
+   phase stepped by T/16 at the first tracking cycle, P-1). lock_det counts 16 good cycles.
+4. Prints (the last 40 tracking cycles are the window): locked (flag high and |e| <= 2 TDC steps throughout),
+   lock_cycle (the tracking cycle from which the flag stays high), dj_pp_ps (TIE of p0's rising edges over
+   the window against a fitted ideal clock), spe_ps (|mean(t_ref - t_p0)| at the pins over the window), the
+   step h, sim_rate_ms_per_ns (CPU of the main run a simulated ns) and bench_wall_min; writes
+   loop_step.json: the pin phase cycle by cycle from the step and the run's state at the step (first phase
+   reading, integrator code, frequency offset), for the model comparison (step_err_pct: the block models
+   are not built yet, signoff/pending says so; its measure is the second review's case S-1).
+Every corner runs the same bench; `make loop` runs it at tt alone. Nothing here shortens a run.
 """
 import json
-import os
+import math
 import re
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice   # noqa: E402
-import blocks  # noqa: E402
+from tdc_meas import measure_tdc  # noqa: E402
 from model import coeffs  # noqa: E402
 
 F_REF = 250e6
 N = 12
 F_OUT = N * F_REF
-MAIN_CYCLES = 200
-RESET_CYCLES = 4          # the wrapper holds reset for its first ckr cycles
-# Largest time step: 2 ps. Above it the whole deck stops with "timestep too small": at 3 ps in a clean-clone
-# .ci/run as the DCO started (cycle 4), at 4 ps and above in the samplers alone at a clock edge
-# (docs/failures.md).
-MAXSTEP_PS = float(os.environ.get("PIPRA_LOOP_MAXSTEP_PS", "2"))
-CYCLES = int(os.environ.get("PIPRA_LOOP_CYCLES", str(MAIN_CYCLES)))   # fewer only while designing
-if CYCLES < MAIN_CYCLES:
-    print(f"loop: a design run of {CYCLES} cycles, shorter than the {MAIN_CYCLES}-cycle main run: its figures "
-          f"are not the rows' figures", file=sys.stderr)
-RUN_CORNERS = ("tt",)     # see the decline messages below
-SMOKE_CYCLES = 12         # CI's short run: builds and runs the whole deck, measures the rate, judges nothing
-FULL = os.environ.get("PIPRA_LOOP_FULL") == "1"
+T_OUT = 1 / F_OUT
+T0_NS = 1.0               # first reference edge (ns); edges every 4 ns
+RESET_CYCLES = 4          # ckr edges 0..3 in reset; edge 4 loads the preset and raises en
+START_EDGE = 4            # the reference edge that retimes en: the DCO's start (benches/cosim/loop_top.v)
+TRACK = 64                # tracking cycles: reference edges START_EDGE + 1 .. START_EDGE + TRACK
+# the logic's decisions for reference edge k are in the LOGIC line of ckr edge k + 1 (loop_top.v)
+WINDOW = 40               # the last cycles judged
+STEP_FRAC = 1 / 16        # reference phase step at the first tracking cycle, in DCO periods
+START_RUN_NS = 4.0        # the start runs go on this long past the first tracking edge: the DCO's period at
+                          # the start code is taken there, after its start-up transient
+CDIVIN = "0.12f"          # divider clock-input capacitance (tt), as analog/top.sp's dummies on r1..r7
+# The loop deck's maximum step at each corner (trap): the largest at which the whole deck converges and
+# the run repeated at half the step moves dj and spe by <= 0.5 ps and lock_cycle by <= 1 (P-4, recorded in
+# docs/failures.md; not run in CI).
+STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
+DECKS = HERE / "decks"
 
 
-def dco_at(c, cc, fines):
-    stop = blocks.seg_start(len(fines))
-    _, d = spice.run(c, f"kdco_c{cc:02d}_" + "_".join(map(str, fines)),
-                     blocks.dco_deck(c, 1, cc, fines, stop), ["done"])
-    t, (r0, r4, en) = spice.read_wrdata(d / "ring.txt", 3)
-    out = []
-    for s, _ in enumerate(fines):
-        w0, w1 = blocks.seg_window(s)
-        out.append(1 / blocks.periods(t, r0, c.vdd / 2, w0 * 1e-9, w1 * 1e-9))
-    return out
+def set_params(text, **params):
+    """Set `.param name=value` entries of a deck (each name must be there once)."""
+    for k, v in params.items():
+        pat = re.compile(rf"(?m)^(\.param\b.*?\s){k}=\S+")
+        if len(pat.findall(text)) != 1:
+            raise spice.SimError(f"deck has no single .param {k}")
+        text = pat.sub(lambda m: f"{m.group(1)}{k}={v}", text)
+    return text
 
 
-def preset(c):
-    """Binary search of the band whose mid fine code is nearest 3.0 GHz (code up = slower), then KDCO."""
-    lo, hi = 0, 31
-    seen = {}
+def dco_freq(c, h_ps, cc, ff):
+    text = set_params((DECKS / "loop_dco.sp").read_text(), hstep=f"{h_ps}p", cc=cc, ff=ff, cdivin=CDIVIN)
+    got, _ = spice.run(c, f"dco_c{cc:02d}_f{ff:02d}", text, ["f_ghz", "done"])
+    return got["f_ghz"] * 1e9
+
+
+def presets(c, h_ps):
+    """Binary search of the band whose fine code 32 is nearest 3.0 GHz (code up = slower), then KDCO
+    from fine 16 and 48 in it, and the fine code of 3.0 GHz by interpolation."""
+    lo, hi, seen = 0, 31, {}
     while lo <= hi:
         mid = (lo + hi) // 2
-        f = dco_at(c, mid, [32])[0]
-        seen[mid] = f
-        if f > F_OUT:
+        seen[mid] = dco_freq(c, h_ps, mid, 32)
+        if seen[mid] > F_OUT:
             lo = mid + 1
         else:
             hi = mid - 1
     cc = min(seen, key=lambda k: abs(seen[k] - F_OUT))
-    f16, f32, f48 = dco_at(c, cc, [16, 32, 48])
-    kdco = (f16 - f48) / 32                     # Hz per fine LSB (positive: code up = slower)
+    f16, f48 = dco_freq(c, h_ps, cc, 16), dco_freq(c, h_ps, cc, 48)
+    f32 = seen[cc]
+    kdco = (f16 - f48) / 32                     # Hz per fine LSB, positive: code up = slower
+    if kdco <= 0:
+        raise spice.SimError(f"fine code not monotonic in band {cc}: {f16:.4g} {f32:.4g} {f48:.4g} Hz")
     fine = 32 + (f32 - F_OUT) / kdco
+    if not 4 <= fine <= 59:
+        raise spice.SimError(f"3.0 GHz at fine {fine:.2f} in band {cc}: outside the tracking range")
     return dict(coarse=cc, fine=fine, kdco=kdco, f16=f16, f32=f32, f48=f48, search=seen)
 
 
-def build_cosim(c, d, params):
+def build_cosim(d, params):
     d.mkdir(parents=True, exist_ok=True)
     rtl = sorted(str(p) for p in (HERE.parent / "rtl").glob("*.sv"))
-    top = d / "loop_top.v"
-    top.write_text((HERE / "cosim" / "loop_top.v").read_text())
+    (d / "loop_top.v").write_text((HERE / "cosim" / "loop_top.v").read_text())
     g = [f"-G{k}={v}" for k, v in params.items()]
     cmd = ["ngspice", "vlnggen", "--", "-sv", "-Wno-fatal", *g, "loop_top.v", *rtl]
     p = subprocess.run(cmd, cwd=d, capture_output=True, text=True)
     (d / "vlnggen.log").write_text(p.stdout + p.stderr)
-    so = d / "loop_top.so"
-    if p.returncode != 0 or not so.exists():
+    if p.returncode != 0 or not (d / "loop_top.so").exists():
         raise spice.SimError(f"cosim build failed (see {d / 'vlnggen.log'})")
-    return so
 
 
-def loop_deck(c, so, cycles):
-    stop_ns = (RESET_CYCLES + cycles + 1) * 4
-    ins = ["ref2"] + [f"sec{k}" for k in range(7, -1, -1)] + [f"t{k}" for k in range(15, -1, -1)] + ["elq"]
-    outs = ([f"c{k}" for k in range(4, -1, -1)] + [f"f{k}" for k in range(5, -1, -1)]
-            + ["en", "sync", "os", "cal", "n2", "n1", "n0", "locked", "lol"])
-    pins = " ".join(f"p{k}" for k in range(8))
-    secs = " ".join(f"sec{k}" for k in range(8))
-    ts = " ".join(f"t{k}" for k in range(16))
-    lo, hi = 0.45 * c.vdd, 0.55 * c.vdd
-    return f"""* PIPRA loop bench: every analog block on transistors, the RTL through d_cosim, N = {N}
-.include MODELS
-.include CELLS
-.param wire=1 cdivin={blocks.CDIVIN}
-Vdd vdd 0 {c.vdd}
-Vref ref 0 PULSE(0 {c.vdd} 1n 20p 20p 1.98n 4n)
-Von on 0 {c.vdd}
-Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal {pins} {secs} {ts} elq ref2
-+ pipra_analog
-* analog to logic: thresholds about vdd/2, 1 ps of bridge delay
-.model a2d adc_bridge(in_low={lo:.4f} in_high={hi:.4f} rise_delay=1e-12 fall_delay=1e-12)
-Aa2d [{' '.join(ins)}] [{' '.join('d_' + s for s in ins)}] a2d
-* the logic: pipra_core inside the wrapper, one input and one output vector (highest bit first)
-.model core d_cosim simulation="{so}"
-Acore [{' '.join('d_' + s for s in ins)}] [{' '.join('d_' + s for s in outs)}] core
-* logic to analog: the code and control registers' outputs, 10 ps edges
-.model d2a dac_bridge(out_low=0 out_high={c.vdd} t_rise=10e-12 t_fall=10e-12)
-Ad2a [{' '.join('d_' + s for s in outs)}] [{' '.join(outs)}] d2a
-.tran {MAXSTEP_PS}p {stop_ns}n 0 {MAXSTEP_PS}p uic
-.save v(ref) v(p0) v(p4) v(ref2)
-.control
-run
-wrdata loop.txt v(ref) v(p0)
-rusage time
-echo done = 1
-.endc
-.end
-"""
+def ref_edges(shift_s, last_edge):
+    """Reference rising-edge times (s): natural up to the start edge, then shifted by shift_s."""
+    return [T0_NS * 1e-9 + 4e-9 * k + (shift_s if k > START_EDGE else 0.0) for k in range(last_edge + 1)]
 
 
-def analyse(c, d, cycles, cpu_s, sim_ns):
-    rows = []
-    for m in re.finditer(r"LOGIC ((?:\S+ ){8}\S+)", (d / "run.log").read_text()):
-        f = m.group(1).split()
-        if True:
-            rows.append(dict(cyc=int(f[0]), sec=f[1], tcount=int(f[2]), e=int(f[3]) / 8, fine=int(f[4]),
-                             coarse=int(f[5]), locked=int(f[6]), lol=int(f[7]), rst_n=int(f[8])))
-    if len(rows) < cycles:
-        raise spice.SimError(f"logic log has {len(rows)} cycles, expected {cycles} (see {d})")
-    last = rows[-100:]
-    locked = int(all(r["locked"] == 1 for r in last) and all(abs(r["e"]) <= 2 for r in last))
-    lock_cycle = None
-    for i in range(len(rows)):
-        if all(r["locked"] == 1 for r in rows[i:]):
-            lock_cycle = rows[i]["cyc"]
+def reference_line(c, edges):
+    """PWL of the reference at its pin: 20 ps edges, high 1.98 ns from each rising edge's start."""
+    pts = ["0 0"]
+    for t in edges:
+        a = t - 10e-12                           # 50 % point at t
+        pts += [f"{a * 1e9:.6f}n 0", f"{(a + 20e-12) * 1e9:.6f}n {c.vdd}",
+                f"{(a + 2.0e-9) * 1e9:.6f}n {c.vdd}", f"{(a + 2.02e-9) * 1e9:.6f}n 0"]
+    return "Vref ref 0 PWL(" + " ".join(pts) + ")"
+
+
+def loop_deck(c, h_ps, edges, stop_s):
+    text = (DECKS / "loop.sp").read_text()
+    text = set_params(text, hstep=f"{h_ps}p", tstop=f"{stop_s * 1e9:.4f}n", cdivin=CDIVIN,
+                      vlo=f"{0.45 * c.vdd:.4f}", vhi=f"{0.55 * c.vdd:.4f}")
+    if text.count("\nREFERENCE\n") != 1:
+        raise spice.SimError("loop deck has no REFERENCE line")
+    return text.replace("\nREFERENCE\n", "\n" + reference_line(c, edges) + "\n")
+
+
+def run_loop(c, name, h_ps, params, edges, stop_s):
+    d = c.dir / name
+    build_cosim(d, params)
+    t0 = time.time()
+    _, d = spice.run(c, name, loop_deck(c, h_ps, edges, stop_s), ["done"])
+    wall = time.time() - t0
+    log = (d / "run.log").read_text(errors="replace")
+    m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
+    cpu = float(m.group(1)) if m else wall
+    logic = {}
+    for m in re.finditer(r"LOGIC (\d+) \d+ ([01]{8}) (\d+) (-?\d+) (\d+) (\d+) ([01]) ([01]) ([01])\s", log):
+        logic[int(m.group(1))] = dict(sec=m.group(2), tcount=int(m.group(3)), e=int(m.group(4)) / 8,
+                                      fine=int(m.group(5)), coarse=int(m.group(6)), locked=int(m.group(7)),
+                                      lol=int(m.group(8)), rst_n=int(m.group(9)))
+    t, cols = spice.read_wrdata(d / "loop.txt", 8)
+    fbits = [1 if col[-1] > c.vdd / 2 else 0 for col in cols[2:]]
+    return dict(dir=d, cpu=cpu, wall=wall, logic=logic, t=t, ref=spice.crossings(t, cols[0], c.vdd / 2),
+                p0=spice.crossings(t, cols[1], c.vdd / 2), fine_end=sum(b << i for i, b in enumerate(fbits)))
+
+
+def sigma_delta_start(u):
+    """Fine codes that rtl/lf.sv sets at ckr edges 4 and 5, both in preset (u = the preset, the sigma-delta
+    accumulator cleared by reset): floor(u), then floor(u) plus the carry of twice its fraction."""
+    q = math.floor(u * 1024) / 1024                          # u as the RTL holds it (Q6.10)
+    return math.floor(q), math.floor(q) + (1 if 2 * (q - math.floor(q)) >= 1 else 0)
+
+
+def start_run(c, h_ps, params, kdco):
+    """The DCO's start in the loop deck: the reference stops after the start edge (its falling edge gives
+    ckr edge 5, still in preset), so the code holds from then on and the DCO runs free. Measures the code in
+    force and the DCO's frequency there (over the START_RUN_NS after the first tracking edge's time), and
+    the tap-0 pin edge nearest the first tracking edge. Returns the preset of exactly 3.0 GHz in the loop
+    deck and that tap-0 edge moved to it: the codes of ckr edges 4 and 5 (each held about half the 4 ns from
+    the start to the first tracking edge) change by the sigma-delta of the new preset, each LSB moving the
+    edge by KDCO/f of the periods it is held."""
+    t_start = T0_NS * 1e-9 + 4e-9 * START_EDGE
+    t_track = t_start + 4e-9
+    stop = t_track + START_RUN_NS * 1e-9
+    r = run_loop(c, "start", h_ps, params, ref_edges(0.0, START_EDGE), stop)
+    early = [x for x in r["p0"] if t_start + 2.4e-9 < x < t_track]
+    late = [x for x in r["p0"] if x > t_track]
+    if len(early) < 4 or len(late) < 10:
+        raise spice.SimError(f"start: the DCO did not start (see {r['dir']})")
+    f = (len(late) - 1) / (late[-1] - late[0])
+    f_early = (len(early) - 1) / (early[-1] - early[0])
+    near = min(r["p0"], key=lambda x: abs(x - t_track))
+    u0 = params["UPRESET"] / 256
+    c4, c5 = sigma_delta_start(u0)
+    if r["fine_end"] != c5:
+        raise spice.SimError(f"start: code in force {r['fine_end']}, the RTL's sigma-delta gives {c5}")
+    fine = c5 + (f - F_OUT) / kdco                            # the code of exactly 3.0 GHz in the loop deck
+    if not 4 <= fine <= 59:
+        raise spice.SimError(f"start run: 3.0 GHz at fine {fine:.2f}: outside the tracking range")
+    p2 = dict(params, UPRESET=round(fine * 256))
+    n4, n5 = sigma_delta_start(p2["UPRESET"] / 256)
+    half = 2e-9 * F_OUT                                       # DCO periods each start code is held
+    moved = near + half * (1 / F_OUT) * kdco / F_OUT * ((n4 - c4) + (n5 - c5))
+    return fine, p2, dict(code=c5, f=f, f_early=f_early, t_near=near, t_near_moved=moved, dir=str(r["dir"]),
+                          cpu=r["cpu"])
+
+
+def analyse(c, r, shift_s):
+    """Window figures from the main run."""
+    ks = list(range(START_EDGE + 1, START_EDGE + TRACK + 1))
+    track = [T0_NS * 1e-9 + 4e-9 * k + shift_s for k in ks]
+    tr = []                                          # the measured reference pin edges of the tracking cycles
+    for x in track:
+        m = [y for y in r["ref"] if abs(y - x) < 50e-12]
+        if len(m) != 1:
+            raise spice.SimError(f"reference edge at {x * 1e9:.3f} ns not found once in the run")
+        tr.append(m[0])
+    dec = []
+    for k in ks:
+        if k + 1 not in r["logic"]:
+            raise spice.SimError(f"no LOGIC line for reference edge {k} (see {r['dir']})")
+        dec.append(r["logic"][k + 1])
+    phase = []
+    for x in tr:
+        near = min(r["p0"], key=lambda y: abs(y - x))
+        phase.append((x - near) * 1e12)              # > 0: the reference later than tap 0, the DCO leads
+    win = range(TRACK - WINDOW, TRACK)
+    locked = int(all(dec[i]["locked"] == 1 for i in win) and all(abs(dec[i]["e"]) <= 2 for i in win))
+    lock_cycle = -1
+    for i in range(TRACK):
+        if all(dec[j]["locked"] == 1 for j in range(i, TRACK)):
+            lock_cycle = i + 1
             break
-    t, (vref, vp0) = spice.read_wrdata(d / "loop.txt", 2)
-    tr = spice.crossings(t, vref, c.vdd / 2)
-    tp = spice.crossings(t, vp0, c.vdd / 2)
-    t_win = tr[-101] if len(tr) > 101 else tr[0]
-    edges = [x for x in tp if t_win <= x <= tr[-1]]
-    n = list(range(len(edges)))
-    mn, me = sum(n) / len(n), sum(edges) / len(edges)
-    slope = sum((i - mn) * (e - me) for i, e in zip(n, edges)) / sum((i - mn) ** 2 for i in n)
-    tie = [e - (me + slope * (i - mn)) for i, e in zip(n, edges)]
+    # TIE of p0 over the window: its rising edges in the window's 40 reference cycles, from half a DCO period
+    # before the window's first reference edge to half a period before the edge after its last
+    edges = [x for x in r["p0"] if tr[TRACK - WINDOW] - T_OUT / 2 <= x < tr[-1] + 4e-9 - T_OUT / 2]
+    n = len(edges)
+    if n != WINDOW * N:
+        raise spice.SimError(f"{n} p0 edges in the window's {WINDOW} reference cycles, not {WINDOW * N}")
+    idx = list(range(n))
+    mi, me = sum(idx) / n, sum(edges) / n
+    slope = sum((i - mi) * (e - me) for i, e in zip(idx, edges)) / sum((i - mi) ** 2 for i in idx)
+    tie = [e - (me + slope * (i - mi)) for i, e in zip(idx, edges)]
     dj = (max(tie) - min(tie)) * 1e12
-    diffs = []
-    for x in tr[-100:]:
-        near = min(tp, key=lambda y: abs(y - x))
-        diffs.append(x - near)
-    spe = abs(sum(diffs) / len(diffs)) * 1e12
-    return dict(locked=locked, lock_cycle=lock_cycle if lock_cycle is not None else -1, dj=dj, spe=spe,
-                period_ps=slope * 1e12, rows=rows, rate=cpu_s * 1e3 / sim_ns)
+    spe = abs(sum(phase[i] for i in win) / WINDOW)
+    return dict(locked=locked, lock_cycle=lock_cycle, dj=dj, spe=spe, period_ps=slope * 1e12,
+                spe_signed=sum(phase[i] for i in win) / WINDOW, phase=phase,
+                e=[x["e"] for x in dec], fine=[x["fine"] for x in dec], flag=[x["locked"] for x in dec],
+                lol=[x["lol"] for x in dec], sec=[x["sec"] for x in dec], tcount=[x["tcount"] for x in dec])
 
 
 def main():
     c = spice.Corner()
-    if c.name not in RUN_CORNERS:
-        print(f"loop: declined at {c.name}: the transistor loop runs at tt only: at the measured rate one "
-              f"200-cycle main run takes about three hours of one core (README, CI time)", file=sys.stderr)
-        sys.exit(3)
-    cycles = CYCLES if FULL else SMOKE_CYCLES
-    t0 = time.time()
-    # the band search and the TDC sweep are independent runs: one worker each
-    with ThreadPoolExecutor(max_workers=2) as ex:
-        f_pre = ex.submit(preset, c)
-        f_tdc = ex.submit(blocks.measure_tdc, c, 1)
-        pre, tdc = f_pre.result(), f_tdc.result()
+    if c.name not in STEP_PS:
+        raise spice.SimError(f"no loop step chosen for corner {c.name}")
+    h = STEP_PS[c.name]
+    wall0 = time.time()
+    tdc = measure_tdc(c, 1)
     step = tdc["step_ps"] * 1e-12
+    pre = presets(c, h)
     des = coeffs.design(pre["kdco"], step, f_out=F_OUT, f_ref=F_REF)
-    ntap_q3 = round((1 / F_OUT / 8) / step * 8)
-    u_q8 = round(min(max(pre["fine"], 0), 63) * 256)
-    params = dict(KP=des.kp_code, KI=des.ki_code, COARSE=pre["coarse"], UPRESET=u_q8, NTAP=ntap_q3,
-                  NSEL=N - 10)
+    ntap_q3 = round(T_OUT / 8 / step * 8)
+    params = dict(KP=des.kp_code, KI=des.ki_code, COARSE=pre["coarse"], UPRESET=round(pre["fine"] * 256),
+                  NTAP=ntap_q3, NSEL=N - 10)
+    print(f"step_ps = {h}")
+    print(f"tdc_step_ps = {tdc['step_ps']:.3f}")
     print(f"kdco_mhz_per_lsb = {pre['kdco'] / 1e6:.4f}")
     print(f"preset_coarse = {pre['coarse']}")
-    print(f"preset_fine = {pre['fine']:.3f}")
-    print(f"tdc_step_ps = {tdc['step_ps']:.3f}")
+    print(f"preset_fine_dco = {pre['fine']:.3f}")
     print(f"kp = {des.kp_q:.5f}")
     print(f"ki = {des.ki_q:.6f}")
     print(f"model_bw_mhz = {des.bw_hz / 1e6:.3f}")
     print(f"model_pm_deg = {des.pm_deg:.2f}")
     print(f"ntap = {ntap_q3 / 8:.3f}")
-    d = c.dir / "main"
-    so = build_cosim(c, d, params)
-    text = loop_deck(c, so, cycles)
-    ts = time.time()
-    got, d = spice.run(c, "main", text, ["done"])
-    wall = time.time() - ts
-    log = (d / "run.log").read_text()
-    m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
-    cpu = float(m.group(1)) if m else wall
-    sim_ns = (RESET_CYCLES + cycles + 1) * 4
-    if not FULL:
-        print(f"sim_rate_ms_per_ns = {cpu * 1e3 / sim_ns:.1f}")
-        print(f"loop: declined: a short run of {cycles} cycles built and ran the whole transistor deck with the "
-              f"RTL at {cpu * 1e3 / sim_ns:.0f} ms of CPU per simulated ns; the {MAIN_CYCLES}-cycle main run would "
-              f"take about {cpu / sim_ns * (RESET_CYCLES + MAIN_CYCLES + 1) * 4 / 60:.0f} minutes of one core; CI "
-              f"(120 minutes for everything) runs only this short one, `make loop` the main run "
-              f"(PIPRA_LOOP_FULL=1)", file=sys.stderr)
-        sys.exit(3)
-    r = analyse(c, d, cycles, cpu, sim_ns)
-    print(f"locked = {r['locked']}")
-    print(f"lock_cycle = {r['lock_cycle']}")
-    print(f"dj_pp_ps = {r['dj']:.3f}")
-    print(f"spe_ps = {r['spe']:.3f}")
-    print(f"period_ps = {r['period_ps']:.4f}")
-    print(f"sim_rate_ms_per_ns = {r['rate']:.1f}")
-    print(f"bench_wall_min = {(time.time() - t0) / 60:.1f}")
-    (c.dir / "loop.json").write_text(json.dumps(dict(preset=pre, coeffs=vars(des), params=params, tdc=tdc,
-                                                     result={k: v for k, v in r.items() if k != "rows"},
-                                                     cycles=r["rows"]), indent=1, default=str))
+    fine, params, st = start_run(c, h, params, pre["kdco"])
+    print(f"preset_fine = {fine:.3f}")
+    print(f"start_code = {st['code']}")
+    print(f"start_freq_offset_ppm = {(st['f'] / F_OUT - 1) * 1e6:.1f}")
+    print(f"start_early_offset_ppm = {(st['f_early'] / F_OUT - 1) * 1e6:.1f}")
+    t_track = T0_NS * 1e-9 + 4e-9 * (START_EDGE + 1)
+    # the first tracking reference edge on the tap-0 edge, plus the T/16 step (the DCO then leads)
+    shift = (st["t_near_moved"] - t_track) + STEP_FRAC * T_OUT
+    print(f"start_offset_ps = {(st['t_near_moved'] - t_track) * 1e12:.2f}")
+    # the reference's last edge (START_EDGE + TRACK + 1) is the falling ckr edge that logs the last decision
+    last = START_EDGE + TRACK + 1
+    stop = T0_NS * 1e-9 + 4e-9 * last + shift + 0.3e-9
+    r = run_loop(c, "main", h, params, ref_edges(shift, last), stop)
+    a = analyse(c, r, shift)
+    sim_ns = stop * 1e9
+    print(f"locked = {a['locked']}")
+    print(f"lock_cycle = {a['lock_cycle']}")
+    print(f"dj_pp_ps = {a['dj']:.3f}")
+    print(f"spe_ps = {a['spe']:.3f}")
+    print(f"spe_signed_ps = {a['spe_signed']:.3f}")
+    print(f"period_ps = {a['period_ps']:.4f}")
+    print(f"first_phase_ps = {a['phase'][0]:.2f}")
+    print(f"sim_rate_ms_per_ns = {r['cpu'] * 1e3 / sim_ns:.1f}")
+    print(f"main_cpu_min = {r['cpu'] / 60:.1f}")
+    print(f"bench_wall_min = {(time.time() - wall0) / 60:.1f}")
+    for k in range(TRACK):
+        print(f"loop cycle {k + 1}: phase {a['phase'][k]:7.2f} ps e {a['e'][k]:6.3f} fine {a['fine'][k]:2d} "
+              f"locked {a['flag'][k]} sec {a['sec'][k]} t {a['tcount'][k]}", file=sys.stderr)
+    state = dict(corner=c.name, step_ps=h, first_phase_reading_steps=a["e"][0],
+                 integrator_code_lsb=params["UPRESET"] / 256, dco_fine_for_3ghz=fine,
+                 freq_offset_ppm=(pre["kdco"] * (params["UPRESET"] / 256 - fine)) / F_OUT * -1e6,
+                 start_code=st["code"], start_code_offset_ppm=(st["f"] / F_OUT - 1) * 1e6,
+                 kdco_hz_per_lsb=pre["kdco"],
+                 tdc_step_ps=tdc["step_ps"], kp=des.kp_q, ki=des.ki_q, g=des.g, ntap=ntap_q3 / 8,
+                 step_frac_of_period=STEP_FRAC)
+    (c.dir / "loop_step.json").write_text(json.dumps(dict(
+        about="pin phase t_ref - t_p0 (ps) at each tracking reference edge from the T/16 step on, and the run's "
+              "state at the step, for the model comparison (step_err_pct)",
+        state=state, pin_phase_ps=a["phase"], e_steps=a["e"], fine=a["fine"], locked=a["flag"]), indent=1))
+    (c.dir / "loop.json").write_text(json.dumps(dict(
+        presets=pre, coeffs=vars(des), params=params, tdc=tdc, start=st,
+        result={k: v for k, v in a.items()}), indent=1, default=str))
 
 
 if __name__ == "__main__":

@@ -1,103 +1,44 @@
 """Command bench `review`: the design-review findings that a block-level run can show (docs/review.md).
 
-DR-1  divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the
-      reference: ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, each started on
-      the reference edge where `sync` falls; the sampler's output after the 4th reference edge must read 1
-      for fast and 0 for slow. Prints dr1_errors (wrong reads).
-DR-5  phsel and tdc (transistors) behind tapbufs, 3 fF pins and refbuf replicas, with an ideal eight-phase
-      3.0 GHz source, the reference swept across one tap interval: in every reference cycle exactly one
-      start and one stop edge; the code at the logic's instant (the reference falling edge) equals the code
-      just before the next reference edge (held); and the measured position (sector, then TDC count from the
-      reference to the next tap) moves monotonically with the reference phase. Prints dr5_errors.
-DR-6  from the same sweep: the pin-referred zero of the decoded phase error at N = 12 (the reference phase at
-      its pin against tap 0 at its pin where e = (k+1)*ntap - t' - 3.5 crosses zero), with ntap = T/8 over
-      the TDC step measured here. Prints dr6_offset_ps and its magnitude dr6_abs_offset_ps.
+DR-1     divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the
+         reference (div_meas.dr1). Prints dr1_errors (wrong reads).
+sampler  benches/decks/sampler.sp: clock-to-q of q and qb, both edges, with the clock through phsel's own
+         clock driver and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps input each way must
+         settle to the right rail before the next clock edge; the top's single-ended use reads static
+         inputs right; the highest and lowest inner-node voltage over the run against the rails. The same
+         deck again at the loop's 3 ps step must run and read the same. Prints sampler_*.
+DR-5     benches/decks/phsel_dr5.sp at N = 10, 12 and 14 (ideal eight-phase source at 2.5, 3.0, 3.5 GHz
+         into tapbufs, 3 fF pins and refbuf replicas; phsel and tdc on transistors), the reference's phase
+         walking across 1.3 tap intervals, one phase a reference cycle. Faults: in a cycle not exactly one
+         start and one stop edge, the code or the sector bits at the logic's instant (refbuf2's falling
+         edge) not equal to those just before the next reference edge (held), not exactly one sector
+         boundary; over a sweep the decoded position not non-decreasing with the phase, or the TDC count
+         spanning less than 3/4 of the NTAP steps it must cross in that sweep (a TDC stuck at one code
+         fails). Prints dr5_errors.
+DR-6     from the same sweeps: e = (k+1)*ntap - t' - 3.5 (the logic's pd_decode, ntap = T/8 over the TDC
+         step that tdc_meas measures at this corner, Q5.3) against the pin phase (reference pin minus
+         tap-0 pin at 50 %), its least-squares zero at each ratio. Prints dr6_offset_ps_nN and
+         dr6_abs_offset_ps, the worst magnitude of the three.
 """
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice   # noqa: E402
-import blocks  # noqa: E402
+from tdc_meas import measure_tdc  # noqa: E402
+from div_meas import dr1  # noqa: E402
 
-TP = 1 / 3.0e9           # 3.0 GHz, N = 12
-PHASES_PS = [-20, -14, -8, -2, 4, 10, 16, 22, 28]   # reference pin minus tap-0 pin, across one tap interval
-
-
-def dr1_deck(c, nsel, scale):
-    N = 10 + nsel
-    f = N * 250e6 * scale / 1e9          # GHz
-    T = 1 / f
-    nb = blocks.bits(nsel, 3, "n")
-    return f"""* PIPRA review bench DR-1: divider one-shot and early/late sampler, N = {N}, clock x{scale}
-.include MODELS
-.include CELLS
-.param wire=1
-Vdd vdd 0 {c.vdd}
-Vref ref 0 PULSE(0 {c.vdd} 0 15p 15p 1.985n 4n)
-* sync falls and the ideal DCO clock starts (rising) on the reference edge at 4 ns
-Vsync sync 0 PWL(0 {c.vdd} 4n {c.vdd} 4.015n 0)
-Vos os 0 {c.vdd}
-Vn0 n0 0 {c.vdd * nb['n0']}
-Vn1 n1 0 {c.vdd * nb['n1']}
-Vn2 n2 0 {c.vdd * nb['n2']}
-Vck ck 0 PULSE(0 {c.vdd} 4n 15p 15p {T / 2 - 0.015:.5f}n {T:.5f}n)
-Xdiv vdd 0 ck sync os n0 n1 n2 fb div
-Xel vdd 0 ref fb elq sampler
-.tran 2p 21n 0 2p uic
-.control
-run
-meas tran q find v(elq) at=20.5n
-echo done = 1
-.endc
-.end
-"""
+DECKS = Path(__file__).resolve().parent / "decks"
+T_REF = 4e-9
+RATIOS = (10, 12, 14)
+NCYC = 10                  # reference cycles (phases) a sweep, after one start-up cycle
+SPAN = 1.3                 # sweep width in tap intervals (see sweep_params for its centre)
+DR5_STEP = "3p"            # the loop deck's step, so the sweep also shows that these blocks converge at it
 
 
-def dr1(c):
-    errors, rows = 0, []
-    for nsel in (2, 3):
-        for scale, want in ((1.09, 1), (0.87, 0), (1.02, 1), (0.98, 0)):
-            got, _ = spice.run(c, f"dr1_n{10 + nsel}_x{scale}", dr1_deck(c, nsel, scale), ["q", "done"])
-            read = 1 if got["q"] > c.vdd / 2 else 0
-            errors += read != want
-            rows.append((10 + nsel, scale, read, want))
-    return errors, rows
-
-
-def dr5_deck(c, ph_ps):
-    taps = "\n".join(
-        f"Vr{k} r{k} 0 PULSE(0 {c.vdd} {(k * TP / 8 - 7.5e-12 + TP) * 1e9:.5f}n 15p 15p "
-        f"{(TP / 2 - 15e-12) * 1e9:.5f}n {TP * 1e9:.5f}n)" for k in range(8))
-    bufs = "\n".join(f"Xtb{k} vdd 0 r{k} p{k} tapbuf\nCp{k} p{k} 0 {{3f*kc}}\nXrp{k} vdd 0 p{k} q{k} refbuf"
-                     for k in range(8))
-    tq = " ".join(f"q{k}" for k in range(8))
-    secs = " ".join(f"sec{k}" for k in range(8))
-    ts = " ".join(f"t{k}" for k in range(16))
-    probes = " ".join([f"v(sec{k})" for k in range(8)] + [f"v(t{k})" for k in range(16)]
-                      + ["v(ref)", "v(p0)", "v(start)", "v(stop)"])
-    return f"""* PIPRA review bench DR-5/DR-6: phsel and tdc with an ideal 8-phase 3.0 GHz source, ref phase {ph_ps} ps
-.include MODELS
-.include CELLS
-.param wire=1
-Vdd vdd 0 {c.vdd}
-Vcal cal 0 0
-Vref ref 0 PULSE(0 {c.vdd} {1 - 0.0075 + ph_ps * 1e-3:.5f}n 15p 15p 1.985n 4n)
-{taps}
-{bufs}
-Xrb vdd 0 ref ref_s refbuf
-Xrb2 vdd 0 ref ref2 refbuf
-Cr2 ref2 0 {{2f*kc}}
-Xps vdd 0 ref_s {tq} cal {secs} start stop phsel
-Xtdc vdd 0 start stop {ts} tdc
-.tran 1p 9n 0 1p uic
-.control
-run
-wrdata dr5.txt {probes}
-echo done = 1
-.endc
-.end
-"""
+def with_params(path, **params):
+    """The plain deck with its `.param` values set (each must already be a .param of the deck)."""
+    return spice.set_params(path.read_text(), **params)
 
 
 def level(t, v, at, vdd):
@@ -105,68 +46,127 @@ def level(t, v, at, vdd):
     return 1 if v[i] > vdd / 2 else 0
 
 
-def dr5(c, ntap):
-    jobs = [(f"dr5_ph{p}", dr5_deck(c, p), ["done"]) for p in PHASES_PS]
-    res = spice.run_many(c, jobs)
-    errors, pos, es, phs = 0, [], [], []
-    for p, (_, d) in zip(PHASES_PS, res):
-        t, cols = spice.read_wrdata(d / "dr5.txt", 28)
-        sec, tt, ref, p0, start, stop = cols[0:8], cols[8:24], cols[24], cols[25], cols[26], cols[27]
-        # the second reference cycle: rising at ~5 ns; the logic reads at its falling edge (~7 ns); the code
-        # must still be the same just before the next reference edge (~8.95 ns)
-        tr = [x for x in spice.crossings(t, ref, c.vdd / 2) if x > 4.5e-9][0]
-        nst = sum(1 for x in spice.crossings(t, start, c.vdd / 2) if tr - 0.1e-9 < x < tr + 3.9e-9)
-        nsp = sum(1 for x in spice.crossings(t, stop, c.vdd / 2) if tr - 0.1e-9 < x < tr + 3.9e-9)
-        read = tr + 2e-9
-        late = tr + 3.95e-9
+def sampler(c):
+    figs = ["ck_delay_ps", "tcq_ps", "tcq_rise_ps", "tcq_fall_ps", "tres_ps", "res_in1_ps", "res_in0_ps",
+            "wrong_reads", "node_over_mv", "node_under_mv", "done"]
+    got, _ = spice.run(c, "sampler_ck", with_params(DECKS / "sampler.sp", tstep="1p", tck="0"), figs)
+    tck = f"{got['ck_delay_ps']:.2f}p"
+    f1, _ = spice.run(c, "sampler", with_params(DECKS / "sampler.sp", tstep="1p", tck=tck), figs)
+    f3, _ = spice.run(c, "sampler_3ps", with_params(DECKS / "sampler.sp", tstep="3p", tck=tck), figs)
+    # the resolution cases must really be 1 ps inputs (d's 50 % point 0.5 to 1.5 ps before the clock's)
+    offs = [f1["res_in1_ps"], f1["res_in0_ps"]]
+    bad_in = sum(1 for x in offs if not -1.5 <= x <= -0.5)
+    wrong = int(f1["wrong_reads"] + f3["wrong_reads"]) + bad_in
+    print(f"sampler at 1 ps: {f1}", file=sys.stderr)
+    print(f"sampler at 3 ps: {f3}", file=sys.stderr)
+    print(f"sampler_tcq_ps = {f1['tcq_ps']:.2f}")
+    print(f"sampler_tcq_rise_ps = {f1['tcq_rise_ps']:.2f}")
+    print(f"sampler_tcq_fall_ps = {f1['tcq_fall_ps']:.2f}")
+    print(f"sampler_tcq_3ps_step_ps = {f3['tcq_ps']:.2f}")
+    print(f"sampler_res_input_ps = {max(offs, key=abs):.2f}")
+    print(f"sampler_tres_ps = {f1['tres_ps']:.2f}")
+    print(f"sampler_wrong_reads = {wrong}")
+    print(f"sampler_node_over_mv = {max(f1['node_over_mv'], f3['node_over_mv']):.1f}")
+    print(f"sampler_node_under_mv = {max(f1['node_under_mv'], f3['node_under_mv']):.1f}")
+
+
+def sweep_params(N):
+    tp = T_REF / N
+    dph = SPAN * tp / 8 / (NCYC - 1)
+    # source phases from -0.35 to +0.95 tap intervals: the tap pin lags its source by the tapbuf, so the
+    # pin phase then spans about -0.65 to +0.65; cycle 0 (start-up) one step before the sweep
+    ph0 = (0.3 - SPAN / 2) * tp / 8 - dph
+    tstop = 1e-9 + ph0 + (NCYC + 1) * (T_REF + dph) + 0.1e-9
+    return dict(tp=f"{tp * 1e12:.4f}p", ph0=f"{ph0 * 1e12:.4f}p", dph=f"{dph * 1e12:.4f}p",
+                ncyc=str(NCYC), tstop=f"{tstop * 1e9:.4f}n", tstep=DR5_STEP)
+
+
+def analyse(c, N, ntap, d):
+    t, cols = spice.read_wrdata(d / "dr5.txt", 29)
+    sec, tt = cols[0:8], cols[8:24]
+    ref, p0, start, stop, ref2 = cols[24:29]
+    h = c.vdd / 2
+    tp = T_REF / N
+    trs = spice.crossings(t, ref, h)
+    if len(trs) < NCYC + 1:
+        raise spice.SimError(f"DR-5 N={N}: {len(trs)} reference edges, {NCYC + 1} expected")
+    r2f = spice.crossings(t, ref2, h, rising=False)
+    sts, sps, p0s = spice.crossings(t, start, h), spice.crossings(t, stop, h), spice.crossings(t, p0, h)
+    faults, rows = 0, []
+    for i in range(1, NCYC + 1):
+        tr = trs[i]
+        tn = trs[i + 1] if i + 1 < len(trs) else tr + T_REF
+        nst = sum(1 for x in sts if tr - 0.1e-9 <= x < tn - 0.1e-9)
+        nsp = sum(1 for x in sps if tr - 0.1e-9 <= x < tn - 0.1e-9)
+        read = [x for x in r2f if x > tr][0]        # the logic's instant: ckr rises as ref2 falls
+        late = tn - 10e-12                           # just before the next reference edge
         s = [level(t, sec[k], read, c.vdd) for k in range(8)]
+        s_late = [level(t, sec[k], late, c.vdd) for k in range(8)]
         code = sum(level(t, tt[k], read, c.vdd) for k in range(16))
         code_late = sum(level(t, tt[k], late, c.vdd) for k in range(16))
         ks = [k for k in range(8) if s[k] == 1 and s[(k + 1) % 8] == 0]
-        bad = (nst != 1) + (nsp != 1) + (code != code_late) + (len(ks) != 1)
-        errors += bad
-        k = ks[0] if len(ks) == 1 else -9
-        # pin-referred phase of the reference against tap 0 (both at their 50 % points)
-        tp0 = [x for x in spice.crossings(t, p0, c.vdd / 2) if abs(x - tr) < TP / 2][0]
-        phs.append((tr - tp0) * 1e12)
-        # sector, then TDC count: position grows as the reference moves later, k wraps 7 -> 0 at tap 0
-        kk = k if k < 4 else k - 8
-        pos.append((kk, -code))
+        bad = (nst != 1) + (nsp != 1) + (code != code_late) + (s != s_late) + (len(ks) != 1)
+        faults += bad
+        k = ks[0] if len(ks) == 1 else 0
+        tp0 = min(p0s, key=lambda x: abs(x - tr))
+        ph = (tr - tp0) * 1e12
         e = (k + 1) * ntap - code - 3.5
-        if e >= 4 * ntap:
-            e -= 8 * ntap
-        es.append(e)
-        print(f"dr5_phase_{p} : ref-p0 {phs[-1]:.2f} ps sector {k} t' {code} held {code_late} "
-              f"starts {nst} stops {nsp} e {e:.3f}", file=sys.stderr)
-    mono = all(b >= a for a, b in zip(pos, pos[1:]))
-    errors += 0 if mono else 1
-    return errors, phs, es, mono
+        e = (e + 4 * ntap) % (8 * ntap) - 4 * ntap
+        rows.append((ph, e, code, k))
+        print(f"dr5 N={N} cycle {i}: ref-p0 {ph:.2f} ps sector {k} t' {code} held {code_late} "
+              f"secs {''.join(map(str, s))} starts {nst} stops {nsp} e {e:.3f}{'  FAULT' if bad else ''}",
+              file=sys.stderr)
+    mono = all(b[1] >= a[1] for a, b in zip(rows, rows[1:])) and all(b[0] > a[0] for a, b in zip(rows, rows[1:]))
+    # (the pin phase must grow too: a sweep that wrapped around the tap period would not be one tap)
+    codes = [r[2] for r in rows]
+    span = max(codes) - min(codes)
+    need = 0.75 * ntap                           # the sweep crosses more than one tap interval
+    moved = span >= need
+    faults += (not mono) + (not moved)
+    print(f"dr5 N={N}: monotonic {mono}, TDC count span {span} (at least {need:.2f}), faults {faults}",
+          file=sys.stderr)
+    return faults, rows, mono, span
 
 
-def zero_crossing(phs, es):
-    """Least-squares line of e against the pin phase over the sweep; its zero in ps."""
-    n = len(phs)
-    mx, my = sum(phs) / n, sum(es) / n
-    sl = sum((x - mx) * (y - my) for x, y in zip(phs, es)) / sum((x - mx) ** 2 for x in phs)
+def zero_crossing(rows):
+    """Least-squares line of e against the pin phase; its zero (ps) and slope (steps a ps)."""
+    n = len(rows)
+    mx = sum(r[0] for r in rows) / n
+    my = sum(r[1] for r in rows) / n
+    sl = sum((r[0] - mx) * (r[1] - my) for r in rows) / sum((r[0] - mx) ** 2 for r in rows)
     return mx - my / sl, sl
 
 
 def main():
     c = spice.Corner()
-    step = blocks.measure_tdc(c, 1)["step_ps"]
-    ntap = round(TP * 1e12 / 8 / step * 8) / 8          # Q5.3, as the logic holds it
-    e1, rows = dr1(c)
-    for N, sc, rd, want in rows:
+    step = measure_tdc(c, 1)["step_ps"]
+    print(f"review_tdc_step_ps = {step:.3f}")
+    e1, rows1 = dr1(c)
+    for N, sc, rd, want in rows1:
         print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
     print(f"dr1_errors = {e1}")
-    e5, phs, es, mono = dr5(c, ntap)
-    print(f"dr5_monotonic = {1 if mono else 0}")
+    sampler(c)
+    ntaps = {N: round(T_REF / N * 1e12 / 8 / step * 8) / 8 for N in RATIOS}
+    jobs = [(f"dr5_n{N}", with_params(DECKS / "phsel_dr5.sp", **sweep_params(N)), ["done"]) for N in RATIOS]
+    res = spice.run_many(c, jobs)
+    e5, worst, mono_all, sim_ns = 0, 0.0, True, 0.0
+    for N, (_, d) in zip(RATIOS, res):
+        f, rows, mono, span = analyse(c, N, ntaps[N], d)
+        e5 += f
+        mono_all &= mono
+        z, sl = zero_crossing(rows)
+        worst = max(worst, abs(z))
+        sim_ns += float(sweep_params(N)["tstop"][:-1])
+        print(f"dr5_tdc_span_n{N} = {span}")
+        print(f"dr6_ntap_n{N} = {ntaps[N]:.3f}")
+        print(f"dr6_slope_n{N} = {sl * step:.3f}")      # 1 when e follows the phase at one step a step
+        print(f"dr6_offset_ps_n{N} = {z:.3f}")
+    print(f"dr5_monotonic = {1 if mono_all else 0}")
     print(f"dr5_errors = {e5}")
-    z, sl = zero_crossing(phs, es)
-    print(f"dr6_ntap = {ntap:.3f}")
-    print(f"dr6_slope_steps_per_ps = {sl:.4f}")
-    print(f"dr6_offset_ps = {z:.3f}")
-    print(f"dr6_abs_offset_ps = {abs(z):.3f}")
+    print(f"dr6_abs_offset_ps = {worst:.3f}")
+    print(f"review_dr5_sim_ns = {sim_ns:.1f}")
+    print(f"review_runs = {len(spice.RUNS)}")
+    print(f"review_cpu_min = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
 
 
 if __name__ == "__main__":

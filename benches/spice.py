@@ -10,14 +10,14 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 ANALOG = ROOT / "analog"
 PARENTS = ["dco.sp", "phsel.sp", "top.sp"]          # included by decks, never listed as cells
-STANDIN = ROOT / "benches" / "standin"
-SMALL = ("tapbuf", "refbuf", "bias", "sampler", "div")  # stand-ins kept together in standin/buffers.sp
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
 BAD = re.compile(r"(?i)(^|\s)(error|aborted|timestep too small|singular matrix|"
                  r"no such vector|fatal|could not find)")
@@ -26,6 +26,12 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s
 
 class SimError(RuntimeError):
     pass
+
+
+# every run of this process: name, CPU seconds of its ngspice, wall seconds and, where the deck prints
+# `tran_points`, its time points (for the benches' own rate lines)
+RUNS = []
+_RUNS_LOCK = threading.Lock()
 
 
 class Corner:
@@ -46,22 +52,11 @@ class Corner:
         self.dir = Path(os.environ["SIGNOFF_DIR"])
         self.cells = self.dir / "cells_and_parents.spice"
         text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        # PIPRA_STANDIN="dco,phsel,..." swaps blocks for their behavioural stand-ins (closing the loop
-        # before the transistors); sign-off runs never set it, and a bench run with it says so.
-        self.standins = [b for b in os.environ.get("PIPRA_STANDIN", "").split(",") if b]
         for p in PARENTS:
-            if p[:-3] in self.standins:
-                continue
             f = ANALOG / p
             if not f.exists():
                 raise SimError(f"parent netlist {f} is missing")
             text += f"\n* parent {p} (included by the bench, not a listed cell)\n" + f.read_text()
-        for b in self.standins:
-            text = re.sub(rf"(?ims)^\.subckt\s+{b}\s.*?^\.ends.*?$", "", text)
-            f = STANDIN / ("buffers.sp" if b in SMALL else f"{b}.sp")
-            text += f"\n* behavioural stand-in of {b}\n" + re.sub(
-                r"(?ims)^\.subckt\s+(\w+)\s.*?^\.ends.*?$",
-                lambda m: m.group(0) if m.group(1) == b else "", f.read_text())
         self.cells.write_text(text)
 
 
@@ -69,6 +64,16 @@ def deck(template, **params):
     """Fill a deck: `{name}` fields from params (str.format), then MODELS/CELLS by the runner."""
     text = Path(template).read_text() if isinstance(template, Path) else template
     return text.format(**params) if params else text
+
+
+def set_params(text, **values):
+    """Set `.param name=value` in a plain deck: each name must already be a .param of the deck."""
+    for k, v in values.items():
+        pat = re.compile(rf"(?im)^(\.param\b.*?\s){re.escape(k)}=\S+")
+        if not pat.search(text):
+            raise SimError(f"deck has no .param {k}")
+        text = pat.sub(lambda m: f"{m.group(1)}{k}={v}", text, count=1)
+    return text
 
 
 def run(corner, name, text, figures=(), may_fail=()):
@@ -79,9 +84,16 @@ def run(corner, name, text, figures=(), may_fail=()):
     text = re.sub(r"(?m)^\.include\s+MODELS\s*$", f".include {corner.header}", text)
     text = re.sub(r"(?m)^\.include\s+CELLS\s*$", f".include {corner.cells}", text)
     (d / "deck.sp").write_text(text)
+    t0 = time.time()
     with open(d / "run.log", "w") as lf:      # written as it runs, so a long run can be watched
-        p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf, stderr=subprocess.STDOUT, text=True)
+        p = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=d, stdout=lf, stderr=subprocess.STDOUT)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)
     log = (d / "run.log").read_text(errors="replace")
+    m = re.search(r"(?m)^\s*tran_points\s*=\s*([0-9.eE+]+)", log)
+    with _RUNS_LOCK:
+        RUNS.append(dict(name=name, cpu_s=ru.ru_utime + ru.ru_stime, wall_s=time.time() - t0,
+                         points=int(float(m.group(1))) if m else None))
     bad = [ln for ln in log.splitlines() if BAD.search(ln) and "warning" not in ln.lower()]
     if p.returncode != 0 or bad:
         raise SimError(f"{name}: ngspice exit {p.returncode}; {bad[:3]} (see {d / 'run.log'})")

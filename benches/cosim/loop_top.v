@@ -2,9 +2,18 @@
 // ngspice's d_cosim, compiled by Verilator through `ngspice vlnggen`. d_cosim takes one input vector and
 // one output vector (Verilator reorders ports); the deck lists each vector's bits from the highest down.
 // Coefficients and presets are parameters set at compile time by benches/loop.py (-G).
-// Each ckr edge prints a LOGIC line into the ngspice log (cycle, sector code, TDC count, e_q3, fine, coarse,
-// locked, lol, rst_n); e_q3, fine and coarse are the registers as left by the previous edge. (A $fopen
-// file crashed d_cosim at exit with a double free: docs/failures.md.)
+// Edges: ckr rises at each falling reference edge; Verilator also sees a rising ckr at time 0 (the reference
+// starts low, ckr = NOT ref2 starts high), counted as edge 0, so ckr edge j (j >= 1) follows reference edge
+// j - 1 and reads what that reference edge sampled.
+// Reset: the loop reset is held over ckr edges 0..3 (the reference's first four cycles, edges 0..3); at ckr
+// edge 4 pipra_core raises en, which the analog top retimes on reference edge 4: the DCO's start. The
+// integrator preset is held at ckr edges 4 and 5, so that the code is the preset (no proportional kick)
+// while the decoder reads the stopped and then starting ring; the loop tracks from reference edge 5 on.
+// Log: at every falling ckr edge (the next reference edge) one LOGIC line goes into the ngspice log with the
+// decisions of the rising edge before it: ckr edge index, a time field (0: d_cosim does not advance
+// the Verilated model's time), the sector bits and the TDC count it sampled, the decoded error e (Q8.3), the fine and
+// coarse codes it set, locked, lol and rst_n.
+// (A $fopen file crashed d_cosim at exit with a double free: docs/failures.md.)
 `timescale 1ps/1ps
 module loop_top #(
   parameter int KP = 12'd100,      // Q4.8
@@ -25,17 +34,16 @@ module loop_top #(
   logic ckr;
   assign ckr = ~ref2;              // ckr is the buffered reference inverted (architecture, Logic)
 
-  // power-on reset for the first two ckr cycles (bench stimulus)
-  // then `preset` for the first edge after the release, so the integrator loads UPRESET (preset is a
-  // synchronous load and the asynchronous reset overrides it)
   logic [1:0] rcnt = 2'd0;
+  logic [1:0] pcnt = 2'd0;
   logic rst_n = 1'b0;
-  logic pre_q = 1'b1;
+  logic pre_q;
   always @(posedge ckr) begin
     if (rcnt != 2'd3) rcnt <= rcnt + 2'd1;
     rst_n <= (rcnt == 2'd3);
-    pre_q <= ~rst_n;
+    if (rst_n && pcnt != 2'd2) pcnt <= pcnt + 2'd1;
   end
+  assign pre_q = rst_n && (pcnt != 2'd2);   // high at ckr edges 4 and 5
 
   logic [4:0] coarse;
   logic [5:0] fine;
@@ -55,10 +63,19 @@ module loop_top #(
 
   assign dout = {coarse, fine, en, sync, os, cal, nsel, locked, lol};
 
-  integer cyc = 0;
+  integer cyc = -1;
+  logic [7:0] sec_q = '0;
+  integer tcount_q = 0;
+  longint t_edge = 0;
   always @(posedge ckr) begin
-    $display("LOGIC %0d %b %0d %0d %0d %0d %0d %0d %0d", cyc, sec, $countones(tdc), e_q3, fine, coarse,
-            locked, lol, rst_n);
     cyc <= cyc + 1;
+    sec_q <= sec;
+    tcount_q <= $countones(tdc);
+    t_edge <= $time;
+  end
+  always @(negedge ckr) begin
+    if (cyc >= 0)
+      $display("LOGIC %0d %0d %b %0d %0d %0d %0d %0d %0d %0d", cyc, t_edge, sec_q, tcount_q, e_q3, fine, coarse,
+               locked, lol, rst_n);
   end
 endmodule

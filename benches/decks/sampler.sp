@@ -1,46 +1,211 @@
-* sampler bench: clock-to-q (rising and falling q, 1 ns of set-up) and the resolution case: d rising
-* 1 ps before clk (50 % to 50 %, 15 ps edges), q must settle correct (high, within 10 % of the rail)
-* before the next reference edge, 4 ns later. q carries the sampler's own 1 fF of wire plus 0.5 fF for
-* its loads in phsel (one stack gate and one inverter).
+* PIPRA review bench: sampler clock-to-q, resolution and inner-node excursion.
+* The clock reaches the samplers as in phsel: a 15 ps source edge through phsel's clock driver (2-fin
+* inverter, then an 8-fin inverter) loaded by four sampler clock inputs (X1, X2 and two 16-fin tail gates)
+* and the precharge-window inverter. X1 is used as in phsel (d and db complementary, q and qb each loaded
+* by a 2-fin stack gate); X2 as in the analog top (db at vdd).
+* Clock source rising edges at 0.2, 2.2, 4.2, 6.2 and 8.2 ns; tck (set by the bench from a first run,
+* which prints ck_delay_ps) is the driver's delay, so that the d edges of the two resolution cases sit
+* 1 ps before the samplers' clock at its pin:
+*   edge 2: d high (set-up 1.2 ns): q rises     edge 3: d low (set-up 1.2 ns): q falls
+*   edge 4: d rises 1 ps before ck: q = 1        edge 5: d falls 1 ps before ck: q = 0
+* Run by hand: set tck from ck_delay_ps and tstep (1p for the figures, 3p for the loop's step).
 .include MODELS
 .include CELLS
 .param wire=1
+.param tstep=1p
+.param tck=0
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-* clk: rising edges (15 ps) at 0.2, 2.2, 4.2 and 6.2 ns (50 % points 7.5 ps later)
-Vc clk 0 PWL(0 0 200p 0 215p {vdd} 1.2n {vdd} 1.215n 0 2.2n 0 2.215n {vdd} 3.2n {vdd} 3.215n 0
-+ 4.2n 0 4.215n {vdd} 5.2n {vdd} 5.215n 0 6.2n 0 6.215n {vdd} 8.2n {vdd} 8.215n 0)
-* d: low at 0.2 ns, rises at 1.0 ns (read at 2.2), falls at 3.0 ns (read at 4.2), rises with its 50 %
-* point 1 ps before clk's at 6.2 ns (the resolution case)
-Vd d 0 PWL(0 0 1n 0 1.015n {vdd} 3n {vdd} 3.015n 0 6.199n 0 6.214n {vdd})
-X1 vdd vss clk d q sampler
-Cl q 0 {0.5f*kc}
-.tran 1p 10.2n 0 2p
+Vc ck0 0 PWL(0 0 200p 0 215p {vdd} 1.2n {vdd} 1.215n 0 2.2n 0 2.215n {vdd} 3.2n {vdd} 3.215n 0
++ 4.2n 0 4.215n {vdd} 5.2n {vdd} 5.215n 0 6.2n 0 6.215n {vdd} 7.2n {vdd} 7.215n 0 8.2n 0 8.215n {vdd}
++ 9.2n {vdd} 9.215n 0)
+* phsel's clock driver and its other loads
+Nc1p ck1 ck0 vdd vdd pmos_lvt nfin=2
+Nc1n ck1 ck0 vss vss nmos_lvt nfin=2
+Nc2p ck  ck1 vdd vdd pmos_lvt nfin=8
+Nc2n ck  ck1 vss vss nmos_lvt nfin=8
+Cck1 ck1 vss {0.15f*kc*wire}
+Cck  ck  vss {0.15f*kc*wire}
+Nt3 vss ck vss vss nmos_lvt nfin=16
+Nt4 vss ck vss vss nmos_lvt nfin=16
+Nyp y ck vdd vdd pmos_lvt nfin=1
+Nyn y ck vss vss nmos_lvt nfin=1
+Cy  y vss {1f*kc}
+* d and db: 15 ps edges; 50 % points at 1.0, 3.0 ns and 1 ps before ck at edges 4 and 5
+Vd d 0 PWL(0 0 1n 0 1.015n {vdd} 3n {vdd} 3.015n 0 {6.2n+tck-1p} 0 {6.2n+tck+14p} {vdd}
++ 7n {vdd} 7.015n 0 7.5n 0 7.515n {vdd} {8.2n+tck-1p} {vdd} {8.2n+tck+14p} 0)
+Vdb db 0 PWL(0 {vdd} 1n {vdd} 1.015n 0 3n 0 3.015n {vdd} {6.2n+tck-1p} {vdd} {6.2n+tck+14p} 0
++ 7n 0 7.015n {vdd} 7.5n {vdd} 7.515n 0 {8.2n+tck-1p} 0 {8.2n+tck+14p} {vdd})
+X1 vdd vss ck d db q qb sampler
+Nlq  vss q  vss vss nmos_lvt nfin=2
+Nlqb vss qb vss vss nmos_lvt nfin=2
+X2 vdd vss ck d vdd q2 q2b sampler
+.tran {tstep} 10.2n 0 {tstep}
 .control
 run
 let hv = v(vdd)[0]/2
-meas tran tcq_rise trig v(clk) val=$&hv rise=2 targ v(q) val=$&hv rise=1 td=1.5n
-meas tran tcq_fall trig v(clk) val=$&hv rise=3 targ v(q) val=$&hv fall=1 td=3.5n
-let tres = -1e-12
-meas tran tres trig v(clk) val=$&hv rise=4 targ v(q) val=$&hv rise=1 td=5.5n
-meas tran qend find v(q) at=10.1n
-let tr = tcq_rise*1e12
-let tf = tcq_fall*1e12
-let tcq = tr
-if tf > tr
-  let tcq = tf
+meas tran ckd trig v(ck0) val=$&hv rise=4 targ v(ck) val=$&hv rise=4
+let ck_delay_ps = ckd*1e12
+echo ck_delay_ps = $&ck_delay_ps
+meas tran tcq_r  trig v(ck) val=$&hv rise=2 targ v(q)  val=$&hv rise=1 td=1.5n
+meas tran tcq_f  trig v(ck) val=$&hv rise=3 targ v(q)  val=$&hv fall=1 td=3.5n
+meas tran tcqb_r trig v(ck) val=$&hv rise=3 targ v(qb) val=$&hv rise=1 td=3.5n
+meas tran tcqb_f trig v(ck) val=$&hv rise=2 targ v(qb) val=$&hv fall=1 td=1.5n
+let tcq = tcq_r
+if tcq_f > tcq
+  let tcq = tcq_f
 end
-let tres_ps = tres*1e12
-let ok = 0
-if qend > 1.8*hv
-  if tres_ps < 4000
-    let ok = 1
+if tcqb_r > tcq
+  let tcq = tcqb_r
+end
+if tcqb_f > tcq
+  let tcq = tcqb_f
+end
+let tcq_ps = tcq*1e12
+let tcq_rise_ps = tcq_r*1e12
+let tcq_fall_ps = tcq_f*1e12
+echo tcq_rise_ps = $&tcq_rise_ps
+echo tcq_fall_ps = $&tcq_fall_ps
+echo tcq_ps = $&tcq_ps
+* the input offset actually applied in the two resolution cases (d - ck at 50 %, ps)
+meas tran tckr4 when v(ck)=$&hv rise=4
+meas tran tdr4 when v(d)=$&hv rise=2
+meas tran tckr5 when v(ck)=$&hv rise=5
+meas tran tdf5 when v(d)=$&hv fall=3
+let res_in1_ps = (tdr4 - tckr4)*1e12
+let res_in0_ps = (tdf5 - tckr5)*1e12
+echo res_in1_ps = $&res_in1_ps
+echo res_in0_ps = $&res_in0_ps
+* reads, each 50 ps before the next clock edge, within 10 % of the expected rail; X2 (threshold near
+* vdd) must read edges 2, 3 and 5 right and settle to either rail at edge 4
+meas tran q2v  find v(q)  at=4.15n
+meas tran q3v  find v(q)  at=6.15n
+meas tran q4v  find v(q)  at=8.15n
+meas tran q5v  find v(q)  at=10.15n
+meas tran s2v  find v(q2) at=4.15n
+meas tran s3v  find v(q2) at=6.15n
+meas tran s4v  find v(q2) at=8.15n
+meas tran s5v  find v(q2) at=10.15n
+let vd = v(vdd)[0]
+let bad = 0
+if q2v < 0.9*vd
+  let bad = bad + 1
+end
+if q3v > 0.1*vd
+  let bad = bad + 1
+end
+if q4v < 0.9*vd
+  let bad = bad + 1
+end
+if q5v > 0.1*vd
+  let bad = bad + 1
+end
+if s2v < 0.9*vd
+  let bad = bad + 1
+end
+if s3v > 0.1*vd
+  let bad = bad + 1
+end
+if s4v > 0.1*vd
+  if s4v < 0.9*vd
+    let bad = bad + 1
   end
 end
-echo tcq_rise_ps = $&tr
-echo tcq_fall_ps = $&tf
-echo tcq_ps = $&tcq
+if s5v > 0.1*vd
+  let bad = bad + 1
+end
+echo wrong_reads = $&bad
+* the resolution case's clock-to-q (1 ps input)
+meas tran tres trig v(ck) val=$&hv rise=4 targ v(q) val=$&hv rise=1 td=5.5n
+let tres_ps = tres*1e12
 echo tres_ps = $&tres_ps
-echo res_ok = $&ok
+* inner nodes of both samplers: highest and lowest voltage over the whole run
+let hi = -1
+let lo = 1
+let e = vecmax(v(x1.t))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x1.t))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x1.sa))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x1.sa))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x1.sb))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x1.sb))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x1.a))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x1.a))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x1.b))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x1.b))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x2.t))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x2.t))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x2.sa))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x2.sa))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x2.sb))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x2.sb))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x2.a))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x2.a))
+if e < lo
+  let lo = e
+end
+let e = vecmax(v(x2.b))
+if e > hi
+  let hi = e
+end
+let e = vecmin(v(x2.b))
+if e < lo
+  let lo = e
+end
+let over_mv = (hi - vd)*1000
+let under_mv = -lo*1000
+echo node_over_mv = $&over_mv
+echo node_under_mv = $&under_mv
+echo done = 1
 .endc
 .end

@@ -17,6 +17,20 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **The brief's range (2.4..3.65 GHz with band 0 at fine 0) passed while the locked definition failed at ss**
   (band 0 at fine 63 was 3.375 GHz). Fix: fixed load retuned from 124 to 105 fins, coarse unit 1.28 to 1.33 fF.
 - **Slow codes ran past a 2 ns window and the frequency measure failed.** Fix: a `tstop` parameter.
+- **The blocks bench's DCO sweep took 42 to 47 minutes a corner in CI** (every band at 2 ps). Fix: each band
+  at about 50 steps a cycle of its own fastest code, f_min and f_max taken again at 200 steps a cycle from
+  the same runs; 16 to 18.5 minutes of one core for the whole bench (helper runs with the first-cut cells,
+  8 to 11 ngspice runs on the 8 cores). Against 1 ps: f_min and f_max within 130 ppm, overlap within 0.14
+  points, fine LSB within 0.8 %.
+- **The band deck stops with "timestep too small" at 52 to 75 steps a cycle** (tt 11.1 and 8.33 ps, ss 19.3 ps,
+  ff 8.33 and 6.25 ps; mostly 0.1 to 0.6 ns after en, naming the bias's enb, whose node stays within 0.1 mV of
+  ground). Cause not found. Fix: the bench runs a stopped band again at 0.9 of its step and caps later bands
+  there, and prints the count of such re-runs; open for the DCO's rework (margins issue).
+- **A step jump between neighbouring bands moved the overlap** (tt 41.78 % against 43.24 at 1 to 2 ps). Cause:
+  band 31 ran at 8.33 ps before a later band lowered the cap. Fix: band 31 runs again at the final cap.
+- **Band periods predicted linearly in frequency made segments too short.** Fix: linearly in period.
+- **A static-code reference for f_min read 250 ppm high at ff** (start-up drift in its window). Fix: the f_min
+  reference uses the sweep's own five-code run.
 
 ## TDC
 - **Port load on the written node**: with a single NMOS pass and the 1 fF port on the latch node, odd cells
@@ -27,7 +41,25 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   VDD − Vt. Fix: a transmission gate.
 - **Gate halves closing at different times**: codes paired at tt. Cause: the two halves of the transmission
   gate close at different times and rising and falling writes ride on different halves. Fix: partial,
-  sizing balances tt only; at ss the codes still come in pairs (DNL 0.91 LSB), open.
+  sizing balances tt only; at ss the codes still come in pairs (DNL 0.91 LSB). Replaced (R-1): one pass
+  device a cell, of the polarity that carries the cell's own edge, both clocks derived from stop squared.
+- **Single pass devices, sd = stop through a gate and sb from an inverter:** bins 12.75 and 0 ps at ss, four
+  bubbles, not monotonic. Cause: the PMOS passes turned off about 5 ps before the NMOS ones, because sd
+  copied stop's own slope. Fix: square stop first (s1) and derive both clocks from s1.
+- **A 50 kOhm keeper reversed the paired bins when the dummy loads were removed** (1.88 and 1.78 steps).
+  Cause: the decision was a race against the keeper. Fix: 200 kOhm.
+- **A sense latch comparing adjacent line nodes through NMOS passes** (101 to 103 FinFETs): bins 12 and 3 ps
+  at ss. Cause: an NMOS tracks a falling node fast and a rising one slowly, and the leading node's polarity
+  alternates from cell to cell. Dropped.
+- **Capacitance on the line raised the step's ss/ff ratio:** 3/3 inverters with 2-fin passes gave 16 x 3.10 =
+  49.6 ps at ff (span short); 2/2 inverters 7.85 ps at ss; 0.15 fF more a stage +1.5 ps at ss. Cause: kc
+  scales wire capacitance opposite to the devices' speed. Fix: the line loaded by device capacitance (5-fin
+  passes), 4p/3n inverters.
+- **A sweep that only moved from shorter to longer intervals hid a memory in the cells.** Symptom: with the
+  slots alternating between short and long intervals, ss read a step over 7 ps and a non-monotonic code, ff a
+  worst bin of 1.62 steps. Cause: a cell set in the last cycle resets, between stop falling and start rising,
+  through its pass device's weak direction against its own keeper. Fix: the sweep alternates its slots
+  (tdc_meas.py); the cell: see the TDC rows of signoff/pending.
 - **The blocks bench's TDC sweep stopped with "timestep too small"** (source branch current) at 2 ps
   maximum step. Cause: the stiff latch loops against the ideal sources' corners at that step. Fix: 1 ps
   maximum step for that deck.
@@ -37,13 +69,31 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   side). Fix: a symmetric 1-fin reference device with its gate at VDD; 8:1 fins put the threshold near
   mid-rail.
 - **Sampler clock-to-q too slow** (fall 44 ps at tt). Cause: the output latch fought its own drivers. Fix: a
-  NAND-style output stage and larger fins; still 30 ps at tt and 45 ps at ss (open).
+  NAND-style output stage and larger fins; still 30 ps at tt and 45 ps at ss. Then (R-1): the falling output
+  took two stages through the latch (32 to 43 ps at ss); each sense node now drives both outputs in one stage
+  (a PMOS pull-down from the opposite node): 20.4 to 23 ps at ss, over the 20 ps budget (open).
+- **Sampler node sa at 0.745 V against a 0.665 V supply** (ss; 0.91 V at ff in the first cut). Cause: the input
+  device's gate-drain coupling into a floating node. Fix: 0.05 fF from sa to db and from sb to d, which
+  cancels it in the differential use; sa then at most 2 mV over vdd; other inner nodes still swing 35 to 42 mV
+  over vdd and 54 to 66 mV below 0 at the edges.
+- **The sampler deck stopped at one PWL corner (8.1925 ns) at every corner.** Cause: a breakpoint of the
+  stimulus, not the circuit: moving the edge by 0.1 ps cured it.
+- **The single-ended sampler (db at vdd) read a static high as 0 in DR-1.** Cause: the regenerative pair's
+  offset alone was too weak. Fix: the db device 3 fins against 4.
+- **DR-5's reference sat half a tap off at N = 10 and 14.** Cause: a 1 ns start is not a whole number of tap
+  periods. Fix: the taps start at 1 ns - 2 tp.
+- **The review decks stopped at ff with "timestep too small"** at 3 ps and 2.5 ps, in cycle 10 of the DR-5
+  sweep at the same instant in four circuit variants, and in DR-1 at a reference edge. Cause not found; the
+  first-cycle stop was cured by an 8-fin (not 12-fin) sampler clock driver. Open.
 - **DR-5 deck's operating point failed.** Cause: PULSE sources with a negative delay, and the −40 °C point.
   Fix: taps shifted by one period; `.options rshunt=1e10`.
 - **Start path 19 ps slower than stop.** Cause: the replica's pull-down was gated by the same slowly falling
   edge and fought the stack. Fix: gate it by the early inverted reference.
 - **Start replica ~12 ps slow at tt.** Cause: the slow ref_sd edge (eight sampler clocks). Fix: replica
-  capacitor 4.9 fF; it does not track the corners (start ~30 ps late at ss): open.
+  capacitor 4.9 fF; it does not track the corners (start ~30 ps late at ss). Rebuilt (R-1): the start
+  replica is fed by rb, a copy of refbuf loaded like a tap input, so it sees a tap path's edge; DR-6 still
+  moves with the corner (ss -8.5 to -20.7 ps over N = 10..14 in the helper's runs: ra and rb +6 ps, the
+  replica's domino node +6.4 ps, the output inverters +2.6 ps, the tap pin's slower edge -2.4 ps): open.
 - **ngspice read `compose ... values -40p -30p` as one expression (−70p).** Fix: positive values only.
 
 ## Divider
@@ -55,6 +105,22 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **Bench printed voltages instead of 0/1.** Cause: `>` in an ngspice `let` is output redirection. Fix: `gt`.
 - **Operating point failed at ff.** Cause: dynamic nodes with no DC path while the clock is stopped. Fix:
   `rshunt=1e9` in the decks; one-shot transient at ff still stops ("timestep too small"): open.
+- **With 0.15 fF on every stack net the one-shot fired after N, not 4N, edges** (first cut, tt: fb after 13
+  clock edges instead of 49). Cause: in the three toggles' output PMOS stacks the clock device sat at vdd, so
+  the stack net shared its charge into the floating output. Fix: the clock device next to the output; the
+  redesigned divider (102 FinFETs, every one of its 55 local nets carrying 0.15 fF) counts exactly 4N.
+- **A set-only one-shot node fired at the first edge** (tt, fb at 1.15 ns). Cause: it was set by c1 = 0
+  alone, and c1 is 0 during sync, so it fought the reset. Fix: a second PMOS on j2b in series (j2b = 1
+  before edge 0).
+- **The one-shot never set** (fb 0.14 to 0.26 V). Cause: a 1-fin four-high stack against a 1-fin keeper to
+  vdd. Fix: the keeper behind j1; the 1-fin stack then stalled at ff at 3 ps, so the stack is 3 fins.
+- **c0 at 0.94 V at ff in normal mode.** Cause: a 3-fin gate in the set stack whose channel follows hb every
+  period while c0 floats. Fix: j1 on top of the stack; c0 stays at or below 0.80 V.
+- **The ratio deck's operating point failed at ff.** Fix: `uic`, with sync held for 0.3 ns.
+- **Not reached: 85 FinFETs** (102). The one-shot needs three more state bits (j1's five rises find the
+  divider in the same state); with 9-FinFET TSPC flops, seven flops, their resets and the input stage come
+  to 76. One toggle with two set-only latches (about 95) shared charge from stack nets into the floating
+  latch nodes; a /3-4 prescaler with a mod-3/4 counter has an irregular decode; neither was built.
 
 ## Logic and its benches
 - **lock_det "31 cycles → not locked" failed.** Cause: the bench released reset mid-cycle, so an extra edge
@@ -120,6 +186,8 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   Cause: synthesis (ABC) does not see the 2.8 ns input delay and rebuilds the fast adders of the short path as
   ripple chains; tables of registered products took the area. Fix: not adopted (five times the area, and a
   flow run past CI's time); the single-cycle first cut stands and the row is pending.
+- **The power deck at ff stops at 2 ps** (2.76 ns, the bias's enb, as below); the bench now tries 2, then 1.5,
+  then 1 ps, over one reference period from 3 ns.
 - **CI's blocks and wire2 benches stopped at ff in the power deck ("timestep too small", 1.1 to 2.8 ns in).**
   Cause: the whole-top deck at 2 ps steps, in the divider's first cycles on the real ring (the divider's
   one-shot counter nodes sit near mid-rail between its clock edges there); with the divider's behavioural
