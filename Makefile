@@ -40,7 +40,7 @@ test: unit signoff
 	@cat signoff/pending
 
 plots: setup
-	$(PY) benches/plots.py build/signoff/pipra build/signoff/pipra.sim.loop/spec/loop/tt
+	$(PY) benches/plots.py build/signoff/pipra
 
 clean:
 	rm -rf build

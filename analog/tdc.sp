@@ -8,14 +8,18 @@
 * No memory: each cell has ONE pass device, of the polarity that carries the line's reset level strongly:
 * an NMOS gated by sb for the rising cells (their reset level is low), a PMOS gated by sd for the falling
 * cells (reset level high). While stop is low the pass forces q to the line's level through its strong
-* direction, against the 200 kOhm keeper, so whatever the last cycle left is overwritten well inside the
-* window between stop falling and start rising, and every decision starts from the same state.
+* direction, against the 200 kOhm keeper, so whatever the last cycle left is overwritten inside the
+* window between stop falling and start rising, and every decision starts from the same state (the
+* sweep's 50 ps window at tt, ss and ff). At ss a 35 ps window was not enough: cells 0 and 1 decided
+* together (bins 0.06 and up to 1.54 steps); not diagnosed, the suspect is the keeper loop flipping
+* after q (I1's 1-fin weak side drives the port's 1 fF).
 * The decision is the pass's weak direction (NMOS passing a high, PMOS passing a low): q only has to cross
 * the latch's trip before the pass turns off, so the first inverter's trip sits well inside the weak
 * level (rising cells low, falling cells high, mirror images) and the keeper completes the decision.
 * Clocks: stop is first squared by one inverter (s1), so neither clock depends on stop's slope;
-* sd = NOT s1 (an inverter) and sb = s1 through an always-on transmission gate; both are strong, so the
-* instant they close the passes hardly depends on how many passes are conducting (the code).
+* sd = NOT s1 (an inverter) and sb = s1 through an always-on transmission gate; both are strong: with a
+* 2-fin sd inverter the falling cells' edges drifted with the code in the sweep (the passes' gate load
+* depends on how many cells are set).
 * Sizes of the clocks and of the falling cells' first inverter were set by the alternating TDC sweep
 * (benches/tdc_meas.py) at ss and ff, so that rising and falling cells decide at one instant: the falling
 * cells' 4p/1n against the rising cells' 1p/3n brings the slower PMOS low in line at ff, the 6-fin sd
@@ -38,8 +42,8 @@ Nip sd s1 vdd vdd pmos_lvt nfin=6   $ 6 fins into the 8 PMOS passes: strong, so 
 Nin sd s1 vss vss nmos_lvt nfin=6   $ balanced with the p side
 Csd sd vss {0.15f*kc*wire}
 * delay line, one inverter a step
-Nd1p m1 start vdd vdd pmos_lvt nfin=5   $ 5 fins: step <= 7 ps at ss with the passes' load
-Nd1n m1 start vss vss nmos_lvt nfin=4   $ 4 fins: rise about as fast as fall; 16 steps >= 55 ps at ff
+Nd1p m1 start vdd vdd pmos_lvt nfin=5   $ 5 fins: step <= 7 ps at ss with the passes' load (4/3 gave 8.0 ps)
+Nd1n m1 start vss vss nmos_lvt nfin=4   $ 4 fins: 16 steps >= 55 ps at ff with the 5-fin p side
 Cm1 m1 vss {0.15f*kc*wire}
 Nd2p m2 m1 vdd vdd pmos_lvt nfin=5
 Nd2n m2 m1 vss vss nmos_lvt nfin=4

@@ -1,12 +1,11 @@
 """Datasheet plots from a sign-off run's bench output (generator of plots/*.png).
 
-    python benches/plots.py build/signoff/pipra [LOOP_RUN_FOLDER [TITLE]]   (after `make signoff`, `make loop`)
+    python benches/plots.py [build/signoff/pipra]   (after `make signoff`)
 
-DCO tuning curves at tt (blocks bench: every band at fine 0, 16, 32, 48, 63) and the lock transient at tt
-(loop bench: phase error and fine code each reference cycle). Each plot names the run it came from.
+DCO tuning curves at tt (blocks bench: every band at fine 0, 16, 32, 48, 63) and the lock transients at
+tt, ss and ff (loop bench: the pin phase and the fine code each tracking cycle). Each plot names its run.
 """
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -49,57 +48,42 @@ def tuning(run, out):
     fig.savefig(out / "dco_tuning_tt.png")
 
 
-def logic_rows(log):
-    """The wrapper's per-cycle LOGIC lines from a loop run's ngspice log (cycle, sec, t', e_q3, fine, coarse,
-    locked, lol, rst_n; e_q3, fine and coarse as registered at the previous edge)."""
-    rows = []
-    for m in re.finditer(r"LOGIC ((?:\S+ ){8}\S+)", Path(log).read_text(errors="replace")):
-        f = m.group(1).split()
-        rows.append(dict(cyc=int(f[0]), e=int(f[3]) / 8, fine=int(f[4]), locked=int(f[6]), rst_n=int(f[8])))
-    return rows
-
-
-def lock(run, out, title):
-    """From a loop bench folder: loop.json of a finished main run, else its main/run.log."""
-    j = sorted(Path(run).glob("**/loop.json"))
-    if j:
-        f = j[0]
-        d = json.loads(f.read_text())
-        rows = [r for r in d["cycles"] if int(r["rst_n"]) == 1]
-    else:
-        logs = sorted(Path(run).glob("**/main/run.log"))
-        if not logs:
-            raise SystemExit(f"plots: no loop run under {run}")
-        f = logs[0]
-        rows = [r for r in logic_rows(f) if r["rst_n"] == 1]
-    lc = next((r["cyc"] for i, r in enumerate(rows) if all(x["locked"] == 1 for x in rows[i:])), -1)
-    n = [r["cyc"] for r in rows]
+def lock(run, out):
+    """The loop bench's runs at tt, ss and ff (loop_step.json in each corner's folder): the pin phase
+    t_ref - t_p0 at each tracking reference edge from the T/16 step on, and the fine code."""
+    runs = []
+    for corner in ("tt", "ss", "ff"):
+        hits = sorted(Path(run).glob(f"**/loop/{corner}/loop_step.json"))
+        if hits:
+            runs.append((corner, hits[0]))
+    if not runs:
+        raise SystemExit(f"plots: no loop_step.json under {run}")
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(7, 4.5), dpi=100, sharex=True)
-    a1.plot(n, [r["e"] for r in rows], lw=0.9)
-    a1.axhspan(-2, 2, color="0.9", zorder=0)
-    a1.set_ylabel("phase error e (TDC steps)")
-    a2.step(n, [r["fine"] for r in rows], where="post", lw=0.9)
+    for corner, f in runs:
+        d = json.loads(f.read_text())
+        n = list(range(1, len(d["pin_phase_ps"]) + 1))
+        lc = next((i + 1 for i in range(len(n)) if all(d["locked"][i:])), -1)
+        a1.plot(n, d["pin_phase_ps"], lw=0.9, label=f"{corner} (lock flag from cycle {lc})")
+        a2.step(n, d["fine"], where="post", lw=0.9, label=corner)
+    a1.axvspan(len(n) - 40 + 0.5, len(n) + 0.5, color="0.92", zorder=0)
+    a1.set_ylabel("t_ref - t_p0 at the pins (ps)")
+    a1.legend(fontsize=7)
     a2.set_ylabel("fine code")
-    a2.set_xlabel("reference cycle")
-    if lc >= 0:
-        for a in (a1, a2):
-            a.axvline(lc, color="C3", lw=0.8, ls="--")
-    a1.set_title(f"{title} (lock flag from cycle {lc})" if lc >= 0 else f"{title} (no lock flag yet)", fontsize=9)
-    fig.text(0.01, 0.01, f"run: {where(f.parent)}", fontsize=6, color="0.4")
+    a2.set_xlabel("tracking cycle (reference phase stepped by T/16 at cycle 1; grey: the judged window)")
+    a1.set_title("Lock transient, transistor loop, N = 12, 3.0 GHz", fontsize=9)
+    fig.text(0.01, 0.01, f"run: {where(Path(run))}", fontsize=6, color="0.4")
     fig.tight_layout()
-    fig.savefig(out / "lock_transient_tt.png")
+    fig.savefig(out / "lock_transient.png")
 
 
 def main():
-    """plots.py SIGNOFF_RUN [LOOP_RUN [TITLE]]: the tuning curves from the sign-off run's blocks bench at tt,
-    the lock transient from a loop bench folder (by default the sign-off run's loop bench at tt)."""
+    """plots.py [SIGNOFF_RUN]: the tuning curves from the sign-off run's blocks bench at tt and the lock
+    transients from its loop bench at every corner."""
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pipra"
-    loop_run = sys.argv[2] if len(sys.argv) > 2 else str(Path(run) / "spec" / "loop" / "tt")
-    title = sys.argv[3] if len(sys.argv) > 3 else "Lock transient, transistor loop at tt, N = 12"
     out = Path(__file__).resolve().parent.parent / "plots"
     out.mkdir(exist_ok=True)
     tuning(run, out)
-    lock(loop_run, out, title)
+    lock(run, out)
 
 
 if __name__ == "__main__":

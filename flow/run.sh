@@ -4,6 +4,9 @@
 # analog cells they drive ($SIGNOFF_NETLIST, measured by flow/loads.py). Prints, as its last lines, figures parsed
 # from the flow's final reports:
 #   cells, area_um2, power_mw (slow corner), setup_slack_ns (slow), hold_slack_ns (fast), drc_errors
+#   flow_min (the bench's own wall clock over the flow and DRC) and each stage's wall minutes from the flow's
+#   logs (synth_min, floorplan_min, place_min, cts_min, grt_min, route_min, finish_min, drc_min), so that
+#   CI's log shows the flow's share of the CI budget (architecture: flow <= 30 minutes on 4 cores)
 # Any failed step or missing figure: the reason on stderr and a non-zero exit.
 set -euo pipefail
 
@@ -60,9 +63,15 @@ MAKE_ARGS=(-C "$FLOW_HOME" DESIGN_CONFIG="$ROOT/flow/config.mk" WORK_HOME="$BUIL
 LOG=$BUILD/flow.log
 start=$(date +%s)
 echo "flow: ORFS asap7 on pipra_core in $BUILD with NUM_CORES=$NUM_CORES" >&2
-make "${MAKE_ARGS[@]}" finish >"$LOG" 2>&1 || { tail -30 "$LOG" >&2; die "the flow failed (log: $LOG)"; }
-make "${MAKE_ARGS[@]}" drc >>"$LOG" 2>&1 || { tail -30 "$LOG" >&2; die "KLayout DRC failed (log: $LOG)"; }
-echo "flow: done in $(( $(date +%s) - start )) s" >&2
+# One make for both goals: make weighs each target once, so a source edited while the flow runs cannot send
+# the DRC goal back to synthesis (as two makes did: the second one rebuilt the whole flow on the new source).
+if ! make "${MAKE_ARGS[@]}" finish drc >"$LOG" 2>&1; then
+  tail -30 "$LOG" >&2
+  [ -s "$BUILD/results/asap7/pipra_core/base/6_final.gds" ] && die "KLayout DRC failed (log: $LOG)"
+  die "the flow failed (log: $LOG)"
+fi
+flow_s=$(( $(date +%s) - start ))
+echo "flow: done in $flow_s s" >&2
 
 REP=$BUILD/reports/asap7/pipra_core/base
 LOGS=$BUILD/logs/asap7/pipra_core/base
@@ -111,6 +120,30 @@ power_of() {
 }
 p_slow=$(power_of slow); p_fast=$(power_of fast)
 
+# Wall minutes by stage: the 'Elapsed time: [h:]m:s' line that the flow writes at the end of each step's log,
+# summed over the steps of a stage (the log's leading digit; 6_drc is the DRC, the other 6_ steps finish).
+stage_min() {
+  local f name
+  for f in "$LOGS"/*.log; do
+    name=$(basename "$f" .log)
+    case $name in 1_*) s=synth ;; 2_*) s=floorplan ;; 3_*) s=place ;; 4_*) s=cts ;; 5_1_*) s=grt ;;
+                  5_*) s=route ;; 6_drc*) s=drc ;; 6_*) s=finish ;; *) continue ;; esac
+    awk -v s="$s" -v f="$name" '/^Elapsed time: / {
+        t = $3; sub(/\[.*/, "", t); n = split(t, p, ":"); v = 0
+        for (i = 1; i <= n; i++) v = v * 60 + p[i]
+        print s, v; found = 1 }
+      END { if (!found) print s, "none", f }' "$f"
+  done | awk '$2 == "none" { print "flow: no elapsed time in " $3 ".log" > "/dev/stderr"; bad = 1; next }
+             { sec[$1] += $2 }
+             END { if (bad) exit 1
+                   split("synth floorplan place cts grt route finish drc", order, " ")
+                   for (i = 1; i <= 8; i++) { if (!(order[i] in sec)) exit 1
+                                              printf "%s_min = %.1f\n", order[i], sec[order[i]] / 60 } }'
+}
+times=$(stage_min) || die "a stage's elapsed time is missing from the flow's logs in $LOGS"
+
+echo "flow_min = $(awk -v s="$flow_s" 'BEGIN { printf "%.1f", s / 60 }')"
+echo "$times"
 echo "cells = $cells"
 echo "area_um2 = $area"
 [ -n "$p_slow" ] && echo "power_mw = $p_slow"
