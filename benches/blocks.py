@@ -380,6 +380,7 @@ def main():
     print(f"tdc_span_taps = {16 * tdc['step_ps'] / 50.0:.3f}")
     print(f"tdc_monotonic = {1 if tdc['monotonic'] else 0}")
     print(f"tdc_bin_max_steps = {tdc['bin_max_steps']:.3f}")
+    print(f"tdc_dnl_lsb = {tdc['dnl_lsb']:.3f}")
     out["tdc"] = tdc
     i0 = part_rate("tdc", i0, c, out)
 

@@ -138,35 +138,54 @@ def zero_crossing(rows):
 
 
 def main():
+    """Each part runs even when another's simulation fails; a part that fails prints no figure of its own
+    row (so the row fails), says why on stderr, and the bench exits non-zero at the end."""
     c = spice.Corner()
+    failed = []
     step = measure_tdc(c, 1)["step_ps"]
     print(f"review_tdc_step_ps = {step:.3f}")
-    e1, rows1 = dr1(c)
-    for N, sc, rd, want in rows1:
-        print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
-    print(f"dr1_errors = {e1}")
-    sampler(c)
+    try:
+        e1, rows1 = dr1(c)
+        for N, sc, rd, want in rows1:
+            print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
+        print(f"dr1_errors = {e1}")
+    except spice.SimError as e:
+        failed.append(f"DR-1: {e}")
+    try:
+        sampler(c)
+    except spice.SimError as e:
+        failed.append(f"sampler: {e}")
     ntaps = {N: round(T_REF / N * 1e12 / 8 / step * 8) / 8 for N in RATIOS}
-    jobs = [(f"dr5_n{N}", with_params(DECKS / "phsel_dr5.sp", **sweep_params(N)), ["done"]) for N in RATIOS]
-    res = spice.run_many(c, jobs)
-    e5, worst, mono_all, sim_ns = 0, 0.0, True, 0.0
-    for N, (_, d) in zip(RATIOS, res):
+    e5, worst, mono_all, sim_ns, done = 0, 0.0, True, 0.0, 0
+    for N in RATIOS:
+        try:
+            _, d = spice.run(c, f"dr5_n{N}", with_params(DECKS / "phsel_dr5.sp", **sweep_params(N)), ["done"])
+        except spice.SimError as e:
+            failed.append(f"DR-5/DR-6 at N = {N}: {e}")
+            continue
         f, rows, mono, span = analyse(c, N, ntaps[N], d)
         e5 += f
         mono_all &= mono
         z, sl = zero_crossing(rows)
         worst = max(worst, abs(z))
         sim_ns += float(sweep_params(N)["tstop"][:-1])
+        done += 1
         print(f"dr5_tdc_span_n{N} = {span}")
         print(f"dr6_ntap_n{N} = {ntaps[N]:.3f}")
         print(f"dr6_slope_n{N} = {sl * step:.3f}")      # 1 when e follows the phase at one step a step
         print(f"dr6_offset_ps_n{N} = {z:.3f}")
-    print(f"dr5_monotonic = {1 if mono_all else 0}")
-    print(f"dr5_errors = {e5}")
-    print(f"dr6_abs_offset_ps = {worst:.3f}")
+        print(f"dr5_errors_n{N} = {f}")
+    if done == len(RATIOS):                             # the rows' figures only over every ratio
+        print(f"dr5_monotonic = {1 if mono_all else 0}")
+        print(f"dr5_errors = {e5}")
+        print(f"dr6_abs_offset_ps = {worst:.3f}")
     print(f"review_dr5_sim_ns = {sim_ns:.1f}")
     print(f"review_runs = {len(spice.RUNS)}")
     print(f"review_cpu_min = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
+    if failed:
+        for f in failed:
+            print(f"review: simulation failed: {f}", file=sys.stderr)
+        sys.exit(1)
 
 
 if __name__ == "__main__":

@@ -199,3 +199,26 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   cell (flow/loads.py: one dload simulated with the corner's models, eight on each code line: 1.4 to 8.1 fF
   at tt, where the SDC had 1 fF).
 
+- **The loop started 11.5 TDC steps off, and the preset code moved before the DCO ran.** Symptom: at the ckr
+  edges of the DCO's start the decoder read the held ring (a valid sector, TDC count 16) as e = 11.5 steps,
+  and the proportional path moved the code by 2 to 3 LSB while the integrator was still being preset (P-1:
+  "the first cut's start alone"). Cause: preset loaded the integrator but left u = acc + Kp·e. Fix: while
+  preset, u is the preset (rtl/lf.sv, with a bench check), and the loop bench's wrapper holds preset over the
+  ckr edges of the DCO's start; the loop tracks from the first reference edge after it.
+- **The loop deck's DCO ran 1,270 ppm (0.8 LSB) faster than the preset deck at the same code** (tt, first cut
+  of the new bench). Cause: the divider's clock input is about 0.12 fF (its charge per edge over vdd, tt),
+  while the dummies on the other seven ring nodes, and on all eight in the preset deck, were 0.3 fF. Fix:
+  cdivin 0.12 fF; what remains (-360 to +230 ppm over the corners in the helper runs) is measured by the
+  bench's start run of the whole deck, which corrects the preset.
+- **The DCO's frequency drifts for several nanoseconds after its start** (start run: about +30 ppm over the
+  first 2.4 to 4 ns against -360 ppm over the next 4 ns at tt; +630 against +230 at ss). Cause: the ring's
+  tail-gate levels settling after the held state (see the DCO notes). Fix: the start run takes the frequency
+  after the first tracking edge's time; the loop's integrator takes up the rest.
+- **Verilator refused the wrapper: "Unknown verilator comment".** Cause: a comment line beginning with the
+  word Verilator is read as a pragma. Fix: reworded.
+- **The wrapper's logic lines carried time 0 and one ckr edge more than expected.** Cause: d_cosim does not
+  advance the Verilated model's time, and Verilator sees ckr = NOT ref2 rise at time 0 (the reference starts
+  low). Fix: the bench maps each ckr edge to its reference edge by count (edge j reads reference edge j - 1).
+- **The loop deck's first runs at 2.5 ps** (tt, ss, ff, with the divider's stack capacitance, the new
+  samplers and TDC) ran through the DCO's start, where the first cut had stopped at 3 ps and at ff even at
+  2 ps.
