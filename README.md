@@ -3,98 +3,138 @@
 PIPRA multiplies a 250 MHz reference by N = 10..14 (2.5 to 3.5 GHz, 3.0 GHz at N = 12) and delivers eight
 phases 45° apart: the shared receive clock of a four-lane 12 Gb/s quarter-rate SerDes. It is a pre-layout
 design on the ASAP7 predictive low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`), 0.7 V ±5 %, -40 to 125 °C,
-simulated in ngspice; its logic is synthesisable SystemVerilog. This is the first cut: every analog block on
-transistors, the tracking loop's logic, and the benches that judge them. Band search, gain calibration, the
-sequencer, APB, the block models and the firmware come next (`signoff/pending`).
+simulated in ngspice; its logic is synthesisable SystemVerilog. Every analog block is on transistors and the
+whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. Band search, gain calibration, the
+sequencer, APB, the block models, the noise budget, the spacing bench and the firmware come next
+(`signoff/pending`).
 
 ## Block diagram
 
 ```
- ref ─► refbuf ─► ref_s ─► phsel (8 samplers at ref_s+δ, next-tap select, one start/stop) ─► tdc (16) ─┐
-   └──► refbuf2 ─► ref2 ─► en retime sampler, early/late sampler, logic clock ckr = NOT ref2           │
- bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7          │
-        r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 ─► phsel                │
-        r0 ─► div (TSPC /10../14, one-shot) ─► fb ─► early/late sampler                                 │
- coarse[4:0] fine[5:0] en ◄── logic (pd_decode ─► PI filter + ΣΔ ─► codes; lock_det) ◄── sec, t ───────┘
+ ref ─► refbuf (inverting) ─► phsel: 4 differential samplers at ref+δ (sec0..7), n-domino stop, start replica ─► tdc (16 cells) ─┐
+   └──► refbuf2 (two refbufs) ─► ref2 ─► enable retimer, early/late sampler, logic clock ckr = NOT ref2                           │
+ bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7                                    │
+        r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 (inverting) ─► phsel                               │
+        r0 ─► div (TSPC /10../14, one-shot) ─► fb ─► early/late sampler                                                          │
+ coarse[4:0] fine[5:0] en ◄── logic (pd_decode ─► PI filter + ΣΔ ─► codes; lock_det) ◄── sec, t ─────────────────────────────────┘
 ```
 
 Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
-`phsel`, `tdc`, `div`, and the analog top `top.sp`); `rtl/` the logic; `model/coeffs.py` the loop
-coefficients; `benches/` the sign-off benches (`blocks`, `loop`, `review`, `logic`) and the block decks under
-`benches/decks/`; `flow/` the ORFS asap7 flow of the logic; `docs/` the review table and design failures.
+`phsel`, `tdc`, `div`, and the analog top `top.sp`: 598 FinFETs in the loop deck); `rtl/` the logic;
+`model/coeffs.py` the loop coefficients; `benches/` the sign-off benches (`loop`, `blocks`, `review`, `logic`)
+and their plain ngspice decks under `benches/decks/`; `flow/` the ORFS asap7 flow of the logic; `docs/` the
+review table and design failures; `tests/` the unit tests.
 
 ## Results
 
-Every row of the specification (and the project's own rows, in italics), as measured. Figures of the
-blocks, wire2, review, logic and flow benches come from `.ci/run` on a clean clone of commit 0002d95 (on this
-machine, 2026-12-20, started 14:25; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). Power is
-judged at tt only, the TDC step at ss only, the fine LSB at ss only. CI runs the loop bench's 12-cycle run of
-the whole transistor deck and declines the 200-cycle main run (see CI time below), so the loop rows have no
-figure. Outside CI, `make loop`'s main run at tt (commit 0002d95, `build/signoff/pipra.sim.loop/spec/loop/tt`)
-raised the lock flag at reference cycle 57 and held it through cycle 189, the phase error within -0.75 to
-+1.25 TDC steps and the fine code within 32..34 from cycle 57 on; the bench's then 180-minute time-out
-stopped it there, before the 200 cycles that the rows' figures need (about three hours of one core: the
-time-out is 240 minutes since). Every row not met in CI is in `signoff/pending` with its reason.
+Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
+"project"), as measured in the clean-clone CI run of commit 6bf07d3 on this machine (2026-12-20, started 23:22; each bench's
+`build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
+from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
+'·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
+or one whose simulation stopped: `signoff/pending` gives each reason), '*' a figure that the bench printed at
+that corner where signoff recorded none for the row because the same bench stopped at another corner (the
+review bench at ff). Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
-| Output range, low end | `blocks.f_min_ghz` | 1.6006 | 1.0028 | 2.3252 | ≤ 2.5 GHz | yes |
-| Output range, high end | `blocks.f_max_ghz` | 5.3651 | 4.0447 | 6.6981 | ≥ 3.5 GHz | yes |
-| Adjacent-band overlap | `blocks.band_overlap_pct` | 43.01 | 19.25 | 62.12 | ≥ 25 % | no |
-| Power at 3.0 GHz, tap buffers included | `blocks.power_mw` | 0.613 | 0.447 | 0.835 | ≤ 32 mW (stretch ≤ 24) | yes |
-| TDC step | `blocks.tdc_step_ps` | 5.341 | 7.414 | 4.083 | ≤ 12 ps at ss | yes |
-| TDC span, 16 steps | `blocks.tdc_span_taps` | 1.709 | 2.373 | 1.306 | ≥ 1 tap at 2.5 GHz | yes |
-| Divider at 1.1 × f_max, wrong counts | `blocks.div_errors` | 0 | 0 | 0 | 0 | yes |
-| Logic benches, failed checks | `logic.failures` | 0 | – | – | 0 | yes |
-| Logic setup slack, slow corner | `flow.setup_slack_ns` | -4.3937 | – | – | ≥ 0 ns | no |
-| Logic hold slack, fast corner | `flow.hold_slack_ns` | 0.0174 | – | – | ≥ 0 ns | yes |
-| Logic DRC (flow's KLayout deck) | `flow.drc_errors` | 115 | – | – | 0 | no |
-| *Project:* DCO restart latency | `blocks.restart_latency_ps` | 68.6 | 89.73 | 50.8 | ≤ 50 ps | no |
-| *Project:* chains 180° apart after en | `blocks.start_phase_err_deg` | 0.81 | 0.3 | 0.92 | ≤ 10° | yes |
-| *Project:* fine LSB | `blocks.fine_lsb_mhz` | 3.571 | 4.391 | 3.254 | ≤ 3 MHz at ss | no |
-| *Project:* fine code monotonic | `blocks.fine_monotonic` | 1 | 1 | 1 | 1 | yes |
-| *Project:* TDC monotonic | `blocks.tdc_monotonic` | 1 | 1 | 1 | 1 | yes |
-| *Project:* DR-1 one-shot reads wrong | `review.dr1_errors` | 0 | 0 | 0 | 0 | yes |
-| *Project:* DR-5 edges and hold, faults | `review.dr5_errors` | 0 | 0 | 0 | 0 | yes |
-| *Project:* DR-6 detector offset, pin-referred | `review.dr6_abs_offset_ps` | 0.69 | 14.111 | 5.374 | ≤ 7 ps | no |
-| Random jitter, 10 kHz..125 MHz, ss (estimate) | `blocks.rj_ps` | – | – | – | ≤ 5 ps rms (stretch ≤ 4) | not built: noise budget and block models |
-| Bandwidth after gain calibration | `blocks.bw_min_mhz, bw_max_mhz` | – | – | – | 10..15 MHz | not built: block models, gain calibration |
-| Phase margin after gain calibration | `blocks.pm_min_deg` | – | – | – | ≥ 50° | not built: block models, gain calibration |
-| Lock from reset, calibration included | `blocks.lock_us` | – | – | – | ≤ 2 µs | not built: search, calibration, sequencer, models |
-| Adjacent-phase spacing error | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built: spacing bench |
-| Transistor loop locked at tt | `loop.locked` | – | – | – | 1 | not measured in CI: the 200-cycle main run takes about three hours (`make loop`: lock flag from cycle 57, held through cycle 189, where its time-out stopped it) |
-| Deterministic jitter | `loop.dj_pp_ps` | – | – | – | ≤ 10 ps pk-pk | not measured in CI (as above) |
-| Static phase error | `loop.spe_ps` | – | – | – | ≤ 12 ps | not measured in CI (as above) |
-| Model against transistors, phase step | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built: block models |
+| range_low | `blocks.f_min_ghz` | 1.607 | 1.007 | 2.334 | ≤ 2.5 GHz | yes |
+| range_high | `blocks.f_max_ghz` | 5.439 | 4.109 | 6.774 | ≥ 3.5 GHz | yes |
+| band_overlap | `blocks.band_overlap_pct` | 42.91 | 19.99 | 62 | ≥ 25 % | no |
+| random_jitter | `blocks.rj_ps` | · | – | · | ≤ 5 ps rms | not built |
+| power | `blocks.power_mw` | 0.574 | · | · | ≤ 32 mW | yes |
+| bandwidth_low | `blocks.bw_min_mhz` | – | – | – | ≥ 10 MHz | not built |
+| bandwidth_high | `blocks.bw_max_mhz` | – | – | – | ≤ 15 MHz | not built |
+| phase_margin | `blocks.pm_min_deg` | – | – | – | ≥ 50 deg | not built |
+| lock_time | `blocks.lock_us` | – | – | – | ≤ 2 us | not built |
+| phase_spacing | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built |
+| transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
+| deterministic_jitter | `loop.dj_pp_ps` | 4.836 | 6.163 | 4.828 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 3.684 | 11.59 | 4.585 | ≤ 12 ps | yes |
+| model_agreement | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built |
+| tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
+| tdc_span | `blocks.tdc_span_taps` | 1.468 | 2.164 | 1.154 | ≥ 1.0 tap intervals | yes |
+| divider | `blocks.div_errors` | 0 | 0 | 0 | ≤ 0 errors | yes |
+| logic_tests | `logic.failures` | 0 | · | · | ≤ 0 failed checks | yes |
+| logic_setup | `flow.setup_slack_ns` | -4.195 | · | · | ≥ 0 ns | no |
+| logic_hold | `flow.hold_slack_ns` | 0.0174 | · | · | ≥ 0 ns | yes |
+| logic_drc | `flow.drc_errors` | 102 | · | · | ≤ 0 violations | no |
+| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | – | · | ≤ 4 ps rms | not built |
+| power_stretch (stretch) | `blocks.power_mw` | 0.574 | · | · | ≤ 24 mW | yes |
+| wire2_range_low (stretch) | `wire2.f_min_ghz` | 1.541 | 0.9609 | 2.253 | ≤ 2.5 GHz | yes |
+| wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.997 | 3.691 | 6.36 | ≥ 3.5 GHz | yes |
+| wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 37.48 | 12.03 | 58.36 | ≥ 25 % | no |
+| wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 9.767 | · | ≤ 12 ps | yes |
+| wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.334 | ≥ 1.0 tap intervals | yes |
+| wire2_power (stretch) | `wire2.power_mw` | 0.605 | · | · | ≤ 32 mW | yes |
+| dr1_one_shot (project) | `review.dr1_errors` | 0* | 1* | – | ≤ 0 wrong reads | no |
+| dr5_one_edge_held (project) | `review.dr5_errors` | 1* | 2* | – | ≤ 0 faults | no |
+| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 8.576* | 13.01* | – | ≤ 7 ps | no |
+| dco_restart_latency (project) | `blocks.restart_latency_ps` | 68.35 | 89.35 | 50.65 | ≤ 50 ps | no |
+| dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.82 | 0.31 | 0.93 | ≤ 10 deg | yes |
+| fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 4.492 | · | ≤ 3 MHz | no |
+| fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
+| tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
+| tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.223 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
+| sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.98 | · | ≤ 20 ps | no |
 
-## Set-up and use
+The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
+measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
+by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge, the reference's
+tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles; `locked`, `dj_pp_ps` and
+`spe_ps` over the last 40. Each corner's run also writes `loop_step.json`: the pin phase cycle by cycle from
+the step and the state at the step, for the model comparison of the next issue.
 
-Two commands do all the set-up on a fresh machine of this project's kind (ngspice 45, Verilator, Yosys,
-OpenROAD-flow-scripts and the ASAP7 kit in `$PDK_ROOT`; Python packages go into `build/venv`):
+| corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 20 | 1 | 4.836 | 3.684 | 10185.2 | 47.1 | 57.9 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 20 | 1 | 6.163 | 11.588 | 9957.7 | 46.0 | 56.8 |
+| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 19 | 1 | 4.828 | 4.585 | 11086.8 | 51.2 | 62.6 |
+
+Open (all in `signoff/pending` with their figures and reasons): the detector's pin-referred offset (DR-6)
+over corners and ratios, the sampler's 20 ps clock-to-q at ss, a DR-5 fault in the sweep at tt and ss, the
+review bench's decks stopping at ff ("timestep too small"), the DCO's overlap, fine LSB and restart latency
+(the DCO's rework, R-3 to R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's
+half-step check (P-4), and everything not built yet: block models, noise budget, spacing bench, search and
+calibration logic, sequencer, APB, firmware, datasheet.
+
+CI time: `.ci/run` of commit 6bf07d3 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 23:22 to 00:26, 64 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
+Sign-off started eight bench runs at once: the three loop runs, the three blocks runs, the flow (on four
+cores) and the logic bench, then wire2 and review as slots freed. From the runs' own figures: the loop bench
+57.9, 56.8 and 62.6 minutes of wall time at tt, ss and ff (the table above; 47 to 51 minutes of CPU in the
+main run, about 43 to 46 µs of CPU a FinFET a time point at 598 FinFETs and 2.5 ps); blocks 17.0, 17.9 and
+18.6 minutes of wall time, wire2 16.8, 17.0 and 17.1; review 18.9 and 18.2 minutes of CPU at tt and ss (at ff
+every one of its decks stopped, 8.7 minutes); the flow 47.3 minutes (wall, four cores; over its 30-minute
+budget: `signoff/pending`, flow_time); the logic bench about a minute.
+
+## Quick start
+
+On a machine of this project's kind (ngspice 45, Verilator, Yosys, OpenROAD-flow-scripts, the ASAP7 kit in
+`$PDK_ROOT` and the `signoff` tool on PATH; the Python packages go into `build/venv`):
+
+    make setup                                            # Python packages (a minute)
+    make unit                                             # the unit tests (a minute)
+    signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (about 20 minutes)
+    make logic                                            # the RTL benches alone (a minute)
+    make loop CORNER=ss                                   # the loop bench at one corner (about an hour)
+
+The two commands that do all the set-up on a fresh machine:
 
     make signoff     # the main job: every bench at every corner, judged by `signoff run signoff/pipra.toml`
     make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
 
-`.ci/run` installs what is missing and calls `make test`. `make loop` runs the loop bench's 200-cycle main run
-at tt (about three hours of one core; the bench's time-out is 240 minutes), `make logic` the RTL benches
-alone, `make plots` the plots below (the tuning curves from the last sign-off run, the lock transient from
-the last `make loop`).
+`.ci/run` installs what is missing and calls `make test`. `make plots` draws the plots below from the last
+sign-off run. The decks that the benches run are plain ngspice files under `benches/decks/` (values by
+`.param`, set by the bench scripts), so that one can be run by hand: include a corner's models and the cells
+where the deck says `.include MODELS` and `.include CELLS`, and run `ngspice -b` with `.spiceinit` holding
+`osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` and `set num_threads=1`.
 
 The project needs the `signoff` tool (on PATH): it runs every bench at every corner and judges the
 specification's locked limits (`signoff/pipra.limits.toml`, an exact copy of the shared lock) and the
 project's own rows (`signoff/pipra.toml`). Its last line is the verdict, and only **SIGNOFF PASS** is signed
 off. SIGNOFF OPEN means that everything that failed is listed, with its reason, in `signoff/pending`, which
 CI prints.
-
-CI time: `.ci/run` of commit 0002d95 on a clean clone (empty HOME, this machine's 8 cores) ran from 14:25 to
-15:39, 74 minutes, inside CI's 120, ending SIGNOFF OPEN. Set-up and the unit tests took one minute; signoff
-then starts up to eight bench runs at once, the benches of the specification's rows first and the review
-bench last. From the logs' times: blocks and wire2 42 to 47 minutes at each corner, the flow about 50 (on four
-cores), the review bench about 30 at tt and about 25 to 30 at ss and ff, which ended the run. The loop bench's
-12-cycle run of the whole transistor deck at tt took 20 minutes and printed `sim_rate_ms_per_ns` = 15,343 on
-the loaded machine (`make loop`'s main run: about 13,000 alone once the DCO runs, docs/failures.md). At that
-rate the 200-cycle main run takes about three hours of one core, past CI's 120 minutes for everything, so CI
-declines it and `make loop` runs it (DR-9 in docs/review.md).
 
 ## Plots
 
@@ -103,8 +143,8 @@ declines it and `make loop` runs it (DR-9 in docs/review.md).
 DCO tuning curves at tt: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks bench of
 the clean-clone CI run above (`benches/plots.py`; the run is named at the foot of the plot).
 
-![Lock transient at tt](plots/lock_transient_tt.png)
+![Lock transients](plots/lock_transient.png)
 
-Lock transient of the transistor loop at tt, N = 12, from `make loop`'s main run on commit 0002d95, through
-cycle 189 where its time-out stopped it: the phase error in TDC steps and the fine code each reference
-cycle, read from the run's ngspice log. It is not a row's figure (the run did not reach 200 cycles).
+Lock transients of the transistor loop at tt, ss and ff, N = 12, from the loop bench of the same CI run: the
+pin phase t_ref − t_p0 at every tracking reference edge after the T/16 step, and the fine code (ΣΔ) the
+logic set; the grey band is the 40-cycle window that `locked`, `dj_pp_ps` and `spe_ps` judge.

@@ -162,6 +162,13 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   jitter ask for about this step anyway. `make loop` itself then stopped at its 180-minute time-out in
   cycle 189 of 205 (758 ns simulated, after the lock flag had held from cycle 57): the time-out is 240
   minutes now.
+  Fix (revised plan, DR-9 and P-1 to P-4): one run a corner of 64 tracking cycles after a 4-cycle reset,
+  from presets measured at the corner, the DCO started phase-aligned and the reference stepped by T/16; a
+  deck of 598 FinFETs (four differential samplers in phsel, one-stage inverting refbufs, 7-FinFET TDC cells,
+  a 102-FinFET divider) at a 2.5 ps step. Design runs of that bench on commit 2772522 (the three corners side by side, with
+  three blocks and three review runs beside them for the first half hour) locked at tt, ss and ff: lock cycle 20, 20, 19; DJ 4.8, 6.2, 4.8 ps; SPE 3.7, 11.6, 4.6 ps; main
+  runs of 54, 51 and 59 minutes of CPU (11.7, 11.1, 12.7 s of CPU a simulated ns) and 65, 62 and 70 minutes of
+  wall time for the whole bench. The CI run's figures are in the README.
 - **The samplers stopped every run at a 4 ps maximum step and above with "timestep too small".** Symptom: at 4, 5,
   6 and 8 ps the sampler alone (d high) stops about 12 ps into a clock edge, with the step cut to 1e-23 s,
   at every clock offset tried; at 3 ps it runs at all of them. Cause: a precharged node over a clocked
