@@ -83,7 +83,8 @@ measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp
 by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge, the reference's
 tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles; `locked`, `dj_pp_ps` and
 `spe_ps` over the last 40. Each corner's run also writes `loop_step.json`: the pin phase cycle by cycle from
-the step and the state at the step, for the model comparison of the next issue.
+the step and the state at the step, for the model comparison of the next issue. The table below is written
+by `benches/results_table.py --loop` from the same CI run's loop logs.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
