@@ -132,6 +132,16 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   of 5.5 ns (149 cells, two multipliers, ripple adders) against 1.2 ns (the half-period from the reference
   edge plus the analog delay to the next `ckr` edge). Fix: restructure the datapath (see the logic's header).
 
+- **The flow's DRC step ran the whole flow again.** Symptom: after `make finish`, `make drc` started synthesis
+  anew. Cause: an RTL source was edited while the flow ran, so the second make found the synthesis older than
+  its source. Fix: one `make finish drc` call; the bench also prints each stage's minutes from the ORFS logs.
+- **The flow takes about 50 minutes on 4 cores against its 30-minute budget** (47.3 in the CI run of 6bf07d3).
+  Cause: timing repair on 68 endpoints that are all about 4.2 ns short (floorplan and global route spent 4
+  and 8.7 minutes without moving the worst slack), and the flow's KLayout DRC, about 18 minutes on one core
+  (its two latch-up checks, 205 to 228 s each). Tried: TNS_END_PERCENT=5 (about 16 minutes less, but setup
+  11.7 ps, hold 0.9 ps and DRC 10 worse on the same synthesis) and SKIP_LAST_GASP (3.5 minutes less, setup
+  2.9 ps worse): neither adopted. Open, with the logic's restructure.
+
 ## Loop bench and co-simulation
 - **d_cosim crashed at the end of the run** ("free(): double free detected"). Cause: a `$fopen`ed log file
   in the Verilated wrapper. Fix: the wrapper prints its per-cycle line with `$display` into ngspice's log.
