@@ -35,6 +35,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice   # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
+from blocks import CDIVIN  # noqa: E402  (the divider's clock-input capacitance, as analog/top.sp's dummies)
 from model import coeffs  # noqa: E402
 
 F_REF = 250e6
@@ -50,7 +51,6 @@ WINDOW = 40               # the last cycles judged
 STEP_FRAC = 1 / 16        # reference phase step at the first tracking cycle, in DCO periods
 START_RUN_NS = 4.0        # the start runs go on this long past the first tracking edge: the DCO's period at
                           # the start code is taken there, after its start-up transient
-CDIVIN = "0.12f"          # divider clock-input capacitance (tt), as analog/top.sp's dummies on r1..r7
 # The loop deck's maximum step at each corner (trap): the largest at which the whole deck converges and
 # the run repeated at half the step moves dj and spe by <= 0.5 ps and lock_cycle by <= 1 (P-4, recorded in
 # docs/failures.md; not run in CI).
@@ -58,18 +58,8 @@ STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
 DECKS = HERE / "decks"
 
 
-def set_params(text, **params):
-    """Set `.param name=value` entries of a deck (each name must be there once)."""
-    for k, v in params.items():
-        pat = re.compile(rf"(?m)^(\.param\b.*?\s){k}=\S+")
-        if len(pat.findall(text)) != 1:
-            raise spice.SimError(f"deck has no single .param {k}")
-        text = pat.sub(lambda m: f"{m.group(1)}{k}={v}", text)
-    return text
-
-
 def dco_freq(c, h_ps, cc, ff):
-    text = set_params((DECKS / "loop_dco.sp").read_text(), hstep=f"{h_ps}p", cc=cc, ff=ff, cdivin=CDIVIN)
+    text = spice.set_params((DECKS / "loop_dco.sp").read_text(), hstep=f"{h_ps}p", cc=cc, ff=ff, cdivin=CDIVIN)
     got, _ = spice.run(c, f"dco_c{cc:02d}_f{ff:02d}", text, ["f_ghz", "done"])
     return got["f_ghz"] * 1e9
 
@@ -126,7 +116,7 @@ def reference_line(c, edges):
 
 def loop_deck(c, h_ps, edges, stop_s):
     text = (DECKS / "loop.sp").read_text()
-    text = set_params(text, hstep=f"{h_ps}p", tstop=f"{stop_s * 1e9:.4f}n", cdivin=CDIVIN,
+    text = spice.set_params(text, hstep=f"{h_ps}p", tstop=f"{stop_s * 1e9:.4f}n", cdivin=CDIVIN,
                       vlo=f"{0.45 * c.vdd:.4f}", vhi=f"{0.55 * c.vdd:.4f}")
     if text.count("\nREFERENCE\n") != 1:
         raise spice.SimError("loop deck has no REFERENCE line")
