@@ -20,7 +20,8 @@ one run a corner (architecture.md, `loop`; design review DR-9 revised, P-1 to P-
    loop_step.json: the pin phase cycle by cycle from the step and the run's state at the step (first phase
    reading, integrator code, frequency offset), for the model comparison (step_err_pct: the block models
    are not built yet, signoff/pending says so; its measure is the second review's case S-1).
-Every corner runs the same bench; `make loop` runs it at tt alone. Nothing here shortens a run.
+Every corner runs the same bench; `make loop` runs it at tt alone. Nothing here shortens a run; `--half-step`
+runs the whole bench at half the corner's step, for P-4's record in docs/failures.md (not in CI).
 """
 import json
 import math
@@ -233,6 +234,9 @@ def main():
     if c.name not in STEP_PS:
         raise spice.SimError(f"no loop step chosen for corner {c.name}")
     h = STEP_PS[c.name]
+    if "--half-step" in sys.argv[1:]:
+        # P-4's record (docs/failures.md, not run in CI): the whole bench, presets included, at h/2
+        h = h / 2
     wall0 = time.time()
     tdc = measure_tdc(c, 1)
     step = tdc["step_ps"] * 1e-12
