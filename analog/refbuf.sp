@@ -1,6 +1,8 @@
 * refbuf: inverting input buffer, one stage. 2 FinFETs.
-* The same cell buffers the reference into the phase selector (ref_s = NOT ref), each tap pin into the
-* phase selector (the replica that makes both detector inputs pin-referred: q_j = NOT p_j), and, as
+* The same cell buffers the reference into the phase selector (ref_s = NOT ref) and, as a second copy,
+* into its samplers' clock driver (refc = NOT ref, so that driver's gates do not load ref_s), each tap
+* pin into the phase selector (the replica that makes both detector inputs pin-referred: q_j = NOT p_j),
+* and, as
 * refbuf2 (two cells in series, so ref2 keeps the reference's polarity), the reference into the divider
 * sync, the early/late sampler, the enable retimer and the logic.
 * One stage, so the reference's rising edge and every tap's rising edge both leave the buffer as a

@@ -9,9 +9,9 @@
 *   sec0..sec7 t0..t15  sector samples and TDC thermometer to the logic
 *   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output, the reference's
 *                 polarity (the logic's ckr is ref2 inverted, inside the logic)
-* FinFETs: bias 8, dco 156, tapbuf 8 x 4, refbuf 11 x 2 (detector reference, 8 tap replicas, refbuf2 as two),
-* phsel 128 (4 samplers of 17), tdc 116, div 102, the early/late and enable samplers 2 x 17: 598 (the loop
-* deck's budget is 600: architecture.md, Budgets).
+* FinFETs: bias 8, dco 156, tapbuf 8 x 4, refbuf 12 x 2 (detector reference, sampler clock, 8 tap replicas,
+* refbuf2 as two), phsel 126 (4 samplers of 17), tdc 116, div 102, the early/late and enable samplers
+* 2 x 17: 598 (the loop deck's budget is 600: architecture.md, Budgets).
 .subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
 + p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2
@@ -59,13 +59,15 @@ Xrp5 vdd vss p5 q5 refbuf
 Xrp6 vdd vss p6 q6 refbuf
 Xrp7 vdd vss p7 q7 refbuf
 
-* the reference: refbuf feeds only the detector (loaded like each replica); refbuf2, two refbufs in series
-* so that ref2 keeps the reference's polarity, drives the rest
+* the reference: refbuf feeds only the detector (loaded like each replica); a second refbuf (refc) only the
+* samplers' clock driver in phsel; refbuf2, two refbufs in series so that ref2 keeps the reference's
+* polarity, drives the rest
 Xrb  vdd vss ref ref_s refbuf
 Xrb2a vdd vss ref ref2m refbuf
 Xrb2b vdd vss ref2m ref2 refbuf
+Xrbc vdd vss ref refc refbuf
 
-Xps vdd vss ref_s q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
+Xps vdd vss ref_s refc q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
 Xtdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
 
 * divider on r0, its early/late sampler and the DCO enable retimed on a reference edge (DR-1: the DCO

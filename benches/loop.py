@@ -52,10 +52,9 @@ WINDOW = 40               # the last cycles judged
 STEP_FRAC = 1 / 16        # reference phase step at the first tracking cycle, in DCO periods
 START_RUN_NS = 4.0        # the start runs go on this long past the first tracking edge: the DCO's period at
                           # the start code is taken there, after its start-up transient
-# The loop deck's maximum step at each corner (trap): the largest at which the whole deck converges and
-# the run repeated at half the step moves dj and spe by <= 0.5 ps and lock_cycle by <= 1 (P-4, recorded in
-# docs/failures.md; not run in CI).
-STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
+# The loop deck's maximum step at each corner (trap): the largest at which the whole deck converges; the
+# run repeated at half the step (P-4, recorded in docs/failures.md; not run in CI)
+STEP_PS = spice.LOOP_STEP_PS
 DECKS = HERE / "decks"
 
 

@@ -2,11 +2,12 @@
 
 DR-1     divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the
          reference (div_meas.dr1). Prints dr1_errors (wrong reads).
-sampler  benches/decks/sampler.sp: clock-to-q of q and qb, both edges, with the clock through phsel's own
-         clock driver and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps input each way must
+sampler  benches/decks/sampler.sp: clock-to-q of q and qb, both edges, with the clock through the refc
+         refbuf, phsel's clock inverter and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps input each way must
          settle to the right rail before the next clock edge; the top's single-ended use reads static
          inputs right; the highest and lowest inner-node voltage over the run against the rails. The same
-         deck again at the loop's 3 ps step must run and read the same. Prints sampler_*.
+         deck again at the loop deck's step (spice.LOOP_STEP_PS) must run and read the same. Prints
+         sampler_*.
 DR-5     benches/decks/phsel_dr5.sp at N = 10, 12 and 14 (ideal eight-phase source at 2.5, 3.0, 3.5 GHz
          into tapbufs, 3 fF pins and refbuf replicas; phsel and tdc on transistors), the reference's phase
          walking across 1.3 tap intervals, one phase a reference cycle. Faults: in a cycle not exactly one
@@ -15,6 +16,10 @@ DR-5     benches/decks/phsel_dr5.sp at N = 10, 12 and 14 (ideal eight-phase sour
          boundary; over a sweep the decoded position not non-decreasing with the phase, or the TDC count
          spanning less than 3/4 of the NTAP steps it must cross in that sweep (a TDC stuck at one code
          fails). Prints dr5_errors.
+Steps    DR-1's, DR-5's and the sampler's check decks run at the loop deck's step, or at half of it where
+         ngspice stops there with "timestep too small": said on stderr, the step used printed (dr1_step_ps,
+         dr5_step_ps_nN, sampler_loop_step_ps), the figures printed, and the bench exits non-zero at the
+         end, because the block did not run at the loop's step.
 DR-6     from the same sweeps: e = (k+1)*ntap - t' - 3.5 (the logic's pd_decode, ntap = T/8 over the TDC
          step that tdc_meas measures at this corner, Q5.3) against the pin phase (reference pin minus
          tap-0 pin at 50 %), its least-squares zero at each ratio. Prints dr6_offset_ps_nN and
@@ -33,7 +38,6 @@ T_REF = 4e-9
 RATIOS = (10, 12, 14)
 NCYC = 10                  # reference cycles (phases) a sweep, after one start-up cycle
 SPAN = 1.3                 # sweep width in tap intervals (see sweep_params for its centre)
-DR5_STEP = "3p"            # the loop deck's step, so the sweep also shows that these blocks converge at it
 
 
 def with_params(path, **params):
@@ -52,25 +56,28 @@ def sampler(c):
     got, _ = spice.run(c, "sampler_ck", with_params(DECKS / "sampler.sp", tstep="1p", tck="0"), figs)
     tck = f"{got['ck_delay_ps']:.2f}p"
     f1, _ = spice.run(c, "sampler", with_params(DECKS / "sampler.sp", tstep="1p", tck=tck), figs)
-    f3, _ = spice.run(c, "sampler_3ps", with_params(DECKS / "sampler.sp", tstep="3p", tck=tck), figs)
+    f3, _, h = spice.run_at_loop_step(
+        c, "sampler_loop_step", lambda h: with_params(DECKS / "sampler.sp", tstep=f"{h}p", tck=tck), figs)
     # the resolution cases must really be 1 ps inputs (d's 50 % point 0.5 to 1.5 ps before the clock's)
     offs = [f1["res_in1_ps"], f1["res_in0_ps"]]
     bad_in = sum(1 for x in offs if not -1.5 <= x <= -0.5)
     wrong = int(f1["wrong_reads"] + f3["wrong_reads"]) + bad_in
     print(f"sampler at 1 ps: {f1}", file=sys.stderr)
-    print(f"sampler at 3 ps: {f3}", file=sys.stderr)
+    print(f"sampler at the loop's step {h} ps: {f3}", file=sys.stderr)
     print(f"sampler_tcq_ps = {f1['tcq_ps']:.2f}")
     print(f"sampler_tcq_rise_ps = {f1['tcq_rise_ps']:.2f}")
     print(f"sampler_tcq_fall_ps = {f1['tcq_fall_ps']:.2f}")
-    print(f"sampler_tcq_3ps_step_ps = {f3['tcq_ps']:.2f}")
+    print(f"sampler_loop_step_ps = {h}")
+    print(f"sampler_tcq_loop_step_ps = {f3['tcq_ps']:.2f}")
     print(f"sampler_res_input_ps = {max(offs, key=abs):.2f}")
     print(f"sampler_tres_ps = {f1['tres_ps']:.2f}")
     print(f"sampler_wrong_reads = {wrong}")
     print(f"sampler_node_over_mv = {max(f1['node_over_mv'], f3['node_over_mv']):.1f}")
     print(f"sampler_node_under_mv = {max(f1['node_under_mv'], f3['node_under_mv']):.1f}")
+    return h
 
 
-def sweep_params(N):
+def sweep_params(N, h_ps):
     tp = T_REF / N
     dph = SPAN * tp / 8 / (NCYC - 1)
     # source phases from -0.35 to +0.95 tap intervals: the tap pin lags its source by the tapbuf, so the
@@ -78,7 +85,7 @@ def sweep_params(N):
     ph0 = (0.3 - SPAN / 2) * tp / 8 - dph
     tstop = 1e-9 + ph0 + (NCYC + 1) * (T_REF + dph) + 0.1e-9
     return dict(tp=f"{tp * 1e12:.4f}p", ph0=f"{ph0 * 1e12:.4f}p", dph=f"{dph * 1e12:.4f}p",
-                ncyc=str(NCYC), tstop=f"{tstop * 1e9:.4f}n", tstep=DR5_STEP)
+                ncyc=str(NCYC), tstop=f"{tstop * 1e9:.4f}n", tstep=f"{h_ps}p")
 
 
 def analyse(c, N, ntap, d):
@@ -139,27 +146,34 @@ def zero_crossing(rows):
 
 def main():
     """Each part runs even when another's simulation fails; a part that fails prints no figure of its own
-    row (so the row fails), says why on stderr, and the bench exits non-zero at the end."""
+    row (so the row fails), says why on stderr, and the bench exits non-zero at the end. A deck that had
+    to run at half the loop's step prints its figures, and fails the bench at the end all the same."""
     c = spice.Corner()
     failed = []
     step = measure_tdc(c, 1)["step_ps"]
     print(f"review_tdc_step_ps = {step:.3f}")
     try:
-        e1, rows1 = dr1(c)
+        e1, rows1, steps1 = dr1(c)
         for N, sc, rd, want in rows1:
             print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
+        print(f"dr1_step_ps = {min(steps1)}")
+        if min(steps1) < spice.LOOP_STEP_PS[c.name]:
+            failed.append(f"DR-1: a deck stopped at the loop's step (figures from {min(steps1)} ps)")
         print(f"dr1_errors = {e1}")
     except spice.SimError as e:
         failed.append(f"DR-1: {e}")
     try:
-        sampler(c)
+        hs = sampler(c)
+        if hs < spice.LOOP_STEP_PS[c.name]:
+            failed.append(f"sampler: the deck stopped at the loop's step (its check there ran at {hs} ps)")
     except spice.SimError as e:
         failed.append(f"sampler: {e}")
     ntaps = {N: round(T_REF / N * 1e12 / 8 / step * 8) / 8 for N in RATIOS}
     e5, worst, mono_all, sim_ns, done = 0, 0.0, True, 0.0, 0
     for N in RATIOS:
         try:
-            _, d = spice.run(c, f"dr5_n{N}", with_params(DECKS / "phsel_dr5.sp", **sweep_params(N)), ["done"])
+            _, d, h = spice.run_at_loop_step(
+                c, f"dr5_n{N}", lambda h: with_params(DECKS / "phsel_dr5.sp", **sweep_params(N, h)), ["done"])
         except spice.SimError as e:
             failed.append(f"DR-5/DR-6 at N = {N}: {e}")
             continue
@@ -168,8 +182,11 @@ def main():
         mono_all &= mono
         z, sl = zero_crossing(rows)
         worst = max(worst, abs(z))
-        sim_ns += float(sweep_params(N)["tstop"][:-1])
+        sim_ns += float(sweep_params(N, h)["tstop"][:-1])
         done += 1
+        print(f"dr5_step_ps_n{N} = {h}")
+        if h < spice.LOOP_STEP_PS[c.name]:
+            failed.append(f"DR-5 at N = {N}: the deck stopped at the loop's step (figures from {h} ps)")
         print(f"dr5_tdc_span_n{N} = {span}")
         print(f"dr6_ntap_n{N} = {ntaps[N]:.3f}")
         print(f"dr6_slope_n{N} = {sl * step:.3f}")      # 1 when e follows the phase at one step a step

@@ -31,6 +31,11 @@ class SimError(RuntimeError):
 # every run of this process: name, CPU seconds of its ngspice, wall seconds and, where the deck prints
 # `tran_points`, its time points (for the benches' own rate lines)
 RUNS = []
+
+# The loop deck's maximum step at each corner (trap), in ps: the largest at which the whole loop deck
+# converges (benches/loop.py; P-4's half-step record in docs/failures.md). The block decks that must show
+# they converge at the loop's step (the divider's count, DR-1, the sampler, DR-5) run at it too.
+LOOP_STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
 _RUNS_LOCK = threading.Lock()
 
 
@@ -109,6 +114,23 @@ def run(corner, name, text, figures=(), may_fail=()):
                 continue
             raise SimError(f"{name}: figure {f} not printed (see {d / 'run.log'})")
     return got, d
+
+
+def run_at_loop_step(corner, name, make_text, figures=()):
+    """Run a block deck at the loop's step; if ngspice stops there with "timestep too small", say so on
+    stderr and run it again at half the step (name + "_h2"). make_text(step_ps) returns the deck.
+    Returns (figures, folder, the step used in ps)."""
+    h = LOOP_STEP_PS[corner.name]
+    try:
+        got, d = run(corner, name, make_text(h), figures)
+        return got, d, h
+    except SimError as e:
+        if "timestep too small" not in str(e).lower():
+            raise
+        import sys
+        print(f"{name}: stopped at the loop's step {h} ps ({e}); run again at {h / 2} ps", file=sys.stderr)
+    got, d = run(corner, name + "_h2", make_text(h / 2), figures)
+    return got, d, h / 2
 
 
 def run_many(corner, jobs, workers=None):

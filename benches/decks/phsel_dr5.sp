@@ -2,8 +2,9 @@
 * eight-phase source. Ring nodes r0..r7 (15 ps edges, r_k rising k*tp/8 after r0, r0 rising at 1 ns and every
 * tp, which divides the 4 ns reference period at N = 10..14) drive eight tapbufs, each
 * tap pin carries 3 fF*kc of interpolator and wire and a refbuf replica into phsel; the reference pin
-* drives refbuf into phsel and refbuf2 (two refbufs, loaded as at the top by the early/late and enable
-* samplers' clock inputs). phsel's start and stop drive the TDC.
+* drives refbuf into phsel, a second refbuf into phsel's sampler clock (refc), and refbuf2 (two refbufs,
+* loaded as at the top by the early/late and enable samplers' clock inputs). phsel's start and stop drive
+* the TDC.
 * The reference's period is N*tp + dph, so its phase against the taps walks by dph every cycle: cycle i
 * (i = 1..ncyc, after the start-up cycle 0) has its rising edge at 1 ns + ph0 + i*(4 ns + dph) with
 * ph0 + i*dph the source's reference-minus-r0 offset. The bench reads every cycle from the waveforms.
@@ -50,12 +51,13 @@ Xrp7 vdd 0 p7 q7 refbuf
 Xrb  vdd 0 ref ref_s refbuf
 Xrb2a vdd 0 ref ref2m refbuf
 Xrb2b vdd 0 ref2m ref2 refbuf
+Xrbc vdd 0 ref refc refbuf
 * refbuf2's loads at the top: two sampler clock inputs (16-fin tails) and 1 fF of wire to the divider
 * sync and the logic
 Nel 0 ref2 0 0 nmos_lvt nfin=16
 Nen 0 ref2 0 0 nmos_lvt nfin=16
 Cr2 ref2 0 {1f*kc}
-Xps vdd 0 ref_s q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
+Xps vdd 0 ref_s refc q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 start stop phsel
 Xtdc vdd 0 start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
 .tran {tstep} {tstop} 0 {tstep} uic
 .control

@@ -1,6 +1,6 @@
 * PIPRA review bench: sampler clock-to-q, resolution and inner-node excursion.
-* The clock reaches the samplers as in phsel: a 15 ps source edge through phsel's clock driver (2-fin
-* inverter, then an 8-fin inverter) loaded by four sampler clock inputs (X1, X2 and two 16-fin tail gates)
+* The clock reaches the samplers as in the analog top: a 15 ps source edge through the reference's clock
+* refbuf (refc) and phsel's 8-fin clock inverter, loaded by four sampler clock inputs (X1, X2 and two 16-fin tail gates)
 * and the precharge-window inverter. X1 is used as in phsel (d and db complementary, q and qb each loaded
 * by a 2-fin stack gate); X2 as in the analog top (db at vdd).
 * Clock source rising edges at 0.2, 2.2, 4.2, 6.2 and 8.2 ns; tck (set by the bench from a first run,
@@ -8,7 +8,7 @@
 * 1 ps before the samplers' clock at its pin:
 *   edge 2: d high (set-up 1.2 ns): q rises     edge 3: d low (set-up 1.2 ns): q falls
 *   edge 4: d rises 1 ps before ck: q = 1        edge 5: d falls 1 ps before ck: q = 0
-* Run by hand: set tck from ck_delay_ps and tstep (1p for the figures, 3p for the loop's step).
+* Run by hand: set tck from ck_delay_ps and tstep (1p for the figures, then the loop deck's step).
 .include MODELS
 .include CELLS
 .param wire=1
@@ -20,11 +20,9 @@ Vc ck0 0 PWL(0 0 200p 0 215p {vdd} 1.2n {vdd} 1.215n 0 2.2n 0 2.215n {vdd} 3.2n 
 + 4.2n 0 4.215n {vdd} 5.2n {vdd} 5.215n 0 6.2n 0 6.215n {vdd} 7.2n {vdd} 7.215n 0 8.2n 0 8.215n {vdd}
 + 9.2n {vdd} 9.215n 0)
 * phsel's clock driver and its other loads
-Nc1p ck1 ck0 vdd vdd pmos_lvt nfin=2
-Nc1n ck1 ck0 vss vss nmos_lvt nfin=2
+Xc1 vdd vss ck0 ck1 refbuf
 Nc2p ck  ck1 vdd vdd pmos_lvt nfin=8
 Nc2n ck  ck1 vss vss nmos_lvt nfin=8
-Cck1 ck1 vss {0.15f*kc*wire}
 Cck  ck  vss {0.15f*kc*wire}
 Nt3 vss ck vss vss nmos_lvt nfin=16
 Nt4 vss ck vss vss nmos_lvt nfin=16

@@ -12,6 +12,7 @@ sequencer, APB, the block models, the noise budget, the spacing bench and the fi
 
 ```
  ref ─► refbuf (inverting) ─► phsel: 4 differential samplers at ref+δ (sec0..7), n-domino stop, start replica ─► tdc (16 cells) ─┐
+   ├──► refbuf (refc) ─► phsel's sampler clock (one 8-fin inverter: δ ≈ 3.5 TDC steps)                                           │
    └──► refbuf2 (two refbufs) ─► ref2 ─► enable retimer, early/late sampler, logic clock ckr = NOT ref2                           │
  bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7                                    │
         r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 (inverting) ─► phsel                               │

@@ -84,7 +84,8 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   periods. Fix: the taps start at 1 ns - 2 tp.
 - **The review decks stopped at ff with "timestep too small"** at 3 ps and 2.5 ps, in cycle 10 of the DR-5
   sweep at the same instant in four circuit variants, and in DR-1 at a reference edge. Cause not found; the
-  first-cycle stop was cured by an 8-fin (not 12-fin) sampler clock driver. Open.
+  first-cycle stop was cured by an 8-fin (not 12-fin) sampler clock driver. Still open with the detector's
+  rework: see "At ff the DR-5 deck stops" below.
 - **DR-5 deck's operating point failed.** Cause: PULSE sources with a negative delay, and the −40 °C point.
   Fix: taps shifted by one period; `.options rshunt=1e10`.
 - **Start path 19 ps slower than stop.** Cause: the replica's pull-down was gated by the same slowly falling
@@ -93,7 +94,42 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   capacitor 4.9 fF; it does not track the corners (start ~30 ps late at ss). Rebuilt (R-1): the start
   replica is fed by rb, a copy of refbuf loaded like a tap input, so it sees a tap path's edge; DR-6 still
   moves with the corner (ss -8.5 to -20.7 ps over N = 10..14 in the helper's runs: ra and rb +6 ps, the
-  replica's domino node +6.4 ps, the output inverters +2.6 ps, the tap pin's slower edge -2.4 ps): open.
+  replica's domino node +6.4 ps, the output inverters +2.6 ps, the tap pin's slower edge -2.4 ps); see the
+  next four entries.
+- **DR-6 moved with the ratio** (CI run of 6bf07d3: tt +0.5, -2.8, -8.6 ps at N = 10, 12, 14; ss -3.2, -13.0,
+  -12.9) and the DR-5 sweep's sector boundary sat next to lock (tt, N = 14: between +1.1 and +6.2 ps; ss,
+  N = 12: between -3.2 and +2.8). Cause: the samplers' clock came three inverters after ref_s (ra, a 2-fin
+  and an 8-fin stage), so they decided about 30 ps (tt) and 40 ps (ss) after the reference, where
+  pd_decode assumes 3.5 TDC steps (16 and 24 ps); at N = 14 the next tap then crossed the samplers while
+  they regenerated. Fix: the reference through its own refbuf (refc) and one 8-fin inverter: the sector
+  now changes 14 to 20 ps (tt) and 22 to 27 ps (ss) after the reference (same FinFET count: the 2-fin
+  stage went). DR-6 then: tt +2.5, -1.2, -4.5; ss -2.8, -7.2, -10.3 ps (scratch runs of the review's DR-5
+  deck, 3 ps step).
+- **The stop came earlier at the higher ratios**: tap pin to stop 104.5, 100.8 and 97.5 ps at N = 10, 12, 14
+  (tt; ss 148.2, 142.8, 138.0) against a start path of 114 ps (172 at ss) that does not move. Cause: with
+  2-fin stacks against the 1-fin keeper and the slow tb edge, x fell over some 40 ps, so the next tap's
+  stack, T/8 later, joined in sooner at the higher ratios. Fix: 3-fin stacks (and the replica's): 88.8 and
+  86.7 ps at N = 10 and 14.
+- **With 3-fin stacks the DR-5 sweep lost a stop at a sector change** (tt, N = 10, the first cycle of sector
+  0). Cause: tap k+4 falls when tap k rises; its stack is enabled (it was low at the sample), and its tb,
+  a symmetric 1-fin inverter into 3 fF, was still high 7 ps after the precharge window ended: the stronger
+  stack discharged x then. Fix: the tb inverters with a 2-fin NMOS, so tb falls well inside the window
+  while the rising tb (the stop's edge) still outlasts it.
+- **After those two fixes the zero sat +4 to +11 ps** (tt +5.5 and +3.9 at N = 10 and 14; ss +10.7 and +5.1).
+  Cause: Cxs, which stands in on the replica's domino node for x's seven idle stacks and its precharge
+  device, was still sized for 2-fin stacks. Fix: scaled by the drain fins (7 x 3 + 2 against 7 x 2 + 2):
+  0.45 fF. DR-6 then (scratch runs of the review's DR-5 deck): tt +3.3, +2.5, +2.1 ps, ss +5.3, +3.3, -0.3
+  ps at N = 10, 12, 14; ff +6.8 ps at N = 10 (at 1.25 ps, see the next entry) and +5.5 at N = 14; 0 DR-5
+  faults in each of these runs.
+- **At ff the DR-5 deck stops with "timestep too small" at the loop's step** (2.5 ps: N = 10 at 17.018 ns,
+  33 ps after a reference edge, N = 12 at 45.059 ns; 2 ps: N = 10 at 15.7925 ns, exactly on a tap source's
+  PULSE corner; N = 14 runs at 2.5 ps), and so does the sampler deck, at 6.2205 ns, the 1 ps resolution
+  case, as its clock's refbuf output falls while d crosses. Not the trapezoidal rule: the sampler deck
+  stops at the same instant with `method=gear` (a run outside the benches). Cause not found. The review
+  bench now runs DR-1, DR-5 and the sampler's check at the loop deck's step and, where ngspice stops there,
+  once more at half of it: it says so, prints the step used (`dr1_step_ps`, `dr5_step_ps_nN`,
+  `sampler_loop_step_ps`) and the figures, and exits non-zero. At 1.25 ps the DR-5 N = 10 deck and the
+  sampler deck run at ff; DR-1 runs at 2.5 ps at ff now (it stopped at 3 ps). Open (signoff/pending).
 - **ngspice read `compose ... values -40p -30p` as one expression (−70p).** Fix: positive values only.
 
 ## Divider
@@ -179,6 +215,19 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   three blocks and three review runs beside them for the first half hour) locked at tt, ss and ff: lock cycle 20, 20, 19; DJ 4.8, 6.2, 4.8 ps; SPE 3.7, 11.6, 4.6 ps; main
   runs of 54, 51 and 59 minutes of CPU (11.7, 11.1, 12.7 s of CPU a simulated ns) and 65, 62 and 70 minutes of
   wall time for the whole bench. The CI run's figures are in the README.
+- **P-4's half-step check missed at tt and ff; at ss the half-step run stops.** The whole loop bench at
+  h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI), on commit 6c28ab4 (the decks of the CI run of
+  6bf07d3), against that CI run at h = 2.5 ps: tt lock cycle 20 and 20, DJ 4.84 and 5.40 ps (+0.56),
+  SPE 3.68 and 3.63 ps (-0.05); ff lock cycle 19 and 19, DJ 4.83 and 5.08 ps (+0.25), SPE 4.59 and 5.37
+  ps (+0.78). P-4 allows 0.5 ps and one cycle: DJ at tt and SPE at ff are over. The step's period offset
+  as a fine-code equivalent: the loop deck's code for 3.0 GHz is 0.22 LSB lower at 2.5 ps than at 1.25
+  ps at tt (0.81 MHz, about 270 ppm) and 0.26 LSB at ff (0.85 MHz, 280 ppm), the ring slower at the larger
+  step. At ss the half-step bench stops with "timestep too small" in its start run at 4.99 ns, the corner
+  of the reference's first rising edge after reset (node von#branch named); with that corner moved by
+  0.1 ps in a copy of the deck it stops at the next one, 8.99 ns. Main runs at 1.25 ps: 86.5 and 87.8
+  minutes of CPU (18.7 and 19.0 s a simulated ns), 100 minutes of wall time each. Open: a 2 ps step
+  costs about a quarter more CI time and needs its own half-step record (signoff/pending
+  `loop_half_step`).
 - **The samplers stopped every run at a 4 ps maximum step and above with "timestep too small".** Symptom: at 4, 5,
   6 and 8 ps the sampler alone (d high) stops about 12 ps into a clock edge, with the step cut to 1e-23 s,
   at every clock offset tried; at 3 ps it runs at all of them. Cause: a precharged node over a clocked

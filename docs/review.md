@@ -76,5 +76,5 @@ rule is written here, for the part that will carry it, and the case stays on the
 | P-1 the loop bench could not print locked = 1 | `tests/test_loop_timeline.py`: the bench's timeline on a behavioural loop that follows the RTL (mid-rise decode, Tustin PI, ΣΔ, ckr latency, 16-cycle lock count) over the three corners' gains: with the T/16 step, presets within 0.1 LSB and the start within half a step, all 27 cases lock with the flag up by cycle 24; a T/8 step, or a start 11 steps off, leave the flag rising inside the window in some case. In the transistor bench: the integrator preset from the corner's own decks at the loop's step, corrected in a start run of the whole deck; the reference's first tracking edge placed on the measured tap-0 edge plus T/16; the preset held over the DCO's start edges (rtl/lf.sv: while preset the code is the preset, no proportional kick from the stopped ring) | met on the behavioural loop (the test); the transistor loop's figures in the README |
 | P-2 the model comparison measured initial conditions | the loop bench writes `loop_step.json` at each corner: the pin phase at every tracking edge from the step, and the state at the step (first phase reading, integrator code, frequency offset, KDCO, TDC step, Kp, Ki) | partly: the model run from that state needs the block models (pending `model_agreement`) |
 | P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench) |
-| P-4 the step-accuracy rule | not yet: the whole run at h/2 at each corner (`loop_half_step` in pending) | open |
+| P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
 | P-5 NTAP from a free-running sweep | not yet: `ntap_cal` comes with the logic issue | open |
