@@ -8,7 +8,8 @@ Reads every [[spec]] row of signoff/pipra.limits.toml (the specification's, lock
 its name, figure, value at tt, ss and ff, the limit, and whether every corner it is judged at meets it. A
 row judged at fewer corners shows '·' at the others; a row with no value at a corner shows '–' (not built or
 not printed: signoff/pending says why). Where signoff recorded no value for a row because its bench failed at
-another corner, the figure the bench printed at this corner is read from its command.log and marked '*'.
+another corner, the figure the bench printed at this corner is read from its command.log and marked '*', and
+the row reads "no (bench error)": signoff judged it an error, whatever the printed figures say.
 Stretch rows are marked; they gate nothing.
 With --loop: one line a corner from the loop bench's printed figures (its command.log): step, presets,
 lock, the window's figures, the simulation's rate and minutes.
@@ -81,7 +82,7 @@ def main():
     for r in rows():
         name = r["name"] + (" (stretch)" if r.get("stretch") else "") + (" (project)" if r["own"] else "")
         judged = r.get("corners", list(CORNERS))
-        cells, ok, seen = [], True, 0
+        cells, ok, seen, starred = [], True, 0, False
         v = vals.get(r["name"], {})
         for c in CORNERS:
             if c not in judged:
@@ -90,6 +91,7 @@ def main():
             x, mark = v.get(c, ""), ""
             if x == "" and r["name"] not in vals:
                 x, mark = printed(run, r["figure"], c), "*"
+                starred = True
             try:
                 x = float(x)
             except ValueError:
@@ -105,6 +107,8 @@ def main():
         unit = r.get("unit", "")
         lim += f" ({unit})" if unit[:1].isdigit() else f" {unit}"
         met = "yes" if ok and seen else ("not built" if not seen else "no")
+        if starred and seen:
+            met = "no (bench error)"
         print(f"| {name} | `{r['figure']}` | {' | '.join(cells)} | {lim.strip()} | {met} |")
 
 

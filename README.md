@@ -29,13 +29,14 @@ review table and design failures; `tests/` the unit tests.
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit 6bf07d3 on this machine (2026-12-20, started 23:22; each bench's
+"project"), as measured in the clean-clone CI run of commit 7599877 on this machine (2026-12-21, started 03:21; each bench's
 `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
 from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
 '·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
 or one whose simulation stopped: `signoff/pending` gives each reason), '*' a figure that the bench printed at
-that corner where signoff recorded none for the row because the same bench stopped at another corner (the
-review bench at ff). Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
+that corner where signoff recorded none for the row because the same bench failed at another corner (the
+review bench at ff, where three of its decks stopped at the loop's step and ran at half of it): such a row
+reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
@@ -50,8 +51,8 @@ review bench at ff). Stretch rows gate nothing; the logic and flow rows are judg
 | lock_time | `blocks.lock_us` | – | – | – | ≤ 2 us | not built |
 | phase_spacing | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
-| deterministic_jitter | `loop.dj_pp_ps` | 4.836 | 6.163 | 4.828 | ≤ 10 ps pk-pk | yes |
-| static_phase_error | `loop.spe_ps` | 3.684 | 11.59 | 4.585 | ≤ 12 ps | yes |
+| deterministic_jitter | `loop.dj_pp_ps` | 4.892 | 6.845 | 5.433 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 2.02 | 0.419 | 5.227 | ≤ 12 ps | yes |
 | model_agreement | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built |
 | tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
 | tdc_span | `blocks.tdc_span_taps` | 1.468 | 2.164 | 1.154 | ≥ 1.0 tap intervals | yes |
@@ -67,17 +68,17 @@ review bench at ff). Stretch rows gate nothing; the logic and flow rows are judg
 | wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 37.48 | 12.03 | 58.36 | ≥ 25 % | no |
 | wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 9.767 | · | ≤ 12 ps | yes |
 | wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.334 | ≥ 1.0 tap intervals | yes |
-| wire2_power (stretch) | `wire2.power_mw` | 0.605 | · | · | ≤ 32 mW | yes |
-| dr1_one_shot (project) | `review.dr1_errors` | 0* | 1* | – | ≤ 0 wrong reads | no |
-| dr5_one_edge_held (project) | `review.dr5_errors` | 1* | 2* | – | ≤ 0 faults | no |
-| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 8.576* | 13.01* | – | ≤ 7 ps | no |
+| wire2_power (stretch) | `wire2.power_mw` | 0.601 | · | · | ≤ 32 mW | yes |
+| dr1_one_shot (project) | `review.dr1_errors` | 0* | 1* | 0* | ≤ 0 wrong reads | no (bench error) |
+| dr5_one_edge_held (project) | `review.dr5_errors` | 0* | 0* | 0* | ≤ 0 faults | no (bench error) |
+| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.308* | 5.284* | 6.752* | ≤ 7 ps | no (bench error) |
 | dco_restart_latency (project) | `blocks.restart_latency_ps` | 68.35 | 89.35 | 50.65 | ≤ 50 ps | no |
 | dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.82 | 0.31 | 0.93 | ≤ 10 deg | yes |
 | fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 4.492 | · | ≤ 3 MHz | no |
 | fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.223 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
-| sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.98 | · | ≤ 20 ps | no |
+| sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.88 | · | ≤ 20 ps | no |
 
 The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
 measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
@@ -89,26 +90,28 @@ by `benches/results_table.py --loop` from the same CI run's loop logs.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 20 | 1 | 4.836 | 3.684 | 10185.2 | 47.1 | 57.9 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 20 | 1 | 6.163 | 11.588 | 9957.7 | 46.0 | 56.8 |
-| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 19 | 1 | 4.828 | 4.585 | 11086.8 | 51.2 | 62.6 |
+| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 19 | 1 | 4.892 | 2.020 | 10304.7 | 47.6 | 57.1 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 20 | 1 | 6.845 | 0.419 | 10517.2 | 48.6 | 58.1 |
+| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 19 | 1 | 5.433 | 5.227 | 11783.8 | 54.5 | 64.1 |
 
-Open (all in `signoff/pending` with their figures and reasons): the detector's pin-referred offset (DR-6)
-over corners and ratios, the sampler's 20 ps clock-to-q at ss, a DR-5 fault in the sweep at tt and ss, the
-review bench's decks stopping at ff ("timestep too small"), the DCO's overlap, fine LSB and restart latency
-(the DCO's rework, R-3 to R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's
-half-step check (P-4), and everything not built yet: block models, noise budget, spacing bench, search and
-calibration logic, sequencer, APB, firmware, datasheet.
+Open (all in `signoff/pending` with their figures and reasons): the review bench at ff (three of its decks
+stop with "timestep too small" at the loop's 2.5 ps step and run at 1.25 ps, so the bench fails there and
+its rows carry no value, although DR-5 reads 0 faults and DR-6 6.75 ps there), DR-1's wrong read at ss, the
+sampler's 20 ps clock-to-q at ss, the DCO's overlap, fine LSB and restart latency (the DCO's rework, R-3 to
+R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's half-step check (P-4: missed
+by 0.06 ps of DJ at tt and 0.28 ps of SPE at ff; ss's half-step run stops), and everything not built yet:
+block models, noise budget, spacing bench, search and calibration logic, sequencer, APB, firmware,
+datasheet.
 
-CI time: `.ci/run` of commit 6bf07d3 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 23:22 to 00:26, 64 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
+CI time: `.ci/run` of commit 7599877 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 03:21 to 04:28, 66 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
 Sign-off started eight bench runs at once: the three loop runs, the three blocks runs, the flow (on four
 cores) and the logic bench, then wire2 and review as slots freed. From the runs' own figures: the loop bench
-57.9, 56.8 and 62.6 minutes of wall time at tt, ss and ff (the table above; 47 to 51 minutes of CPU in the
-main run, about 43 to 46 µs of CPU a FinFET a time point at 598 FinFETs and 2.5 ps); blocks 17.0, 17.9 and
-18.6 minutes of wall time, wire2 16.8, 17.0 and 17.1; review 18.9 and 18.2 minutes of CPU at tt and ss (at ff
-every one of its decks stopped, 8.7 minutes); the flow 47.3 minutes (wall, four cores; over its 30-minute
-budget: `signoff/pending`, flow_time); the logic bench about a minute.
+57.1, 58.1 and 64.1 minutes of wall time at tt, ss and ff (the table above; 48 to 55 minutes of CPU in the
+main run, about 43 to 49 µs of CPU a FinFET a time point at 598 FinFETs and 2.5 ps); blocks 15.6, 16.4 and
+16.9 minutes of wall time, wire2 15.2, 16.6 and 16.7; review 19.5, 18.8 and 32.7 minutes of CPU at tt, ss
+and ff (at ff three decks ran twice: over the architecture's 20); the flow 45.2 minutes (wall, four cores;
+over its 30-minute budget: `signoff/pending`, flow_time); the logic bench about a minute.
 
 ## Quick start
 

@@ -10,15 +10,15 @@ run named in the README unless a row says otherwise.
 
 | finding | test | status |
 |---|---|---|
-| DR-1 band search aliases | review bench, row `dr1_one_shot` (`benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (transistors, single-ended) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, started on the reference edge where sync falls; the sample after the 4th reference edge must read 1 for fast, 0 for slow | CI run of 6bf07d3: 0 wrong reads at tt, 1 at ss (N = 13, 13 % slow), no figure at ff (the deck stops with "timestep too small"): open; the model and RTL band search at N = 10..14 is not yet (band search not built) |
+| DR-1 band search aliases | review bench, row `dr1_one_shot` (`benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (transistors, single-ended) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, started on the reference edge where sync falls; the sample after the 4th reference edge must read 1 for fast, 0 for slow | CI run of 7599877: 0 wrong reads at tt and ff (at the loop's 2.5 ps step now; at 3 ps the ff deck stopped), 1 at ss (N = 13, 13 % slow: fb rose at the 5th clock edge after sync fell, the one-shot's state wrong in j1's first cycle; cause not found); the row has no value at ff because the review bench fails there (its DR-5 and sampler decks): open; the model and RTL band search at N = 10..14 is not yet (band search not built) |
 | DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`) at every corner | partly: L is measured; the model run of band and fine search with L is not yet (no band search, no model) |
 | DR-3 capture and N ± 1 | not yet: fine search, CAL window, ACQUIRE timeout and the lock detector's frequency check are not built (`lock_det` has the phase criterion only); listed in `signoff/pending` | open |
 | DR-4 NTAP before BAND | not yet: NTAP calibration is not built; the loop bench hands the logic the measured T/8 over the TDC step | open |
-| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep (a constant code now fails: the first cut's check accepted the constant 0 at ss) | CI run of 6bf07d3: 1 fault at tt, 2 at ss (the position goes back once: a sampler resolving after the precharge window), no figure at ff (the decks stop): open (`signoff/pending`) |
-| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of 6bf07d3: tt +0.5, -2.8, -8.6 ps and ss -3.2, -13.0, -12.9 ps at N = 10, 12, 14, no figure at ff: open (pending); the loop's `spe_ps` at the pins: tt 3.7, ss 11.6, ff 4.6 ps (limit 12) |
+| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep (a constant code now fails: the first cut's check accepted the constant 0 at ss) | CI run of 7599877: 0 faults at tt, ss and ff (at ff the N = 10 and 12 sweeps ran at 1.25 ps after stopping at the loop's 2.5 ps step, so the bench fails there and the row has no value): open at ff only (`signoff/pending`) |
+| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of 7599877: tt +3.3, +2.4, +2.1 ps, ss +5.3, +3.3, -0.3 ps, ff +6.8, +5.9, +5.5 ps at N = 10, 12, 14 (ff's N = 10 and 12 at 1.25 ps): within 7 ps at every corner and ratio, but the row has no value at ff (the bench fails there): open at ff only; the loop's `spe_ps` at the pins: tt 2.0, ss 0.4, ff 5.2 ps (limit 12). The fix: the samplers' clock one stage after the reference (refc), 3-fin stacks, the tb inverters' faster fall, Cxs for 3-fin stacks (docs/failures.md) |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff | partly: the model sweep across one fine LSB at ss is not yet (no block models) |
 | DR-8 NO_REF in the stopped domain | not yet: `apb` and `seq` are not built | open |
-| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of 6bf07d3: locked at tt, ss, ff (lock cycle 20, 20, 19); the bench 58, 57 and 63 minutes of wall time, the whole `.ci/run` 64 minutes; the half-step check of P-4 is not run yet (pending `loop_half_step`) |
+| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of 7599877: locked at tt, ss, ff (lock cycle 19, 20, 19); the bench 57, 58 and 64 minutes of wall time, the whole `.ci/run` 66 minutes; P-4's half-step check missed at tt and ff and did not run at ss (row P-4) |
 | DR-10 spacing budget | not yet: the spacing bench (20 seeds of DELVTRAND) is not built; the dcell and tapbuf devices that set each edge were sized with 16 fins for it | open |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
@@ -63,7 +63,7 @@ rule is written here, for the part that will carry it, and the case stays on the
 
 | finding | test | status |
 |---|---|---|
-| R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of 6bf07d3: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met; at the loop's step the helper's runs read more, ss 1.56 and ff 1.69 at 3 ps); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.2 ps; DR-6 (tt 8.6, ss 13.0 ps) and the sampler's clock-to-q (23.0 ps at ss) open (pending) |
+| R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of 7599877: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.8 ps and SPE 0.4 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
 | R-2 half-period latency | not yet: the flow's `setup_slack_ns` on the real path is printed (row `logic_setup`); the RTL restructure, the coefficients with the RTL's latency and gain calibration's ±10 % come with the logic issue | open |
 | R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`) | open: the DCO's rework (margins issue) |
 | R-4 ring power against the noise budget | not yet: the noise budget and the ring sized for about 2 mW come with the margins issue | open |
