@@ -92,7 +92,7 @@ Nny m   y   vss vss nmos_lvt nfin=2
 * conducts at a time), stacks of two 3-fin NMOS: enable (sampler output) on top, tap below. 3 fins, not
 * 2: x must fall well inside T/8, or the next tap's stack, T/8 later, joins in and speeds the stop at
 * the higher ratios (tap pin to stop 104.5, 100.8, 97.5 ps at N = 10, 12, 14 with 2 fins at tt; 3 fins:
-* 88.8 and 86.7 at N = 10 and 14)
+* 88.8 and 86.7 at N = 10 and 14; both with the 1-fin tb pull-down of the time)
 Npre x  pcb vdd vdd pmos_lvt nfin=2
 Nft  f  pcb vss vss nmos_lvt nfin=8
 Ne0 x sec4 n0 vss nmos_lvt nfin=3

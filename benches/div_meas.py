@@ -15,9 +15,9 @@ def measure_div(c, wire, fclk_ghz):
     errors, detail = 0, {}
     for nsel in range(5):
         N = 10 + nsel
+        # at the loop deck's step: the divider must count right and converge at it
         text = spice.set_params((DECKS / "div_ratio.sp").read_text(), wire=wire, fclk=f"{fclk_ghz:.4f}g",
                                 nsel=nsel, ncyc=8 * N, hstep=f"{spice.LOOP_STEP_PS[c.name]}p")
-        # at the loop deck's step: the divider must count right and converge at it
         _, d = spice.run(c, f"div_n{N}", text, ["done"])
         t, (clk, fb) = spice.read_wrdata(d / "div.txt", 2)
         ck = spice.crossings(t, clk, c.vdd / 2)

@@ -3,11 +3,11 @@
 DR-1     divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the
          reference (div_meas.dr1). Prints dr1_errors (wrong reads).
 sampler  benches/decks/sampler.sp: clock-to-q of q and qb, both edges, with the clock through the refc
-         refbuf, phsel's clock inverter and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps input each way must
-         settle to the right rail before the next clock edge; the top's single-ended use reads static
-         inputs right; the highest and lowest inner-node voltage over the run against the rails. The same
-         deck again at the loop deck's step (spice.LOOP_STEP_PS) must run and read the same. Prints
-         sampler_*.
+         refbuf, phsel's clock inverter and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps
+         input each way must settle to the right rail before the next clock edge; the top's single-ended
+         use reads static inputs right; the highest and lowest inner-node voltage over the run against the
+         rails. The same deck again at the loop deck's step (spice.LOOP_STEP_PS) must run and read the
+         same. Prints sampler_*.
 DR-5     benches/decks/phsel_dr5.sp at N = 10, 12 and 14 (ideal eight-phase source at 2.5, 3.0, 3.5 GHz
          into tapbufs, 3 fF pins and refbuf replicas; phsel and tdc on transistors), the reference's phase
          walking across 1.3 tap intervals, one phase a reference cycle. Faults: in a cycle not exactly one
@@ -74,7 +74,6 @@ def sampler(c):
     print(f"sampler_wrong_reads = {wrong}")
     print(f"sampler_node_over_mv = {max(f1['node_over_mv'], f3['node_over_mv']):.1f}")
     print(f"sampler_node_under_mv = {max(f1['node_under_mv'], f3['node_under_mv']):.1f}")
-    return h
 
 
 def sweep_params(N, h_ps):
@@ -157,15 +156,11 @@ def main():
         for N, sc, rd, want in rows1:
             print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
         print(f"dr1_step_ps = {min(steps1)}")
-        if min(steps1) < spice.LOOP_STEP_PS[c.name]:
-            failed.append(f"DR-1: a deck stopped at the loop's step (figures from {min(steps1)} ps)")
         print(f"dr1_errors = {e1}")
     except spice.SimError as e:
         failed.append(f"DR-1: {e}")
     try:
-        hs = sampler(c)
-        if hs < spice.LOOP_STEP_PS[c.name]:
-            failed.append(f"sampler: the deck stopped at the loop's step (its check there ran at {hs} ps)")
+        sampler(c)
     except spice.SimError as e:
         failed.append(f"sampler: {e}")
     ntaps = {N: round(T_REF / N * 1e12 / 8 / step * 8) / 8 for N in RATIOS}
@@ -185,8 +180,6 @@ def main():
         sim_ns += float(sweep_params(N, h)["tstop"][:-1])
         done += 1
         print(f"dr5_step_ps_n{N} = {h}")
-        if h < spice.LOOP_STEP_PS[c.name]:
-            failed.append(f"DR-5 at N = {N}: the deck stopped at the loop's step (figures from {h} ps)")
         print(f"dr5_tdc_span_n{N} = {span}")
         print(f"dr6_ntap_n{N} = {ntaps[N]:.3f}")
         print(f"dr6_slope_n{N} = {sl * step:.3f}")      # 1 when e follows the phase at one step a step
@@ -199,6 +192,8 @@ def main():
     print(f"review_dr5_sim_ns = {sim_ns:.1f}")
     print(f"review_runs = {len(spice.RUNS)}")
     print(f"review_cpu_min = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
+    failed += [f"{n}: the deck stopped at the loop's step; its figures are from half of it"
+               for n in spice.HALF_STEP]
     if failed:
         for f in failed:
             print(f"review: simulation failed: {f}", file=sys.stderr)

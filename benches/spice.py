@@ -10,6 +10,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -36,6 +37,8 @@ RUNS = []
 # converges (benches/loop.py; P-4's half-step record in docs/failures.md). The block decks that must show
 # they converge at the loop's step (the divider's count, DR-1, the sampler, DR-5) run at it too.
 LOOP_STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
+# the decks of this process that stopped at the loop's step and ran at half of it (run_at_loop_step)
+HALF_STEP = []
 _RUNS_LOCK = threading.Lock()
 
 
@@ -118,8 +121,8 @@ def run(corner, name, text, figures=(), may_fail=()):
 
 def run_at_loop_step(corner, name, make_text, figures=()):
     """Run a block deck at the loop's step; if ngspice stops there with "timestep too small", say so on
-    stderr and run it again at half the step (name + "_h2"). make_text(step_ps) returns the deck.
-    Returns (figures, folder, the step used in ps)."""
+    stderr, note it in HALF_STEP and run it again at half the step (name + "_h2"). make_text(step_ps)
+    returns the deck. Returns (figures, folder, the step used in ps)."""
     h = LOOP_STEP_PS[corner.name]
     try:
         got, d = run(corner, name, make_text(h), figures)
@@ -127,8 +130,8 @@ def run_at_loop_step(corner, name, make_text, figures=()):
     except SimError as e:
         if "timestep too small" not in str(e).lower():
             raise
-        import sys
         print(f"{name}: stopped at the loop's step {h} ps ({e}); run again at {h / 2} ps", file=sys.stderr)
+        HALF_STEP.append(name)
     got, d = run(corner, name + "_h2", make_text(h / 2), figures)
     return got, d, h / 2
 

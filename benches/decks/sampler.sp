@@ -1,7 +1,7 @@
 * PIPRA review bench: sampler clock-to-q, resolution and inner-node excursion.
 * The clock reaches the samplers as in the analog top: a 15 ps source edge through the reference's clock
-* refbuf (refc) and phsel's 8-fin clock inverter, loaded by four sampler clock inputs (X1, X2 and two 16-fin tail gates)
-* and the precharge-window inverter. X1 is used as in phsel (d and db complementary, q and qb each loaded
+* refbuf (refc) and phsel's 8-fin clock inverter, loaded by four sampler clock inputs (X1, X2 and two
+* 16-fin tail gates) and the precharge-window inverter. X1 is used as in phsel (d and db complementary, q and qb each loaded
 * by a 2-fin stack gate); X2 as in the analog top (db at vdd).
 * Clock source rising edges at 0.2, 2.2, 4.2, 6.2 and 8.2 ns; tck (set by the bench from a first run,
 * which prints ck_delay_ps) is the driver's delay, so that the d edges of the two resolution cases sit
