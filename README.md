@@ -98,8 +98,9 @@ Open (all in `signoff/pending` with their figures and reasons): the review bench
 stop with "timestep too small" at the loop's 2.5 ps step and run at 1.25 ps, so the bench fails there and
 its rows carry no value, although DR-5 reads 0 faults and DR-6 6.75 ps there), DR-1's wrong read at ss, the
 sampler's 20 ps clock-to-q at ss, the DCO's overlap, fine LSB and restart latency (the DCO's rework, R-3 to
-R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's half-step check (P-4: missed
-by 0.06 ps of DJ at tt and 0.28 ps of SPE at ff; ss's half-step run stops), and everything not built yet:
+R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's half-step check (P-4, run on the detector before this
+change: missed by 0.06 ps of DJ at tt and 0.28 ps of SPE at ff; ss's half-step run stops), the wire2
+stretch row's overlap at ss, and everything not built yet:
 block models, noise budget, spacing bench, search and calibration logic, sequencer, APB, firmware,
 datasheet.
 
