@@ -14,9 +14,11 @@ measurements of tdc_meas.py and div_meas.py, all run by ngspice:
   div   every ratio 10..14 clocked at 1.1 x the DCO's measured top frequency: wrong counts
   power all analog blocks together at 3.0 GHz with the reference (decks/power.sp: the analog top with
         static codes, one reference period after the start)
-and prints `name = number` figures, the CPU minutes of each part and bench_wall_min. The model rows
-(bandwidth, phase margin, lock time, random jitter) need the fitted block models and the calibration
-logic, which are not built yet: this bench does not print them, and signoff/pending says so.
+and prints `name = number` figures, the CPU minutes of each part and bench_wall_min. Then the model rows
+(benches/model_rows.py): the real-number block models fitted to these measurements, run with the real logic
+from reset at N = 10..14: lock time, bandwidth and phase margin after gain calibration, and the review's model
+cases (DR-2, DR-3, DR-4, P-5, and DR-7 at ss). The noise budget (random jitter) is not built yet
+(signoff/pending).
 """
 import argparse
 import json
@@ -31,6 +33,8 @@ sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
 from div_meas import measure_div  # noqa: E402
+import model_rows  # noqa: E402
+import model_run  # noqa: E402
 
 DECKS = HERE / "decks"
 FINE = [0, 16, 32, 48, 63]
@@ -390,6 +394,9 @@ def main():
     out["div"] = detail
     i0 = part_rate("div", i0, c, out)
 
+    model_rows.rows(c, out, out)
+    (c.dir / "blocks.json").write_text(json.dumps(out, indent=1, default=str))
+
     print(f"cpu_min_total = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
     print(f"bench_wall_min = {(time.time() - t_start) / 60:.2f}")
 
@@ -399,4 +406,7 @@ if __name__ == "__main__":
         main()
     except spice.SimError as e:
         print(f"blocks: simulation failed: {e}", file=sys.stderr)
+        sys.exit(1)
+    except model_run.ModelError as e:
+        print(f"blocks: model run failed: {e}", file=sys.stderr)
         sys.exit(1)

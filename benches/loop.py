@@ -18,8 +18,10 @@ one run a corner (architecture.md, `loop`; design review DR-9 revised, P-1 to P-
    the window against a fitted ideal clock), spe_ps (|mean(t_ref - t_p0)| at the pins over the window), the
    step h, sim_rate_ms_per_ns (CPU of the main run a simulated ns) and bench_wall_min; writes
    loop_step.json: the pin phase cycle by cycle from the step and the run's state at the step (first phase
-   reading, integrator code, frequency offset), for the model comparison (step_err_pct: the block models
-   are not built yet, signoff/pending says so; its measure is the second review's case S-1).
+   reading, integrator code, frequency offset).
+5. P-2: the block models with the real logic (benches/model_run.py), fitted to this bench's own measurements,
+   run from that state, and step_err_pct by the second review's S-1 measure on the pin phase, with the
+   closed-loop bandwidth fitted to each response (step_bw_transistor_mhz, step_bw_model_mhz).
 Every corner runs the same bench; `make loop` runs it at tt alone. Nothing here shortens a run; `--half-step`
 runs the whole bench at half the corner's step, for P-4's record in docs/failures.md (not in CI).
 """
@@ -35,6 +37,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice   # noqa: E402
+import model_run  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
 from blocks import CDIVIN  # noqa: E402  (the divider's clock-input capacitance, as analog/top.sp's dummies)
 from model import coeffs  # noqa: E402
@@ -47,7 +50,8 @@ T0_NS = 1.0               # first reference edge (ns); edges every 4 ns
 RESET_CYCLES = 4          # ckr edges 0..3 in reset; edge 4 loads the preset and raises en
 START_EDGE = 4            # the reference edge that retimes en: the DCO's start (benches/cosim/loop_top.v)
 TRACK = 64                # tracking cycles: reference edges START_EDGE + 1 .. START_EDGE + TRACK
-# the logic's decisions for reference edge k are in the LOGIC line of ckr edge k + 1 (loop_top.v)
+# the reading of reference edge k and its decoded e are in the LOGIC line of ckr edge k + 1, with the fine code
+# set at that edge, which answers reference edge k - 1 (loop_top.v)
 WINDOW = 40               # the last cycles judged
 STEP_FRAC = 1 / 16        # reference phase step at the first tracking cycle, in DCO periods
 START_RUN_NS = 4.0        # the start runs go on this long past the first tracking edge: the DCO's period at
@@ -56,6 +60,7 @@ START_RUN_NS = 4.0        # the start runs go on this long past the first tracki
 # run repeated at half the step (P-4, recorded in docs/failures.md; not run in CI)
 STEP_PS = spice.LOOP_STEP_PS
 DECKS = HERE / "decks"
+LOOP_RTL = ("pipra_core", "pd_decode", "lf", "lock_det")   # the loop datapath that loop_top.v wraps
 
 
 def dco_freq(c, h_ps, cc, ff):
@@ -78,18 +83,19 @@ def presets(c, h_ps):
     cc = min(seen, key=lambda k: abs(seen[k] - F_OUT))
     f16, f48 = dco_freq(c, h_ps, cc, 16), dco_freq(c, h_ps, cc, 48)
     f32 = seen[cc]
+    f0, f63 = dco_freq(c, h_ps, cc, 0), dco_freq(c, h_ps, cc, 63)   # the band's ends, for the model's table
     kdco = (f16 - f48) / 32                     # Hz per fine LSB, positive: code up = slower
     if kdco <= 0:
         raise spice.SimError(f"fine code not monotonic in band {cc}: {f16:.4g} {f32:.4g} {f48:.4g} Hz")
     fine = 32 + (f32 - F_OUT) / kdco
     if not 4 <= fine <= 59:
         raise spice.SimError(f"3.0 GHz at fine {fine:.2f} in band {cc}: outside the tracking range")
-    return dict(coarse=cc, fine=fine, kdco=kdco, f16=f16, f32=f32, f48=f48, search=seen)
+    return dict(coarse=cc, fine=fine, kdco=kdco, f0=f0, f16=f16, f32=f32, f48=f48, f63=f63, search=seen)
 
 
 def build_cosim(d, params):
     d.mkdir(parents=True, exist_ok=True)
-    rtl = sorted(str(p) for p in (HERE.parent / "rtl").glob("*.sv"))
+    rtl = [str(HERE.parent / "rtl" / f"{m}.sv") for m in LOOP_RTL]
     (d / "loop_top.v").write_text((HERE / "cosim" / "loop_top.v").read_text())
     g = [f"-G{k}={v}" for k, v in params.items()]
     cmd = ["ngspice", "vlnggen", "--", "-sv", "-Wno-fatal", *g, "loop_top.v", *rtl]
@@ -133,10 +139,10 @@ def run_loop(c, name, h_ps, params, edges, stop_s):
     m = re.search(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log)
     cpu = float(m.group(1)) if m else wall
     logic = {}
-    for m in re.finditer(r"LOGIC (\d+) \d+ ([01]{8}) (\d+) (-?\d+) (\d+) (\d+) ([01]) ([01]) ([01])\s", log):
+    for m in re.finditer(r"LOGIC (\d+) \d+ ([01]{8}) (\d+) (-?\d+) (\d+) (\d+) ([01]) ([01]) ([01]) ([01])\s", log):
         logic[int(m.group(1))] = dict(sec=m.group(2), tcount=int(m.group(3)), e=int(m.group(4)) / 8,
                                       fine=int(m.group(5)), coarse=int(m.group(6)), locked=int(m.group(7)),
-                                      lol=int(m.group(8)), rst_n=int(m.group(9)))
+                                      lol=int(m.group(8)), rst_n=int(m.group(9)), elq=int(m.group(10)))
     t, cols = spice.read_wrdata(d / "loop.txt", 8)
     fbits = [1 if col[-1] > c.vdd / 2 else 0 for col in cols[2:]]
     return dict(dir=d, cpu=cpu, wall=wall, logic=logic, t=t, ref=spice.crossings(t, cols[0], c.vdd / 2),
@@ -180,8 +186,9 @@ def start_run(c, h_ps, params, kdco):
     n4, n5 = sigma_delta_start(p2["UPRESET"] / 256)
     half = 2e-9 * F_OUT                                       # DCO periods each start code is held
     moved = near + half * (1 / F_OUT) * kdco / F_OUT * ((n4 - c4) + (n5 - c5))
+    first = [x for x in r["p0"] if x > t_start]
     return fine, p2, dict(code=c5, f=f, f_early=f_early, t_near=near, t_near_moved=moved, dir=str(r["dir"]),
-                          cpu=r["cpu"])
+                          cpu=r["cpu"], first_edge_s=first[0] - t_start)
 
 
 def analyse(c, r, shift_s):
@@ -225,7 +232,61 @@ def analyse(c, r, shift_s):
     return dict(locked=locked, lock_cycle=lock_cycle, dj=dj, spe=spe, period_ps=slope * 1e12,
                 spe_signed=sum(phase[i] for i in win) / WINDOW, phase=phase,
                 e=[x["e"] for x in dec], fine=[x["fine"] for x in dec], flag=[x["locked"] for x in dec],
-                lol=[x["lol"] for x in dec], sec=[x["sec"] for x in dec], tcount=[x["tcount"] for x in dec])
+                lol=[x["lol"] for x in dec], sec=[x["sec"] for x in dec], tcount=[x["tcount"] for x in dec],
+                elq=[x["elq"] for x in dec],
+                elq_changes=sum(dec[i]["elq"] != dec[i - 1]["elq"] for i in range(TRACK - WINDOW + 1, TRACK)))
+
+
+def s1_error(p_t, p_m):
+    """The second review's S-1 measure of the model against the transistors on the pin phase from the step:
+    each response taken from its own settled value (the mean of its last 16 cycles: a static offset is not
+    part of the step response); the RMS of their difference over the cycles until the model has settled within
+    10 % of its own step (for good), over the RMS of the model's own remaining error over those cycles. In %."""
+    ft, fm = sum(p_t[-16:]) / 16, sum(p_m[-16:]) / 16
+    rt = [x - ft for x in p_t]
+    rm = [x - fm for x in p_m]
+    tol = 0.1 * abs(rm[0])
+    n_s = len(rm)
+    while n_s > 1 and abs(rm[n_s - 1]) <= tol:
+        n_s -= 1
+    num = math.sqrt(sum((a - b) ** 2 for a, b in zip(rm[:n_s], rt[:n_s])) / n_s)
+    den = math.sqrt(sum(a * a for a in rm[:n_s]) / n_s)
+    return 100 * num / den, n_s
+
+
+def fitted_bandwidth(p, kp, ki, g):
+    """The closed-loop bandwidth (Hz) of model/coeffs.py's loop whose gain, scaled by a, best fits the step
+    response p (pin phase from the step, taken from its settled value and over its first value): least squares
+    over a; returns (bandwidth, a)."""
+    import numpy as np
+    from scipy import optimize
+    f = sum(p[-16:]) / 16
+    y = np.array([x - f for x in p]) / (p[0] - f)
+
+    def cost(la):
+        th = coeffs.simulate(kp, ki, g * math.exp(la), np.ones(len(y)))
+        return float(np.sum((1 - th - y) ** 2))
+    r = optimize.minimize_scalar(cost, bounds=(math.log(0.2), math.log(5)), method="bounded")
+    a = math.exp(r.x)
+    _, hz = coeffs.loop(kp, ki, g * a)
+    return coeffs.bandwidth_hz(hz), a
+
+
+def model_step(c, pre, tdc, st, state):
+    """P-2: the block models with the real logic (benches/model_run.py, mode loop), fitted to this bench's
+    own measurements (the band of the run at fine 0, 16, 32, 48, 63 at the loop's step, the TDC's code
+    edges, the design's decision delay of 3 TDC steps and fb delay), run from this run's state at the step."""
+    params = dict(f_ref=F_REF, dco_band={pre["coarse"]: [pre["f0"], pre["f16"], pre["f32"], pre["f48"], pre["f63"]]},
+                  partial_bands=True,
+                  # the start run's first tap-0 pin edge after the start edge; the loop mode places the
+                  # reference on the model's own tap-0 edge, so the start's latency does not enter the run
+                  dco_latency=st["first_edge_s"],
+                  tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]],
+                  det_delta=model_run.DET_DELTA_STEPS * tdc["step_ps"] * 1e-12,
+                  div_delay=model_run.div_delay_design(c.name), dco_df=0.0)
+    model_run.write_params(c.dir / "model_params.txt", params, all_bands=False)
+    binary = model_run.build(c.dir / "model")
+    return model_run.run_loop(binary, params, state, cycles=TRACK, n=N, coarse=pre["coarse"])
 
 
 def main():
@@ -275,14 +336,16 @@ def main():
     print(f"spe_ps = {a['spe']:.3f}")
     print(f"spe_signed_ps = {a['spe_signed']:.3f}")
     print(f"period_ps = {a['period_ps']:.4f}")
+    # lock_det's frequency check: the fb sample must stand still at N*f_ref (docs/logic.md)
+    print(f"fb_sample_changes = {a['elq_changes']}")
     print(f"first_phase_ps = {a['phase'][0]:.2f}")
     print(f"sim_rate_ms_per_ns = {r['cpu'] * 1e3 / sim_ns:.1f}")
     print(f"main_cpu_min = {r['cpu'] / 60:.1f}")
     print(f"bench_wall_min = {(time.time() - wall0) / 60:.1f}")
     for k in range(TRACK):
         print(f"loop cycle {k + 1}: phase {a['phase'][k]:7.2f} ps e {a['e'][k]:6.3f} fine {a['fine'][k]:2d} "
-              f"locked {a['flag'][k]} sec {a['sec'][k]} t {a['tcount'][k]}", file=sys.stderr)
-    state = dict(corner=c.name, step_ps=h, first_phase_reading_steps=a["e"][0],
+              f"locked {a['flag'][k]} sec {a['sec'][k]} t {a['tcount'][k]} fb {a['elq'][k]}", file=sys.stderr)
+    state = dict(corner=c.name, n=N, coarse=pre["coarse"], step_ps=h, first_phase_reading_steps=a["e"][0],
                  integrator_code_lsb=params["UPRESET"] / 256, dco_fine_for_3ghz=fine,
                  freq_offset_ppm=(pre["kdco"] * (params["UPRESET"] / 256 - fine)) / F_OUT * -1e6,
                  start_code=st["code"], start_code_offset_ppm=(st["f"] / F_OUT - 1) * 1e6,
@@ -293,9 +356,26 @@ def main():
         about="pin phase t_ref - t_p0 (ps) at each tracking reference edge from the T/16 step on, and the run's "
               "state at the step, for the model comparison (step_err_pct)",
         state=state, pin_phase_ps=a["phase"], e_steps=a["e"], fine=a["fine"], locked=a["flag"]), indent=1))
+    # P-2: the model from this run's state at the step, compared by S-1's measure on the pin phase
+    m = model_step(c, pre, tdc, st, state)
+    err, n_s = s1_error(a["phase"], m["pin_phase_ps"])
+    bw_t, a_t = fitted_bandwidth(a["phase"], des.kp_q, des.ki_q, des.g)
+    bw_m, a_m = fitted_bandwidth(m["pin_phase_ps"], des.kp_q, des.ki_q, des.g)
+    print(f"step_err_pct = {err:.2f}")
+    print(f"step_err_cycles = {n_s}")
+    print(f"step_bw_transistor_mhz = {bw_t / 1e6:.3f}")
+    print(f"step_bw_model_mhz = {bw_m / 1e6:.3f}")
+    print(f"model_first_reading_matched = {1 if m['reading_matched'] else 0}")
+    for k in range(TRACK):
+        print(f"model cycle {k + 1}: phase {m['pin_phase_ps'][k]:7.2f} ps (transistors {a['phase'][k]:7.2f}) "
+              f"e {m['e_steps'][k]:6.3f} fine {m['fine'][k]:2d}", file=sys.stderr)
     (c.dir / "loop.json").write_text(json.dumps(dict(
         presets=pre, coeffs=vars(des), params=params, tdc=tdc, start=st,
-        result={k: v for k, v in a.items()}), indent=1, default=str))
+        result={k: v for k, v in a.items()},
+        model=dict(pin_phase_ps=m["pin_phase_ps"], e_steps=m["e_steps"], fine=m["fine"], phase_ps=m["phase_ps"],
+                   step_err_pct=err, step_err_cycles=n_s, bw_transistor_hz=bw_t, bw_model_hz=bw_m,
+                   gain_scale_transistor=a_t, gain_scale_model=a_m)), indent=1, default=str))
+    print(f"bench_wall_min_total = {(time.time() - wall0) / 60:.1f}")
 
 
 if __name__ == "__main__":
@@ -303,4 +383,7 @@ if __name__ == "__main__":
         main()
     except spice.SimError as e:
         print(f"loop: simulation failed: {e}", file=sys.stderr)
+        sys.exit(1)
+    except model_run.ModelError as e:
+        print(f"loop: model run failed: {e}", file=sys.stderr)
         sys.exit(1)

@@ -2,8 +2,9 @@
 
     python benches/plots.py [build/signoff/pipra]   (after `make signoff`)
 
-DCO tuning curves at tt (blocks bench: every band at fine 0, 16, 32, 48, 63) and the lock transients at
-tt, ss and ff (loop bench: the pin phase and the fine code each tracking cycle). Each plot names its run.
+DCO tuning curves at tt (blocks bench: every band at fine 0, 16, 32, 48, 63), the lock transients at tt, ss
+and ff (loop bench: the pin phase and the fine code each tracking cycle) and the model's response to the
+same step from the same state beside each (loop bench, loop.json's "model"). Each plot names its run.
 """
 import json
 import sys
@@ -63,7 +64,12 @@ def lock(run, out):
         d = json.loads(f.read_text())
         n = list(range(1, len(d["pin_phase_ps"]) + 1))
         lc = next((i + 1 for i in range(len(n)) if all(d["locked"][i:])), -1)
-        a1.plot(n, d["pin_phase_ps"], lw=0.9, label=f"{corner} (lock flag from cycle {lc})")
+        line, = a1.plot(n, d["pin_phase_ps"], lw=0.9, label=f"{corner} (lock flag from cycle {lc})")
+        full = f.parent / "loop.json"
+        m = json.loads(full.read_text()).get("model") if full.exists() else None
+        if m:
+            a1.plot(n, m["pin_phase_ps"], lw=0.8, ls="--", color=line.get_color(),
+                    label=f"{corner} model from the same state (S-1: {m['step_err_pct']:.1f} %)")
         a2.step(n, d["fine"], where="post", lw=0.9, label=corner)
     a1.axvspan(len(n) - 40 + 0.5, len(n) + 0.5, color="0.92", zorder=0)
     a1.set_ylabel("t_ref - t_p0 at the pins (ps)")

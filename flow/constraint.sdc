@@ -1,4 +1,4 @@
-# pipra_core: constraints of the loop logic for the asap7 flow, in ps and fF (the asap7 libraries' units).
+# pipra_core: constraints of the loop datapath for the asap7 flow, in ps and fF (the asap7 libraries' units).
 # Read by the flow at synthesis and again after the clock tree (flow/run.sh's post-CTS hook), so that the
 # port budgets count from the registers' mean clock arrival once the tree is built.
 current_design pipra_core
@@ -23,22 +23,24 @@ source $::env(PIPRA_LOADS)
 # '-clock ckr' before the tree; '-clock ckr -reference_pin <register nearest the mean arrival>' after it.
 set outside [at_mean_arrival ckr]
 
-# sec, tdc: the sampler and TDC capture them at the REFERENCE rising edge, half a period before the ckr
-# rising edge that reads them, and they settle 400 ps later (sampler clock-to-q plus the TDC's 16 steps at
-# ss). At 40 % reference duty (worst case) the ckr edge comes 1.6 ns after the reference edge, so counted
-# from the previous ckr edge they arrive at period - 1600 + 400 = 2800 ps, which leaves the decode, PI and
-# sigma-delta path into the fine register 1.2 ns. Not eased if it fails: that is the setup figure.
-set analog [get_ports {sec[*] tdc[*]}]
+# sec, tdc, elq: the samplers, the TDC and the early/late sampler capture them at the REFERENCE rising edge,
+# half a period before the ckr rising edge that reads them, and they settle 400 ps later (sampler clock-to-q
+# plus the TDC's 16 steps at ss). At 40 % reference duty (worst case) the ckr edge comes 1.6 ns after the
+# reference edge, so counted from the previous ckr edge they arrive at period - 1600 + 400 = 2800 ps: 1.2 ns
+# before the input register of pipra_core (R-2, S-2). The decode, the PI filter and the sigma-delta run from
+# that register to the fine register in one whole period (docs/logic.md), so the path that decides the loop's
+# latency is register to register and the setup figure covers it. Not eased if it fails.
+set analog [get_ports {sec[*] tdc[*] elq}]
 set_input_delay {*}$outside -max [expr {$clk_period - 1600 + 400}] $analog
 # They change next at the following reference rising edge, at least 1.6 ns after the ckr edge that captured
 # them (60 % duty), and no earlier than that edge itself (no credit taken for the analog delay): hold budget.
 set_input_delay {*}$outside -min 1600 $analog
 
-# Quasi-static register values from the (later) APB block: 20 % of the period. rst_n is asynchronous
-# (asserted from the APB clock domain, released through a ckr synchroniser in a later issue); a plain
-# input delay stands for it for now, which times its recovery and removal against ckr.
-set quasi_static [get_ports {ntap[*] kp[*] ki[*] coarse_in[*] u_preset[*] preset freeze nsel_in[*] rst_n}]
-set_input_delay {*}$outside [expr {$clk_period * $clk_io_pct}] $quasi_static
+# The sequencer's registers in the same ckr domain (pipra_top): 20 % of the period. rst_n is the loop reset,
+# asserted asynchronously and released through a ckr synchroniser (apb): its input delay times its recovery
+# and removal against ckr.
+set from_seq [get_ports {ntap[*] kp[*] ki[*] u_preset[*] preset hold u_offset[*] acc_step acc_delta[*] ld_en rst_n}]
+set_input_delay {*}$outside [expr {$clk_period * $clk_io_pct}] $from_seq
 
-# Outputs to the DCO, the phase selector and the status registers: 20 % of the period.
+# Outputs to the DCO, the sequencer and the calibration: 20 % of the period.
 set_output_delay {*}$outside [expr {$clk_period * $clk_io_pct}] [all_outputs]

@@ -1,18 +1,19 @@
 #!/usr/bin/env python3
 """Loop coefficients of PIPRA: Kp, Ki from the loop bandwidth and the phase margin.
 
-The loop is written in the plain equations of the RTL (rtl/lf.sv, rtl/pd_decode.sv), one reference
-period T = 1/f_ref a sample:
+The loop is written in the plain equations of the RTL (rtl/pipra_core.sv, rtl/lf.sv, rtl/pd_decode.sv),
+one reference period T = 1/f_ref a sample:
 
     e[n]     phase error in TDC steps at reference edge n (e > 0: the DCO leads)
     acc[n] = acc[n-1] + Ki*(e[n] + e[n-1])/2         Tustin integrator of R + 1/(sC): Kp = R, Ki = T/C
     u[n]   = acc[n] + Kp*e[n]                         fine code in LSB; a larger code is a lower frequency
-    theta[n+1] = theta[n] - G*(u[n-1] + u[n])/2       DCO phase lead in TDC steps
+    theta[n+1] = theta[n] - G*(u[n-2] + u[n-1])/2     DCO phase lead in TDC steps
 
-The code register is clocked by ckr, half a reference period after the edge that measured e[n], so
-u[n-1] holds for the first half of period n and u[n] for the second half: the half-period latency and
-the zero-order hold together are the factor (1 + z^-1)/2. The DCO gain in TDC steps per reference cycle
-per LSB is
+The RTL's input register takes the reading of reference edge n at the ckr edge half a period later, and
+the code register answers it at the next ckr edge (docs/logic.md; R-2, S-2): u[n] holds from 1.5 to 2.5
+periods after edge n, so u[n-2] holds for the first half of period n and u[n-1] for the second half. The
+half-period, the input register's whole period (EXTRA_DELAY) and the zero-order hold together are the
+factor z^-EXTRA_DELAY * (1 + z^-1)/2. The DCO gain in TDC steps per reference cycle per LSB is
 
     G = T_ref * KDCO / (f_out * tdc_step)
 
@@ -20,7 +21,7 @@ and the proportional path alone crosses unity at wc = Kp*KDCO/(tdc_step*f_out) r
 Loop design). In z (dt = T_ref):
 
     C(z) = Kp + Ki*(z + 1)/(2*(z - 1))
-    P(z) = G*(z + 1)/(2*z*(z - 1))
+    P(z) = G*(z + 1)/(2*z^(1 + EXTRA_DELAY)*(z - 1))
     L(z) = C(z)*P(z),   H(z) = L/(1 + L)  (reference phase to DCO phase)
 
 design() solves Kp, Ki so that H has its -3 dB bandwidth at bw_hz and L its phase margin at pm_deg,
@@ -46,6 +47,8 @@ import control
 import numpy as np
 from scipy import optimize
 
+EXTRA_DELAY = 1      # reference periods of the RTL's input register (rtl/pipra_core.sv)
+G_NOM = 0.75         # the G at which the firmware's KP0, KI0 are designed (gain_cal rescales by G_NOM/G)
 KP_FRAC = 8          # kp: unsigned Q4.8
 KP_BITS = 12
 KI_FRAC = 16         # ki: unsigned Q0.16
@@ -64,11 +67,12 @@ def proportional_crossover(kp: float, kdco_hz_per_lsb: float, tdc_step_s: float,
     return kp * kdco_hz_per_lsb / (tdc_step_s * f_out)
 
 
-def loop(kp: float, ki: float, g: float, t_ref: float = 4e-9):
-    """Open-loop L(z) and closed-loop H(z), dt = T_ref, from the RTL equations."""
+def loop(kp: float, ki: float, g: float, t_ref: float = 4e-9, extra: int = EXTRA_DELAY):
+    """Open-loop L(z) and closed-loop H(z), dt = T_ref, from the RTL equations (extra: the reference
+    periods of latency beyond the half period; the RTL's is EXTRA_DELAY)."""
     z = control.tf([1, 0], [1], t_ref)
     c = kp + ki * (z + 1) / (2 * (z - 1))
-    p = g * (z + 1) / (2 * z * (z - 1))
+    p = g * (z + 1) / (2 * z ** (1 + extra) * (z - 1))
     lz = control.minreal(c * p, verbose=False)
     hz = control.feedback(lz, 1)
     return lz, hz
@@ -171,18 +175,28 @@ def design(kdco_hz_per_lsb: float, tdc_step_s: float, f_out: float = 3e9, f_ref:
                   bw_hz=bw_q, pm_deg=pm_q, bw_real_hz=bw_r, pm_real_deg=pm_r)
 
 
-def simulate(kp: float, ki: float, g: float, ref: np.ndarray) -> np.ndarray:
+def design_g(g: float, bw_hz: float = 12.5e6, pm_deg: float = 60.0, f_ref: float = 250e6) -> Design:
+    """design() for a given G (steps a reference cycle a LSB): e.g. G_NOM, the firmware's KP0 and KI0."""
+    f_out = 3e9
+    step = 5e-12
+    kdco = g * f_ref * f_out * step                 # any (KDCO, step) pair with this G
+    return design(kdco, step, f_out, f_ref, bw_hz, pm_deg)
+
+
+def simulate(kp: float, ki: float, g: float, ref: np.ndarray, extra: int = EXTRA_DELAY) -> np.ndarray:
     """The loop's difference equations, line for line as the RTL, without quantization.
     ref[n]: reference phase (TDC steps) at edge n. Returns the DCO phase theta[n]."""
     theta = np.zeros(len(ref))
-    acc = u_prev = e_prev = 0.0
+    acc = e_prev = 0.0
+    us = [0.0] * (extra + 2)                    # u[n - extra - 1], ..., u[n]: the codes in force
     for n in range(len(ref)):
         e = theta[n] - ref[n]
         acc = acc + ki * (e + e_prev) / 2
         u = acc + kp * e
+        us = us[1:] + [u]
         if n + 1 < len(ref):
-            theta[n + 1] = theta[n] - g * (u_prev + u) / 2
-        u_prev, e_prev = u, e
+            theta[n + 1] = theta[n] - g * (us[0] + us[1]) / 2
+        e_prev = e
     return theta
 
 

@@ -1,4 +1,6 @@
-"""Tests of model/coeffs.py: the crossover formula, and the quantized coefficients in the discrete loop."""
+"""Tests of model/coeffs.py: the crossover formula, the quantized coefficients in the discrete loop with the
+RTL's latency (the input register's period, EXTRA_DELAY; rtl/tb/tb_pipra_core.sv checks that the RTL's step
+response follows that latency), and the gain calibration's tolerance (review R-2)."""
 import math
 import pathlib
 import subprocess
@@ -27,8 +29,8 @@ def test_crossover_stated_case():
     g = coeffs.dco_gain(2e6, 5.5e-12, 3e9, 250e6)
     assert g == pytest.approx(0.48485, rel=1e-4)
     assert 0.5 * (g / T_REF) / wc == pytest.approx(1.0, rel=1e-12)
-    # ... and of the discrete proportional loop of the RTL (half-period latency and hold included)
-    # within 1 %, since wc*T_ref = 0.24 rad is small.
+    # ... and of the discrete proportional loop of the RTL (its latency and hold included) within 1 %,
+    # since wc*T_ref = 0.24 rad is small (the latency turns the phase, not the magnitude).
     lz, _ = coeffs.loop(0.5, 0.0, g, T_REF)
     mag = abs(lz(np.exp(1j * wc * T_REF)))
     assert mag == pytest.approx(1.0, abs=0.01)
@@ -52,7 +54,7 @@ def test_quantized_coefficients_meet_targets(kdco, step):
 
 def test_difference_equations_match_transfer_function():
     d = coeffs.design(2e6, 5.5e-12)
-    n = 200
+    n = 400
     ref = np.ones(n) * 10.0          # reference phase step of 10 TDC steps at edge 0
     theta = coeffs.simulate(d.kp_q, d.ki_q, d.g, ref)
     _, hz = coeffs.loop(d.kp_q, d.ki_q, d.g, T_REF)
@@ -69,3 +71,32 @@ def test_cli_prints_figures():
     vals = dict(line.split(" = ") for line in out.strip().splitlines())
     assert int(vals["kp_code"]) > 0 and int(vals["ki_code"]) > 0
     assert math.isclose(float(vals["bw_mhz"]), 12.5, rel_tol=0.1)
+
+
+def test_latency_is_the_rtls():
+    assert coeffs.EXTRA_DELAY == 1
+    # the loop's denominator has the input register's pole at z = 0: order 2 + EXTRA_DELAY + 1
+    lz, _ = coeffs.loop(0.3, 0.01, 0.5, T_REF)
+    assert len(np.atleast_1d(np.squeeze(lz.den))) - 1 == 3 + coeffs.EXTRA_DELAY
+
+
+@pytest.mark.parametrize("kdco,step", PAIRS)
+def test_gain_calibration_tolerance(kdco, step):
+    """R-2: with the calibrated G within +-10 % of the true G, the loop stays within 10..15 MHz and keeps
+    at least 50 degrees of margin, at the specification's target (12.5 MHz, 60 degrees)."""
+    d = coeffs.design(kdco, step)
+    for m in (0.9, 1.0, 1.1):
+        bw, pm = coeffs.figures(d.kp_q, d.ki_q, d.g * m, T_REF)
+        assert 10e6 <= bw <= 15e6, (m, bw)
+        assert pm >= 50.0, (m, pm)
+
+
+def test_design_at_g_nom():
+    """The firmware's KP0, KI0: designed at G_NOM; rescaled by G_NOM/G they give the same loop at any G."""
+    d = coeffs.design_g(coeffs.G_NOM)
+    assert d.g == pytest.approx(coeffs.G_NOM, rel=1e-9)
+    assert d.bw_hz == pytest.approx(12.5e6, rel=0.10) and d.pm_deg == pytest.approx(60.0, abs=3.0)
+    for g in (0.3, 0.6, 1.2):
+        r = coeffs.G_NOM / g
+        bw, pm = coeffs.figures(d.kp_q * r, d.ki_q * r, g, T_REF)
+        assert bw == pytest.approx(d.bw_hz, rel=1e-6) and pm == pytest.approx(d.pm_deg, abs=1e-6)

@@ -4,7 +4,8 @@ The loop bench (benches/loop.py) runs 64 tracking cycles a corner: the DCO start
 codes, the reference phase stepped by T/16 at the first tracking cycle, lock_det counting 16 good cycles,
 and `locked` judged over the last 40 cycles. This test runs the same timeline on a behavioural loop that
 follows the RTL line for line (mid-rise decode, PI with the Tustin integrator, first-order sigma-delta on
-the fine code, the code register half a reference period after the edge, lock_det's 16-cycle count) with
+the fine code, the input register and the code register: the code answering a reference edge in force from
+1.5 to 2.5 periods after it, lock_det's 16-cycle count) with
 the coefficients of model/coeffs.py, over the corners' measured gains, and checks:
   - with the T/16 step the flag rises by tracking cycle 24 (before the 40-cycle window) and the loop is
     judged locked in at least 90 % of the cases (preset off by up to 0.1 LSB, start off by up to 1/2 step).
@@ -41,7 +42,7 @@ def run(step_s, kdco, step_frac, preset_err_lsb, start_steps, cycles=TRACK):
     c0 = 30.37                          # the fine code of exactly 3.0 GHz (any fractional value)
     acc = c0 + preset_err_lsb          # integrator preset (Q6.8 in the RTL; fine enough here)
     sd = 0.0
-    fine_prev = fine = math.floor(acc)
+    fine_prev = fine = pending = math.floor(acc)
     lead = start_steps + step_frac * T_OUT / step_s      # DCO lead over the reference, TDC steps
     e_prev = 0.0
     n_good, locked = 0, False
@@ -66,8 +67,10 @@ def run(step_s, kdco, step_frac, preset_err_lsb, start_steps, cycles=TRACK):
             locked = n_good >= LOCK_COUNT
         flags.append(locked)
         es.append(e)
-        # the DCO: the old code for the first half period, the new one for the second (ckr latency)
-        fine_prev, fine = fine, fine_new
+        # the DCO: the old code for the first half period, the new one for the second (ckr latency); the new
+        # one is the answer to the last edge's reading (the input register's period)
+        fine_prev, fine = fine, pending
+        pending = fine_new
         lead -= g * ((fine_prev - c0) + (fine - c0)) / 2
         e_prev = e
     return flags, es

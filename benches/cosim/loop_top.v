@@ -5,14 +5,20 @@
 // Edges: ckr rises at each falling reference edge; Verilator also sees a rising ckr at time 0 (the reference
 // starts low, ckr = NOT ref2 starts high), counted as edge 0, so ckr edge j (j >= 1) follows reference edge
 // j - 1 and reads what that reference edge sampled.
+// The logic here is pipra_core, the loop datapath; the sequencer's part (band, en, sync, os, the presets and
+// coefficients) is this wrapper's: the loop bench starts the loop from preset codes (architecture, `loop`).
 // Reset: the loop reset is held over ckr edges 0..3 (the reference's first four cycles, edges 0..3); at ckr
-// edge 4 pipra_core raises en, which the analog top retimes on reference edge 4: the DCO's start. The
-// integrator preset is held at ckr edges 4 and 5, so that the code is the preset (no proportional kick)
-// while the decoder reads the stopped and then starting ring; the loop tracks from reference edge 5 on.
-// Log: at every falling ckr edge (the next reference edge) one LOGIC line goes into the ngspice log with the
-// decisions of the rising edge before it: ckr edge index, a time field (0: d_cosim does not advance
-// the Verilated model's time), the sector bits and the TDC count it sampled, the decoded error e (Q8.3), the fine and
-// coarse codes it set, locked, lol and rst_n.
+// edge 4 this wrapper raises en, which the analog top retimes on reference edge 4: the DCO's start. The
+// integrator preset is held at ckr edges 4, 5 and 6, so that the code is the preset (no proportional kick)
+// while the decoder reads the stopped and then starting ring: the code set at ckr edge j answers the reading
+// of reference edge j - 2 (pipra_core's input register), so edge 6's code would answer the start edge 4. The
+// loop tracks from reference edge 5 on (its code at ckr edge 7). The divider runs in its normal mode (os = 0,
+// sync = 0) and elq, its fb sampled at the reference, feeds lock_det's frequency check.
+// Log: at every falling ckr edge (the next reference edge) one LOGIC line goes into the ngspice log for the
+// rising edge before it: ckr edge index, a time field (0: d_cosim does not advance the Verilated model's
+// time), the sector bits and the TDC count registered at that edge (the reading of reference edge j - 1) and
+// the error e (Q8.3) decoded from it, the fine code set at that edge (the answer to reference edge j - 2), the
+// coarse code, locked, lol and rst_n.
 // (A $fopen file crashed d_cosim at exit with a double free: docs/failures.md.)
 `timescale 1ps/1ps
 module loop_top #(
@@ -41,24 +47,47 @@ module loop_top #(
   always @(posedge ckr) begin
     if (rcnt != 2'd3) rcnt <= rcnt + 2'd1;
     rst_n <= (rcnt == 2'd3);
-    if (rst_n && pcnt != 2'd2) pcnt <= pcnt + 2'd1;
+    if (rst_n && pcnt != 2'd3) pcnt <= pcnt + 2'd1;
   end
-  assign pre_q = rst_n && (pcnt != 2'd2);   // high at ckr edges 4 and 5
+  assign pre_q = rst_n && (pcnt != 2'd3);   // high at ckr edges 4, 5 and 6
 
+  // The sequencer's outputs, as the loop bench starts the loop: band and ratio from the presets, en from the
+  // first edge after the reset (the DCO starts on the next reference edge), the divider in its normal mode.
   logic [4:0] coarse;
-  logic [5:0] fine;
-  logic en, sync, os, cal, locked, lol;
   logic [2:0] nsel;
-  logic signed [11:0] e_q3;
+  logic en;
+  always @(posedge ckr or negedge rst_n) begin
+    if (!rst_n) begin
+      coarse <= 5'd0;
+      nsel   <= 3'd0;
+      en     <= 1'b0;
+    end else begin
+      coarse <= COARSE[4:0];
+      nsel   <= NSEL[2:0];
+      en     <= 1'b1;
+    end
+  end
+  logic sync, os, cal;
+  assign sync = 1'b0;
+  assign os = 1'b0;
+  assign cal = 1'b0;
+
+  logic [5:0] fine;
+  logic locked, lol;
+  logic [2:0] rd_k;
+  logic [4:0] rd_t;
+  logic rd_err, rd_elq;
+  logic signed [11:0] e;
+  logic [15:0] u_out;
 
   pipra_core u_core (
     .ckr(ckr), .rst_n(rst_n),
-    .sec(sec), .tdc(tdc), .ntap(NTAP[7:0]),
-    .kp(KP[11:0]), .ki(KI[15:0]),
-    .coarse_in(COARSE[4:0]), .u_preset(UPRESET[13:0]), .preset(pre_q), .freeze(1'b0),
-    .coarse(coarse), .fine(fine),
-    .en(en), .sync(sync), .os(os), .cal(cal), .nsel(nsel), .nsel_in(NSEL[2:0]),
-    .locked(locked), .lol(lol), .e_q3(e_q3)
+    .sec(sec), .tdc(tdc), .elq(elq),
+    .rd_k(rd_k), .rd_t(rd_t), .rd_err(rd_err), .rd_elq(rd_elq), .e(e),
+    .ntap(NTAP[7:0]), .kp(KP[11:0]), .ki(KI[15:0]),
+    .preset(pre_q), .u_preset(UPRESET[13:0]),
+    .hold(1'b0), .u_offset(8'sd0), .acc_step(1'b0), .acc_delta(15'sd0), .ld_en(1'b1),
+    .fine(fine), .u_out(u_out), .locked(locked), .lol(lol)
   );
 
   assign dout = {coarse, fine, en, sync, os, cal, nsel, locked, lol};
@@ -75,7 +104,7 @@ module loop_top #(
   end
   always @(negedge ckr) begin
     if (cyc >= 0)
-      $display("LOGIC %0d %0d %b %0d %0d %0d %0d %0d %0d %0d", cyc, t_edge, sec_q, tcount_q, e_q3, fine, coarse,
-               locked, lol, rst_n);
+      $display("LOGIC %0d %0d %b %0d %0d %0d %0d %0d %0d %0d %0d", cyc, t_edge, sec_q, tcount_q, e, fine, coarse,
+               locked, lol, rst_n, rd_elq);
   end
 endmodule

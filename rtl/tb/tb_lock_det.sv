@@ -1,5 +1,7 @@
 // Bench of lock_det: lock after exactly 16 good cycles and not after 15; lol after 4 bad cycles and not
-// after 3; the pinned fine code; hysteresis; stickiness; nothing counts towards lol before lock.
+// after 3; the pinned fine code; hysteresis; stickiness; nothing counts towards lol before lock; the
+// frequency check (DR-3): fb sampled at the reference while the DCO runs at (N - 1)*f_ref or (N + 1)*f_ref
+// with e near 0 never locks, at N*f_ref it does; ld_en low holds the detector in reset.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_lock_det;
@@ -8,6 +10,7 @@ module tb_lock_det;
     logic               sec_err = 1'b0;
     logic [7:0]         ntap = 8'd64;       // 8.0 steps
     logic [5:0]         fine = 6'd32;
+    logic               elq = 1'b0, ld_en = 1'b1;
     logic               locked, lol;
 
     lock_det dut (.*);
@@ -113,6 +116,50 @@ module tb_lock_det;
         lock_up();
         run(4, 0.0, 6'd32, 1'b1);
         check(!locked && lol, "locked, 4 invalid sector patterns: lol");
+
+        // 9. Frequency check (DR-3). The divider (normal mode) gives fb high for d of each N DCO periods; the
+        //    sampler reads it at every reference edge. With the DCO at M*f_ref, fb's phase at reference edge n
+        //    is frac(phi0 + n*M/N): at M = N it never changes; at M = N -+ 1 it moves 1/N a cycle.
+        //    e = 0.5 step throughout (the phase detector cannot see the DCO period slip).
+        begin
+            automatic int bad_lock = 0, good_lock = 0, cases = 0;
+            real ph, d, f;
+            for (int nn = 10; nn <= 14; nn++)
+                for (int m = nn - 1; m <= nn + 1; m++)
+                    for (int k0 = 0; k0 < 7; k0++) begin
+                        reset();
+                        d = 0.4 + 0.03 * k0;                       // fb's duty: 4..6 of N periods
+                        ph = 0.13 * k0;
+                        for (int n = 0; n < 200; n++) begin
+                            f = ph + n * real'(m) / real'(nn);
+                            elq = (f - $floor(f)) < d;
+                            run(1, 0.5);
+                            if (locked) break;
+                        end
+                        cases++;
+                        if (m != nn && locked) bad_lock++;
+                        if (m == nn && locked) good_lock++;
+                    end
+            check(bad_lock == 0, $sformatf("DCO at (N -+ 1)*f_ref, N = 10..14, 7 fb phases and duties, e = 0.5: never locked in 200 cycles (%0d of %0d locked)", bad_lock, 70));
+            check(good_lock == 35, $sformatf("DCO at N*f_ref, the same cases: locked (%0d of 35)", good_lock));
+        end
+        // A change of the sample restarts the count: 10 good cycles, a change, 15 more: not locked; 16th: locked.
+        reset();
+        elq = 1'b0; run(10, 0.5);
+        elq = 1'b1; run(15, 0.5);
+        check(!locked, "fb sample changes after 10 good cycles: 15 more (the changed one counted) do not lock");
+        run(1, 0.5);
+        check(locked, "... the 16th cycle of the new run locks");
+        // ld_en low: held in reset (no lock, lol cleared), counting again when it rises.
+        lock_up();
+        ld_en = 1'b0;
+        run(1, 0.5);
+        check(!locked && !lol, "ld_en low: locked and lol cleared");
+        run(20, 0.5);
+        check(!locked, "ld_en low: 20 good cycles do not lock");
+        ld_en = 1'b1;
+        run(16, 0.5);
+        check(locked, "ld_en high again: 16 good cycles lock");
 
         $display("DONE checks = %0d", checks);
         $finish;

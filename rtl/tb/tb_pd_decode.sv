@@ -1,4 +1,5 @@
-// Bench of pd_decode: every sector and the wrap, mid-rise, invalid sector patterns, TDC bubbles.
+// Bench of pd_decode: every sector and the wrap, mid-rise, invalid sector patterns, TDC bubbles, the split
+// of e into e_raw and e_wrap, and ntap used from the edge after it changes.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_pd_decode;
@@ -7,9 +8,19 @@ module tb_pd_decode;
     logic [15:0]        tdc = '0;
     logic [7:0]         ntap = 8'd64;
     logic signed [11:0] e;
+    logic signed [13:0] e_raw;
+    logic signed [1:0]  e_wrap;
     logic               sec_err;
+    logic [2:0]         k_out;
+    logic [4:0]         tp_out;
 
-    pd_decode dut (.*);
+    pd_decode dut (.clk, .rst_n, .sec, .tdc, .ntap, .e, .e_raw, .e_wrap, .sec_err, .k(k_out), .tp(tp_out));
+
+    // ntap enters the sector multiples' registers: a new value is used from the next edge.
+    task automatic set_ntap(input logic [7:0] v);
+        ntap = v;
+        @(posedge clk); #1;
+    endtask
 
     int checks = 0;
     task automatic check(input bit ok, input string what);
@@ -66,15 +77,18 @@ module tb_pd_decode;
 
         // 1. The equation at every sector and every TDC count, several ntap (Q5.3 codes).
         foreach (codes[i]) begin
-            ntap = codes[i];
+            set_ntap(codes[i]);
             nt = real'(ntap) / 8.0;
             bad = 0;
             for (k = 0; k < 8; k++)
                 for (tp = 0; tp <= 16; tp++) begin
                     sec = sector(k); tdc = thermo(tp); #1;
                     if (sec_err || e_real(e) != e_ref(k, tp, nt)) bad++;
+                    // the filter's view: e = e_raw + e_wrap*8*ntap, and the reading's sector and count
+                    if (int'(e) != int'(e_raw) + int'(e_wrap) * 8 * int'(ntap)) bad++;
+                    if (int'(k_out) != k || int'(tp_out) != tp) bad++;
                 end
-            check(bad == 0, $sformatf("equation at all 8 sectors x 17 counts, ntap = %.3f (%0d mismatches)", nt, bad));
+            check(bad == 0, $sformatf("equation at all 8 sectors x 17 counts, ntap = %.3f; e_raw + e_wrap*span = e; k, t' out (%0d mismatches)", nt, bad));
         end
 
         // 2. Physical sweep: tap 0 leads the reference by x steps, over a whole DCO period in 1/16 step;
@@ -82,7 +96,7 @@ module tb_pd_decode;
         begin
             automatic int sectors_seen = 0;
             automatic logic [7:0] seen = '0;
-            ntap = 8'd61; nt = 7.625;
+            set_ntap(8'd61); nt = 7.625;
             bad = 0;
             for (int s = 0; s < 16 * 61; s++) begin
                 phi = s / 16.0 + 1e-9;                          // tap 0 rise to ref_sd, mod 8*nt
@@ -101,37 +115,37 @@ module tb_pd_decode;
         end
 
         // 3. Wrap at both ends.
-        ntap = 8'd64;                                           // 8.0
+        set_ntap(8'd64);                                           // 8.0
         sec = sector(7); tdc = thermo(2); #1;                   // 64 - 2 - 3.5 = 58.5 -> -5.5
         check(e_real(e) == -5.5, $sformatf("wrap from the top: k = 7, t' = 2 gives -5.5 (got %.3f)", e_real(e)));
         sec = sector(3); tdc = thermo(0); #1;                   // 32 - 3.5 = 28.5, inside
         check(e_real(e) == 28.5, $sformatf("no wrap just inside: 28.5 (got %.3f)", e_real(e)));
-        ntap = 8'd66;                                           // 8.25: 4*ntap = 33
+        set_ntap(8'd66);                                           // 8.25: 4*ntap = 33
         sec = sector(3); tdc = thermo(0); #1;                   // 33 - 3.5 = 29.5, inside
         check(e_real(e) == 29.5, $sformatf("ntap 8.25, k = 3, t' = 0: 29.5 (got %.3f)", e_real(e)));
-        ntap = 8'd60;                                           // 7.5: 4*ntap = 30
+        set_ntap(8'd60);                                           // 7.5: 4*ntap = 30
         sec = sector(4); tdc = thermo(7); #1;                   // 37.5 - 7 - 3.5 = 27, inside
         check(e_real(e) == 27.0, $sformatf("ntap 7.5, k = 4, t' = 7: 27.0 (got %.3f)", e_real(e)));
-        ntap = 8'd28;                                           // 3.5: 4*ntap = 14, raw exactly 14 wraps
+        set_ntap(8'd28);                                           // 3.5: 4*ntap = 14, raw exactly 14 wraps
         sec = sector(4); tdc = thermo(0); #1;                   // 17.5 - 3.5 = 14 -> -14
         check(e_real(e) == -14.0, $sformatf("raw = 4*ntap wraps to -4*ntap (got %.3f)", e_real(e)));
-        ntap = 8'd24;                                           // 3.0: k = 0, t' = 16: 3 - 19.5 = -16.5 -> 7.5
+        set_ntap(8'd24);                                           // 3.0: k = 0, t' = 16: 3 - 19.5 = -16.5 -> 7.5
         sec = sector(0); tdc = thermo(16); #1;
         check(e_real(e) == 7.5, $sformatf("wrap from the bottom: ntap 3, k = 0, t' = 16 gives 7.5 (got %.3f)", e_real(e)));
-        ntap = 8'd32;                                           // 4.0: k = 0, t' = 16: 4 - 19.5 = -15.5 >= -16
+        set_ntap(8'd32);                                           // 4.0: k = 0, t' = 16: 4 - 19.5 = -15.5 >= -16
         sec = sector(0); tdc = thermo(16); #1;
         check(e_real(e) == -15.5, $sformatf("raw just above -4*ntap is kept: -15.5 (got %.3f)", e_real(e)));
 
         // 4. Mid-rise: tap 0 on the reference gives k = 0, t' = ntap - 3 -> e = -1/2; one step earlier +1/2;
         //    with a whole ntap no code decodes to 0.
-        ntap = 8'd64;
+        set_ntap(8'd64);
         sec = sector(0); tdc = thermo(5); #1;
         check(e_real(e) == -0.5, $sformatf("mid-rise: k = 0, t' = ntap - 3 gives -0.5 (got %.3f)", e_real(e)));
         sec = sector(0); tdc = thermo(4); #1;
         check(e_real(e) == 0.5, $sformatf("mid-rise: k = 0, t' = ntap - 4 gives +0.5 (got %.3f)", e_real(e)));
         bad = 0;
         for (int n = 3; n <= 15; n++) begin
-            ntap = 8'(n * 8);
+            set_ntap(8'(n * 8));
             for (k = 0; k < 8; k++)
                 for (tp = 0; tp <= 16; tp++) begin
                     sec = sector(k); tdc = thermo(tp); #1;
@@ -140,8 +154,16 @@ module tb_pd_decode;
         end
         check(bad == 0, $sformatf("mid-rise: whole ntap 3..15, every code is +-(m + 1/2), never 0 (%0d bad)", bad));
 
+        // 4b. ntap is taken at an edge: before it, e still uses the old ntap.
+        set_ntap(8'd64);
+        ntap = 8'd80;                                           // 10.0, not yet registered
+        sec = sector(1); tdc = thermo(3); #1;                   // old: 16 - 3 - 3.5 = 9.5; new: 20 - 6.5 = 13.5
+        check(e_real(e) == 9.5, $sformatf("new ntap not used before the edge (e %.3f)", e_real(e)));
+        @(posedge clk); #1;
+        check(e_real(e) == 13.5, $sformatf("new ntap used after the edge (e %.3f)", e_real(e)));
+
         // 5. TDC bubbles: the count of ones.
-        ntap = 8'd64;
+        set_ntap(8'd64);
         sec = sector(2); tdc = 16'b0000_0000_0101_1111; #1;     // 6 ones: 24 - 6 - 3.5 = 14.5
         check(e_real(e) == 14.5, $sformatf("bubble 0x005F counts 6 ones (got %.3f)", e_real(e)));
         sec = sector(2); tdc = 16'b0000_0000_1011_1101; #1;     // 6 ones

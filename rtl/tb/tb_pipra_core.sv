@@ -1,35 +1,40 @@
-// Bench of pipra_core: the real logic in a behavioural loop.
+// Bench of pipra_core: the real loop datapath in a behavioural loop.
 //
 // The DCO is a phase accumulator: lead = the time by which tap 0 rises before the reference, in TDC
 // steps. Over one reference period the DCO gains G*(c0 - code) steps (G steps per cycle per LSB; a larger
-// code is a lower frequency; c0 is the code at exactly N*f_ref), with the old code for the first half
-// of the period and the new code for the second (the code register is on ckr, half a period after the
-// reference edge). The detector is modelled as the analog blocks are specified: at ref + 3 steps the
+// code is a lower frequency; c0 is the code at exactly N*f_ref), with the code in force before the ckr
+// edge for the first half of the period and the code after it for the second (the code register is on
+// ckr, half a period after the reference edge; the input register puts the answer to a reference edge in
+// the code one ckr edge later, docs/logic.md). The detector is modelled as the analog blocks are specified: at ref + 3 steps the
 // eight taps are sampled (taps k-3..k high), and the TDC reads the floor of the time to tap k+1 as a
 // thermometer code of up to 16 ones.
 //
 // Cases: lock from a phase and frequency offset at three (G, ntap, Kp, Ki) sets spanning the corners
-// (coefficients from model/coeffs.py), then a reference phase step of one tap (T/8) compared with the
-// linear loop of model/coeffs.py (the same equations in real numbers). The fixed outputs of this cut.
+// (coefficients from model/coeffs.py for the RTL's latency), then a reference phase step of one tap (T/8)
+// compared with the linear loop of model/coeffs.py (the same equations in real numbers); the readings given
+// out (sector, count, fb sample) one edge after the reference edge; the fb sample held constant (the DCO at
+// N*f_ref) so that lock_det's frequency check passes.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_pipra_core;
     logic               ckr = 1'b0, rst_n = 1'b1;
     logic [7:0]         sec = 8'b0000_1111;
     logic [15:0]        tdc = '0;
+    logic               elq = 1'b1;
+    logic [2:0]         rd_k;
+    logic [4:0]         rd_t;
+    logic               rd_err, rd_elq;
+    logic signed [11:0] e;
     logic [7:0]         ntap = 8'd61;
     logic [11:0]        kp = '0;
     logic [15:0]        ki = '0;
-    logic [4:0]         coarse_in = 5'd19;
     logic [13:0]        u_preset = '0;
-    logic               preset = 1'b0, freeze = 1'b0;
-    logic [4:0]         coarse;
+    logic               preset = 1'b0, hold = 1'b0, acc_step = 1'b0, ld_en = 1'b1;
+    logic signed [7:0]  u_offset = '0;
+    logic signed [14:0] acc_delta = '0;
     logic [5:0]         fine;
-    logic               en, sync, os, cal;
-    logic [2:0]         nsel;
-    logic [2:0]         nsel_in = 3'd2;
+    logic [15:0]        u_out;
     logic               locked, lol;
-    logic signed [11:0] e_q3;
 
     pipra_core dut (.*);
 
@@ -47,6 +52,7 @@ module tb_pipra_core;
     endfunction
 
     // Detector model: sec and tdc for a lead (steps), ntap nt.
+    int det_k, det_tp, rd_bad;                        // the last reading applied; readings given out wrong
     task automatic detect(input real lead, input real nt);
         real p, phi, tr;
         int k, tp;
@@ -62,6 +68,7 @@ module tb_pipra_core;
         for (int i = 0; i < 4; i++) sec[(k - i + 8) % 8] = 1'b1;
         tdc = '0;
         for (int i = 0; i < tp; i++) tdc[i] = 1'b1;
+        det_k = k; det_tp = tp;
     endtask
 
     real lead, lead_hist[$];
@@ -76,8 +83,9 @@ module tb_pipra_core;
         f0 = int'(fine);
         @(posedge ckr); #1;
         f1 = int'(fine);
+        if (int'(rd_k) != det_k || int'(rd_t) != det_tp || rd_err || rd_elq != elq) rd_bad++;
         lead_hist.push_back(lead);
-        e_hist.push_back(int'(e_q3));
+        e_hist.push_back(int'(e));
         fine_hist.push_back(f1);
         locked_hist.push_back(locked);
         lol_hist.push_back(lol);
@@ -100,6 +108,7 @@ module tb_pipra_core;
         nt = real'(ntc) / 8.0;
         kp = 12'(kpc); ki = 16'(kic); ntap = 8'(ntc);
         lead_hist.delete(); e_hist.delete(); fine_hist.delete(); locked_hist.delete(); lol_hist.delete();
+        rd_bad = 0;
         reset();
         lead = lead0;
         u_preset = 14'(int'(u0 * 256.0));
@@ -135,49 +144,67 @@ module tb_pipra_core;
         check(fabs(mean_f - c0) <= 0.05,
               $sformatf("%s: mean fine code over the last 100 cycles is c0 = %.2f within 0.05 (%.3f)",
                         name, c0, mean_f));
-        ok_outputs = en && !sync && !os && !cal && nsel == nsel_in && coarse == coarse_in;
-        check(ok_outputs, $sformatf("%s: en = 1, sync = os = cal = 0, coarse and nsel follow their inputs", name));
+        ok_outputs = (rd_bad == 0);
+        check(ok_outputs, $sformatf("%s: the readings given out (sector, count, fb sample) are the last reference edge's (%0d wrong)", name, rd_bad));
     endtask
 
     initial begin
         int lc;
-        real nt, g, c0, rms, step, th, acc, ep, up, u, kpv, kiv;
-        real th_lin[$];
+        real nt, g, c0, rms, step, th, acc, ep, up, u2, u, kpv, kiv;
+        real th_lin[$], th_lin0[$], rms0;
 
         reset();
         #1;
-        check(!en && !locked && !lol && fine == 6'd32, "reset: en = 0, not locked, fine 32");
+        check(!locked && !lol && fine == 6'd32, "reset: not locked, fine 32");
 
         // KDCO 2 MHz/LSB, step 5.5 ps at 3.0 GHz (G 0.4848, ntap 7.58 -> 7.625)
-        lock_case("tt", 0.484848, 101, 1745, 61, 37.3, 35.0, 12.0, lc);
+        lock_case("tt", 0.484848, 89, 718, 61, 37.3, 35.0, 12.0, lc);
         // KDCO 4 MHz/LSB, step 4 ps (G 1.333, ntap 10.42 -> 10.375)
-        lock_case("fast", 1.333333, 37, 635, 83, 20.7, 24.0, -25.0, lc);
+        lock_case("fast", 1.333333, 32, 261, 83, 20.7, 24.0, -25.0, lc);
         // KDCO 1 MHz/LSB, step 7 ps (G 0.1905, ntap 5.95 -> 6.0)
-        lock_case("slow", 0.190476, 257, 4442, 48, 44.6, 40.0, 15.0, lc);
+        lock_case("slow", 0.190476, 227, 1826, 48, 44.6, 40.0, 15.0, lc);
 
         // Phase step of one tap (T/8 = ntap steps) after lock, against the linear loop.
         g = 0.484848; c0 = 37.3; nt = 7.625;
-        lock_case("step", g, 101, 1745, 61, c0, 35.0, 5.0, lc);
+        lock_case("step", g, 89, 718, 61, c0, 35.0, 5.0, lc);
         lead_hist.delete(); e_hist.delete(); fine_hist.delete(); locked_hist.delete(); lol_hist.delete();
         step = -nt;                                    // reference later by one tap: the DCO leads by ntap
         lead = lead - step;
         for (int n = 0; n < 64; n++) period(g, c0, nt);
-        // The linear loop of model/coeffs.py (simulate): e = theta - ref from rest, the reference at
-        // `step` from edge 0; its phase error theta - ref is what `lead` is here.
-        kpv = 101.0 / 256.0; kiv = 1745.0 / 65536.0;
-        th = 0.0; acc = 0.0; ep = 0.0; up = 0.0;
+        // The linear loop of model/coeffs.py (simulate, with the RTL's latency): e = theta - ref from rest,
+        // the reference at `step` from edge 0; its phase error theta - ref is what `lead` is here; the code
+        // answering edge n is in force from 1.5 to 2.5 periods after it (u2 = u[n-2], up = u[n-1]).
+        kpv = 89.0 / 256.0; kiv = 718.0 / 65536.0;
+        th = 0.0; acc = 0.0; ep = 0.0; up = 0.0; u2 = 0.0;
         for (int n = 0; n < 64; n++) begin
             th_lin.push_back(th - step);
+            acc = acc + kiv * ((th - step) + ep) / 2.0;
+            u = acc + kpv * (th - step);
+            ep = th - step;
+            th = th - g * (u2 + up) / 2.0;
+            u2 = up;
+            up = u;
+        end
+        // the same loop without the input register's period (the first cut's latency), to show which the RTL has
+        th = 0.0; acc = 0.0; ep = 0.0; up = 0.0;
+        for (int n = 0; n < 64; n++) begin
+            th_lin0.push_back(th - step);
             acc = acc + kiv * ((th - step) + ep) / 2.0;
             u = acc + kpv * (th - step);
             ep = th - step;
             th = th - g * (up + u) / 2.0;
             up = u;
         end
-        rms = 0.0;
-        for (int n = 0; n < 64; n++) rms += (lead_hist[n] - th_lin[n]) ** 2 / 64.0;
-        rms = $sqrt(rms);
-        $display("step: step_err_pct = %.2f", 100.0 * rms / fabs(step));
+        rms = 0.0; rms0 = 0.0;
+        for (int n = 0; n < 64; n++) begin
+            rms += (lead_hist[n] - th_lin[n]) ** 2 / 64.0;
+            rms0 += (lead_hist[n] - th_lin0[n]) ** 2 / 64.0;
+        end
+        rms = $sqrt(rms); rms0 = $sqrt(rms0);
+        $display("step: step_err_pct = %.2f (against the loop without the extra period: %.2f)", 100.0 * rms / fabs(step),
+                 100.0 * rms0 / fabs(step));
+        check(rms < rms0, $sformatf("the RTL's step response is nearer the loop with the input register's period (%.2f %%) than without it (%.2f %%)",
+                                   100.0 * rms / fabs(step), 100.0 * rms0 / fabs(step)));
         check(rms / fabs(step) < 0.2,
               $sformatf("step of one tap: RMS difference from the linear loop over 64 cycles %.1f %% of the step (< 20 %%)",
                         100.0 * rms / fabs(step)));

@@ -1,0 +1,627 @@
+// model_tb: the model harness (bench code): the real logic (rtl/pipra_top.sv, or pipra_core alone as
+// benches/cosim/loop_top.v wires it) against the real-number analog top (model/analog_top.sv), with an
+// APB master. Driven by benches/model_run.py; prints `MODEL name = value` lines and, on request, a trace.
+//
+// Plusargs (all modes): +params=FILE (the parameter file: model/*.sv read it too), +mode=reset|loop|blocks,
+// +n=N (10..14, default 12), +duty=D (the reference's duty, default 0.5).
+//
+// +mode=reset  presetn low, then high; APB writes KP0 (+kp0=, Q4.8 code), KI0 (+ki0=, Q0.16 code) and CTRL
+//   (enable, N, +auto_relock=0|1); runs until the lock flag (pipra_core's locked, u_top.u_core.locked) has
+//   stayed high 1 us or +cycles=C reference cycles (default 1000) have passed; then reads STATUS, BAND, FINE,
+//   G, NTAP, KP, KI, BSTEP through APB. Prints lock_us (presetn's release to the flag's last rise if it then
+//   stayed high 1 us, else -1), the registers, and f_mean_hz (the DCO over the last 100 reference cycles).
+//   +trace=1: a TRACE line a ckr edge (cycle, state, coarse, fine, e in TDC steps).
+//   Hooks: +force_band_off_hz=X  when BAND is done, band_search's result is forced to the band whose fine-32
+//                                frequency is nearest N*f_ref + X (DR-3)
+//          +residual_lsb=R       when FINE ends, df is set so that the DCO at FINE's code is exactly R of that
+//                                code's fine LSB above N*f_ref (fast side, where FINE ends; P-5)
+//          +df_sweep=X           df = X fine LSB from the start, the LSB at the code of N*f_ref in the band
+//                                whose fine-32 frequency is nearest N*f_ref (DR-7)
+//          +dj_window=C          dj_pp_ps (p0's TIE against a least-squares ideal clock over the last C
+//                                reference cycles) and spe_ps (|mean(t_ref - t_p0)| over the same cycles)
+// +mode=loop   pipra_core alone, wired as benches/cosim/loop_top.v wires it: the loop reset over ckr edges
+//   0..3, en (with the band and ratio) raised at ckr edge 4 (the DCO starts at reference edge 4), the
+//   integrator preset at ckr edges 4, 5 and 6 (+preset_edges=P: edges 4 .. 3 + P, default 3), the divider in
+//   its normal mode, lock_det enabled, tracking from reference edge 5 on (its code at ckr edge 7); coarse +coarse=, preset +u_preset= (Q6.8 code), the DCO's
+//   frequency offset at the preset +ppm= (df set so that f(coarse, u_preset/256) = N*f_ref*(1 + ppm/1e6)),
+//   +kp= +ki= +ntap= (codes), +phase_ps=P: the first tracking reference edge is placed P after the tap-0 pin
+//   edge nearest its natural time (the T/16 step included). Prints a PHASE line for each of +cycles=C
+//   tracking edges (default 64): the pin phase t_ref - t_p0 (ps), e (steps), fine, locked.
+// +mode=blocks the logic disconnected; the harness drives the analog top itself: coarse +coarse=, fine
+//   +fine=, the DCO stopped, then restarted on a reference edge with the divider's count released (the
+//   search step's s1), the one-shot, 40 detector readings (REF lines), the frequency, the tap spacing,
+//   the divider's normal mode (ratio, j1's high edges), and the stop state.
+`timescale 1fs/1fs
+module model_tb;
+    // ---- plusargs and parameters ------------------------------------------------------------------
+    string mode, pfile;
+    int    n_ratio, cycles, trace;
+    real   duty, f_ref, t_ref;
+    real   f_tab [32][5];
+    real   dco_df0;
+    int    xs [5] = '{0, 16, 32, 48, 63};
+
+    function automatic real now_s();
+        return $realtime * 1.0e-15;
+    endfunction
+
+    function automatic real rabs(input real x);
+        return (x < 0.0) ? -x : x;
+    endfunction
+
+    function automatic real f_at(input int c, input real x);   // the DCO's code-to-frequency, df excluded
+        int s;
+        real p0, p1;
+        s = (x >= 48.0) ? 3 : (x >= 32.0) ? 2 : (x >= 16.0) ? 1 : 0;
+        p0 = 1.0 / f_tab[c][s];
+        p1 = 1.0 / f_tab[c][s + 1];
+        return 1.0 / (p0 + (p1 - p0) * (x - real'(xs[s])) / real'(xs[s + 1] - xs[s]));
+    endfunction
+
+    task automatic read_params();
+        string line, name;
+        int fd, n, cc;
+        real a, b, c, d, e;
+        bit have_ref;
+        have_ref = 0;
+        dco_df0 = 0.0;
+        fd = $fopen(pfile, "r");
+        if (fd == 0) $fatal(1, "model_tb: cannot open %s", pfile);
+        while ($fgets(line, fd) != 0) begin
+            n = $sscanf(line, "%s", name);
+            if (n != 1) continue;
+            if (name == "f_ref") begin
+                n = $sscanf(line, "%s %f", name, a);
+                if (n != 2 || a <= 0.0) $fatal(1, "model_tb: bad line: %s", line);
+                f_ref = a;
+                have_ref = 1;
+            end else if (name == "dco_band") begin
+                n = $sscanf(line, "%s %d %f %f %f %f %f", name, cc, a, b, c, d, e);
+                if (n != 7 || cc < 0 || cc > 31) $fatal(1, "model_tb: bad line: %s", line);
+                f_tab[cc] = '{a, b, c, d, e};
+            end else if (name == "dco_df") begin
+                n = $sscanf(line, "%s %f", name, a);
+                if (n != 2) $fatal(1, "model_tb: bad line: %s", line);
+                dco_df0 = a;
+            end
+        end
+        $fclose(fd);
+        if (!have_ref) $fatal(1, "model_tb: no f_ref line");
+        t_ref = 1.0 / f_ref;
+    endtask
+
+    // ---- clocks -------------------------------------------------------------------------------------
+    localparam real T0 = 1.0e-9;   // the first reference rising edge (as benches/loop.py)
+    logic ref_c = 1'b0;
+    logic pclk  = 1'b0;
+    always #5000000 pclk = ~pclk;     // 100 MHz
+    real  ref_shift = 0.0;         // added to reference edges after START_EDGE (loop mode)
+    bit   ref_go = 0;
+    localparam int START_EDGE = 4;
+
+    // ---- analog side (model) and its drivers --------------------------------------------------------
+    int          sel;              // 0: pipra_top, 1: loop core, 2: the harness (blocks)
+    logic [4:0]  coarse_a, coarse_t, coarse_l, coarse_h;
+    logic [5:0]  fine_a, fine_t, fine_l, fine_h;
+    logic [2:0]  nsel_a, nsel_t, nsel_l, nsel_h;
+    logic        en_a, en_t, en_l, en_h, sync_a, sync_t, sync_l, sync_h, os_a, os_t, os_l, os_h;
+    logic        cal_a, cal_t;
+    real         df;
+    logic [7:0]  p, sec;
+    logic [15:0] tdc;
+    logic        elq, ckr, fb, enr, ph_run;
+    real         ph_p, ph_ta, ph_f;
+
+    assign coarse_a = (sel == 0) ? coarse_t : (sel == 1) ? coarse_l : coarse_h;
+    assign fine_a   = (sel == 0) ? fine_t   : (sel == 1) ? fine_l   : fine_h;
+    assign nsel_a   = (sel == 0) ? nsel_t   : (sel == 1) ? nsel_l   : nsel_h;
+    assign en_a     = (sel == 0) ? en_t     : (sel == 1) ? en_l     : en_h;
+    assign sync_a   = (sel == 0) ? sync_t   : (sel == 1) ? sync_l   : sync_h;
+    assign os_a     = (sel == 0) ? os_t     : (sel == 1) ? os_l     : os_h;
+    assign cal_a    = (sel == 0) ? cal_t    : 1'b0;
+
+    analog_top u_an (.ref_i(ref_c), .en(en_a), .coarse(coarse_a), .fine(fine_a), .nsel(nsel_a), .sync(sync_a),
+                     .os(os_a), .cal(cal_a), .df, .p, .sec, .tdc, .elq, .ckr, .fb, .enr, .ph_p, .ph_ta,
+                     .ph_f, .ph_run);
+
+    // ---- the whole logic ----------------------------------------------------------------------------
+    logic        presetn = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic [7:0]  paddr = '0;
+    logic [31:0] pwdata = '0, prdata;
+    logic        pready, pslverr;
+    pipra_top u_top (.pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
+                     .ckr, .sec, .tdc, .elq, .coarse(coarse_t), .fine(fine_t), .en(en_t), .sync(sync_t),
+                     .os(os_t), .cal(cal_t), .nsel(nsel_t));
+
+    // ---- pipra_core alone, as benches/cosim/loop_top.v wires it --------------------------------------
+    logic [1:0]  rcnt = 2'd1;      // ckr edge 0 is the time-0 edge of loop_top.v (ckr starts high): counted
+    int          pcnt = 0;
+    int          pre_edges = 3;    // ckr edges with the integrator preset (loop_top.v: edges 4, 5 and 6)
+    logic        lrst_n = 1'b0, pre_q, l_en = 1'b0;   // in reset (at ckr edges) until loop_top.v's release
+    logic [11:0] l_kp;
+    logic [15:0] l_ki;
+    logic [7:0]  l_ntap;
+    logic [13:0] l_upre;
+    logic [4:0]  l_cc;
+    logic [2:0]  l_ns;
+    logic [2:0]  l_rk;
+    logic [4:0]  l_rt;
+    logic        l_rerr, l_relq, l_locked, l_lol;
+    logic signed [11:0] l_e;
+    logic [15:0] l_u;
+    always @(posedge ckr) begin
+        if (sel == 1 && now_s() > T0) begin      // not a time-0 edge: edge 0 is counted in rcnt's start
+            if (rcnt != 2'd3) rcnt <= rcnt + 2'd1;
+            lrst_n <= (rcnt == 2'd3);
+            if (lrst_n && pcnt != pre_edges) pcnt <= pcnt + 1;
+            // the sequencer's part, as loop_top.v: band, ratio and en from the first edge after the reset
+            if (lrst_n) begin
+                l_en <= 1'b1;
+                coarse_l <= l_cc;
+                nsel_l <= l_ns;
+            end else begin
+                l_en <= 1'b0;
+                coarse_l <= '0;
+                nsel_l <= '0;
+            end
+        end
+    end
+    assign pre_q = lrst_n && (pcnt != pre_edges);
+    assign en_l = l_en;
+    assign sync_l = 1'b0;
+    assign os_l = 1'b0;
+    pipra_core u_lc (.ckr, .rst_n(lrst_n), .sec, .tdc, .elq, .rd_k(l_rk), .rd_t(l_rt), .rd_err(l_rerr),
+                     .rd_elq(l_relq), .e(l_e), .ntap(l_ntap), .kp(l_kp), .ki(l_ki), .preset(pre_q),
+                     .u_preset(l_upre), .hold(1'b0), .u_offset(8'sd0), .acc_step(1'b0), .acc_delta('0),
+                     .ld_en(1'b1), .fine(fine_l), .u_out(l_u), .locked(l_locked), .lol(l_lol));
+
+    // ---- reference ----------------------------------------------------------------------------------
+    real t_r [$];                  // reference rising edges (s)
+    real t_p0 [$];                 // p0 rising edges (s)
+    always @(posedge ref_c) t_r.push_back(now_s());
+    always @(posedge p[0]) t_p0.push_back(now_s());
+
+    initial begin : refgen
+        real t_next;
+        int k;
+        wait (ref_go);
+        k = 0;
+        forever begin
+            // to 1 ns before the natural edge, then the edge with the shift in force by then
+            t_next = T0 + real'(k) * t_ref - 1.0e-9;
+            if (t_next > now_s()) #((t_next - now_s()) * 1.0e15);
+            t_next = T0 + real'(k) * t_ref + ((k > START_EDGE) ? ref_shift : 0.0);
+            if (t_next > now_s()) #((t_next - now_s()) * 1.0e15);
+            ref_c = 1'b1;
+            #(duty * t_ref * 1.0e15);
+            ref_c = 1'b0;
+            k = k + 1;
+        end
+    end
+
+    // ---- APB master ---------------------------------------------------------------------------------
+    task automatic apb_write(input logic [7:0] a, input logic [31:0] d, output logic err);
+        @(posedge pclk);
+        #1000 psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
+        @(posedge pclk);
+        #1000 penable = 1'b1;
+        @(posedge pclk);
+        while (!pready) @(posedge pclk);
+        err = pslverr;
+        #1000 psel = 1'b0; penable = 1'b0; pwrite = 1'b0;
+    endtask
+
+    task automatic apb_read(input logic [7:0] a, output logic [31:0] d);
+        @(posedge pclk);
+        #1000 psel = 1'b1; penable = 1'b0; pwrite = 1'b0; paddr = a;
+        @(posedge pclk);
+        #1000 penable = 1'b1;
+        @(posedge pclk);
+        while (!pready) @(posedge pclk);
+        d = prdata;
+        #1000 psel = 1'b0; penable = 1'b0;
+    endtask
+
+    // ---- figures over the recorded edges --------------------------------------------------------------
+    // mean frequency of p0 over [ta, tb)
+    function automatic real f_mean(input real ta, input real tb);
+        real a, b;
+        int n;
+        n = 0; a = 0.0; b = 0.0;
+        foreach (t_p0[i]) if (t_p0[i] >= ta && t_p0[i] < tb) begin
+            if (n == 0) a = t_p0[i];
+            b = t_p0[i];
+            n++;
+        end
+        if (n < 2) return -1.0;
+        return real'(n - 1) / (b - a);
+    endfunction
+
+    function automatic real nearest_p0(input real t);
+        real best;
+        best = 1.0;
+        foreach (t_p0[i]) if (rabs(t_p0[i] - t) < rabs(best - t)) best = t_p0[i];
+        return best;
+    endfunction
+
+    // p0's TIE (peak to peak) against a least-squares ideal clock, and |mean(t_ref - t_p0)|, over the
+    // last c whole reference cycles (the cycles that end at the last reference edge): the p0 edges from
+    // half a DCO period before the window's first reference edge to half a period before the edge after its
+    // last (as benches/loop.py)
+    task automatic dj_spe(input int c, output real dj, output real spe, output int n_edges);
+        real ts [$];
+        real t0, t1, th, mi, me, sxy, sxx, slope, tie, lo, hi, s;
+        int  nr, n;
+        nr = t_r.size() - 1;                 // t_r[nr] ends the window
+        th = 0.5 / (real'(n_ratio) * f_ref);
+        t0 = t_r[nr - c] - th;
+        t1 = t_r[nr] - th;
+        foreach (t_p0[i]) if (t_p0[i] >= t0 && t_p0[i] < t1) ts.push_back(t_p0[i]);
+        n = ts.size();
+        n_edges = n;
+        if (n < 3) begin
+            dj = -1.0; spe = -1.0;
+            return;
+        end
+        mi = real'(n - 1) / 2.0;
+        me = 0.0;
+        foreach (ts[i]) me += ts[i];
+        me = me / real'(n);
+        sxy = 0.0; sxx = 0.0;
+        foreach (ts[i]) begin
+            sxy += (real'(i) - mi) * (ts[i] - me);
+            sxx += (real'(i) - mi) * (real'(i) - mi);
+        end
+        slope = sxy / sxx;
+        lo = 1.0; hi = -1.0;
+        foreach (ts[i]) begin
+            tie = ts[i] - (me + slope * (real'(i) - mi));
+            if (tie < lo) lo = tie;
+            if (tie > hi) hi = tie;
+        end
+        dj = (hi - lo) * 1.0e12;
+        s = 0.0;
+        for (int i = nr - c; i < nr; i++) s += t_r[i] - nearest_p0(t_r[i]);   // nearest: within T/2
+        spe = rabs(s / real'(c)) * 1.0e12;
+    endtask
+
+    // the LSB (Hz) of fine code x in band c: f(x) - f(x + 1)
+    function automatic real lsb_at(input int c, input real x);
+        real xa;
+        xa = (x > 62.0) ? 62.0 : x;
+        return f_at(c, xa) - f_at(c, xa + 1.0);
+    endfunction
+
+    // ---- mode reset --------------------------------------------------------------------------------
+    real   t_rel, t_lock_rise;
+    bit    lock_held;
+    int    cyc;
+    real   force_off_hz, residual_lsb, df_sweep;
+    bit    has_force, has_resid, has_sweep;
+    int    dj_window;
+    bit    forced;
+
+    task automatic run_reset();
+        logic err;
+        logic [31:0] d, st;
+        int kp0, ki0, ar, c_end, lim;
+        real dj, spe, f_last;
+        int ne;
+        if (!$value$plusargs("kp0=%d", kp0)) $fatal(1, "model_tb: reset mode needs +kp0=");
+        if (!$value$plusargs("ki0=%d", ki0)) $fatal(1, "model_tb: reset mode needs +ki0=");
+        if (!$value$plusargs("auto_relock=%d", ar)) ar = 0;
+        lim = cycles;
+        sel = 0;
+        #1000 presetn = 1'b0;                       // a falling edge for the asynchronous resets
+        #(100.0e6);
+        @(posedge pclk);
+        #1000 presetn = 1'b1;
+        t_rel = now_s();
+        apb_write(8'h04, 32'(kp0), err);
+        if (err) $fatal(1, "model_tb: KP0 write: PSLVERR");
+        apb_write(8'h08, 32'(ki0), err);
+        if (err) $fatal(1, "model_tb: KI0 write: PSLVERR");
+        apb_write(8'h00, 32'(1 | (n_ratio << 1) | (ar << 5)), err);
+        if (err) $fatal(1, "model_tb: CTRL write: PSLVERR");
+        // run until the flag has stayed high 1 us, or the cycle limit
+        c_end = 0;
+        while (c_end < lim) begin
+            @(posedge ref_c);
+            c_end++;
+            if (lock_held) break;
+        end
+        // the figures over the cycles up to this reference edge, then the registers
+        if (t_r.size() > 101)
+            f_last = f_mean(t_r[t_r.size() - 101], t_r[t_r.size() - 1]);
+        else
+            f_last = -1.0;
+        if (dj_window > 0) begin
+            if (t_r.size() <= dj_window + 1) $fatal(1, "model_tb: dj_window %0d longer than the run", dj_window);
+            dj_spe(dj_window, dj, spe, ne);
+        end
+        #(2.5e6);
+        apb_read(8'h0C, st);
+        $display("MODEL cycles = %0d", c_end);
+        $display("MODEL lock_us = %0.4f", lock_held ? (t_lock_rise - t_rel) * 1.0e6 : -1.0);
+        $display("MODEL state = %0d", st[3:0]);
+        $display("MODEL locked = %0d", st[4]);
+        $display("MODEL lol = %0d", st[5]);
+        $display("MODEL error = %0d", st[10:8]);
+        apb_read(8'h10, d);
+        $display("MODEL coarse = %0d", d[4:0]);
+        apb_read(8'h14, d);
+        $display("MODEL fine = %0d", d[5:0]);
+        $display("MODEL u = %0.4f", real'(d[29:16]) / 256.0);
+        apb_read(8'h18, d);
+        $display("MODEL g = %0.5f", real'(d[15:0]) / 16384.0);
+        apb_read(8'h1C, d);
+        $display("MODEL ntap = %0.3f", real'(d[7:0]) / 8.0);
+        apb_read(8'h20, d);
+        $display("MODEL kp = %0d", d[11:0]);
+        apb_read(8'h24, d);
+        $display("MODEL ki = %0d", d[15:0]);
+        apb_read(8'h28, d);
+        $display("MODEL bstep = %0.4f", real'(d[13:0]) / 256.0);
+        $display("MODEL f_mean_hz = %0.6e", f_last);
+        $display("MODEL f_target_hz = %0.6e", real'(n_ratio) * f_ref);
+        if (dj_window > 0) begin
+            $display("MODEL dj_pp_ps = %0.4f", dj);
+            $display("MODEL spe_ps = %0.4f", spe);
+            $display("MODEL dj_edges = %0d", ne);
+        end
+    endtask
+
+    // lock flag and trace (reset mode)
+    always @(posedge ckr) if (sel == 0 && presetn) begin
+        #1000;
+        cyc++;
+        if (trace != 0)
+            $display("TRACE %0d %0d %0d %0d %0.3f", cyc, u_top.u_seq.state, coarse_t, fine_t,
+                     real'(u_top.u_core.e) / 8.0);
+    end
+    logic lk_q = 1'b0;
+    always @(posedge ckr) if (sel == 0) begin
+        #2000;
+        if (u_top.u_core.locked && !lk_q) t_lock_rise = now_s();
+        lk_q = u_top.u_core.locked;
+        if (lk_q && now_s() - t_lock_rise >= 1.0e-6) lock_held = 1;
+        if (!lk_q) lock_held = 0;
+    end
+
+    // hooks
+    logic [4:0] forced_band;
+    always @(negedge ckr) if (sel == 0 && has_force && !forced && u_top.u_bs.done) begin
+        real tgt, best;
+        int  b;
+        tgt = real'(n_ratio) * f_ref + force_off_hz;
+        b = 0;
+        best = 1.0e30;
+        for (int c = 0; c < 32; c++)
+            if (rabs(f_at(c, 32.0) + df - tgt) < best) begin
+                best = rabs(f_at(c, 32.0) + df - tgt);
+                b = c;
+            end
+        forced_band = 5'(b);
+        force u_top.u_bs.coarse = forced_band;
+        forced = 1;
+        $display("MODEL forced_band = %0d", b);
+        $display("MODEL forced_band_f32_hz = %0.6e", f_at(b, 32.0) + df);
+    end
+    always @(posedge u_top.u_bs.busy) if (forced) begin
+        release u_top.u_bs.coarse;
+        forced = 0;
+    end
+    logic [3:0] st_q = 4'd0;
+    always @(posedge ckr) if (sel == 0) begin
+        #3000;
+        if (has_resid && st_q == 4'd3 && u_top.u_seq.state != 4'd3) begin
+            // FINE has ended: its code is fine_search's result
+            df = real'(n_ratio) * f_ref + residual_lsb * lsb_at(int'(coarse_t), real'(u_top.u_fs.fine_code))
+                 - f_at(int'(coarse_t), real'(u_top.u_fs.fine_code));
+            $display("MODEL residual_code = %0d", u_top.u_fs.fine_code);
+            $display("MODEL residual_df_hz = %0.6e", df);
+        end
+        st_q = u_top.u_seq.state;
+    end
+
+    // ---- mode loop ---------------------------------------------------------------------------------
+    task automatic run_loop();
+        int cc, up, kp, ki, nt;
+        real ppm, ph_ps, u, t_track, x, t_near, ph0;
+        longint m;
+        int k0;
+        if (!$value$plusargs("coarse=%d", cc)) $fatal(1, "model_tb: loop mode needs +coarse=");
+        if (!$value$plusargs("u_preset=%d", up)) $fatal(1, "model_tb: loop mode needs +u_preset=");
+        if (!$value$plusargs("ppm=%f", ppm)) $fatal(1, "model_tb: loop mode needs +ppm=");
+        if (!$value$plusargs("phase_ps=%f", ph_ps)) $fatal(1, "model_tb: loop mode needs +phase_ps=");
+        if (!$value$plusargs("kp=%d", kp)) $fatal(1, "model_tb: loop mode needs +kp=");
+        if (!$value$plusargs("ki=%d", ki)) $fatal(1, "model_tb: loop mode needs +ki=");
+        if (!$value$plusargs("ntap=%d", nt)) $fatal(1, "model_tb: loop mode needs +ntap=");
+        if (!$value$plusargs("preset_edges=%d", pre_edges)) pre_edges = 3;
+        if (pre_edges < 1) $fatal(1, "model_tb: preset_edges %0d", pre_edges);
+        sel = 1;
+        l_cc = 5'(cc);
+        l_ns = 3'(n_ratio - 10);
+        l_kp = 12'(kp);
+        l_ki = 16'(ki);
+        l_ntap = 8'(nt);
+        l_upre = 14'(up);
+        u = real'(up) / 256.0;
+        // the DCO's frequency at the preset, fine interpolated linearly between the codes around it
+        df = real'(n_ratio) * f_ref * (1.0 + ppm * 1.0e-6)
+             - (f_at(cc, $floor(u)) + (u - $floor(u)) * (f_at(cc, $floor(u) + 1.0) - f_at(cc, $floor(u))));
+        $display("MODEL loop_df_hz = %0.6e", df);
+        ref_go = 1;
+        // place the first tracking edge: after ckr edge 5 (reference edge 4's fall) the code holds until
+        // ckr edge 6; the tap-0 edge nearest the natural time of reference edge 5 is found from the phase
+        t_track = T0 + real'(START_EDGE + 1) * t_ref;
+        wait (t_r.size() == START_EDGE + 1);
+        #((duty * t_ref + 0.1e-9) * 1.0e15);
+        if (!ph_run) $fatal(1, "model_tb: the DCO has not started by reference edge %0d", START_EDGE);
+        x = ph_p + ph_f * (t_track - ph_ta);
+        m = longint'($floor(x + 0.5));
+        t_near = ph_ta + (real'(m) - ph_p) / ph_f;
+        ref_shift = t_near + ph_ps * 1.0e-12 - t_track;
+        $display("MODEL start_offset_ps = %0.4f", (t_near - t_track) * 1.0e12);
+        $display("MODEL f_start_hz = %0.6e", ph_f);
+        k0 = START_EDGE + 1;
+        // the decisions for reference edge k are the registers after ckr edge k + 1
+        for (int i = 0; i < cycles; i++) begin
+            int k;
+            k = k0 + i;
+            wait (t_r.size() == k + 1);
+            @(posedge ckr);                      // ckr edge k + 1
+            #1000;
+            // the p0 edge nearest reference edge k is at most half a DCO period after it: recorded by now
+            ph0 = (t_r[k] - nearest_p0(t_r[k])) * 1.0e12;
+            $display("PHASE %0d %0.4f %0.4f %0d %0d %0d %0d %0d", i + 1, ph0, real'(l_e) / 8.0, fine_l,
+                     l_locked, l_rk, l_rt, l_lol);
+        end
+    endtask
+
+    // ---- mode blocks ---------------------------------------------------------------------------------
+    real t_start, t_first, t_fb;
+    bit  seen_first, seen_fb;
+    always @(p) if (sel == 2 && t_start > 0.0 && !seen_first && now_s() > t_start) begin
+        t_first = now_s();
+        seen_first = 1;
+    end
+    always @(posedge fb) if (sel == 2 && !seen_fb && t_start > 0.0) begin
+        t_fb = now_s();
+        seen_fb = 1;
+    end
+
+    int cnt, c_rise [$], c_fall [$];
+    task automatic run_blocks();
+        int cc, ff, k_st;
+        real ta, tb, tk [8];
+        if (!$value$plusargs("coarse=%d", cc)) $fatal(1, "model_tb: blocks mode needs +coarse=");
+        if (!$value$plusargs("fine=%d", ff)) $fatal(1, "model_tb: blocks mode needs +fine=");
+        sel = 2;
+        coarse_h = 5'(cc);
+        fine_h = 6'(ff);
+        nsel_h = 3'(n_ratio - 10);
+        en_h = 1'b0; sync_h = 1'b1; os_h = 1'b1;
+        t_start = 0.0;
+        ref_go = 1;
+        // the search step: s0 (en 0, sync 1) is the state from time 0; s1 at the ckr edge after reference
+        // edge 2: en = 1, sync = 0
+        wait (t_r.size() == 3);
+        @(posedge ckr);
+        en_h = 1'b1; sync_h = 1'b0;
+        @(posedge enr);
+        t_start = now_s();
+        k_st = t_r.size() - 1;
+        $display("MODEL t_start_ps = %0.4f", t_start * 1.0e12);
+        // 40 detector readings, each after the reading's own reference edge (sec and tdc are held)
+        for (int i = 0; i < 40; i++) begin
+            @(negedge ref_c);
+            $display("REF %0d %0.4f %b %0d", i, t_r[t_r.size() - 1] * 1.0e12, sec, $countones(tdc));
+        end
+        if (seen_first) $display("MODEL lat_ps = %0.4f", (t_first - t_start) * 1.0e12);
+        if (seen_fb) $display("MODEL os_fb_ps = %0.4f", (t_fb - t_start) * 1.0e12);
+        // frequency over 20 reference cycles
+        ta = t_r[t_r.size() - 21];
+        tb = t_r[t_r.size() - 1];
+        $display("MODEL f_hz = %0.6e", f_mean(ta, tb));
+        $display("MODEL f_code_hz = %0.6e", ph_f);
+        // tap spacing: each tap's first rise after a p0 rise
+        @(posedge p[0]);
+        tk[0] = now_s();
+        for (int k = 1; k < 8; k++) begin
+            @(posedge p[k]);
+            tk[k] = now_s();
+        end
+        for (int k = 1; k < 8; k++) $display("MODEL tap_ps_%0d = %0.4f", k, (tk[k] - tk[0]) * 1.0e12);
+        // the divider's normal mode: os = 0 (the count runs on from the release)
+        @(posedge ckr);
+        os_h = 1'b0;
+        cnt = 0;
+        fork
+            begin
+                forever @(posedge p[0]) cnt++;
+            end
+            begin
+                forever @(posedge fb) c_rise.push_back(cnt);
+            end
+            begin
+                forever @(negedge fb) c_fall.push_back(cnt);
+            end
+        join_none
+        repeat (12) @(posedge ref_c);
+        if (c_rise.size() < 3 || c_fall.size() < 3) $fatal(1, "model_tb: fb does not toggle in the normal mode");
+        $display("MODEL div_ratio = %0d", c_rise[2] - c_rise[1]);
+        $display("MODEL div_ratio2 = %0d", c_rise[c_rise.size() - 1] - c_rise[c_rise.size() - 2]);
+        begin
+            int h;
+            h = -1;
+            foreach (c_fall[i]) if (h < 0 && c_fall[i] > c_rise[1]) h = c_fall[i] - c_rise[1];
+            $display("MODEL div_high = %0d", h);
+        end
+        // the stop state: en low, retimed at the next reference edge
+        @(posedge ckr);
+        en_h = 1'b0;
+        repeat (2) @(posedge ref_c);
+        #(0.5e6);
+        $display("MODEL stop_taps = %0d", p);
+        $display("MODEL stop_run = %0d", ph_run);
+    endtask
+
+    // ---- main ----------------------------------------------------------------------------------------
+    initial begin
+        sel = 0;
+        cyc = 0;
+        lock_held = 0;
+        t_lock_rise = 0.0;
+        forced = 0;
+        seen_first = 0;
+        seen_fb = 0;
+        t_start = 0.0;
+        coarse_h = '0; fine_h = '0; nsel_h = '0; en_h = 1'b0; sync_h = 1'b1; os_h = 1'b1;
+        coarse_l = '0; nsel_l = '0; l_cc = '0; l_ns = '0; l_kp = '0; l_ki = '0; l_ntap = 8'd64; l_upre = '0;
+        if (!$value$plusargs("params=%s", pfile)) $fatal(1, "model_tb: no +params=FILE");
+        if (!$value$plusargs("mode=%s", mode)) $fatal(1, "model_tb: no +mode=reset|loop|blocks");
+        if (!$value$plusargs("n=%d", n_ratio)) n_ratio = 12;
+        if (n_ratio < 10 || n_ratio > 14) $fatal(1, "model_tb: N = %0d outside 10..14", n_ratio);
+        if (!$value$plusargs("duty=%f", duty)) duty = 0.5;
+        if (duty <= 0.05 || duty >= 0.95) $fatal(1, "model_tb: duty %f", duty);
+        if (!$value$plusargs("trace=%d", trace)) trace = 0;
+        has_force = $value$plusargs("force_band_off_hz=%f", force_off_hz);
+        has_resid = $value$plusargs("residual_lsb=%f", residual_lsb);
+        has_sweep = $value$plusargs("df_sweep=%f", df_sweep);
+        if (!$value$plusargs("dj_window=%d", dj_window)) dj_window = 0;
+        read_params();
+        df = dco_df0;
+        if (has_sweep) begin
+            // the band whose fine-32 frequency is nearest N*f_ref, the LSB at the code of N*f_ref in it
+            int b;
+            real tgt, best, xc;
+            tgt = real'(n_ratio) * f_ref;
+            b = 0; best = 1.0e30;
+            for (int c = 0; c < 32; c++) if (rabs(f_at(c, 32.0) - tgt) < best) begin
+                best = rabs(f_at(c, 32.0) - tgt);
+                b = c;
+            end
+            xc = 0.0;
+            for (int x = 0; x < 63; x++) if (f_at(b, real'(x)) >= tgt) xc = real'(x);
+            df = dco_df0 + df_sweep * lsb_at(b, xc);
+            $display("MODEL sweep_df_hz = %0.6e", df);
+        end
+        if (mode == "reset") begin
+            if (!$value$plusargs("cycles=%d", cycles)) cycles = 1000;
+            ref_go = 1;
+            run_reset();
+        end else if (mode == "loop") begin
+            if (!$value$plusargs("cycles=%d", cycles)) cycles = 64;
+            presetn = 1'b0;
+            run_loop();
+        end else if (mode == "blocks") begin
+            presetn = 1'b0;
+            run_blocks();
+        end else begin
+            $fatal(1, "model_tb: unknown mode %s", mode);
+        end
+        $display("MODEL done = 1");
+        $finish;
+    end
+endmodule

@@ -1,0 +1,151 @@
+"""The model rows of the blocks bench (and of wire2): the real-number block models (model/*.sv), fitted at this
+corner from the blocks bench's own measurements, run with the real logic (rtl/pipra_top.sv) through
+benches/model_run.py, from reset at N = 10..14, and the review's cases that the model carries.
+
+Printed (`name = number`; architecture.md, How each row is measured, `blocks`):
+  lock_us            reset release to a lock flag that then stays high 1 us, worst ratio (a ratio that does not
+                     lock within the run counts as the run's whole length, and lock_missing says how many)
+  bw_min_mhz         closed-loop -3 dB bandwidth of model/coeffs.py's discrete loop (the RTL's latency) with
+  bw_max_mhz         the Kp, Ki that the logic calibrated (read through APB) against the fitted G at the code the
+  pm_min_deg         loop locked at, worst over the ratios; and its phase margin
+  dr2_margin_min_pct DR-2: the wanted fine code's margin inside the locked band's fine range, least over N = 10, 14
+  dr3_wrong_locks    DR-3: cases with the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 that
+                     end LOCKED at a frequency other than N*f_ref, or in no defined state
+  dr4_ntap_err_pct   DR-4: |NTAP - T/(8*step)| over T/(8*step), worst of N = 10 and 14 (fitted step: the mean bin)
+  dr4_g_err_pct      DR-4: |G (calibrated) - G (fitted)| over G (fitted), worst of N = 10 and 14
+  p5_g_err_pct       P-5: the same for G with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12, worst
+  dr7_dj_max_ps      DR-7 (slow corner only): the wanted frequency swept across one fine LSB in 5 % steps at
+                     N = 12, noiseless, the worst peak-to-peak TIE of tap 0 in lock
+G here is the loop's gain in TDC steps a reference cycle a fine LSB, G = KDCO/(f_ref*f_out*step), with KDCO the
+fitted table's slope at the locked code (model_run.f_at: interpolated in period between the measured codes,
+as model/dco.sv does) and step the TDC's mean bin. Every figure is from the model run at this corner; nothing is read from
+another bench's run.
+"""
+import math
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+import model_run  # noqa: E402
+from model import coeffs  # noqa: E402
+
+F_REF = model_run.F_REF
+RATIOS = range(10, 15)
+FORCE_OFF_HZ = (100e6, 130e6, 150e6)
+RESIDUALS = (0.0, 0.1, 0.5)
+DR7_STEPS = 21            # 0, 5, ..., 100 % of one fine LSB
+RESET_CYCLES = 1000       # reference cycles a run from reset (4 us): lock within 2 us and held 1 us fits
+DJ_WINDOW = 40            # reference cycles of the DR-7 TIE window (as the transistor loop's)
+
+
+def fitted_g(params, step_s, cc, x, n):
+    """G at band cc, fine code x (the local slope over +-1 LSB), ratio n."""
+    lo, hi = max(0.0, x - 1), min(63.0, x + 1)
+    kdco = (model_run.f_at(params, cc, lo) - model_run.f_at(params, cc, hi)) / (hi - lo)
+    return kdco / (F_REF * n * F_REF * step_s), kdco
+
+
+def rows(c, blocks, out):
+    """Runs the model at corner c (spice.Corner) from the blocks bench's dict `blocks`; prints the rows; adds
+    its results to `out`. Raises model_run.ModelError when a run fails."""
+    t0 = time.time()
+    params = model_run.fit_params(blocks, c.name)
+    model_run.write_params(c.dir / "model_params.txt", params)          # written beside the figures
+    step_s = blocks["tdc"]["step_ps"] * 1e-12
+    print(f"model_dco_latency_ps = {params['dco_latency'] * 1e12:.2f}")
+    print(f"model_div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    binary = model_run.build(c.dir / "model")
+    nom = coeffs.design_g(coeffs.G_NOM)
+    kp0, ki0 = nom.kp_code, nom.ki_code
+    print(f"model_kp0 = {kp0}")
+    print(f"model_ki0 = {ki0}")
+    res = {}
+    locks, bws, pms, missing = [], [], [], 0
+    for n in RATIOS:
+        r = model_run.run_reset(binary, params, n, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES)
+        g_fit, kdco = fitted_g(params, step_s, r["coarse"], r["u"], n)
+        ok = r["lock_us"] >= 0 and r["locked"] == 1 and abs(r["f_mean_hz"] / (n * F_REF) - 1) < 1e-4
+        if ok:
+            locks.append(r["lock_us"])
+            bw, pm = coeffs.figures(r["kp"] / 256, r["ki"] / 65536, g_fit)
+            bws.append(bw)
+            pms.append(pm)
+        else:
+            missing += 1
+            locks.append(RESET_CYCLES / F_REF * 1e6)
+            bw = pm = float("nan")
+        print(f"model N = {n}: lock {r['lock_us']:.3f} us, state {r['state']} error {r['error']}, band {r['coarse']} "
+              f"fine {r['fine']} u {r['u']:.3f}, f {r['f_mean_hz'] / 1e9:.6f} GHz, G {r['g']:.4f} (fitted {g_fit:.4f}), "
+              f"NTAP {r['ntap']:.3f}, Kp {r['kp']} Ki {r['ki']}, bw {bw / 1e6:.3f} MHz, pm {pm:.2f} deg",
+              file=sys.stderr)
+        res[n] = dict({k: v for k, v in r.items() if k not in ("stdout", "trace")}, g_fit=g_fit, kdco=kdco,
+                      bw_hz=bw, pm_deg=pm, ok=ok)
+    print(f"lock_us = {max(locks):.4f}")
+    print(f"lock_missing = {missing}")
+    if bws:
+        print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
+        print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
+        print(f"pm_min_deg = {min(pms):.3f}")
+    else:
+        print("model: no ratio locked, so no bandwidth or margin", file=sys.stderr)
+
+    # DR-2 and DR-4 at N = 10 and 14: the locked band's margin around the wanted code, NTAP and G
+    m2, nt_err, g_err = [], [], []
+    for n in (10, 14):
+        r = res[n]
+        if not r["ok"]:
+            continue
+        x = model_run.code_of(params, r["coarse"], n * F_REF)
+        m2.append(min(x, 63 - x) / 63 * 100 if x is not None else -100.0)
+        ntap_true = 1 / (n * F_REF) / 8 / step_s
+        nt_err.append(abs(r["ntap"] / ntap_true - 1) * 100)
+        g_err.append(abs(r["g"] / r["g_fit"] - 1) * 100)
+    if m2:
+        print(f"dr2_margin_min_pct = {min(m2):.2f}")
+        print(f"dr4_ntap_err_pct = {max(nt_err):.3f}")
+        print(f"dr4_g_err_pct = {max(g_err):.3f}")
+
+    # DR-3: the band forced off by 100, 130, 150 MHz (both signs) at N = 10 and 14
+    wrong, cases = 0, []
+    for n in (10, 14):
+        for off in FORCE_OFF_HZ:
+            for sign in (1, -1):
+                r = model_run.run_reset(binary, params, n, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES,
+                                        force_band_off_hz=sign * off)
+                at_n = abs(r["f_mean_hz"] / (n * F_REF) - 1) < 1e-4
+                # defined ends: LOCKED at N*f_ref, or ERROR with its code (state 7); anything else is wrong
+                good = (r["state"] == 6 and r["locked"] == 1 and at_n) or (r["state"] == 7 and r["error"] != 0)
+                wrong += 0 if good else 1
+                cases.append((n, sign * off, r["state"], r["error"], r["locked"], r["f_mean_hz"]))
+                print(f"model DR-3 N = {n}, band forced {sign * off / 1e6:+.0f} MHz: state {r['state']} error "
+                      f"{r['error']} locked {r['locked']} f {r['f_mean_hz'] / 1e9:.6f} GHz", file=sys.stderr)
+    print(f"dr3_wrong_locks = {wrong}")
+    print(f"dr3_cases = {len(cases)}")
+
+    # P-5: FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12: NTAP and G from CAL's ramps
+    p5 = []
+    for rs in RESIDUALS:
+        r = model_run.run_reset(binary, params, 12, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES, residual_lsb=rs)
+        if r["state"] in (5, 6):
+            g_fit, _ = fitted_g(params, step_s, r["coarse"], r["u"], 12)
+            p5.append(abs(r["g"] / g_fit - 1) * 100)
+        else:
+            p5.append(float("inf"))
+        print(f"model P-5 residual {rs} LSB: state {r['state']} error {r['error']} G {r['g']:.4f} NTAP {r['ntap']:.3f}",
+              file=sys.stderr)
+    print(f"p5_g_err_pct = {max(p5):.3f}")
+
+    # DR-7 at the slow corner: the wanted frequency across one fine LSB in 5 % steps, worst DJ in lock
+    if c.name == "ss":
+        djs = []
+        for i in range(DR7_STEPS):
+            r = model_run.run_reset(binary, params, 12, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES,
+                                    df_sweep=i / (DR7_STEPS - 1), dj_window=DJ_WINDOW)
+            djs.append(r.get("dj_pp_ps", float("inf")) if r["locked"] == 1 else float("inf"))
+        print(f"dr7_dj_max_ps = {max(djs):.3f}")
+        print(f"model DR-7: DJ over the sweep {', '.join(f'{x:.2f}' for x in djs)} ps", file=sys.stderr)
+    print(f"model_min = {(time.time() - t0) / 60:.2f}")
+    out["model"] = dict(params={k: v for k, v in params.items() if k != "dco_band"}, ratios=res, dr3=cases, p5=p5)

@@ -1,0 +1,338 @@
+"""The model runner: builds the model harness (benches/model/model_tb.sv: the real logic against the
+real-number analog top of model/*.sv) with Verilator, writes its parameter file and runs it.
+
+  build(d)                           -> the harness binary, built under d (Verilator --binary --timing, -j 2)
+  write_params(path, p)              the parameter file (text, `name value...` a line, SI units)
+  fit_params(blocks, corner)         the parameter dict from the blocks bench's measurement dict
+                                     (blocks.json: dco, latency, tdc, div)
+  run_reset(binary, params, n, ...)  reset to lock through APB at ratio n: lock_us, the registers, hooks
+  run_loop(binary, params, state)    the transistor loop bench's run from its state at the T/16 step
+                                     (loop_step.json's "state"): the pin phase cycle by cycle
+  run_blocks(binary, params, ...)    the models alone (the logic disconnected): the unit tests' run
+
+A run that does not finish, or prints no `MODEL done = 1` line, raises ModelError. Python 3 and numpy only.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+MODEL_SV = [ROOT / "model" / f for f in ("dco.sv", "phsel_tdc.sv", "div.sv", "analog_top.sv")]
+HARNESS = ROOT / "benches" / "model" / "model_tb.sv"
+FINE_CODES = (0, 16, 32, 48, 63)   # the codes the blocks bench measures each band at (benches/blocks.py FINE)
+F_REF = 250e6                      # the reference (specification)
+N_CENTRE = 12                      # the ratio of the product's 3.0 GHz: the restart latency nearest it is used
+DET_DELTA_STEPS = 3                # the samplers' decision after the reference: the design's 3 TDC steps
+START_EDGE = 4                     # benches/cosim/loop_top.v: the DCO starts at reference edge 4
+RUN_TIMEOUT_S = 900                # a harness run that has not ended by then is a hang (the runs are bounded by
+                                   # reference cycles; the longest, 1000 cycles, takes seconds)
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+def build(d, rtl=None):
+    """Build the harness under d; rtl: the logic's sources (default rtl/*.sv). Returns the binary's path."""
+    d = Path(d)
+    d.mkdir(parents=True, exist_ok=True)
+    if rtl is None:
+        rtl = sorted((ROOT / "rtl").glob("*.sv"))
+        if not any(p.name == "pipra_top.sv" for p in rtl):
+            raise ModelError("rtl/pipra_top.sv is missing: the harness runs the whole logic")
+    cmd = ["verilator", "--binary", "--timing", "-j", "2", "--timescale", "1ps/1fs", "--top-module", "model_tb",
+           "-Wno-fatal", "--Mdir", str(d / "obj"), "-o", "model_tb",
+           *map(str, MODEL_SV), *map(str, rtl), str(HARNESS)]
+    env = dict(os.environ, MAKEFLAGS="-j2")
+    p = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    (d / "build.log").write_text(p.stdout + p.stderr)
+    binary = d / "obj" / "model_tb"
+    if p.returncode != 0 or not binary.exists():
+        raise ModelError(f"harness build failed (see {d / 'build.log'}):\n{p.stderr[-3000:]}")
+    return binary
+
+
+def write_params(path, p, all_bands=True):
+    """p: f_ref (Hz), dco_band {band: [f at fine 0, 16, 32, 48, 63] Hz} (32 bands; with all_bands=False the
+    bands a run uses, as the loop bench's one band: model/dco.sv stops a run that uses a band not given),
+    dco_latency (s), tdc_edge [16 intervals, s], det_delta (s), div_delay (s), dco_df (Hz)."""
+    bands = {int(k): v for k, v in p["dco_band"].items()}
+    if all_bands and sorted(bands) != list(range(32)):
+        raise ModelError(f"dco_band: bands {sorted(bands)}, not 0..31")
+    if not bands or not set(bands) <= set(range(32)):
+        raise ModelError(f"dco_band: bands {sorted(bands)}")
+    edges = list(p["tdc_edge"])
+    if len(edges) != 16:
+        raise ModelError(f"tdc_edge: {len(edges)} values, not 16")
+    lines = ["# model parameters (SI units), written by benches/model_run.py's write_params: do not edit",
+             f"f_ref {p['f_ref']:.10g}"]
+    for cc in sorted(bands):
+        f = bands[cc]
+        if len(f) != len(FINE_CODES) or min(f) <= 0:
+            raise ModelError(f"dco_band {cc}: {f}")
+        lines.append(f"dco_band {cc} " + " ".join(f"{x:.10g}" for x in f))
+    lines.append(f"dco_latency {p['dco_latency']:.6g}")
+    for i, s in enumerate(edges, 1):
+        lines.append(f"tdc_edge {i} {s:.6g}")
+    lines.append(f"det_delta {p['det_delta']:.6g}")
+    lines.append(f"div_delay {p['div_delay']:.6g}")
+    lines.append(f"dco_df {p.get('dco_df', 0.0):.6g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def div_delay_design(corner):
+    """fb's delay after the r0 edge that makes it, the design figure of analog/div.sp's header (the blocks
+    bench's divider runs count edges only): `fb A, B, C ps after that clock edge at ff, tt, ss`."""
+    text = (ROOT / "analog" / "div.sp").read_text()
+    m = re.search(r"fb\s+([\d.]+),\s*([\d.]+),\s*([\d.]+)\s*ps\s+after that clock edge at\s+(\w+),\s*(\w+),\s*(\w+)",
+                  text.replace("\n*", " "))
+    if not m:
+        raise ModelError("analog/div.sp's header gives no fb delay figure")
+    figs = dict(zip(m.group(4, 5, 6), map(float, m.group(1, 2, 3))))
+    if corner not in figs:
+        raise ModelError(f"analog/div.sp's header has no fb delay at corner {corner}")
+    return figs[corner] * 1e-12
+
+
+def fit_params(blocks, corner):
+    """The parameter dict from the blocks bench's dict (blocks.json) at this corner:
+      dco_band     the measured table (GHz to Hz)
+      dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
+                   bench measures three codes; the model takes one value)
+      tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones
+      det_delta    DET_DELTA_STEPS measured TDC steps: the design's figure, not measured by the blocks bench
+      div_delay    the design figure of analog/div.sp's header at this corner (the bench counts edges only)."""
+    dco = {int(k): [x * 1e9 for x in v] for k, v in blocks["dco"].items()}
+    lat = blocks["latency"]
+    if not lat:
+        raise ModelError("blocks: no restart latency")
+
+    def f_of(x):
+        return dco[x["cc"]][FINE_CODES.index(x["ff"])] if x["ff"] in FINE_CODES else float("nan")
+    near = min(lat, key=lambda x: abs(f_of(x) - N_CENTRE * F_REF))
+    tdc = blocks["tdc"]
+    edges = [x * 1e-12 for x in tdc["edges_ps"]]
+    if len(edges) != 16 or any(b < a for a, b in zip(edges, edges[1:])):
+        raise ModelError(f"blocks: TDC edges {tdc['edges_ps']}")
+    return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
+                det_delta=DET_DELTA_STEPS * tdc["step_ps"] * 1e-12, div_delay=div_delay_design(corner),
+                dco_df=0.0, latency_code=(near["cc"], near["ff"]))
+
+
+def _num(s):
+    try:
+        return int(s)
+    except ValueError:
+        return float(s)
+
+
+def _run(binary, params, args, tag):
+    """params: the parameter dict (written to a file of its own for the run) or an existing file's path."""
+    binary = Path(binary)
+    own = isinstance(params, dict)
+    if own:
+        fd, pf = tempfile.mkstemp(prefix=f"params_{tag}_", suffix=".txt", dir=binary.parent)
+        os.close(fd)
+    else:
+        pf = str(params)
+        if not Path(pf).is_file():
+            raise ModelError(f"no parameter file {pf}")
+    try:
+        if own:
+            write_params(pf, params, all_bands=not params.get("partial_bands"))
+        cmd = [str(binary), f"+params={pf}", *args]
+        try:
+            p = subprocess.run(cmd, capture_output=True, text=True, timeout=RUN_TIMEOUT_S, cwd=binary.parent)
+        except subprocess.TimeoutExpired:
+            raise ModelError(f"harness run did not finish in {RUN_TIMEOUT_S} s: {' '.join(cmd)}")
+    finally:
+        if own:
+            os.unlink(pf)
+    out = p.stdout
+    if p.returncode != 0 or "MODEL done = 1" not in out:
+        raise ModelError(f"harness run failed (rc {p.returncode}): {' '.join(cmd)}\n{(out + p.stderr)[-3000:]}")
+    res = {}
+    for m in re.finditer(r"^MODEL (\w+) = (\S+)$", out, re.M):
+        res[m.group(1)] = _num(m.group(2))
+    res["stdout"] = out
+    return res
+
+
+HOOKS = ("kp0", "ki0", "auto_relock", "cycles", "duty", "trace", "force_band_off_hz", "residual_lsb", "df_sweep",
+         "dj_window")
+
+
+def run_reset(binary, params, n, **hooks):
+    """Reset to lock at ratio n. hooks: kp0, ki0 (codes, required: model/coeffs.py's at G_NOM), auto_relock,
+    cycles (reference-cycle limit, default 1000), duty, trace (adds res['trace']: (cycle, state, coarse, fine,
+    e) a ckr edge), force_band_off_hz, residual_lsb, df_sweep, dj_window (see benches/model/model_tb.sv)."""
+    bad = set(hooks) - set(HOOKS)
+    if bad:
+        raise ModelError(f"run_reset: unknown hooks {sorted(bad)}")
+    if "kp0" not in hooks or "ki0" not in hooks:
+        raise ModelError("run_reset: kp0 and ki0 (codes) are required")
+    args = ["+mode=reset", f"+n={n}"] + [f"+{k}={v}" for k, v in hooks.items()]
+    res = _run(binary, params, args, "reset")
+    if hooks.get("trace"):
+        res["trace"] = [(int(a), int(b), int(c), int(d), float(e)) for a, b, c, d, e in
+                        re.findall(r"^TRACE (\d+) (\d+) (\d+) (\d+) (-?[\d.]+)$", res["stdout"], re.M)]
+    return res
+
+
+def reading_of_phase(params, phase_s, ntap, n):
+    """The model detector's e (TDC steps) for tap 0 rising phase_s before the reference edge, the ring at
+    n * f_ref (model/phsel_tdc.sv's equations and rtl/pd_decode.sv's decode)."""
+    T = 1 / (n * params["f_ref"])
+    x = 8 * (phase_s + params["det_delta"]) / T
+    nl = math.ceil(x - 1e-9) - 1
+    k = nl % 8
+    dt = (nl + 1) * T / 8 - (phase_s + params["det_delta"])
+    tp = sum(1 for s in params["tdc_edge"] if s <= dt)
+    e = (k + 1) * ntap - tp - 3.5
+    if e >= 4 * ntap:
+        e -= 8 * ntap
+    elif e < -4 * ntap:
+        e += 8 * ntap
+    return e
+
+
+def loop_phase(params, state, n):
+    """The pin phase (s) of the first tracking reference edge: the transistor run's own first phase reading
+    (P-2), i.e. the centre of the interval of phases at which the model's detector gives that reading, the
+    interval nearest the run's T/16 step; without a matching interval, the step itself."""
+    T = 1 / (n * params["f_ref"])
+    step = state["step_frac_of_period"] * T
+    e0 = state["first_phase_reading_steps"]
+    ntap = round(state["ntap"] * 8) / 8
+    grid = np.arange(-T / 2, T / 2, 0.01e-12)
+    hit = np.array([abs(reading_of_phase(params, x, ntap, n) - e0) < 1e-6 for x in grid])
+    if not hit.any():
+        return step, False
+    runs, i = [], 0
+    while i < len(grid):
+        if hit[i]:
+            j = i
+            while j + 1 < len(grid) and hit[j + 1]:
+                j += 1
+            runs.append((grid[i], grid[j]))
+            i = j + 1
+        else:
+            i += 1
+    a, b = min(runs, key=lambda r: abs((r[0] + r[1]) / 2 - step))
+    return (a + b) / 2, True
+
+
+def f_at(params, cc, x):
+    """The fitted DCO frequency (Hz) at band cc, fine code x (real): linear in period between the measured
+    codes, as model/dco.sv has it."""
+    f = params["dco_band"][cc]
+    s = 0
+    while s < len(FINE_CODES) - 2 and x > FINE_CODES[s + 1]:
+        s += 1
+    p0, p1 = 1 / f[s], 1 / f[s + 1]
+    return 1 / (p0 + (p1 - p0) * (x - FINE_CODES[s]) / (FINE_CODES[s + 1] - FINE_CODES[s]))
+
+
+def code_of(params, cc, tgt):
+    """The fine code (real) of the frequency tgt (Hz) in band cc by the same interpolation, None outside the
+    band's range."""
+    f = params["dco_band"][cc]
+    per = [1 / x for x in f]
+    for s in range(len(FINE_CODES) - 1):
+        if f[s + 1] <= tgt <= f[s]:
+            return FINE_CODES[s] + (1 / tgt - per[s]) / (per[s + 1] - per[s]) * (FINE_CODES[s + 1] - FINE_CODES[s])
+    return None
+
+
+def model_band(params, u, n):
+    """The model's band holding n * f_ref nearest the fine code u (the transistor run's band is not in its
+    state): the band whose code of n * f_ref (interpolated in period, as model/dco.sv) is nearest u."""
+    tgt = n * params["f_ref"]
+    best = None
+    for cc in params["dco_band"]:
+        x = code_of(params, cc, tgt)
+        if x is not None and (best is None or abs(x - u) < abs(best[1] - u)):
+            best = (int(cc), x)
+    if best is None:
+        raise ModelError(f"no model band holds {tgt:.6g} Hz")
+    return best[0]
+
+
+def run_loop(binary, params, state, cycles=64, n=12, phase_ps=None, coarse=None, preset_edges=3):
+    """The model from the transistor loop bench's state at the T/16 step (loop_step.json's "state"): the
+    integrator preset, the DCO's frequency offset at it, kp, ki, ntap and the first phase reading (the pin
+    phase of the first tracking edge chosen by loop_phase unless phase_ps is given; preset_edges: the ckr
+    edges from edge 4 on with the integrator preset, 3 as benches/cosim/loop_top.v has it). Returns pin_phase_ps
+    (t_ref - t_p0 at each tracking edge), e_steps, fine, locked and the start it used."""
+    u = state["integrator_code_lsb"]
+    if coarse is None:
+        coarse = state.get("coarse", model_band(params, u, n))
+    matched = None
+    if phase_ps is None:
+        ph, matched = loop_phase(params, state, n)
+        phase_ps = ph * 1e12
+    args = ["+mode=loop", f"+n={n}", f"+cycles={cycles}", f"+coarse={coarse}", f"+u_preset={round(u * 256)}",
+            f"+ppm={state['freq_offset_ppm']:.6f}", f"+phase_ps={phase_ps:.4f}", f"+kp={round(state['kp'] * 256)}",
+            f"+ki={round(state['ki'] * 65536)}", f"+ntap={round(state['ntap'] * 8)}",
+            f"+preset_edges={preset_edges}"]
+    res = _run(binary, params, args, "loop")
+    rows = re.findall(r"^PHASE (\d+) (-?[\d.]+) (-?[\d.]+) (\d+) (\d) (\d) (\d+) (\d)$", res["stdout"], re.M)
+    if len(rows) != cycles:
+        raise ModelError(f"loop run: {len(rows)} PHASE lines, not {cycles}")
+    res.update(pin_phase_ps=[float(r[1]) for r in rows], e_steps=[float(r[2]) for r in rows],
+               fine=[int(r[3]) for r in rows], locked=[int(r[4]) for r in rows], coarse=coarse,
+               phase_ps=phase_ps, reading_matched=matched,
+               e0_model=float(rows[0][2]), e0_transistor=state["first_phase_reading_steps"])
+    return res
+
+
+def run_blocks(binary, params, coarse, fine, n=12):
+    """The models alone (the logic disconnected): restart, one-shot, detector readings, frequency, tap spacing,
+    the divider's normal mode, the stop state (benches/model/model_tb.sv, mode blocks)."""
+    res = _run(binary, params, ["+mode=blocks", f"+n={n}", f"+coarse={coarse}", f"+fine={fine}"], "blocks")
+    res["ref"] = [(int(i), float(t) * 1e-12, s, int(c)) for i, t, s, c in
+                  re.findall(r"^REF (\d+) ([\d.]+) ([01]{8}) (\d+)$", res["stdout"], re.M)]
+    return res
+
+
+def main():
+    import argparse
+    import json
+    ap = argparse.ArgumentParser(description="run the model harness from a blocks.json (reset to lock)")
+    ap.add_argument("blocks")
+    ap.add_argument("--corner", required=True)
+    ap.add_argument("--dir", required=True)
+    ap.add_argument("--n", type=int, default=12)
+    ap.add_argument("--kp0", type=int, required=True)
+    ap.add_argument("--ki0", type=int, required=True)
+    ap.add_argument("--loop-step", help="loop_step.json: run the loop mode from its state instead")
+    ap.add_argument("--hook", action="append", default=[], help="name=value, run_reset's hooks")
+    a = ap.parse_args()
+    p = fit_params(json.loads(Path(a.blocks).read_text()), a.corner)
+    b = build(a.dir)
+    if a.loop_step:
+        st = json.loads(Path(a.loop_step).read_text())
+        r = run_loop(b, p, st["state"])
+        for k, v in r.items():
+            if k != "stdout":
+                print(f"{k} = {v}")
+        return
+    hooks = dict(h.split("=", 1) for h in a.hook)
+    r = run_reset(b, p, a.n, kp0=a.kp0, ki0=a.ki0, **hooks)
+    for k, v in r.items():
+        if k not in ("stdout", "trace"):
+            print(f"{k} = {v}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except ModelError as e:
+        print(f"model_run: {e}", file=sys.stderr)
+        sys.exit(1)

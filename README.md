@@ -4,9 +4,10 @@ PIPRA multiplies a 250 MHz reference by N = 10..14 (2.5 to 3.5 GHz, 3.0 GHz at N
 phases 45° apart: the shared receive clock of a four-lane 12 Gb/s quarter-rate SerDes. It is a pre-layout
 design on the ASAP7 predictive low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`), 0.7 V ±5 %, -40 to 125 °C,
 simulated in ngspice; its logic is synthesisable SystemVerilog. Every analog block is on transistors and the
-whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. Band search, gain calibration, the
-sequencer, APB, the block models, the noise budget, the spacing bench and the firmware come next
-(`signoff/pending`).
+whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. The logic finds its band and fine
+code, calibrates NTAP, the DCO gain and the band step from its own phase ramps, starts itself and talks APB;
+real-number block models fitted to each corner's transistor measurements run it from reset to lock. The noise
+budget, the spacing bench, the firmware and the datasheet come next (`signoff/pending`).
 
 ## Block diagram
 
@@ -17,19 +18,26 @@ sequencer, APB, the block models, the noise budget, the spacing bench and the fi
  bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7                                    │
         r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 (inverting) ─► phsel                               │
         r0 ─► div (TSPC /10../14, one-shot) ─► fb ─► early/late sampler                                                          │
- coarse[4:0] fine[5:0] en ◄── logic (pd_decode ─► PI filter + ΣΔ ─► codes; lock_det) ◄── sec, t ─────────────────────────────────┘
+ coarse[4:0] fine[5:0] en sync os ◄── logic ◄── sec, t, elq ─────────────────────────────────────────────────────────────────────┘
+
+ logic (rtl/, ckr = NOT ref2; pclk):  apb (registers, NO_REF, loop reset) ─► seq: RESET ─► BIAS ─► BAND ─► FINE ─► CAL ─► ACQUIRE ─► LOCKED
+   pipra_core: input register ─► pd_decode ─► PI filter + ΣΔ ─► fine; lock_det (16 cycles, fb sample held)
+   band_search, fine_search (one-shot comparator) · ntap_cal + gain_cal (least squares over CAL's ramps) · band_track
 ```
 
 Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
-`phsel`, `tdc`, `div`, and the analog top `top.sp`: 598 FinFETs in the loop deck); `rtl/` the logic;
-`model/coeffs.py` the loop coefficients; `benches/` the sign-off benches (`loop`, `blocks`, `review`, `logic`)
-and their plain ngspice decks under `benches/decks/`; `flow/` the ORFS asap7 flow of the logic; `docs/` the
-review table and design failures; `tests/` the unit tests.
+`phsel`, `tdc`, `div`, and the analog top `top.sp`: 598 FinFETs in the loop deck); `rtl/` the logic, one module
+a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
+`model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
+`div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks`, `review`, `logic`), their plain
+ngspice decks under `benches/decks/`, the model harness (`benches/model/model_tb.sv`, run by
+`benches/model_run.py`) and the model rows (`benches/model_rows.py`); `flow/` the ORFS asap7 flow of the loop
+datapath; `docs/` the logic, the review table and design failures; `tests/` the unit tests.
 
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit 7599877 on this machine (2026-12-21, started 03:21; each bench's
+"project"), as measured in the clean-clone CI run of commit d76698c on this machine (2026-12-21, started 08:41; each bench's
 `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
 from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
 '·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
@@ -45,22 +53,22 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | band_overlap | `blocks.band_overlap_pct` | 42.91 | 19.99 | 62 | ≥ 25 % | no |
 | random_jitter | `blocks.rj_ps` | · | – | · | ≤ 5 ps rms | not built |
 | power | `blocks.power_mw` | 0.574 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | – | – | – | ≥ 10 MHz | not built |
-| bandwidth_high | `blocks.bw_max_mhz` | – | – | – | ≤ 15 MHz | not built |
-| phase_margin | `blocks.pm_min_deg` | – | – | – | ≥ 50 deg | not built |
-| lock_time | `blocks.lock_us` | – | – | – | ≤ 2 us | not built |
+| bandwidth_low | `blocks.bw_min_mhz` | 12.07 | 12.91 | 12.13 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 12.82 | 14.76 | 12.72 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 59.94 | 58.77 | 59.96 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.474 | 1.482 | 1.57 | ≤ 2 us | yes |
 | phase_spacing | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
-| deterministic_jitter | `loop.dj_pp_ps` | 4.892 | 6.845 | 5.433 | ≤ 10 ps pk-pk | yes |
-| static_phase_error | `loop.spe_ps` | 2.02 | 0.419 | 5.227 | ≤ 12 ps | yes |
-| model_agreement | `loop.step_err_pct` | – | – | – | ≤ 20 % | not built |
+| deterministic_jitter | `loop.dj_pp_ps` | 4.958 | 6.756 | 6.071 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 0.973 | 0.1 | 4.876 | ≤ 12 ps | yes |
+| model_agreement | `loop.step_err_pct` | 24.98 | 53.59 | 39.03 | ≤ 20 % | no |
 | tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
 | tdc_span | `blocks.tdc_span_taps` | 1.468 | 2.164 | 1.154 | ≥ 1.0 tap intervals | yes |
 | divider | `blocks.div_errors` | 0 | 0 | 0 | ≤ 0 errors | yes |
 | logic_tests | `logic.failures` | 0 | · | · | ≤ 0 failed checks | yes |
-| logic_setup | `flow.setup_slack_ns` | -4.195 | · | · | ≥ 0 ns | no |
-| logic_hold | `flow.hold_slack_ns` | 0.0174 | · | · | ≥ 0 ns | yes |
-| logic_drc | `flow.drc_errors` | 102 | · | · | ≤ 0 violations | no |
+| logic_setup | `flow.setup_slack_ns` | 0.2037 | · | · | ≥ 0 ns | yes |
+| logic_hold | `flow.hold_slack_ns` | 0.0164 | · | · | ≥ 0 ns | yes |
+| logic_drc | `flow.drc_errors` | 149 | · | · | ≤ 0 violations | no |
 | random_jitter_stretch (stretch) | `blocks.rj_ps` | · | – | · | ≤ 4 ps rms | not built |
 | power_stretch (stretch) | `blocks.power_mw` | 0.574 | · | · | ≤ 24 mW | yes |
 | wire2_range_low (stretch) | `wire2.f_min_ghz` | 1.541 | 0.9609 | 2.253 | ≤ 2.5 GHz | yes |
@@ -79,40 +87,73 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.223 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
 | sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.88 | · | ≤ 20 ps | no |
+| dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 23.3 | 20.57 | 9.12 | ≥ 10 % of the fine range | no |
+| dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 1.124 | 12.44 | 2.275 | ≤ 2 % | no |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.69 | 10.85 | 1.977 | ≤ 5 % | no |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 5.395 | 10.83 | 4.553 | ≤ 5 % | no |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 8.415 | · | ≤ 10 ps pk-pk | yes |
 
 The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
 measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
 by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge, the reference's
 tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles; `locked`, `dj_pp_ps` and
-`spe_ps` over the last 40. Each corner's run also writes `loop_step.json`: the pin phase cycle by cycle from
-the step and the state at the step, for the model comparison of the next issue. The table below is written
-by `benches/results_table.py --loop` from the same CI run's loop logs.
+`spe_ps` over the last 40. The logic is pipra_core with its input register: the code answers a reference edge
+1.5 periods later, and Kp, Ki (model/coeffs.py) are designed for that latency. lock_det's frequency check
+held: the fb sample did not change in the window at any corner (`fb_sample_changes` 0). The table below is
+written by `benches/results_table.py --loop` from the same CI run's loop logs.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 19 | 1 | 4.892 | 2.020 | 10304.7 | 47.6 | 57.1 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 20 | 1 | 6.845 | 0.419 | 10517.2 | 48.6 | 58.1 |
-| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 19 | 1 | 5.433 | 5.227 | 11783.8 | 54.5 | 64.1 |
+| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 10898.2 | 50.4 | 59.7 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 10433.0 | 48.2 | 58.1 |
+| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 11754.6 | 54.3 | 64.3 |
 
-Open (all in `signoff/pending` with their figures and reasons): the review bench at ff (three of its decks
-stop with "timestep too small" at the loop's 2.5 ps step and run at 1.25 ps, so the bench fails there and
-its rows carry no value, although DR-5 reads 0 faults and DR-6 6.75 ps there), DR-1's wrong read at ss, the
-sampler's 20 ps clock-to-q at ss, the DCO's overlap, fine LSB and restart latency (the DCO's rework, R-3 to
-R-5), the logic's setup slack and DRC, the flow's 30-minute budget, the loop's half-step check (P-4, run on the detector before this
-change: missed by 0.06 ps of DJ at tt and 0.28 ps of SPE at ff; ss's half-step run stops), the wire2
-stretch row's overlap at ss, and everything not built yet:
-block models, noise budget, spacing bench, search and calibration logic, sequencer, APB, firmware,
+Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
+fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
+the second review's S-1 measure (`step_err_pct`); beside it the closed-loop bandwidth of model/coeffs.py's
+loop fitted to each response (same CI run, `loop/CORNER/command.log`):
+
+| corner | step_err_pct (≤ 20) | cycles compared | transistors' fitted bandwidth (MHz) | model's fitted bandwidth (MHz) |
+|---|---|---|---|---|
+| tt | 24.98 | 44 | 13.19 | 10.99 |
+| ss | 53.59 | 63 | 14.76 | 11.86 |
+| ff | 39.03 | 28 | 16.00 | 13.54 |
+
+The transistor loops run 18 to 25 % faster than their model: the model's detector has the mean TDC bin and the
+design's decision delay, while the transistor TDC's bins come in pairs (R-1) and the loop's gain near lock
+follows the local ones. At ff the transistor loop's own fitted bandwidth, 16.0 MHz, is over the 15 MHz that
+the bandwidth rows (judged on the model, as the specification says) allow: open (`model_agreement`).
+
+The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
+measurements run the real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in
+at most 1.47, 1.48 and 1.57 µs at tt, ss and ff; with the Kp, Ki that gain calibration set, the loop's
+bandwidth is 12.07..12.82, 12.91..14.76 and 12.13..12.72 MHz and its margin at least 59.94, 58.77 and 59.96°. The
+review's cases on the model: DR-3's forced bands never lock at a wrong frequency; DR-7's sweep at ss gives
+8.4 ps of DJ at worst; DR-2's margin (ff), DR-4's NTAP (ss, ff) and G (ss) and P-5's G (tt, ss) are open, each
+with its cause in `signoff/pending`.
+
+Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor
+loop (above), DR-2's search margin at ff, DR-4's NTAP and G and P-5's G against the fitted ones (the TDC's
+paired bins), the review bench at ff (three of its decks stop with "timestep too small" at the loop's 2.5 ps
+step and run at 1.25 ps, so the bench fails there and its rows carry no value, although DR-5 reads 0 faults
+and DR-6 6.75 ps there), DR-1's wrong read at ss, the sampler's 20 ps clock-to-q at ss, the DCO's overlap,
+fine LSB and restart latency (the DCO's rework, R-3 to R-5), the logic's DRC, the flow's and the review
+bench's time budgets, the loop's half-step check (P-4, recorded on the detector before the last issue), the
+wire2 stretch row's overlap at ss, and what is not built yet: noise budget, spacing bench, firmware, faults,
 datasheet.
 
-CI time: `.ci/run` of commit 7599877 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 03:21 to 04:28, 66 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
-Sign-off started eight bench runs at once: the three loop runs, the three blocks runs, the flow (on four
-cores) and the logic bench, then wire2 and review as slots freed. From the runs' own figures: the loop bench
-57.1, 58.1 and 64.1 minutes of wall time at tt, ss and ff (the table above; 48 to 55 minutes of CPU in the
-main run, about 43 to 49 µs of CPU a FinFET a time point at 598 FinFETs and 2.5 ps); blocks 15.6, 16.4 and
-16.9 minutes of wall time, wire2 15.2, 16.6 and 16.7; review 19.5, 18.8 and 32.7 minutes of CPU at tt, ss
-and ff (at ff three decks ran twice: over the architecture's 20); the flow 45.2 minutes (wall, four cores;
-over its 30-minute budget: `signoff/pending`, flow_time); the logic bench about a minute.
+CI time: `.ci/run` of commit d76698c on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 08:41 to 10:02, 80 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
+Sign-off started the loop, blocks and wire2 runs at every corner, the flow (on four cores) and the logic
+bench, then review as slots freed. From the runs' own figures: the loop bench 60.1, 58.5 and 64.7 minutes of
+wall time at tt, ss and ff with its model comparison (the table above; 48 to 54 minutes of CPU in the main
+run); blocks 16.5, 18.0 and 18.3 minutes, wire2 17.3, 18.0 and 17.0, the model rows under a minute of each;
+review 19.6, 19.0 and 28.3 minutes of CPU; the flow 79.2 minutes (wall, four cores), of which its KLayout DRC
+47.9 on one core: the flow set CI's time this run (`signoff/pending`, flow_time). The flow's figures: 6,245
+cells, 678 µm², setup slack +0.204 ns at the slow corner on the loop's register-to-register path, hold
++0.016 ns at the fast corner, 149 DRC items, and 12.4 mW at the slow corner from OpenSTA's default activity
+(no activity file: an upper figure, not a measurement).
 
 ## Quick start
 
@@ -122,8 +163,11 @@ On a machine of this project's kind (ngspice 45, Verilator, Yosys, OpenROAD-flow
     make setup                                            # Python packages (a minute)
     make unit                                             # the unit tests (a minute)
     signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (about 20 minutes)
-    make logic                                            # the RTL benches alone (a minute)
+    make logic                                            # the RTL benches alone (three minutes)
     make loop CORNER=ss                                   # the loop bench at one corner (about an hour)
+    python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 58 --ki0 464
+                                                          # the block models with the real logic from reset
+                                                          # (BLOCKS_JSON: a blocks bench run's blocks.json)
 
 The two commands that do all the set-up on a fresh machine:
 
@@ -153,4 +197,6 @@ the clean-clone CI run above (`benches/plots.py`; the run is named at the foot o
 
 Lock transients of the transistor loop at tt, ss and ff, N = 12, from the loop bench of the same CI run: the
 pin phase t_ref − t_p0 at every tracking reference edge after the T/16 step, and the fine code (ΣΔ) the
-logic set; the grey band is the 40-cycle window that `locked`, `dj_pp_ps` and `spe_ps` judge.
+logic set; the grey band is the 40-cycle window that `locked`, `dj_pp_ps` and `spe_ps` judge. Dashed: the
+block models with the real logic, run by the same bench from each transistor run's state at the step (P-2),
+with its S-1 figure.

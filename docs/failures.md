@@ -177,6 +177,53 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   (its two latch-up checks, 205 to 228 s each). Tried: TNS_END_PERCENT=5 (about 16 minutes less, but setup
   11.7 ps, hold 0.9 ps and DRC 10 worse on the same synthesis) and SKIP_LAST_GASP (3.5 minutes less, setup
   2.9 ps worse): neither adopted. Open, with the logic's restructure.
+- **The restructured path still took 6.1 ns at the slow corner in synthesis** (pipra_core with the input
+  register, ORFS synthesis and OpenSTA on the slow libraries, no placement). Cause: ABC's adders and two
+  serial multiply-add-clamp stages, and the sector multiple (k+1)*ntap multiplied in the path. Tried: ABC's
+  period 1.5 ns (5.65 ns), Yosys' Booth multipliers (7.2 ns); ORFS' wrapped operators need its hierarchical
+  flow. Fix (rtl/lf.sv, rtl/pd_decode.sv): the sums side by side from e (the integrator's half of e[n-1] kept
+  in a register, one weight kp*2^9 + ki on e, the sigma-delta's sum in the same adder), the clamps chosen by
+  the sums' top bits, e given to the filter unwrapped with its wrap's products of 8*ntap registered, and the
+  sector multiples and coefficient terms in registers: 3.90 ns from the registers (36 ps of slack before
+  placement).
+- **The one-shot comparator is biased** (model harness on the blocks of the CI run of 7599877). Symptom:
+  FINE ended up to 9 LSB from the code of N*f_ref, and at N = 14 the loop slipped cycles in ACQUIRE until
+  ERROR(NO_LOCK) (the whole-logic bench). Cause: the divider counts sync's release as edge #0 (r0 is high in
+  the DCO's stop state), and the restart latency and fb's delay shift the 4N-period count: the read-fast
+  threshold lies 0.55 % below to 0.25 % above N*f_ref. Fix: CAL's ramps measure the code of zero slope
+  (gain_cal's u_lock), and ACQUIRE starts from it.
+- **NTAP from the mean of the ramp readings missed DR-4's 2 % in 60 to 70 % of cases.** Cause: a constant-rate
+  sweep visits only a few phases when its rate is near a simple fraction of a tap, and the mean of a floored
+  sawtooth then misses; G, taken from the ramps' end points with that NTAP, inherited the error. Fix: a
+  least-squares fit of the readings with the sectors (ntap_cal): G within 5 % at 94.7 % of tb_gain_cal's
+  sweep; NTAP within 2 % at 74.7 % (its standard error, about 1/sqrt(66) step, is the floor's information
+  limit at 66 readings).
+- **The fit was undetermined where both ramps moved a whole number of taps a cycle** (14 of 660 sweep points
+  with ramps at +8 and -8). Fix: ramps at u0 - 7 and u0 + 9, whose rates cannot both be whole within G's window.
+- **The adjacent band's ramp moved 3.5 to 4 taps a cycle**, at the edge of what the sector can unwrap, and CAL
+  ended in ERROR(CAL) at most ratios (model harness). Cause: a band step of 70 to 130 MHz at the same fine
+  code. Fix: the adjacent band at the fine code moved 32 LSB against it.
+- **The first restructured CAL took 282 cycles**, and the whole logic locked in 1.98 to 2.20 us. Cause: about
+  140 cycles of serial arithmetic after the ramps. Fix: three Booth digits and two quotient bits a cycle.
+- **Benches: Verilator 5.046 stops with "Unexpected Call"** on a cast of a function call inside a real
+  expression (`int'($urandom_range(...))`, `int'(...)` of a port in a real sum). Fix: assign to a local first.
+- **The model's edges came out on whole picoseconds.** Cause: Verilator truncates `$realtime` to whole time
+  units. Fix: the models and the harness run at 1 fs.
+- **A test bench's reference period was 3999 ps, and another read STATUS before its snapshot arrived.** Fixes:
+  the delays add up to 4000 ps; the bench reads STATUS 100 ns after a state change.
+- **STATUS lost lol in ERROR(LOL)**, because lock_det resets while ld_en is low. Fix: ld_en stays high in
+  ERROR(LOL).
+
+- **The flow took 79 minutes in CI and set CI's 80** (CI run of d76698c; 45 minutes before). Cause: the
+  flow's KLayout DRC ran 47.9 minutes on one core (its latch-up checks) on 6,245 cells where there were about
+  3,300: the loop datapath's input register and its registered coefficient and sector terms. Open
+  (`flow_time`), with the flow's issue.
+- **The model and the transistor loop disagree on the step by 25 to 54 %** (S-1's measure, CI run of
+  d76698c). The step responses fitted with model/coeffs.py's loop: the transistors 13.2, 14.8 and 16.0 MHz at
+  tt, ss and ff, the model 11.0, 11.9 and 13.5. Cause: the model's detector has the mean TDC bin and the
+  design's decision delay; the transistor TDC's bins come in pairs (R-1), its gain near lock follows the local
+  bins, and its zero sits up to 5.8 ps away. Open (`model_agreement`): the phase selector's offset and the
+  local bins are to be measured and fitted.
 
 ## Loop bench and co-simulation
 - **d_cosim crashed at the end of the run** ("free(): double free detected"). Cause: a `$fopen`ed log file

@@ -1,0 +1,165 @@
+# PIPRA logic: structure, timing and register map
+
+The logic of architecture.md's Logic section, one module a file under rtl/. This page fixes what the
+modules say to each other; each module's own header gives its equations.
+
+## Clocks, resets and the loop's latency
+
+- `ckr` (250 MHz): the buffered reference inverted. Its rising edge j comes half a reference period after
+  reference edge j - 1. Every ckr-domain register is clocked on `posedge ckr`.
+- `pclk` (100 MHz, asynchronous): the APB clock. `presetn` is the APB reset.
+- The loop reset `rst_n` of the ckr domain is asserted asynchronously from the pclk domain (`apb`: APB reset,
+  CTRL.enable = 0, NO_REF, a CTRL write) and released through a two-flop ckr synchroniser, so every ckr
+  register starts from reset even when the reference is away.
+- Input register (R-2, S-2): `pipra_core` registers `sec`, `tdc` and `elq` at every ckr edge and nothing
+  else touches them. The decode, the PI filter and the sigma-delta then have one whole reference period
+  (4 ns) to the fine register. The code set at ckr edge j + 2 is the answer to reference edge j: a code
+  u[n] holds from 1.5 to 2.5 reference periods after the edge that measured e[n], so the DCO's phase obeys
+  theta[n+1] = theta[n] - G*(u[n-2] + u[n-1])/2, one period more than the first cut's half period.
+  model/coeffs.py designs Kp, Ki for exactly that loop.
+
+## The DCO's polarity
+
+A larger coarse or fine code is more load and a LOWER frequency. The early/late sampler reads the
+divider's one-shot `fb` at the 4th reference edge after the DCO's restart: `elq` = 1 means fb had risen,
+the DCO counted 4N cycles in less than four reference periods: the DCO is FAST (at or above N*f_ref, within
+the comparator's bias below).
+
+## Modules (ckr domain unless said)
+
+| module | does | drives |
+|---|---|---|
+| `pd_decode` | e = (k+1)*ntap - t' - 3.5, wrapped (mid-rise) | e, sec_err |
+| `lf` | Tustin PI, saturating integrator, first-order sigma-delta; preset, hold with offset, integrator step | fine |
+| `lock_det` | 16 good cycles with a constant fb sample; loss of lock | locked, lol |
+| `pipra_core` | input register, pd_decode, lf, lock_det | fine, readings |
+| `search_sar` | the SAR with the one-shot comparator that both searches use | code, en, sync |
+| `band_search` | 5-step SAR on coarse with fine held at 11 (S-6) | coarse, en, sync, os, fine (preset) |
+| `fine_search` | 6-step SAR on fine in the chosen band (DR-3) | en, sync, os, fine (preset) |
+| `ntap_cal` | NTAP and the ramps' slopes by least squares over 66 tap-to-reference readings during CAL's ramps (DR-4, S-5, P-5) | ntap |
+| `gain_cal` | CAL's ramps at u0 - 7, u0 + 9 and in the adjacent band: G, band step, the lock code, Kp and Ki rescaled (DR-3, S-4, R-2) | hold, u_offset, coarse, kp, ki, u_lock |
+| `band_track` | in lock, fine beyond 4..59 steps the band and moves the integrator by the measured step (S-4) | coarse, acc step |
+| `seq` | RESET, BIAS, BAND, FINE, CAL, ACQUIRE, LOCKED, ERROR(code); the muxes of the codes | everything above |
+| `apb` (pclk) | registers, CDC both ways, NO_REF watchdog, loop reset (DR-8, S-3) | rst_n, cfg |
+| `pipra_top` | the whole logic: apb, seq and the modules above | the analog top's inputs |
+
+### pipra_core ports (the loop datapath)
+
+```
+input  ckr, rst_n
+input  [7:0] sec, [15:0] tdc, elq             raw from the analog top; registered here at every ckr edge
+output [2:0] rd_k, [4:0] rd_t, rd_err, rd_elq  the registered reading: sector k, TDC ones count t', invalid
+                                                sector pattern, fb sample (valid for the whole ckr cycle
+                                                after the edge that registered them)
+output signed [11:0] e                          Q8.3, decoded from the registered reading (combinational)
+input  [7:0] ntap (Q5.3), [11:0] kp (Q4.8), [15:0] ki (Q0.16)
+input  preset, [13:0] u_preset (Q6.8)          integrator := u_preset, u = u_preset (no P term)
+input  hold, signed [7:0] u_offset              open loop: integrator frozen, u = acc + u_offset (no P term)
+input  acc_step, signed [14:0] acc_delta (Q7.8) add acc_delta to the integrator at this edge (band_track)
+input  ld_en                                    lock_det counts only while high (ACQUIRE, LOCKED)
+output [5:0] fine, [15:0] u_out (Q6.10), locked, lol
+```
+Priority at one edge: preset > hold > tracking. `fine` leaves the lf register: u's integer part plus the
+sigma-delta's carry, saturated to 0..63.
+
+### The search step (band_search, fine_search)
+
+One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
+- s0: trial code out (coarse, and fine by preset), en = 0, sync = 1, os = 1: the DCO stops at the next
+  reference edge (the analog top retimes en through a sampler clocked by the reference).
+- s1: en = 1, sync = 0: the DCO restarts on the next reference edge R (the same edge releases the divider's
+  count, started by sync's fall) and the divider counts 4N cycles, then holds fb high.
+- the early/late sampler reads fb at reference edge R + 4; pipra_core registers it at ckr edge s6
+  (rd_elq); the step's decision is taken at s6 + 1, which is the next step's s0.
+- rd_elq = 1: fast (the DCO counted 4N cycles within 4 reference periods).
+- The comparator's bias: the divider counts sync's release as edge #0 (r0 is high in the DCO's stop state,
+  analog/div.sp), so fb rises 4N - 1/2 DCO periods after the restart, plus the restart latency L and fb's
+  delay, against 4 reference periods less the sampler's clock path. On the measured blocks this puts the
+  read-fast threshold 0.55 % below to 0.25 % above N*f_ref (model harness on the blocks of the CI run of
+  7599877, model_run's fit): FINE's code can sit several LSB either side of the target. CAL measures the
+  frequency itself and ACQUIRE starts from its figure (u_lock below).
+
+band_search (S-6 in this DCO's polarity): fine is held at 11, near the fine range's fast end; the SAR keeps
+a coarse bit when the trial reads fast, so it ends at the largest coarse code (the slowest band) whose
+fine-11 frequency still reads fast. The wanted fine code then lies above 11 by less than one band step, with
+room on both sides for CAL's +-8 ramps (the review's "fastest band not above the target", read for a DCO
+whose codes count down in frequency). fine_search: the SAR on fine keeps a bit when the trial reads fast and
+ends at the largest fine code that reads fast, within one LSB above the target frequency.
+
+### CAL (ntap_cal, gain_cal)
+
+The DCO runs on from FINE's last restart. The integrator is preset to the FINE code u0, then held (hold:
+frozen, u = acc + u_offset), and gain_cal runs three ramps, each a fixed code for whole reference periods:
+1. u_B = u_A + 16, then u_A = min(max(u0 - 7, 0), 47), in band coarse0: 33 whole-period readings each
+   (rd_k, rd_t), handed to ntap_cal. The rates 7 and 9 LSB from u0 (not 8 and 8) keep the two ramps from
+   sharing one resonance (a whole number of taps a cycle), where the fit is undetermined.
+2. ntap_cal fits, by least squares over both ramps, t + 1/2 = ntap*K - phi_g + s_g*n (K the sector unwrapped
+   plus one, n the reading, a phase and a slope per ramp): NTAP (Q5.3; window 4.0 to 15.0 steps) and the two
+   slopes. The fit uses the sector crossings as well as the TDC counts, so a sweep that visits few phases
+   still gives G; its standard error is about 1/sqrt(66) step on NTAP (S-5, P-5: the readings are taken
+   during the ramps, not from a free-running sweep).
+3. G = (s_B - s_A)/16 steps a cycle a LSB (Q2.14; window 0.5 to 2 of G_NOM, else ERROR(CAL)).
+4. The adjacent band, with the fine code moved 32 LSB against it (a band step is 20 to 50 LSB; at u0 the
+   phase would move 3 to 4 taps a cycle, at the edge of what the sector can unwrap): u0 >= 32 (or band 0):
+   coarse0 + 1 at u0 - 32; else (or band 31): coarse0 - 1 at u0 + 32. Its slope against the slope at that
+   code in coarse0, over G, is the band step in LSB (BSTEP, Q6.8, S-4).
+5. u_lock = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref. ACQUIRE starts from it (FINE's
+   comparator bias does not reach the loop).
+6. kp = KP0 * G_NOM / G, ki = KI0 * G_NOM / G (R-2: the loop gain Kp*G held at KP0*G_NOM).
+CAL is 177 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve and five divisions (gain_cal.sv's
+header gives the edge count).
+
+G_NOM = 0.75 steps a cycle a LSB (a parameter of pipra_top; KP0 and KI0 reset to model/coeffs.py's design
+at G_NOM, 58 and 464).
+
+### Lock, tracking, errors
+
+- lock_det: locked after 16 consecutive cycles with |e| <= 2 steps, a valid sector and the same fb sample
+  (rd_elq) in every one of them. The divider runs in its normal mode (os = 0) from ACQUIRE on: at N*f_ref
+  its fb edges stand still against the reference (they follow r0 edges, which the loop holds on the
+  reference), so the sample never changes; at (N +- 1)*f_ref fb slips one DCO period a reference cycle and
+  the sample changes within N cycles (DR-3). The one-shot (4N cycles) cannot tell N from N +- 1 at the
+  sampler's whole-reference-period resolution (4/(N - 1) of a period), so the check uses the normal mode.
+- lol: 4 cycles with |e| > ntap or an invalid sector, or 4 with the fine code at 0 or 63; sticky.
+- band_track: while locked, the fine code above 59 steps coarse + 1 and adds -BSTEP to the integrator;
+  below 4, coarse - 1 and +BSTEP, the band and the integrator at the same ckr edge; then waits 16 cycles
+  before it may step again (and 16 after LOCKED is entered).
+- seq: RESET (waits for the configuration transfer, S-3) -> BIAS (25 cycles, DCO off) -> BAND -> FINE -> CAL ->
+  ACQUIRE (timeout 256 cycles, else ERROR(NO_LOCK)) -> LOCKED. ERROR codes: 1 NO_REF (written by apb),
+  2 NO_LOCK, 3 CAL (NTAP or G outside its window), 4 RANGE (FINE ended at 0 or 63), 5 LOL (loss of lock
+  without auto-relock), 6 CFG (N outside 10..14 reached the ckr side). With auto-relock, lol restarts from
+  BAND. ERROR holds until the loop reset (CTRL write, NO_REF's end, enable); in ERROR the DCO is stopped and
+  the integrator held.
+- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 177 + ACQUIRE (at least 16 with the lock count) and the
+  configuration transfer: about 300 to 400 reference cycles, 1.2 to 1.6 us (the blocks bench's `lock_us`).
+
+## Register map (apb; 32-bit words, byte addresses, zero wait states: PREADY is always 1)
+
+| addr | name | access | fields |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] enable, [4:1] N (10..14; reset 12), [5] auto_relock |
+| 0x04 | KP0 | rw | [11:0] Kp at G_NOM, Q4.8 (reset 58) |
+| 0x08 | KI0 | rw | [15:0] Ki at G_NOM, Q0.16 (reset 464) |
+| 0x0C | STATUS | ro | [3:0] state, [4] locked, [5] lol, [10:8] error code, [16] cfg transfer pending |
+| 0x10 | BAND | ro | [4:0] coarse code in use |
+| 0x14 | FINE | ro | [5:0] fine code, [29:16] u, the code before the sigma-delta (Q6.8) |
+| 0x18 | G | ro | [15:0] measured G, Q2.14 |
+| 0x1C | NTAP | ro | [7:0] NTAP in use, Q5.3 (8.0 before CAL) |
+| 0x20 | KP | ro | [11:0] calibrated Kp, Q4.8 |
+| 0x24 | KI | ro | [15:0] calibrated Ki, Q0.16 |
+| 0x28 | BSTEP | ro | [13:0] measured band step, LSB, Q6.8 |
+
+State codes: 0 RESET, 1 BIAS, 2 BAND, 3 FINE, 4 CAL, 5 ACQUIRE, 6 LOCKED, 7 ERROR.
+
+- PSLVERR: an address not in the map, a write to a read-only register, or CTRL written with N outside
+  10..14 (the register keeps its value). Every other write is taken at once.
+- A CTRL write restarts the loop (the loop reset pulses); KP0 and KI0 are transferred and take effect at
+  the next CAL (a write during calibration is used by that calibration if it arrives before CAL's end).
+- Configuration transfer (pclk to ckr): a toggle request and acknowledge; after every release of the loop
+  reset the whole configuration (CTRL, KP0, KI0) is sent again and seq waits in RESET for it (S-3).
+- Status (ckr to pclk): snapshots by the same handshake; with the reference away the last snapshot stays,
+  and NO_REF overrides it in pclk.
+- NO_REF wholly in pclk (DR-8): ref/8 (a ckr toggle divider outside the loop reset, reset by presetn only)
+  synchronised into pclk; 64 pclk cycles without a change write ERROR/NO_REF (state 7, error 1, locked 0),
+  cancel pending requests and assert the loop reset; when ref/8 changes again the loop reset is released
+  (if enabled) and the configuration is sent again.
