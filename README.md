@@ -37,7 +37,7 @@ datapath; `docs/` the logic, the review table and design failures; `tests/` the 
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit d76698c on this machine (2026-12-21, started 08:41; each bench's
+"project"), as measured in the clean-clone CI run of commit 0468807 on this machine (2026-12-21, started 11:27; each bench's
 `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
 from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
 '·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
@@ -105,9 +105,9 @@ written by `benches/results_table.py --loop` from the same CI run's loop logs.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 10898.2 | 50.4 | 59.7 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 10433.0 | 48.2 | 58.1 |
-| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 11754.6 | 54.3 | 64.3 |
+| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 10806.9 | 49.9 | 62.5 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 10660.6 | 49.3 | 61.8 |
+| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 11562.5 | 53.4 | 66.0 |
 
 Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
 fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
@@ -143,17 +143,19 @@ bench's time budgets, the loop's half-step check (P-4, recorded on the detector 
 wire2 stretch row's overlap at ss, and what is not built yet: noise budget, spacing bench, firmware, faults,
 datasheet.
 
-CI time: `.ci/run` of commit d76698c on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 08:41 to 10:02, 80 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
+CI time: `.ci/run` of commit 0468807 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 11:27 to 12:43, 75 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN (while
+it ran, other work on the machine held two to five more cores at times, so it is an upper figure).
 Sign-off started the loop, blocks and wire2 runs at every corner, the flow (on four cores) and the logic
-bench, then review as slots freed. From the runs' own figures: the loop bench 60.1, 58.5 and 64.7 minutes of
-wall time at tt, ss and ff with its model comparison (the table above; 48 to 54 minutes of CPU in the main
-run); blocks 16.5, 18.0 and 18.3 minutes, wire2 17.3, 18.0 and 17.0, the model rows under a minute of each;
-review 19.6, 19.0 and 28.3 minutes of CPU; the flow 79.2 minutes (wall, four cores), of which its KLayout DRC
-47.9 on one core: the flow set CI's time this run (`signoff/pending`, flow_time). The flow's figures: 6,245
-cells, 678 µm², setup slack +0.204 ns at the slow corner on the loop's register-to-register path, hold
-+0.016 ns at the fast corner, 149 DRC items, and 12.4 mW at the slow corner from OpenSTA's default activity
-(no activity file: an upper figure, not a measurement).
+bench, then review as slots freed. From the runs' own figures: the loop bench 62.8, 62.1 and 66.3 minutes of
+wall time at tt, ss and ff with its model comparison (the table above; 49 to 54 minutes of CPU in the main
+run); blocks 20.6, 21.9 and 22.8 minutes, wire2 20.0, 20.6 and 19.6, the model rows under a minute of each;
+review 13.9, 13.2 and 19.9 minutes of CPU (budget 20; at ff three of its decks run again at half the step);
+the flow 74.2 minutes (wall, four cores), of which its KLayout DRC 42.3 on one core: the flow set CI's time
+this run (`signoff/pending`, flow_time). The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at
+the slow corner on the loop's register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items,
+and 12.4 mW at the slow corner from OpenSTA's default activity (no activity file: an upper figure, not a
+measurement).
 
 ## Quick start
 

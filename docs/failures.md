@@ -214,12 +214,12 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **STATUS lost lol in ERROR(LOL)**, because lock_det resets while ld_en is low. Fix: ld_en stays high in
   ERROR(LOL).
 
-- **The flow took 79 minutes in CI and set CI's 80** (CI run of d76698c; 45 minutes before). Cause: the
-  flow's KLayout DRC ran 47.9 minutes on one core (its latch-up checks) on 6,245 cells where there were about
+- **The flow took 74 minutes in CI and set CI's 75** (CI run of 0468807; 45 minutes before). Cause: the
+  flow's KLayout DRC ran 42.3 minutes on one core (its latch-up checks) on 6,245 cells where there were about
   3,300: the loop datapath's input register and its registered coefficient and sector terms. Open
   (`flow_time`), with the flow's issue.
 - **The model and the transistor loop disagree on the step by 25 to 54 %** (S-1's measure, CI run of
-  d76698c). The step responses fitted with model/coeffs.py's loop: the transistors 13.2, 14.8 and 16.0 MHz at
+  0468807). The step responses fitted with model/coeffs.py's loop: the transistors 13.2, 14.8 and 16.0 MHz at
   tt, ss and ff, the model 11.0, 11.9 and 13.5. Cause: the model's detector has the mean TDC bin and the
   design's decision delay; the transistor TDC's bins come in pairs (R-1), its gain near lock follows the local
   bins, and its zero sits up to 5.8 ps away. Open (`model_agreement`): the phase selector's offset and the
