@@ -2,14 +2,18 @@
 
 Measures, with the plain decks under benches/decks/ (values set by .param) and the TDC and divider
 measurements of tdc_meas.py and div_meas.py, all run by ngspice:
-  DCO   all 32 coarse bands at fine 0, 16, 32, 48, 63 (decks/dco_band.sp, one run a band, the fine code
+  DCO   every fine code 0..63 of the band whose fine 32 is nearest 3.0 GHz (monotonic, DNL, largest and
+        smallest step), and all 32 coarse bands at fine 0, 16, 32, 48, 63 (decks/dco_band.sp, one run a band, the fine code
         stepped inside it), every ring node loaded as in the loop (tapbuf, 3 fF pin, refbuf replica, the
         divider's clock-input capacitance); each band at about 50 steps a cycle of its own fastest code,
         each code held for MEAS_CYC periods after its switch; the extreme points (f_max, f_min) again at
         200 steps a cycle (the same runs: fine 0 alone for f_max, the five codes for f_min), which give
         f_min_ghz and f_max_ghz, and the sweep's own step error there (dco_step_err_ppm)
-  start restart latency L from en to the first ring edge, and the chains' phase after the start, at three
-        band and fine codes (the same deck with a static code, 200 steps a cycle, at most 2 ps)
+  start restart latency L from en to the first ring edge, and the chains' phase after the start, at fine 32
+        of every band that holds 2.5..3.5 GHz (the row) and at the fastest and slowest codes (printed apart;
+        the same deck with a static code, 200 steps a cycle, at most 2 ps)
+  boost the cells' boosted gate nodes (the weakest cell's swing in units of VDD) and the worst |Vgs|, |Vgd|,
+        |Vds| of the cell's FinFETs at the 3.0 GHz, slowest and fastest codes (benches/boost_meas.py)
   TDC   thermometer code against a swept start-stop interval: step, worst bin, span in tap intervals
   div   every ratio 10..14 clocked at 1.1 x the DCO's measured top frequency: wrong counts
   power all analog blocks together at 3.0 GHz with the reference (decks/power.sp: the analog top with
@@ -17,8 +21,10 @@ measurements of tdc_meas.py and div_meas.py, all run by ngspice:
 and prints `name = number` figures, the CPU minutes of each part and bench_wall_min. Then the model rows
 (benches/model_rows.py): the real-number block models fitted to these measurements, run with the real logic
 from reset at N = 10..14: lock time, bandwidth and phase margin after gain calibration, and the review's model
-cases (DR-2, DR-3, DR-4, P-5, and DR-7 at ss). The noise budget (random jitter) is not built yet
-(signoff/pending).
+cases (DR-2, DR-3, DR-4, P-5, and DR-7 at ss). At ss, the noise budget (benches/noise_meas.py, an estimate):
+the DCO's phase noise from its impulse sensitivity (charge kicks in one transient) and .noise at the cycle's
+bias points, the TDC's quantization from the measured bins and the fine code's sigma-delta quantization,
+through the loop that the logic calibrated on the model at N = 12: `rj_ps` and each source's share.
 """
 import argparse
 import json
@@ -35,6 +41,8 @@ from tdc_meas import measure_tdc  # noqa: E402
 from div_meas import measure_div  # noqa: E402
 import model_rows  # noqa: E402
 import model_run  # noqa: E402
+import boost_meas  # noqa: E402
+from noise_meas import measure_noise  # noqa: E402
 
 DECKS = HERE / "decks"
 FINE = [0, 16, 32, 48, 63]
@@ -144,10 +152,11 @@ class Band:
         return [1e-9 / T for T, _ in out] if ok else None
 
 
-def run_bands(c, wire, plans, cap, tag="dco", shrink=STALL_SHRINK):
+def run_bands(c, wire, plans, cap, tag="dco", shrink=STALL_SHRINK, key=lambda b: b.cc):
     """Run Band plans in order, PIPRA_JOBS at a time. A band not sized right for its measured periods is
     run once more at them; a band that stops with "timestep too small" is run again at STALL_SHRINK of its
-    step, and cap[0] (the largest step to use, ps) comes down with it. Returns rows and the reruns."""
+    step, and cap[0] (the largest step to use, ps) comes down with it. Returns rows (by key(plan): the band)
+    and the reruns."""
     rows, reruns, todo = {}, dict(sized=0, stalled=0), list(plans)
     jobs = max(1, int(os.environ.get("PIPRA_JOBS", "1")))
     while todo:
@@ -155,7 +164,7 @@ def run_bands(c, wire, plans, cap, tag="dco", shrink=STALL_SHRINK):
         for b in chunk:
             if cap[0] is not None and b.step_ps > cap[0]:
                 b.step_ps = cap[0]
-        names = [f"{tag}_c{b.cc:02d}_h{b.step_ps:.2f}" for b in chunk]
+        names = [f"{tag}_c{b.cc:02d}{'' if key(b) == b.cc else f'_k{key(b)}'}_h{b.step_ps:.2f}" for b in chunk]
         res = [None] * len(chunk)
 
         def one(i):
@@ -195,7 +204,7 @@ def run_bands(c, wire, plans, cap, tag="dco", shrink=STALL_SHRINK):
                 nb.resized = True
                 again.append(nb)
             else:
-                rows[b.cc] = (row, b)
+                rows[key(b)] = (row, b)
         todo = again + todo
     return rows, reruns
 
@@ -242,11 +251,46 @@ def measure_dco(c, wire):
     return table, steps, reruns, cap[0]
 
 
+# The restart latency row holds in every band that holds the output range (the issue of the margins): each
+# such band at fine 32; the fastest and slowest codes of the whole DCO are measured too and printed apart.
+RANGE_GHZ = (2.5, 3.5)
+
+
+def latency_codes(table):
+    """(band, fine, column of FINE, in_range): fine 32 of every band whose fine range meets RANGE_GHZ, then
+    the fastest and slowest codes of the DCO (in_range False unless their band is one of those)."""
+    lo, hi = RANGE_GHZ
+    held = [cc for cc in sorted(table) if table[cc][-1] <= hi and table[cc][0] >= lo]
+    if not held:
+        raise spice.SimError(f"no band holds any of {lo}..{hi} GHz: no restart latency in range")
+    codes = [(cc, 32, FINE.index(32), True) for cc in held]
+    fast = max(table, key=lambda k: table[k][0])
+    slow = min(table, key=lambda k: table[k][-1])
+    codes += [(fast, 0, 0, False), (slow, 63, len(FINE) - 1, False)]
+    return codes
+
+
+def fine_codes(c, wire, table, cc, cap):
+    """Every fine code 0..63 of band cc (decks/dco_band.sp, five codes a run in code order, 13 runs, at
+    STEPS a cycle of the band's fastest code): GHz by code. The five-code sweep of every band cannot see a
+    step that goes the wrong way between its codes; this can, in the band that holds 3.0 GHz."""
+    row = table[cc]
+    codes = list(range(64))
+    plans = [Band(cc, 1e-9 / row[0], 1e-9 / row[-1], codes[i:i + 5], cap_ps=cap) for i in range(0, 64, 5)]
+    got, reruns = run_bands(c, wire, plans, [cap], tag="fine", key=lambda b: b.fines[0])
+    f = {}
+    for first, (row_f, b) in got.items():
+        f.update(zip(b.fines, row_f))
+    if sorted(f) != codes:
+        raise spice.SimError(f"fine sweep of band {cc}: codes {sorted(set(codes) - set(f))} not measured")
+    return [f[x] for x in codes], reruns
+
+
 def latency(c, wire, table):
     """Restart latency: en crossing vdd/2 to the first edge of r0 (a0) or r4 (b0); phase of r4 against r0.
     Static code, REF_STEPS a cycle of its own period (at most 2 ps)."""
     out = []
-    for cc, ff, col in ((0, 0, 0), (16, 32, 2), (31, 63, 4)):
+    for cc, ff, col, in_range in latency_codes(table):
         T = 1e-9 / table[cc][col]
         step_ps = min(2.0, T / REF_STEPS * 1e12)
         stop = TEN_NS + 0.5 + 3.0 * T * 1e9 * MARGIN
@@ -262,7 +306,7 @@ def latency(c, wire, table):
             raise spice.SimError(f"restart at band {cc}, fine {ff}: too few ring edges (see {d})")
         Tm = r0r[1] - r0r[0]
         out.append(dict(cc=cc, ff=ff, step_ps=step_ps, lat_ps=(min(edges) - te) * 1e12,
-                        diff_deg=360 * (r4r[0] - r0r[0]) / Tm))
+                        diff_deg=360 * (r4r[0] - r0r[0]) / Tm, in_range=in_range))
     return out
 
 
@@ -335,7 +379,7 @@ def main():
     for hi, lo in zip(bands, bands[1:]):
         # lower band lo: range [lo[-1], lo[0]]; next band up hi: [hi[-1], hi[0]]
         overl.append((lo[0] - hi[-1]) / (lo[0] - lo[-1]) * 100)
-    mono = all(all(b < a for a, b in zip(r, r[1:])) for r in bands)
+    mono5 = all(all(b < a for a, b in zip(r, r[1:])) for r in bands)
     # fine LSB near 3.0 GHz: the band whose fine range holds 3.0 GHz, slope over fine 16..48
     near = min(bands, key=lambda r: abs(r[2] - 3.0))
     lsb_mhz = (near[1] - near[3]) / 32 * 1e3
@@ -351,7 +395,22 @@ def main():
     print(f"f_max_ghz = {f_max:.4f}")
     print(f"band_overlap_pct = {min(overl):.2f}")
     print(f"fine_lsb_mhz = {lsb_mhz:.3f}")
-    print(f"fine_monotonic = {1 if mono else 0}")
+    # every fine code of the band that holds 3.0 GHz (at fine 32): each step, its monotonicity and DNL
+    c3 = min(table, key=lambda k: abs(table[k][2] - 3.0))
+    fall, fruns = fine_codes(c, wire, table, c3, cap)
+    steps_mhz = [(a - b) * 1e3 for a, b in zip(fall, fall[1:])]
+    mean_mhz = (fall[0] - fall[-1]) * 1e3 / 63
+    mono_all = all(x > 0 for x in steps_mhz)
+    dnl = max(abs(x / mean_mhz - 1) for x in steps_mhz)
+    worst = max(range(63), key=lambda k: abs(steps_mhz[k] / mean_mhz - 1))
+    print(f"fine_monotonic = {1 if (mono5 and mono_all) else 0}")
+    print(f"fine_dnl_lsb = {dnl:.3f}")
+    print(f"fine_step_min_mhz = {min(steps_mhz):.3f}")
+    print(f"fine_step_max_mhz = {max(steps_mhz):.3f}")
+    print(f"fine: band {c3}, every code: mean step {mean_mhz:.3f} MHz, steps {min(steps_mhz):.3f} to "
+          f"{max(steps_mhz):.3f} MHz, worst DNL {dnl:.3f} LSB at {worst} -> {worst + 1}; five-code check over the "
+          f"bands {'monotonic' if mono5 else 'NOT monotonic'}; runs again: {fruns}", file=sys.stderr)
+    out["fine_all"] = dict(band=c3, ghz=fall)
     print(f"dco_step_err_ppm = {err_ppm:.0f}")
     print(f"dco: {STEPS} steps a cycle: {min(steps.values()):.2f} to {max(steps.values()):.2f} ps over the bands; "
           f"run again: {reruns['sized']} sized anew, {reruns['stalled']} stopped (timestep too small; largest "
@@ -364,10 +423,17 @@ def main():
     i0 = part_rate("dco", i0, c, out)
 
     lat = latency(c, wire, table)
-    print(f"restart_latency_ps = {max(x['lat_ps'] for x in lat):.2f}")
+    print(f"restart_latency_ps = {max(x['lat_ps'] for x in lat if x['in_range']):.2f}")
+    print(f"restart_latency_extreme_ps = {max(x['lat_ps'] for x in lat if not x['in_range']):.2f}")
+    print("start: " + ", ".join(f"band {x['cc']} fine {x['ff']} {x['lat_ps']:.1f} ps" for x in lat), file=sys.stderr)
     print(f"start_phase_err_deg = {max(abs(x['diff_deg'] - 180) for x in lat):.2f}")
     out["latency"] = lat
     i0 = part_rate("start", i0, c, out)
+
+    b = boost_meas.measure_boost(c, wire, table)
+    boost_meas.print_figures(b)
+    out["boost"] = b
+    i0 = part_rate("boost", i0, c, out)
 
     cc, ff = code_near(table, 3.0)
     mw, f_run, h_pw = power(c, wire, cc, ff)
@@ -396,6 +462,19 @@ def main():
 
     model_rows.rows(c, out, out)
     (c.dir / "blocks.json").write_text(json.dumps(out, indent=1, default=str))
+
+    # the noise budget at the slow corner (the specification's random jitter row), an estimate; at wire 2
+    # too, so that the datasheet's table gives its shift under doubled wiring
+    if c.name == "ss":
+        nz = measure_noise(c, wire, table, tdc, out["model"])
+        for k in ("rj_ps", "rj_dco_ps", "rj_dco_thermal_ps", "rj_dco_flicker_ps", "rj_dco_memory_ps", "rj_tdc_ps",
+                  "rj_sd_ps", "dco_l1m_dbc", "dco_fom_db", "dco_power_mw"):
+            print(f"{k} = {nz[k]:.4g}")
+        print(f"cpu_min_noise = {nz['cpu_min']:.2f}")
+        print("blocks: rj_ps and its shares are an estimate (impulse sensitivity, .noise at the cycle's bias points, "
+              "TDC and sigma-delta quantization through the calibrated loop)", file=sys.stderr)
+        out["noise"] = nz
+        (c.dir / "blocks.json").write_text(json.dumps(out, indent=1, default=str))
 
     print(f"cpu_min_total = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
     print(f"bench_wall_min = {(time.time() - t_start) / 60:.2f}")

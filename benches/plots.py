@@ -2,13 +2,16 @@
 
     python benches/plots.py [build/signoff/pipra]   (after `make signoff`)
 
-DCO tuning curves at tt (blocks bench: every band at fine 0, 16, 32, 48, 63), the lock transients at tt, ss
-and ff (loop bench: the pin phase and the fine code each tracking cycle) and the model's response to the
+DCO tuning curves at tt, ss and ff (blocks bench: every band at fine 0, 16, 32, 48, 63), phase noise by
+source at ss (the blocks bench's noise budget, an estimate), the spacing errors over the seeds at every corner
+(spacing bench), the lock transients at tt, ss and ff (loop bench: the pin phase and the fine code each tracking cycle) and the model's response to the
 same step from the same state beside each (loop bench, loop.json's "model"). Each plot names its run.
 """
 import json
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import matplotlib
 matplotlib.use("Agg")
@@ -34,19 +37,53 @@ def find(run, bench, corner, name):
 
 
 def tuning(run, out):
-    f = find(run, "blocks", "tt", "blocks.json")
-    d = json.loads(f.read_text())["dco"]
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
-    for cc, row in sorted(d.items(), key=lambda kv: int(kv[0])):
-        ax.plot(FINE, row, marker=".", lw=0.8, color=plt.cm.viridis(int(cc) / 31))
-    ax.axhspan(2.5, 3.5, color="0.9", zorder=0, label="required 2.5..3.5 GHz")
-    ax.set_xlabel("fine code")
-    ax.set_ylabel("frequency (GHz)")
-    ax.set_title("DCO tuning, 32 coarse bands, tt (transistors)", fontsize=10)
-    ax.legend(loc="upper right", fontsize=8)
-    fig.text(0.01, 0.01, f"run: {where(f.parent)}", fontsize=6, color="0.4")
+    """The DCO's 32 bands at fine 0, 16, 32, 48, 63 at tt, ss and ff (blocks bench), side by side."""
+    fig, axs = plt.subplots(1, 3, figsize=(9, 3.6), dpi=100, sharey=True)
+    for ax, corner in zip(axs, ("tt", "ss", "ff")):
+        f = find(run, "blocks", corner, "blocks.json")
+        d = json.loads(f.read_text())["dco"]
+        for cc, row in sorted(d.items(), key=lambda kv: int(kv[0])):
+            ax.plot(FINE, row, marker=".", ms=3, lw=0.7, color=plt.cm.viridis(int(cc) / 31))
+        ax.axhspan(2.5, 3.5, color="0.9", zorder=0, label="required 2.5..3.5 GHz")
+        ax.set_xlabel("fine code")
+        ax.set_title(f"{corner}", fontsize=9)
+    axs[0].set_ylabel("frequency (GHz)")
+    axs[0].legend(loc="upper right", fontsize=7)
+    fig.suptitle("DCO tuning, 32 coarse bands (transistors; colour: band 0 dark to 31 light)", fontsize=10)
+    fig.text(0.01, 0.01, f"run: {where(Path(run))}", fontsize=6, color="0.4")
     fig.tight_layout()
-    fig.savefig(out / "dco_tuning_tt.png")
+    fig.savefig(out / "dco_tuning.png")
+
+
+def noise(run, out):
+    """Phase noise by source at ss: the blocks bench's noise budget (blocks.json's "noise", an estimate)."""
+    f = find(run, "blocks", "ss", "blocks.json")
+    nz = json.loads(f.read_text()).get("noise")
+    if not nz:
+        raise SystemExit(f"plots: {f} holds no noise budget")
+    import noise_meas
+    noise_meas.plot_noise(nz, str(out / "phase_noise_ss.png"), where(f.parent))
+
+
+def spacing(run, out):
+    """The spacing bench's 160 adjacent-pair errors (20 seeds x 8 pairs) at each corner (spacing.json)."""
+    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
+    bins = [x * 0.5 for x in range(-16, 17)]
+    for corner in ("tt", "ss", "ff"):
+        f = find(run, "spacing", corner, "spacing.json")
+        d = json.loads(f.read_text())
+        errs = [x for row in d["err_ps"] for x in row]
+        ax.hist(errs, bins=bins, histtype="step", lw=1.2,
+                label=f"{corner}: sigma {d['sigma_ps']:.2f} ps, worst {d['err_max_ps']:.2f} ps")
+    for x in (-4, 4):
+        ax.axvline(x, color="0.5", ls="--", lw=0.8)
+    ax.set_xlabel("t(p[k+1]) - t(p[k]) - T/8 (ps), limit +-4 ps")
+    ax.set_ylabel("pairs")
+    ax.set_title("Adjacent-phase spacing error, 20 seeds x 8 pairs, 3.0 GHz (transistors)", fontsize=9)
+    ax.legend(fontsize=7)
+    fig.text(0.01, 0.01, f"run: {where(Path(run))}", fontsize=6, color="0.4")
+    fig.tight_layout()
+    fig.savefig(out / "spacing.png")
 
 
 def lock(run, out):
@@ -83,12 +120,14 @@ def lock(run, out):
 
 
 def main():
-    """plots.py [SIGNOFF_RUN]: the tuning curves from the sign-off run's blocks bench at tt and the lock
-    transients from its loop bench at every corner."""
+    """plots.py [SIGNOFF_RUN]: the tuning curves (blocks bench, every corner), phase noise by source (blocks
+    bench at ss), the spacing errors (spacing bench) and the lock transients (loop bench, every corner)."""
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pipra"
     out = Path(__file__).resolve().parent.parent / "plots"
     out.mkdir(exist_ok=True)
     tuning(run, out)
+    noise(run, out)
+    spacing(run, out)
     lock(run, out)
 
 

@@ -6,8 +6,11 @@ design on the ASAP7 predictive low-threshold FinFETs (`nmos_lvt`, `pmos_lvt`), 0
 simulated in ngspice; its logic is synthesisable SystemVerilog. Every analog block is on transistors and the
 whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. The logic finds its band and fine
 code, calibrates NTAP, the DCO gain and the band step from its own phase ramps, starts itself and talks APB;
-real-number block models fitted to each corner's transistor measurements run it from reset to lock. The noise
-budget, the spacing bench, the firmware and the datasheet come next (`signoff/pending`).
+real-number block models fitted to each corner's transistor measurements run it from reset to lock. A noise
+budget (an estimate) and a spacing bench over 20 mismatch seeds judge the jitter and phase rows, and the
+blocks bench prints the bootstrapped cells' boost and device voltages. The DCO's rework for noise, range and
+boost (review R-3 to R-5), the firmware, the faults and the rest of the datasheet come next
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -29,10 +32,14 @@ Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbu
 `phsel`, `tdc`, `div`, and the analog top `top.sp`: 598 FinFETs in the loop deck); `rtl/` the logic, one module
 a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
 `model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
-`div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks`, `review`, `logic`), their plain
-ngspice decks under `benches/decks/`, the model harness (`benches/model/model_tb.sv`, run by
-`benches/model_run.py`) and the model rows (`benches/model_rows.py`); `flow/` the ORFS asap7 flow of the loop
-datapath; `docs/` the logic, the review table and design failures; `tests/` the unit tests.
+`div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks` and `wire2`, `spacing`,
+`review`, `logic`), their plain ngspice decks under `benches/decks/`, the boost and device-voltage runs
+(`boost_meas.py`), the noise budget (`noise_meas.py`), the model harness (`benches/model/model_tb.sv`, run by
+`benches/model_run.py`), the model rows (`benches/model_rows.py`), DR-10's spacing ranking (`spacing_rank.py`,
+not in CI, run by `benches/at_corner.py`) and the generators of the README's and datasheet's tables
+(`results_table.py`, `datasheet_tables.py`) and plots (`plots.py`); `flow/` the ORFS asap7 flow of the loop
+datapath; `docs/` the datasheet (in part), the logic, the spacing ranking, the review table and design
+failures; `tests/` the unit tests.
 
 ## Results
 
@@ -190,10 +197,21 @@ CI prints.
 
 ## Plots
 
-![DCO tuning at tt](plots/dco_tuning_tt.png)
+![DCO tuning at tt, ss and ff](plots/dco_tuning.png)
 
-DCO tuning curves at tt: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks bench of
-the clean-clone CI run above (`benches/plots.py`; the run is named at the foot of the plot).
+DCO tuning curves at tt, ss and ff: all 32 coarse bands at fine codes 0, 16, 32, 48 and 63, from the blocks
+bench of the clean-clone CI run above (`benches/plots.py`; the run is named at the foot of each plot).
+
+![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+Phase noise by source at ss (an estimate, the blocks bench's noise budget of the same run): the DCO free
+running and, through the loop that the logic calibrated (N = 12), its thermal, flicker and tail-gate memory
+terms, the TDC's quantization from its measured bins and the fine code's sigma-delta, and the output.
+
+![Spacing errors](plots/spacing.png)
+
+The adjacent-phase spacing errors of the spacing bench of the same run: 20 seeds × 8 pairs at each corner,
+the limit ±4 ps dashed.
 
 ![Lock transients](plots/lock_transient.png)
 

@@ -335,3 +335,139 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **The loop deck's first runs at 2.5 ps** (tt, ss, ff, with the divider's stack capacitance, the new
   samplers and TDC) ran through the DCO's start, where the first cut had stopped at 3 ps and at ff even at
   2 ps.
+
+## Spacing (the spacing bench, DR-10)
+- **The tap spacing is far over its limit on the first cells.** Symptom: the spacing bench (20 seeds, 20 mV/√nfin
+  of delvtrand on each of the 212 FinFETs, helper runs of 2026-12-21 on the cells of 0468807) gives a worst pair
+  error of 6.01, 7.04 and 5.61 ps at tt, ss and ff (limit 4) and a pair sigma of 2.02, 2.26 and 1.89 ps (budget
+  1.05 at ss; DR-10 estimated 1.4 to 1.55); the seed-free deck's own error is under 0.17 ps. Cause (the
+  one-device ranking at ss, docs/spacing.md): the tapbuf's 2-fin first-stage NMOS, which alone pulls the inner
+  node down on each tap's rising edge (14 mV sigma, 1.39 ps of pair error a sigma), holds about 73 % of the
+  pair variance; the dcell's switch PMOS 10 %, the tapbuf's output PMOS 5 % and first-stage PMOS 4 %, the
+  dcell's switch NMOS 3 %, the cross-coupling pairs 3 %. DR-10's 1.7 times the fins would leave sigma near
+  1.7 ps. Fix: open (DR-10, the cells' rework): fins first to the tapbuf's first stage, then its second stage
+  and the dcell's switch pair; in scratch runs at ss, tapbufs of 6+6 and 12+12 fins gave sigma 1.45 ps and a
+  worst pair error of 4.28 ps, and tapbufs of 10+10 and 20+20 with 32+32-fin dcell switches and 8-fin
+  cross-coupling pairs 0.99 and 3.10 ps (the ring then slower: 3.0 GHz in band 8, not 4, at ss).
+- **A positive delvtrand lowers the threshold.** Symptom: delvtrand = +20 mV on a 1-fin nmos_lvt or pmos_lvt
+  moved the gate voltage at a fixed current by -20.00 mV (|Vth| down, both polarities alike), where a "+1
+  sigma" offset was read as a higher threshold. Cause: the sign BSIM-CMG gives DELVTRAND. Fix: none needed
+  for the seed set (symmetric draws); the ranking states its +1 sigma as a lowered |Vth|, and
+  tests/test_spacing.py keeps the check.
+
+## DCO rework (review R-3, R-4, R-5; runs of 2026-12-21 outside sign-off, on blocks.py's own functions; not kept: see the fine bank's steps at the end of this section)
+- **Boost, attempt 1: the n-side gate node peaked at 1.55 VDD** (tt; limit 1.7). Restores gated by out, their
+  sources on vbn = 0.73 VDD from a resistor string. Cause: a restore whose gate is at VDD re-levels gn only to
+  about vdd - Vt, conducts back into vbn while in rises and out is still high (the reverse current of the
+  reference's section 3.1), and the string sagged from 0.61 to 0.19 V at en as the eight gate nodes drew
+  their charge. Fix: see attempt 3.
+- **Boost, attempt 2: 1.66 VDD at ff, 1.71 at ss** (vbn 0.96 VDD from a 0.1 kΩ / 6 kΩ string, 10 pF, 96- and
+  256-fin restores). Cause: the same; the rest level of gn stayed 0.2 V under vbn. Fix: attempt 3.
+- **Boost, attempt 3 (kept): the rails themselves** (bias: vbn = vdd, vbp = vss through 256-fin switches;
+  192-fin n restore, Cn 400 fF, Cp 300 fF): the restore's gate is then never above its source while the node
+  is boosted, so no reverse current: boost_hi_vdd 1.97 / 1.97 / 1.92, boost_lo_vdd -0.97 / -0.97 / -0.95
+  (ss / tt / ff). Open: the re-levelling near vdd is subthreshold. After a start the cells that the hold left
+  low (5 of 8 on the n side, 4 of 8 on the p side at tt) reach only 1.60 VDD and -0.59 VDD in the boost
+  bench's window (from 1 ns after en; tt, fastest code), pass 1.7 / -0.7 VDD about 9 ns after en and creep on
+  (1.77 / -0.76 at 40 ns) while the others sit at 1.90..1.97 / -0.93..-0.97; the frequency drifts with them
+  (+0.34 % from 3 to 40 ns at tt, 3.0 GHz; at ss +5 % in the first ns, +0.2 % in the third). boost_meas.py
+  prints the weakest cell on stderr.
+- **Boost, attempt 4 (not kept): the n restore gated by a boosted copy of out** (a seventh device re-levels a
+  node h, Ch from out lifts it above vdd). Cause of failure: h is high from out's rise until out falls, which
+  includes the window after in rises, so the restore, now fully on, discharged the boosted gn into vbn
+  (gn 0.41..0.97 V, the ring at 2.0 instead of 3.0 GHz). A gate that is high only while in is low is not
+  among dcell's ports.
+- **Range, attempt 1: the first cut scaled 8x kept a 2:1 speed spread** (band 16: 1.81 / 2.62 / 3.56 GHz at
+  ss / tt / ff). Cause: the NMOS-switched ideal coarse capacitors take kc (±15 %) on top of the drive spread,
+  and the fine LSB at ss then bounds the coarse step so that ff's bottom cannot reach 2.4 GHz. Fix: the coarse
+  bank as FinFET varactors (no ideal capacitor in the ring's load).
+- **Range, attempt 2: 21 and 42 nm varactors gave too little coarse range** (42 nm: ss 1.77..3.80, ff
+  2.52..6.22 GHz). Cause: the off capacitance (23 aF a fin, overlap and fringe) is 0.9x (21 nm) and 0.44x
+  (42 nm) of the on/off step. Fix: 63 nm (step 76 aF a fin, 3.4x the off capacitance).
+- **Overlap by corner, attempt 3: 63 nm coarse with 21 nm fine** gave 46..50 % at ss but 36.0 % at ff in the
+  bands that hold 2.4..3.65 GHz, and a fine LSB of 2.63 MHz at ss. Cause: the two lengths move differently
+  over the corners. Fix: the fine bank at 63 nm as well (2-fin unit): 40..52 % at every corner, LSB
+  2.46 MHz at ss.
+- **The ring latched in the common mode at ss in the power deck** (uic start; r0 and r4 at 0.55 V, a1's and
+  b1's outputs both low, no edge from 1 to 7 ns). Cause: the bias's 256-fin switches charged the 10 pF rails
+  in 2 ns, while the top's retiming sampler came up enabled at 0.2 ns, so the ring started with its tail gates
+  held off, and unboosted (static) tails hold the latch against the 32-fin cross-coupling. Fix: 1024-fin
+  switches into 2 pF (vbn at 96 % at 0.2 ns): the deck runs at 2.5 ps at ss, tt and ff (2.98 GHz). A
+  64-fin cross-coupling also freed it, but slowed the ring by 7 %.
+- **The reworked fine bank was neither binary nor monotonic, and the five-code sweep did not show it.** The
+  rework's cells: dcell switches and tails 144 fins, restores 192 (n) and 96 (p) fins with their sources on
+  the rails, Cn 400 fF, Cp 300 fF; dload coarse and fine both PMOS varactors 63 nm long (coarse unit 76 fins,
+  fine unit 2 fins, binary by fins); dco cross-coupling 32, enable 288, fixed loads 490 fins; bias switches of
+  1024 fins into 2 pF. Symptom: every code of band 7 at ss (3.06 GHz at fine 0; 2026-12-21, outside
+  sign-off): bits 0 to 5 alone step the frequency by 25.1, 31.2, 36.4, 45.3, 61.1 and 102.3 MHz (binary would be
+  2.4, 4.8, ... 77 MHz), code 15 to 16 by -0.9 MHz (the wrong way) and 31 to 32 by +31.4 MHz; the blocks
+  bench's `fine_lsb_mhz` (the slope from fine 16 to 48) read 2.43 MHz and `fine_monotonic` (fine 0, 16, 32,
+  48, 63 of every band) 1. Cause: each varactor's step has a part of about 25 MHz that does not scale with
+  its fins (a fit of the six steps: 1.2 MHz a fin plus about 26 MHz a device at 63 nm), so no single device
+  can be one LSB. The model, which interpolates between the five codes, hid it as well: the loop's gain
+  calibration read G 7 to 18 % low and set bandwidths up to 16.9 MHz at ss, and N = 10 ended ERROR(CAL) at
+  G = 0.37, under the window's 0.375. Fix: the rework is not kept (the cells stay as in 0468807); the blocks
+  bench now measures every fine code of the band that holds 3.0 GHz (`fine_monotonic` over all of them,
+  `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`). A fine bank for the scaled ring needs each LSB
+  from devices whose per-device part is known, or switched ideal capacitors, and its own every-code check.
+
+## Noise budget (benches/noise_meas.py; helper runs of 2026-12-21 at ss, scratch, on the DCO of that afternoon)
+
+- **The .noise deck ran for over ten CPU minutes without a result.** Cause: the template's comment named its
+  placeholders, so the device copies and the control lines were written into the comment's line as well, and
+  every `noise` and `alter` line after it became a netlist element; and the first form held 256 copies (a
+  device an instant) that each .noise run solved together. Fix: comment lines are dropped before the
+  placeholders are filled, and one copy a device has its sources set to each instant by `alter` (257 .noise
+  runs, seconds).
+- **.noise aborted: "Noise input source has no AC value".** Fix: the device's own gate source is the input,
+  with `ac 1`; a 10 kOhm resistor read the same way is checked against 4kT/R (the run fails otherwise).
+- **Kicks on the tail gates (gn, gp) moved the ring's frequency for the rest of the run** (first reading
+  of the rescaled DCO: the kicked run's lag grew by up to 150 fs a period after eight gp kicks; the phase
+  shifts of all later kicks, taken as window means, were meaningless: "linearity" 0.00 to 0.18, rj 56 ps).
+  Cause: the bootstrapped tail gates hold charge between their restores (the restore passes vbn through an
+  NMOS, vbp through a PMOS); a kick's frequency offset decays over about 37 ns (110 periods) at ss. Fix:
+  each window between kicks is fitted with a phase, a frequency offset and the four crossing kinds' offsets;
+  a kick gives a phase step (the ISF) and a frequency step; a least-squares fit over all kicks gives each
+  node's frequency memory (Hz/C) and the decay, and the phase noise takes a memory term
+  (2 pi k)^2 S_i / (w^2 (w^2 + 1/tau^2)) for the nodes whose memory is above three standard errors of the
+  fit (gp and gn; the ring node and the tail sources are within one). Linearity then 0.86 to 1.04.
+- **The kicked run took two points fewer than the kick-free run** (30,106 against 30,108). Cause: the
+  rescaled ring's node charge (about 126 fC) is now above ngspice's chgtol, so the step control acts after a
+  kick. Fix: the check is that both runs take the same time points up to the first kick; after it each
+  kick's phase comes from fits over whole windows of crossings (residual a few fs against steps of 5 to
+  500 fs).
+- **The linearity check failed on the second reading** (a tail-source node's kicks at twice the charge moved
+  the phase 0.58 times as much; the same deck's first reading gave 0.86 to 1.04). Cause: that node's kicks
+  move the phase by 1 to 6 fs, the order of the window fits' error while earlier tail-gate kicks' frequency
+  offsets decay; and every kick of a node had the same sign, so the kept offsets piled up (to 150 fs a
+  period). Fix: each node's kicks alternate in sign; the check that fails the bench is on the ring node
+  (steps of 50 to 500 fs: 0.986 and 1.013), the internal node's ratio is printed (1.41, 0.92).
+- **The step's own error on the DCO term** (the same run at 100 steps a cycle against 200): DCO 0.635 against
+  0.553 ps, L(1 MHz) -96.0 against -97.0 dBc/Hz, rj 1.359 against 1.323 ps. The bench keeps 200 (known-here);
+  at about h squared the remaining error on the DCO term is some 4 %.
+
+## Spacing on the reworked DCO (the spacing bench, helper runs of 2026-12-21)
+- **On the reworked DCO the taps' spacing creeps for tens of nanoseconds after en.** Symptom: with the rework's
+  cells (bias, dcell, dco, dload changed on 0468807, 2026-12-21), the nominal deck's worst pair error at ss was
+  0.84 ps 1.5 ns after en, and its window-to-window change 0.50, 0.13, 0.07, 0.05, 0.04 ps over windows of 8
+  periods from 1.6 to 12.3 ns (0.51 ps still at 17.6 ns). Cause: the boosted tail gates re-level slowly after
+  a start (the rework's dcell, above). Fix: the bench measures from the first window that changes by at most 0.05 ps to
+  the next (12.2 ns at ss), and fails when none does by 16 ns; that window costs the seeds most of the bench's
+  16.6 CPU minutes at ss (budget 20). The creep itself is the rework's to remove.
+- **A fix found, not yet in the cells: the tapbuf's two stages at 10+10 and 20+20 fins** (from 2+2 and 6+6).
+  The spacing bench at ss on the reworked DCO with these tapbufs (2026-12-21, outside sign-off): worst pair
+  error 2.95 ps (limit 4), pair sigma 0.92 ps (budget 1.05), the seed-free deck 0.56 ps, 12.1 CPU minutes.
+  Not kept with the rework (above); on the cells of 0468807 the larger first stage adds about 1 fF to a ring
+  node of about 21 fF (an estimate from the fins), which moves the range and needs the loop's check at ff,
+  so it comes with the next DCO.
+
+## The loop deck with the reworked DCO
+- **The loop deck stopped at ff at 2.5 ps** ("timestep too small" at 48.98 ns, 20 ps after a reference
+  rising edge, during the T/16 step's response; loop bench at ff outside sign-off, 2026-12-21, on the
+  reworked DCO with the first tapbufs). The nodes moving fastest at the stop were the phase samplers' tail
+  nodes (0.2 to 0.28 V a step) while tap 0's replica output was mid-edge at the sampling instant (0.29 to
+  0.59 V over the reference's edge): a sampler resolving a near-balanced input, which the loop on the DCO
+  of 0468807 passed at the same step. Also seen there: the divider's one-shot node `a` (floating in normal mode) at
+  0.85 to 0.94 V, above the 0.735 V rail, kicked by its stack's gate. At 2.0 ps the same deck ran on past
+  that time (stopped by hand before its end). Not mended: the rework was not kept (its fine bank, above), so the loop deck keeps the cells and the
+  2.5 ps step of 0468807; the next DCO must be checked at ff at 2.5 ps first (P-3).
