@@ -5,7 +5,7 @@
 #   make setup     the Python packages into build/venv (the other targets do it first)
 #   make unit      the unit tests alone (pytest, a minute)
 #   make loop      the loop bench at one corner, as sign-off runs it (CORNER=tt by default; about an hour)
-#   make plots     the datasheet plots: DCO tuning and lock transients from the last sign-off run
+#   make plots     the datasheet plots: DCO tuning, phase noise, spacing and lock transients from the last sign-off run
 SHELL   := /bin/bash
 VENV    := build/venv
 PY      := $(VENV)/bin/python

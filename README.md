@@ -44,7 +44,7 @@ failures; `tests/` the unit tests.
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit 0468807 on this machine (2026-12-21, started 11:27; each bench's
+"project"), as measured in the clean-clone CI run of commit a665238 on this machine (2026-12-21, started 14:24; each bench's
 `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
 from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
 '·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
@@ -58,13 +58,13 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | range_low | `blocks.f_min_ghz` | 1.607 | 1.007 | 2.334 | ≤ 2.5 GHz | yes |
 | range_high | `blocks.f_max_ghz` | 5.439 | 4.109 | 6.774 | ≥ 3.5 GHz | yes |
 | band_overlap | `blocks.band_overlap_pct` | 42.91 | 19.99 | 62 | ≥ 25 % | no |
-| random_jitter | `blocks.rj_ps` | · | – | · | ≤ 5 ps rms | not built |
+| random_jitter | `blocks.rj_ps` | · | 2.565 | · | ≤ 5 ps rms | yes |
 | power | `blocks.power_mw` | 0.574 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | 12.07 | 12.91 | 12.13 | ≥ 10 MHz | yes |
-| bandwidth_high | `blocks.bw_max_mhz` | 12.82 | 14.76 | 12.72 | ≤ 15 MHz | yes |
-| phase_margin | `blocks.pm_min_deg` | 59.94 | 58.77 | 59.96 | ≥ 50 deg | yes |
-| lock_time | `blocks.lock_us` | 1.474 | 1.482 | 1.57 | ≤ 2 us | yes |
-| phase_spacing | `spacing.err_max_ps` | – | – | – | ≤ 4 ps | not built |
+| bandwidth_low | `blocks.bw_min_mhz` | 12.36 | 12.59 | 12.28 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 12.62 | 14.85 | 12.69 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 59.96 | 58.76 | 59.95 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.522 | 1.49 | 1.61 | ≤ 2 us | yes |
+| phase_spacing | `spacing.err_max_ps` | 6.019 | 7.045 | 5.621 | ≤ 4 ps | no |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
 | deterministic_jitter | `loop.dj_pp_ps` | 4.958 | 6.756 | 6.071 | ≤ 10 ps pk-pk | yes |
 | static_phase_error | `loop.spe_ps` | 0.973 | 0.1 | 4.876 | ≤ 12 ps | yes |
@@ -76,7 +76,7 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | logic_setup | `flow.setup_slack_ns` | 0.2037 | · | · | ≥ 0 ns | yes |
 | logic_hold | `flow.hold_slack_ns` | 0.0164 | · | · | ≥ 0 ns | yes |
 | logic_drc | `flow.drc_errors` | 149 | · | · | ≤ 0 violations | no |
-| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | – | · | ≤ 4 ps rms | not built |
+| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 2.565 | · | ≤ 4 ps rms | yes |
 | power_stretch (stretch) | `blocks.power_mw` | 0.574 | · | · | ≤ 24 mW | yes |
 | wire2_range_low (stretch) | `wire2.f_min_ghz` | 1.541 | 0.9609 | 2.253 | ≤ 2.5 GHz | yes |
 | wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.997 | 3.691 | 6.36 | ≥ 3.5 GHz | yes |
@@ -87,8 +87,11 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | dr1_one_shot (project) | `review.dr1_errors` | 0* | 1* | 0* | ≤ 0 wrong reads | no (bench error) |
 | dr5_one_edge_held (project) | `review.dr5_errors` | 0* | 0* | 0* | ≤ 0 faults | no (bench error) |
 | dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.308* | 5.284* | 6.752* | ≤ 7 ps | no (bench error) |
-| dco_restart_latency (project) | `blocks.restart_latency_ps` | 68.35 | 89.35 | 50.65 | ≤ 50 ps | no |
-| dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.82 | 0.31 | 0.93 | ≤ 10 deg | yes |
+| dco_restart_latency (project) | `blocks.restart_latency_ps` | 31.05 | 25.14 | 49.08 | ≤ 50 ps | yes |
+| dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.99 | 0.63 | 0.93 | ≤ 10 deg | yes |
+| boost_high (project) | `blocks.boost_hi_vdd` | 1.25 | 1.306 | 1.131 | ≥ 1.7 VDD | no |
+| boost_low (project) | `blocks.boost_lo_vdd` | -0.252 | -0.238 | -0.183 | ≤ -0.7 VDD | no |
+| spacing_sigma (project) | `spacing.sigma_ps` | · | 2.256 | · | ≤ 1.05 ps | no |
 | fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 4.492 | · | ≤ 3 MHz | no |
 | fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
@@ -96,10 +99,10 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.88 | · | ≤ 20 ps | no |
 | dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 23.3 | 20.57 | 9.12 | ≥ 10 % of the fine range | no |
 | dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 1.124 | 12.44 | 2.275 | ≤ 2 % | no |
-| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.69 | 10.85 | 1.977 | ≤ 5 % | no |
-| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 5.395 | 10.83 | 4.553 | ≤ 5 % | no |
-| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 8.415 | · | ≤ 10 ps pk-pk | yes |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.041 | 10.07 | 2.275 | ≤ 2 % | no |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.879 | 9.483 | 1.893 | ≤ 5 % | no |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 6.844 | 8.513 | 3.912 | ≤ 5 % | no |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 10.23 | · | ≤ 10 ps pk-pk | no |
 
 The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
 measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
@@ -112,9 +115,9 @@ written by `benches/results_table.py --loop` from the same CI run's loop logs.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 10806.9 | 49.9 | 62.5 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 10660.6 | 49.3 | 61.8 |
-| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 11562.5 | 53.4 | 66.0 |
+| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 7353.9 | 34.0 | 39.8 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 7057.8 | 32.6 | 38.7 |
+| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 7583.8 | 35.0 | 40.9 |
 
 Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
 fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
@@ -133,35 +136,49 @@ follows the local ones. At ff the transistor loop's own fitted bandwidth, 16.0 M
 the bandwidth rows (judged on the model, as the specification says) allow: open (`model_agreement`).
 
 The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
-measurements run the real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in
-at most 1.47, 1.48 and 1.57 µs at tt, ss and ff; with the Kp, Ki that gain calibration set, the loop's
-bandwidth is 12.07..12.82, 12.91..14.76 and 12.13..12.72 MHz and its margin at least 59.94, 58.77 and 59.96°. The
+measurements run the real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at
+most 1.52, 1.49 and 1.61 µs at tt, ss and ff; with the Kp, Ki that gain calibration set, the loop's bandwidth
+is 12.36..12.62, 12.59..14.85 and 12.28..12.69 MHz and its margin at least 59.96, 58.76 and 59.95°. The
 review's cases on the model: DR-3's forced bands never lock at a wrong frequency; DR-7's sweep at ss gives
-8.4 ps of DJ at worst; DR-2's margin (ff), DR-4's NTAP (ss, ff) and G (ss) and P-5's G (tt, ss) are open, each
-with its cause in `signoff/pending`.
+10.23 ps of DJ at worst (limit 10). Open, each with its cause in `signoff/pending`: DR-7's sweep, DR-2's
+margin (ff), DR-4's NTAP (tt, ss, ff) and G (ss) and P-5's G (tt, ss). The model's restart latency now comes
+from the band of 3.0 GHz at fine 32, where it came from the middle one (band 16, fine 32) of three codes
+before, which moved these figures.
+
+Margins (blocks bench and the spacing bench): the noise budget at ss (an estimate: impulse sensitivity from 38
+charge kicks in one transient, .noise of the stage's FinFETs at 32 instants of the cycle, the TDC's measured
+bins and the fine code's ΣΔ through the loop the logic calibrated) gives 2.57 ps rms (limit 5, stretch 4): DCO
+1.90, TDC 0.85 and ΣΔ 1.50 ps, the ring at 0.22 mW with a FOM of -162.5 dB. The spacing bench gives 6.02, 7.05
+and 5.62 ps at worst over 20 seeds × 8 pairs at tt, ss and ff (limit 4) and a pair sigma of 2.26 ps at ss
+(budget 1.05). The bootstrapped cells' weakest gate nodes reach 1.25, 1.31 and 1.13 VDD on the n side and
+-0.25, -0.24 and -0.18 VDD on the p side at tt, ss and ff (rows 1.7 and -0.7: open). Every fine code of the
+3.0 GHz band is monotonic at every corner (largest step 4.3, 8.7 and 5.6 MHz at tt, ss and ff). The DCO's
+rework for noise, range and boost (R-3 to R-5) was tried and not kept: its fine bank, PMOS varactors binary by
+fins, stepped 25 to 102 MHz a bit and went the wrong way between codes 15 and 16, which the five-code sweep
+had not shown (`docs/failures.md`). The datasheet (`docs/datasheet.md`) gives every blocks row at wire 1 and 2
+and the cell's device voltages.
 
 Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor
-loop (above), DR-2's search margin at ff, DR-4's NTAP and G and P-5's G against the fitted ones (the TDC's
-paired bins), the review bench at ff (three of its decks stop with "timestep too small" at the loop's 2.5 ps
-step and run at 1.25 ps, so the bench fails there and its rows carry no value, although DR-5 reads 0 faults
-and DR-6 6.75 ps there), DR-1's wrong read at ss, the sampler's 20 ps clock-to-q at ss, the DCO's overlap,
-fine LSB and restart latency (the DCO's rework, R-3 to R-5), the logic's DRC, the flow's and the review
-bench's time budgets, the loop's half-step check (P-4, recorded on the detector before the last issue), the
-wire2 stretch row's overlap at ss, and what is not built yet: noise budget, spacing bench, firmware, faults,
-datasheet.
+loop (above), the model rows named above, the review bench at ff (three of its decks stop with "timestep too
+small" at the loop's 2.5 ps step and run at 1.25 ps, so the bench fails there and its rows carry no value),
+DR-1's wrong read at ss, the sampler's 20 ps clock-to-q at ss, the DCO's overlap and fine LSB, the boost,
+the spacing rows and the bias's tracking (the DCO's rework, R-3 to R-5, and the tapbufs, DR-10), the logic's
+DRC, the flow's time budget, the loop's half-step check (P-4), the wire2 stretch row's overlap at ss, and what
+is not built yet: firmware, faults and the rest of the datasheet.
 
-CI time: `.ci/run` of commit 0468807 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 11:27 to 12:43, 75 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN (while
-it ran, other work on the machine held two to five more cores at times, so it is an upper figure).
-Sign-off started the loop, blocks and wire2 runs at every corner, the flow (on four cores) and the logic
-bench, then review as slots freed. From the runs' own figures: the loop bench 62.8, 62.1 and 66.3 minutes of
-wall time at tt, ss and ff with its model comparison (the table above; 49 to 54 minutes of CPU in the main
-run); blocks 20.6, 21.9 and 22.8 minutes, wire2 20.0, 20.6 and 19.6, the model rows under a minute of each;
-review 13.9, 13.2 and 19.9 minutes of CPU (budget 20; at ff three of its decks run again at half the step);
-the flow 74.2 minutes (wall, four cores), of which its KLayout DRC 42.3 on one core: the flow set CI's time
-this run (`signoff/pending`, flow_time). The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at
-the slow corner on the loop's register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items,
-and 12.4 mW at the slow corner from OpenSTA's default activity (no activity file: an upper figure, not a
+CI time: `.ci/run` of commit a665238 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 14:24 to 15:22, 57 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
+Sign-off started the loop, blocks and wire2 runs at every corner, the flow (on four cores), the spacing and
+logic benches, then review as slots freed. From the runs' own figures: the loop bench 40.1, 39.0 and 41.2
+minutes of wall time at tt, ss and ff with its model comparison (the table above; 33 to 35 minutes of CPU in
+the main run); blocks 12.0, 17.9 and 13.7 minutes (at ss with the noise budget, 5.0 minutes of CPU), wire2
+13.0, 17.6 and 13.4; spacing 8.0, 6.0 and 8.8 minutes (8.0, 6.0 and 8.7 of CPU); review 11.1, 12.2 and 20.0
+minutes of CPU (budget 20; at ff three of its decks run again at half the step); the flow 47.7 minutes (wall,
+four cores), of which its KLayout DRC 31.9 on one core: the flow set CI's time this run (`signoff/pending`,
+flow_time). The loop, flow and review code is that of the CI run of 0468807, which took 75 minutes with
+other work on the machine: this run had the machine to itself. The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at the
+slow corner on the loop's register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items, and
+12.4 mW at the slow corner from OpenSTA's default activity (no activity file: an upper figure, not a
 measurement).
 
 ## Quick start

@@ -338,7 +338,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 
 ## Spacing (the spacing bench, DR-10)
 - **The tap spacing is far over its limit on the first cells.** Symptom: the spacing bench (20 seeds, 20 mV/√nfin
-  of delvtrand on each of the 212 FinFETs, helper runs of 2026-12-21 on the cells of 0468807) gives a worst pair
+  of delvtrand on each of the 212 FinFETs, runs of 2026-12-21 outside sign-off on the cells of 0468807) gives a worst pair
   error of 6.01, 7.04 and 5.61 ps at tt, ss and ff (limit 4) and a pair sigma of 2.02, 2.26 and 1.89 ps (budget
   1.05 at ss; DR-10 estimated 1.4 to 1.55); the seed-free deck's own error is under 0.17 ps. Cause (the
   one-device ranking at ss, docs/spacing.md): the tapbuf's 2-fin first-stage NMOS, which alone pulls the inner
@@ -411,7 +411,13 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`). A fine bank for the scaled ring needs each LSB
   from devices whose per-device part is known, or switched ideal capacitors, and its own every-code check.
 
-## Noise budget (benches/noise_meas.py; helper runs of 2026-12-21 at ss, scratch, on the DCO of that afternoon)
+## Noise budget (benches/noise_meas.py; runs of 2026-12-21 at ss outside sign-off, on the reworked DCO of that afternoon)
+
+The last of these runs, on the reworked ring (2.02 mW from its own supply at ss, the loop coefficients of the
+first cut's blocks run): rj 1.32 ps (DCO 0.55: thermal 0.54, flicker 0.10, tail-gate memory 0.04; TDC 0.85;
+sigma-delta 0.85), L(1 MHz) -97.0 dBc/Hz at 3.01 GHz, FOM -163.5 dB. The rework was not kept (its fine bank,
+above); the sign-off figure is the blocks bench's on the project's cells.
+
 
 - **The .noise deck ran for over ten CPU minutes without a result.** Cause: the template's comment named its
   placeholders, so the device copies and the control lines were written into the comment's line as well, and
@@ -446,7 +452,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   0.553 ps, L(1 MHz) -96.0 against -97.0 dBc/Hz, rj 1.359 against 1.323 ps. The bench keeps 200 (known-here);
   at about h squared the remaining error on the DCO term is some 4 %.
 
-## Spacing on the reworked DCO (the spacing bench, helper runs of 2026-12-21)
+## Spacing on the reworked DCO (the spacing bench, runs of 2026-12-21 outside sign-off)
 - **On the reworked DCO the taps' spacing creeps for tens of nanoseconds after en.** Symptom: with the rework's
   cells (bias, dcell, dco, dload changed on 0468807, 2026-12-21), the nominal deck's worst pair error at ss was
   0.84 ps 1.5 ns after en, and its window-to-window change 0.50, 0.13, 0.07, 0.05, 0.04 ps over windows of 8

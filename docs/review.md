@@ -10,16 +10,16 @@ run named in the README unless a row says otherwise.
 
 | finding | test | status |
 |---|---|---|
-| DR-1 band search aliases | review bench, row `dr1_one_shot` (`benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (transistors, single-ended) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, started on the reference edge where sync falls; the sample after the 4th reference edge must read 1 for fast, 0 for slow. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`: the SAR against the bench's own table at N = 10..14, tables like tt, ss and ff, restart latency 0, 50 and 90 ps, DR-1's 9 %-fast and 13 %-slow trials); the model with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`) | CI run of 0468807: the transistor deck 0 wrong reads at tt and ff, 1 at ss (N = 13, 13 % slow: the one-shot's state wrong in j1's first cycle; cause not found), and no value at ff because the review bench fails there; the model with the real logic locked every ratio N = 10..14 at N·f_ref at every corner (`lock_missing` 0); the search benches pass: open for the transistor deck's read at ss and the row at ff |
-| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L fitted from it) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of 0468807: L 68.4, 89.4, 50.7 ps at the slowest code (19 to 29 ps in the bands that hold 2.5..3.5 GHz); the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff: open at ff (at N = 10 the one-shot comparator's bias leaves the wanted code at 5.8, below the held 11: `signoff/pending`) |
-| DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of 0468807: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
-| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 0468807: NTAP 1.1, 12.4, 2.3 % and G 0.7, 10.8, 2.0 % at tt, ss, ff (tb_gain_cal's sweep: G within 5 % at 94.7 % of its points, NTAP within 2 % at 74.7 %): open at ss (both) and ff (NTAP): the fit counts the TDC's code edges over a tap interval, which at ss start at -3.2 ps and come in pairs (R-1), while the rows compare with the mean bin (`signoff/pending`) |
-| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep (a constant code now fails: the first cut's check accepted the constant 0 at ss) | CI run of 0468807: 0 faults at tt, ss and ff (at ff the N = 10 and 12 sweeps ran at 1.25 ps after stopping at the loop's 2.5 ps step, so the bench fails there and the row has no value): open at ff only (`signoff/pending`) |
-| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of 0468807: tt +3.3, +2.4, +2.1 ps, ss +5.3, +3.3, -0.3 ps, ff +6.8, +5.9, +5.5 ps at N = 10, 12, 14 (ff's N = 10 and 12 at 1.25 ps): within 7 ps at every corner and ratio, but the row has no value at ff (the bench fails there): open at ff only; the loop's `spe_ps` at the pins: tt 0.97, ss 0.10, ff 4.88 ps (limit 12). The fix: the samplers' clock one stage after the reference (refc), 3-fin stacks, the tb inverters' faster fall, Cxs for 3-fin stacks (docs/failures.md) |
-| DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock) | CI run of 0468807: the transistor loop's DJ 4.96, 6.76, 6.07 ps at tt, ss, ff; the model's sweep at ss 8.42 ps at worst (limit 10): met |
-| DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware (issue of the flow, firmware and faults) | CI run of 0468807: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
-| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of 0468807: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 62.8, 62.1 and 66.3 minutes of wall time with its model comparison, the whole `.ci/run` 75 minutes (set by the flow's 74); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before the last issue and on the first-cut latency) |
-| DR-10 spacing budget | not yet: the spacing bench (20 seeds of DELVTRAND) is not built; the dcell and tapbuf devices that set each edge were sized with 16 fins for it | open |
+| DR-1 band search aliases | review bench, row `dr1_one_shot` (`benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (transistors, single-ended) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12 and 13, started on the reference edge where sync falls; the sample after the 4th reference edge must read 1 for fast, 0 for slow. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`: the SAR against the bench's own table at N = 10..14, tables like tt, ss and ff, restart latency 0, 50 and 90 ps, DR-1's 9 %-fast and 13 %-slow trials); the model with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`) | CI run of a665238: the transistor deck 0 wrong reads at tt and ff, 1 at ss (N = 13, 13 % slow: the one-shot's state wrong in j1's first cycle; cause not found), and no value at ff because the review bench fails there; the model with the real logic locked every ratio N = 10..14 at N·f_ref at every corner (`lock_missing` 0); the search benches pass: open for the transistor deck's read at ss and the row at ff |
+| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L fitted from it) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff: open at ff (at N = 10 the one-shot comparator's bias leaves the wanted code at 5.8, below the held 11: `signoff/pending`) |
+| DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
+| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of a665238: NTAP 2.04, 10.1, 2.28 % and G 0.88, 9.48, 1.89 % at tt, ss, ff (tb_gain_cal's sweep: G within 5 % at 94.7 % of its points, NTAP within 2 % at 74.7 %): open at tt, ss and ff (NTAP) and ss (G): the fit counts the TDC's code edges over a tap interval, which at ss start at -3.2 ps and come in pairs (R-1), while the rows compare with the mean bin (`signoff/pending`) |
+| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep (a constant code now fails: the first cut's check accepted the constant 0 at ss) | CI run of a665238: 0 faults at tt, ss and ff (at ff the N = 10 and 12 sweeps ran at 1.25 ps after stopping at the loop's 2.5 ps step, so the bench fails there and the row has no value): open at ff only (`signoff/pending`) |
+| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of a665238: tt +3.3, +2.4, +2.1 ps, ss +5.3, +3.3, -0.3 ps, ff +6.8, +5.9, +5.5 ps at N = 10, 12, 14 (ff's N = 10 and 12 at 1.25 ps): within 7 ps at every corner and ratio, but the row has no value at ff (the bench fails there): open at ff only; the loop's `spe_ps` at the pins: tt 0.97, ss 0.10, ff 4.88 ps (limit 12). The fix: the samplers' clock one stage after the reference (refc), 3-fin stacks, the tb inverters' faster fall, Cxs for 3-fin stacks (docs/failures.md) |
+| DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of a665238: the transistor loop's DJ 4.96, 6.76, 6.07 ps at tt, ss, ff (met); the model's sweep at ss 10.23 ps at worst (limit 10): open at ss, the fine LSB of 4.49 MHz there (R-3) |
+| DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware (issue of the flow, firmware and faults) | CI run of a665238: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
+| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of a665238: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 40.1, 39.0 and 41.2 minutes of wall time with its model comparison, the whole `.ci/run` 57 minutes (set by the flow's 48); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before the last issue and on the first-cut latency) |
+| DR-10 spacing budget | the spacing bench (`benches/spacing.py`, every corner: bias, DCO and tapbufs with their pin loads at 3.0 GHz, 20 seeds named in the bench, delvtrand of 20 mV/√nfin on every FinFET of a flat deck): rows `phase_spacing` (`err_max_ps`) and `spacing_sigma` (≤ 1.05 ps at ss); DR-10's one-device ranking at ss (`benches/spacing_rank.py`, not in CI, docs/spacing.md) | CI run of a665238: worst pair error 6.02, 7.05, 5.62 ps at tt, ss, ff (limit 4), sigma 2.26 ps at ss (budget 1.05): open. The ranking puts 73 % of the pair variance at ss in the tapbuf's 2-fin first stage and 13 % in the dcell's switch pair, so DR-10's 1.7× on the ring devices alone cannot meet it; tapbufs of 10+10 and 20+20 fins gave 2.95 ps and sigma 0.92 ps at ss on the reworked DCO of the same day (docs/failures.md), not yet in the cells |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
 
@@ -32,22 +32,22 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
   after settling (computed, not simulated). Test: the loop bench's `step_err_pct` (`benches/loop.py`,
   `s1_error`): each response taken from its own settled value, the RMS of their difference only until the
   model has settled within 10 % of its step, over the RMS of the model's own remaining error there; the
-  fitted bandwidth of each printed beside it. CI run of 0468807: 25.0, 53.6, 39.0 % at tt, ss, ff (open, `model_agreement`).
+  fitted bandwidth of each printed beside it. CI run of a665238: 25.0, 53.6, 39.0 % at tt, ss, ff (open, `model_agreement`).
 - **S-2 The half-period path from TDC to DCO code is not covered by the timing row.** The flow's SDC
   (`flow/constraint.sdc`) gives `sec`, `tdc` and `elq` an input delay of 2.8 ns against `ckr` (the reference edge
   plus 400 ps of analog delay, captured 1.6 ns after the reference edge at 40 % duty); they now meet only
   pipra_core's input register, and the decode, PI and ΣΔ run register to register in one period (R-2), so
-  the path that sets the loop's latency is in `setup_slack_ns`. CI run of 0468807: setup slack +0.204 ns at the slow corner (met).
+  the path that sets the loop's latency is in `setup_slack_ns`. CI run of a665238: setup slack +0.204 ns at the slow corner (met).
 - **S-3 Register writes made while the reference is missing are lost.** `rtl/apb.sv` sends CTRL, KP0 and
   KI0 again after every release of the loop reset, and `rtl/seq.sv` waits in RESET for them. Tests: `tb_apb`
   (N = 14 and KP0 written while the reference is away are the ones used after it returns), `tb_seq` (seq
   stays in RESET without the transfer), `tb_pipra_top` (N = 14 written while away: LOCKED at 14·f_ref after
-  the return). The logic bench of the CI run of 0468807 passes them all; the firmware's case comes with the firmware.
+  the return). The logic bench of the CI run of a665238 passes them all; the firmware's case comes with the firmware.
 - **S-4 Band tracking uses a band step that nothing measures.** `rtl/gain_cal.sv` measures the phase ramp
   in the adjacent band too (with the fine code moved 32 LSB against it, so that the ramp stays slow) and gives
   BSTEP; `rtl/band_track.sv` steps the band and moves the integrator by it at the same edge (`tb_band_track`;
   `tb_gain_cal`: BSTEP within 10 % of the bench's band step at every point; `tb_pipra_top`: BSTEP within 10 %
-  at N = 10, 12, 14). Not yet: the loop bench's locked band change on transistors. The logic bench of the CI run of 0468807 passes them.
+  at N = 10, 12, 14). Not yet: the loop bench's locked band change on transistors. The logic bench of the CI run of a665238 passes them.
 - **S-5 Averaging eight equal NTAP readings gives no fractional bits.** NTAP comes from 66 tap-to-reference
   readings during CAL's ramps, by least squares with the sectors (`rtl/ntap_cal.sv`), not tap to tap:
   `tb_ntap_cal` checks 5.95 steps read with its fractional bits. DR-4's figures above give its accuracy.
@@ -55,24 +55,24 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
   holds fine at 11 and keeps the largest coarse code whose fine-11 trial reads fast: in this DCO a larger code
   is slower, so this is the review's "fastest band not above the target" read for codes that count down in
   frequency, and the wanted code lies above 11 (`tb_band_search`). CAL's ramps stay inside 0..63 whatever
-  FINE ends at (`tb_gain_cal`, codes at u0 = 2, 32, 60). The model locked every ratio at every corner in the CI run of 0468807; DR-2's margin is open at ff.
+  FINE ends at (`tb_gain_cal`, codes at u0 = 2, 32, 60). The model locked every ratio at every corner in the CI run of a665238; DR-2's margin is open at ff.
 
 ## Review of the first cut (R-1 to R-5)
 
 | finding | test | status |
 |---|---|---|
-| R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of 0468807: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.76 ps and SPE 0.10 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
-| R-2 half-period latency | `rtl/pipra_core.sv` registers `sec`, `tdc`, `elq` at the ckr edge and gives decode, PI and ΣΔ a whole reference period (`rtl/lf.sv` forms its sums side by side for depth); `model/coeffs.py` carries the period (EXTRA_DELAY = 1) and designs 12.5 MHz, 60° for it; `tests/test_coeffs.py` checks the design and that G ± 10 % keeps 10..15 MHz and ≥ 50° at every test pair; `tb_pipra_core` checks that the RTL's step response follows that latency (nearer it than the first cut's); the flow's `setup_slack_ns` (row `logic_setup`) on the register-to-register path; gain_cal holds Kp·G at KP0·G_NOM | CI run of 0468807: setup slack +0.204 ns at the slow corner (row `logic_setup` met, it was -4.19 ns), the coefficient and latency tests pass, and the loops that gain calibration set on the model run 12.07 to 14.76 MHz with at least 58.8° at every corner and ratio: met on the model; the transistor loops' own fitted bandwidths, 13.2 to 16.0 MHz, are the model_agreement row's concern |
-| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`) | open: the DCO's rework (margins issue) |
-| R-4 ring power against the noise budget | not yet: the noise budget and the ring sized for about 2 mW come with the margins issue | open |
-| R-5 boost and device voltages | not yet: the boosted node's swing and the worst device voltages come with the DCO's rework (margins issue) | open |
+| R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of a665238: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.76 ps and SPE 0.10 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
+| R-2 half-period latency | `rtl/pipra_core.sv` registers `sec`, `tdc`, `elq` at the ckr edge and gives decode, PI and ΣΔ a whole reference period (`rtl/lf.sv` forms its sums side by side for depth); `model/coeffs.py` carries the period (EXTRA_DELAY = 1) and designs 12.5 MHz, 60° for it; `tests/test_coeffs.py` checks the design and that G ± 10 % keeps 10..15 MHz and ≥ 50° at every test pair; `tb_pipra_core` checks that the RTL's step response follows that latency (nearer it than the first cut's); the flow's `setup_slack_ns` (row `logic_setup`) on the register-to-register path; gain_cal holds Kp·G at KP0·G_NOM | CI run of a665238: setup slack +0.204 ns at the slow corner (row `logic_setup` met, it was -4.19 ns), the coefficient and latency tests pass, and the loops that gain calibration set on the model run 12.28 to 14.85 MHz with at least 58.76° at every corner and ratio: met on the model; the transistor loops' own fitted bandwidths, 13.2 to 16.0 MHz, are the model_agreement row's concern |
+| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, but its fine bank stepped 25 to 102 MHz a bit and went the wrong way at 15 to 16, which only the every-code sweep shows; it was not kept (docs/failures.md) |
+| R-4 ring power against the noise budget | the noise budget in the blocks bench at ss (`benches/noise_meas.py`: impulse sensitivity from 38 charge kicks in one transient, .noise of every noisy FinFET of the stage at 32 instants of the cycle, flicker through the ISF's mean, the tail gates' frequency memory; TDC quantization from the measured bins; the fine code's ΣΔ; through the loop that the logic calibrated at N = 12): `rj_ps` and its shares, labelled an estimate (rows `random_jitter`, `random_jitter_stretch`) | CI run of a665238: rj 2.57 ps at ss (limit 5, stretch 4): DCO 1.90 ps (budget 1.5), TDC 0.85, ΣΔ 1.50 ps; the ring draws 0.22 mW at ss with a FOM of -162.5 dB: the ring sized for about 2 mW is not built (`dco_noise_sizing`); the rework's ring (2.02 mW at ss) gave a DCO term of 0.55 ps and rj 1.32 ps (docs/failures.md) |
+| R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of a665238: the weakest cell's gate nodes at 1.25, 1.31, 1.13 VDD (n) and -0.25, -0.24, -0.18 VDD (p) at tt, ss, ff; worst |Vgs| 1.00 V, |Vgd| 1.00 V, |Vds| 0.74 V (ff): open (the first cut's cell restores to vbn and vbp). The rework's four recorded attempts reached 1.97 and -0.97 VDD on most cells but 1.59 and -0.60 VDD on the cells the hold leaves low, and were not kept with its fine bank (docs/failures.md) |
 
 ## Review of the revised plan (P-1 to P-5)
 
 | finding | test | status |
 |---|---|---|
 | P-1 the loop bench could not print locked = 1 | `tests/test_loop_timeline.py`: the bench's timeline on a behavioural loop that follows the RTL (mid-rise decode, Tustin PI, ΣΔ, ckr latency with the input register's period, 16-cycle lock count) over the three corners' gains: with the T/16 step, presets within 0.1 LSB and the start within half a step, all 27 cases lock with the flag up by cycle 24; a T/8 step, or a start 11 steps off, leave the flag rising inside the window in some case. In the transistor bench: the integrator preset from the corner's own decks at the loop's step, corrected in a start run of the whole deck; the reference's first tracking edge placed on the measured tap-0 edge plus T/16; the preset held over the DCO's start edges (rtl/lf.sv: while preset the code is the preset, no proportional kick from the stopped ring) | met on the behavioural loop (the test); the transistor loop's figures in the README |
-| P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of 0468807: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
-| P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench) |
+| P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of a665238: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
+| P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench); the reworked DCO of 2026-12-21 (larger ring, boosted to the rails) stopped the loop deck at ff at 2.5 ps at a reference edge (a sampler resolving while tap 0 was mid-edge) and was not kept for its fine bank (docs/failures.md): the next DCO is checked there first |
 | P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
-| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of 0468807: 5.4, 10.8, 4.6 % at tt, ss, ff: open at tt and ss (the TDC's paired bins, as DR-4) |
+| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of a665238: 6.84, 8.51, 3.91 % at tt, ss, ff: open at tt and ss (the TDC's paired bins, as DR-4) |
