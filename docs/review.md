@@ -63,9 +63,9 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of a665238: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.76 ps and SPE 0.10 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
 | R-2 half-period latency | `rtl/pipra_core.sv` registers `sec`, `tdc`, `elq` at the ckr edge and gives decode, PI and ΣΔ a whole reference period (`rtl/lf.sv` forms its sums side by side for depth); `model/coeffs.py` carries the period (EXTRA_DELAY = 1) and designs 12.5 MHz, 60° for it; `tests/test_coeffs.py` checks the design and that G ± 10 % keeps 10..15 MHz and ≥ 50° at every test pair; `tb_pipra_core` checks that the RTL's step response follows that latency (nearer it than the first cut's); the flow's `setup_slack_ns` (row `logic_setup`) on the register-to-register path; gain_cal holds Kp·G at KP0·G_NOM | CI run of a665238: setup slack +0.204 ns at the slow corner (row `logic_setup` met, it was -4.19 ns), the coefficient and latency tests pass, and the loops that gain calibration set on the model run 12.28 to 14.85 MHz with at least 58.76° at every corner and ratio: met on the model; the transistor loops' own fitted bandwidths, 13.2 to 16.0 MHz, are the model_agreement row's concern |
-| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, but its fine bank stepped 25 to 102 MHz a bit and went the wrong way at 15 to 16, which only the every-code sweep shows; it was not kept (docs/failures.md) |
+| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, and 2.4 to 2.5 MHz a code with codes held from the start, but a code switched while its ring ran read about 20 MHz off (the ring's history: its tail gates keep charge between restores), which the sequential every-code sweep shows; it was not kept (docs/failures.md) |
 | R-4 ring power against the noise budget | the noise budget in the blocks bench at ss (`benches/noise_meas.py`: impulse sensitivity from 38 charge kicks in one transient, .noise of every noisy FinFET of the stage at 32 instants of the cycle, flicker through the ISF's mean, the tail gates' frequency memory; TDC quantization from the measured bins; the fine code's ΣΔ; through the loop that the logic calibrated at N = 12): `rj_ps` and its shares, labelled an estimate (rows `random_jitter`, `random_jitter_stretch`) | CI run of a665238: rj 2.57 ps at ss (limit 5, stretch 4): DCO 1.90 ps (budget 1.5), TDC 0.85, ΣΔ 1.50 ps; the ring draws 0.22 mW at ss with a FOM of -162.5 dB: the ring sized for about 2 mW is not built (`dco_noise_sizing`); the rework's ring (2.02 mW at ss) gave a DCO term of 0.55 ps and rj 1.32 ps (docs/failures.md) |
-| R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of a665238: the weakest cell's gate nodes at 1.25, 1.31, 1.13 VDD (n) and -0.25, -0.24, -0.18 VDD (p) at tt, ss, ff; worst |Vgs| 1.00 V, |Vgd| 1.00 V, |Vds| 0.74 V (ff): open (the first cut's cell restores to vbn and vbp). The rework's four recorded attempts reached 1.97 and -0.97 VDD on most cells but 1.59 and -0.60 VDD on the cells the hold leaves low, and were not kept with its fine bank (docs/failures.md) |
+| R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of a665238: the weakest cell's gate nodes at 1.25, 1.31, 1.13 VDD (n) and -0.25, -0.24, -0.18 VDD (p) at tt, ss, ff; worst |Vgs| 1.00 V, |Vgd| 1.00 V, |Vds| 0.74 V (ff): open (the first cut's cell restores to vbn and vbp). The rework's four recorded attempts reached 1.97 and -0.97 VDD on most cells but 1.59 and -0.60 VDD on the cells the hold leaves low, and were not kept with the rework (docs/failures.md) |
 
 ## Review of the revised plan (P-1 to P-5)
 
@@ -73,6 +73,6 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | P-1 the loop bench could not print locked = 1 | `tests/test_loop_timeline.py`: the bench's timeline on a behavioural loop that follows the RTL (mid-rise decode, Tustin PI, ΣΔ, ckr latency with the input register's period, 16-cycle lock count) over the three corners' gains: with the T/16 step, presets within 0.1 LSB and the start within half a step, all 27 cases lock with the flag up by cycle 24; a T/8 step, or a start 11 steps off, leave the flag rising inside the window in some case. In the transistor bench: the integrator preset from the corner's own decks at the loop's step, corrected in a start run of the whole deck; the reference's first tracking edge placed on the measured tap-0 edge plus T/16; the preset held over the DCO's start edges (rtl/lf.sv: while preset the code is the preset, no proportional kick from the stopped ring) | met on the behavioural loop (the test); the transistor loop's figures in the README |
 | P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of a665238: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
-| P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench); the reworked DCO of 2026-12-21 (larger ring, boosted to the rails) stopped the loop deck at ff at 2.5 ps at a reference edge (a sampler resolving while tap 0 was mid-edge) and was not kept for its fine bank (docs/failures.md): the next DCO is checked there first |
+| P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench); the reworked DCO of 2026-12-21 (larger ring, boosted to the rails) stopped the loop deck at ff at 2.5 ps at a reference edge (a sampler resolving while tap 0 was mid-edge) and was not kept (docs/failures.md): the next DCO is checked there first |
 | P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
 | P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of a665238: 6.84, 8.51, 3.91 % at tt, ss, ff: open at tt and ss (the TDC's paired bins, as DR-4) |
