@@ -153,9 +153,9 @@ and 5.62 ps at worst over 20 seeds × 8 pairs at tt, ss and ff (limit 4) and a p
 (budget 1.05). The bootstrapped cells' weakest gate nodes reach 1.25, 1.31 and 1.13 VDD on the n side and
 -0.25, -0.24 and -0.18 VDD on the p side at tt, ss and ff (rows 1.7 and -0.7: open). Every fine code of the
 3.0 GHz band is monotonic at every corner (largest step 4.3, 8.7 and 5.6 MHz at tt, ss and ff). The DCO's
-rework for noise, range and boost (R-3 to R-5) was tried and not kept: its ring's frequency depended on its
-history (a fine code switched while it ran read about 20 MHz off the same code held from the start, for tens
-of nanoseconds), which misled the five-code sweep and the model's gain calibration (`docs/failures.md`). The datasheet (`docs/datasheet.md`) gives every blocks row at wire 1 and 2
+rework for noise, range and boost (R-3 to R-5) was tried and not kept: its ring was not settled for tens of
+nanoseconds after a start (0.8 % fast, then a dip and a creep), which misled the band deck's sweep, the
+model's gain calibration and would mislead the band search (`docs/failures.md`). The datasheet (`docs/datasheet.md`) gives every blocks row at wire 1 and 2
 and the cell's device voltages.
 
 Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor

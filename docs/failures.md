@@ -355,7 +355,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   for the seed set (symmetric draws); the ranking states its +1 sigma as a lowered |Vth|, and
   tests/test_spacing.py keeps the check.
 
-## DCO rework (review R-3, R-4, R-5; runs of 2026-12-21 outside sign-off, on blocks.py's own functions; not kept: see its history after a code switch at the end of this section)
+## DCO rework (review R-3, R-4, R-5; runs of 2026-12-21 outside sign-off, on blocks.py's own functions; not kept: see its start-up at the end of this section)
 - **Boost, attempt 1: the n-side gate node peaked at 1.55 VDD** (tt; limit 1.7). Restores gated by out, their
   sources on vbn = 0.73 VDD from a resistor string. Cause: a restore whose gate is at VDD re-levels gn only to
   about vdd - Vt, conducts back into vbn while in rises and out is still high (the reverse current of the
@@ -394,35 +394,34 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   held off, and unboosted (static) tails hold the latch against the 32-fin cross-coupling. Fix: 1024-fin
   switches into 2 pF (vbn at 96 % at 0.2 ns): the deck runs at 2.5 ps at ss, tt and ff (2.98 GHz). A
   64-fin cross-coupling also freed it, but slowed the ring by 7 %.
-- **On the reworked ring a fine code switched while it runs reads about 20 MHz off the same code held from the
-  start.** The rework's cells: dcell switches and tails 144 fins, restores 192 (n) and 96 (p) fins with their
-  sources on the rails, Cn 400 fF, Cp 300 fF; dload coarse and fine both PMOS varactors 63 nm long (coarse unit
-  76 fins, fine unit 2 fins, binary by fins); dco cross-coupling 32, enable 288, fixed loads 490 fins; bias
-  switches of 1024 fins into 2 pF. Symptom: band 7 at ss (3.06 GHz at fine 0; 2026-12-21, outside sign-off),
-  codes switched in sequence in one run (the band deck, five codes a run, each held about 2.3 periods before
-  its periods are taken): 0 to 1, 2, 4, 8 alone stepped the frequency by 25.1, 31.2, 36.4 and 45.3 MHz, 15 to
-  16 by -0.9 MHz and 31 to 32 by +31.4 MHz, as if the bank were neither binary nor monotonic. Held from the
-  start instead (one code a run, 30 ns), the same codes step by 2.5 MHz (0 to 1) and 2.4 MHz (15 to 16), 37 MHz
-  from 0 to 15: the bank's weights are right. Every reading taken after a switch sat 18 to 24 MHz (0.6 to
-  0.8 %) under the held code's at the same time after the start, for the rest of the run; the held codes also
-  drift, +0.25 % from 5 to 27 ns. Cause, as far as these runs go: the rework's boosted tail gates keep charge
-  between their restores (the noise runs' memory, tau about 40 ns at ss; a cell whose gate node starts low
-  re-levels slowly), so the ring's frequency depends on its history; the coupling of one 2-fin bit line alone
-  is far too small to move it 20 MHz, and the mechanism is not found. With it the five-code sweep misread
-  the bank (`fine_lsb_mhz` 2.43 MHz at ss from codes 16 to 48, slope 0 to 16 1.7 times that), the model
-  fitted to that sweep calibrated G 7 to 18 % low (bandwidth up to 16.9 MHz at ss) and ended N = 10 in
-  ERROR(CAL) (G 0.37 against the window's 0.375), and the loop, which moves the fine code every reference
-  cycle, would see the same history. Fix: the rework is not kept (the cells stay as in 0468807); the blocks
-  bench now also sweeps every fine code of the 3.0 GHz band in sequence (`fine_monotonic` over all of them,
-  `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), which shows such a history; on the present ring
-  it reads monotonic at every corner. The next ring's cell must not hold charge from one cycle to the next
-  (restores that re-level fully every cycle), checked by a held-code run beside the sweep.
+- **The reworked ring is not settled for tens of nanoseconds after its start, and the band deck's sweep read
+  that as the fine bank's steps.** The rework's cells: dcell switches and tails 144 fins, restores 192 (n) and
+  96 (p) fins with their sources on the rails, Cn 400 fF, Cp 300 fF; dload coarse and fine both PMOS varactors
+  63 nm long (coarse unit 76 fins, fine unit 2 fins, binary by fins); dco cross-coupling 32, enable 288, fixed
+  loads 490 fins; bias switches of 1024 fins into 2 pF. Symptom: band 7 at ss (2026-12-21, outside sign-off),
+  codes in sequence in one run (the band deck: the first code from 1 ns after en, then each about 2.3 periods
+  after its switch): 0 to 1, 2, 4, 8 alone stepped the frequency by 25.1, 31.2, 36.4 and 45.3 MHz, 15 to 16
+  by -0.9 MHz and 31 to 32 by +31.4 MHz, as if the bank were neither binary nor monotonic. Cause: the same
+  deck with code 0 in every segment reads 3.0737, 3.0507, 3.0470, 3.0466 and 3.0472 GHz from 1 to 7 ns after
+  en, and a 30 ns run with code 0 held 3.0568 GHz at 10 ns, 3.0620 at 20 and 3.0643 at 27: the ring starts
+  0.8 % fast, dips and creeps up again (the cells whose gate node the hold leaves low re-level slowly, above);
+  a code switched to 1 or 32 and back in that run steps by 2.44 and 2.41 MHz a code and returns to within
+  0.05 MHz of the held value. The bank's weights are right; the sweep compared codes at different times after
+  the start. With it the five-code sweep misread the bank (`fine_lsb_mhz` 2.43 MHz at ss from codes 16 to 48,
+  the slope from 0 to 16 1.7 times that), the model fitted to that sweep calibrated G 7 to 18 % low (bandwidth
+  up to 16.9 MHz at ss) and ended N = 10 in ERROR(CAL) (G 0.37 against the window's 0.375); the band search,
+  which restarts the DCO for every trial and reads it after four reference periods, would meet the same
+  transient. Fix: the rework is not kept (the cells stay as in 0468807); the blocks bench now also sweeps
+  every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`,
+  `fine_step_min_mhz`, `fine_step_max_mhz`), which reads monotonic on the present ring at every corner. The
+  next ring must settle within a reference period of its start (restores that re-level fully every cycle),
+  checked by a long held-code run beside the sweep; the sweep's first segment also starts only 1 ns after en.
 
 ## Noise budget (benches/noise_meas.py; runs of 2026-12-21 at ss outside sign-off, on the reworked DCO of that afternoon)
 
 The last of these runs, on the reworked ring (2.02 mW from its own supply at ss, the loop coefficients of the
 first cut's blocks run): rj 1.32 ps (DCO 0.55: thermal 0.54, flicker 0.10, tail-gate memory 0.04; TDC 0.85;
-sigma-delta 0.85), L(1 MHz) -97.0 dBc/Hz at 3.01 GHz, FOM -163.5 dB. The rework was not kept (its ring's history,
+sigma-delta 0.85), L(1 MHz) -97.0 dBc/Hz at 3.01 GHz, FOM -163.5 dB. The rework was not kept (its start-up,
 above); the sign-off figure is the blocks bench's on the project's cells.
 
 
@@ -482,5 +481,5 @@ above); the sign-off figure is the blocks bench's on the project's cells.
   0.59 V over the reference's edge): a sampler resolving a near-balanced input, which the loop on the DCO
   of 0468807 passed at the same step. Also seen there: the divider's one-shot node `a` (floating in normal mode) at
   0.85 to 0.94 V, above the 0.735 V rail, kicked by its stack's gate. At 2.0 ps the same deck ran on past
-  that time (stopped by hand before its end). Not mended: the rework was not kept (its ring's history after a code switch, above), so the loop deck keeps the cells and the
+  that time (stopped by hand before its end). Not mended: the rework was not kept (its start-up, above), so the loop deck keeps the cells and the
   2.5 ps step of 0468807; the next DCO must be checked at ff at 2.5 ps first (P-3).

@@ -63,7 +63,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of a665238: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.76 ps and SPE 0.10 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
 | R-2 half-period latency | `rtl/pipra_core.sv` registers `sec`, `tdc`, `elq` at the ckr edge and gives decode, PI and ΣΔ a whole reference period (`rtl/lf.sv` forms its sums side by side for depth); `model/coeffs.py` carries the period (EXTRA_DELAY = 1) and designs 12.5 MHz, 60° for it; `tests/test_coeffs.py` checks the design and that G ± 10 % keeps 10..15 MHz and ≥ 50° at every test pair; `tb_pipra_core` checks that the RTL's step response follows that latency (nearer it than the first cut's); the flow's `setup_slack_ns` (row `logic_setup`) on the register-to-register path; gain_cal holds Kp·G at KP0·G_NOM | CI run of a665238: setup slack +0.204 ns at the slow corner (row `logic_setup` met, it was -4.19 ns), the coefficient and latency tests pass, and the loops that gain calibration set on the model run 12.28 to 14.85 MHz with at least 58.76° at every corner and ratio: met on the model; the transistor loops' own fitted bandwidths, 13.2 to 16.0 MHz, are the model_agreement row's concern |
-| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, and 2.4 to 2.5 MHz a code with codes held from the start, but a code switched while its ring ran read about 20 MHz off (the ring's history: its tail gates keep charge between restores), which the sequential every-code sweep shows; it was not kept (docs/failures.md) |
+| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, and 2.4 MHz a code when codes are compared at the same time after the start, but its ring was not settled for tens of nanoseconds after a start (0.8 % fast, a dip, a creep), which made the sweep misread the bank; it was not kept (docs/failures.md) |
 | R-4 ring power against the noise budget | the noise budget in the blocks bench at ss (`benches/noise_meas.py`: impulse sensitivity from 38 charge kicks in one transient, .noise of every noisy FinFET of the stage at 32 instants of the cycle, flicker through the ISF's mean, the tail gates' frequency memory; TDC quantization from the measured bins; the fine code's ΣΔ; through the loop that the logic calibrated at N = 12): `rj_ps` and its shares, labelled an estimate (rows `random_jitter`, `random_jitter_stretch`) | CI run of a665238: rj 2.57 ps at ss (limit 5, stretch 4): DCO 1.90 ps (budget 1.5), TDC 0.85, ΣΔ 1.50 ps; the ring draws 0.22 mW at ss with a FOM of -162.5 dB: the ring sized for about 2 mW is not built (`dco_noise_sizing`); the rework's ring (2.02 mW at ss) gave a DCO term of 0.55 ps and rj 1.32 ps (docs/failures.md) |
 | R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of a665238: the weakest cell's gate nodes at 1.25, 1.31, 1.13 VDD (n) and -0.25, -0.24, -0.18 VDD (p) at tt, ss, ff; worst |Vgs| 1.00 V, |Vgd| 1.00 V, |Vds| 0.74 V (ff): open (the first cut's cell restores to vbn and vbp). The rework's four recorded attempts reached 1.97 and -0.97 VDD on most cells but 1.59 and -0.60 VDD on the cells the hold leaves low, and were not kept with the rework (docs/failures.md) |
 
