@@ -416,6 +416,17 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   `fine_step_min_mhz`, `fine_step_max_mhz`), which reads monotonic on the present ring at every corner. The
   next ring must settle within a reference period of its start (restores that re-level fully every cycle),
   checked by a long held-code run beside the sweep; the sweep's first segment also starts only 1 ns after en.
+- **A trial for the next ring, not in the cells: each cell's restores gated by its partner's boosted gate
+  nodes.** The rework's cells with two changes: dcell gains the ports gn, gp (its own gate nodes) and gnx,
+  gpx (the partner's), `Nrn gn gnx vbn` and `Nrp gp gpx vbp` in place of gates on out; the dco wires a_k's
+  gnx, gpx to b_k's gn, gp and back (b_k's input is high exactly while a_k's is low, so a_k's n restore sees
+  a gate near 2VDD while it must conduct and VDD, its source's level, while gn is boosted; the p side
+  mirrored), with 0.15 fF of wire on each of the 16 new nets. At ss (2026-12-21, outside sign-off, band
+  deck, fine 0): every cell's gn peaks at 1.815 to 1.845 VDD and every gp reaches -0.80 to -0.86 VDD from
+  1.1 ns after en, at bands 0, 7 and 31; with the code held, the frequency is the same within 10 ppm from 3
+  to 27 ns after en (band 7: 2.52380 GHz), and fine 0 to 1 steps 1.92 MHz. The ring is slower, though: band
+  0 at 3.16 GHz and band 31 at 1.49 GHz at ss, under the 3.65 GHz top, so its loads or drive need resizing
+  before the range, overlap and loop can be judged (the next DCO).
 
 ## Noise budget (benches/noise_meas.py; runs of 2026-12-21 at ss outside sign-off, on the reworked DCO of that afternoon)
 
