@@ -279,7 +279,7 @@ def fine_codes(c, wire, table, cc, cap):
     plans = [Band(cc, 1e-9 / row[0], 1e-9 / row[-1], codes[i:i + 5], cap_ps=cap) for i in range(0, 64, 5)]
     got, reruns = run_bands(c, wire, plans, [cap], tag="fine", key=lambda b: b.fines[0])
     f = {}
-    for first, (row_f, b) in got.items():
+    for row_f, b in got.values():
         f.update(zip(b.fines, row_f))
     if sorted(f) != codes:
         raise spice.SimError(f"fine sweep of band {cc}: codes {sorted(set(codes) - set(f))} not measured")
@@ -310,15 +310,21 @@ def latency(c, wire, table):
     return out
 
 
+def fine_at(row, x):
+    """A band's frequency at fine code x, linear between the five measured codes FINE (row: GHz there)."""
+    s = min(3, x // 16)
+    return row[s] + (row[s + 1] - row[s]) * (x - FINE[s]) / (FINE[s + 1] - FINE[s])
+
+
+def band_near(table, f_ghz):
+    """The band whose fine 32 is nearest f_ghz."""
+    return min(table, key=lambda k: abs(table[k][2] - f_ghz))
+
+
 def code_near(table, f_ghz):
     """The band and fine code nearest f_ghz (fine interpolated on the five measured codes)."""
-    cc = min(table, key=lambda k: abs(table[k][2] - f_ghz))
-    row = table[cc]
-
-    def f_at(x):
-        s = min(3, x // 16)
-        return row[s] + (row[s + 1] - row[s]) * (x - FINE[s]) / (FINE[s + 1] - FINE[s])
-    return cc, min(range(64), key=lambda x: abs(f_at(x) - f_ghz))
+    cc = band_near(table, f_ghz)
+    return cc, min(range(64), key=lambda x: abs(fine_at(table[cc], x) - f_ghz))
 
 
 # The power run: the window is one reference period (4 ns) from 3 ns: the ring starts on the 1 ns reference
@@ -381,7 +387,8 @@ def main():
         overl.append((lo[0] - hi[-1]) / (lo[0] - lo[-1]) * 100)
     mono5 = all(all(b < a for a, b in zip(r, r[1:])) for r in bands)
     # fine LSB near 3.0 GHz: the band whose fine range holds 3.0 GHz, slope over fine 16..48
-    near = min(bands, key=lambda r: abs(r[2] - 3.0))
+    c3 = band_near(table, 3.0)
+    near = table[c3]
     lsb_mhz = (near[1] - near[3]) / 32 * 1e3
     # f_max and f_min again at REF_STEPS a cycle, at the sweep's extreme points
     c_max = max(table, key=lambda k: table[k][0])
@@ -396,7 +403,6 @@ def main():
     print(f"band_overlap_pct = {min(overl):.2f}")
     print(f"fine_lsb_mhz = {lsb_mhz:.3f}")
     # every fine code of the band that holds 3.0 GHz (at fine 32): each step, its monotonicity and DNL
-    c3 = min(table, key=lambda k: abs(table[k][2] - 3.0))
     fall, fruns = fine_codes(c, wire, table, c3, cap)
     steps_mhz = [(a - b) * 1e3 for a, b in zip(fall, fall[1:])]
     mean_mhz = (fall[0] - fall[-1]) * 1e3 / 63

@@ -291,19 +291,15 @@ def periodic_interp(xs, ys, x):
 # ---------------------------------------------------------------- the runs
 
 def code_3g(table):
-    """Band, fine code of 3.0 GHz and KDCO (Hz/LSB) there from the blocks table {band: [GHz at FINE]}."""
-    fine = [0, 16, 32, 48, 63]
+    """Band, fine code of 3.0 GHz and KDCO (Hz/LSB) there from the blocks table {band: [GHz at FINE]}: the
+    blocks bench's own code_near and its interpolation between the five measured codes."""
+    import blocks                                      # imported here: blocks.py imports this module
     tab = {int(k): v for k, v in table.items()}
-    cc = min(tab, key=lambda k: abs(tab[k][2] - F0 / 1e9))
-    row = tab[cc]
-
-    def f_at(x):
-        s = min(3, x // 16)
-        return row[s] + (row[s + 1] - row[s]) * (x - fine[s]) / (fine[s + 1] - fine[s])
-    ff = min(range(64), key=lambda x: abs(f_at(x) - F0 / 1e9))
+    cc, ff = blocks.code_near(tab, F0 / 1e9)
+    row, fine = tab[cc], blocks.FINE
     s = min(3, ff // 16)
     kdco = (row[s] - row[s + 1]) / (fine[s + 1] - fine[s]) * 1e9
-    return cc, ff, f_at(ff) * 1e9, kdco
+    return cc, ff, blocks.fine_at(row, ff) * 1e9, kdco
 
 
 def _isf_text(band_text, qs, kicks, step_ps, tstop_ns, vectors, meter):
