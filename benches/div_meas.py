@@ -1,7 +1,9 @@
-"""Divider measurements for the blocks, wire2 and review benches: analog/div.sp at each ratio (wrong
-counts, measure_div) and DR-1 (one-shot and early/late sampler, dr1). The decks are the plain ngspice
-decks benches/decks/div_ratio.sp and benches/decks/div_dr1.sp; this script sets their .param lines."""
+"""Divider measurements for the blocks, wire2 and dr1 benches: analog/div.sp at each ratio (wrong
+counts, measure_div) and DR-1 (one-shot and early/late sampler with the clock held through a gap after
+sync's release, dr1). The decks are benches/decks/div_ratio.sp and div_dr1.sp; this sets their .param lines."""
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -31,20 +33,59 @@ def measure_div(c, wire, fclk_ghz):
     return errors, detail
 
 
-def dr1(c):
-    """DR-1: one-shot and early/late sampler, clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 12
-    and 13; the sampler must read 1 for fast and 0 for slow. Each deck at the loop's step, or at half of
-    it where ngspice stops there (spice.run_at_loop_step says so). Returns (wrong reads, rows, the steps
-    used in ps)."""
-    errors, rows, steps = 0, [], set()
-    for nsel in (2, 3):
-        for scale, want in ((1.09, 1), (0.87, 0), (1.02, 1), (0.98, 0)):
-            def deck(h, nsel=nsel, scale=scale):
-                return spice.set_params((DECKS / "div_dr1.sp").read_text(), nsel=nsel, scale=scale,
-                                        hstep=f"{h}p")
-            got, _, h = spice.run_at_loop_step(c, f"dr1_n{10 + nsel}_x{scale}", deck, ["q", "done"])
-            steps.add(h)
-            read = 1 if got["q"] > c.vdd / 2 else 0
-            errors += read != want
-            rows.append((10 + nsel, scale, read, want))
-    return errors, rows, sorted(steps)
+# DR-1 with the clock held through a gap after sync's release (R-6): (N, clock scale, gap in ns, level)
+DR1_SCALES = (1.09, 0.87, 1.02, 0.98)       # the clock against N * 250 MHz: above 1 must read fast (1)
+DR1_CI = [(N, s, g, lvl) for N in (10, 14) for s in DR1_SCALES for g in (0, 8) for lvl in (1, 0)]
+DR1_FULL = [(N, s, g, lvl) for N in range(10, 15) for s in (1.02, 0.98) for g in (0, 2, 4, 8)
+            for lvl in (1, 0)]
+TREL = 0.3e-9                   # sync's release (div_dr1.sp's trel)
+
+
+def dr1_case(c, N, scale, gap, lvl):
+    """One DR-1 case at the loop's step (or half of it, spice.run_at_loop_step): the clock held at lvl
+    (1 high, 0 low) from before sync's release until gap ns after it, then running at scale * N * 250 MHz
+    with its rising edges at release + gap + k/f; the sampler reads fb 4 reference periods after the
+    restart. The edge of fb is the last clock edge before fb's rise, counting the release as edge #0
+    when the clock is held high, else the first rising edge after it."""
+    def deck(h):
+        return spice.set_params((DECKS / "div_dr1.sp").read_text(), nsel=N - 10, scale=scale,
+                                gap=f"{gap}n", lvl=lvl, trel=f"{TREL * 1e9:g}n", hstep=f"{h}p")
+    name = f"dr1_n{N}_x{scale}_g{gap}_{'h' if lvl else 'l'}"
+    got, d, h = spice.run_at_loop_step(c, name, deck, ["q", "done"])
+    t, (ck, fb) = spice.read_wrdata(d / "dr1.txt", 2)
+    rises = [x for x in spice.crossings(t, ck, c.vdd / 2) if x > TREL - 20e-12]
+    fr = spice.crossings(t, fb, c.vdd / 2)
+    ff = spice.crossings(t, fb, c.vdd / 2, rising=False)
+    if len(fr) == 1 and not ff:
+        edge = sum(1 for x in rises if x < fr[0]) - (0 if lvl else 1)
+    else:
+        edge = None                 # fb never rose, or rose more than once, or fell again
+    read = 1 if got["q"] > c.vdd / 2 else 0
+    want = 1 if scale > 1 else 0
+    return dict(N=N, scale=scale, gap=gap, level="high" if lvl else "low", edge=edge, want_edge=4 * N,
+                read=read, want=want, wrong=int(read != want or edge != 4 * N), step=h)
+
+
+def oneshot_delay_ps(c, wire=1):
+    """fb's delay after the clock edge #4N that sets the one-shot (the model's div_delay): one DR-1 case at
+    N = 12, the clock at N * 250 MHz, low through the release and starting at once."""
+    N = 12
+
+    def deck(h):
+        return spice.set_params((DECKS / "div_dr1.sp").read_text(), wire=wire, nsel=N - 10, scale=1.0, gap="0n", lvl=0,
+                                trel=f"{TREL * 1e9:g}n", hstep=f"{h}p")
+    _, d, _ = spice.run_at_loop_step(c, "div_oneshot_delay", deck, ["done"])
+    t, (ck, fb) = spice.read_wrdata(d / "dr1.txt", 2)
+    rises = [x for x in spice.crossings(t, ck, c.vdd / 2) if x > TREL - 20e-12]
+    fr = spice.crossings(t, fb, c.vdd / 2)
+    # edge #0 is the first rising edge after the release (the clock held low)
+    if len(fr) != 1 or len(rises) <= 4 * N + 1 or not rises[4 * N] < fr[0] < rises[4 * N + 1]:
+        raise spice.SimError(f"div_oneshot_delay: fb rose {len(fr)} times, not once after clock edge #{4 * N}")
+    return (fr[0] - rises[4 * N]) * 1e12
+
+
+def dr1(c, cases=DR1_CI):
+    """DR-1 over cases, PIPRA_JOBS at a time: (wrong cases, rows, the steps used in ps)."""
+    with ThreadPoolExecutor(max_workers=max(1, int(os.environ.get("PIPRA_JOBS", "1")))) as ex:
+        rows = list(ex.map(lambda k: dr1_case(c, *k), cases))
+    return sum(r["wrong"] for r in rows), rows, sorted({r["step"] for r in rows})

@@ -1,14 +1,13 @@
-* div_ratio: the divider at one ratio, N = 10 + nsel, clocked by an ideal clock at fclk (15 ps edges).
-* From a uic start (every node at 0 V, as at power-up) sync holds the start state until 0.3 ns, with
-* os = 0; the clock's first rise is at 0.4 ns (edge #0), and the deck runs ncyc + 2 clock periods. benches/div_meas.py (measure_div) counts the clock's rising crossings
-* between successive rising crossings of fb (each count must be N). .param lines are set by the script.
+* div_ratio: the divider at one ratio, N = 10 + nsel, clocked at fclk from a uic start, os = 0
 .include MODELS
 .include CELLS
-.param wire=1 fclk=5.9g nsel=0 ncyc=80 hstep=3p
+.param wire=1 rsrc=1k fclk=5.9g nsel=0 ncyc=80 hstep=3p
 .param tclk={1/fclk}
 .param b0={nsel-2*floor(nsel/2)} b1={floor(nsel/2)-2*floor(nsel/4)} b2={floor(nsel/4)}
 Vdd vdd 0 {vdd}
-Vclk clk 0 pulse(0 {vdd} 0.4n 15p 15p {0.5*tclk-15p} {tclk})
+* source impedance: about an 8-fin clock driver's on-resistance
+Vclk clki 0 pulse(0 {vdd} 0.4n 15p 15p {0.5*tclk-15p} {tclk})
+Rclk clki clk {rsrc}
 Vsync sync 0 pwl(0 {vdd} 0.3n {vdd} 0.31n 0)
 Vos os 0 0
 Vn0 n0 0 {b0*vdd}
