@@ -3,12 +3,12 @@
 * as the stop, and a replica of that path passes the reference as the start: exactly one start and one
 * stop edge per reference cycle. After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2
 * (phase selector with matched delays: every path waits in a delay element until the select has settled).
-* Inputs (all inverted, from one-stage refbufs; ref and p0..p7 carry 6 fins of gate and 1 fF of wire):
+* Inputs (all inverted, from one-stage refbufs; ref and p0..p7 carry 7 fins of gate and 1 fF of wire):
 *   ref       NOT reference (falls when the reference rises): the detector's matched path
 *   refc      NOT reference from its own refbuf: the samplers' clock only, so that its 16 fins of gate do
 *             not load ref
 *   p0..p7    NOT tap j (p_j falls when tap j rises); the ring is pseudo-differential: p_(j+4) = NOT p_j
-* Reference chain: ra = NOT ref (3+3 fins: the 6 fins a tap input carries), then
+* Reference chain: ra = NOT ref (3+3 fins and Cdr: the 7 fins a tap input carries), then
 *   rb = NOT ra, a copy of refbuf with a tap input's load (the replica's tap-delay inverter, 1 fF of
 *        wire and Cdm standing in for a sampler input's gate), so the start replica sees a tap path's
 *        edge at every corner;
@@ -45,6 +45,8 @@ NC2p ck refc vdd vdd pmos_lvt nfin=8
 NC2n ck refc vss vss nmos_lvt nfin=8
 * rb: a tap input's load; Cdm stands in for a sampler's 4-fin input gate (0.2 fF: an estimate, not fitted)
 Cdm rb  vss {0.2f*kc}
+* Cdr: the one fin of gate a tap input carries more than ra's 3+3 (an estimate, not fitted)
+Cdr ref vss {0.05f*kc}
 Cwrb rb vss {1f*kc*wire}
 * samplers at ck: d = NOT tap (j+4) input = high when tap j is high, db = tap j's input
 Xs0 vdd vss ck p4 p0 sec0 sec4 sampler

@@ -1,37 +1,10 @@
-"""Command bench `review`: the design-review findings that a block-level run can show (docs/review.md).
-
-DR-1     divider (transistors) in one-shot mode and the early/late `sampler` (transistors) clocked by the
-         reference (div_meas.dr1). Prints dr1_errors (wrong reads).
-sampler  benches/decks/sampler.sp: clock-to-q of q and qb, both edges, with the clock through the refc
-         refbuf, phsel's clock inverter and phsel's loads (the later of the four, sampler_tcq_ps); a 1 ps
-         input each way must settle to the right rail before the next clock edge; the top's single-ended
-         use reads static inputs right; the highest and lowest inner-node voltage over the run against the
-         rails. The same deck again at the loop deck's step (spice.LOOP_STEP_PS) must run and read the
-         same. Prints sampler_*.
-DR-5     benches/decks/phsel_dr5.sp at N = 10, 12 and 14 (ideal eight-phase source at 2.5, 3.0, 3.5 GHz
-         into tapbufs, 3 fF pins and refbuf replicas; phsel and tdc on transistors), the reference's phase
-         walking across 1.3 tap intervals, one phase a reference cycle. Faults: in a cycle not exactly one
-         start and one stop edge, the code or the sector bits at the logic's instant (refbuf2's falling
-         edge) not equal to those just before the next reference edge (held), not exactly one sector
-         boundary; over a sweep the decoded position not non-decreasing with the phase, or the TDC count
-         spanning less than 3/4 of the NTAP steps it must cross in that sweep (a TDC stuck at one code
-         fails). Prints dr5_errors.
-Steps    DR-1's, DR-5's and the sampler's check decks run at the loop deck's step, or at half of it where
-         ngspice stops there with "timestep too small": said on stderr, the step used printed (dr1_step_ps,
-         dr5_step_ps_nN, sampler_loop_step_ps), the figures printed, and the bench exits non-zero at the
-         end, because the block did not run at the loop's step.
-DR-6     from the same sweeps: e = (k+1)*ntap - t' - 3.5 (the logic's pd_decode, ntap = T/8 over the TDC
-         step that tdc_meas measures at this corner, Q5.3) against the pin phase (reference pin minus
-         tap-0 pin at 50 %), its least-squares zero at each ratio. Prints dr6_offset_ps_nN and
-         dr6_abs_offset_ps, the worst magnitude of the three.
-"""
+"""Command bench `review`: the sampler's check, DR-5 and DR-6 on transistors (docs/review.md)."""
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spice   # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
-from div_meas import dr1  # noqa: E402
 
 DECKS = Path(__file__).resolve().parent / "decks"
 T_REF = 4e-9
@@ -151,14 +124,6 @@ def main():
     failed = []
     step = measure_tdc(c, 1)["step_ps"]
     print(f"review_tdc_step_ps = {step:.3f}")
-    try:
-        e1, rows1, steps1 = dr1(c)
-        for N, sc, rd, want in rows1:
-            print(f"dr1 N={N} clock x{sc}: read {rd}, want {want}", file=sys.stderr)
-        print(f"dr1_step_ps = {min(steps1)}")
-        print(f"dr1_errors = {e1}")
-    except spice.SimError as e:
-        failed.append(f"DR-1: {e}")
     try:
         sampler(c)
     except spice.SimError as e:

@@ -1,29 +1,32 @@
-* PIPRA review bench DR-5 / DR-6: the detector front end and the TDC on transistors behind an ideal
-* eight-phase source. Ring nodes r0..r7 (15 ps edges, r_k rising k*tp/8 after r0, r0 rising at 1 ns and every
-* tp, which divides the 4 ns reference period at N = 10..14) drive eight tapbufs, each
-* tap pin carries 3 fF*kc of interpolator and wire and a refbuf replica into phsel; the reference pin
-* drives refbuf into phsel, a second refbuf into phsel's sampler clock (refc), and refbuf2 (two refbufs,
-* loaded as at the top by the early/late and enable samplers' clock inputs). phsel's start and stop drive
-* the TDC.
-* The reference's period is N*tp + dph, so its phase against the taps walks by dph every cycle: cycle i
-* (i = 1..ncyc, after the start-up cycle 0) has its rising edge at 1 ns + ph0 + i*(4 ns + dph) with
-* ph0 + i*dph the source's reference-minus-r0 offset. The bench reads every cycle from the waveforms.
-* Run by hand: set tp (tap period), ph0, dph, ncyc, tstop = 1n + (ncyc + 1)*(4n + dph) and tstep.
+* PIPRA review bench DR-5 / DR-6: phase selector and TDC on transistors behind an ideal eight-phase source.
 .include MODELS
 .include CELLS
 .param wire=1
 .param tp=333.333p ph0=-30p dph=6p ncyc=10 tstop=45.1n tstep=3p
 Vdd vdd 0 {vdd}
 Vcal cal 0 0
-Vref ref 0 PULSE(0 {vdd} {1n-7.5p+ph0} 15p 15p {2n-15p} {4n+dph})
-Vr0 r0 0 PULSE(0 {vdd} {1n-2*tp+0*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr1 r1 0 PULSE(0 {vdd} {1n-2*tp+1*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr2 r2 0 PULSE(0 {vdd} {1n-2*tp+2*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr3 r3 0 PULSE(0 {vdd} {1n-2*tp+3*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr4 r4 0 PULSE(0 {vdd} {1n-2*tp+4*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr5 r5 0 PULSE(0 {vdd} {1n-2*tp+5*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr6 r6 0 PULSE(0 {vdd} {1n-2*tp+6*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
-Vr7 r7 0 PULSE(0 {vdd} {1n-2*tp+7*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+* source impedance: about an 8-fin clock driver's on-resistance
+.param rsrc=1k
+* reference: period 4 ns + dph, its phase against r0 walking by dph a cycle
+Vref refi 0 PULSE(0 {vdd} {1n-7.5p+ph0} 15p 15p {2n-15p} {4n+dph})
+Rref refi ref {rsrc}
+* ideal eight-phase ring nodes: r_k rises k*tp/8 after r0
+Vr0 r0i 0 PULSE(0 {vdd} {1n-2*tp+0*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr1 r1i 0 PULSE(0 {vdd} {1n-2*tp+1*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr2 r2i 0 PULSE(0 {vdd} {1n-2*tp+2*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr3 r3i 0 PULSE(0 {vdd} {1n-2*tp+3*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr4 r4i 0 PULSE(0 {vdd} {1n-2*tp+4*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr5 r5i 0 PULSE(0 {vdd} {1n-2*tp+5*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr6 r6i 0 PULSE(0 {vdd} {1n-2*tp+6*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Vr7 r7i 0 PULSE(0 {vdd} {1n-2*tp+7*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
+Rr0 r0i r0 {rsrc}
+Rr1 r1i r1 {rsrc}
+Rr2 r2i r2 {rsrc}
+Rr3 r3i r3 {rsrc}
+Rr4 r4i r4 {rsrc}
+Rr5 r5i r5 {rsrc}
+Rr6 r6i r6 {rsrc}
+Rr7 r7i r7 {rsrc}
 Xtb0 vdd 0 r0 p0 tapbuf
 Xtb1 vdd 0 r1 p1 tapbuf
 Xtb2 vdd 0 r2 p2 tapbuf

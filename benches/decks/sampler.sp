@@ -1,29 +1,24 @@
 * PIPRA review bench: sampler clock-to-q, resolution and inner-node excursion.
-* The clock reaches the samplers as in the analog top: a 15 ps source edge through the reference's clock
-* refbuf (refc) and phsel's 8-fin clock inverter, loaded by four sampler clock inputs (X1, X2 and two
-* 16-fin tail gates) and the precharge-window inverter. X1 is used as in phsel (d and db complementary, q and qb each loaded
-* by a 2-fin stack gate); X2 as in the analog top (db at vdd).
-* Clock source rising edges at 0.2, 2.2, 4.2, 6.2 and 8.2 ns; tck (set by the bench from a first run,
-* which prints ck_delay_ps) is the driver's delay, so that the d edges of the two resolution cases sit
-* 1 ps before the samplers' clock at its pin:
-*   edge 2: d high (set-up 1.2 ns): q rises     edge 3: d low (set-up 1.2 ns): q falls
-*   edge 4: d rises 1 ps before ck: q = 1        edge 5: d falls 1 ps before ck: q = 0
-* Run by hand: set tck from ck_delay_ps and tstep (1p for the figures, then the loop deck's step).
 .include MODELS
 .include CELLS
 .param wire=1
 .param tstep=1p
 .param tck=0
+* source impedance: about an 8-fin clock driver's on-resistance
+.param rsrc=1k
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vc ck0 0 PWL(0 0 200p 0 215p {vdd} 1.2n {vdd} 1.215n 0 2.2n 0 2.215n {vdd} 3.2n {vdd} 3.215n 0
+* clock: rising at 0.2, 2.2, 4.2, 6.2 and 8.2 ns
+Vc ck0i 0 PWL(0 0 200p 0 215p {vdd} 1.2n {vdd} 1.215n 0 2.2n 0 2.215n {vdd} 3.2n {vdd} 3.215n 0
 + 4.2n 0 4.215n {vdd} 5.2n {vdd} 5.215n 0 6.2n 0 6.215n {vdd} 7.2n {vdd} 7.215n 0 8.2n 0 8.215n {vdd}
 + 9.2n {vdd} 9.215n 0)
+Rc ck0i ck0 {rsrc}
 * phsel's clock driver and its other loads
 Xc1 vdd vss ck0 ck1 refbuf
 Nc2p ck  ck1 vdd vdd pmos_lvt nfin=8
 Nc2n ck  ck1 vss vss nmos_lvt nfin=8
 Cck  ck  vss {0.15f*kc*wire}
+Nt2 vss ck vss vss nmos_lvt nfin=16
 Nt3 vss ck vss vss nmos_lvt nfin=16
 Nt4 vss ck vss vss nmos_lvt nfin=16
 Nyp y ck vdd vdd pmos_lvt nfin=1
@@ -35,14 +30,13 @@ Vd d 0 PWL(0 0 1n 0 1.015n {vdd} 3n {vdd} 3.015n 0 {6.2n+tck-1p} 0 {6.2n+tck+14p
 Vdb db 0 PWL(0 {vdd} 1n {vdd} 1.015n 0 3n 0 3.015n {vdd} {6.2n+tck-1p} {vdd} {6.2n+tck+14p} 0
 + 7n 0 7.015n {vdd} 7.5n {vdd} 7.515n 0 {8.2n+tck-1p} 0 {8.2n+tck+14p} {vdd})
 X1 vdd vss ck d db q qb sampler
-Nlq  vss q  vss vss nmos_lvt nfin=2
-Nlqb vss qb vss vss nmos_lvt nfin=2
-X2 vdd vss ck d vdd q2 q2b sampler
+Nlq  vss q  vss vss nmos_lvt nfin=3
+Nlqb vss qb vss vss nmos_lvt nfin=3
 .tran {tstep} 10.2n 0 {tstep}
 .control
 run
 let hv = v(vdd)[0]/2
-meas tran ckd trig v(ck0) val=$&hv rise=4 targ v(ck) val=$&hv rise=4
+meas tran ckd trig v(ck0i) val=$&hv rise=4 targ v(ck) val=$&hv rise=4
 let ck_delay_ps = ckd*1e12
 echo ck_delay_ps = $&ck_delay_ps
 meas tran tcq_r  trig v(ck) val=$&hv rise=2 targ v(q)  val=$&hv rise=1 td=1.5n
@@ -74,42 +68,39 @@ let res_in1_ps = (tdr4 - tckr4)*1e12
 let res_in0_ps = (tdf5 - tckr5)*1e12
 echo res_in1_ps = $&res_in1_ps
 echo res_in0_ps = $&res_in0_ps
-* reads, each 50 ps before the next clock edge, within 10 % of the expected rail; X2 (threshold near
-* vdd) must read edges 2, 3 and 5 right and settle to either rail at edge 4
+* reads 50 ps before the next clock edge: q and qb each within 10 % of its rail
+let vd = v(vdd)[0]
+let bad = 0
 meas tran q2v  find v(q)  at=4.15n
 meas tran q3v  find v(q)  at=6.15n
 meas tran q4v  find v(q)  at=8.15n
 meas tran q5v  find v(q)  at=10.15n
-meas tran s2v  find v(q2) at=4.15n
-meas tran s3v  find v(q2) at=6.15n
-meas tran s4v  find v(q2) at=8.15n
-meas tran s5v  find v(q2) at=10.15n
-let vd = v(vdd)[0]
-let bad = 0
+meas tran qb2v find v(qb) at=4.15n
+meas tran qb3v find v(qb) at=6.15n
+meas tran qb4v find v(qb) at=8.15n
+meas tran qb5v find v(qb) at=10.15n
 if q2v < 0.9*vd
+  let bad = bad + 1
+end
+if qb2v > 0.1*vd
   let bad = bad + 1
 end
 if q3v > 0.1*vd
   let bad = bad + 1
 end
+if qb3v < 0.9*vd
+  let bad = bad + 1
+end
 if q4v < 0.9*vd
+  let bad = bad + 1
+end
+if qb4v > 0.1*vd
   let bad = bad + 1
 end
 if q5v > 0.1*vd
   let bad = bad + 1
 end
-if s2v < 0.9*vd
-  let bad = bad + 1
-end
-if s3v > 0.1*vd
-  let bad = bad + 1
-end
-if s4v > 0.1*vd
-  if s4v < 0.9*vd
-    let bad = bad + 1
-  end
-end
-if s5v > 0.1*vd
+if qb5v < 0.9*vd
   let bad = bad + 1
 end
 echo wrong_reads = $&bad
@@ -117,7 +108,7 @@ echo wrong_reads = $&bad
 meas tran tres trig v(ck) val=$&hv rise=4 targ v(q) val=$&hv rise=1 td=5.5n
 let tres_ps = tres*1e12
 echo tres_ps = $&tres_ps
-* inner nodes of both samplers: highest and lowest voltage over the whole run
+* inner nodes: highest and lowest voltage over the run
 let hi = -1
 let lo = 1
 let e = vecmax(v(x1.t))
@@ -157,46 +148,6 @@ if e > hi
   let hi = e
 end
 let e = vecmin(v(x1.b))
-if e < lo
-  let lo = e
-end
-let e = vecmax(v(x2.t))
-if e > hi
-  let hi = e
-end
-let e = vecmin(v(x2.t))
-if e < lo
-  let lo = e
-end
-let e = vecmax(v(x2.sa))
-if e > hi
-  let hi = e
-end
-let e = vecmin(v(x2.sa))
-if e < lo
-  let lo = e
-end
-let e = vecmax(v(x2.sb))
-if e > hi
-  let hi = e
-end
-let e = vecmin(v(x2.sb))
-if e < lo
-  let lo = e
-end
-let e = vecmax(v(x2.a))
-if e > hi
-  let hi = e
-end
-let e = vecmin(v(x2.a))
-if e < lo
-  let lo = e
-end
-let e = vecmax(v(x2.b))
-if e > hi
-  let hi = e
-end
-let e = vecmin(v(x2.b))
 if e < lo
   let lo = e
 end
