@@ -10,8 +10,8 @@
 *   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output, the reference's
 *                 polarity (the logic's ckr is ref2 inverted, inside the logic)
 * FinFETs: bias 8, dco 156, tapbuf 8 x 4, refbuf 12 x 2 (detector reference, sampler clock, 8 tap replicas,
-* refbuf2 as two), phsel 126 (4 samplers of 17), tdc 116, div 102, the early/late and enable samplers
-* 2 x 17: 598 (the loop deck's budget is 600: architecture.md, Budgets).
+* refbuf2 as two), phsel 126 (4 samplers of 17), tdc 116, div 102, the early/late sampler 17 and fb's
+* complement 2, the enable flop 20: 603 (the loop deck's budget is about 600: architecture.md, Budgets).
 .subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
 + p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2
@@ -71,10 +71,16 @@ Xps vdd vss ref_s refc q0 q1 q2 q3 q4 q5 q6 q7 cal sec0 sec1 sec2 sec3 sec4 sec5
 Xtdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
 
 * divider on r0, its early/late sampler and the DCO enable retimed on a reference edge (DR-1: the DCO
-* restarts on a reference edge, the divider counts from its first cycle). Both samplers are used single-
-* ended: db at vdd (the sampler reads d high against it by its own offset: analog/sampler.sp); elqb and
-* enrb carry only the cell's own output wire.
+* restarts on a reference edge, the divider counts from its first cycle). elqb carries only the cell's
+* own output wire.
 Xdiv vdd vss r0 sync os n0 n1 n2 fb div
-Xel  vdd vss ref2 fb vdd elq elqb sampler
-Xen  vdd vss ref2 en vdd enr enrb sampler
+* fb read against its complement, never against vdd (R-9: single-ended, the sampler decides only about
+* 70 mV below vdd). 1+1 fins: a level for the sampler's db gate, 2 fins more on fb; the crossing lags
+* fb's own mid-point by half this inverter's delay
+Nfbp fbb  fb   vdd vdd pmos_lvt nfin=1
+Nfbn fbb  fb   vss vss nmos_lvt nfin=1
+Cwfb fbb  vss {0.15f*kc*wire}
+Xel  vdd vss ref2 fb fbb elq elqb sampler
+* a static flop: starts the ring on a reference edge, stops it at once with en, reference or not (R-7)
+Xen  vdd vss ref2 en enr enff
 .ends pipra_analog
