@@ -16,6 +16,16 @@ Printed (`name = number`; architecture.md, How each row is measured, `blocks`):
   p5_g_err_pct       P-5: the same for G with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12, worst
   dr7_dj_max_ps      DR-7 (slow corner only): the wanted frequency swept across one fine LSB in 5 % steps at
                      N = 12, noiseless, the worst peak-to-peak TIE of tap 0 in lock
+  noref_en_fall_ns   R-7, W-2: the reference stopped while locked at N = 12 (the first ratio that locked above if
+                     12 did not), after a whole cycle: its last edge to the logic's en falling (the NO_REF
+                     watchdog); noref_en_fall_high_ns the same with the reference stopped high
+  noref_pin_edges_after  tap edges later than 10 ns after en falls, over the cases: stopped while locked (low,
+                     high), CTRL.enable = 0 without a reference (then 1 again), absent from power-up (every edge)
+  noref_case_errors  cases with en's fall outside NOREF_EN_FALL_NS or not seen, enr not falling with en, en rising
+                     again, the ring running at the end, or STATUS other than ERROR/NO_REF with locked 0
+  reset_f_over_div_clock  the ring's frequency at the codes the logic holds in the loop reset (after
+                     CTRL.enable = 0, and at power-up) over the divider's rated clock (1.1 times the table's top
+                     frequency, the blocks bench's divider run)
 G here is the loop's gain in TDC steps a reference cycle a fine LSB, G = KDCO/(f_ref*f_out*step), with KDCO the
 fitted table's slope at the locked code (model_run.f_at: interpolated in period between the measured codes,
 as model/dco.sv does) and step the TDC's mean bin. Every figure is from the model run at this corner; nothing is read from
@@ -39,6 +49,12 @@ RESIDUALS = (0.0, 0.1, 0.5)
 DR7_STEPS = 21            # 0, 5, ..., 100 % of one fine LSB
 RESET_CYCLES = 1000       # reference cycles a run from reset (4 us): lock within 2 us and held 1 us fits
 DJ_WINDOW = 40            # reference cycles of the DR-7 TIE window (as the transistor loop's)
+T_PCLK = 10e-9            # the APB clock (architecture, Logic)
+# en's fall after the reference's last edge (docs/logic.md, NO_REF): ref/8's last change is 0 to 3 reference
+# periods before the last falling edge, and a last rising edge is up to 0.6 of a period after it; en falls at
+# the 67th pclk edge after the change, 66 to 67 periods later (68 if the first synchroniser flop resolves late)
+NOREF_EN_FALL_NS = ((64 + 2) * T_PCLK * 1e9 - 3.6 / F_REF * 1e9, (64 + 4) * T_PCLK * 1e9)
+DIV_MARGIN = 1.1          # the blocks bench tests the divider at 1.1 times the DCO's top frequency
 
 
 def fitted_g(params, step_s, cc, x, n):
@@ -48,13 +64,18 @@ def fitted_g(params, step_s, cc, x, n):
     return kdco / (F_REF * n * F_REF * step_s), kdco
 
 
-def rows(c, blocks, out):
-    """Runs the model at corner c (spice.Corner) from the blocks bench's dict `blocks`; prints the rows; adds
-    its results to `out`. Raises model_run.ModelError when a run fails."""
+def rows(c, blocks, out, params=None):
+    """Runs the model at corner c (spice.Corner: name, dir) from the blocks bench's dict `blocks`, or from a
+    parameter dict `params` (blocks None: the TDC step is then det_delta over the design's 3 steps, as
+    fit_params sets it); prints the rows; adds its results to `out`. Raises model_run.ModelError when a run
+    fails."""
     t0 = time.time()
-    params = model_run.fit_params(blocks, c.name)
+    if params is None:
+        params = model_run.fit_params(blocks)
+        step_s = blocks["tdc"]["step_ps"] * 1e-12
+    else:
+        step_s = params["det_delta"] / model_run.DET_DELTA_STEPS
     model_run.write_params(c.dir / "model_params.txt", params)          # written beside the figures
-    step_s = blocks["tdc"]["step_ps"] * 1e-12
     print(f"model_dco_latency_ps = {params['dco_latency'] * 1e12:.2f}")
     print(f"model_div_delay_ps = {params['div_delay'] * 1e12:.1f}")
     binary = model_run.build(c.dir / "model")
@@ -109,7 +130,7 @@ def rows(c, blocks, out):
         print(f"dr4_g_err_pct = {max(g_err):.3f}")
 
     # DR-3: the band forced off by 100, 130, 150 MHz (both signs) at N = 10 and 14
-    wrong, cases = 0, []
+    wrong, dr3 = 0, []
     for n in (10, 14):
         for off in FORCE_OFF_HZ:
             for sign in (1, -1):
@@ -119,11 +140,11 @@ def rows(c, blocks, out):
                 # defined ends: LOCKED at N*f_ref, or ERROR with its code (state 7); anything else is wrong
                 good = (r["state"] == 6 and r["locked"] == 1 and at_n) or (r["state"] == 7 and r["error"] != 0)
                 wrong += 0 if good else 1
-                cases.append((n, sign * off, r["state"], r["error"], r["locked"], r["f_mean_hz"]))
+                dr3.append((n, sign * off, r["state"], r["error"], r["locked"], r["f_mean_hz"]))
                 print(f"model DR-3 N = {n}, band forced {sign * off / 1e6:+.0f} MHz: state {r['state']} error "
                       f"{r['error']} locked {r['locked']} f {r['f_mean_hz'] / 1e9:.6f} GHz", file=sys.stderr)
     print(f"dr3_wrong_locks = {wrong}")
-    print(f"dr3_cases = {len(cases)}")
+    print(f"dr3_cases = {len(dr3)}")
 
     # P-5: FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12: NTAP and G from CAL's ramps
     p5 = []
@@ -147,5 +168,80 @@ def rows(c, blocks, out):
             djs.append(r.get("dj_pp_ps", float("inf")) if r["locked"] == 1 else float("inf"))
         print(f"dr7_dj_max_ps = {max(djs):.3f}")
         print(f"model DR-7: DJ over the sweep {', '.join(f'{x:.2f}' for x in djs)} ps", file=sys.stderr)
+    # R-7, W-2: no reference; the ring must stop with en. At N = 12, or the first ratio that locked above
+    lo, hi = NOREF_EN_FALL_NS
+    n_nr = 12 if res[12]["ok"] else next((n for n in RATIOS if res[n]["ok"]), 12)
+    cases = (("locked", 0), ("locked", 1), ("disable", 0), ("absent", 0))
+    nr, bad, edges = {}, 0, 0
+    for case, high in cases:
+        r = model_run.run_reset(binary, params, n_nr, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES, noref=case,
+                                ref_stop_high=high)
+        fall = r["noref_en_fall_ns"]
+        why = []
+        if case != "absent" and r["noref_lock_held"] != 1:
+            why.append("not locked when the reference stopped")
+        if case == "locked":
+            if not lo <= fall <= hi:
+                why.append(f"en fell {fall:.1f} ns after the last edge, not within {lo:.1f} .. {hi:.1f}")
+        elif case == "disable":
+            if not 0 <= fall - r["noref_dis_write_ns"] <= 3 * T_PCLK * 1e9:   # the transfer's second edge
+                why.append(f"en fell {fall:.1f} ns after the last edge, the CTRL write at "
+                           f"{r['noref_dis_write_ns']:.1f}")
+        pins = r["noref_pin_edges_after"]
+        if case != "absent" and fall < 0:
+            # en never fell: the whole watch stands for its fall, and every tap edge since the stop counts
+            why.append("en did not fall")
+            fall, pins = r["noref_watch_ns"], r["noref_pin_edges_watch"]
+        if case != "absent" and r["noref_enr_lag_ns"] != 0:
+            why.append(f"enr fell {r['noref_enr_lag_ns']} ns after en")
+        if r["noref_en_rises"] or r["noref_en"] or r["noref_enr"] or r["noref_ring_run"]:
+            why.append(f"en rose {r['noref_en_rises']} times; at the end en {r['noref_en']} enr {r['noref_enr']} "
+                       f"ring running {r['noref_ring_run']}")
+        if (r["state"], r["error"], r["locked"]) != (7, 1, 0):
+            why.append(f"STATUS state {r['state']} error {r['error']} locked {r['locked']}")
+        bad += 1 if why else 0
+        edges += pins
+        nr[f"{case}{'_high' if high else ''}"] = dict(r, en_fall_ns=fall, why=why)
+        print(f"model no reference, N = {n_nr}, {case}{' (stopped high)' if high else ''}: en fell {fall:.2f} ns "
+              f"after the last reference edge, {pins} tap edges 10 ns after it, STATUS state {r['state']} error "
+              f"{r['error']} locked {r['locked']}, codes held {r['noref_coarse']}/{r['noref_fine']}"
+              + (f": {'; '.join(why)}" if why else ""), file=sys.stderr)
+    print(f"noref_en_fall_ns = {nr['locked']['en_fall_ns']:.3f}")
+    print(f"noref_en_fall_high_ns = {nr['locked_high']['en_fall_ns']:.3f}")
+    print(f"noref_pin_edges_after = {edges}")
+    print(f"noref_case_errors = {bad}")
+    # the codes held in the loop reset (read at the analog top at the end of the watch) against the divider's clock
+    f_top = max(f[0] for f in params["dco_band"].values())
+    f_rst = max(model_run.f_at(params, nr[k]["noref_coarse"], nr[k]["noref_fine"]) for k in ("disable", "absent"))
+    print(f"reset_f_over_div_clock = {f_rst / (DIV_MARGIN * f_top):.4f}")
     print(f"model_min = {(time.time() - t0) / 60:.2f}")
-    out["model"] = dict(params={k: v for k, v in params.items() if k != "dco_band"}, ratios=res, dr3=cases, p5=p5)
+    out["model"] = dict(params={k: v for k, v in params.items() if k != "dco_band"}, ratios=res, dr3=dr3, p5=p5,
+                        noref={k: {q: w for q, w in v.items() if q != "stdout"} for k, v in nr.items()})
+
+
+def main():
+    import argparse
+    import json
+    from types import SimpleNamespace
+    ap = argparse.ArgumentParser(description="the model rows alone, from a blocks.json or a parameter file")
+    src = ap.add_mutually_exclusive_group(required=True)
+    src.add_argument("--blocks", help="the blocks bench's blocks.json (fitted here)")
+    src.add_argument("--params", help="a parameter file as model_run.write_params writes it")
+    ap.add_argument("--corner", required=True, help="the corner's name (ss runs DR-7 too)")
+    ap.add_argument("--dir", required=True, help="run folder")
+    a = ap.parse_args()
+    c = SimpleNamespace(name=a.corner, dir=Path(a.dir))
+    c.dir.mkdir(parents=True, exist_ok=True)
+    out = {}
+    if a.blocks:
+        rows(c, json.loads(Path(a.blocks).read_text()), out)
+    else:
+        rows(c, None, out, params=model_run.read_params(a.params))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except model_run.ModelError as e:
+        print(f"model_rows: {e}", file=sys.stderr)
+        sys.exit(1)

@@ -3,7 +3,8 @@ real-number analog top of model/*.sv) with Verilator, writes its parameter file 
 
   build(d)                           -> the harness binary, built under d (Verilator --binary --timing, -j 2)
   write_params(path, p)              the parameter file (text, `name value...` a line, SI units)
-  fit_params(blocks, corner)         the parameter dict from the blocks bench's measurement dict
+  read_params(path)                  the parameter dict of such a file
+  fit_params(blocks)                 the parameter dict from the blocks bench's measurement dict
                                      (blocks.json: dco, latency, tdc, div)
   run_reset(binary, params, n, ...)  reset to lock through APB at ratio n: lock_us, the registers, hooks
   run_loop(binary, params, state)    the transistor loop bench's run from its state at the T/16 step
@@ -86,29 +87,38 @@ def write_params(path, p, all_bands=True):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def div_delay_design(corner):
-    """fb's delay after the r0 edge that makes it, the design figure of analog/div.sp's header (the blocks
-    bench's divider runs count edges only): `fb A, B, C ps after that clock edge at ff, tt, ss`."""
-    text = (ROOT / "analog" / "div.sp").read_text()
-    m = re.search(r"fb\s+([\d.]+),\s*([\d.]+),\s*([\d.]+)\s*ps\s+after that clock edge at\s+(\w+),\s*(\w+),\s*(\w+)",
-                  text.replace("\n*", " "))
-    if not m:
-        raise ModelError("analog/div.sp's header gives no fb delay figure")
-    figs = dict(zip(m.group(4, 5, 6), map(float, m.group(1, 2, 3))))
-    if corner not in figs:
-        raise ModelError(f"analog/div.sp's header has no fb delay at corner {corner}")
-    return figs[corner] * 1e-12
+def read_params(path):
+    """The parameter dict of a file that write_params wrote (the inverse of write_params)."""
+    p = dict(dco_band={}, tdc_edge=[0.0] * 16, dco_df=0.0)
+    seen = set()
+    for line in Path(path).read_text().splitlines():
+        w = line.split()
+        if not w or w[0].startswith("#"):
+            continue
+        seen.add(w[0])
+        if w[0] == "dco_band":
+            p["dco_band"][int(w[1])] = [float(x) for x in w[2:]]
+        elif w[0] == "tdc_edge":
+            p["tdc_edge"][int(w[1]) - 1] = float(w[2])
+        else:
+            p[w[0]] = float(w[1])
+    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "det_delta", "div_delay"}
+    if need - seen:
+        raise ModelError(f"{path}: no {', '.join(sorted(need - seen))}")
+    return p
 
 
-def fit_params(blocks, corner):
-    """The parameter dict from the blocks bench's dict (blocks.json) at this corner:
+def fit_params(blocks):
+    """The parameter dict from the blocks bench's dict (blocks.json) of one corner:
       dco_band     the measured table (GHz to Hz)
       dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
                    bench measures three codes; the model takes one value)
       tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones
       det_delta    DET_DELTA_STEPS measured TDC steps: the design's figure, not measured by the blocks bench
-      div_delay    the design figure of analog/div.sp's header at this corner (the bench counts edges only)."""
+      div_delay    fb's delay after the clock edge #4N of the one-shot, measured by the blocks bench (div_meas)."""
     dco = {int(k): [x * 1e9 for x in v] for k, v in blocks["dco"].items()}
+    if not blocks.get("div_delay_ps", 0) > 0:
+        raise ModelError("blocks: no measured divider delay (div_delay_ps)")
     lat = blocks["latency"]
     if not lat:
         raise ModelError("blocks: no restart latency")
@@ -121,7 +131,7 @@ def fit_params(blocks, corner):
     if len(edges) != 16 or any(b < a for a, b in zip(edges, edges[1:])):
         raise ModelError(f"blocks: TDC edges {tdc['edges_ps']}")
     return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
-                det_delta=DET_DELTA_STEPS * tdc["step_ps"] * 1e-12, div_delay=div_delay_design(corner),
+                det_delta=DET_DELTA_STEPS * tdc["step_ps"] * 1e-12, div_delay=blocks["div_delay_ps"] * 1e-12,
                 dco_df=0.0, latency_code=(near["cc"], near["ff"]))
 
 
@@ -165,13 +175,14 @@ def _run(binary, params, args, tag):
 
 
 HOOKS = ("kp0", "ki0", "auto_relock", "cycles", "duty", "trace", "force_band_off_hz", "residual_lsb", "df_sweep",
-         "dj_window")
+         "dj_window", "noref", "ref_stop_high")
 
 
 def run_reset(binary, params, n, **hooks):
     """Reset to lock at ratio n. hooks: kp0, ki0 (codes, required: model/coeffs.py's at G_NOM), auto_relock,
     cycles (reference-cycle limit, default 1000), duty, trace (adds res['trace']: (cycle, state, coarse, fine,
-    e) a ckr edge), force_band_off_hz, residual_lsb, df_sweep, dj_window (see benches/model/model_tb.sv)."""
+    e) a ckr edge), force_band_off_hz, residual_lsb, df_sweep, dj_window, noref, ref_stop_high (see
+    benches/model/model_tb.sv)."""
     bad = set(hooks) - set(HOOKS)
     if bad:
         raise ModelError(f"run_reset: unknown hooks {sorted(bad)}")
@@ -314,7 +325,7 @@ def main():
     ap.add_argument("--loop-step", help="loop_step.json: run the loop mode from its state instead")
     ap.add_argument("--hook", action="append", default=[], help="name=value, run_reset's hooks")
     a = ap.parse_args()
-    p = fit_params(json.loads(Path(a.blocks).read_text()), a.corner)
+    p = fit_params(json.loads(Path(a.blocks).read_text()))
     b = build(a.dir)
     if a.loop_step:
         st = json.loads(Path(a.loop_step).read_text())

@@ -186,9 +186,8 @@ def test_fit_params():
         dco={str(cc): [x / 1e9 for x in v] for cc, v in bands().items()},
         latency=[dict(cc=0, ff=0, lat_ps=20.0), dict(cc=13, ff=32, lat_ps=33.0), dict(cc=31, ff=63, lat_ps=70.0)],
         tdc=dict(step_ps=4.6, edges_ps=[4.6 * (i + 1) for i in range(16)]),
-        div={"12": [12] * 8})
-    got = {c: mr.fit_params(blocks, c) for c in ("ss", "tt", "ff")}
-    p = got["tt"]
+        div={"12": [12] * 8}, div_delay_ps=97.0)
+    p = mr.fit_params(blocks)
     # band 13 at fine 32 is the measured point nearest 3.0 GHz
     f13 = bands()[13][2]
     assert abs(f13 - 3.0e9) < abs(bands()[0][0] - 3.0e9)
@@ -196,7 +195,8 @@ def test_fit_params():
     assert p["det_delta"] == pytest.approx(3 * 4.6e-12)
     assert p["dco_band"][5][1] == pytest.approx(bands()[5][1])
     assert p["tdc_edge"][15] == pytest.approx(16 * 4.6e-12)
-    # div_delay: div.sp's header figure at each corner, slowest at ss
-    assert got["ss"]["div_delay"] > got["tt"]["div_delay"] > got["ff"]["div_delay"] > 0
+    assert p["div_delay"] == pytest.approx(97.0e-12)
+    # the divider's delay is measured: a blocks dict without it is refused
+    del blocks["div_delay_ps"]
     with pytest.raises(mr.ModelError):
-        mr.fit_params(blocks, "sf")
+        mr.fit_params(blocks)

@@ -19,6 +19,12 @@
 //                                whose fine-32 frequency is nearest N*f_ref (DR-7)
 //          +dj_window=C          dj_pp_ps (p0's TIE against a least-squares ideal clock over the last C
 //                                reference cycles) and spe_ps (|mean(t_ref - t_p0)| over the same cycles)
+//          +noref=locked|disable|absent  the reference stopped once the lock flag has held 1 us, or at the
+//                                cycle limit (noref_lock_held says which), after a whole cycle, or high
+//                                with +ref_stop_high=1, then NOREF_PCLK pclk cycles;
+//                                disable: also CTRL.enable = 0 NOREF_DIS_PCLK pclk cycles after the stop
+//                                and CTRL.enable = 1 again NOREF_PCLK later; absent: no reference from
+//                                power-up. Prints the noref_* lines instead of the registers.
 // +mode=loop   pipra_core alone, wired as benches/cosim/loop_top.v wires it: the loop reset over ckr edges
 //   0..3, en (with the band and ratio) raised at ckr edge 4 (the DCO starts at reference edge 4), the
 //   integrator preset at ckr edges 4, 5 and 6 (+preset_edges=P: edges 4 .. 3 + P, default 3), the divider in
@@ -33,7 +39,7 @@
 //   the divider's normal mode (ratio, j1's high edges), and the stop state.
 `timescale 1fs/1fs
 module model_tb;
-    // ---- plusargs and parameters ------------------------------------------------------------------
+    // plusargs and parameters
     string mode, pfile;
     int    n_ratio, cycles, trace;
     real   duty, f_ref, t_ref;
@@ -90,7 +96,7 @@ module model_tb;
         t_ref = 1.0 / f_ref;
     endtask
 
-    // ---- clocks -------------------------------------------------------------------------------------
+    // clocks
     localparam real T0 = 1.0e-9;   // the first reference rising edge (as benches/loop.py)
     logic ref_c = 1'b0;
     logic pclk  = 1'b0;
@@ -98,8 +104,11 @@ module model_tb;
     real  ref_shift = 0.0;         // added to reference edges after START_EDGE (loop mode)
     bit   ref_go = 0;
     localparam int START_EDGE = 4;
+    bit   ref_stop = 0;            // the reference stops (noref)
+    bit   ref_stop_high = 0;       // ... high after its rising edge, else low after a whole cycle
+    real  t_ref_edge = -1.0;       // the last reference edge of either kind (s)
 
-    // ---- analog side (model) and its drivers --------------------------------------------------------
+    // analog side (model) and its drivers
     int          sel;              // 0: pipra_top, 1: loop core, 2: the harness (blocks)
     logic [4:0]  coarse_a, coarse_t, coarse_l, coarse_h;
     logic [5:0]  fine_a, fine_t, fine_l, fine_h;
@@ -124,7 +133,7 @@ module model_tb;
                      .os(os_a), .cal(cal_a), .df, .p, .sec, .tdc, .elq, .ckr, .fb, .enr, .ph_p, .ph_ta,
                      .ph_f, .ph_run);
 
-    // ---- the whole logic ----------------------------------------------------------------------------
+    // the whole logic
     logic        presetn = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0, prdata;
@@ -133,7 +142,7 @@ module model_tb;
                      .ckr, .sec, .tdc, .elq, .coarse(coarse_t), .fine(fine_t), .en(en_t), .sync(sync_t),
                      .os(os_t), .cal(cal_t), .nsel(nsel_t));
 
-    // ---- pipra_core alone, as benches/cosim/loop_top.v wires it --------------------------------------
+    // pipra_core alone, as benches/cosim/loop_top.v wires it
     logic [1:0]  rcnt = 2'd1;      // ckr edge 0 is the time-0 edge of loop_top.v (ckr starts high): counted
     int          pcnt = 0;
     int          pre_edges = 3;    // ckr edges with the integrator preset (loop_top.v: edges 4, 5 and 6)
@@ -175,7 +184,7 @@ module model_tb;
                      .u_preset(l_upre), .hold(1'b0), .u_offset(8'sd0), .acc_step(1'b0), .acc_delta('0),
                      .ld_en(1'b1), .fine(fine_l), .u_out(l_u), .locked(l_locked), .lol(l_lol));
 
-    // ---- reference ----------------------------------------------------------------------------------
+    // reference
     real t_r [$];                  // reference rising edges (s)
     real t_p0 [$];                 // p0 rising edges (s)
     always @(posedge ref_c) t_r.push_back(now_s());
@@ -194,12 +203,15 @@ module model_tb;
             if (t_next > now_s()) #((t_next - now_s()) * 1.0e15);
             ref_c = 1'b1;
             #(duty * t_ref * 1.0e15);
+            if (ref_stop && ref_stop_high) wait (!ref_stop);
             ref_c = 1'b0;
             k = k + 1;
+            if (ref_stop) wait (!ref_stop);
         end
     end
+    always @(posedge ref_c or negedge ref_c) t_ref_edge = now_s();
 
-    // ---- APB master ---------------------------------------------------------------------------------
+    // APB master
     task automatic apb_write(input logic [7:0] a, input logic [31:0] d, output logic err);
         @(posedge pclk);
         #1000 psel = 1'b1; penable = 1'b0; pwrite = 1'b1; paddr = a; pwdata = d;
@@ -222,7 +234,7 @@ module model_tb;
         #1000 psel = 1'b0; penable = 1'b0;
     endtask
 
-    // ---- figures over the recorded edges --------------------------------------------------------------
+    // figures over the recorded edges
     // mean frequency of p0 over [ta, tb)
     function automatic real f_mean(input real ta, input real tb);
         real a, b;
@@ -292,7 +304,7 @@ module model_tb;
         return f_at(c, xa) - f_at(c, xa + 1.0);
     endfunction
 
-    // ---- mode reset --------------------------------------------------------------------------------
+    // mode reset
     real   t_rel, t_lock_rise;
     bit    lock_held;
     int    cyc;
@@ -371,6 +383,89 @@ module model_tb;
         end
     endtask
 
+    // noref (reset mode): the logic's en, the retimer's enr and the pins
+    localparam int NOREF_PCLK = 150;       // pclk cycles watched after the stop (the watchdog's 64 and more)
+    localparam int NOREF_DIS_PCLK = 20;    // disable: the CTRL write this long after the stop
+    string noref;
+    bit    nr_watch = 0;
+    real   nr_t_en_fall = -1.0, nr_t_enr_fall = -1.0, nr_t_pin_from = 1.0e30;
+    int    nr_en_rises = 0, nr_pin_edges = 0, nr_all_edges = 0;
+    always @(negedge en_t) if (sel == 0 && nr_watch && nr_t_en_fall < 0.0) begin
+        nr_t_en_fall = now_s();
+        nr_t_pin_from = nr_t_en_fall + 10.0e-9;
+    end
+    always @(posedge en_t) if (sel == 0 && nr_watch) nr_en_rises++;
+    always @(negedge enr) if (sel == 0 && nr_watch && nr_t_enr_fall < 0.0) nr_t_enr_fall = now_s();
+    for (genvar k = 0; k < 8; k++) begin : g_pin
+        always @(posedge p[k] or negedge p[k]) if (sel == 0 && nr_watch) begin
+            nr_all_edges++;
+            if (now_s() > nr_t_pin_from) nr_pin_edges++;
+        end
+    end
+
+    task automatic run_noref();
+        logic err;
+        logic [31:0] st;
+        int kp0, ki0, c_end;
+        real t_last, t_wr;
+        if (!$value$plusargs("kp0=%d", kp0)) $fatal(1, "model_tb: reset mode needs +kp0=");
+        if (!$value$plusargs("ki0=%d", ki0)) $fatal(1, "model_tb: reset mode needs +ki0=");
+        if (noref != "locked" && noref != "disable" && noref != "absent") $fatal(1, "model_tb: +noref=%s", noref);
+        sel = 0;
+        #1000 presetn = 1'b0;
+        #(100.0e6);
+        @(posedge pclk);
+        #1000 presetn = 1'b1;
+        t_rel = now_s();
+        if (noref == "absent") begin
+            // no reference from power-up: pins and en watched from the release
+            nr_watch = 1;
+            nr_t_pin_from = t_rel;
+        end
+        apb_write(8'h04, 32'(kp0), err);
+        apb_write(8'h08, 32'(ki0), err);
+        apb_write(8'h00, 32'(1 | (n_ratio << 1)), err);
+        if (noref != "absent") begin
+            c_end = 0;
+            while (c_end < cycles && !lock_held) begin
+                @(posedge ref_c);
+                c_end++;
+            end
+            $display("MODEL noref_lock_held = %0d", lock_held);
+            ref_stop = 1;
+            nr_watch = 1;
+            if (!ref_stop_high) @(negedge ref_c);
+            #1000;                                  // t_ref_edge has taken the last edge
+        end
+        t_last = t_ref_edge;
+        if (noref == "disable") begin
+            repeat (NOREF_DIS_PCLK) @(posedge pclk);
+            t_wr = now_s();                         // the transfer's access phase ends at its second pclk edge
+            apb_write(8'h00, 32'(0 | (n_ratio << 1)), err);
+            $display("MODEL noref_dis_write_ns = %0.3f", (t_wr - t_last) * 1.0e9);
+            repeat (NOREF_PCLK) @(posedge pclk);
+            apb_write(8'h00, 32'(1 | (n_ratio << 1)), err);
+        end
+        repeat (NOREF_PCLK) @(posedge pclk);
+        apb_read(8'h0C, st);
+        $display("MODEL noref_last_ref_ns = %0.3f", (t_last < 0.0) ? -1.0 : t_last * 1.0e9);
+        $display("MODEL noref_en_fall_ns = %0.3f", (nr_t_en_fall < 0.0) ? -1.0 : (nr_t_en_fall - t_last) * 1.0e9);
+        $display("MODEL noref_enr_lag_ns = %0.3f", (nr_t_enr_fall < 0.0 || nr_t_en_fall < 0.0) ? -1.0 :
+                 (nr_t_enr_fall - nr_t_en_fall) * 1.0e9);
+        $display("MODEL noref_en_rises = %0d", nr_en_rises);
+        $display("MODEL noref_en = %0d", en_t);
+        $display("MODEL noref_enr = %0d", enr);
+        $display("MODEL noref_ring_run = %0d", ph_run);
+        $display("MODEL noref_pin_edges_after = %0d", nr_pin_edges);
+        $display("MODEL noref_pin_edges_watch = %0d", nr_all_edges);
+        $display("MODEL noref_watch_ns = %0.3f", (now_s() - ((t_last < 0.0) ? t_rel : t_last)) * 1.0e9);
+        $display("MODEL noref_coarse = %0d", coarse_a);
+        $display("MODEL noref_fine = %0d", fine_a);
+        $display("MODEL state = %0d", st[3:0]);
+        $display("MODEL locked = %0d", st[4]);
+        $display("MODEL error = %0d", st[10:8]);
+    endtask
+
     // lock flag and trace (reset mode)
     always @(posedge ckr) if (sel == 0 && presetn) begin
         #1000;
@@ -424,7 +519,7 @@ module model_tb;
         st_q = u_top.u_seq.state;
     end
 
-    // ---- mode loop ---------------------------------------------------------------------------------
+    // mode loop
     task automatic run_loop();
         int cc, up, kp, ki, nt;
         real ppm, ph_ps, u, t_track, x, t_near, ph0;
@@ -479,7 +574,7 @@ module model_tb;
         end
     endtask
 
-    // ---- mode blocks ---------------------------------------------------------------------------------
+    // mode blocks
     real t_start, t_first, t_fb;
     bit  seen_first, seen_fb;
     always @(p) if (sel == 2 && t_start > 0.0 && !seen_first && now_s() > t_start) begin
@@ -558,7 +653,7 @@ module model_tb;
             foreach (c_fall[i]) if (h < 0 && c_fall[i] > c_rise[1]) h = c_fall[i] - c_rise[1];
             $display("MODEL div_high = %0d", h);
         end
-        // the stop state: en low, retimed at the next reference edge
+        // the stop state: en low stops the ring at once (the en retimer)
         @(posedge ckr);
         en_h = 1'b0;
         repeat (2) @(posedge ref_c);
@@ -567,7 +662,7 @@ module model_tb;
         $display("MODEL stop_run = %0d", ph_run);
     endtask
 
-    // ---- main ----------------------------------------------------------------------------------------
+    // main
     initial begin
         sel = 0;
         cyc = 0;
@@ -609,8 +704,11 @@ module model_tb;
         end
         if (mode == "reset") begin
             if (!$value$plusargs("cycles=%d", cycles)) cycles = 1000;
-            ref_go = 1;
-            run_reset();
+            if (!$value$plusargs("noref=%s", noref)) noref = "";
+            if (!$value$plusargs("ref_stop_high=%d", ref_stop_high)) ref_stop_high = 0;
+            ref_go = (noref != "absent");
+            if (noref != "") run_noref();
+            else run_reset();
         end else if (mode == "loop") begin
             if (!$value$plusargs("cycles=%d", cycles)) cycles = 64;
             presetn = 1'b0;

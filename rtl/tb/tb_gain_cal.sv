@@ -13,9 +13,9 @@
 // seq's mux without a register, so the DCO has it from the edge at which gain_cal sets it.
 //
 // The bench's own least squares: the readings that ntap_cal takes (take, ramp) are recorded here, the
-// sector unwrapped, and the fit of the brief computed in real numbers on the grid n = 0 .. 32 with its
-// general formulas: ntap, the ramps' slopes s_B, s_A, G = (s_B - s_A)/16; the adjacent ramp's end points
-// (the readings sampled at edges 72 and 88 after start, docs/logic.md's timing) give s_2 and the band step
+// sector unwrapped, and the fit of docs/logic.md (CAL, step 2) computed in real numbers on the grid
+// n = 0 .. 32 with its general formulas: ntap, the ramps' slopes s_B, s_A, G = (s_B - s_A)/16; the
+// adjacent ramp's end points (the readings sampled at edges 72 and 88 after start, docs/logic.md's timing) give s_2 and the band step
 // |s_2 - s_A - (u_2 - u_A)*G|/G; the zero-slope code u_A - s_A/G.
 // Checks: over G 0.4 .. 1.4 steps a cycle a LSB (0.53 .. 1.87 G_NOM), ntap 5 .. 14.5 steps (the pairs of a
 // DCO gain up to 6 MHz/LSB), band steps 16 .. 48 LSB, r = 0, 0.1, 0.5 LSB (P-5) and start phases: g within 0.6 LSB (its rounding and ntap_f's truncation) of 2^14 times the
@@ -36,7 +36,7 @@
 module tb_gain_cal;
     localparam logic [15:0] G_NOM = 16'd12288;          // 0.75, Q2.14
     localparam real         GN    = 0.75;
-    localparam int          RAMP = 32, RAMP_ADJ = 16, DISC = 2;   // docs/logic.md and the brief
+    localparam int          RAMP = 32, RAMP_ADJ = 16, DISC = 2;   // docs/logic.md, CAL
     localparam int          M    = RAMP + 1;            // readings of a fitted ramp
     localparam int          F2   = 2 * (RAMP + DISC) + DISC + 2;  // the adjacent ramp's first and last
     localparam int          L2   = F2 + RAMP_ADJ;                 // readings (edges after start)
@@ -63,7 +63,7 @@ module tb_gain_cal;
     logic [11:0]       kp;
     logic [13:0]       u_lock;
 
-    // seq's wiring as the lead is asked for it: ntap_cal forgets its readings at the start that gain_cal takes.
+    // as seq wires them: ntap_cal forgets its readings at the start that gain_cal takes.
     ntap_cal u_nc (.ckr, .rst_n, .clear(start && !busy), .take, .ramp, .rd_k, .rd_t, .rd_err, .ntap, .ntap_f,
                    .sn0, .sn1, .done(ntap_done), .ok(ntap_ok));
     gain_cal #(.G_NOM(G_NOM)) u_gc (.*);
@@ -77,7 +77,7 @@ module tb_gain_cal;
         else      $display("FAIL gain_cal: %s", what);
     endtask
 
-    // ---- The DCO and detector ----
+    // The DCO and detector
     real G = 0.75, NT = 8.0, R = 0.0, BS = 30.0;        // gain, ntap, residual, band step (LSB)
     real psi = 0.0;                                      // phase at the last reference edge, steps
     int  err_at = -1;                                    // edge count since start at which rd_err is forced
@@ -133,7 +133,7 @@ module tb_gain_cal;
         end
     end
 
-    // ---- The readings that the modules take: those with take (per ramp), and the adjacent ramp's ----
+    // The readings that the modules take: those with take (per ramp), and the adjacent ramp's
     int rk[2][M], rt[2][M], nrd[2];
     int k_a2, t_a2, k_b2, t_b2, dk2_un, kprev2;
     always @(posedge ckr) begin
@@ -157,7 +157,7 @@ module tb_gain_cal;
         end
     end
 
-    // ---- The fit in real numbers (the brief's formulas, n = 0 .. 32) ----
+    // The fit in real numbers (docs/logic.md, CAL, step 2; n = 0 .. 32)
     real ls_nt, ls_s[2], ls_q, ls_g, ls_b, ls_u;         // ntap, s_B, s_A, sum of SKK~, G, band step, zero-slope code
     task automatic fit(input int ua, input int u2);
         real sn = 0, snn = 0, d, num = 0, den = 0, s2, su2;
@@ -211,7 +211,7 @@ module tb_gain_cal;
         return (q > sat) ? sat : q;
     endfunction
 
-    // ---- One CAL ----
+    // One CAL
     // Per-cycle record from the edge that takes start (index 0) to the one after done.
     int rec_hold[NREC], rec_off[NREC], rec_band[NREC], rec_take[NREC], rec_whole[NREC], rec_roff[NREC], rec_rband[NREC];
     int n_busy, done_at;

@@ -1,5 +1,5 @@
 // Bench of ntap_cal: the least-squares NTAP and ramp slopes against the same fit computed here in real
-// numbers, on the brief's grid n = 0 .. 32 with its general formulas (not the module's centred grid).
+// numbers: docs/logic.md's general formulas (CAL, step 2) on the grid n = 0 .. 32, not the module's centred one.
 // Readings: two ramps of 33, each a phase falling at a constant rate (steps a cycle) from a start phase;
 // the reading is the sector k = the last tap risen before the decision instant and t' = the floor of the
 // time to the next tap in steps, capped at 16 (pd_decode.sv's decode).
@@ -42,7 +42,7 @@ module tb_ntap_cal;
         return x < 0 ? -x : x;
     endfunction
 
-    // ---- Readings ----
+    // Readings
     int  kk[2][M], tt[2][M];                              // the readings fed, per ramp
     int  edge_last, edge_done;                            // edge counts: last reading taken, done seen
     int  edges = 0;
@@ -97,7 +97,7 @@ module tb_ntap_cal;
         if (done) edge_done = edges - 1;
     endtask
 
-    // ---- The fit in real numbers (the brief's formulas, n = 0 .. 32) ----
+    // The fit in real numbers (docs/logic.md, CAL, step 2; n = 0 .. 32)
     real ls_nt, ls_s[2], ls_bk[2], ls_q;                  // ntap, slopes, sector slopes, sum of SKK~
     task automatic fit();
         real sn = 0, snn = 0, d, num = 0, den = 0;

@@ -51,7 +51,7 @@ module tb_pipra_core;
         return x < 0.0 ? -x : x;
     endfunction
 
-    // Detector model: sec and tdc for a lead (steps), ntap nt.
+    // Detector model: sec and tdc for a phase lead (steps), ntap nt.
     int det_k, det_tp, rd_bad;                        // the last reading applied; readings given out wrong
     task automatic detect(input real lead, input real nt);
         real p, phi, tr;

@@ -4,8 +4,8 @@
 //   DCO      period T(coarse, fine) = T0 + A*coarse + B*fine (a larger code is slower; one band step is A/B =
 //            30 fine LSB, so the bands overlap), times hook factors below. Its phase phi (DCO cycles, tap j
 //            rising at phi = integer + j/8) advances at 1/T between the ckr edges where the codes change.
-//            en is retimed by the reference: a reference edge that sees en = 0 stops the ring, the first
-//            that sees en = 1 again restarts it with tap 0's first edge (edge #0) L after it.
+//            en low stops the ring at once; the first reference edge that sees en = 1 restarts it with tap
+//            0's first edge (edge #0) L after it (the analog top's en retimer).
 //   divider  counts r0 edges from edge #0 after sync falls (the first r0 edge after the fall, or the restart's
 //            first edge if the ring is stopped then), ratio N = 10 + nsel; os = 1: fb rises at edge #4N and
 //            holds until sync; os = 0: fb = j1, high for the first N/2 of every N edges. fb reaches the
@@ -28,16 +28,18 @@
 //
 // Cases: lock from power-up at N = 10 and 14 (and 12), each with its band, frequency, phase, G, NTAP, BSTEP and
 // KP against the model; no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and
-// returning (NO_REF within 68 pclk, locked 0, LOCKED again within 2 us of the return; N written while away is
-// the N used, S-3); N outside 10..14 written in lock (PSLVERR, old N kept, lock kept); a CAL window failure
-// (fine gain 0.4 of the model's: ERROR(CAL)); fine pinned at 0 or 63 after FINE (ERROR(RANGE)); a frequency
-// step in lock beyond the fine range (lol: ERROR(LOL), or LOCKED again with auto-relock); APB writes during
-// CAL (KP0 used by that CAL; CTRL restarts); the DCO at (N - 1)*f_ref with its phase locked (DR-3): never
-// LOCKED, ERROR(NO_LOCK).
+// returning, and in LOCKED stopped high (NO_REF within 68 pclk, locked 0, en falling within
+// EN_FALL_LO..EN_FALL_HI of the last reference edge and not rising while it is away, LOCKED again within 2 us
+// of the return; N written while away is the N used, S-3); CTRL.enable = 0 and 1 without a reference (en low
+// at once, and low after; the codes held in the loop reset); N outside 10..14 written in lock (PSLVERR, old N
+// kept, lock kept); a CAL window failure (fine gain 0.4 of the model's: ERROR(CAL)); fine pinned at 0 or 63
+// after FINE (ERROR(RANGE)); a frequency step in lock beyond the fine range (lol: ERROR(LOL), or LOCKED again
+// with auto-relock); APB writes during CAL (KP0 used by that CAL; CTRL restarts); the DCO at (N - 1)*f_ref
+// with its phase locked (DR-3): never LOCKED, ERROR(NO_LOCK).
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_pipra_top;
-    logic        pclk = 1'b0, presetn = 1'b0, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+    logic        pclk = 1'b0, presetn = 1'b1, psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
     logic [7:0]  paddr = '0;
     logic [31:0] pwdata = '0;
     logic [31:0] prdata;
@@ -65,7 +67,7 @@ module tb_pipra_top;
         return x < 0.0 ? -x : x;
     endfunction
 
-    // ------------------------------------------------------------------ analog model
+    // analog model
     localparam real TREF = 4000.0, T0 = 250.0, B = 1.0 / 3.0, STEP = 16.0 / 3.0;
     real A = 10.0, L = 20.0, DFB = 100.0;   // +a_ps=, +l_ps=, +dfb_ps= (plusargs) override them
     initial begin
@@ -83,7 +85,7 @@ module tb_pipra_top;
         return t_scale * (T0 + A * c + B * (f_piv + kg * (f - f_piv)) + t_off);
     endfunction
 
-    bit  ref_on = 1'b0;
+    bit  ref_on = 1'b0, stop_high = 1'b0;
     bit  run = 1'b0, enr = 1'b0, held = 1'b1;
     real phi = 0.0, tl = 0.0, tcur = 333.0, base = 0.0;
     int  ncyc = 0;                      // reference edges so far
@@ -106,7 +108,6 @@ module tb_pipra_top;
         bit fb;
         advance($realtime);
         if (en && !enr) begin run = 1'b1; enr = 1'b1; phi = -L / tcur; end
-        else if (!en && enr) begin run = 1'b0; enr = 1'b0; end
         // phsel and TDC
         ps = phi + 3.0 * STEP / tcur;
         if (!run || ps < 0.0) begin
@@ -151,6 +152,7 @@ module tb_pipra_top;
                 refc = 1'b1;
                 ref_edge();
                 #1999 advance($realtime);
+                if (!ref_on && stop_high) wait (ref_on);            // stopped high
                 #1 refc = 1'b0;                                     // ckr rises: the logic sets its codes
                 #1 advance($realtime);
                 tcur = period(int'(coarse), int'(fine));
@@ -165,12 +167,28 @@ module tb_pipra_top;
     end
     // the loop reset stops nothing in the ring by itself: sync from the logic clears the divider at once
     always @(posedge sync) held = 1'b1;
+    always @(negedge en) begin
+        advance($realtime);
+        run = 1'b0;
+        enr = 1'b0;
+    end
+    // the reference's last edge, en's last fall, en's rises while the reference is away
+    realtime t_ref_edge = 0, t_en_fall = 0;
+    int      en_rise_away = 0;
+    always @(posedge refc or negedge refc) t_ref_edge = $realtime;
+    always @(negedge en) t_en_fall = $realtime;
+    always @(posedge en) if (!ref_on) en_rise_away++;
 
-    // ------------------------------------------------------------------ APB
+    // APB
+    localparam real TPCLK = 10000.0;
     initial begin
         #1300;
-        forever #5000 pclk = ~pclk;
+        forever #(TPCLK / 2.0) pclk = ~pclk;
     end
+    // en's fall after the reference's last edge with NO_REF (docs/logic.md, NO_REF): ref/8's last change is 0
+    // to 3 periods before the last falling edge, a last rising edge up to 0.6 of a period after it; en falls
+    // at the 67th pclk edge after the change, 66 to 67 periods later (68 if a synchroniser resolves late)
+    localparam real EN_FALL_LO = 66.0 * TPCLK - 3.6 * TREF, EN_FALL_HI = 68.0 * TPCLK;
     int n_pclk = 0, n_notready = 0, n_long = 0, n_xfer = 0;
     always @(posedge pclk) begin
         n_pclk++;
@@ -205,7 +223,7 @@ module tb_pipra_top;
         return {26'd0, ar, 4'(n), en_};
     endfunction
 
-    // ------------------------------------------------------------------ helpers
+    // tasks and functions
     task automatic ns(input real t);
         repeat (int'(t)) #1000;
     endtask
@@ -221,7 +239,7 @@ module tb_pipra_top;
     task automatic power_up(input int n, input bit ar, input bit with_ref = 1'b1);
         bit e;
         ref_on = with_ref;
-        presetn = 1'b0;
+        presetn = 1'b0;                                 // a falling edge for the asynchronous resets
         t_scale = 1.0; t_off = 0.0; kg = 1.0; f_piv = 0.0;
         ns(40);
         @(negedge pclk);
@@ -317,15 +335,20 @@ module tb_pipra_top;
     endtask
 
     // the reference stopped in state s for 'away' ns and returning; N written while away if n_away > 0
-    task automatic stop_case(input int s, input string name, input int n_away);
-        real t, tl2, away = 2000.0;
+    task automatic stop_case(input int s, input string name, input int n_away, input bit high = 1'b0);
+        real t, tl2, tf, away = 2000.0;
         int n0, np, dt;
         logic [31:0] st;
-        bit e, seen;
+        bit e, seen, en_hi;
         restart(12, 1'b0);
         wait_state(s, 6000.0, t);
-        @(posedge ckr); #100;
+        if (high) @(posedge refc);
+        else      @(posedge ckr);
+        #100;
+        stop_high = high;
         ref_on = 1'b0;
+        en_hi = en;
+        en_rise_away = 0;
         np = n_pclk;
         dt = -1;
         for (int i = 0; i < 100; i++) begin
@@ -337,8 +360,16 @@ module tb_pipra_top;
               $sformatf("reference stopped in %s: NO_REF in %0d pclk, locked 0, loop reset asserted", name, dt));
         if (n_away > 0) wr(8'h00, ctrl(1'b1, n_away, 1'b0), e);
         ns(away);
+        tf = (t_en_fall - t_ref_edge) / 1000.0;
+        if (en_hi)
+            check(!en && en_rise_away == 0 && tf >= EN_FALL_LO / 1000.0 && tf <= EN_FALL_HI / 1000.0,
+                  $sformatf("... en falls %.1f ns after the reference's last edge (%.1f .. %.1f), stays low while it is away",
+                            tf, EN_FALL_LO / 1000.0, EN_FALL_HI / 1000.0));
+        else
+            check(!en && en_rise_away == 0, "... en, low at the stop, stays low while the reference is away");
         n0 = ncyc;
         ref_on = 1'b1;
+        stop_high = 1'b0;
         wait_state(6, 4000.0, tl2);
         ns(400.0);
         rd(8'h0C, st);
@@ -359,7 +390,7 @@ module tb_pipra_top;
         bit e;
         int n0, np, dt;
 
-        // ---------------------------------------------------------------- 1. no reference from power-up
+        // 1. no reference from power-up
         fork
             power_up(12, 1'b0, 1'b0);
             begin
@@ -375,18 +406,18 @@ module tb_pipra_top;
         ns(200.0);
         rd(8'h0C, st);
         check(dt > 0 && dt <= 68 && st[3:0] == 4'd7 && st[10:8] == 3'd1 && !st[4] && !dut.rst_n && !en &&
-              n_notready == 0 && n_long == 0,
-              $sformatf("no reference from power-up: writes complete, NO_REF in %0d pclk, locked 0, loop reset held, DCO off", dt));
+              en_rise_away == 0 && n_notready == 0 && n_long == 0,
+              $sformatf("no reference from power-up: writes complete, NO_REF in %0d pclk, locked 0, loop reset held, en never high", dt));
         ref_on = 1'b1;
         wait_state(6, 4000.0, t);
         check(t > 0.0 && t <= 2000.0, $sformatf("the reference arrives: LOCKED within 2 us (%.0f ns)", t));
 
-        // ---------------------------------------------------------------- 2. lock at N = 10, 14, 12
+        // 2. lock at N = 10, 14, 12
         lock_case(10);
         lock_case(14);
         lock_case(12);
 
-        // ---------------------------------------------------------------- 3. N outside 10..14 in lock
+        // 3. N outside 10..14 in lock
         n0 = ncyc;
         wr(8'h00, ctrl(1'b1, 15, 1'b0), e);
         check(e, "CTRL with N = 15 in lock: PSLVERR");
@@ -399,14 +430,45 @@ module tb_pipra_top;
               fabs(ratio_last(100) - 12.0) < 0.001,
               "... CTRL keeps N = 12, the loop stays LOCKED at 12*f_ref (no restart)");
 
-        // ---------------------------------------------------------------- 4. the reference stopped and back
+        // 4. the reference stopped and back
         stop_case(2, "BAND", 0);
         stop_case(4, "CAL", 0);
         stop_case(5, "ACQUIRE", 0);
         stop_case(6, "LOCKED", 0);
         stop_case(6, "LOCKED, N = 14 written while away,", 14);
+        stop_case(6, "LOCKED, high,", 0, 1'b1);
 
-        // ---------------------------------------------------------------- 5. APB writes during CAL
+        // 4b. CTRL.enable = 0 without a reference
+        restart(12, 1'b0);
+        wait_state(6, 4000.0, t);
+        @(posedge ckr); #100;
+        ref_on = 1'b0;
+        en_rise_away = 0;
+        ns(200.0);
+        begin
+            realtime tw;
+            tw = $realtime;
+            wr(8'h00, ctrl(1'b0, 12, 1'b0), e);
+            check(t > 0.0 && !en && t_en_fall >= tw && t_en_fall - tw <= 3.0 * TPCLK,
+                  $sformatf("reference stopped in LOCKED, CTRL.enable = 0: en falls %.1f ns after the write's start",
+                            (t_en_fall - tw) / 1000.0));
+        end
+        ns(1000.0);
+        rd(8'h0C, st);
+        check(st[3:0] == 4'd7 && st[10:8] == 3'd1 && !st[4] && !en && en_rise_away == 0,
+              $sformatf("... STATUS ERROR/NO_REF, locked 0 (state %0d, error %0d, locked %0d), en low", st[3:0], st[10:8], st[4]));
+        wr(8'h00, ctrl(1'b1, 12, 1'b0), e);
+        ns(1000.0);
+        check(!en && en_rise_away == 0 && !dut.rst_n, "... CTRL.enable = 1 without a reference: en stays low, loop reset held");
+        // the codes held in the loop reset: at most the DCO's top frequency (band 0, fine 0), where the divider is rated
+        check(period(int'(coarse), int'(fine)) >= period(0, 0),
+              $sformatf("... codes held in the loop reset (band %0d, fine %0d): %.3f GHz, within the top frequency %.3f GHz",
+                        coarse, fine, 1.0 / period(int'(coarse), int'(fine)) * 1000.0, 1.0 / period(0, 0) * 1000.0));
+        ref_on = 1'b1;
+        wait_state(6, 4000.0, t);
+        check(t > 0.0 && t <= 2000.0, $sformatf("... the reference returns: LOCKED within 2 us (%.0f ns)", t));
+
+        // 5. APB writes during CAL
         restart(12, 1'b0);
         wait_state(4, 4000.0, t);
         ns(40.0);
@@ -430,7 +492,7 @@ module tb_pipra_top;
         check(t >= 0.0 && ever_state(0, n0) && ever_state(1, n0) && t2 > 0.0,
               "CTRL written during CAL: the loop restarts (RESET, BIAS, ...) and locks");
 
-        // ---------------------------------------------------------------- 6. CAL window failure
+        // 6. CAL window failure
         restart(12, 1'b0);
         wait_state(4, 4000.0, t);
         f_piv = real'(fine); kg = 0.4;                  // the fine gain 0.4 of the model's: G = 0.3 < G_NOM/2
@@ -441,7 +503,7 @@ module tb_pipra_top;
               $sformatf("fine gain 0.4 of nominal during CAL: ERROR(CAL) (state %0d, error %0d), DCO off", st[3:0], st[10:8]));
         kg = 1.0;
 
-        // ---------------------------------------------------------------- 7. fine pinned after FINE
+        // 7. fine pinned after FINE
         restart(12, 1'b0);
         wait_state(3, 4000.0, t);
         t_off = 15.0;                                   // 1.5 bands slower: no fine code reads fast
@@ -461,7 +523,7 @@ module tb_pipra_top;
         check(t >= 0.0 && st[3:0] == 4'd7 && st[10:8] == 3'd4 && d[5:0] == 6'd63,
               $sformatf("DCO 2.5 bands fast in FINE: fine 63, ERROR(RANGE) (state %0d, error %0d)", st[3:0], st[10:8]));
 
-        // ---------------------------------------------------------------- 8. a frequency step in lock
+        // 8. a frequency step in lock
         restart(12, 1'b0);
         wait_state(6, 4000.0, t);
         ns(200.0);
@@ -485,7 +547,7 @@ module tb_pipra_top;
               fabs(ratio_last(50) - 12.0) < 0.001,
               "the same step with auto-relock: back through BAND to LOCKED at 12*f_ref in another band");
 
-        // ---------------------------------------------------------------- 9. DR-3: the DCO at (N - 1)*f_ref
+        // 9. DR-3: the DCO at (N - 1)*f_ref
         restart(12, 1'b0);
         wait_state(5, 4000.0, t);
         n0 = ncyc;

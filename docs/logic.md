@@ -11,6 +11,16 @@ modules say to each other; each module's own header gives its equations.
 - The loop reset `rst_n` of the ckr domain is asserted asynchronously from the pclk domain (`apb`: APB reset,
   CTRL.enable = 0, NO_REF, a CTRL write) and released through a two-flop ckr synchroniser, so every ckr
   register starts from reset even when the reference is away.
+- `en` (seq's mux, combinational from its state) reaches the ring through the analog top's en retimer, a
+  static flop: `enr` rises on the first rising reference edge that sees `en` high and falls at once,
+  asynchronously, when `en` falls, with or without a reference (R-7). The ring stops with `enr` and starts
+  on that reference edge. `en` is low in RESET, BIAS and ERROR and whenever the loop reset is asserted, so
+  the APB reset, CTRL.enable = 0 and NO_REF each stop the ring through the loop reset's asynchronous edge,
+  and with no reference `en` cannot rise (rst_n stays low without ckr edges). The model (model/analog_top.sv)
+  has the same retimer; `elq` there is fb sampled at each rising reference edge, `ckr` the reference
+  inverted, with no clock-to-q or buffer delay.
+- Codes in the loop reset: band 0 (band_search's reset) and fine 32 (lf's reset), at or below the DCO's top
+  frequency (band 0, fine 0), inside the divider's rating of 1.1 times it; the ring is stopped then anyway.
 - Input register (R-2, S-2): `pipra_core` registers `sec`, `tdc` and `elq` at every ckr edge and nothing
   else touches them. The decode, the PI filter and the sigma-delta then have one whole reference period
   (4 ns) to the fine register. The code set at ckr edge j + 2 is the answer to reference edge j: a code
@@ -65,8 +75,8 @@ sigma-delta's carry, saturated to 0..63.
 ### The search step (band_search, fine_search)
 
 One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
-- s0: trial code out (coarse, and fine by preset), en = 0, sync = 1, os = 1: the DCO stops at the next
-  reference edge (the analog top retimes en through a sampler clocked by the reference).
+- s0: trial code out (coarse, and fine by preset), en = 0, sync = 1, os = 1: the DCO stops at once (the en
+  retimer).
 - s1: en = 1, sync = 0: the DCO restarts on the next reference edge R (the same edge releases the divider's
   count, started by sync's fall) and the divider counts 4N cycles, then holds fb high.
 - the early/late sampler reads fb at reference edge R + 4; pipra_core registers it at ckr edge s6
@@ -158,8 +168,20 @@ State codes: 0 RESET, 1 BIAS, 2 BAND, 3 FINE, 4 CAL, 5 ACQUIRE, 6 LOCKED, 7 ERRO
 - Configuration transfer (pclk to ckr): a toggle request and acknowledge; after every release of the loop
   reset the whole configuration (CTRL, KP0, KI0) is sent again and seq waits in RESET for it (S-3).
 - Status (ckr to pclk): snapshots by the same handshake; with the reference away the last snapshot stays,
-  and NO_REF overrides it in pclk.
+  and NO_REF overrides it in pclk. While NO_REF is set STATUS reads state 7 (ERROR), error 1 (NO_REF),
+  locked 0, lol 0, whatever CTRL.enable; while the loop reset is asserted without NO_REF it reads state 0,
+  error 0, locked 0.
 - NO_REF wholly in pclk (DR-8): ref/8 (a ckr toggle divider outside the loop reset, reset by presetn only)
   synchronised into pclk; 64 pclk cycles without a change write ERROR/NO_REF (state 7, error 1, locked 0),
   cancel pending requests and assert the loop reset; when ref/8 changes again the loop reset is released
   (if enabled) and the configuration is sent again.
+- With no reference only NO_REF can lower `en` (W-2). ref/8 toggles every 4 ckr edges, one at each falling
+  reference edge, so its last change is 0 to 3 reference periods before the reference's last falling edge;
+  a reference stopped high has its last edge up to 0.6 of a period (duty 40 %) after that fall. The change
+  clears nr_cnt at the third pclk edge (two synchroniser flops, then the edge detector), 63 more edges count
+  to 63, and the next sets NO_REF and lowers the loop reset, so `en` falls at the 67th pclk edge after the
+  change, 66 to 67 pclk periods later (68 if the first flop resolves late). From the reference's last edge:
+  66*10 - 3.6*4 = 645.6 ns to 68*10 = 680 ns, about 670 ns; the ring stops within 10 ns of `en` falling.
+  The logic bench checks this window on the RTL, and the model rows (`noref_en_fall_ns`,
+  `noref_pin_edges_after`) check it on the block models. Power-up without a reference: `en` never rises,
+  NO_REF is set at the 64th pclk edge after presetn's release.
