@@ -1,17 +1,5 @@
-* PIPRA analog top (parent): every analog block of the loop, wired as architecture.md's block diagram.
-* Included by the benches' decks (a parent is never a listed cell). Ports:
-*   vdd vss       supplies
-*   ref           reference at the pin (250 MHz)
-*   on            bias enable (chip enable); en = DCO enable from the logic, retimed here on a reference edge
-*   c0..c4 f0..f5 DCO coarse and fine codes (code up = more load = lower frequency)
-*   n0..n2 sync os  divider ratio N = 10 + n, hold, one-shot; cal = phase selector's NTAP mode
-*   p0..p7        the eight taps at the pins (each loaded with 3 fF of interpolator and wire)
-*   sec0..sec7 t0..t15  sector samples and TDC thermometer to the logic
-*   elq           early/late sample of fb at the reference edge; ref2 = refbuf2 output, the reference's
-*                 polarity (the logic's ckr is ref2 inverted, inside the logic)
-* FinFETs: bias 8, dco 156, tapbuf 8 x 4, refbuf 12 x 2 (detector reference, sampler clock, 8 tap replicas,
-* refbuf2 as two), phsel 126 (4 samplers of 17), tdc 116, div 102, the early/late sampler 17 and fb's
-* complement 2, the enable flop 20: 603 (the loop deck's budget is about 600: architecture.md, Budgets).
+* pipra_analog: every analog block of the loop, wired as the architecture's block diagram (a parent,
+* included by the decks). 625 FinFETs: the pins and the count by block are in docs/datasheet.md.
 .subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
 + p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2

@@ -5,6 +5,26 @@ register map, bring-up, power by block, the model's accuracy) is listed as `data
 `signoff/pending`. Tables between "generated" markers are written by `benches/datasheet_tables.py` from the
 sign-off run they name; do not edit them by hand.
 
+## Pins of the analog top (`analog/top.sp`, `pipra_analog`)
+
+| pin | direction | what |
+|---|---|---|
+| vdd, vss | supply | 0.7 V ±5 % |
+| ref | in | the reference at the pin, 250 MHz (the benches drive it through 1 kΩ, about an 8-fin clock driver) |
+| on | in | bias enable (chip enable) |
+| en | in | DCO enable from the logic: a static flop (`enff`) starts the ring on the next rising reference edge and stops it at once when en falls, with or without a reference |
+| c0..c4, f0..f5 | in | coarse and fine codes; a larger code is more load and a lower frequency |
+| n0..n2, sync, os | in | divider ratio N = 10 + n; sync holds the divider; os selects the one-shot (search) |
+| cal | in | phase selector's NTAP mode (held at 0: NTAP comes from CAL's ramps) |
+| p0..p7 | out | the eight taps at the pins, each into 3 fF of interpolator and wire |
+| sec0..sec7, t0..t15 | out | sector samples and the TDC's thermometer code, to the logic |
+| elq | out | fb sampled at the reference edge against its complement (1: fb high) |
+| ref2 | out | the buffered reference, its own polarity (the logic's clock ckr is ref2 inverted) |
+
+FinFETs (the loop deck): bias 8, dco 156, tapbuf 8 × 4, refbuf 12 × 2 (detector reference, sampler clock,
+eight tap replicas, refbuf2 as two), phsel 126 (four samplers of 17), tdc 116, div 124, the early/late
+sampler 17 with fb's complement 2, the enable flop 20: 625.
+
 ## Margins under doubled wiring
 
 The specification asks for the DCO and TDC benches rerun with every wire load doubled and the shift of every
