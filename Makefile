@@ -5,6 +5,7 @@
 #   make setup     the Python packages into build/venv (the other targets do it first)
 #   make unit      the unit tests alone (pytest, a minute)
 #   make loop      the loop bench at one corner, as sign-off runs it (CORNER=tt by default; about an hour)
+#   make crossings each block's shortest bench at the crossings of the ranges, outside CI (docs/crossings.md)
 #   make plots     the datasheet plots: DCO tuning, phase noise, spacing and lock transients from the last sign-off run
 SHELL   := /bin/bash
 VENV    := build/venv
@@ -12,7 +13,7 @@ PY      := $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PIP_CACHE_DIR := $(abspath build/pip-cache)
 
-.PHONY: setup signoff test unit logic loop plots clean
+.PHONY: setup signoff test unit logic loop crossings plots clean
 
 setup: $(VENV)/.done
 $(VENV)/.done: requirements.txt
@@ -38,6 +39,10 @@ loop: setup
 test: unit signoff
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+crossings: setup
+	mkdir -p build
+	set -o pipefail; $(PY) benches/crossings.py 2>&1 | tee build/crossings.log
 
 plots: setup
 	$(PY) benches/plots.py build/signoff/pipra

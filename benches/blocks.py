@@ -38,7 +38,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
-from div_meas import measure_div  # noqa: E402
+from div_meas import measure_div, oneshot_delay_ps  # noqa: E402
 import model_rows  # noqa: E402
 import model_run  # noqa: E402
 import boost_meas  # noqa: E402
@@ -251,7 +251,7 @@ def measure_dco(c, wire):
     return table, steps, reruns, cap[0]
 
 
-# The restart latency row holds in every band that holds the output range (the issue of the margins): each
+# The restart latency row holds in every band that holds the output range (architecture, the `dco` row): each
 # such band at fine 32; the fastest and slowest codes of the whole DCO are measured too and printed apart.
 RANGE_GHZ = (2.5, 3.5)
 
@@ -464,6 +464,8 @@ def main():
     print(f"div_clock_ghz = {1.1 * f_max:.3f}")
     print(f"div_errors = {errs}")
     out["div"] = detail
+    out["div_delay_ps"] = oneshot_delay_ps(c, wire)
+    print(f"div_delay_ps = {out['div_delay_ps']:.1f}")
     i0 = part_rate("div", i0, c, out)
 
     model_rows.rows(c, out, out)

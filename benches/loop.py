@@ -38,6 +38,7 @@ sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
 import spice   # noqa: E402
 import model_run  # noqa: E402
+from div_meas import oneshot_delay_ps  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
 from blocks import CDIVIN  # noqa: E402  (the divider's clock-input capacitance, as analog/top.sp's dummies)
 from model import coeffs  # noqa: E402
@@ -111,13 +112,14 @@ def ref_edges(shift_s, last_edge):
 
 
 def reference_line(c, edges):
-    """PWL of the reference at its pin: 20 ps edges, high 1.98 ns from each rising edge's start."""
+    """PWL of the reference source, through rsrc to its pin: 20 ps edges, high 1.98 ns from each rising
+    edge's start."""
     pts = ["0 0"]
     for t in edges:
         a = t - 10e-12                           # 50 % point at t
         pts += [f"{a * 1e9:.6f}n 0", f"{(a + 20e-12) * 1e9:.6f}n {c.vdd}",
                 f"{(a + 2.0e-9) * 1e9:.6f}n {c.vdd}", f"{(a + 2.02e-9) * 1e9:.6f}n 0"]
-    return "Vref ref 0 PWL(" + " ".join(pts) + ")"
+    return "Vref refi 0 PWL(" + " ".join(pts) + ")\nRref refi ref {rsrc}"
 
 
 def loop_deck(c, h_ps, edges, stop_s):
@@ -275,7 +277,7 @@ def fitted_bandwidth(p, kp, ki, g):
 def model_step(c, pre, tdc, st, state):
     """P-2: the block models with the real logic (benches/model_run.py, mode loop), fitted to this bench's
     own measurements (the band of the run at fine 0, 16, 32, 48, 63 at the loop's step, the TDC's code
-    edges, the design's decision delay of 3 TDC steps and fb delay), run from this run's state at the step."""
+    edges, the design's decision delay of 3 TDC steps, fb's measured delay), run from this run's state at the step."""
     params = dict(f_ref=F_REF, dco_band={pre["coarse"]: [pre["f0"], pre["f16"], pre["f32"], pre["f48"], pre["f63"]]},
                   partial_bands=True,
                   # the start run's first tap-0 pin edge after the start edge; the loop mode places the
@@ -283,7 +285,7 @@ def model_step(c, pre, tdc, st, state):
                   dco_latency=st["first_edge_s"],
                   tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]],
                   det_delta=model_run.DET_DELTA_STEPS * tdc["step_ps"] * 1e-12,
-                  div_delay=model_run.div_delay_design(c.name), dco_df=0.0)
+                  div_delay=oneshot_delay_ps(c) * 1e-12, dco_df=0.0)
     model_run.write_params(c.dir / "model_params.txt", params, all_bands=False)
     binary = model_run.build(c.dir / "model")
     return model_run.run_loop(binary, params, state, cycles=TRACK, n=N, coarse=pre["coarse"])

@@ -1,16 +1,14 @@
-* PIPRA loop bench: the whole analog top on transistors with the real RTL through d_cosim, N = 12, 3.0 GHz.
-* Run by benches/loop.py, which sets the .param lines below, writes the reference's PWL line (its edges
-* after the DCO's start are placed by the measured start offset and the T/16 step) and builds the
-* co-simulation library (loop_top.so, with the coefficients and presets as parameters). By hand: set the
-* values, build loop_top.so as benches/loop.py does (ngspice vlnggen), and run `ngspice -b` in a folder with
-* .spiceinit (osdi bsimcmg.osdi, num_threads=1).
+* PIPRA loop bench: the whole analog top on transistors with the real RTL through d_cosim, N = 12, 3.0 GHz
+* (benches/loop.py sets the .param lines, writes the reference's line and builds loop_top.so).
 .include MODELS
 .include CELLS
 .param wire=1 cdivin=0.12f
 .param hstep=2.5p tstop=280n
 .param vlo=0.3 vhi=0.4
+* source impedance: about an 8-fin clock driver's on-resistance
+.param rsrc=1k
 Vdd vdd 0 {vdd}
-* the reference at its pin (250 MHz, 20 ps edges): written by the script
+* the reference (250 MHz, 20 ps edges) through rsrc to its pin: written by the script
 REFERENCE
 Von on 0 {vdd}
 Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal p0 p1 p2 p3 p4 p5 p6 p7
@@ -22,7 +20,9 @@ Aa2d [ref2 sec7 sec6 sec5 sec4 sec3 sec2 sec1 sec0 t15 t14 t13 t12 t11 t10 t9 t8
 + [d_ref2 d_sec7 d_sec6 d_sec5 d_sec4 d_sec3 d_sec2 d_sec1 d_sec0 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_elq] a2d
 * the logic: pipra_core inside the wrapper benches/cosim/loop_top.v, one input and one output vector
-.model core d_cosim simulation="./loop_top.so"
+* d_cosim delays its outputs 1 ns unless told: 30 ps, a register's clock-to-q, so that the codes change
+* when the logic's registers do (model/coeffs.py and the model take them at the ckr edge)
+.model core d_cosim simulation="./loop_top.so" delay=30e-12
 Acore [d_ref2 d_sec7 d_sec6 d_sec5 d_sec4 d_sec3 d_sec2 d_sec1 d_sec0 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_elq]
 + [d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_sync d_os d_cal d_n2 d_n1 d_n0 d_locked d_lol] core

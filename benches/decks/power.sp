@@ -1,21 +1,18 @@
-* PIPRA power deck (blocks and wire2 benches): every analog block together, the analog top (analog/top.sp)
-* with static codes, the reference at 250 MHz and the ratio N = 10 + nsel; the band cc and fine code fc
-* are the ones nearest 3.0 GHz in the bench's own DCO sweep. The circuit starts from zero (uic) as at
-* power-up; en is high, so the DCO starts on the first reference edge (1 ns) through the top's retiming
-* sampler. The supply's mean current is taken over one whole reference period [tfrom, tto], after the ring
-* and the bias have settled, and printed as power_mw.
-* The script sets every .param below (benches/blocks.py). To run it by hand, point the two .include lines
-* at a corner's header (models, .temp, vdd, kr, kc) and the cells with analog/dco.sp, phsel.sp and top.sp.
+* PIPRA power deck: the analog top with static codes and the reference at 250 MHz, N = 10 + nsel; power_mw
+* is the supply's mean over one reference period [tfrom, tto] after the ring and the bias settle.
 .include MODELS
 .include CELLS
 .param wire=1 cdivin=0.12f
 .param cc=16 fc=32 nsel=2 tfrom=3n tto=7n tstop=7.1n step=1p
+* source impedance: about an 8-fin clock driver's on-resistance
+.param rsrc=1k
 .csparam tfrom={tfrom}
 .csparam tto={tto}
 .csparam vsup={vdd}
 .func bit(x, i) {floor(x / pwr(2, i)) - 2 * floor(x / pwr(2, i + 1))}
 Vdd vdd 0 {vdd}
-Vref ref 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)
+Vref refi 0 PULSE(0 {vdd} 1n 20p 20p 1.98n 4n)
+Rref refi ref {rsrc}
 Von on 0 {vdd}
 Ven en 0 {vdd}
 Vc0 c0 0 {vdd * bit(cc, 0)}

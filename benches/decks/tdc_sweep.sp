@@ -1,22 +1,14 @@
-* tdc_sweep: the 16-cell TDC (analog/tdc.sp) against the start-stop interval, one start/stop pair a slot.
-* Slot k (k = 0 .. nslot-1) starts at (k+1)*per: start rises (tr edges), stop rises dtk ps later (the
-* interval under test); start falls at hi while stop is still high (the held code must not move); stop
-* falls trst (50 ps) before the next slot's start: the phase selector's stop falls at the reference edge
-* (its precharge) and its start rises after the reference chain and the start replica's tap delay D_m, so
-* every cell must forget the last code within that window. 50 ps is an assumption, not a measurement of
-* phsel (its own header gives D_m about 37 ps at tt and 62 at ss); benches/tdc_meas.py leaves it at 50 ps.
-* The code is read twice a slot: 5 ps before start falls (captured) and 5 ps before stop falls (held). If hold = 1,
-* one long slot follows as the loop has it (start high 2 ns, stop from dth ps until 3.9 ns) and is read
-* at 1.995 ns and 3.895 ns after its start. Slots from nslot on stay idle and lie past the stop time.
-* tmax is the maximum time step. The values are the .param lines below; benches/tdc_meas.py sets them and
-* reads tdc.txt (t0..t15 at every time point) at the read instants. By hand: edit the params, fill the two
-* includes (corner header, cells), `ngspice -b tdc_sweep.sp`, read tdc.txt.
+* tdc_sweep: the 16-cell TDC (analog/tdc.sp) against the start-stop interval, one start/stop pair a slot
+* (benches/tdc_meas.py sets the .param lines and reads tdc.txt).
+* trst, stop falling to the next start, is 50 ps: an assumption, not a measurement of phsel.
 .include MODELS
 .include CELLS
 .param wire=1
 .param per=0.4n
 .param hi=0.2n
 .param tr=15p
+* source impedance: about an 8-fin clock driver's on-resistance
+.param rsrc=1k
 .param trst=50p
 .param tmax=1p
 .param nslot=16
@@ -76,7 +68,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 * the slots
-Vst1 start st2 PWL(
+Vst1 starti st2 PWL(
 + 0 0 {1*per} 0 {1*per+tr} {(nslot>0 ? vdd : 0)} {1*per+hi} {(nslot>0 ? vdd : 0)} {1*per+hi+tr} 0
 + {2*per} 0 {2*per+tr} {(nslot>1 ? vdd : 0)} {2*per+hi} {(nslot>1 ? vdd : 0)} {2*per+hi+tr} 0
 + {3*per} 0 {3*per+tr} {(nslot>2 ? vdd : 0)} {3*per+hi} {(nslot>2 ? vdd : 0)} {3*per+hi+tr} 0
@@ -125,7 +117,7 @@ Vst1 start st2 PWL(
 + {46*per} 0 {46*per+tr} {(nslot>45 ? vdd : 0)} {46*per+hi} {(nslot>45 ? vdd : 0)} {46*per+hi+tr} 0
 + {47*per} 0 {47*per+tr} {(nslot>46 ? vdd : 0)} {47*per+hi} {(nslot>46 ? vdd : 0)} {47*per+hi+tr} 0
 + {48*per} 0 {48*per+tr} {(nslot>47 ? vdd : 0)} {48*per+hi} {(nslot>47 ? vdd : 0)} {48*per+hi+tr} 0)
-Vsp1 stop sp2 PWL(
+Vsp1 stopi sp2 PWL(
 + 0 {vdd} {per-trst} {vdd} {per-trst+tr} 0 {1*per+dt0*1p} 0 {1*per+dt0*1p+tr} {(nslot>0 ? vdd : 0)}
 + {1*per+per-trst} {(nslot>0 ? vdd : 0)} {1*per+per-trst+tr} 0 {2*per+dt1*1p} 0
 + {2*per+dt1*1p+tr} {(nslot>1 ? vdd : 0)} {2*per+per-trst} {(nslot>1 ? vdd : 0)} {2*per+per-trst+tr} 0
@@ -200,8 +192,10 @@ Vsp1 stop sp2 PWL(
 * the long slot (amplitude 0 if hold = 0)
 Vst2 st2 0 PULSE(0 {hold*vdd} {tl} {tr} {tr} 2n 1)
 Vsp2 sp2 0 PULSE(0 {hold*vdd} {tl+dth*1p} {tr} {tr} {3.9n-dth*1p} 1)
+Rst starti start {rsrc}
+Rsp stopi stop {rsrc}
 X1 vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tdc
-* every time point of t0..t15 to tdc.txt; the script reads the code at the instants named above
+* t0..t15 at every time point to tdc.txt; tdc_meas.py reads the code at its own instants
 .control
 let ts = tmaxv
 let te = tstop
