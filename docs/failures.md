@@ -14,18 +14,18 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   off with vbn at 0.52 V, so the tail gates remembered the held state. Fix: vbn at 0.45 V, 4-fin restores.
 - **Range and overlap could not both be met with an ideal fixed capacitor.** Cause: its ±15 % spread widens
   the corner spread. Fix: a FinFET gate capacitor as the fixed load (105 fins), which does not scale with kc.
-- **The brief's range (2.4..3.65 GHz with band 0 at fine 0) passed while the locked definition failed at ss**
+- **The architecture's range (2.4..3.65 GHz with band 0 at fine 0) passed while the locked definition failed at ss**
   (band 0 at fine 63 was 3.375 GHz). Fix: fixed load retuned from 124 to 105 fins, coarse unit 1.28 to 1.33 fF.
 - **Slow codes ran past a 2 ns window and the frequency measure failed.** Fix: a `tstop` parameter.
 - **The blocks bench's DCO sweep took 42 to 47 minutes a corner in CI** (every band at 2 ps). Fix: each band
   at about 50 steps a cycle of its own fastest code, f_min and f_max taken again at 200 steps a cycle from
-  the same runs; 16 to 18.5 minutes of one core for the whole bench (helper runs with the first-cut cells,
+  the same runs; 16 to 18.5 minutes of one core for the whole bench (runs outside sign-off with the first-cut cells,
   8 to 11 ngspice runs on the 8 cores). Against 1 ps: f_min and f_max within 130 ppm, overlap within 0.14
   points, fine LSB within 0.8 %.
 - **The band deck stops with "timestep too small" at 52 to 75 steps a cycle** (tt 11.1 and 8.33 ps, ss 19.3 ps,
   ff 8.33 and 6.25 ps; mostly 0.1 to 0.6 ns after en, naming the bias's enb, whose node stays within 0.1 mV of
   ground). Cause not found. Fix: the bench runs a stopped band again at 0.9 of its step and caps later bands
-  there, and prints the count of such re-runs; open for the DCO's rework (margins issue).
+  there, and prints the count of such re-runs; open for the DCO's rework (review R-3 to R-5).
 - **A step jump between neighbouring bands moved the overlap** (tt 41.78 % against 43.24 at 1 to 2 ps). Cause:
   band 31 ran at 8.33 ps before a later band lowered the cap. Fix: band 31 runs again at the final cap.
 - **Band periods predicted linearly in frequency made segments too short.** Fix: linearly in period.
@@ -93,7 +93,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **Start replica ~12 ps slow at tt.** Cause: the slow ref_sd edge (eight sampler clocks). Fix: replica
   capacitor 4.9 fF; it does not track the corners (start ~30 ps late at ss). Rebuilt (R-1): the start
   replica is fed by rb, a copy of refbuf loaded like a tap input, so it sees a tap path's edge; DR-6 still
-  moves with the corner (ss -8.5 to -20.7 ps over N = 10..14 in the helper's runs: ra and rb +6 ps, the
+  moves with the corner (ss -8.5 to -20.7 ps over N = 10..14 in runs outside sign-off: ra and rb +6 ps, the
   replica's domino node +6.4 ps, the output inverters +2.6 ps, the tap pin's slower edge -2.4 ps); see the
   next four entries.
 - **DR-6 moved with the ratio** (CI run of 6bf07d3: tt +0.5, -2.8, -8.6 ps at N = 10, 12, 14; ss -3.2, -13.0,
@@ -132,6 +132,43 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   sampler deck run at ff; DR-1 runs at 2.5 ps at ff now (it stopped at 3 ps). Open (signoff/pending).
 - **ngspice read `compose ... values -40p -30p` as one expression (−70p).** Fix: positive values only.
 
+- **The review's decks stopped at ff at the loop's 2.5 ps step** ("timestep too small": the sampler deck at
+  6.2205 ns, during the clock edge; the DR-5 decks at reference edges, as the samplers' tails open). Cause:
+  the sampler's tail node t carried only 0.13 fF of wire at ff, and the rising clock pumped it through the
+  16-fin tail's gate-drain capacitance to 0.768 V (vdd 0.735), 72 mV above sa and sb; in the next step the
+  tail opened and t fell about 0.4 V while the input devices swapped drain and source. An ideal clock on ck,
+  and the driver from an ideal ck1, both ran; a precharge of sa and sb (two FinFETs) still stalled, with sa
+  and sb pumped to 0.755 V. Fix: 0.35 fF on t; t peaks at 0.726 V, and every review deck runs at 2.5 ps at
+  every corner.
+- **Clock-to-q at ss still over 20 ps** (21.6 ps with the symmetric 4/4 pair, the t capacitor and 20-fin
+  pull-downs; 20.6 ps without the capacitor, which stalls at ff). Three recorded attempts: wider inputs with
+  the capacitor (5/5 20.35 ps, 6/6 19.55 ps: 6/6 read sector changes with the old tap's stop at ff, its
+  samplers deciding 64 and 81 ps after the clock against a tap delay of about 27 ps; 5/5 stalled at N = 12
+  and faulted at N = 14); a 10- or 12-fin clock driver (-0.1, -0.2 ps; 12 fins brought the stall back); a
+  4-fin regenerative PMOS (+1.0 ps), a 3-fin keeper NMOS (no gain), a 12-fin tail (+1 ps). Open.
+- **Open: the samplers' decision at ff sits where the DR-5 sweep's third cycle lands** (tap 0 about 14 to 15 ps
+  after the reference): at a 2 ps step (not the bench's) N = 14's cycle 3 read sector 0 with code 1. A slow
+  decision there leaves the old stack enabled past the precharge window; 4.5 fF tb capacitors lost stops at
+  the sector change. The bench passes at 2.5 ps; the margin is not robust.
+- **Open: at ff and N = 10 the TDC reads full (16) just after a sector boundary** in 1 ps phase steps (the
+  16-cell line leaves 2.25 steps over NTAP 13.75), so e drops 0.25 to 1 step there.
+- **R-9: the enable and early/late samplers read a single-ended level against vdd** (about 70 mV below vdd,
+  sigma 20 mV). Fix: the enable retimer is a static flop with an asynchronous clear (`enff`, 20 FinFETs, no
+  dynamic node), and the early/late sampler reads fb against its complement (a 1+1-fin inverter). With the
+  old connection the mismatch deck gives 320 wrong reads over 32 seeds at ss.
+- **R-7: with no reference the ring ran on at band 0.** Cause: the ring saw en only through a sampler clocked
+  by the reference. Fix: the flop's clear stops the ring at once (en to enr 11 to 20 ps).
+- **The top's operating point failed at ff** (gmin and source stepping; tt and ss converged only by source
+  stepping). Fix: the stop deck starts from 0 V (`uic`), as the loop deck does.
+- **Ideal sources that drive only gates stalled the stop and search decks at 2.5 ps at tt and ss**
+  ("timestep too small" on `vos#branch`, `vsync#branch`, `von#branch`, `ad2a#branch`, with the ring quiet).
+  Cause (inferred from the fix): such a source's branch current is gate leakage, which the default 1 pA
+  tolerance did not settle. Fix: the stop deck's data sources through 1 Ω; the search deck `abstol=1e-10`
+  with `on` and `cal` as nets. The loop deck has the same kind of source and has not stopped on it.
+- **The mismatch deck's staircase stalled at ff at 2.5 ps** (seeds 33 to 64): enable flops holding en within
+  millivolts of their decision level at a clock edge. A level test only, never in the top; the deck runs
+  again at 1.25 ps and the bench says so.
+
 ## Divider
 - **Johnson counter miscounted**: the prescaler output sagged to 0.4..0.6 V, periods alternated 7/8. Cause: a
   floating TSPC output drove clock gates and took kickback. Fix: clock the counter from the static inverter
@@ -157,6 +194,24 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   divider in the same state); with 9-FinFET TSPC flops, seven flops, their resets and the input stage come
   to 76. One toggle with two set-only latches (about 95) shared charge from stack nets into the floating
   latch nodes; a /3-4 prescaler with a mod-3/4 counter has an irregular decode; neither was built.
+
+- **R-6: the one-shot fired in a clock-high gap after sync's release** (ss, fb 1.9 to 2.2 ns after the
+  release; the fast and hot crossing, FF at 0.665 V and 125 °C, 4 and 22 edges early). Cause: the keeper of
+  hb sat behind j1, which stays high through the gap, so hb leaked through the set stack; with the clock
+  held high y1 also sagged 0.66 to 0.39 V and y2, yc0, yc1 rose to 0.13 to 0.21 V in 8 ns, so the count
+  would have been lost next. Fix: a start hold w (set by sync, cleared at the first clock fall after
+  edge #0) that drives every state node through the gap, the start state with the clock low and the state
+  after edge #0 with it high; stage-2 hold devices; hb's keeper gated by osb and fb, not j1; a static `a`
+  (124 FinFETs, from 102). The DR-1 bench now holds the clock high and low through gaps (`dr1`).
+- **With the clock held low the first cut failed too** (ss and fast-hot, fb at edge #0). Cause: `a` leaked to
+  0.15 V (ss) and 0.35 V (fast-hot) in 8 ns, and q2, j1, j3 drifted up 0.16 to 0.21 V. Fix: the same hold.
+- **A first cut of the hold counted a period of 1 at every ratio.** Cause: j1, reset only through rl and w,
+  rose at the uic start and fb crossed mid-rail at 8 ps. Fix: a direct sync reset of j1 (one FinFET more).
+- **The DR-1 deck read 0 for every fast clock once the sampler's input pair was made symmetric.** Cause: fb
+  was read against db = vdd. Fix: fb against its complement, as in the analog top.
+- **Open: x1 is held low only by leakage in a clock-high gap** at N = 10 and 12 (0.05 to 0.09 V after 8 ns); it
+  is not a count node, and the full gap set (0, 2, 4, 8 ns, N = 10..14, both levels) passes at tt, ss, ff and
+  the fast and hot crossing.
 
 ## Logic and its benches
 - **lock_det "31 cycles → not locked" failed.** Cause: the bench released reset mid-cycle, so an extra edge
@@ -217,13 +272,24 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **The flow took 74 minutes in CI and set CI's 75** (CI run of 0468807; 45 minutes before). Cause: the
   flow's KLayout DRC ran 42.3 minutes on one core (its latch-up checks) on 6,245 cells where there were about
   3,300: the loop datapath's input register and its registered coefficient and sector terms. Open
-  (`flow_time`), with the flow's issue.
+  (`flow_time`), with the flow's work.
 - **The model and the transistor loop disagree on the step by 25 to 54 %** (S-1's measure, CI run of
   0468807). The step responses fitted with model/coeffs.py's loop: the transistors 13.2, 14.8 and 16.0 MHz at
   tt, ss and ff, the model 11.0, 11.9 and 13.5. Cause: the model's detector has the mean TDC bin and the
   design's decision delay; the transistor TDC's bins come in pairs (R-1), its gain near lock follows the local
   bins, and its zero sits up to 5.8 ps away. Open (`model_agreement`): the phase selector's offset and the
   local bins are to be measured and fitted.
+- **Verilator 5.046 never ran `always @(sig)`** in the model harness: en seemed to fall 17 to 35 µs after the
+  reference's last edge. Fix: `always @(posedge x or negedge x)`.
+- **A race in the harness** gave the same en fall for a reference stopped low and high. Cause: the stop read
+  the edge time before the block that records it. Fix: read it 1 ps later.
+- **The codes held in reset read as fine 0 at the first power-up** of tb_pipra_top. Cause: in two-state
+  simulation the loop reset is 0 from time 0, so the asynchronous-reset flops never saw a falling edge.
+  Fix: the reset-code checks read the codes after a real loop-reset edge; presetn starts high.
+- **d_cosim delays its outputs by 1 ns unless told.** In the search bench sync, en and the codes changed 1 ns
+  after ckr and the decision fell past the end of the run. Fix: `delay=30e-12` in the search deck. The loop
+  deck keeps the 1 ns: its codes land 3 ns after a reference edge, inside the period its Kp, Ki are
+  designed for.
 
 ## Loop bench and co-simulation
 - **d_cosim crashed at the end of the run** ("free(): double free detected"). Cause: a `$fopen`ed log file
@@ -321,7 +387,7 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **The loop deck's DCO ran 1,270 ppm (0.8 LSB) faster than the preset deck at the same code** (tt, first cut
   of the new bench). Cause: the divider's clock input is about 0.12 fF (its charge per edge over vdd, tt),
   while the dummies on the other seven ring nodes, and on all eight in the preset deck, were 0.3 fF. Fix:
-  cdivin 0.12 fF; what remains (-360 to +230 ppm over the corners in the helper runs) is measured by the
+  cdivin 0.12 fF; what remains (-360 to +230 ppm over the corners in runs outside sign-off) is measured by the
   bench's start run of the whole deck, which corrects the preset.
 - **The DCO's frequency drifts for several nanoseconds after its start** (start run: about +30 ppm over the
   first 2.4 to 4 ns against -360 ppm over the next 4 ns at tt; +630 against +230 at ss). Cause: the ring's
