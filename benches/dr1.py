@@ -28,14 +28,7 @@ def main():
         print(f"dr1_errors = {errors}")
     except spice.SimError as e:
         failed.append(str(e))
-    print(f"dr1_runs = {len(spice.RUNS)}")
-    print(f"dr1_cpu_min = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
-    failed += [f"{n}: the deck stopped at the loop's step; its figures are from half of it"
-               for n in spice.HALF_STEP]
-    if failed:
-        for f in failed:
-            print(f"dr1: simulation failed: {f}", file=sys.stderr)
-        sys.exit(1)
+    spice.close_bench("dr1", failed)
 
 
 if __name__ == "__main__":

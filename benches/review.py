@@ -155,14 +155,7 @@ def main():
         print(f"dr5_errors = {e5}")
         print(f"dr6_abs_offset_ps = {worst:.3f}")
     print(f"review_dr5_sim_ns = {sim_ns:.1f}")
-    print(f"review_runs = {len(spice.RUNS)}")
-    print(f"review_cpu_min = {sum(r['cpu_s'] for r in spice.RUNS) / 60:.2f}")
-    failed += [f"{n}: the deck stopped at the loop's step; its figures are from half of it"
-               for n in spice.HALF_STEP]
-    if failed:
-        for f in failed:
-            print(f"review: simulation failed: {f}", file=sys.stderr)
-        sys.exit(1)
+    spice.close_bench("review", failed)
 
 
 if __name__ == "__main__":

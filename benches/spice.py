@@ -136,6 +136,19 @@ def run_at_loop_step(corner, name, make_text, figures=()):
     return got, d, h / 2
 
 
+def close_bench(bench, failed):
+    """A bench's last lines: its run count and CPU minutes; then every failure, and the decks that ran at half
+    the loop's step, on stderr with a non-zero exit."""
+    print(f"{bench}_runs = {len(RUNS)}")
+    print(f"{bench}_cpu_min = {sum(r['cpu_s'] for r in RUNS) / 60:.2f}")
+    failed = list(failed) + [f"{n}: the deck stopped at the loop's step; its figures are from half of it"
+                             for n in HALF_STEP]
+    for f in failed:
+        print(f"{bench}: simulation failed: {f}", file=sys.stderr)
+    if failed:
+        sys.exit(1)
+
+
 def run_many(corner, jobs, workers=None):
     """jobs: list of (name, text, figures); results in order. Workers from PIPRA_JOBS (default 1)."""
     workers = workers or int(os.environ.get("PIPRA_JOBS", "1"))

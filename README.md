@@ -17,23 +17,24 @@ boost (review R-3 to R-5), the firmware, the faults and the rest of the datashee
 ```
  ref ─► refbuf (inverting) ─► phsel: 4 differential samplers at ref+δ (sec0..7), n-domino stop, start replica ─► tdc (16 cells) ─┐
    ├──► refbuf (refc) ─► phsel's sampler clock (one 8-fin inverter: δ ≈ 3.5 TDC steps)                                           │
-   └──► refbuf2 (two refbufs) ─► ref2 ─► enable retimer, early/late sampler, logic clock ckr = NOT ref2                           │
+   └──► refbuf2 (two refbufs) ─► ref2 ─► enable flop (enff), early/late sampler, logic clock ckr = NOT ref2                        │
  bias ─► vbn, vbp ─► dco (2 × 4 bootstrapped dcells, dload: 5-bit coarse, 6-bit fine) ─ r0..r7                                    │
         r0..r7 ─► tapbuf × 8 ─► p0..p7 (pins, 3 fF each) ─► refbuf replica × 8 (inverting) ─► phsel                               │
-        r0 ─► div (TSPC /10../14, one-shot) ─► fb ─► early/late sampler                                                          │
+        r0 ─► div (TSPC /10../14, one-shot held static from sync's release) ─► fb, fbb ─► early/late sampler                      │
  coarse[4:0] fine[5:0] en sync os ◄── logic ◄── sec, t, elq ─────────────────────────────────────────────────────────────────────┘
-
- logic (rtl/, ckr = NOT ref2; pclk):  apb (registers, NO_REF, loop reset) ─► seq: RESET ─► BIAS ─► BAND ─► FINE ─► CAL ─► ACQUIRE ─► LOCKED
-   pipra_core: input register ─► pd_decode ─► PI filter + ΣΔ ─► fine; lock_det (16 cycles, fb sample held)
-   band_search, fine_search (one-shot comparator) · ntap_cal + gain_cal (least squares over CAL's ramps) · band_track
+ en ─► enff: enr rises on the next rising ref2 edge, falls at once with en (the ring stops with or without a reference)
 ```
 
 Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
-`phsel`, `tdc`, `div`, and the analog top `top.sp`: 598 FinFETs in the loop deck); `rtl/` the logic, one module
+`phsel`, `tdc`, `div`, `enff`, and the analog top `top.sp`: 625 FinFETs in the loop deck; its pins in
+`docs/datasheet.md`); `rtl/` the logic, one module
 a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
 `model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
 `div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks` and `wire2`, `spacing`,
-`review`, `logic`), their plain ngspice decks under `benches/decks/`, the boost and device-voltage runs
+`search` (one search step of the top on transistors, `search_step.py`), `dr1` (the one-shot through gaps),
+`review` (DR-5, DR-6, the sampler), `stop` (the top with the reference gone), `mismatch` (the early/late
+sampler and the enable flop over 32 seeds), `logic`), the crossings' runner (`crossings.py`, `make crossings`,
+outside CI; `docs/crossings.md`), their plain ngspice decks under `benches/decks/`, the boost and device-voltage runs
 (`boost_meas.py`), the noise budget (`noise_meas.py`), the model harness (`benches/model/model_tb.sv`, run by
 `benches/model_run.py`), the model rows (`benches/model_rows.py`), DR-10's spacing ranking (`spacing_rank.py`,
 not in CI, run by `benches/at_corner.py`) and the generators of the README's and datasheet's tables
@@ -188,7 +189,7 @@ On a machine of this project's kind (ngspice 45, Verilator, Yosys, OpenROAD-flow
 
     make setup                                            # Python packages (a minute)
     make unit                                             # the unit tests (a minute)
-    signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (about 20 minutes)
+    signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (a few minutes)
     make logic                                            # the RTL benches alone (three minutes)
     make loop CORNER=ss                                   # the loop bench at one corner (about an hour)
     python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 58 --ki0 464
@@ -199,6 +200,11 @@ The two commands that do all the set-up on a fresh machine:
 
     make signoff     # the main job: every bench at every corner, judged by `signoff run signoff/pipra.toml`
     make test        # the unit tests, then the same sign-off run; passes when it ends SIGNOFF PASS or OPEN
+
+Every bench drives the reference and every clock (the ideal DCO clock of the divider decks, the ideal
+eight-phase source of the detector deck) from an ideal source with 15 to 20 ps edges through 1 kΩ in series
+(`.param rsrc=1k`, about an 8-fin clock driver's on-resistance, not scaled by kr); codes and controls come
+from ideal sources or the logic's bridges.
 
 `.ci/run` installs what is missing and calls `make test`. `make plots` draws the plots below from the last
 sign-off run. The decks that the benches run are plain ngspice files under `benches/decks/` (values by

@@ -1,8 +1,8 @@
 # PIPRA review table
 
 Each finding of the plan's design review (`design-review.md` in the shared folder, DR-1 to DR-10), of the
-second review of the plan (S-1 to S-6), of the review of the first cut (R-1 to R-5) and of the review of the
-revised plan (P-1 to P-5) with the test that covers it in this project, or 'not yet' and why. A test named
+second review of the plan (S-1 to S-6), of the review of the first cut (R-1 to R-5), of the review of the
+revised plan (P-1 to P-5), of the review of the loop on transistors (R-6 to R-10) and of the work orders (W-1 to W-5) with the test that covers it in this project, or 'not yet' and why. A test named
 here can fail; where only part of a finding is tested, the rest is said plainly. Figures come from the CI
 run named in the README unless a row says otherwise.
 
@@ -73,7 +73,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | P-1 the loop bench could not print locked = 1 | `tests/test_loop_timeline.py`: the bench's timeline on a behavioural loop that follows the RTL (mid-rise decode, Tustin PI, ΣΔ, ckr latency with the input register's period, 16-cycle lock count) over the three corners' gains: with the T/16 step, presets within 0.1 LSB and the start within half a step, all 27 cases lock with the flag up by cycle 24; a T/8 step, or a start 11 steps off, leave the flag rising inside the window in some case. In the transistor bench: the integrator preset from the corner's own decks at the loop's step, corrected in a start run of the whole deck; the reference's first tracking edge placed on the measured tap-0 edge plus T/16; the preset held over the DCO's start edges (rtl/lf.sv: while preset the code is the preset, no proportional kick from the stopped ring) | met on the behavioural loop (the test); the transistor loop's figures in the README |
 | P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of a665238: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
-| P-3 the CI budget at ff | the loop deck: 598 FinFETs (phsel with four differential samplers, inverting one-stage refbufs, a 116-FinFET TDC, a 102-FinFET divider); ff converges at 2.5 ps through the whole run | CI run of 6bf07d3: ff ran the whole loop at 2.5 ps (62.6 minutes of wall time for the bench); the reworked DCO of 2026-12-21 (larger ring, boosted to the rails) stopped the loop deck at ff at 2.5 ps at a reference edge (a sampler resolving while tap 0 was mid-edge) and was not kept (docs/failures.md): the next DCO is checked there first |
+| P-3 the CI budget at ff | the loop deck: 625 FinFETs (the divider's start hold, R-6; the enable flop and fb's complement, R-7, R-9), over the architecture's about 600, which allows more where the loop bench's measured time stays within 60 minutes of one core a corner; ff converges at 2.5 ps through the whole run; the bench prints `main_cpu_min` and `sim_rate_ms_per_ns` | loop benches of 2026-12-21 outside sign-off on the tree of bcb499b: locked at tt, ss and ff at 2.5 ps, main runs 7.5, 7.1 and 8.3 CPU minutes (1.6 to 1.8 s of CPU a simulated ns, from about 7 s; the cause of the speed-up was not isolated: the sampler's tail capacitor, the logic's 30 ps output delay and the sources changed together); the sign-off figures are in the CI run named in the README |
 | P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
 | P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of a665238: 6.84, 8.51, 3.91 % at tt, ss, ff: open at tt and ss (the TDC's paired bins, as DR-4) |
 
