@@ -9,7 +9,7 @@ Each block's shortest bench at the crossings of the supply, temperature and pass
 | sp (slow devices, passives at the low end) | ss | 0.665 | 125 | 0.85 |
 | fp (fast devices, passives at the high end) | ff | 0.735 | -40 | 1.15 |
 
-Run of 2026-12-21 19:35 UTC on commit a986296 with the working tree's uncommitted changes (the checkout moved to e9bc374 during the run); 22.4 minutes of wall time, at most 2 ngspice at once.
+Run of 2026-12-21 20:01 UTC on commit bcb499b (the checkout moved to bf12e11 during the run); 27.8 minutes of wall time, at most 2 ngspice at once.
 
 | crossing | block | figure | value | what the block must do | met |
 |---|---|---|---|---|---|
@@ -125,7 +125,7 @@ Not met:
 
 | crossing | DCO | bias | TDC | divider | sampler | phsel | divider one-shot | total CPU minutes |
 |---|---|---|---|---|---|---|---|---|
-| sc | 0.6 | 0.0 | 0.4 | 0.7 | 0.1 | 1.7 | 5.9 | 9.4 |
-| fh | 0.6 | 0.0 | 0.4 | 0.4 | 0.1 | 1.7 | 5.4 | 8.6 |
-| sp | 0.6 | 0.0 | 0.4 | 0.8 | 0.1 | 1.7 | 9.8 | 13.3 |
-| fp | 0.7 | 0.0 | 0.4 | 0.6 | 0.1 | 1.9 | 7.8 | 11.5 |
+| sc | 0.8 | 0.1 | 0.5 | 0.5 | 0.1 | 1.9 | 9.9 | 13.7 |
+| fh | 0.8 | 0.2 | 0.4 | 0.5 | 0.1 | 2.0 | 8.8 | 12.7 |
+| sp | 0.7 | 0.0 | 0.4 | 0.9 | 0.1 | 2.1 | 8.7 | 13.0 |
+| fp | 0.8 | 0.0 | 0.5 | 0.8 | 0.2 | 2.4 | 7.7 | 12.5 |

@@ -17,8 +17,8 @@ run named in the README unless a row says otherwise.
 | DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | runs of 2026-12-21 outside sign-off on the sampler of e1631d0: 0 faults at tt, ss and ff, every deck at the loop's 2.5 ps step (the ff stall mended: 0.35 fF on the sampler's tail node, docs/failures.md); at ff the samplers' decision sits near the sweep's third cycle and a 2 ps run (not the bench's step) read one cycle wrong at N = 14: a margin that is not robust (`signoff/pending`, phsel_ff_margin) |
 | DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | runs of 2026-12-21 outside sign-off on e1631d0: tt 3.66, 2.92, 2.70 ps, ss 5.62, 2.11, -0.62 ps, ff 5.71, 5.39, 5.31 ps at N = 10, 12, 14 (limit 7), every deck at 2.5 ps |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of a665238: the transistor loop's DJ 4.96, 6.76, 6.07 ps at tt, ss, ff (met); the model's sweep at ss 10.23 ps at worst (limit 10): open at ss, the fine LSB of 4.49 MHz there (R-3) |
-| DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware (issue of the flow, firmware and faults) | CI run of a665238: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
-| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of a665238: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 40.1, 39.0 and 41.2 minutes of wall time with its model comparison, the whole `.ci/run` 57 minutes (set by the flow's 48); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before the last issue and on the first-cut latency) |
+| DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware | CI run of a665238: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
+| DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of a665238: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 40.1, 39.0 and 41.2 minutes of wall time with its model comparison, the whole `.ci/run` 57 minutes (set by the flow's 48); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before its refc clock and on the first-cut latency) |
 | DR-10 spacing budget | the spacing bench (`benches/spacing.py`, every corner: bias, DCO and tapbufs with their pin loads at 3.0 GHz, 20 seeds named in the bench, delvtrand of 20 mV/√nfin on every FinFET of a flat deck): rows `phase_spacing` (`err_max_ps`) and `spacing_sigma` (≤ 1.05 ps at ss); DR-10's one-device ranking at ss (`benches/spacing_rank.py`, not in CI, docs/spacing.md) | CI run of a665238: worst pair error 6.02, 7.05, 5.62 ps at tt, ss, ff (limit 4), sigma 2.26 ps at ss (budget 1.05): open. The ranking puts 73 % of the pair variance at ss in the tapbuf's 2-fin first stage and 13 % in the dcell's switch pair, so DR-10's 1.7× on the ring devices alone cannot meet it; tapbufs of 10+10 and 20+20 fins gave 2.95 ps and sigma 0.92 ps at ss on the reworked DCO of the same day (docs/failures.md), not yet in the cells |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
