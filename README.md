@@ -8,9 +8,11 @@ whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. The lo
 code, calibrates NTAP, the DCO gain and the band step from its own phase ramps, starts itself and talks APB;
 real-number block models fitted to each corner's transistor measurements run it from reset to lock. A noise
 budget (an estimate) and a spacing bench over 20 mismatch seeds judge the jitter and phase rows, and the
-blocks bench prints the bootstrapped cells' boost and device voltages. The DCO's rework for noise, range and
-boost (review R-3 to R-5), the firmware, the faults and the rest of the datasheet come next
-(`signoff/pending`).
+blocks bench prints the bootstrapped cells' boost and device voltages. Start, stop and search run on
+transistors: the divider's one-shot holds through any gap, one search step of the top reads the right sign,
+the ring stops with its enable without a reference, and the samplers read against complements. The DCO's
+rework for noise, range and boost (review R-3 to R-5), the firmware, the faults and the rest of the datasheet
+come next (`signoff/pending`).
 
 ## Block diagram
 
@@ -45,14 +47,11 @@ failures; `tests/` the unit tests.
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit a665238 on this machine (2026-12-21, started 14:24; each bench's
-`build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by `benches/results_table.py`
-from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine LSB and sampler at ss only;
-'·' marks a corner a row is not judged at, '–' a figure the run did not print (a bench that is not built,
-or one whose simulation stopped: `signoff/pending` gives each reason), '*' a figure that the bench printed at
-that corner where signoff recorded none for the row because the same bench failed at another corner (the
-review bench at ff, where three of its decks stopped at the loop's step and ran at half of it): such a row
-reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
+"project"), as measured in the clean-clone CI run of commit bf12e11 on this machine (2026-12-21, started 20:23;
+each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by
+`benches/results_table.py` from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine
+LSB and sampler at ss only, the samplers' mismatch at ss and ff; '·' marks a corner a row is not judged at.
+Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
@@ -60,34 +59,38 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | range_high | `blocks.f_max_ghz` | 5.439 | 4.109 | 6.774 | ≥ 3.5 GHz | yes |
 | band_overlap | `blocks.band_overlap_pct` | 42.91 | 19.99 | 62 | ≥ 25 % | no |
 | random_jitter | `blocks.rj_ps` | · | 2.565 | · | ≤ 5 ps rms | yes |
-| power | `blocks.power_mw` | 0.574 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | 12.36 | 12.59 | 12.28 | ≥ 10 MHz | yes |
-| bandwidth_high | `blocks.bw_max_mhz` | 12.62 | 14.85 | 12.69 | ≤ 15 MHz | yes |
-| phase_margin | `blocks.pm_min_deg` | 59.96 | 58.76 | 59.95 | ≥ 50 deg | yes |
-| lock_time | `blocks.lock_us` | 1.522 | 1.49 | 1.61 | ≤ 2 us | yes |
+| power | `blocks.power_mw` | 0.577 | · | · | ≤ 32 mW | yes |
+| bandwidth_low | `blocks.bw_min_mhz` | 12.09 | 13.54 | 12.16 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 12.53 | 14.85 | 12.52 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 60.12 | 58.76 | 60.01 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.482 | 1.518 | 1.538 | ≤ 2 us | yes |
 | phase_spacing | `spacing.err_max_ps` | 6.019 | 7.045 | 5.621 | ≤ 4 ps | no |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
-| deterministic_jitter | `loop.dj_pp_ps` | 4.958 | 6.756 | 6.071 | ≤ 10 ps pk-pk | yes |
-| static_phase_error | `loop.spe_ps` | 0.973 | 0.1 | 4.876 | ≤ 12 ps | yes |
-| model_agreement | `loop.step_err_pct` | 24.98 | 53.59 | 39.03 | ≤ 20 % | no |
+| deterministic_jitter | `loop.dj_pp_ps` | 4.541 | 7.05 | 4.613 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 1.42 | 0.022 | 4.726 | ≤ 12 ps | yes |
+| model_agreement | `loop.step_err_pct` | 23.12 | 45.57 | 29.36 | ≤ 20 % | no |
 | tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
-| tdc_span | `blocks.tdc_span_taps` | 1.468 | 2.164 | 1.154 | ≥ 1.0 tap intervals | yes |
+| tdc_span | `blocks.tdc_span_taps` | 1.49 | 2.164 | 1.167 | ≥ 1.0 tap intervals | yes |
 | divider | `blocks.div_errors` | 0 | 0 | 0 | ≤ 0 errors | yes |
 | logic_tests | `logic.failures` | 0 | · | · | ≤ 0 failed checks | yes |
 | logic_setup | `flow.setup_slack_ns` | 0.2037 | · | · | ≥ 0 ns | yes |
 | logic_hold | `flow.hold_slack_ns` | 0.0164 | · | · | ≥ 0 ns | yes |
 | logic_drc | `flow.drc_errors` | 149 | · | · | ≤ 0 violations | no |
 | random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 2.565 | · | ≤ 4 ps rms | yes |
-| power_stretch (stretch) | `blocks.power_mw` | 0.574 | · | · | ≤ 24 mW | yes |
+| power_stretch (stretch) | `blocks.power_mw` | 0.577 | · | · | ≤ 24 mW | yes |
 | wire2_range_low (stretch) | `wire2.f_min_ghz` | 1.541 | 0.9609 | 2.253 | ≤ 2.5 GHz | yes |
 | wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.997 | 3.691 | 6.36 | ≥ 3.5 GHz | yes |
 | wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 37.48 | 12.03 | 58.36 | ≥ 25 % | no |
 | wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 9.767 | · | ≤ 12 ps | yes |
-| wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.334 | ≥ 1.0 tap intervals | yes |
-| wire2_power (stretch) | `wire2.power_mw` | 0.601 | · | · | ≤ 32 mW | yes |
-| dr1_one_shot (project) | `review.dr1_errors` | 0* | 1* | 0* | ≤ 0 wrong reads | no (bench error) |
-| dr5_one_edge_held (project) | `review.dr5_errors` | 0* | 0* | 0* | ≤ 0 faults | no (bench error) |
-| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.308* | 5.284* | 6.752* | ≤ 7 ps | no (bench error) |
+| wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.315 | ≥ 1.0 tap intervals | yes |
+| wire2_power (stretch) | `wire2.power_mw` | 0.602 | · | · | ≤ 32 mW | yes |
+| dr1_one_shot (project) | `dr1.dr1_errors` | 0 | 0 | 0 | ≤ 0 wrong cases | yes |
+| search_step (project) | `search.search_wrong_signs` | 0 | 0 | 0 | ≤ 0 wrong signs | yes |
+| stop_pins_still (project) | `stop.stop_pin_edges` | 0 | 0 | 0 | ≤ 0 edges | yes |
+| stop_start_on_ref (project) | `stop.stop_edges_before_ref` | 0 | 0 | 0 | ≤ 0 edges | yes |
+| samplers_mismatch (project) | `mismatch.mm_wrong_reads` | · | 0 | 0 | ≤ 0 wrong reads | yes |
+| dr5_one_edge_held (project) | `review.dr5_errors` | 0 | 0 | 0 | ≤ 0 faults | yes |
+| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.662 | 5.615 | 5.714 | ≤ 7 ps | yes |
 | dco_restart_latency (project) | `blocks.restart_latency_ps` | 31.05 | 25.14 | 49.08 | ≤ 50 ps | yes |
 | dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.99 | 0.63 | 0.93 | ≤ 10 deg | yes |
 | boost_high (project) | `blocks.boost_hi_vdd` | 1.25 | 1.306 | 1.131 | ≥ 1.7 VDD | no |
@@ -96,29 +99,36 @@ reads "no (bench error)". Stretch rows gate nothing; the logic and flow rows are
 | fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 4.492 | · | ≤ 3 MHz | no |
 | fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
-| tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.223 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
-| sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 22.88 | · | ≤ 20 ps | no |
-| dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 23.3 | 20.57 | 9.12 | ≥ 10 % of the fine range | no |
+| tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.141 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
+| sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 21.63 | · | ≤ 20 ps | no |
+| dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 23.3 | 18.81 | 41.93 | ≥ 10 % of the fine range | yes |
 | dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.041 | 10.07 | 2.275 | ≤ 2 % | no |
-| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.879 | 9.483 | 1.893 | ≤ 5 % | no |
-| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 6.844 | 8.513 | 3.912 | ≤ 5 % | no |
-| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 10.23 | · | ≤ 10 ps pk-pk | no |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.442 | 7.707 | 3.366 | ≤ 2 % | no |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 1.264 | 7.353 | 2.912 | ≤ 5 % | no |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 2.544 | 8.513 | 6.374 | ≤ 5 % | no |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 9.205 | · | ≤ 10 ps pk-pk | yes |
+| noref_en_fall (project) | `blocks.noref_en_fall_ns` | 662 | 656 | 650 | ≥ 645.6 and ≤ 680 ns | yes |
+| noref_pins_stop (project) | `blocks.noref_pin_edges_after` | 0 | 0 | 0 | ≤ 0 edges | yes |
+| noref_cases (project) | `blocks.noref_case_errors` | 0 | 0 | 0 | ≤ 0 cases | yes |
+| stop_within_10ns (project) | `stop.stop_last_edge_ns` | 0.1097 | 0.1001 | 0.0517 | ≤ 10 ns | yes |
 
 The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
 measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
-by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge, the reference's
-tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles; `locked`, `dj_pp_ps` and
-`spe_ps` over the last 40. The logic is pipra_core with its input register: the code answers a reference edge
-1.5 periods later, and Kp, Ki (model/coeffs.py) are designed for that latency. lock_det's frequency check
-held: the fb sample did not change in the window at any corner (`fb_sample_changes` 0). The table below is
-written by `benches/results_table.py --loop` from the same CI run's loop logs.
+by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge through the enable
+flop, the reference's tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles;
+`locked`, `dj_pp_ps` and `spe_ps` over the last 40. The logic is pipra_core with its input register: the code
+answers a reference edge 1.5 periods later, and Kp, Ki (model/coeffs.py) are designed for that latency; the
+logic's outputs now change 30 ps after ckr (d_cosim's default delay was 1 ns, a quarter period more than the
+design has). lock_det's frequency check held: the fb sample did not change in the window at any corner
+(`fb_sample_changes` 0). The table below is written by `benches/results_table.py --loop` from the same CI
+run's loop logs. The deck holds 625 FinFETs and runs at about 2 s of CPU a simulated ns (7 s before this
+run's changes; which of them made the difference was not isolated).
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.586 | 3.6291 | 11 | 38.700 | 22 | 1 | 4.958 | 0.973 | 7353.9 | 34.0 | 39.8 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.151 | 22 | 1 | 6.756 | 0.100 | 7057.8 | 32.6 | 38.7 |
-| ff | 2.5 | 3.608 | 3.2862 | 21 | 41.717 | 21 | 1 | 6.071 | 4.876 | 7583.8 | 35.0 | 40.9 |
+| tt | 2.5 | 4.656 | 3.6291 | 11 | 38.676 | 22 | 1 | 4.541 | 1.420 | 1900.2 | 8.8 | 11.6 |
+| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.127 | 23 | 1 | 7.050 | 0.022 | 1948.9 | 9.0 | 12.0 |
+| ff | 2.5 | 3.646 | 3.2862 | 21 | 41.701 | 21 | 1 | 4.613 | 4.726 | 2008.7 | 9.3 | 12.3 |
 
 Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
 fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
@@ -127,60 +137,69 @@ loop fitted to each response (same CI run, `loop/CORNER/command.log`):
 
 | corner | step_err_pct (≤ 20) | cycles compared | transistors' fitted bandwidth (MHz) | model's fitted bandwidth (MHz) |
 |---|---|---|---|---|
-| tt | 24.98 | 44 | 13.19 | 10.99 |
-| ss | 53.59 | 63 | 14.76 | 11.86 |
-| ff | 39.03 | 28 | 16.00 | 13.54 |
+| tt | 23.12 | 47 | 13.17 | 11.74 |
+| ss | 45.57 | 59 | 11.34 | 11.34 |
+| ff | 29.36 | 33 | 14.40 | 13.56 |
 
-The transistor loops run 18 to 25 % faster than their model: the model's detector has the mean TDC bin and the
-design's decision delay, while the transistor TDC's bins come in pairs (R-1) and the loop's gain near lock
-follows the local ones. At ff the transistor loop's own fitted bandwidth, 16.0 MHz, is over the 15 MHz that
-the bandwidth rows (judged on the model, as the specification says) allow: open (`model_agreement`).
+With the logic's outputs at the ckr edge the fitted bandwidths agree at ss and stay 12 and 6 % apart at tt
+and ff (18 to 25 % before); the S-1 figure is still over 20 % at every corner: the model's detector has the
+mean TDC bin and the design's decision delay, while the transistor TDC's bins come in pairs (R-1, R-8).
+Open (`model_agreement`).
+
+Start, stop and search on transistors (review R-6, R-7, R-9): the divider's one-shot holds every state node
+through any gap between sync's release and the first clock edge (a start hold, 124 FinFETs), and the `dr1`
+bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at every
+corner (the full set of gaps 0, 2, 4, 8 ns at N = 10..14 ran once outside CI with 0 wrong at tt, ss, ff and the
+fast and hot crossing; docs/review.md). One search step of the analog top on transistors, driven by the real
+search_sar through d_cosim with the ring 1 % fast and 1 % slow at N = 12, reads the right sign at every corner
+(`search`; it reads fast above +0.43, +0.80 and +0.20 % of N·f_ref at tt, ss and ff). The DCO's enable is a
+static flop: with the reference gone, the pins stop within 52 to 110 ps of en falling (`stop`), and the model
+with the real logic lowers en 650 to 662 ns after the last reference edge through the NO_REF watchdog, its
+pins still after it. The early/late sampler reads fb against its complement: over 32 seeds of mismatch with
+its input 5 % of VDD below its supply, no wrong read at ss and ff (margin at least 283 and 312 mV; 200 seeds
+once outside CI, also none). The review bench's decks converge at the loop's 2.5 ps step at ff now (the
+sampler's tail node, pumped past the rail by the clock, carries 0.35 fF): DR-5 0 faults and DR-6 within
+3.7, 5.6 and 5.7 ps at tt, ss and ff. The crossings of the ranges (`make crossings`, docs/crossings.md): the
+DCO, bias, divider and one-shot hold at slow and cold, fast and hot at low supply and both passive ends; the
+TDC's paired bins, the sampler at slow and cold and DR-5 at three crossings do not (`signoff/pending`).
 
 The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
-measurements run the real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at
-most 1.52, 1.49 and 1.61 µs at tt, ss and ff; with the Kp, Ki that gain calibration set, the loop's bandwidth
-is 12.36..12.62, 12.59..14.85 and 12.28..12.69 MHz and its margin at least 59.96, 58.76 and 59.95°. The
-review's cases on the model: DR-3's forced bands never lock at a wrong frequency; DR-7's sweep at ss gives
-10.23 ps of DJ at worst (limit 10). Open, each with its cause in `signoff/pending`: DR-7's sweep, DR-2's
-margin (ff), DR-4's NTAP (tt, ss, ff) and G (ss) and P-5's G (tt, ss). The model's restart latency now comes
-from the band of 3.0 GHz at fine 32, where it came from the middle one (band 16, fine 32) of three codes
-before, which moved these figures.
+measurements (the divider's one-shot delay now measured: 122.5, 171.3 and 91.0 ps at tt, ss and ff) run the
+real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at most 1.48, 1.52 and
+1.54 µs; with the Kp, Ki that gain calibration set, the loop's bandwidth is 12.09..12.53, 13.54..14.85 and
+12.16..12.52 MHz and its margin at least 60.1, 58.8 and 60.0°. DR-3's forced bands never lock at a wrong
+frequency, DR-2's margin is at least 18.8 % and DR-7's sweep at ss gives 9.2 ps of DJ at worst (limit 10).
+Open, each with its cause in `signoff/pending`: DR-4's NTAP (tt, ss, ff) and G (ss) and P-5's G (ss, ff),
+all following the TDC's paired bins.
 
-Margins (blocks bench and the spacing bench): the noise budget at ss (an estimate: impulse sensitivity from 38
-charge kicks in one transient, .noise of the stage's FinFETs at 32 instants of the cycle, the TDC's measured
-bins and the fine code's ΣΔ through the loop the logic calibrated) gives 2.57 ps rms (limit 5, stretch 4): DCO
-1.90, TDC 0.85 and ΣΔ 1.50 ps, the ring at 0.22 mW with a FOM of -162.5 dB. The spacing bench gives 6.02, 7.05
-and 5.62 ps at worst over 20 seeds × 8 pairs at tt, ss and ff (limit 4) and a pair sigma of 2.26 ps at ss
-(budget 1.05). The bootstrapped cells' weakest gate nodes reach 1.25, 1.31 and 1.13 VDD on the n side and
--0.25, -0.24 and -0.18 VDD on the p side at tt, ss and ff (rows 1.7 and -0.7: open). Every fine code of the
-3.0 GHz band is monotonic at every corner (largest step 4.3, 8.7 and 5.6 MHz at tt, ss and ff). The DCO's
-rework for noise, range and boost (R-3 to R-5) was tried and not kept: its ring was not settled for tens of
-nanoseconds after a start (0.8 % fast, then a dip and a creep), which misled the band deck's sweep, the
-model's gain calibration and would mislead the band search (`docs/failures.md`). The datasheet (`docs/datasheet.md`) gives every blocks row at wire 1 and 2
-and the cell's device voltages.
+Margins (blocks bench and the spacing bench), unchanged from the previous CI run: the noise budget at ss (an
+estimate: impulse sensitivity from 38 charge kicks in one transient, .noise of the stage's FinFETs at 32
+instants of the cycle, the TDC's measured bins and the fine code's ΣΔ through the loop the logic calibrated)
+gives 2.57 ps rms (limit 5, stretch 4): DCO 1.90, TDC 0.85 and ΣΔ 1.50 ps, the ring at 0.22 mW with a FOM of
+-162.5 dB. The spacing bench gives 6.02, 7.05 and 5.62 ps at worst over 20 seeds × 8 pairs at tt, ss and ff
+(limit 4) and a pair sigma of 2.26 ps at ss (budget 1.05). The bootstrapped cells' weakest gate nodes reach
+1.25, 1.31 and 1.13 VDD on the n side and -0.25, -0.24 and -0.18 VDD on the p side (rows 1.7 and -0.7: open).
+The DCO's rework for noise, range and boost (R-3 to R-5) was tried and not kept (`docs/failures.md`). The
+datasheet (`docs/datasheet.md`) gives the analog top's pins, every blocks row at wire 1 and 2 and the cell's
+device voltages.
 
 Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor
-loop (above), the model rows named above, the review bench at ff (three of its decks stop with "timestep too
-small" at the loop's 2.5 ps step and run at 1.25 ps, so the bench fails there and its rows carry no value),
-DR-1's wrong read at ss, the sampler's 20 ps clock-to-q at ss, the DCO's overlap and fine LSB, the boost,
-the spacing rows and the bias's tracking (the DCO's rework, R-3 to R-5, and the tapbufs, DR-10), the logic's
-DRC, the flow's time budget, the loop's half-step check (P-4), the wire2 stretch row's overlap at ss, and what
-is not built yet: firmware, faults and the rest of the datasheet.
+loop, the model rows named above, the sampler's 20 ps clock-to-q at ss (21.6 ps after three attempts), the
+phase selector's margin at ff, the crossings, the DCO's overlap and fine LSB, the boost, the spacing rows and
+the bias's tracking (the DCO's rework, R-3 to R-5, and the tapbufs, DR-10), even TDC bins, the logic's DRC,
+the flow's time budget, the loop's half-step check (P-4), the wire2 stretch row's overlap at ss, and what is
+not built yet: eight start phases a ratio (R-10), firmware, faults and the rest of the datasheet.
 
-CI time: `.ci/run` of commit a665238 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 14:24 to 15:22, 57 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN.
-Sign-off started the loop, blocks and wire2 runs at every corner, the flow (on four cores), the spacing and
-logic benches, then review as slots freed. From the runs' own figures: the loop bench 40.1, 39.0 and 41.2
-minutes of wall time at tt, ss and ff with its model comparison (the table above; 33 to 35 minutes of CPU in
-the main run); blocks 12.0, 17.9 and 13.7 minutes (at ss with the noise budget, 5.0 minutes of CPU), wire2
-13.0, 17.6 and 13.4; spacing 8.0, 6.0 and 8.8 minutes (8.0, 6.0 and 8.7 of CPU); review 11.1, 12.2 and 20.0
-minutes of CPU (budget 20; at ff three of its decks run again at half the step); the flow 47.7 minutes (wall,
-four cores), of which its KLayout DRC 31.9 on one core: the flow set CI's time this run (`signoff/pending`,
-flow_time). The loop, flow and review code is that of the CI run of 0468807, which took 75 minutes with
-other work on the machine: this run had the machine to itself. The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at the
-slow corner on the loop's register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items, and
-12.4 mW at the slow corner from OpenSTA's default activity (no activity file: an upper figure, not a
-measurement).
+CI time: `.ci/run` of commit bf12e11 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 20:23 to 21:28, 65 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN. The
+flow, listed first, set the time: 58.3 minutes of wall time on four cores, of which its KLayout DRC 38.1 on
+one core (`signoff/pending`, flow_time). From the runs' own figures: the loop bench 12.3, 12.9 and 13.2
+minutes of wall time at tt, ss and ff with its model comparison (8.8 to 9.3 minutes of CPU in the main run);
+blocks 6.6, 9.5 and 8.5 minutes, wire2 5.7, 7.5 and 5.9; spacing 3.6, 2.7 and 4.9; dr1 6.7, 7.4 and 7.9
+minutes of CPU; search 2.8, 3.0 and 3.2; review 2.6, 2.4 and 2.7; stop 0.9 to 1.0; mismatch 2.3 and 2.4 (ss,
+ff). The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at the slow corner on the loop's
+register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items, and 12.4 mW at the slow corner
+from OpenSTA's default activity (no activity file: an upper figure, not a measurement).
 
 ## Quick start
 

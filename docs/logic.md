@@ -86,8 +86,12 @@ One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
   analog/div.sp), so fb rises 4N - 1/2 DCO periods after the restart, plus the restart latency L and fb's
   delay, against 4 reference periods less the sampler's clock path. On the measured blocks this puts the
   read-fast threshold 0.55 % below to 0.25 % above N*f_ref (model harness on the blocks of the CI run of
-  7599877, model_run's fit): FINE's code can sit several LSB either side of the target. CAL measures the
-  frequency itself and ACQUIRE starts from its figure (u_lock below).
+  7599877, model_run's fit). On transistors (the `search` bench, the analog top driven by the real
+  search_sar at N = 12, CI run of bf12e11) the step reads fast only above +0.43, +0.80 and +0.20 % at tt, ss
+  and ff, interpolated between its +1 % and -1 % trials. The model's enable carries no retimer delay, where the
+  enable flop takes 17 to 40 ps from ref2 (the stop bench); the rest of the difference is not yet placed.
+  FINE's code can sit several LSB either side of the target. CAL measures the frequency itself and ACQUIRE
+  starts from its figure (u_lock below).
 
 band_search (S-6 in this DCO's polarity): fine is held at 11, near the fine range's fast end; the SAR keeps
 a coarse bit when the trial reads fast, so it ends at the largest coarse code (the slowest band) whose
