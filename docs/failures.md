@@ -287,9 +287,10 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
   simulation the loop reset is 0 from time 0, so the asynchronous-reset flops never saw a falling edge.
   Fix: the reset-code checks read the codes after a real loop-reset edge; presetn starts high.
 - **d_cosim delays its outputs by 1 ns unless told.** In the search bench sync, en and the codes changed 1 ns
-  after ckr and the decision fell past the end of the run. Fix: `delay=30e-12` in the search deck. The loop
-  deck keeps the 1 ns: its codes land 3 ns after a reference edge, inside the period its Kp, Ki are
-  designed for.
+  after ckr and the decision fell past the end of the run. Fix: `delay=30e-12` in the search deck, and in the
+  loop deck too, where the 1 ns had given the transistor loop a quarter period more latency than the model
+  and model/coeffs.py carry (with it the fitted bandwidths at ss came together, 11.34 and 11.34 MHz, CI run
+  of bf12e11).
 
 ## Loop bench and co-simulation
 - **d_cosim crashed at the end of the run** ("free(): double free detected"). Cause: a `$fopen`ed log file
