@@ -1,39 +1,5 @@
-* phsel: phase selector (parent). 126 FinFETs: 4 samplers of 17 and 58 of its own.
-* The reference edge samples the eight pin-referred taps; an n-domino passes the first enabled tap edge
-* as the stop, and a replica of that path passes the reference as the start: exactly one start and one
-* stop edge per reference cycle. After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2
-* (phase selector with matched delays: every path waits in a delay element until the select has settled).
-* Inputs (all inverted, from one-stage refbufs; ref and p0..p7 carry 7 fins of gate and 1 fF of wire):
-*   ref       NOT reference (falls when the reference rises): the detector's matched path
-*   refc      NOT reference from its own refbuf: the samplers' clock only, so that its 16 fins of gate do
-*             not load ref
-*   p0..p7    NOT tap j (p_j falls when tap j rises); the ring is pseudo-differential: p_(j+4) = NOT p_j
-* Reference chain: ra = NOT ref (3+3 fins and Cdr: the 7 fins a tap input carries), then
-*   rb = NOT ra, a copy of refbuf with a tap input's load (the replica's tap-delay inverter, 1 fF of
-*        wire and Cdm standing in for a sampler input's gate), so the start replica sees a tap path's
-*        edge at every corner;
-*   ck = NOT refc (8 fins, into four 16-fin tails): the samplers decide delta after the reference, one
-*        stage after ref_s: 14 to 20 ps at tt and 22 to 27 at ss (where the DR-5 sweep's sector changes),
-*        about the 3.5 TDC steps that pd_decode assumes, so the sector boundary falls near where the TDC
-*        code reaches 0. Through ra and two more inverters (the first cut) delta was about 30 ps at tt
-*        and 40 at ss: the next boundary then sat within 6 ps of lock at N = 14 (tt) and 3 ps at N = 12
-*        (ss), and DR-6 read 8.6 and 13.0 ps.
-* Samplers: sampler j compares p_(j+4) (d, high when tap j is high) with p_j (db): sec_j = q, sec_(j+4) =
-*   qb, so the eight sector bits are always consistent (four high, four low). Held until the next ck.
-* Select and stop: stack j (n-domino) conducts when tap j was low at the sample (gate sec_(j+4)) and tap j
-*   has risen since (tb_j, tap j through an inverter and the delay capacitor: D_m). Of the four
-*   enabled taps the first to rise is tap k+1, the one after the last tap risen: the first stack to
-*   conduct pulls x down, stop rises and stays high until the next precharge (x can fall once a cycle).
-*   pcb (NAND of ra and y): low from the reference edge until y falls, y = ck through a 1-fin inverter
-*   into 1 fF. While pcb is low x is precharged and the footer is off, so the enables may change; it ends
-*   after the samplers' clock-to-q and before D_m after ck, the earliest a tap can reach a stack. The
-*   tap k+4 that fell when tap k rose is enabled too (it was low at the sample): its tb must be low
-*   before the window ends, so tb falls faster than it rises (2-fin n, 1-fin p).
-* Start: rb through a replica of one tap path (same inverter and delay capacitor, the same two-device
-*   stack with its enable at vdd, a footer copy at vdd, the same keeper and output inverter); xs is reset
-*   by ra while the reference is low. stop - start = t(tap k+1) - t(ref) - (ra + rb delays) at the pins,
-*   plus whatever the two paths do not match (measured: the slower tap-pin edge through refbuf, x/xs).
-* cal: port present, NOT implemented (cal = 0 behaviour only).
+* phsel: phase selector (parent), 126 FinFETs: 4 samplers of 17 and 58 of its own. Samplers, n-domino
+* select, start replica: one start and one stop edge a reference cycle (docs/analog.md).
 .subckt phsel vdd vss ref refc p0 p1 p2 p3 p4 p5 p6 p7 cal sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + start stop
 * reference chain

@@ -1,12 +1,11 @@
 // div: real-number model of analog/div.sp, the feedback divider with its one-shot (bench model).
 //
 // Parameter (parameter file, +params=FILE, SI units):
-//   div_delay Tf     fb's edge after the r0 edge that makes it. The blocks bench's divider runs give counts
-//                    only, so the figure is the design's, div.sp's header (84, 115, 161 ps at ff, tt, ss),
-//                    taken by benches/model_run.py's fit_params; the same delay is used for both of fb's
-//                    edges in the normal mode (div.sp gives only the one-shot's).
+//   div_delay Tf     fb's edge after the r0 edge that makes it: the one-shot's delay after edge #4N, measured
+//                    by the blocks bench (div_meas.oneshot_delay_ps) and taken by benches/model_run.py's
+//                    fit_params; the same delay is used for both of fb's edges in the normal mode.
 //
-// Equations (div.sp's header):
+// Equations (docs/analog.md, Divider):
 //   count     while sync = 1 every state is held (fb = 0). The edges of the gated clock ck are counted from
 //             edge #0, the first r0 rise after sync falls, or the release itself if r0 is already high
 //             (ck = NOR(NOT r0, sync) rises then).

@@ -7,8 +7,8 @@ search step does), against expectations computed here from the models' stated eq
   - 40 detector readings after a restart at a known frequency: the sector and the TDC code of the interval
     from the decision instant to tap k+1, counted against non-uniform tdc_edge values (which a uniform
     step would read otherwise);
-  - the divider: ratio N = 10..14 and j1's high time in the normal mode, from a gate-level run of div.sp's
-    header equations (prescaler and Johnson counter) written here, and the one-shot's time (edge #4N plus
+  - the divider: ratio N = 10..14 and j1's high time in the normal mode, from a gate-level run of the divider's
+    equations (docs/analog.md) (prescaler and Johnson counter) written here, and the one-shot's time (edge #4N plus
     div_delay, counted from the release with r0 high in the stop state);
 and fit_params on a small blocks dict. The parameter set is this file's own (tests/cases/model_params.txt,
 written by the test), not measured data. The harness is built once (Verilator, -j 2) in a temporary folder.
@@ -146,9 +146,9 @@ def test_detector_readings(base):
 
 
 def johnson_divider(n):
-    """div.sp's header, gate by gate: prescaler q1' = NOR(q1, q2 & mc), q2' = q1 at each ck edge; the mod-5
-    Johnson counter j1' = NOR(j2, j3), j2' = j1, j3' = j2 at each q1 fall (q1b rise); mc = n0*j1*!j2 +
-    n1*j3 + n2*(j1 + j3). Start q1 = 1, every other state 0. Returns j1 after each ck edge #0, #1, ..."""
+    """The divider's equations (docs/analog.md), gate by gate: prescaler q1' = NOR(q1, q2 & mc), q2' = q1
+    at each ck edge; the mod-5 Johnson counter j1' = NOR(j2, j3), j2' = j1, j3' = j2 at each q1 fall (q1b
+    rise); mc = n0*j1*!j2 + n1*j3 + n2*(j1 + j3). Start q1 = 1, every other state 0. Returns j1 after each ck edge #0, #1, ..."""
     n0, n1, n2 = (n - 10) & 1, ((n - 10) >> 1) & 1, ((n - 10) >> 2) & 1
     q1, q2, j1, j2, j3 = 1, 0, 0, 0, 0
     out = []

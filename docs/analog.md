@@ -1,0 +1,61 @@
+# PIPRA analog blocks: how they work
+
+The structure of the blocks whose behaviour is more than their netlist shows. Sizes and their reasons stay
+beside the devices in `analog/`; the pins of the analog top are in `docs/datasheet.md`.
+
+## Phase selector (`analog/phsel.sp`)
+
+After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2 (a phase selector with matched
+delays: every path waits in a delay element until the select has settled). The reference edge samples the
+eight pin-referred taps; an n-domino passes the first enabled tap edge as the stop, and a replica of that
+path passes the reference as the start.
+
+- Inputs, all inverted by one-stage refbufs; ref and p0..p7 carry 7 fins of gate and 1 fF of wire. `ref` is
+  NOT reference (the matched path); `refc` is NOT reference from its own refbuf, the samplers' clock only, so
+  that its 16 fins of gate do not load ref; `p_j` is NOT tap j, and p_(j+4) = NOT p_j (pseudo-differential
+  ring).
+- Reference chain: ra = NOT ref (3+3 fins and Cdr: the 7 fins a tap input carries); rb = NOT ra, a copy of
+  refbuf with a tap input's load, so the start replica sees a tap path's edge at every corner; ck = NOT
+  refc (8 fins into four 16-fin tails): the samplers decide δ after the reference, 14 to 20 ps at tt and 22
+  to 27 ps at ss, about the 3.5 TDC steps that pd_decode assumes, so the sector boundary falls near where
+  the TDC code reaches 0 (through ra and two more inverters δ was about 30 and 40 ps, and DR-6 read 8.6 and
+  13.0 ps).
+- Samplers: sampler j compares p_(j+4) (d) with p_j (db): sec_j = q, sec_(j+4) = qb, so the eight sector
+  bits are always four high and four low, held to the next ck.
+- Select and stop: stack j conducts when tap j was low at the sample (gate sec_(j+4)) and has risen since
+  (tb_j: tap j through an inverter and the delay capacitor, D_m). Of the four enabled taps the first to rise
+  is tap k+1; it pulls x down and stop rises until the next precharge. pcb (NAND of ra and y, y = ck through
+  a 1-fin inverter into 1 fF) is low from the reference edge until y falls: x precharged, footer off, so
+  the enables may change; the window ends after the samplers' clock-to-q and before D_m after ck. tb falls
+  faster than it rises (2-fin n, 1-fin p), so tap k+4, enabled too, is low before the window ends.
+- Start: rb through a replica of one tap path (inverter, delay capacitor, the two-device stack with its
+  enable at vdd, a footer copy, the same keeper and output inverter); xs is reset by ra while the reference
+  is low. stop - start = t(tap k+1) - t(ref) - (ra + rb) at the pins, plus what the paths do not match.
+- cal: the port is present and not implemented (NTAP comes from CAL's ramps).
+
+## Divider (`analog/div.sp`)
+
+N = 10 + {n2, n1, n0} (10..14); with os = 1 a one-shot holds fb high from clock edge #4N after sync's
+release until the next sync.
+
+- Input: clk through a 1+1-fin inverter into NOR2 with sync gives ck (clk's input 0.11, 0.12, 0.14 fF at ss,
+  tt, ff: charge a clk edge over vdd at 3 GHz). ck is low while sync = 1; edge #0 is the first ck rise after
+  the release: the first clk rise, or the release itself when clk is already high (the ring held stopped
+  with r0 high).
+- Prescaler: /2 or /3 TSPC (q1, q2), q1' = NOR(q1, q2·mc), the swallow network in q1's first stage:
+  mc = n0·j1·j2b + n1·j3 + n2·(j1 + j3) (1, 2 or 4 of the 5 counter states).
+- Counter: mod-5 Johnson (j1, j2b, j3) clocked by q1b, the static inverse of q1: j1' = NOR(j2, j3),
+  j2b' = NOT j1, j3' = NOT j2b, so N = 10 + n. j1 rises at edges #0, #N, #2N ... and stays high 4 to 6 cycles.
+- One-shot: c0 toggles at each j1 rise and c1 at each c0 rise; `a` is set in the first state with c1 = 0 and
+  j2b = 0 (period 2). After j1's k-th rise (a, c1, c0) is (0,1,1), (0,1,0), (0/1,0,1), (1,0,0), (1,1,1): only
+  at k = 4, edge #4N, are all three high with j1, which sets the output latch. With os = 0 the latch is a
+  plain inverter of j1.
+- Start hold (review R-6): w is set by sync and cleared at the first clock fall after edge #0 (ck low with q1
+  = 0). While w = 1 every state node is driven, the start state (q1 = 1, j2b = 1, q2 = j1 = j3 = c0 = c1 =
+  a = 0, fb = 0) with ck low and the state after edge #0 (q1 = 0, q2 = j1 = c0 = c1 = 1, j2b = 1, j3 = a = 0)
+  with ck high, so no node floats in a gap between sync's release and the clock's start (the ss corner
+  leaks a dynamic node in about 2 ns). hb's keeper is gated by osb and fb, not by j1; `a` is static.
+- fb's delay after edge #4N is measured by the blocks bench (`div_delay_ps`: 122.5, 171.3 and 91.0 ps at tt,
+  ss and ff in the CI run of bf12e11) and carried by the model.
+- Stack order: in each series pair the clocked device sits next to the dynamic node it drives; every local
+  net carries 0.15 fF·kc·wire, fb 1 fF.
