@@ -14,9 +14,9 @@ ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 BUILD=${SIGNOFF_DIR:+$SIGNOFF_DIR/flow}
 BUILD=${BUILD:-$ROOT/build/flow}
 FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
-# `nproc` honours OMP_NUM_THREADS, which the sign-off run sets to 1 for ngspice: count the cores
-# themselves, and leave half of them to the analog benches that run beside the flow
-NUM_CORES=${NUM_CORES:-$(( $(nproc --all) / 2 > 0 ? $(nproc --all) / 2 : 1 ))}
+# four threads on any machine, so that placement and routing do not follow its core count; the other
+# cores run the analog benches beside the flow
+NUM_CORES=${NUM_CORES:-4}
 
 die() { echo "flow: $*" >&2; exit 1; }
 
