@@ -1,5 +1,5 @@
 * pipra_analog: every analog block of the loop, wired as the architecture's block diagram (a parent,
-* included by the decks). 625 FinFETs: the pins and the count by block are in docs/datasheet.md.
+* included by the decks). 663 FinFETs: the pins and the count by block are in docs/datasheet.md.
 .subckt pipra_analog vdd vss ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal
 + p0 p1 p2 p3 p4 p5 p6 p7 sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2

@@ -39,8 +39,14 @@ RING = {"a0": ("r3", "r0"), "a1": ("r0", "r5"), "a2": ("r5", "r2"), "a3": ("r2",
         "b0": ("r7", "r4"), "b1": ("r4", "r1"), "b2": ("r1", "r6"), "b3": ("r6", "r3")}
 # dcell's FinFETs: name -> (drain, gate, source) as local names (analog/dcell.sp)
 DEVICES = {"Nsp": ("out", "in", "tp"), "Nsn": ("out", "in", "tn"), "Ntp": ("tp", "gp", "vdd"),
-           "Ntn": ("tn", "gn", "vss"), "Nrn": ("gn", "out", "vbn"), "Nrp": ("gp", "out", "vbp")}
-INTERNAL = ["tp", "tn", "gn", "gp"]
+           "Ntn": ("tn", "gn", "vss"), "Nrn1": ("gn", "gnx", "mn"), "Nrn2": ("mn", "gnv", "vbn"),
+           "Nrp1": ("gp", "gpx", "mp"), "Nrp2": ("mp", "gpv", "vbp"), "Nsn2": ("gn", "gnx", "vbn"),
+           "Nsp2": ("gp", "gpx", "vbp"), "Ncn": ("gn", "vdd", "vdd"), "Ncp": ("gp", "vss", "vss")}
+INTERNAL = ["tp", "tn", "mn", "mp"]
+# the gate nodes gn, gp are dcell ports, nets of the dco (gna0 ..): each cell's restores are gated by its
+# partner's (a_k <-> b_k) and its driver's (the cell whose output is its input)
+PARTNER = {"a0": "b0", "a1": "b1", "a2": "b2", "a3": "b3", "b0": "a0", "b1": "a1", "b2": "a2", "b3": "a3"}
+DRIVER = {"a0": "b3", "a1": "a0", "a2": "a1", "a3": "a2", "b0": "a3", "b1": "b0", "b2": "b1", "b3": "b2"}
 
 
 def node(cell, local):
@@ -53,12 +59,18 @@ def node(cell, local):
         return None
     if local in ("vbn", "vbp"):
         return f"v({local})"
+    if local in ("gn", "gp"):
+        return f"v(xdco.{local}{cell})"
+    if local in ("gnx", "gpx"):
+        return f"v(xdco.{local[:2]}{PARTNER[cell]})"
+    if local in ("gnv", "gpv"):
+        return f"v(xdco.{local[:2]}{DRIVER[cell]})"
     return f"v(xdco.x{cell}.{local})"
 
 
 def vectors():
     vs = ["v(r0)", "v(r4)", "v(en)", "v(vbn)", "v(vbp)"] + [f"v(r{k})" for k in (1, 2, 3, 5, 6, 7)]
-    vs += [f"v(xdco.x{cl}.{n})" for cl in CELLS for n in INTERNAL]
+    vs += [node(cl, n) for cl in CELLS for n in INTERNAL + ["gn", "gp"]]
     return vs
 
 
@@ -109,8 +121,8 @@ def measure_point(c, wire, cc, ff, f_ghz, tag):
                 if local == "vss":
                     return 0.0
                 return col[node(cl, local)][i]
-            gn = max(col[f"v(xdco.x{cl}.gn)"][i] for i in idx)
-            gp = min(col[f"v(xdco.x{cl}.gp)"][i] for i in idx)
+            gn = max(col[node(cl, "gn")][i] for i in idx)
+            gp = min(col[node(cl, "gp")][i] for i in idx)
             if gn > r["hi"][0]:
                 r["hi"] = (gn, f"x{cl}.gn")
             if gp < r["lo"][0]:

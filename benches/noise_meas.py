@@ -81,6 +81,7 @@ SIG_CYC = 0.01                # Gaussian kick width (sigma) in periods: 2 steps 
 # kicks check): the ring node's from the DCO's supply charge a cycle, I/(8 vdd f); an internal node's from
 # its capacitors and C_FIN a fin on it (gate about 47 aF a fin over the swing, diffusion less)
 C_FIN = 30e-18
+OWN_PORTS = ("gn", "gp")      # dcell ports that are the cell's own nodes (analog/dcell.sp)
 
 # the noise sources
 N_INSTANTS = 32               # bias points over one cycle
@@ -172,13 +173,16 @@ def stage(cells_text, deck_text):
         return top_of_dco(cmap[n]) if n in cmap else f"{xd}.{xc}.{n}"
 
     devs, internal = [], []
+    # the cell's own boosted gate nodes are ports (its partner and follower gate their restores with them):
+    # kicked like its internal nodes
+    own = [n for n in OWN_PORTS if n in cdef["ports"]]
     for tok in cdef["elems"]:
         if tok[0].startswith("n"):
             d, g, s, b, model = tok[1:6]
             devs.append(dict(name=f"{xd}.{xc}.{tok[0]}", d=top_of_cell(d), g=top_of_cell(g), s=top_of_cell(s),
                              b=top_of_cell(b), model=model, params=" ".join(tok[6:])))
             for n in (d, g, s):
-                if n not in cdef["ports"] and n not in internal:
+                if (n not in cdef["ports"] or n in own) and n not in internal:
                     internal.append(n)
     # an internal node's capacitance, for the kick size only: its explicit capacitors and C_FIN a fin of
     # every FinFET terminal on it
@@ -199,8 +203,8 @@ def stage(cells_text, deck_text):
             if "r0" in (top_of_dco(d), top_of_dco(s)):
                 devs.append(dict(name=f"{xd}.{tok[0]}", d=top_of_dco(d), g=top_of_dco(g), s=top_of_dco(s),
                                  b=top_of_dco(b), model=model, params=" ".join(tok[6:])))
-    kick_nodes = ["r0"] + [f"{xd}.{xc}.{n}" for n in internal]
-    cnode = {f"{xd}.{xc}.{n}": caps[n] for n in internal}
+    kick_nodes = ["r0"] + [top_of_cell(n) for n in internal]
+    cnode = {top_of_cell(n): caps[n] for n in internal}
     rails = {top_of_dco(dco["ports"][0]), top_of_dco(dco["ports"][1]), "0", "vdd", "vss", "gnd"}
     return dict(xdco=xd, xcell=xc, kick_nodes=kick_nodes, devices=devs, c_node=cnode, rails=rails,
                 bias=[top_of_dco(p) for p in ("vbn", "vbp") if p in dco["ports"]])
@@ -479,9 +483,15 @@ def measure_noise(c, wire, table, tdc, model):
     w1 = {n: np.asarray(v) for n, v in zip(cols, v1)}
     x0, l0 = _labelled(t0, w0, vh)
     x1, l1 = _labelled(t1, w1, vh)
-    if len(x0) != len(x1) or np.any(l0 != l1):
-        raise spice.SimError(f"noise: {len(x1)} crossings kicked against {len(x0)} kick-free, or in another "
-                             f"order (see {d1})")
+    # paired kind by kind: r0 rising and r4 falling come within about 0.1 ps of each other, so a kick can
+    # swap them in the merged list
+    if len(x0) != len(x1) or any((l0 == i).sum() != (l1 == i).sum() for i in range(4)):
+        raise spice.SimError(f"noise: {len(x1)} crossings kicked against {len(x0)} kick-free, or not as many "
+                             f"of each kind (see {d1})")
+    x1p = np.empty_like(x0)
+    for i in range(4):
+        x1p[l0 == i] = np.sort(x1[l1 == i])
+    x1 = x1p
     dx = x1 - x0                                       # the kicked run's lag at every crossing
     edges = [k["t"] for k in kicks] + [t0[-1]]
     # one fit a window between kicks: lag = a + b (t - tc)/T + an offset a crossing kind (r0/r4, rising/

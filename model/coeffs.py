@@ -48,7 +48,7 @@ import numpy as np
 from scipy import optimize
 
 EXTRA_DELAY = 1      # reference periods of the RTL's input register (rtl/pipra_core.sv)
-G_NOM = 0.75         # the G at which the firmware's KP0, KI0 are designed (gain_cal rescales by G_NOM/G)
+G_NOM = 0.5          # the G at which the firmware's KP0, KI0 are designed (gain_cal rescales by G_NOM/G)
 KP_FRAC = 8          # kp: unsigned Q4.8
 KP_BITS = 12
 KI_FRAC = 16         # ki: unsigned Q0.16

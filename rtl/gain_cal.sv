@@ -68,7 +68,7 @@
 // integers, g and G_NOM Q2.14, kp0/kp Q4.8, ki0/ki Q0.16, bstep Q6.8, u_offset signed LSB. g is written at
 // the end of its division, bstep, kp and ki as theirs end; all four hold until the next CAL writes them.
 module gain_cal #(
-    parameter logic [15:0] G_NOM = 16'd12288       // 0.75 in Q2.14
+    parameter logic [15:0] G_NOM = 16'd8192        // 0.5 in Q2.14
 ) (
     input  logic               ckr,
     input  logic               rst_n,

@@ -14,7 +14,7 @@
 // CAL's ramps). The analog top retimes en on a reference edge.
 // G_NOM (Q2.14 steps a reference cycle a fine LSB) is gain_cal's nominal gain: KP0 and KI0 are the
 // coefficients designed at it, and kp = KP0*G_NOM/G, ki = KI0*G_NOM/G.
-module pipra_top #(parameter logic [15:0] G_NOM = 16'd12288) (
+module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
     input  logic        pclk, presetn, psel, penable, pwrite,
     input  logic [7:0]  paddr,
     input  logic [31:0] pwdata,

@@ -10,7 +10,10 @@
 Vdd vdd 0 {vdd}
 * the reference (250 MHz, 20 ps edges) through rsrc to its pin: written by the script
 REFERENCE
-Von on 0 {vdd}
+* the bias enable through rsrc too: driven ideally, its branch current (the 1024-fin switch's gate
+* leakage) stalled the solver at a reference edge at ss (timestep too small on von#branch)
+Von oni 0 {vdd}
+Ron oni on {rsrc}
 Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal p0 p1 p2 p3 p4 p5 p6 p7
 + sec0 sec1 sec2 sec3 sec4 sec5 sec6 sec7 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 elq ref2
 + pipra_analog

@@ -15,10 +15,10 @@
 //   and TDC  t' = floor(time from that instant to tap k+1's rise / STEP), at most 16 (pd_decode.sv). A
 //            stopped ring reads sec = 8'h0F, t' = 0.
 // sec, tdc and elq change at the reference edge and are registered by the logic at the ckr edge 2 ns later.
-// pclk 100 MHz, asynchronous; an AMBA 3 APB master writes KP0, KI0 (model/coeffs.py at G_NOM = 0.75:
-// `python3 model/coeffs.py --kdco-mhz 3 --step-ps 5.3333` gives kp_code 58, ki_code 464) and CTRL.
+// pclk 100 MHz, asynchronous; an AMBA 3 APB master writes KP0, KI0 (model/coeffs.py at G_NOM = 0.5:
+// `python3 model/coeffs.py --kdco-mhz 2 --step-ps 5.3333` gives kp_code 87, ki_code 696) and CTRL.
 // Model numbers: T0 250 ps, A 10 ps, B 1/3 ps, STEP 16/3 ps: at N = 12 the tap is 41.7 ps = 7.81 steps and
-// G = N*B/STEP = 0.75 steps a cycle a LSB (G_NOM); at N = 10: 0.625, at N = 14: 0.875. The band step A/B =
+// G = N*B/STEP = 0.75 steps a cycle a LSB (1.5 G_NOM); at N = 10: 0.625, at N = 14: 0.875. The band step A/B =
 // 30 LSB is the transistor DCO's at tt (20 to 49 LSB over the corners in the blocks bench's measurement);
 // L = 20 ps is its restart latency at code 0 (19 to 89 ps there); DFB = 100 ps is the divider's fb delay at
 // tt (115 ps) less about one buffer of the sampler's clock. L + DFB biases the searches' comparison: the DCO
@@ -32,7 +32,7 @@
 // EN_FALL_LO..EN_FALL_HI of the last reference edge and not rising while it is away, LOCKED again within 2 us
 // of the return; N written while away is the N used, S-3); CTRL.enable = 0 and 1 without a reference (en low
 // at once, and low after; the codes held in the loop reset); N outside 10..14 written in lock (PSLVERR, old N
-// kept, lock kept); a CAL window failure (fine gain 0.4 of the model's: ERROR(CAL)); fine pinned at 0 or 63
+// kept, lock kept); a CAL window failure (fine gain 0.3 of the model's: ERROR(CAL)); fine pinned at 0 or 63
 // after FINE (ERROR(RANGE)); a frequency step in lock beyond the fine range (lol: ERROR(LOL), or LOCKED again
 // with auto-relock); APB writes during CAL (KP0 used by that CAL; CTRL restarts); the DCO at (N - 1)*f_ref
 // with its phase locked (DR-3): never LOCKED, ERROR(NO_LOCK).
@@ -77,7 +77,8 @@ module tb_pipra_top;
         $display("model: band step A = %.1f ps (%.1f LSB), restart latency L = %.1f ps, fb delay DFB = %.1f ps",
                  A, A / B, L, DFB);
     end
-    localparam int  KP0 = 58, KI0 = 464;
+    localparam int  KP0 = 87, KI0 = 696;
+    localparam real GN = 0.5;           // pipra_top's G_NOM
     real t_scale = 1.0;                 // hook: period factor
     real t_off = 0.0;                   // hook: period offset, ps
     real kg = 1.0, f_piv = 0.0;         // hook: fine gain factor about code f_piv
@@ -330,8 +331,8 @@ module tb_pipra_top;
         $display("N = %0d: NTAP %.3f, the model's %.3f (ratio %.3f)", n, nt, ntm, nt / ntm);
         check(fabs(bs / (A / B) - 1.0) <= 0.10,
               $sformatf("N = %0d: BSTEP within 10 %% of the model's (ratio %.3f)", n, bs / (A / B)));
-        check(fabs(real'(kpr[11:0]) - real'(KP0) * 0.75 / g) <= 1.0 + 0.02 * real'(KP0) * 0.75 / g,
-              $sformatf("N = %0d: KP = KP0*G_NOM/G (%0d, expected %.1f)", n, kpr[11:0], real'(KP0) * 0.75 / g));
+        check(fabs(real'(kpr[11:0]) - real'(KP0) * GN / g) <= 1.0 + 0.02 * real'(KP0) * GN / g,
+              $sformatf("N = %0d: KP = KP0*G_NOM/G (%0d, expected %.1f)", n, kpr[11:0], real'(KP0) * GN / g));
     endtask
 
     // the reference stopped in state s for 'away' ns and returning; N written while away if n_away > 0
@@ -479,9 +480,9 @@ module tb_pipra_top;
             automatic real g;
             rd(8'h18, gr); rd(8'h20, kpr);
             g = real'(gr[15:0]) / 16384.0;
-            check(t >= 0.0 && t2 > 0.0 && fabs(real'(kpr[11:0]) - 90.0 * 0.75 / g) <= 1.0 + 0.02 * 90.0 * 0.75 / g,
+            check(t >= 0.0 && t2 > 0.0 && fabs(real'(kpr[11:0]) - 90.0 * GN / g) <= 1.0 + 0.02 * 90.0 * GN / g,
                   $sformatf("KP0 written during CAL: that CAL uses it (KP %0d, 90*G_NOM/G = %.1f), LOCKED", kpr[11:0],
-                            90.0 * 0.75 / g));
+                            90.0 * GN / g));
         end
         restart(12, 1'b0);
         wait_state(4, 4000.0, t);
@@ -495,12 +496,12 @@ module tb_pipra_top;
         // 6. CAL window failure
         restart(12, 1'b0);
         wait_state(4, 4000.0, t);
-        f_piv = real'(fine); kg = 0.4;                  // the fine gain 0.4 of the model's: G = 0.3 < G_NOM/2
+        f_piv = real'(fine); kg = 0.3;                  // the fine gain 0.3 of the model's: G = 0.225 < G_NOM/2
         wait_state(7, 4000.0, t2);
         ns(100.0);                                      // STATUS: the next snapshot
         rd(8'h0C, st);
         check(t >= 0.0 && st[3:0] == 4'd7 && st[10:8] == 3'd3 && !en,
-              $sformatf("fine gain 0.4 of nominal during CAL: ERROR(CAL) (state %0d, error %0d), DCO off", st[3:0], st[10:8]));
+              $sformatf("fine gain 0.3 of nominal during CAL: ERROR(CAL) (state %0d, error %0d), DCO off", st[3:0], st[10:8]));
         kg = 1.0;
 
         // 7. fine pinned after FINE

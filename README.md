@@ -211,7 +211,7 @@ On a machine of this project's kind (ngspice 45, Verilator, Yosys, OpenROAD-flow
     signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (a few minutes)
     make logic                                            # the RTL benches alone (three minutes)
     make loop CORNER=ss                                   # the loop bench at one corner (about an hour)
-    python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 58 --ki0 464
+    python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 87 --ki0 696
                                                           # the block models with the real logic from reset
                                                           # (BLOCKS_JSON: a blocks bench run's blocks.json)
 

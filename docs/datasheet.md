@@ -21,9 +21,9 @@ sign-off run they name; do not edit them by hand.
 | elq | out | fb sampled at the reference edge against its complement (1: fb high) |
 | ref2 | out | the buffered reference, its own polarity (the logic's clock ckr is ref2 inverted) |
 
-FinFETs (the loop deck): bias 8, dco 156, tapbuf 8 × 4, refbuf 12 × 2 (detector reference, sampler clock,
+FinFETs (the loop deck): bias 6, dco 196 (eight cells of 12), tapbuf 8 × 4, refbuf 12 × 2 (detector reference, sampler clock,
 eight tap replicas, refbuf2 as two), phsel 126 (four samplers of 17), tdc 116, div 124, the early/late
-sampler 17 with fb's complement 2, the enable flop 20: 625.
+sampler 17 with fb's complement 2, the enable flop 20: 663.
 
 ## Margins under doubled wiring
 

@@ -561,3 +561,41 @@ above); the sign-off figure is the blocks bench's on the project's cells.
   0.85 to 0.94 V, above the 0.735 V rail, kicked by its stack's gate. At 2.0 ps the same deck ran on past
   that time (stopped by hand before its end). Not mended: the rework was not kept (its start-up, above), so the loop deck keeps the cells and the
   2.5 ps step of 0468807; the next DCO must be checked at ff at 2.5 ps first (P-3).
+
+## The DCO kept (review R-3, R-4, R-5; runs of 2026-12-22 outside sign-off, on 8aa4e88 with the new cells)
+Restores gated by the partner's and the driver's boosted gate nodes, rails as the restore levels, both banks
+PMOS varactors at 63 nm, tapbufs of 10+10 and 20+20 fins (analog/dcell.sp, dco.sp, dload.sp, bias.sp,
+tapbuf.sp).
+- **The partner-gated trial latched at ff, band 0** (r0 and r4 both at 0.64 V, no edge). Cause: restores that
+  only gate each other set nothing in the hold; the operating point left gn at 0.52 VDD and gp at 0. Fix:
+  2-fin clamps that hold gn near vdd - Vt and gp near Vt while the ring is held, off once it runs.
+- **Heavy codes crept with partner-gated restores** (ff band 31: +5860 ppm over 8 ns; the cells' gp troughs
+  spread from -0.88 to -0.57 VDD). Cause: in each pair the fall leads the rise by up to 24 ps, so the p
+  restore was still on while its node was boosted; the boost then follows the skew, a mode that decays by only
+  0.55 a period. Fix: each restore a stack gated by the partner and by the driver, which turns off one stage
+  before the boost.
+- **The stacks alone started slowly** (ss band 0: -1360 ppm at 1.4 ns). Cause: after a hold, a0 and b0 have
+  no boosted node in the first cycle, so a1's and b1's stacks cannot conduct, and the weakness passes round
+  the ring. Fix: small restores gated by the partner alone (12 fins n, 8 p).
+- **The restores were slower than their window** (the start error decayed by 0.45 a period with 400/300 fF
+  bootstrap capacitors). Cause: a re-levelling time constant of about 46 ps (n) and 70 ps (p) against a
+  window of about 80 ps. Fix: 198 fF capacitors and 128-fin p stacks.
+- **The sweep's first code read high** (DNL 0.31 LSB, the first code of every five-code run about 0.5 MHz
+  high). Cause: with 24-fin cross-coupling the pairs' skew left +350 ppm at 1.1 ns, where the sweep measures
+  its first code. Fix: 48 fins (+20 ppm at 1.1 ns).
+- **The trial's range was too low** (3.16 GHz top at ss). Cause: the p side limited the speed, and fixed loads
+  added to the base capacitance. Fix: p fins twice the n fins, no fixed loads, coarse unit 78 fins, the cells
+  scaled to place the range (3.85 GHz top at ss, 2.36 GHz bottom at ff).
+- **The noise bench stopped on the new ring** ("664 crossings kicked against 664 kick-free, or in another
+  order"). Cause: r0 rising and r4 falling come within about 0.1 ps of each other, so a kick swaps them in
+  the merged list of crossings. Fix: the two runs' crossings are paired kind by kind
+  (benches/noise_meas.py).
+- **With the new ring, N = 10 at ss ended in ERROR(CAL)** in the model rows (G 0.360 against the window's
+  0.375). Cause: the fine LSB is about 1.65 MHz a code at 2.5 GHz at ss, so G spans about 0.36 (ss, N = 10)
+  to 0.82 (ff, N = 14), under the window 0.5 to 2 of G_NOM = 0.75. Fix: G_NOM = 0.5 (window 0.25 to 1.0),
+  KP0 and KI0 designed there (87, 696).
+- **The loop deck's start run stopped at ss at 2.5 ps** ("timestep too small" on von#branch at 16.99 ns, the
+  reference's rising edge, with the ring still held). Cause: the bias enable was driven by an ideal source,
+  whose branch current (the 1024-fin switch's gate leakage) the solver's current test could not settle; a
+  1 Ohm resistor did not help; the deck ran through at 2 ps. Fix: the bias enable through rsrc (1 kOhm),
+  like the reference: the start ran through at 2.5 ps.
