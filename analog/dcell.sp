@@ -1,6 +1,5 @@
-* dcell: bootstrapped current-starved inverter, the delay stage of the PIPRA ring (12 FinFETs).
-* The tail gates gn, gp are boosted to about 2VDD and -VDD; x ports are the partner's (same stage, other
-* chain), v ports the driver's (the cell whose output is this input).
+* dcell: bootstrapped current-starved inverter, the ring's delay stage (12 FinFETs); its restores are
+* gated by the partner's and the driver's boosted nodes (docs/analog.md, DCO).
 .subckt dcell vdd vss vbn vbp in out gn gp gnx gpx gnv gpv
 * switch pair: 184 / 92 fins, the ring's drive (2.1 mW at ss, 3.2 at tt; noise); the p side twice, so
 * the rising edge keeps up with the falling one

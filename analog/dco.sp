@@ -1,11 +1,6 @@
-* dco: pseudo-differential ring of two cross-coupled four-stage chains of bootstrapped dcells
-* (196 FinFETs: 8 dcells 96, 8 dloads 88, cross-coupling 8, enable 4).
-* Chain A a0..a3, chain B b0..b3; a3 drives b0 and b3 drives a0 (the crossing). Each pair (a_k, b_k)
-* flips once per stage delay T/8, one node rising and one falling, so the rising edges come in the
-* order a0, b1, a2, b3, b0, a1, b2, a3, T/8 apart.
-* Every ring node: one dcell output (its 1 fF output wire is the r-port net's wire, counted once),
-* one dcell input, one dload, one cross-coupling drain and gate, one enable device or its dummy,
-* and outside the block one tapbuf input and the divider clock or its dummy.
+* dco: two cross-coupled four-stage chains of dcells, 196 FinFETs (docs/analog.md, DCO). Every ring node
+* carries one dcell output and input, one dload, a cross-coupling drain and gate, an enable device or its
+* dummy, and outside the block a tapbuf input and the divider clock or its dummy.
 .subckt dco vdd vss en vbn vbp c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 r0 r1 r2 r3 r4 r5 r6 r7
 * tap map: r0=a0 r1=b1 r2=a2 r3=b3 r4=b0 r5=a1 r6=b2 r7=a3
 * cell: in out, its own gate nodes, its partner's (a_k <-> b_k), its driver's (the cell before it)

@@ -3,6 +3,37 @@
 The structure of the blocks whose behaviour is more than their netlist shows. Sizes and their reasons stay
 beside the devices in `analog/`; the pins of the analog top are in `docs/datasheet.md`.
 
+## DCO (`analog/dco.sp`, `dcell.sp`, `dload.sp`, `bias.sp`)
+
+Two cross-coupled four-stage chains, a0..a3 and b0..b3, a3 driving b0 and b3 driving a0: each pair
+(a_k, b_k) flips once a stage delay T/8, so the rising edges come in the order a0, b1, a2, b3, b0, a1, b2, a3
+(taps r0..r7). The cross-coupling NMOS pairs hold each pair complementary and make the latched common
+mode unstable. `en` low holds a0 high and b0 low, the running ring's state just before pair 0 flips, so a
+release starts both chains at once in the differential mode.
+
+The delay cell (after the same reference, Chapter 3, the bootstrap delay cell) is a current-starved
+inverter whose tail gates gn and gp are bootstrapped: Cn and Cp from the cell's input lift gn from VDD to
+about 2VDD as the input rises and push gp from 0 to about -VDD as it falls, so the tails drive each edge
+with a boosted gate. gn touches only n-diffusion and gp only p-diffusion. Each cycle the nodes are
+re-levelled to the rails (the bias gives vbn = VDD, vbp = 0 while enabled, so a restore never sees its gate
+above its source while its node is boosted). The restores are the part that matters:
+- a restore gated by `out` (the first cut, with vbn and vbp about 0.45 V from the rails) boosts only to
+  1.1 to 1.3 VDD; to the rails it re-levels only by subthreshold conduction, and the ring crept for tens
+  of nanoseconds after a start (docs/failures.md);
+- here each restore is a stack of two devices gated by two boosted nodes of other cells: the partner's
+  (the same stage of the other chain, whose input is this cell's complement, so its node is boosted
+  exactly while this one must be restored) and the driver's (the cell whose output is this input, which
+  ends the window one stage before the next boost). dcell therefore has the ports gn, gp (its own nodes),
+  gnx, gpx (the partner's) and gnv, gpv (the driver's), beyond the architecture's `vdd vss vbn vbp in
+  out`; the dco wires them;
+- small restores gated by the partner alone start the first cycle after a hold, when the driver's node is
+  not yet boosted; 2-fin clamps hold gn and gp near the rails while the ring is held.
+
+The load on every node (dload) is two binary banks of PMOS varactors 63 nm long, gate on the node, source
+and drain on the code line: coarse unit 78 fins (band step), fine unit 2 fins (LSB under 3 MHz at ss). One
+length for both banks keeps their ratio, and so the band overlap, alike over the corners; no fixed load.
+The coarse code lines therefore carry 25 to 390 fF each (flow/loads.py), which the logic's flow drives.
+
 ## Phase selector (`analog/phsel.sp`)
 
 After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2 (a phase selector with matched
