@@ -34,6 +34,12 @@ and drain on the code line: coarse unit 78 fins (band step), fine unit 2 fins (L
 length for both banks keeps their ratio, and so the band overlap, alike over the corners; no fixed load.
 The coarse code lines therefore carry 25 to 390 fF each (flow/loads.py), which the logic's flow drives.
 
+The bias tracks neither process nor temperature: it only switches the restore levels to the rails (and parks
+them off when disabled). With the tails boosted to about 2VDD and -VDD the ring's speed hardly follows a
+bias level, and the coarse bank alone covers 2.4 to 3.65 GHz at every corner with adjacent bands
+overlapping 35 to 41 % (blocks bench runs of 2026-12-22 on a8a51a7), which is the case the architecture's
+bias row allows.
+
 ## Phase selector (`analog/phsel.sp`)
 
 After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2 (a phase selector with matched

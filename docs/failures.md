@@ -599,3 +599,11 @@ tapbuf.sp).
   whose branch current (the 1024-fin switch's gate leakage) the solver's current test could not settle; a
   1 Ohm resistor did not help; the deck ran through at 2 ps. Fix: the bias enable through rsrc (1 kOhm),
   like the reference: the start ran through at 2.5 ps.
+- **The search step read the wrong sign at ss on the new ring** (search bench, 2026-12-22, a8a51a7: the ring
+  1.07 % fast read slow, fb 76 ps after the early/late sample; the comparator flips at about +1.57 %, against
+  +0.80 % on the first cut; ff flips at +0.35 %, 0 wrong). Cause: after a hold the ring's first half period is
+  about 138 ps long at ss (r0 low for 303 ps against T/2 = 165 ps; then 339, 331, 330 ps periods against 329.8
+  settled): the hold's clamps leave the gate nodes at vdd - Vt and Vt rather than the rails, so the first
+  stages run with weakly boosted tails. The restart latency row (to the first edge, 29 ps) does not see it,
+  nor does the model, which has that latency only. Not mended yet: pending (`search_step`); a hold that
+  leaves the gate nodes at the rails, or the search taking the known offset, is next.
