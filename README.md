@@ -8,11 +8,13 @@ whole loop, transistors with the real RTL, closes at tt, ss and ff in CI. The lo
 code, calibrates NTAP, the DCO gain and the band step from its own phase ramps, starts itself and talks APB;
 real-number block models fitted to each corner's transistor measurements run it from reset to lock. A noise
 budget (an estimate) and a spacing bench over 20 mismatch seeds judge the jitter and phase rows, and the
-blocks bench prints the bootstrapped cells' boost and device voltages. Start, stop and search run on
-transistors: the divider's one-shot holds through any gap, one search step of the top reads the right sign,
-the ring stops with its enable without a reference, and the samplers read against complements. The DCO's
-rework for noise, range and boost (review R-3 to R-5), the firmware, the faults and the rest of the datasheet
-come next (`signoff/pending`).
+blocks bench prints the bootstrapped cells' boost and device voltages. The DCO (review R-3 to R-5) is a
+ring of two cross-coupled chains of bootstrapped cells whose restores are gated by their neighbours' boosted
+nodes, with binary PMOS-varactor banks: about 3 mW at tt, sized for noise. Start, stop and search run on
+transistors: the divider's one-shot holds through any gap, one search step of the top reads the sign, the
+ring stops with its enable without a reference, and the samplers read against complements. The loop gain and
+the model's agreement, the logic's size, the firmware, the faults and the rest of the datasheet come next
+(`signoff/pending`).
 
 ## Block diagram
 
@@ -28,7 +30,7 @@ come next (`signoff/pending`).
 ```
 
 Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
-`phsel`, `tdc`, `div`, `enff`, and the analog top `top.sp`: 625 FinFETs in the loop deck; its pins in
+`phsel`, `tdc`, `div`, `enff`, and the analog top `top.sp`: 663 FinFETs in the loop deck; its pins in
 `docs/datasheet.md`); `rtl/` the logic, one module
 a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
 `model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
