@@ -607,3 +607,14 @@ tapbuf.sp).
   stages run with weakly boosted tails. The restart latency row (to the first edge, 29 ps) does not see it,
   nor does the model, which has that latency only. Not mended yet: pending (`search_step`); a hold that
   leaves the gate nodes at the rails, or the search taking the known offset, is next.
+- **DR-5 faulted at tt and ff with the new tapbufs** (review bench in the clean-clone CI run of 19f49fb: tt
+  N = 10, cycle 9 read sector 1 with code 1, e +17.0 steps between +5.25 and +7.0; ff N = 14 one fault;
+  ss none). Cause: the tapbufs grew from 2+2 and 6+6 to 10+10 and 20+20 fins for the spacing row (DR-10), so
+  the tap pins' edges are faster against the phase selector's select window; at a sector change the stop
+  came from the tap before. The first cut's margin was already thin at ff (a 2 ps run, above). Not mended:
+  pending (`dr5_one_edge_held`); the select's delay against the samplers' resolution is the phase selector's
+  to rework. The loop locked at every corner in the same run (its lock point is away from a sector change).
+- **dr1's runs at tt and ss were stopped after 20 minutes** in the same CI run (its ff run took 19 minutes of
+  wall time for about 8 of CPU). Cause: CI runs every bench at once and the heavier ring made the analog
+  benches slower, so dr1's wall time under load passed its time-out. Fix: every bench's time-out at least
+  about twice the wall time that run measured (signoff/pipra.toml).
