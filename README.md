@@ -49,28 +49,33 @@ failures; `tests/` the unit tests.
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit bf12e11 on this machine (2026-12-21, started 20:23;
+"project"), as measured in the clean-clone CI run of commit 19f49fb on this machine (2026-12-22, started 02:07;
 each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by
 `benches/results_table.py` from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine
 LSB and sampler at ss only, the samplers' mismatch at ss and ff; '·' marks a corner a row is not judged at.
 Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
+That run ended SIGNOFF FAIL on two rows outside `signoff/pending`: dr1's runs at tt and ss passed their
+20-minute time-out under CI's load and gave no value (the time-outs were raised after it, signoff/pipra.toml),
+and DR-5 faulted at tt and ff (the larger tapbufs against the phase selector's select window, since pending).
+A clean-clone CI run of the commit with both changes was started at 03:13 and had not ended when these
+tables were written.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
-| range_low | `blocks.f_min_ghz` | 1.607 | 1.007 | 2.334 | ≤ 2.5 GHz | yes |
-| range_high | `blocks.f_max_ghz` | 5.439 | 4.109 | 6.774 | ≥ 3.5 GHz | yes |
-| band_overlap | `blocks.band_overlap_pct` | 42.91 | 19.99 | 62 | ≥ 25 % | no |
-| random_jitter | `blocks.rj_ps` | · | 2.565 | · | ≤ 5 ps rms | yes |
-| power | `blocks.power_mw` | 0.577 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | 12.09 | 13.54 | 12.16 | ≥ 10 MHz | yes |
-| bandwidth_high | `blocks.bw_max_mhz` | 12.53 | 14.85 | 12.52 | ≤ 15 MHz | yes |
-| phase_margin | `blocks.pm_min_deg` | 60.12 | 58.76 | 60.01 | ≥ 50 deg | yes |
-| lock_time | `blocks.lock_us` | 1.482 | 1.518 | 1.538 | ≤ 2 us | yes |
-| phase_spacing | `spacing.err_max_ps` | 6.019 | 7.045 | 5.621 | ≤ 4 ps | no |
+| range_low | `blocks.f_min_ghz` | 2.106 | 1.703 | 2.356 | ≤ 2.5 GHz | yes |
+| range_high | `blocks.f_max_ghz` | 4.989 | 3.85 | 6.251 | ≥ 3.5 GHz | yes |
+| band_overlap | `blocks.band_overlap_pct` | 35.62 | 38.24 | 38.57 | ≥ 25 % | yes |
+| random_jitter | `blocks.rj_ps` | · | 1.383 | · | ≤ 5 ps rms | yes |
+| power | `blocks.power_mw` | 3.377 | · | · | ≤ 32 mW | yes |
+| bandwidth_low | `blocks.bw_min_mhz` | 11.99 | 13.54 | 11.63 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 12.71 | 14.8 | 12.65 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 59.98 | 58.8 | 60.05 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.542 | 1.458 | 1.562 | ≤ 2 us | yes |
+| phase_spacing | `spacing.err_max_ps` | 1.674 | 1.88 | 1.528 | ≤ 4 ps | yes |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
-| deterministic_jitter | `loop.dj_pp_ps` | 4.541 | 7.05 | 4.613 | ≤ 10 ps pk-pk | yes |
-| static_phase_error | `loop.spe_ps` | 1.42 | 0.022 | 4.726 | ≤ 12 ps | yes |
-| model_agreement | `loop.step_err_pct` | 23.12 | 45.57 | 29.36 | ≤ 20 % | no |
+| deterministic_jitter | `loop.dj_pp_ps` | 4.306 | 4.718 | 3.92 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 0.636 | 4.826 | 3.255 | ≤ 12 ps | yes |
+| model_agreement | `loop.step_err_pct` | 13.66 | 69.72 | 16.04 | ≤ 20 % | no |
 | tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
 | tdc_span | `blocks.tdc_span_taps` | 1.49 | 2.164 | 1.167 | ≥ 1.0 tap intervals | yes |
 | divider | `blocks.div_errors` | 0 | 0 | 0 | ≤ 0 errors | yes |
@@ -78,41 +83,41 @@ Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
 | logic_setup | `flow.setup_slack_ns` | 0.2037 | · | · | ≥ 0 ns | yes |
 | logic_hold | `flow.hold_slack_ns` | 0.0164 | · | · | ≥ 0 ns | yes |
 | logic_drc | `flow.drc_errors` | 149 | · | · | ≤ 0 violations | no |
-| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 2.565 | · | ≤ 4 ps rms | yes |
-| power_stretch (stretch) | `blocks.power_mw` | 0.577 | · | · | ≤ 24 mW | yes |
-| wire2_range_low (stretch) | `wire2.f_min_ghz` | 1.541 | 0.9609 | 2.253 | ≤ 2.5 GHz | yes |
-| wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.997 | 3.691 | 6.36 | ≥ 3.5 GHz | yes |
-| wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 37.48 | 12.03 | 58.36 | ≥ 25 % | no |
+| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 1.383 | · | ≤ 4 ps rms | yes |
+| power_stretch (stretch) | `blocks.power_mw` | 3.377 | · | · | ≤ 24 mW | yes |
+| wire2_range_low (stretch) | `wire2.f_min_ghz` | 2.096 | 1.693 | 2.349 | ≤ 2.5 GHz | yes |
+| wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.941 | 3.804 | 6.205 | ≥ 3.5 GHz | yes |
+| wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 35.42 | 38.34 | 38.2 | ≥ 25 % | yes |
 | wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 9.767 | · | ≤ 12 ps | yes |
 | wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.315 | ≥ 1.0 tap intervals | yes |
-| wire2_power (stretch) | `wire2.power_mw` | 0.602 | · | · | ≤ 32 mW | yes |
-| dr1_one_shot (project) | `dr1.dr1_errors` | 0 | 0 | 0 | ≤ 0 wrong cases | yes |
-| search_step (project) | `search.search_wrong_signs` | 0 | 0 | 0 | ≤ 0 wrong signs | yes |
+| wire2_power (stretch) | `wire2.power_mw` | 3.406 | · | · | ≤ 32 mW | yes |
+| dr1_one_shot (project) | `dr1.dr1_errors` | – | – | 0* | ≤ 0 wrong cases | no (bench error) |
+| search_step (project) | `search.search_wrong_signs` | 0 | 1 | 0 | ≤ 0 wrong signs | no |
 | stop_pins_still (project) | `stop.stop_pin_edges` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | stop_start_on_ref (project) | `stop.stop_edges_before_ref` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | samplers_mismatch (project) | `mismatch.mm_wrong_reads` | · | 0 | 0 | ≤ 0 wrong reads | yes |
-| dr5_one_edge_held (project) | `review.dr5_errors` | 0 | 0 | 0 | ≤ 0 faults | yes |
-| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.662 | 5.615 | 5.714 | ≤ 7 ps | yes |
-| dco_restart_latency (project) | `blocks.restart_latency_ps` | 31.05 | 25.14 | 49.08 | ≤ 50 ps | yes |
-| dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.99 | 0.63 | 0.93 | ≤ 10 deg | yes |
-| boost_high (project) | `blocks.boost_hi_vdd` | 1.25 | 1.306 | 1.131 | ≥ 1.7 VDD | no |
-| boost_low (project) | `blocks.boost_lo_vdd` | -0.252 | -0.238 | -0.183 | ≤ -0.7 VDD | no |
-| spacing_sigma (project) | `spacing.sigma_ps` | · | 2.256 | · | ≤ 1.05 ps | no |
-| fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 4.492 | · | ≤ 3 MHz | no |
+| dr5_one_edge_held (project) | `review.dr5_errors` | 1 | 0 | 1 | ≤ 0 faults | no |
+| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 2.078 | 3.822 | 5.411 | ≤ 7 ps | yes |
+| dco_restart_latency (project) | `blocks.restart_latency_ps` | 25.27 | 28.88 | 23.03 | ≤ 50 ps | yes |
+| dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.26 | 1.43 | 0.1 | ≤ 10 deg | yes |
+| boost_high (project) | `blocks.boost_hi_vdd` | 1.865 | 1.873 | 1.835 | ≥ 1.7 VDD | yes |
+| boost_low (project) | `blocks.boost_lo_vdd` | -0.819 | -0.83 | -0.777 | ≤ -0.7 VDD | yes |
+| spacing_sigma (project) | `spacing.sigma_ps` | · | 0.6149 | · | ≤ 1.05 ps | yes |
+| fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 2.369 | · | ≤ 3 MHz | yes |
 | fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.141 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
 | sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 21.63 | · | ≤ 20 ps | no |
-| dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 23.3 | 18.81 | 41.93 | ≥ 10 % of the fine range | yes |
+| dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 32.97 | 33.56 | 27.2 | ≥ 10 % of the fine range | yes |
 | dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.442 | 7.707 | 3.366 | ≤ 2 % | no |
-| dr4_gain (project) | `blocks.dr4_g_err_pct` | 1.264 | 7.353 | 2.912 | ≤ 5 % | no |
-| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 2.544 | 8.513 | 6.374 | ≤ 5 % | no |
-| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 9.205 | · | ≤ 10 ps pk-pk | yes |
-| noref_en_fall (project) | `blocks.noref_en_fall_ns` | 662 | 656 | 650 | ≥ 645.6 and ≤ 680 ns | yes |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.675 | 10.07 | 4.642 | ≤ 2 % | no |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 2.727 | 10.46 | 5.44 | ≤ 5 % | no |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 5.115 | 10.01 | 5.999 | ≤ 5 % | no |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 6.5 | · | ≤ 10 ps pk-pk | yes |
+| noref_en_fall (project) | `blocks.noref_en_fall_ns` | 654 | 662 | 654 | ≥ 645.6 and ≤ 680 ns | yes |
 | noref_pins_stop (project) | `blocks.noref_pin_edges_after` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | noref_cases (project) | `blocks.noref_case_errors` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| stop_within_10ns (project) | `stop.stop_last_edge_ns` | 0.1097 | 0.1001 | 0.0517 | ≤ 10 ns | yes |
+| stop_within_10ns (project) | `stop.stop_last_edge_ns` | 0.1341 | 0.1531 | 0.1092 | ≤ 10 ns | yes |
 
 The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
 measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
@@ -123,14 +128,15 @@ answers a reference edge 1.5 periods later, and Kp, Ki (model/coeffs.py) are des
 logic's outputs now change 30 ps after ckr (d_cosim's default delay was 1 ns, a quarter period more than the
 design has). lock_det's frequency check held: the fb sample did not change in the window at any corner
 (`fb_sample_changes` 0). The table below is written by `benches/results_table.py --loop` from the same CI
-run's loop logs. The deck holds 625 FinFETs and runs at about 2 s of CPU a simulated ns (7 s before this
-run's changes; which of them made the difference was not isolated).
+run's loop logs. The deck holds 663 FinFETs; under CI's load it ran at about 8 to 9 s of CPU a simulated ns
+(about 6 s alone outside CI, and 2 s on the first cut's ring: the reworked ring's larger devices, not its
+count, cost the time; the cause was not isolated further).
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.656 | 3.6291 | 11 | 38.676 | 22 | 1 | 4.541 | 1.420 | 1900.2 | 8.8 | 11.6 |
-| ss | 2.5 | 6.761 | 4.5047 | 4 | 33.127 | 23 | 1 | 7.050 | 0.022 | 1948.9 | 9.0 | 12.0 |
-| ff | 2.5 | 3.646 | 3.2862 | 21 | 41.701 | 21 | 1 | 4.613 | 4.726 | 2008.7 | 9.3 | 12.3 |
+| tt | 2.5 | 4.656 | 1.9391 | 15 | 32.984 | 22 | 1 | 4.306 | 0.636 | 8018.0 | 37.1 | 42.8 |
+| ss | 2.5 | 6.761 | 2.2416 | 7 | 14.964 | 23 | 1 | 4.718 | 4.826 | 7862.5 | 36.4 | 43.2 |
+| ff | 2.5 | 3.646 | 1.8362 | 21 | 16.490 | 22 | 1 | 3.920 | 3.255 | 9090.3 | 42.0 | 48.8 |
 
 Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
 fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
@@ -139,69 +145,71 @@ loop fitted to each response (same CI run, `loop/CORNER/command.log`):
 
 | corner | step_err_pct (≤ 20) | cycles compared | transistors' fitted bandwidth (MHz) | model's fitted bandwidth (MHz) |
 |---|---|---|---|---|
-| tt | 23.12 | 47 | 13.17 | 11.74 |
-| ss | 45.57 | 59 | 11.34 | 11.34 |
-| ff | 29.36 | 33 | 14.40 | 13.56 |
+| tt | 13.66 | 28 | 13.90 | 12.62 |
+| ss | 69.72 | 58 | 13.14 | 16.30 |
+| ff | 16.04 | 9 | 15.35 | 13.92 |
 
-With the logic's outputs at the ckr edge the fitted bandwidths agree at ss and stay 12 and 6 % apart at tt
-and ff (18 to 25 % before); the S-1 figure is still over 20 % at every corner: the model's detector has the
-mean TDC bin and the design's decision delay, while the transistor TDC's bins come in pairs (R-1, R-8).
-Open (`model_agreement`).
+On the reworked DCO the model agrees at tt and ff and not at ss, where its fitted bandwidth is 24 % over the
+transistors' and it settles about 12 ps from them: the model's detector has the mean TDC bin and the design's
+decision delay, while the ss TDC's bins come in pairs (R-1, R-8). Open (`model_agreement`); the transistor
+loop's own bandwidth at ff (15.35 MHz) is over the 10 to 15 MHz the loop-gain work will hold it to.
 
 Start, stop and search on transistors (review R-6, R-7, R-9): the divider's one-shot holds every state node
 through any gap between sync's release and the first clock edge (a start hold, 124 FinFETs), and the `dr1`
-bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at every
-corner (the full set of gaps 0, 2, 4, 8 ns at N = 10..14 ran once outside CI with 0 wrong at tt, ss, ff and the
-fast and hot crossing; docs/review.md). One search step of the analog top on transistors, driven by the real
-search_sar through d_cosim with the ring 1 % fast and 1 % slow at N = 12, reads the right sign at every corner
-(`search`; it reads fast above +0.43, +0.80 and +0.20 % of N·f_ref at tt, ss and ff). The DCO's enable is a
-static flop: with the reference gone, the pins stop within 52 to 110 ps of en falling (`stop`), and the model
-with the real logic lowers en 650 to 662 ns after the last reference edge through the NO_REF watchdog, its
-pins still after it. The early/late sampler reads fb against its complement: over 32 seeds of mismatch with
-its input 5 % of VDD below its supply, no wrong read at ss and ff (margin at least 283 and 312 mV; 200 seeds
-once outside CI, also none). The review bench's decks converge at the loop's 2.5 ps step at ff now (the
-sampler's tail node, pumped past the rail by the clock, carries 0.35 fF): DR-5 0 faults and DR-6 within
-3.7, 5.6 and 5.7 ps at tt, ss and ff. The crossings of the ranges (`make crossings`, docs/crossings.md): the
-DCO, bias, divider and one-shot hold at slow and cold, fast and hot at low supply and both passive ends; the
-TDC's paired bins, the sampler at slow and cold and DR-5 at three crossings do not (`signoff/pending`).
+bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at ff in
+this run (tt and ss stopped at their time-out; 0 at every corner in the CI run of bf12e11, whose divider and
+sampler are the same). One search step of the analog top on transistors, driven by the real search_sar through
+d_cosim with the ring 1 % fast and 1 % slow at N = 12, reads the right sign at tt and ff (it reads fast above
++0.83 and +0.35 % of N·f_ref) and the wrong one at ss, where it reads fast only above about +1.57 %: after a
+hold the reworked ring's first half period is about 138 ps long at ss, its gate nodes starting from the
+hold's clamps (`search_step`, pending). The DCO's enable is a static flop: with the reference gone, the pins
+stop within 109 to 153 ps of en falling (`stop`), and the model with the real logic lowers en 654 to 664 ns
+after the last reference edge through the NO_REF watchdog, its pins still after it. The early/late sampler
+reads fb against its complement: over 32 seeds of mismatch with its input 5 % of VDD below its supply, no
+wrong read at ss and ff (margin at least 283 and 312 mV). The review bench: DR-6 within 2.1, 3.8 and 5.4 ps at
+tt, ss and ff; DR-5 one fault at tt (N = 10) and at ff (N = 14), a sector change read with the previous tap's
+stop, since the tapbufs grew for the spacing row (`dr5_one_edge_held`, pending). The crossings of the ranges
+(`make crossings`, docs/crossings.md, on the reworked DCO): the DCO, bias, divider and one-shot hold at slow
+and cold, fast and hot at low supply and both passive ends; the TDC's paired bins, the sampler at slow and
+cold and DR-5 at three crossings do not (`signoff/pending`).
 
 The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
-measurements (the divider's one-shot delay now measured: 122.5, 171.3 and 91.0 ps at tt, ss and ff) run the
-real logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at most 1.48, 1.52 and
-1.54 µs; with the Kp, Ki that gain calibration set, the loop's bandwidth is 12.09..12.53, 13.54..14.85 and
-12.16..12.52 MHz and its margin at least 60.1, 58.8 and 60.0°. DR-3's forced bands never lock at a wrong
-frequency, DR-2's margin is at least 18.8 % and DR-7's sweep at ss gives 9.2 ps of DJ at worst (limit 10).
-Open, each with its cause in `signoff/pending`: DR-4's NTAP (tt, ss, ff) and G (ss) and P-5's G (ss, ff),
-all following the TDC's paired bins.
+measurements (the divider's one-shot delay measured: 122.5, 171.3 and 91.0 ps at tt, ss and ff) run the real
+logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at most 1.54, 1.46 and
+1.56 µs; with the Kp, Ki that gain calibration set (G_NOM now 0.5 for the new ring's gain, KP0 87, KI0 696),
+the loop's bandwidth is 11.99..12.71, 13.54..14.80 and 11.63..12.65 MHz and its margin at least 60.0, 58.8
+and 60.1°. DR-3's forced bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's
+sweep at ss gives 6.5 ps of DJ at worst (limit 10). Open, each with its cause in `signoff/pending`: DR-4's NTAP
+(tt, ss, ff) and G (ss, ff) and P-5's G (tt, ss, ff), all following the TDC's paired bins.
 
-Margins (blocks bench and the spacing bench), unchanged from the previous CI run: the noise budget at ss (an
-estimate: impulse sensitivity from 38 charge kicks in one transient, .noise of the stage's FinFETs at 32
+Margins (blocks bench and the spacing bench) on the reworked DCO (review R-3 to R-5; `docs/analog.md`): the
+ring covers 1.70..3.85, 2.11..4.99 and 2.36..6.25 GHz at ss, tt and ff, adjacent bands overlap at least 38.2,
+35.6 and 38.6 %, and the fine LSB is 2.37 MHz at ss (limit 3), every code monotonic. The noise budget at ss
+(an estimate: impulse sensitivity from 38 charge kicks in one transient, .noise of the stage's FinFETs at 32
 instants of the cycle, the TDC's measured bins and the fine code's ΣΔ through the loop the logic calibrated)
-gives 2.57 ps rms (limit 5, stretch 4): DCO 1.90, TDC 0.85 and ΣΔ 1.50 ps, the ring at 0.22 mW with a FOM of
--162.5 dB. The spacing bench gives 6.02, 7.05 and 5.62 ps at worst over 20 seeds × 8 pairs at tt, ss and ff
-(limit 4) and a pair sigma of 2.26 ps at ss (budget 1.05). The bootstrapped cells' weakest gate nodes reach
-1.25, 1.31 and 1.13 VDD on the n side and -0.25, -0.24 and -0.18 VDD on the p side (rows 1.7 and -0.7: open).
-The DCO's rework for noise, range and boost (R-3 to R-5) was tried and not kept (`docs/failures.md`). The
-datasheet (`docs/datasheet.md`) gives the analog top's pins, every blocks row at wire 1 and 2 and the cell's
-device voltages.
+gives 1.38 ps rms (limit 5, stretch 4, plan 1.8): DCO 0.79, TDC 0.83 and ΣΔ 0.77 ps, the ring at 2.11 mW
+with a FOM of -157.4 dB. The spacing bench gives 1.67, 1.88 and 1.53 ps at worst over 20 seeds × 8 pairs at
+tt, ss and ff (limit 4) and a pair sigma of 0.615 ps at ss (budget 1.05). The bootstrapped cells' weakest
+gate nodes reach 1.865, 1.873 and 1.835 VDD on the n side and -0.819, -0.830 and -0.777 VDD on the p side
+(rows 1.7 and -0.7), with at most 1.35 V across a FinFET's gate and 0.74 V across its channel. The whole
+analog top draws 3.38 mW at tt (2.30 at ss, 5.01 at ff). The datasheet (`docs/datasheet.md`) gives the
+analog top's pins, every blocks row at wire 1 and 2 and the cell's device voltages; under doubled wiring the
+TDC's step grows to 9.77 ps at ss and its worst bin to 2.2 steps, and at ss N = 14 then ends in ERROR(CAL)
+in the model rows (its tap interval under ntap_cal's 4-step floor; `wire2_lock`).
 
 Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor
-loop, the model rows named above, the sampler's 20 ps clock-to-q at ss (21.6 ps after three attempts), the
-phase selector's margin at ff, the crossings, the DCO's overlap and fine LSB, the boost, the spacing rows and
-the bias's tracking (the DCO's rework, R-3 to R-5, and the tapbufs, DR-10), even TDC bins, the logic's DRC,
-the flow's time budget, the loop's half-step check (P-4), the wire2 stretch row's overlap at ss, and what is
-not built yet: eight start phases a ratio (R-10), firmware, faults and the rest of the datasheet.
+loop at ss, the search step at ss, DR-5 at tt and ff, the model rows named above, the sampler's 20 ps
+clock-to-q at ss (21.6 ps after three attempts), the crossings, even TDC bins, the logic's DRC, the flow's
+time budget, the loop's half-step check (P-4), the model's lock at N = 14 under doubled wiring at ss, and what
+is not built yet: eight start phases a ratio (R-10), firmware, faults and the rest of the datasheet.
 
-CI time: `.ci/run` of commit bf12e11 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 20:23 to 21:28, 65 minutes, inside CI's 120 and the project's 90, ending SIGNOFF OPEN. The
-flow, listed first, set the time: 58.3 minutes of wall time on four cores, of which its KLayout DRC 38.1 on
-one core (`signoff/pending`, flow_time). From the runs' own figures: the loop bench 12.3, 12.9 and 13.2
-minutes of wall time at tt, ss and ff with its model comparison (8.8 to 9.3 minutes of CPU in the main run);
-blocks 6.6, 9.5 and 8.5 minutes, wire2 5.7, 7.5 and 5.9; spacing 3.6, 2.7 and 4.9; dr1 6.7, 7.4 and 7.9
-minutes of CPU; search 2.8, 3.0 and 3.2; review 2.6, 2.4 and 2.7; stop 0.9 to 1.0; mismatch 2.3 and 2.4 (ss,
-ff). The flow's figures: 6,245 cells, 678 µm², setup slack +0.204 ns at the slow corner on the loop's
-register-to-register path, hold +0.016 ns at the fast corner, 149 DRC items, and 12.4 mW at the slow corner
-from OpenSTA's default activity (no activity file: an upper figure, not a measurement).
+CI time: `.ci/run` of commit 19f49fb on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 02:07 to 03:12, 65 minutes, with `make crossings` (two ngspice runs) beside it for its first
+40 minutes; it ended SIGNOFF FAIL (above). Under that load the wall times were: the flow 49.5 minutes on four
+cores, its KLayout DRC 30.9 of them (6,245 cells, setup slack +0.204 ns at the slow corner, hold +0.016 ns at the fast corner, 149 DRC
+items, as before); the loop bench 42.8, 43.2 and 48.8 minutes at tt, ss and ff (its main run 36 to 42 minutes
+of CPU, within the architecture's 60 a corner for a deck of 663 FinFETs); blocks 14 to 21 and wire2 17 to 25;
+spacing 7 to 10; search 9 to 11; dr1 19 at ff; review 3 to 5; stop 3 to 4; mismatch about 9 minutes of CPU.
 
 ## Quick start
 

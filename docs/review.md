@@ -16,10 +16,10 @@ run named in the README unless a row says otherwise.
 | DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of a665238: NTAP 2.04, 10.1, 2.28 % and G 0.88, 9.48, 1.89 % at tt, ss, ff (tb_gain_cal's sweep: G within 5 % at 94.7 % of its points, NTAP within 2 % at 74.7 %): open at tt, ss and ff (NTAP) and ss (G): the fit counts the TDC's code edges over a tap interval, which at ss start at -3.2 ps and come in pairs (R-1), while the rows compare with the mean bin (`signoff/pending`) |
 | DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of bf12e11: 0 faults at tt, ss and ff, every deck at the loop's 2.5 ps step (the ff stall mended: 0.35 fF on the sampler's tail node, docs/failures.md); at ff the samplers' decision sits near the sweep's third cycle and a 2 ps run (not the bench's step) read one cycle wrong at N = 14: a margin that is not robust (`signoff/pending`, phsel_ff_margin) |
 | DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of bf12e11: worst 3.66, 5.62, 5.71 ps at tt, ss, ff (limit 7; at N = 10, 12, 14 in runs outside sign-off on e1631d0: tt 3.66, 2.92, 2.70, ss 5.62, 2.11, -0.62, ff 5.71, 5.39, 5.31 ps), every deck at 2.5 ps; the loop's `spe_ps` at the pins 1.42, 0.02, 4.73 ps |
-| DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of a665238: the transistor loop's DJ 4.96, 6.76, 6.07 ps at tt, ss, ff (met); the model's sweep at ss 10.23 ps at worst (limit 10): open at ss, the fine LSB of 4.49 MHz there (R-3) |
+| DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of 19f49fb: the model's sweep at ss 6.50 ps at worst (limit 10): met, with the fine LSB of 2.37 MHz at ss (R-3; 10.23 ps on the first cut's 4.49 MHz); the transistor loop's DJ in the README's loop table (met at every corner) |
 | DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware | CI run of a665238: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
 | DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of a665238: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 40.1, 39.0 and 41.2 minutes of wall time with its model comparison, the whole `.ci/run` 57 minutes (set by the flow's 48); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before its refc clock and on the first-cut latency) |
-| DR-10 spacing budget | the spacing bench (`benches/spacing.py`, every corner: bias, DCO and tapbufs with their pin loads at 3.0 GHz, 20 seeds named in the bench, delvtrand of 20 mV/√nfin on every FinFET of a flat deck): rows `phase_spacing` (`err_max_ps`) and `spacing_sigma` (≤ 1.05 ps at ss); DR-10's one-device ranking at ss (`benches/spacing_rank.py`, not in CI, docs/spacing.md) | CI run of a665238: worst pair error 6.02, 7.05, 5.62 ps at tt, ss, ff (limit 4), sigma 2.26 ps at ss (budget 1.05): open. The ranking puts 73 % of the pair variance at ss in the tapbuf's 2-fin first stage and 13 % in the dcell's switch pair, so DR-10's 1.7× on the ring devices alone cannot meet it; tapbufs of 10+10 and 20+20 fins gave 2.95 ps and sigma 0.92 ps at ss on the reworked DCO of the same day (docs/failures.md), not yet in the cells |
+| DR-10 spacing budget | the spacing bench (`benches/spacing.py`, every corner: bias, DCO and tapbufs with their pin loads at 3.0 GHz, 20 seeds named in the bench, delvtrand of 20 mV/√nfin on every FinFET of a flat deck): rows `phase_spacing` (`err_max_ps`) and `spacing_sigma` (≤ 1.05 ps at ss); DR-10's one-device ranking at ss (`benches/spacing_rank.py`, not in CI, docs/spacing.md) | CI run of 19f49fb: worst pair error 1.67, 1.88, 1.53 ps at tt, ss, ff (limit 4), sigma 0.615 ps at ss (budget 1.05): met. The first cut gave 6.02, 7.05, 5.62 ps and 2.26 ps: its ranking put 73 % of the pair variance at ss in the tapbuf's 2-fin first stage; the tapbufs at 10+10 and 20+20 fins and the dcells at 184/92 fins bring the ranking's linear prediction at ss to 0.615 ps, the tapbuf's first-stage NMOS still 81 % of it (docs/spacing.md, run of 2026-12-22 on the same cells) |
 
 ## Second review (cases S-1 to S-6, found by reading the plan)
 
@@ -63,9 +63,9 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | R-1 detector without fine resolution at ss | TDC: one pass device a cell, of the polarity whose strong direction carries the reset, both clocks from stop squared (`analog/tdc.sp`, 116 FinFETs, 7 a cell with its delay stage); `benches/tdc_meas.py` sweeps the start-stop interval with slots alternating between short and long intervals (so a cell's memory of the last cycle shows) and bisects every code edge to 0.375 ps; the blocks bench prints `tdc_bin_max_steps` (row `tdc_worst_bin`, ≤ 1.5 steps at every corner) and `tdc_dnl_lsb`. Start replica fed by rb, a refbuf copy loaded like a tap input (`analog/phsel.sp`); DR-6 at every corner and N = 10, 12, 14; sampler clock-to-q (row `sampler_clk_to_q`, ≤ 20 ps at ss, `benches/decks/sampler.sp`); the loop bench at ss | CI run of a665238: worst bin 1.22, 1.35, 1.44 steps at tt, ss, ff (met); TDC step 6.76 ps at ss; the loop locks at ss with DJ 6.76 ps and SPE 0.10 ps; DR-6 within 7 ps at every corner and ratio (3.3, 5.3, 6.8 ps worst at tt, ss, ff); the sampler's clock-to-q (22.9 ps at ss) open (pending) |
 | R-2 half-period latency | `rtl/pipra_core.sv` registers `sec`, `tdc`, `elq` at the ckr edge and gives decode, PI and ΣΔ a whole reference period (`rtl/lf.sv` forms its sums side by side for depth); `model/coeffs.py` carries the period (EXTRA_DELAY = 1) and designs 12.5 MHz, 60° for it; `tests/test_coeffs.py` checks the design and that G ± 10 % keeps 10..15 MHz and ≥ 50° at every test pair; `tb_pipra_core` checks that the RTL's step response follows that latency (nearer it than the first cut's); the flow's `setup_slack_ns` (row `logic_setup`) on the register-to-register path; gain_cal holds Kp·G at KP0·G_NOM | CI run of a665238: setup slack +0.204 ns at the slow corner (row `logic_setup` met, it was -4.19 ns), the coefficient and latency tests pass, and the loops that gain calibration set on the model run 12.28 to 14.85 MHz with at least 58.76° at every corner and ratio: met on the model; the transistor loops' own fitted bandwidths, 13.2 to 16.0 MHz, are the model_agreement row's concern |
-| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of a665238: fine LSB 4.49 MHz at ss (limit 3), overlap 42.9, 20.0, 62.0 % at tt, ss, ff (limit 25): open. The rework of 2026-12-21 (varactor banks at 63 nm, coarse range 2.3..2.65:1) read 2.43 MHz and 37 to 42 % on the five-code sweep, and 2.4 MHz a code when codes are compared at the same time after the start, but its ring was not settled for tens of nanoseconds after a start (0.8 % fast, a dip, a creep), which made the sweep misread the bank; it was not kept (docs/failures.md) |
-| R-4 ring power against the noise budget | the noise budget in the blocks bench at ss (`benches/noise_meas.py`: impulse sensitivity from 38 charge kicks in one transient, .noise of every noisy FinFET of the stage at 32 instants of the cycle, flicker through the ISF's mean, the tail gates' frequency memory; TDC quantization from the measured bins; the fine code's ΣΔ; through the loop that the logic calibrated at N = 12): `rj_ps` and its shares, labelled an estimate (rows `random_jitter`, `random_jitter_stretch`) | CI run of a665238: rj 2.57 ps at ss (limit 5, stretch 4): DCO 1.90 ps (budget 1.5), TDC 0.85, ΣΔ 1.50 ps; the ring draws 0.22 mW at ss with a FOM of -162.5 dB: the ring sized for about 2 mW is not built (`dco_noise_sizing`); the rework's ring (2.02 mW at ss) gave a DCO term of 0.55 ps and rj 1.32 ps (docs/failures.md) |
-| R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of a665238: the weakest cell's gate nodes at 1.25, 1.31, 1.13 VDD (n) and -0.25, -0.24, -0.18 VDD (p) at tt, ss, ff; worst |Vgs| 1.00 V, |Vgd| 1.00 V, |Vds| 0.74 V (ff): open (the first cut's cell restores to vbn and vbp). The rework's four recorded attempts reached 1.97 and -0.97 VDD on most cells but 1.59 and -0.60 VDD on the cells the hold leaves low, and were not kept with the rework (docs/failures.md) |
+| R-3 fine step at ss | the blocks bench's `fine_lsb_mhz` at ss (row `fine_lsb`), every fine code of the 3.0 GHz band (`fine_monotonic` over all of them, `fine_dnl_lsb`, `fine_step_min_mhz`, `fine_step_max_mhz`), `band_overlap_pct` at every corner | CI run of 19f49fb: fine LSB 1.93, 2.37, 1.83 MHz at tt, ss, ff (limit 3 at ss), every code monotonic, DNL at most 0.33 LSB; adjacent bands overlap 35.6, 38.2, 38.6 % at the least (limit 25; the least at tt is bands 30/31 at 2.1 to 2.2 GHz, the bands holding 2.4 to 3.65 GHz overlap 38 to 41 %): met. Both banks are PMOS varactors 63 nm long, and the ring settles within a reference period of a start (restores gated by the neighbours' boosted nodes, docs/analog.md); the bias does not track, since the coarse bank covers the corners (range 1.70..3.85, 2.11..4.99, 2.36..6.25 GHz) |
+| R-4 ring power against the noise budget | the noise budget in the blocks bench at ss (`benches/noise_meas.py`: impulse sensitivity from 38 charge kicks in one transient, .noise of every noisy FinFET of the stage at 32 instants of the cycle, flicker through the ISF's mean, the tail gates' frequency memory; TDC quantization from the measured bins; the fine code's ΣΔ; through the loop that the logic calibrated at N = 12): `rj_ps` and its shares, labelled an estimate (rows `random_jitter`, `random_jitter_stretch`) | CI run of 19f49fb: rj 1.38 ps at ss (limit 5, stretch 4; plan 1.8): DCO 0.79 ps (budget 1.5), TDC 0.83, ΣΔ 0.77 ps; the ring draws 2.11 mW at ss (3.2 mW at tt, a run of 2026-12-22 outside sign-off), L(1 MHz) -91.1 dBc/Hz, FOM -157.4 dB: met |
+| R-5 boost and device voltages | the blocks bench (`benches/boost_meas.py`) at the 3.0 GHz, slowest and fastest codes: the weakest cell's gate-node peak and trough in units of VDD (rows `boost_high` ≥ 1.7, `boost_low` ≤ -0.7; the strongest cell printed beside) and the worst |Vgs|, |Vgd|, |Vds| of the cell's FinFETs, stated in docs/datasheet.md at wire 1 and 2 | CI run of 19f49fb: the weakest cell's gate nodes at 1.865, 1.873, 1.835 VDD (n) and -0.819, -0.830, -0.777 VDD (p) at tt, ss, ff (rows 1.7 and -0.7): met; worst |Vgs| 1.35 V, |Vgd| 1.34 V, |Vds| 0.74 V (ff), stated in docs/datasheet.md. The restores are gated by the partner's and the driver's boosted nodes and re-level to the rails (the first cut's restores gated by `out` reached 1.25 and -0.25 VDD) |
 
 ## Review of the revised plan (P-1 to P-5)
 
