@@ -57,7 +57,7 @@ Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
 That run ended SIGNOFF FAIL on two rows outside `signoff/pending`: dr1's runs at tt and ss passed their
 20-minute time-out under CI's load and gave no value (the time-outs were raised after it, signoff/pipra.toml),
 and DR-5 faulted at tt and ff (the larger tapbufs against the phase selector's select window, since pending).
-A clean-clone CI run of the commit with both changes was started at 03:13 and had not ended when these
+A clean-clone CI run of the commit with both changes (92362fd) was started at 03:13 and had not ended when these
 tables were written.
 
 | row | figure | tt | ss | ff | limit | met |
@@ -204,7 +204,7 @@ time budget, the loop's half-step check (P-4), the model's lock at N = 14 under 
 is not built yet: eight start phases a ratio (R-10), firmware, faults and the rest of the datasheet.
 
 CI time: `.ci/run` of commit 19f49fb on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 02:07 to 03:12, 65 minutes, with `make crossings` (two ngspice runs) beside it for its first
+cores) ran from 02:07 to 03:11, 64 minutes, with `make crossings` (two ngspice runs) beside it for its first
 40 minutes; it ended SIGNOFF FAIL (above). Under that load the wall times were: the flow 49.5 minutes on four
 cores, its KLayout DRC 30.9 of them (6,245 cells, setup slack +0.204 ns at the slow corner, hold +0.016 ns at the fast corner, 149 DRC
 items, as before); the loop bench 42.8, 43.2 and 48.8 minutes at tt, ss and ff (its main run 36 to 42 minutes
