@@ -1,6 +1,6 @@
 """Datasheet plots from a sign-off run's bench output (generator of plots/*.png).
 
-    python benches/plots.py [build/signoff/pipra]   (after `make signoff`)
+    python benches/plots.py [build/signoff/pipra ["CI run of COMMIT (DATE)"]]   (after `make signoff`)
 
 DCO tuning curves at tt, ss and ff (blocks bench: every band at fine 0, 16, 32, 48, 63), phase noise by
 source at ss (the blocks bench's noise budget, an estimate), the spacing errors over the seeds at every corner
@@ -20,8 +20,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 FINE = [0, 16, 32, 48, 63]
 
 
+RUN_NAME = None      # the run's name for the footers (the second argument), else its folder
+
+
 def where(f):
-    """The run folder as the plot's footer names it: relative to the project when it lies inside."""
+    """The run as the plot's footer names it: its name when given, else its folder, relative to the project
+    when it lies inside."""
+    if RUN_NAME:
+        return RUN_NAME
     try:
         return str(Path(f).resolve().relative_to(Path.cwd().resolve()))
     except ValueError:
@@ -120,9 +126,11 @@ def lock(run, out):
 
 
 def main():
-    """plots.py [SIGNOFF_RUN]: the tuning curves (blocks bench, every corner), phase noise by source (blocks
+    """plots.py [SIGNOFF_RUN [RUN_NAME]]: the tuning curves (blocks bench, every corner), phase noise by source (blocks
     bench at ss), the spacing errors (spacing bench) and the lock transients (loop bench, every corner)."""
+    global RUN_NAME
     run = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/pipra"
+    RUN_NAME = sys.argv[2] if len(sys.argv) > 2 else None
     out = Path(__file__).resolve().parent.parent / "plots"
     out.mkdir(exist_ok=True)
     tuning(run, out)
