@@ -10,8 +10,8 @@
 Vdd vdd 0 {vdd}
 * the reference (250 MHz, 20 ps edges) through rsrc to its pin: written by the script
 REFERENCE
-* the bias enable through rsrc too: driven ideally, its branch current (the 1024-fin switch's gate
-* leakage) stalled the solver at a reference edge at ss (timestep too small on von#branch)
+* the bias enable through rsrc too: driven ideally, its branch current stalled the solver at a reference
+* edge at ss (timestep too small on von#branch; 1 Ohm did not help)
 Von oni 0 {vdd}
 Ron oni on {rsrc}
 Xtop vdd 0 ref on en c0 c1 c2 c3 c4 f0 f1 f2 f3 f4 f5 n0 n1 n2 sync os cal p0 p1 p2 p3 p4 p5 p6 p7

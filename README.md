@@ -129,8 +129,8 @@ logic's outputs now change 30 ps after ckr (d_cosim's default delay was 1 ns, a 
 design has). lock_det's frequency check held: the fb sample did not change in the window at any corner
 (`fb_sample_changes` 0). The table below is written by `benches/results_table.py --loop` from the same CI
 run's loop logs. The deck holds 663 FinFETs; under CI's load it ran at about 8 to 9 s of CPU a simulated ns
-(about 6 s alone outside CI, and 2 s on the first cut's ring: the reworked ring's larger devices, not its
-count, cost the time; the cause was not isolated further).
+(about 6 s alone outside CI, and 2 s on the first cut's ring of 625 FinFETs; which of the reworked ring's
+changes costs the time was not isolated).
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -596,7 +596,8 @@ tapbuf.sp).
   KP0 and KI0 designed there (87, 696).
 - **The loop deck's start run stopped at ss at 2.5 ps** ("timestep too small" on von#branch at 16.99 ns, the
   reference's rising edge, with the ring still held). Cause: the bias enable was driven by an ideal source,
-  whose branch current (the 1024-fin switch's gate leakage) the solver's current test could not settle; a
+  whose branch current the solver could not settle (the 1024-fin switch's gate current is the likely part;
+  not isolated); a
   1 Ohm resistor did not help; the deck ran through at 2 ps. Fix: the bias enable through rsrc (1 kOhm),
   like the reference: the start ran through at 2.5 ps.
 - **The search step read the wrong sign at ss on the new ring** (search bench, 2026-12-22, a8a51a7: the ring
