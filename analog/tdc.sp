@@ -1,252 +1,355 @@
-* tdc: 16-cell delay-line time-to-digital converter (PIPRA phase detector fine stage)
-* Ports: vdd vss start stop t0..t15 (thermometer, t0 first).
-* t_i = 1 when the start edge has passed cell i before stop rose. The code is captured at stop rising and
-* held statically (resistive keeper loop, no purely dynamic node) until stop falls at the next reference
-* edge; start may fall while stop is high.
-* Line: start = m0 -> m1 -> ... -> m15, one inverter a step; cell i samples m_i, which rises for even i
-* and falls for odd i (cell 0 samples start itself, as the phase selector drives it).
-* No memory: each cell has ONE pass device, of the polarity that carries the line's reset level strongly:
-* an NMOS gated by sb for the rising cells (their reset level is low), a PMOS gated by sd for the falling
-* cells (reset level high). While stop is low the pass forces q to the line's level through its strong
-* direction, against the 200 kOhm keeper, so whatever the last cycle left is overwritten inside the
-* window between stop falling and start rising, and every decision starts from the same state (the
-* sweep's 50 ps window at tt, ss and ff). At ss a 35 ps window was not enough: cells 0 and 1 decided
-* together (bins 0.06 and up to 1.54 steps); not diagnosed, the suspect is the keeper loop flipping
-* after q (I1's 1-fin weak side drives the port's 1 fF).
-* The decision is the pass's weak direction (NMOS passing a high, PMOS passing a low): q only has to cross
-* the latch's trip before the pass turns off, so the first inverter's trip sits well inside the weak
-* level (rising cells low, falling cells high, mirror images) and the keeper completes the decision.
-* Clocks: stop is first squared by one inverter (s1), so neither clock depends on stop's slope;
-* sd = NOT s1 (an inverter) and sb = s1 through an always-on transmission gate; both are strong: with a
-* 2-fin sd inverter the falling cells' edges drifted with the code in the sweep (the passes' gate load
-* depends on how many cells are set).
-* Sizes of the clocks and of the falling cells' first inverter were set by the alternating TDC sweep
-* (benches/tdc_meas.py) at ss and ff, so that rising and falling cells decide at one instant: the falling
-* cells' 4p/1n against the rising cells' 1p/3n brings the slower PMOS low in line at ff, the 6-fin sd
-* inverter and 3-fin gate centre the two clocks between ss and ff (cell 15: see its I1).
-* Latch: I1 q -> x, I2 x -> y, keeper resistor y -> q. The port hangs on y (rising cells) or x (falling
-* cells), never on q, so its 1 fF*wire does not load the line; the other of x, y carries an equal dummy,
-* so every cell's loads are the same.
-* FinFETs: 2 stop inverter + 2 gate + 2 inverter + 15 x 2 delay + 16 x (1 pass + 4 latch) = 116
-* (a cell with its delay stage: 7).
-* Uses kc, kr, wire from the deck.
+* tdc: 16-cell pseudo-differential delay-line TDC, the phase detector's fine stage (docs/analog.md, TDC)
+* t_i = 1 when the start edge passed cell i before stop rose; held until stop falls. Uses kc, kr, wire.
 .subckt tdc vdd vss start stop t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
-* clocks
-Nbp s1 stop vdd vdd pmos_lvt nfin=6   $ 6 fins: a sharp s1 whatever stop's slope
-Nbn s1 stop vss vss nmos_lvt nfin=6   $ balanced with the p side
+* stop path: sb = NOT stop, five inverters, as late as the start's lead-in
+Ns0p s0 stop vdd vdd pmos_lvt nfin=2   $ 2 fins: the port's load stays small
+Ns0n s0 stop vss vss nmos_lvt nfin=2
+Cs0 s0 vss {0.15f*kc*wire}
+Ns1p s1 s0 vdd vdd pmos_lvt nfin=3
+Ns1n s1 s0 vss vss nmos_lvt nfin=3
 Cs1 s1 vss {0.15f*kc*wire}
-Ntn sb vdd s1 vss nmos_lvt nfin=3   $ always-on gate, 3 fins a half: sb closes the 8 NMOS passes as sd the PMOS ones
-Ntp sb vss s1 vdd pmos_lvt nfin=3   $ both halves on, so sb follows s1 both ways
+Ns2p s2 s1 vdd vdd pmos_lvt nfin=6   $ fan-out 2 to 3 a stage up to sb
+Ns2n s2 s1 vss vss nmos_lvt nfin=6
+Cs2 s2 vss {0.15f*kc*wire}
+Ns3p s3 s2 vdd vdd pmos_lvt nfin=12
+Ns3n s3 s2 vss vss nmos_lvt nfin=12
+Cs3 s3 vss {0.15f*kc*wire}
+Nsbp sb s3 vdd vdd pmos_lvt nfin=32   $ 32 fins: the passes' gate load moves with the code, and so would a slow sb's edge (16 fins: the last bins 13 % wide at sc)
+Nsbn sb s3 vss vss nmos_lvt nfin=32
 Csb sb vss {0.15f*kc*wire}
-Nip sd s1 vdd vdd pmos_lvt nfin=6   $ 6 fins into the 8 PMOS passes: strong, so sd's edge hardly moves with the code
-Nin sd s1 vss vss nmos_lvt nfin=6   $ balanced with the p side
-Csd sd vss {0.15f*kc*wire}
-* delay line, one inverter a step
-Nd1p m1 start vdd vdd pmos_lvt nfin=5   $ 5 fins: step <= 7 ps at ss with the passes' load (4/3 gave 8.0 ps)
-Nd1n m1 start vss vss nmos_lvt nfin=4   $ 4 fins: 16 steps >= 55 ps at ff with the 5-fin p side
-Cm1 m1 vss {0.15f*kc*wire}
-Nd2p m2 m1 vdd vdd pmos_lvt nfin=5
-Nd2n m2 m1 vss vss nmos_lvt nfin=4
-Cm2 m2 vss {0.15f*kc*wire}
-Nd3p m3 m2 vdd vdd pmos_lvt nfin=5
-Nd3n m3 m2 vss vss nmos_lvt nfin=4
-Cm3 m3 vss {0.15f*kc*wire}
-Nd4p m4 m3 vdd vdd pmos_lvt nfin=5
-Nd4n m4 m3 vss vss nmos_lvt nfin=4
-Cm4 m4 vss {0.15f*kc*wire}
-Nd5p m5 m4 vdd vdd pmos_lvt nfin=5
-Nd5n m5 m4 vss vss nmos_lvt nfin=4
-Cm5 m5 vss {0.15f*kc*wire}
-Nd6p m6 m5 vdd vdd pmos_lvt nfin=5
-Nd6n m6 m5 vss vss nmos_lvt nfin=4
-Cm6 m6 vss {0.15f*kc*wire}
-Nd7p m7 m6 vdd vdd pmos_lvt nfin=5
-Nd7n m7 m6 vss vss nmos_lvt nfin=4
-Cm7 m7 vss {0.15f*kc*wire}
-Nd8p m8 m7 vdd vdd pmos_lvt nfin=5
-Nd8n m8 m7 vss vss nmos_lvt nfin=4
-Cm8 m8 vss {0.15f*kc*wire}
-Nd9p m9 m8 vdd vdd pmos_lvt nfin=5
-Nd9n m9 m8 vss vss nmos_lvt nfin=4
-Cm9 m9 vss {0.15f*kc*wire}
-Nd10p m10 m9 vdd vdd pmos_lvt nfin=5
-Nd10n m10 m9 vss vss nmos_lvt nfin=4
-Cm10 m10 vss {0.15f*kc*wire}
-Nd11p m11 m10 vdd vdd pmos_lvt nfin=5
-Nd11n m11 m10 vss vss nmos_lvt nfin=4
-Cm11 m11 vss {0.15f*kc*wire}
-Nd12p m12 m11 vdd vdd pmos_lvt nfin=5
-Nd12n m12 m11 vss vss nmos_lvt nfin=4
-Cm12 m12 vss {0.15f*kc*wire}
-Nd13p m13 m12 vdd vdd pmos_lvt nfin=5
-Nd13n m13 m12 vss vss nmos_lvt nfin=4
-Cm13 m13 vss {0.15f*kc*wire}
-Nd14p m14 m13 vdd vdd pmos_lvt nfin=5
-Nd14n m14 m13 vss vss nmos_lvt nfin=4
-Cm14 m14 vss {0.15f*kc*wire}
-Nd15p m15 m14 vdd vdd pmos_lvt nfin=5
-Nd15n m15 m14 vss vss nmos_lvt nfin=4
-Cm15 m15 vss {0.15f*kc*wire}
-Cdum m15 vss {0.54f*kc}   $ the gate of a 16th 5/4 inverter (0.06 fF a fin), so m15 sees every other node's load
-* cells
-* cell 0: start rises when the start edge passes; NMOS pass on sb; t0 = y (true q)
-Nw0 q0 sb start vss nmos_lvt nfin=4   $ NMOS pass, 4 fins: resets q low strongly; its load sets the step
-Na0p x0 q0 vdd vdd pmos_lvt nfin=1   $ I1 1p/3n: trip well below the NMOS's weak high (about vdd - Vt)
-Na0n x0 q0 vss vss nmos_lvt nfin=3   $ mirror of the falling cells' I1
-Nk0p t0 x0 vdd vdd pmos_lvt nfin=2   $ I2, 2 fins: drives the keeper and 1 fF
+* start split: a true, b complement, an always-on gate against an inverter
+Nga ai vdd start vss nmos_lvt nfin=3   $ always-on gate, 3 fins a half, about an inverter's delay
+Ngb ai vss start vdd pmos_lvt nfin=3
+Cai ai vss {0.15f*kc*wire}
+Nbip bi start vdd vdd pmos_lvt nfin=3
+Nbin bi start vss vss nmos_lvt nfin=3
+Cbi bi vss {0.15f*kc*wire}
+* lead-in stage, not sampled: aligns a and b before cell 0
+Nalp al ai vdd vdd pmos_lvt nfin=6   $ 6 fins: step 6.4 ps at ss (5/4 gave 7.1)
+Naln al ai vss vss nmos_lvt nfin=5   $ 5 fins: ff's 16 steps still span 1.1 tap intervals at 2.5 GHz
+Nblp bl bi vdd vdd pmos_lvt nfin=6
+Nbln bl bi vss vss nmos_lvt nfin=5
+Nxlp bl al vdd vdd pmos_lvt nfin=2   $ cross-coupling 2/2, a third of the line: a and b cross together (1/1 left 8 % bins)
+Nxln bl al vss vss nmos_lvt nfin=2
+Nylp al bl vdd vdd pmos_lvt nfin=2
+Nyln al bl vss vss nmos_lvt nfin=2
+Cal al vss {0.15f*kc*wire}
+Cbl bl vss {0.15f*kc*wire}
+* line: stage i inverts stage i-1 on both halves; cell i reads the half that rises (a even, b odd)
+Na0p a0 al vdd vdd pmos_lvt nfin=6
+Na0n a0 al vss vss nmos_lvt nfin=5
+Nb0p b0 bl vdd vdd pmos_lvt nfin=6
+Nb0n b0 bl vss vss nmos_lvt nfin=5
+Nx0p b0 a0 vdd vdd pmos_lvt nfin=2
+Nx0n b0 a0 vss vss nmos_lvt nfin=2
+Ny0p a0 b0 vdd vdd pmos_lvt nfin=2
+Ny0n a0 b0 vss vss nmos_lvt nfin=2
+Ca0 a0 vss {0.15f*kc*wire}
+Cb0 b0 vss {0.15f*kc*wire}
+Na1p a1 a0 vdd vdd pmos_lvt nfin=6
+Na1n a1 a0 vss vss nmos_lvt nfin=5
+Nb1p b1 b0 vdd vdd pmos_lvt nfin=6
+Nb1n b1 b0 vss vss nmos_lvt nfin=5
+Nx1p b1 a1 vdd vdd pmos_lvt nfin=2
+Nx1n b1 a1 vss vss nmos_lvt nfin=2
+Ny1p a1 b1 vdd vdd pmos_lvt nfin=2
+Ny1n a1 b1 vss vss nmos_lvt nfin=2
+Ca1 a1 vss {0.15f*kc*wire}
+Cb1 b1 vss {0.15f*kc*wire}
+Na2p a2 a1 vdd vdd pmos_lvt nfin=6
+Na2n a2 a1 vss vss nmos_lvt nfin=5
+Nb2p b2 b1 vdd vdd pmos_lvt nfin=6
+Nb2n b2 b1 vss vss nmos_lvt nfin=5
+Nx2p b2 a2 vdd vdd pmos_lvt nfin=2
+Nx2n b2 a2 vss vss nmos_lvt nfin=2
+Ny2p a2 b2 vdd vdd pmos_lvt nfin=2
+Ny2n a2 b2 vss vss nmos_lvt nfin=2
+Ca2 a2 vss {0.15f*kc*wire}
+Cb2 b2 vss {0.15f*kc*wire}
+Na3p a3 a2 vdd vdd pmos_lvt nfin=6
+Na3n a3 a2 vss vss nmos_lvt nfin=5
+Nb3p b3 b2 vdd vdd pmos_lvt nfin=6
+Nb3n b3 b2 vss vss nmos_lvt nfin=5
+Nx3p b3 a3 vdd vdd pmos_lvt nfin=2
+Nx3n b3 a3 vss vss nmos_lvt nfin=2
+Ny3p a3 b3 vdd vdd pmos_lvt nfin=2
+Ny3n a3 b3 vss vss nmos_lvt nfin=2
+Ca3 a3 vss {0.15f*kc*wire}
+Cb3 b3 vss {0.15f*kc*wire}
+Na4p a4 a3 vdd vdd pmos_lvt nfin=6
+Na4n a4 a3 vss vss nmos_lvt nfin=5
+Nb4p b4 b3 vdd vdd pmos_lvt nfin=6
+Nb4n b4 b3 vss vss nmos_lvt nfin=5
+Nx4p b4 a4 vdd vdd pmos_lvt nfin=2
+Nx4n b4 a4 vss vss nmos_lvt nfin=2
+Ny4p a4 b4 vdd vdd pmos_lvt nfin=2
+Ny4n a4 b4 vss vss nmos_lvt nfin=2
+Ca4 a4 vss {0.15f*kc*wire}
+Cb4 b4 vss {0.15f*kc*wire}
+Na5p a5 a4 vdd vdd pmos_lvt nfin=6
+Na5n a5 a4 vss vss nmos_lvt nfin=5
+Nb5p b5 b4 vdd vdd pmos_lvt nfin=6
+Nb5n b5 b4 vss vss nmos_lvt nfin=5
+Nx5p b5 a5 vdd vdd pmos_lvt nfin=2
+Nx5n b5 a5 vss vss nmos_lvt nfin=2
+Ny5p a5 b5 vdd vdd pmos_lvt nfin=2
+Ny5n a5 b5 vss vss nmos_lvt nfin=2
+Ca5 a5 vss {0.15f*kc*wire}
+Cb5 b5 vss {0.15f*kc*wire}
+Na6p a6 a5 vdd vdd pmos_lvt nfin=6
+Na6n a6 a5 vss vss nmos_lvt nfin=5
+Nb6p b6 b5 vdd vdd pmos_lvt nfin=6
+Nb6n b6 b5 vss vss nmos_lvt nfin=5
+Nx6p b6 a6 vdd vdd pmos_lvt nfin=2
+Nx6n b6 a6 vss vss nmos_lvt nfin=2
+Ny6p a6 b6 vdd vdd pmos_lvt nfin=2
+Ny6n a6 b6 vss vss nmos_lvt nfin=2
+Ca6 a6 vss {0.15f*kc*wire}
+Cb6 b6 vss {0.15f*kc*wire}
+Na7p a7 a6 vdd vdd pmos_lvt nfin=6
+Na7n a7 a6 vss vss nmos_lvt nfin=5
+Nb7p b7 b6 vdd vdd pmos_lvt nfin=6
+Nb7n b7 b6 vss vss nmos_lvt nfin=5
+Nx7p b7 a7 vdd vdd pmos_lvt nfin=2
+Nx7n b7 a7 vss vss nmos_lvt nfin=2
+Ny7p a7 b7 vdd vdd pmos_lvt nfin=2
+Ny7n a7 b7 vss vss nmos_lvt nfin=2
+Ca7 a7 vss {0.15f*kc*wire}
+Cb7 b7 vss {0.15f*kc*wire}
+Na8p a8 a7 vdd vdd pmos_lvt nfin=6
+Na8n a8 a7 vss vss nmos_lvt nfin=5
+Nb8p b8 b7 vdd vdd pmos_lvt nfin=6
+Nb8n b8 b7 vss vss nmos_lvt nfin=5
+Nx8p b8 a8 vdd vdd pmos_lvt nfin=2
+Nx8n b8 a8 vss vss nmos_lvt nfin=2
+Ny8p a8 b8 vdd vdd pmos_lvt nfin=2
+Ny8n a8 b8 vss vss nmos_lvt nfin=2
+Ca8 a8 vss {0.15f*kc*wire}
+Cb8 b8 vss {0.15f*kc*wire}
+Na9p a9 a8 vdd vdd pmos_lvt nfin=6
+Na9n a9 a8 vss vss nmos_lvt nfin=5
+Nb9p b9 b8 vdd vdd pmos_lvt nfin=6
+Nb9n b9 b8 vss vss nmos_lvt nfin=5
+Nx9p b9 a9 vdd vdd pmos_lvt nfin=2
+Nx9n b9 a9 vss vss nmos_lvt nfin=2
+Ny9p a9 b9 vdd vdd pmos_lvt nfin=2
+Ny9n a9 b9 vss vss nmos_lvt nfin=2
+Ca9 a9 vss {0.15f*kc*wire}
+Cb9 b9 vss {0.15f*kc*wire}
+Na10p a10 a9 vdd vdd pmos_lvt nfin=6
+Na10n a10 a9 vss vss nmos_lvt nfin=5
+Nb10p b10 b9 vdd vdd pmos_lvt nfin=6
+Nb10n b10 b9 vss vss nmos_lvt nfin=5
+Nx10p b10 a10 vdd vdd pmos_lvt nfin=2
+Nx10n b10 a10 vss vss nmos_lvt nfin=2
+Ny10p a10 b10 vdd vdd pmos_lvt nfin=2
+Ny10n a10 b10 vss vss nmos_lvt nfin=2
+Ca10 a10 vss {0.15f*kc*wire}
+Cb10 b10 vss {0.15f*kc*wire}
+Na11p a11 a10 vdd vdd pmos_lvt nfin=6
+Na11n a11 a10 vss vss nmos_lvt nfin=5
+Nb11p b11 b10 vdd vdd pmos_lvt nfin=6
+Nb11n b11 b10 vss vss nmos_lvt nfin=5
+Nx11p b11 a11 vdd vdd pmos_lvt nfin=2
+Nx11n b11 a11 vss vss nmos_lvt nfin=2
+Ny11p a11 b11 vdd vdd pmos_lvt nfin=2
+Ny11n a11 b11 vss vss nmos_lvt nfin=2
+Ca11 a11 vss {0.15f*kc*wire}
+Cb11 b11 vss {0.15f*kc*wire}
+Na12p a12 a11 vdd vdd pmos_lvt nfin=6
+Na12n a12 a11 vss vss nmos_lvt nfin=5
+Nb12p b12 b11 vdd vdd pmos_lvt nfin=6
+Nb12n b12 b11 vss vss nmos_lvt nfin=5
+Nx12p b12 a12 vdd vdd pmos_lvt nfin=2
+Nx12n b12 a12 vss vss nmos_lvt nfin=2
+Ny12p a12 b12 vdd vdd pmos_lvt nfin=2
+Ny12n a12 b12 vss vss nmos_lvt nfin=2
+Ca12 a12 vss {0.15f*kc*wire}
+Cb12 b12 vss {0.15f*kc*wire}
+Na13p a13 a12 vdd vdd pmos_lvt nfin=6
+Na13n a13 a12 vss vss nmos_lvt nfin=5
+Nb13p b13 b12 vdd vdd pmos_lvt nfin=6
+Nb13n b13 b12 vss vss nmos_lvt nfin=5
+Nx13p b13 a13 vdd vdd pmos_lvt nfin=2
+Nx13n b13 a13 vss vss nmos_lvt nfin=2
+Ny13p a13 b13 vdd vdd pmos_lvt nfin=2
+Ny13n a13 b13 vss vss nmos_lvt nfin=2
+Ca13 a13 vss {0.15f*kc*wire}
+Cb13 b13 vss {0.15f*kc*wire}
+Na14p a14 a13 vdd vdd pmos_lvt nfin=6
+Na14n a14 a13 vss vss nmos_lvt nfin=5
+Nb14p b14 b13 vdd vdd pmos_lvt nfin=6
+Nb14n b14 b13 vss vss nmos_lvt nfin=5
+Nx14p b14 a14 vdd vdd pmos_lvt nfin=2
+Nx14n b14 a14 vss vss nmos_lvt nfin=2
+Ny14p a14 b14 vdd vdd pmos_lvt nfin=2
+Ny14n a14 b14 vss vss nmos_lvt nfin=2
+Ca14 a14 vss {0.15f*kc*wire}
+Cb14 b14 vss {0.15f*kc*wire}
+Na15p a15 a14 vdd vdd pmos_lvt nfin=6
+Na15n a15 a14 vss vss nmos_lvt nfin=5
+Nb15p b15 b14 vdd vdd pmos_lvt nfin=6
+Nb15n b15 b14 vss vss nmos_lvt nfin=5
+Nx15p b15 a15 vdd vdd pmos_lvt nfin=2
+Nx15n b15 a15 vss vss nmos_lvt nfin=2
+Ny15p a15 b15 vdd vdd pmos_lvt nfin=2
+Ny15n a15 b15 vss vss nmos_lvt nfin=2
+Ca15 a15 vss {0.15f*kc*wire}
+Cb15 b15 vss {0.15f*kc*wire}
+* stage 16, not sampled: stage 15 loaded as the others
+Na16p a16 a15 vdd vdd pmos_lvt nfin=6
+Na16n a16 a15 vss vss nmos_lvt nfin=5
+Nb16p b16 b15 vdd vdd pmos_lvt nfin=6
+Nb16n b16 b15 vss vss nmos_lvt nfin=5
+Nx16p b16 a16 vdd vdd pmos_lvt nfin=2
+Nx16n b16 a16 vss vss nmos_lvt nfin=2
+Ny16p a16 b16 vdd vdd pmos_lvt nfin=2
+Ny16n a16 b16 vss vss nmos_lvt nfin=2
+Ca16 a16 vss {0.54f*kc}
+Cb16 b16 vss {0.54f*kc}
+* cells: NMOS pass on sb, latch I1 x, I2 t, keeper t -> q; every cell alike
+Nw0 q0 sb a0 vss nmos_lvt nfin=4   $ NMOS pass, 4 fins: resets q low strongly while stop is low
+Ni0p x0 q0 vdd vdd pmos_lvt nfin=1   $ I1 1p/3n: trip well below the pass's weak high (about vdd - Vt)
+Ni0n x0 q0 vss vss nmos_lvt nfin=3
+Nk0p t0 x0 vdd vdd pmos_lvt nfin=2   $ I2, 2 fins: drives the keeper and the port
 Nk0n t0 x0 vss vss nmos_lvt nfin=2
 Rk0 t0 q0 {200k*kr}   $ keeper: weak against the pass both ways, holds q static
 Cq0 q0 vss {0.15f*kc*wire}
-Cx0 x0 vss {1f*kc*wire}   $ dummy equal to the port wire
+Cx0 x0 vss {0.15f*kc*wire}
 Ct0 t0 vss {1f*kc*wire}   $ output port wire
-* cell 1: m1 falls when the start edge passes; PMOS pass on sd; t1 = x (inverted q)
-Nw1 q1 sd m1 vdd pmos_lvt nfin=4   $ PMOS pass, 4 fins: resets q high strongly; mirror of the NMOS pass
-Na1p t1 q1 vdd vdd pmos_lvt nfin=4   $ I1 4p/1n: trip well above the PMOS's weak low (about |Vt|); 4 not 3: the PMOS low is the slower at ff
-Na1n t1 q1 vss vss nmos_lvt nfin=1   $ mirror of the rising cells' I1
-Nk1p y1 t1 vdd vdd pmos_lvt nfin=2   $ I2, 2 fins: drives the keeper and 1 fF
-Nk1n y1 t1 vss vss nmos_lvt nfin=2
-Rk1 y1 q1 {200k*kr}   $ keeper: weak against the pass both ways, holds q static
+Nw1 q1 sb b1 vss nmos_lvt nfin=4
+Ni1p x1 q1 vdd vdd pmos_lvt nfin=1
+Ni1n x1 q1 vss vss nmos_lvt nfin=3
+Nk1p t1 x1 vdd vdd pmos_lvt nfin=2
+Nk1n t1 x1 vss vss nmos_lvt nfin=2
+Rk1 t1 q1 {200k*kr}
 Cq1 q1 vss {0.15f*kc*wire}
-Ct1 t1 vss {1f*kc*wire}   $ output port wire
-Cy1 y1 vss {1f*kc*wire}   $ dummy equal to the port wire
-* cell 2: m2 rises when the start edge passes; NMOS pass on sb; t2 = y (true q)
-Nw2 q2 sb m2 vss nmos_lvt nfin=4
-Na2p x2 q2 vdd vdd pmos_lvt nfin=1
-Na2n x2 q2 vss vss nmos_lvt nfin=3
+Cx1 x1 vss {0.15f*kc*wire}
+Ct1 t1 vss {1f*kc*wire}
+Nw2 q2 sb a2 vss nmos_lvt nfin=4
+Ni2p x2 q2 vdd vdd pmos_lvt nfin=1
+Ni2n x2 q2 vss vss nmos_lvt nfin=3
 Nk2p t2 x2 vdd vdd pmos_lvt nfin=2
 Nk2n t2 x2 vss vss nmos_lvt nfin=2
 Rk2 t2 q2 {200k*kr}
 Cq2 q2 vss {0.15f*kc*wire}
-Cx2 x2 vss {1f*kc*wire}
+Cx2 x2 vss {0.15f*kc*wire}
 Ct2 t2 vss {1f*kc*wire}
-* cell 3: m3 falls when the start edge passes; PMOS pass on sd; t3 = x (inverted q)
-Nw3 q3 sd m3 vdd pmos_lvt nfin=4
-Na3p t3 q3 vdd vdd pmos_lvt nfin=4
-Na3n t3 q3 vss vss nmos_lvt nfin=1
-Nk3p y3 t3 vdd vdd pmos_lvt nfin=2
-Nk3n y3 t3 vss vss nmos_lvt nfin=2
-Rk3 y3 q3 {200k*kr}
+Nw3 q3 sb b3 vss nmos_lvt nfin=4
+Ni3p x3 q3 vdd vdd pmos_lvt nfin=1
+Ni3n x3 q3 vss vss nmos_lvt nfin=3
+Nk3p t3 x3 vdd vdd pmos_lvt nfin=2
+Nk3n t3 x3 vss vss nmos_lvt nfin=2
+Rk3 t3 q3 {200k*kr}
 Cq3 q3 vss {0.15f*kc*wire}
+Cx3 x3 vss {0.15f*kc*wire}
 Ct3 t3 vss {1f*kc*wire}
-Cy3 y3 vss {1f*kc*wire}
-* cell 4: m4 rises when the start edge passes; NMOS pass on sb; t4 = y (true q)
-Nw4 q4 sb m4 vss nmos_lvt nfin=4
-Na4p x4 q4 vdd vdd pmos_lvt nfin=1
-Na4n x4 q4 vss vss nmos_lvt nfin=3
+Nw4 q4 sb a4 vss nmos_lvt nfin=4
+Ni4p x4 q4 vdd vdd pmos_lvt nfin=1
+Ni4n x4 q4 vss vss nmos_lvt nfin=3
 Nk4p t4 x4 vdd vdd pmos_lvt nfin=2
 Nk4n t4 x4 vss vss nmos_lvt nfin=2
 Rk4 t4 q4 {200k*kr}
 Cq4 q4 vss {0.15f*kc*wire}
-Cx4 x4 vss {1f*kc*wire}
+Cx4 x4 vss {0.15f*kc*wire}
 Ct4 t4 vss {1f*kc*wire}
-* cell 5: m5 falls when the start edge passes; PMOS pass on sd; t5 = x (inverted q)
-Nw5 q5 sd m5 vdd pmos_lvt nfin=4
-Na5p t5 q5 vdd vdd pmos_lvt nfin=4
-Na5n t5 q5 vss vss nmos_lvt nfin=1
-Nk5p y5 t5 vdd vdd pmos_lvt nfin=2
-Nk5n y5 t5 vss vss nmos_lvt nfin=2
-Rk5 y5 q5 {200k*kr}
+Nw5 q5 sb b5 vss nmos_lvt nfin=4
+Ni5p x5 q5 vdd vdd pmos_lvt nfin=1
+Ni5n x5 q5 vss vss nmos_lvt nfin=3
+Nk5p t5 x5 vdd vdd pmos_lvt nfin=2
+Nk5n t5 x5 vss vss nmos_lvt nfin=2
+Rk5 t5 q5 {200k*kr}
 Cq5 q5 vss {0.15f*kc*wire}
+Cx5 x5 vss {0.15f*kc*wire}
 Ct5 t5 vss {1f*kc*wire}
-Cy5 y5 vss {1f*kc*wire}
-* cell 6: m6 rises when the start edge passes; NMOS pass on sb; t6 = y (true q)
-Nw6 q6 sb m6 vss nmos_lvt nfin=4
-Na6p x6 q6 vdd vdd pmos_lvt nfin=1
-Na6n x6 q6 vss vss nmos_lvt nfin=3
+Nw6 q6 sb a6 vss nmos_lvt nfin=4
+Ni6p x6 q6 vdd vdd pmos_lvt nfin=1
+Ni6n x6 q6 vss vss nmos_lvt nfin=3
 Nk6p t6 x6 vdd vdd pmos_lvt nfin=2
 Nk6n t6 x6 vss vss nmos_lvt nfin=2
 Rk6 t6 q6 {200k*kr}
 Cq6 q6 vss {0.15f*kc*wire}
-Cx6 x6 vss {1f*kc*wire}
+Cx6 x6 vss {0.15f*kc*wire}
 Ct6 t6 vss {1f*kc*wire}
-* cell 7: m7 falls when the start edge passes; PMOS pass on sd; t7 = x (inverted q)
-Nw7 q7 sd m7 vdd pmos_lvt nfin=4
-Na7p t7 q7 vdd vdd pmos_lvt nfin=4
-Na7n t7 q7 vss vss nmos_lvt nfin=1
-Nk7p y7 t7 vdd vdd pmos_lvt nfin=2
-Nk7n y7 t7 vss vss nmos_lvt nfin=2
-Rk7 y7 q7 {200k*kr}
+Nw7 q7 sb b7 vss nmos_lvt nfin=4
+Ni7p x7 q7 vdd vdd pmos_lvt nfin=1
+Ni7n x7 q7 vss vss nmos_lvt nfin=3
+Nk7p t7 x7 vdd vdd pmos_lvt nfin=2
+Nk7n t7 x7 vss vss nmos_lvt nfin=2
+Rk7 t7 q7 {200k*kr}
 Cq7 q7 vss {0.15f*kc*wire}
+Cx7 x7 vss {0.15f*kc*wire}
 Ct7 t7 vss {1f*kc*wire}
-Cy7 y7 vss {1f*kc*wire}
-* cell 8: m8 rises when the start edge passes; NMOS pass on sb; t8 = y (true q)
-Nw8 q8 sb m8 vss nmos_lvt nfin=4
-Na8p x8 q8 vdd vdd pmos_lvt nfin=1
-Na8n x8 q8 vss vss nmos_lvt nfin=3
+Nw8 q8 sb a8 vss nmos_lvt nfin=4
+Ni8p x8 q8 vdd vdd pmos_lvt nfin=1
+Ni8n x8 q8 vss vss nmos_lvt nfin=3
 Nk8p t8 x8 vdd vdd pmos_lvt nfin=2
 Nk8n t8 x8 vss vss nmos_lvt nfin=2
 Rk8 t8 q8 {200k*kr}
 Cq8 q8 vss {0.15f*kc*wire}
-Cx8 x8 vss {1f*kc*wire}
+Cx8 x8 vss {0.15f*kc*wire}
 Ct8 t8 vss {1f*kc*wire}
-* cell 9: m9 falls when the start edge passes; PMOS pass on sd; t9 = x (inverted q)
-Nw9 q9 sd m9 vdd pmos_lvt nfin=4
-Na9p t9 q9 vdd vdd pmos_lvt nfin=4
-Na9n t9 q9 vss vss nmos_lvt nfin=1
-Nk9p y9 t9 vdd vdd pmos_lvt nfin=2
-Nk9n y9 t9 vss vss nmos_lvt nfin=2
-Rk9 y9 q9 {200k*kr}
+Nw9 q9 sb b9 vss nmos_lvt nfin=4
+Ni9p x9 q9 vdd vdd pmos_lvt nfin=1
+Ni9n x9 q9 vss vss nmos_lvt nfin=3
+Nk9p t9 x9 vdd vdd pmos_lvt nfin=2
+Nk9n t9 x9 vss vss nmos_lvt nfin=2
+Rk9 t9 q9 {200k*kr}
 Cq9 q9 vss {0.15f*kc*wire}
+Cx9 x9 vss {0.15f*kc*wire}
 Ct9 t9 vss {1f*kc*wire}
-Cy9 y9 vss {1f*kc*wire}
-* cell 10: m10 rises when the start edge passes; NMOS pass on sb; t10 = y (true q)
-Nw10 q10 sb m10 vss nmos_lvt nfin=4
-Na10p x10 q10 vdd vdd pmos_lvt nfin=1
-Na10n x10 q10 vss vss nmos_lvt nfin=3
+Nw10 q10 sb a10 vss nmos_lvt nfin=4
+Ni10p x10 q10 vdd vdd pmos_lvt nfin=1
+Ni10n x10 q10 vss vss nmos_lvt nfin=3
 Nk10p t10 x10 vdd vdd pmos_lvt nfin=2
 Nk10n t10 x10 vss vss nmos_lvt nfin=2
 Rk10 t10 q10 {200k*kr}
 Cq10 q10 vss {0.15f*kc*wire}
-Cx10 x10 vss {1f*kc*wire}
+Cx10 x10 vss {0.15f*kc*wire}
 Ct10 t10 vss {1f*kc*wire}
-* cell 11: m11 falls when the start edge passes; PMOS pass on sd; t11 = x (inverted q)
-Nw11 q11 sd m11 vdd pmos_lvt nfin=4
-Na11p t11 q11 vdd vdd pmos_lvt nfin=4
-Na11n t11 q11 vss vss nmos_lvt nfin=1
-Nk11p y11 t11 vdd vdd pmos_lvt nfin=2
-Nk11n y11 t11 vss vss nmos_lvt nfin=2
-Rk11 y11 q11 {200k*kr}
+Nw11 q11 sb b11 vss nmos_lvt nfin=4
+Ni11p x11 q11 vdd vdd pmos_lvt nfin=1
+Ni11n x11 q11 vss vss nmos_lvt nfin=3
+Nk11p t11 x11 vdd vdd pmos_lvt nfin=2
+Nk11n t11 x11 vss vss nmos_lvt nfin=2
+Rk11 t11 q11 {200k*kr}
 Cq11 q11 vss {0.15f*kc*wire}
+Cx11 x11 vss {0.15f*kc*wire}
 Ct11 t11 vss {1f*kc*wire}
-Cy11 y11 vss {1f*kc*wire}
-* cell 12: m12 rises when the start edge passes; NMOS pass on sb; t12 = y (true q)
-Nw12 q12 sb m12 vss nmos_lvt nfin=4
-Na12p x12 q12 vdd vdd pmos_lvt nfin=1
-Na12n x12 q12 vss vss nmos_lvt nfin=3
+Nw12 q12 sb a12 vss nmos_lvt nfin=4
+Ni12p x12 q12 vdd vdd pmos_lvt nfin=1
+Ni12n x12 q12 vss vss nmos_lvt nfin=3
 Nk12p t12 x12 vdd vdd pmos_lvt nfin=2
 Nk12n t12 x12 vss vss nmos_lvt nfin=2
 Rk12 t12 q12 {200k*kr}
 Cq12 q12 vss {0.15f*kc*wire}
-Cx12 x12 vss {1f*kc*wire}
+Cx12 x12 vss {0.15f*kc*wire}
 Ct12 t12 vss {1f*kc*wire}
-* cell 13: m13 falls when the start edge passes; PMOS pass on sd; t13 = x (inverted q)
-Nw13 q13 sd m13 vdd pmos_lvt nfin=4
-Na13p t13 q13 vdd vdd pmos_lvt nfin=4
-Na13n t13 q13 vss vss nmos_lvt nfin=1
-Nk13p y13 t13 vdd vdd pmos_lvt nfin=2
-Nk13n y13 t13 vss vss nmos_lvt nfin=2
-Rk13 y13 q13 {200k*kr}
+Nw13 q13 sb b13 vss nmos_lvt nfin=4
+Ni13p x13 q13 vdd vdd pmos_lvt nfin=1
+Ni13n x13 q13 vss vss nmos_lvt nfin=3
+Nk13p t13 x13 vdd vdd pmos_lvt nfin=2
+Nk13n t13 x13 vss vss nmos_lvt nfin=2
+Rk13 t13 q13 {200k*kr}
 Cq13 q13 vss {0.15f*kc*wire}
+Cx13 x13 vss {0.15f*kc*wire}
 Ct13 t13 vss {1f*kc*wire}
-Cy13 y13 vss {1f*kc*wire}
-* cell 14: m14 rises when the start edge passes; NMOS pass on sb; t14 = y (true q)
-Nw14 q14 sb m14 vss nmos_lvt nfin=4
-Na14p x14 q14 vdd vdd pmos_lvt nfin=1
-Na14n x14 q14 vss vss nmos_lvt nfin=3
+Nw14 q14 sb a14 vss nmos_lvt nfin=4
+Ni14p x14 q14 vdd vdd pmos_lvt nfin=1
+Ni14n x14 q14 vss vss nmos_lvt nfin=3
 Nk14p t14 x14 vdd vdd pmos_lvt nfin=2
 Nk14n t14 x14 vss vss nmos_lvt nfin=2
 Rk14 t14 q14 {200k*kr}
 Cq14 q14 vss {0.15f*kc*wire}
-Cx14 x14 vss {1f*kc*wire}
+Cx14 x14 vss {0.15f*kc*wire}
 Ct14 t14 vss {1f*kc*wire}
-* cell 15: m15 falls when the start edge passes; PMOS pass on sd; t15 = x (inverted q)
-Nw15 q15 sd m15 vdd pmos_lvt nfin=4
-Na15p t15 q15 vdd vdd pmos_lvt nfin=5   $ 5p/1n: the line's last cell decided about 2 ps late at ff and 0.6 at ss with 4p (measured, sweep); cause not found
-Na15n t15 q15 vss vss nmos_lvt nfin=1
-Nk15p y15 t15 vdd vdd pmos_lvt nfin=2
-Nk15n y15 t15 vss vss nmos_lvt nfin=2
-Rk15 y15 q15 {200k*kr}
+Nw15 q15 sb b15 vss nmos_lvt nfin=4
+Ni15p x15 q15 vdd vdd pmos_lvt nfin=1
+Ni15n x15 q15 vss vss nmos_lvt nfin=3
+Nk15p t15 x15 vdd vdd pmos_lvt nfin=2
+Nk15n t15 x15 vss vss nmos_lvt nfin=2
+Rk15 t15 q15 {200k*kr}
 Cq15 q15 vss {0.15f*kc*wire}
+Cx15 x15 vss {0.15f*kc*wire}
 Ct15 t15 vss {1f*kc*wire}
-Cy15 y15 vss {1f*kc*wire}
 .ends tdc

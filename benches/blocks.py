@@ -14,7 +14,10 @@ measurements of tdc_meas.py and div_meas.py, all run by ngspice:
         the same deck with a static code, 200 steps a cycle, at most 2 ps)
   boost the cells' boosted gate nodes (the weakest cell's swing in units of VDD) and the worst |Vgs|, |Vgd|,
         |Vds| of the cell's FinFETs at the 3.0 GHz, slowest and fastest codes (benches/boost_meas.py)
-  TDC   thermometer code against a swept start-stop interval: step, worst bin, span in tap intervals
+  TDC   thermometer code against a swept start-stop interval: step, worst bin, every interior bin's error
+        against the mean, span in tap intervals
+  det   the phase selector and TDC behind an ideal eight-phase source swept across lock at N = 12
+        (benches/det_meas.py): the decision delay that the model takes, fitted around lock
   div   every ratio 10..14 clocked at 1.1 x the DCO's measured top frequency: wrong counts
   power all analog blocks together at 3.0 GHz with the reference (decks/power.sp: the analog top with
         static codes, one reference period after the start)
@@ -38,6 +41,7 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import spice  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
+from det_meas import measure_detector  # noqa: E402
 from div_meas import measure_div, oneshot_delay_ps  # noqa: E402
 import model_rows  # noqa: E402
 import model_run  # noqa: E402
@@ -457,8 +461,17 @@ def main():
     print(f"tdc_monotonic = {1 if tdc['monotonic'] else 0}")
     print(f"tdc_bin_max_steps = {tdc['bin_max_steps']:.3f}")
     print(f"tdc_dnl_lsb = {tdc['dnl_lsb']:.3f}")
+    print(f"tdc_bin_err_pct = {100 * tdc['dnl_lsb']:.2f}")
     out["tdc"] = tdc
     i0 = part_rate("tdc", i0, c, out)
+
+    det = measure_detector(c, tdc, None, wire)
+    print(f"det_delta_ps = {det['delta_s'] * 1e12:.3f}")
+    print(f"det_delta_steps = {det['delta_steps']:.3f}")
+    print(f"det_zero_ps = {det['zero_ps']:.3f}")
+    print(f"det_mismatch = {det['mismatch']}")
+    out["det"] = det
+    i0 = part_rate("det", i0, c, out)
 
     errs, detail = measure_div(c, wire, 1.1 * f_max)
     print(f"div_clock_ghz = {1.1 * f_max:.3f}")

@@ -40,6 +40,7 @@ import spice   # noqa: E402
 import model_run  # noqa: E402
 from div_meas import oneshot_delay_ps  # noqa: E402
 from tdc_meas import measure_tdc  # noqa: E402
+from det_meas import measure_detector  # noqa: E402
 from blocks import CDIVIN  # noqa: E402  (the divider's clock-input capacitance, as analog/top.sp's dummies)
 from model import coeffs  # noqa: E402
 
@@ -274,17 +275,18 @@ def fitted_bandwidth(p, kp, ki, g):
     return coeffs.bandwidth_hz(hz), a
 
 
-def model_step(c, pre, tdc, st, state):
+def model_step(c, pre, tdc, det, st, state):
     """P-2: the block models with the real logic (benches/model_run.py, mode loop), fitted to this bench's
     own measurements (the band of the run at fine 0, 16, 32, 48, 63 at the loop's step, the TDC's code
-    edges, the design's decision delay of 3 TDC steps, fb's measured delay), run from this run's state at the step."""
+    edges, the detector's decision delay fitted around lock at the loop's step, fb's measured delay), run from
+    this run's state at the step."""
     params = dict(f_ref=F_REF, dco_band={pre["coarse"]: [pre["f0"], pre["f16"], pre["f32"], pre["f48"], pre["f63"]]},
                   partial_bands=True,
                   # the start run's first tap-0 pin edge after the start edge; the loop mode places the
                   # reference on the model's own tap-0 edge, so the start's latency does not enter the run
                   dco_latency=st["first_edge_s"],
-                  tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]],
-                  det_delta=model_run.DET_DELTA_STEPS * tdc["step_ps"] * 1e-12,
+                  tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]], tdc_step=tdc["step_ps"] * 1e-12,
+                  det_delta=det["delta_s"],
                   div_delay=oneshot_delay_ps(c) * 1e-12, dco_df=0.0)
     model_run.write_params(c.dir / "model_params.txt", params, all_bands=False)
     binary = model_run.build(c.dir / "model")
@@ -317,6 +319,14 @@ def main():
     print(f"model_bw_mhz = {des.bw_hz / 1e6:.3f}")
     print(f"model_pm_deg = {des.pm_deg:.2f}")
     print(f"ntap = {ntap_q3 / 8:.3f}")
+    cpu0 = spice.cpu_s()
+    # the detector at the loop's step (half of it where the deck stalls there), or at h/2 with --half-step
+    det = measure_detector(c, tdc, None if h == STEP_PS[c.name] else h)
+    print(f"det_delta_ps = {det['delta_s'] * 1e12:.3f}")
+    print(f"det_delta_steps = {det['delta_steps']:.3f}")
+    print(f"det_zero_ps = {det['zero_ps']:.3f}")
+    print(f"det_mismatch = {det['mismatch']}")
+    print(f"det_cpu_min = {(spice.cpu_s() - cpu0) / 60:.2f}")
     fine, params, st = start_run(c, h, params, pre["kdco"])
     print(f"preset_fine = {fine:.3f}")
     print(f"start_code = {st['code']}")
@@ -359,7 +369,7 @@ def main():
               "state at the step, for the model comparison (step_err_pct)",
         state=state, pin_phase_ps=a["phase"], e_steps=a["e"], fine=a["fine"], locked=a["flag"]), indent=1))
     # P-2: the model from this run's state at the step, compared by S-1's measure on the pin phase
-    m = model_step(c, pre, tdc, st, state)
+    m = model_step(c, pre, tdc, det, st, state)
     err, n_s = s1_error(a["phase"], m["pin_phase_ps"])
     bw_t, a_t = fitted_bandwidth(a["phase"], des.kp_q, des.ki_q, des.g)
     bw_m, a_m = fitted_bandwidth(m["pin_phase_ps"], des.kp_q, des.ki_q, des.g)
@@ -372,7 +382,7 @@ def main():
         print(f"model cycle {k + 1}: phase {m['pin_phase_ps'][k]:7.2f} ps (transistors {a['phase'][k]:7.2f}) "
               f"e {m['e_steps'][k]:6.3f} fine {m['fine'][k]:2d}", file=sys.stderr)
     (c.dir / "loop.json").write_text(json.dumps(dict(
-        presets=pre, coeffs=vars(des), params=params, tdc=tdc, start=st,
+        presets=pre, coeffs=vars(des), params=params, tdc=tdc, det=det, start=st,
         result={k: v for k, v in a.items()},
         model=dict(pin_phase_ps=m["pin_phase_ps"], e_steps=m["e_steps"], fine=m["fine"], phase_ps=m["phase_ps"],
                    step_err_pct=err, step_err_cycles=n_s, bw_transistor_hz=bw_t, bw_model_hz=bw_m,

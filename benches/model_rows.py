@@ -66,15 +66,12 @@ def fitted_g(params, step_s, cc, x, n):
 
 def rows(c, blocks, out, params=None):
     """Runs the model at corner c (spice.Corner: name, dir) from the blocks bench's dict `blocks`, or from a
-    parameter dict `params` (blocks None: the TDC step is then det_delta over the design's 3 steps, as
-    fit_params sets it); prints the rows; adds its results to `out`. Raises model_run.ModelError when a run
+    parameter dict `params` (blocks None); prints the rows; adds its results to `out`. Raises model_run.ModelError when a run
     fails."""
     t0 = time.time()
     if params is None:
         params = model_run.fit_params(blocks)
-        step_s = blocks["tdc"]["step_ps"] * 1e-12
-    else:
-        step_s = params["det_delta"] / model_run.DET_DELTA_STEPS
+    step_s = params["tdc_step"]
     model_run.write_params(c.dir / "model_params.txt", params)          # written beside the figures
     print(f"model_dco_latency_ps = {params['dco_latency'] * 1e12:.2f}")
     print(f"model_div_delay_ps = {params['div_delay'] * 1e12:.1f}")

@@ -29,7 +29,6 @@ HARNESS = ROOT / "benches" / "model" / "model_tb.sv"
 FINE_CODES = (0, 16, 32, 48, 63)   # the codes the blocks bench measures each band at (benches/blocks.py FINE)
 F_REF = 250e6                      # the reference (specification)
 N_CENTRE = 12                      # the ratio of the product's 3.0 GHz: the restart latency nearest it is used
-DET_DELTA_STEPS = 3                # the samplers' decision after the reference: the design's 3 TDC steps
 START_EDGE = 4                     # benches/cosim/loop_top.v: the DCO starts at reference edge 4
 RUN_TIMEOUT_S = 900                # a harness run that has not ended by then is a hang (the runs are bounded by
                                    # reference cycles; the longest, 1000 cycles, takes seconds)
@@ -62,7 +61,7 @@ def build(d, rtl=None):
 def write_params(path, p, all_bands=True):
     """p: f_ref (Hz), dco_band {band: [f at fine 0, 16, 32, 48, 63] Hz} (32 bands; with all_bands=False the
     bands a run uses, as the loop bench's one band: model/dco.sv stops a run that uses a band not given),
-    dco_latency (s), tdc_edge [16 intervals, s], det_delta (s), div_delay (s), dco_df (Hz)."""
+    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), div_delay (s), dco_df (Hz)."""
     bands = {int(k): v for k, v in p["dco_band"].items()}
     if all_bands and sorted(bands) != list(range(32)):
         raise ModelError(f"dco_band: bands {sorted(bands)}, not 0..31")
@@ -81,6 +80,7 @@ def write_params(path, p, all_bands=True):
     lines.append(f"dco_latency {p['dco_latency']:.6g}")
     for i, s in enumerate(edges, 1):
         lines.append(f"tdc_edge {i} {s:.6g}")
+    lines.append(f"tdc_step {p['tdc_step']:.6g}")
     lines.append(f"det_delta {p['det_delta']:.6g}")
     lines.append(f"div_delay {p['div_delay']:.6g}")
     lines.append(f"dco_df {p.get('dco_df', 0.0):.6g}")
@@ -102,7 +102,7 @@ def read_params(path):
             p["tdc_edge"][int(w[1]) - 1] = float(w[2])
         else:
             p[w[0]] = float(w[1])
-    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "det_delta", "div_delay"}
+    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "tdc_step", "det_delta", "div_delay"}
     if need - seen:
         raise ModelError(f"{path}: no {', '.join(sorted(need - seen))}")
     return p
@@ -113,8 +113,9 @@ def fit_params(blocks):
       dco_band     the measured table (GHz to Hz)
       dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
                    bench measures three codes; the model takes one value)
-      tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones
-      det_delta    DET_DELTA_STEPS measured TDC steps: the design's figure, not measured by the blocks bench
+      tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones; tdc_step its step
+      det_delta    the detector's decision after the reference edge, fitted to the phase selector and TDC
+                   on transistors around lock (benches/det_meas.py)
       div_delay    fb's delay after the clock edge #4N of the one-shot, measured by the blocks bench (div_meas)."""
     dco = {int(k): [x * 1e9 for x in v] for k, v in blocks["dco"].items()}
     if not blocks.get("div_delay_ps", 0) > 0:
@@ -130,8 +131,11 @@ def fit_params(blocks):
     edges = [x * 1e-12 for x in tdc["edges_ps"]]
     if len(edges) != 16 or any(b < a for a, b in zip(edges, edges[1:])):
         raise ModelError(f"blocks: TDC edges {tdc['edges_ps']}")
+    if not blocks.get("det", {}).get("delta_s", 0) > 0:
+        raise ModelError("blocks: no measured detector (det: delta_s)")
     return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
-                det_delta=DET_DELTA_STEPS * tdc["step_ps"] * 1e-12, div_delay=blocks["div_delay_ps"] * 1e-12,
+                tdc_step=tdc["step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
+                div_delay=blocks["div_delay_ps"] * 1e-12,
                 dco_df=0.0, latency_code=(near["cc"], near["ff"]))
 
 

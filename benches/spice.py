@@ -68,6 +68,12 @@ class Corner:
         self.cells.write_text(text)
 
 
+def cpu_s():
+    """CPU seconds of every ngspice run of this process so far."""
+    with _RUNS_LOCK:
+        return sum(r["cpu_s"] for r in RUNS)
+
+
 def deck(template, **params):
     """Fill a deck: `{name}` fields from params (str.format), then MODELS/CELLS by the runner."""
     text = Path(template).read_text() if isinstance(template, Path) else template

@@ -4,7 +4,7 @@ deck's .param lines set here).
 
 A coarse sweep (3 ps apart, from -6 ps until the code is full) brackets each code edge T_k (the least
 interval giving a code >= k) within 3 ps; rounds of bisection, one deck a round with one slot a bracket,
-then narrow every bracket to 0.375 ps and T_k is its middle. The bin of code k is T_(k+1) - T_k for the
+then narrow every bracket to 0.19 ps and T_k is its middle. The bin of code k is T_(k+1) - T_k for the
 interior codes 1..15, over the mean step (T_16 - T_1) / 15; step_ps is the least-squares slope of code
 against interval over the coarse sweep's interior codes. Every slot is read twice: captured (5 ps before
 start falls) and held (5 ps before stop falls); the slot's code is the held read, as the logic reads it
@@ -25,7 +25,8 @@ DECK = Path(__file__).resolve().parent / "decks" / "tdc_sweep.sp"
 NSLOT = 48            # slots in the deck
 PER, HI = 0.4e-9, 0.2e-9
 COARSE_PS = 3.0       # coarse sweep spacing
-EDGE_PS = 0.5         # every edge bracketed to better than this (3 -> 1.5 -> 0.75 -> 0.375 ps)
+EDGE_PS = 0.25        # every edge bracketed to better than this (3 -> 1.5 -> 0.75 -> 0.375 -> 0.19 ps):
+                      # a bin within 0.19 ps, 5 % of the ff step (0.375 brackets left 10 %)
 
 
 def _code(cols, t, tr, vh):

@@ -1,0 +1,122 @@
+"""The phase detector as measured, for the benches that fit the model (blocks, wire2, loop): the phase
+selector and the TDC on transistors behind an ideal eight-phase source (benches/decks/phsel_dr5.sp) at
+N = 12, the reference swept across the pin phase of lock one cycle at a time.
+
+A first deck of PRE_CYC cycles finds the tapbuf's delay (the source phase against the pin phase t_ref - t_p0
+that the deck measures); the sweep then puts SWEEP_CYC cycles on pin phases from -SPAN to +SPAN TDC steps
+around the pins' alignment. Each cycle's e is decoded as rtl/pd_decode.sv does. The model's detector
+(model/phsel_tdc.sv: decision at t_ref + D, the TDC's code edges from the TDC sweep) is fitted to the cycles
+whose |e| <= FIT_E (the bins within 2 steps of lock): D is the middle of the widest interval of D giving the
+fewest cycles whose model e differs from the transistors'. Printed by the caller: the fitted D, the
+pin-referred zero (least-squares line of e against the pin phase) and that mismatch count."""
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import spice  # noqa: E402
+import model_run  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "decks" / "phsel_dr5.sp"
+T_REF = 4e-9
+N = 12
+PRE_CYC = 1               # cycles of the first deck (after its start-up cycle)
+SWEEP_CYC = 10            # cycles of the sweep (12: 4.9 to 5.5 CPU minutes under load, budget 5)
+SPAN = 2.5                # the sweep's half width, TDC steps of pin phase
+FIT_E = 2.5               # cycles used in the fit: |e| within this many steps
+TB_GUESS = 0.3            # the first deck's guess of the tapbuf's delay, in tap intervals
+
+
+def _run(c, name, tp, ph0, dph, ncyc, h_ps, wire):
+    """One phsel_dr5.sp run; h_ps None: at the loop's step (half of it where that stalls). Its folder."""
+    tstop = 1e-9 + ph0 + (ncyc + 1) * (T_REF + dph) + 0.1e-9
+
+    def text(h):
+        return spice.set_params(DECK.read_text(), wire=f"{wire:g}", tp=f"{tp * 1e12:.4f}p", ph0=f"{ph0 * 1e12:.4f}p",
+                                dph=f"{dph * 1e12:.4f}p", ncyc=str(ncyc), tstop=f"{tstop * 1e9:.4f}n", tstep=f"{h}p")
+    if h_ps is None:
+        return spice.run_at_loop_step(c, name, text, ["done"])[1]
+    return spice.run(c, name, text(h_ps), ["done"])[1]
+
+
+def _cycles(c, d, ncyc, ntap):
+    """(pin phase t_ref - t_p0 in s, e, t', sector) of cycles 1..ncyc of a phsel_dr5.sp run in d."""
+    t, cols = spice.read_wrdata(d / "dr5.txt", 29)
+    sec, tt = cols[0:8], cols[8:24]
+    ref, p0, ref2 = cols[24], cols[25], cols[28]
+    h = c.vdd / 2
+
+    def level(v, at):
+        i = min(range(len(t)), key=lambda j: abs(t[j] - at))
+        return 1 if v[i] > h else 0
+    trs = spice.crossings(t, ref, h)
+    p0s = spice.crossings(t, p0, h)
+    r2f = spice.crossings(t, ref2, h, rising=False)
+    if len(trs) < ncyc + 1:
+        raise spice.SimError(f"detector: {len(trs)} reference edges, {ncyc + 1} expected")
+    rows = []
+    for i in range(1, ncyc + 1):
+        tr = trs[i]
+        read = [x for x in r2f if x > tr][0]       # the logic's instant: ckr rises as ref2 falls
+        s = [level(sec[k], read) for k in range(8)]
+        code = sum(level(tt[k], read) for k in range(16))
+        ks = [k for k in range(8) if s[k] == 1 and s[(k + 1) % 8] == 0]
+        if len(ks) != 1:
+            raise spice.SimError(f"detector: cycle {i} sector bits {s}")
+        k = ks[0]
+        e = (k + 1) * ntap - code - 3.5
+        e = (e + 4 * ntap) % (8 * ntap) - 4 * ntap
+        tp0 = min(p0s, key=lambda x: abs(x - tr))
+        rows.append((tr - tp0, e, code, k))
+    return rows
+
+
+def measure_detector(c, tdc, h_ps=None, wire=1, name="det"):
+    """The detector at corner c around lock, its model fitted. tdc: measure_tdc's dict (its edges and step);
+    h_ps the decks' step (None: the loop's); wire the wire-load factor.
+    Returns dict(delta_s, delta_steps, zero_ps, mismatch, fit_cycles, width_ps, rows, tapbuf_ps)."""
+    step = tdc["step_ps"] * 1e-12
+    tp = T_REF / N
+    ntap = round(tp / 8 / step * 8) / 8
+    # first deck: the tapbuf's delay
+    ph_src = TB_GUESS * tp / 8
+    d = _run(c, f"{name}_pre", tp, ph_src, 0.0, PRE_CYC, h_ps, wire)
+    pre = _cycles(c, d, PRE_CYC, ntap)
+    tb = ph_src - sum(r[0] for r in pre) / len(pre)
+    # the sweep: pin phases -SPAN..+SPAN steps; cycle 0 (start-up) one pitch before the first
+    dph = 2 * SPAN * step / (SWEEP_CYC - 1)
+    ph0 = tb - SPAN * step - dph
+    d = _run(c, name, tp, ph0, dph, SWEEP_CYC, h_ps, wire)
+    rows = _cycles(c, d, SWEEP_CYC, ntap)
+    for ph, e, code, k in rows:
+        print(f"detector: pin phase {ph * 1e12:7.2f} ps sector {k} t' {code} e {e:.3f}", file=sys.stderr)
+    fit = [r for r in rows if abs(r[1]) <= FIT_E]
+    if len(fit) < 4:
+        raise spice.SimError(f"detector: {len(fit)} cycles with |e| <= {FIT_E} (the sweep missed lock)")
+    params = dict(f_ref=1 / T_REF, tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]])
+
+    def miss(dl):
+        params["det_delta"] = dl
+        return sum(1 for ph, e, _, _ in fit if abs(model_run.reading_of_phase(params, ph, ntap, N) - e) > 1e-9)
+    grid = [i * 0.02e-12 for i in range(1, int(round((tp / 8 + 2 * SPAN * step) / 0.02e-12)))]
+    m = [miss(x) for x in grid]
+    best = min(m)
+    runs, i = [], 0
+    while i < len(grid):                              # the widest interval of D at the fewest mismatches
+        if m[i] == best:
+            j = i
+            while j + 1 < len(grid) and m[j + 1] == best:
+                j += 1
+            runs.append((grid[j] - grid[i], grid[i], grid[j]))
+            i = j + 1
+        else:
+            i += 1
+    w, lo, hi = max(runs)
+    dl = (lo + hi) / 2
+    n = len(fit)
+    mx = sum(r[0] for r in fit) / n
+    my = sum(r[1] for r in fit) / n
+    sl = sum((r[0] - mx) * (r[1] - my) for r in fit) / sum((r[0] - mx) ** 2 for r in fit)
+    return dict(delta_s=dl, delta_steps=dl / step, zero_ps=(mx - my / sl) * 1e12, slope=sl * step, mismatch=best,
+                fit_cycles=n, width_ps=w * 1e12, tapbuf_ps=tb * 1e12, ntap=ntap,
+                rows=[dict(phase_ps=r[0] * 1e12, e=r[1], code=r[2], sector=r[3]) for r in rows])

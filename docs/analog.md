@@ -40,6 +40,44 @@ bias level, and the coarse bank alone covers 2.4 to 3.65 GHz at every corner wit
 overlapping 35 to 41 % (blocks bench runs of 2026-12-22 on a8a51a7), which is the case the architecture's
 bias row allows.
 
+## TDC (`analog/tdc.sp`)
+
+A pseudo-differential delay line: two inverter lines a and b, started by `start` through an always-on
+gate (a) and an inverter (b), cross-coupled at every stage by a pair of 2/2 inverters, so that a_i and
+b_i cross together and every stage's delay is the mean of a rising and a falling edge. One lead-in stage,
+not sampled, aligns a and b before cell 0; a 17th stage, not sampled, loads stage 15 as the others are
+loaded. Cell i reads the half that rises at stage i (a_i for even i, b_i for odd i), so every cell sees a
+rising edge through the same NMOS pass and decides alike: the bins no longer come in pairs.
+
+The first cut had one inverter line, sampled at every node by cells of two polarities (an NMOS pass on the
+rising nodes, a PMOS pass on the falling ones). Its bins alternated with the inverters' rising and falling
+delays and the two cells' decision instants: 9.0 and 3.4 ps at ss (0.51 to 1.35 of the mean), which made
+the loop's gain depend on the bin that lock sat in (review R-8, W-4).
+
+- Cell: an NMOS pass gated by sb = NOT stop into q, latch I1 (1p/3n, its trip well below the pass's weak
+  high) and I2, and a 200 kOhm keeper from I2's output back to q. While stop is low the pass holds q at
+  the line's reset level through its strong direction, so whatever the last cycle left is overwritten
+  before the next start; the decision is the pass's weak high crossing I1's trip before sb falls, and the
+  keeper completes and holds it statically until stop falls. The port hangs on I2's output, never on q.
+- Stop path: five inverters from stop to sb (fan-out about 3, 16 fins into the sixteen 4-fin passes), as
+  late as the start's split and lead-in, so the code's offset stays near the first cut's (the phase
+  selector's decision delay is set against it).
+- Every net carries 0.15 fF·kc·wire, each port 1 fF·kc·wire. 238 FinFETs (the first cut: 116).
+
+Sweep of the TDC (`benches/tdc_meas.py`, every edge bracketed to 0.19 ps), runs of 2026-12-22 outside
+sign-off on the cells of this design:
+
+| corner | step ps | largest interior bin error | span ps |
+|---|---|---|---|
+| tt | 4.69 | 8.0 % | 75.0 |
+| ss | 6.36 | 6.3 % | 101.6 |
+| ff | 3.65 | 7.8 % | 58.6 |
+| sc (crossing) | 5.37 | 12.9 % | 85.0 |
+| fh (crossing) | 4.71 | 4.3 % | 74.8 |
+
+The last bin is the widest at every corner (1.04 to 1.13 of the mean); neither the 17th stage's load (0.54
+to 1.6 fF) nor sb's driver changed it, and its cause is not found.
+
 ## Phase selector (`analog/phsel.sp`)
 
 After "A 0.5 V Low Power All-Digital Phase-Locked Loop", Section 4.3.2 (a phase selector with matched
