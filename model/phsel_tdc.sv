@@ -1,9 +1,9 @@
 // phsel_tdc: real-number model of analog/phsel.sp and analog/tdc.sp, the phase detector (bench model).
 //
 // Parameters (parameter file, +params=FILE, SI units):
-//   det_delta D        the samplers' decision after the reference edge, and the start replica's delay: the
-//                      design's 3 TDC steps (phsel.sp; pd_decode's -3.5 assumes it), NOT measured by the
-//                      blocks bench
+//   det_delta D        the samplers' decision after the reference edge, and the start replica's delay: fitted
+//                      to the phase selector and TDC on transistors around lock (benches/det_meas.py; the
+//                      design's figure is 3 TDC steps, which pd_decode's -3.5 assumes)
 //   tdc_edge I S       I = 1..16: the start-stop interval S at which the TDC's code reaches I ones (the
 //                      blocks bench's swept interval; its offset and every bin as measured)
 //

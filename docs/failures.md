@@ -63,6 +63,17 @@ Each failure met while building PIPRA: symptom, cause, fix. Newest blocks last.
 - **The blocks bench's TDC sweep stopped with "timestep too small"** (source branch current) at 2 ps
   maximum step. Cause: the stiff latch loops against the ideal sources' corners at that step. Fix: 1 ps
   maximum step for that deck.
+- **The bins came in pairs at every corner** (9.0 and 3.4 ps at ss, 0.51 to 1.35 of the mean; R-8, W-4).
+  Cause: one inverter line sampled at every node, so neighbouring bins alternate between the inverters'
+  rising and falling delays and between two kinds of cell (NMOS and PMOS passes) deciding at different
+  instants; sizing can balance them at one corner only. Fix: a pseudo-differential line, cross-coupled at
+  every stage, each cell reading the half that rises through the same NMOS pass (runs of 2026-12-22 outside
+  sign-off: interior bins within 3.6 % at ss; with 1/1 cross-coupling 7.8 %, with 5/4 line inverters the
+  step 7.1 ps at ss).
+- **The last bins were the widest** (1.13 of the mean at sc with a 16-fin sb driver; 1.04 to 1.08 at tt, ss,
+  ff). Neither the load of the unsampled 17th stage (0.54, 1.0 and 1.6 fF: bins unchanged to 0.01 ps) nor
+  the line's end was the cause: sb's edge is the decision, and the passes' gate load falls as more cells
+  are set, so a slow sb closes earlier at high codes. Fix: a 32-fin sb driver (sc 1.07).
 
 ## Phase selector, sampler, buffers
 - **Sampler always decided "low".** Cause: the two sides were asymmetric (no series device on the reference
