@@ -72,10 +72,10 @@ def _cycles(c, d, ncyc, ntap):
 
 
 def measure_detector(c, tdc, h_ps=None, wire=1, name="det"):
-    """The detector at corner c around lock, its model fitted. tdc: measure_tdc's dict (its edges and step);
+    """The detector at corner c around lock, its model fitted. tdc: measure_tdc's dict (its edges and mean bin);
     h_ps the decks' step (None: the loop's); wire the wire-load factor.
     Returns dict(delta_s, delta_steps, zero_ps, mismatch, fit_cycles, width_ps, rows, tapbuf_ps)."""
-    step = tdc["step_ps"] * 1e-12
+    step = tdc["mean_step_ps"] * 1e-12
     tp = T_REF / N
     ntap = round(tp / 8 / step * 8) / 8
     # first deck: the tapbuf's delay

@@ -285,7 +285,7 @@ def model_step(c, pre, tdc, det, st, state):
                   # the start run's first tap-0 pin edge after the start edge; the loop mode places the
                   # reference on the model's own tap-0 edge, so the start's latency does not enter the run
                   dco_latency=st["first_edge_s"],
-                  tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]], tdc_step=tdc["step_ps"] * 1e-12,
+                  tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]], tdc_step=tdc["mean_step_ps"] * 1e-12,
                   det_delta=det["delta_s"],
                   div_delay=oneshot_delay_ps(c) * 1e-12, dco_df=0.0)
     model_run.write_params(c.dir / "model_params.txt", params, all_bands=False)
@@ -303,7 +303,7 @@ def main():
         h = h / 2
     wall0 = time.time()
     tdc = measure_tdc(c, 1)
-    step = tdc["step_ps"] * 1e-12
+    step = tdc["mean_step_ps"] * 1e-12      # the mean bin: the detector's gain with even bins
     pre = presets(c, h)
     des = coeffs.design(pre["kdco"], step, f_out=F_OUT, f_ref=F_REF)
     ntap_q3 = round(T_OUT / 8 / step * 8)
@@ -311,6 +311,7 @@ def main():
                   NTAP=ntap_q3, NSEL=N - 10)
     print(f"step_ps = {h}")
     print(f"tdc_step_ps = {tdc['step_ps']:.3f}")
+    print(f"tdc_mean_step_ps = {tdc['mean_step_ps']:.3f}")
     print(f"kdco_mhz_per_lsb = {pre['kdco'] / 1e6:.4f}")
     print(f"preset_coarse = {pre['coarse']}")
     print(f"preset_fine_dco = {pre['fine']:.3f}")
@@ -362,7 +363,7 @@ def main():
                  freq_offset_ppm=(pre["kdco"] * (params["UPRESET"] / 256 - fine)) / F_OUT * -1e6,
                  start_code=st["code"], start_code_offset_ppm=(st["f"] / F_OUT - 1) * 1e6,
                  kdco_hz_per_lsb=pre["kdco"],
-                 tdc_step_ps=tdc["step_ps"], kp=des.kp_q, ki=des.ki_q, g=des.g, ntap=ntap_q3 / 8,
+                 tdc_step_ps=tdc["mean_step_ps"], kp=des.kp_q, ki=des.ki_q, g=des.g, ntap=ntap_q3 / 8,
                  step_frac_of_period=STEP_FRAC)
     (c.dir / "loop_step.json").write_text(json.dumps(dict(
         about="pin phase t_ref - t_p0 (ps) at each tracking reference edge from the T/16 step on, and the run's "

@@ -113,7 +113,7 @@ def fit_params(blocks):
       dco_band     the measured table (GHz to Hz)
       dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
                    bench measures three codes; the model takes one value)
-      tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones; tdc_step its step
+      tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones; tdc_step its mean bin
       det_delta    the detector's decision after the reference edge, fitted to the phase selector and TDC
                    on transistors around lock (benches/det_meas.py)
       div_delay    fb's delay after the clock edge #4N of the one-shot, measured by the blocks bench (div_meas)."""
@@ -134,7 +134,7 @@ def fit_params(blocks):
     if not blocks.get("det", {}).get("delta_s", 0) > 0:
         raise ModelError("blocks: no measured detector (det: delta_s)")
     return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
-                tdc_step=tdc["step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
+                tdc_step=tdc["mean_step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
                 div_delay=blocks["div_delay_ps"] * 1e-12,
                 dco_df=0.0, latency_code=(near["cc"], near["ff"]))
 

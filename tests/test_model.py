@@ -185,7 +185,7 @@ def test_fit_params():
     blocks = dict(
         dco={str(cc): [x / 1e9 for x in v] for cc, v in bands().items()},
         latency=[dict(cc=0, ff=0, lat_ps=20.0), dict(cc=13, ff=32, lat_ps=33.0), dict(cc=31, ff=63, lat_ps=70.0)],
-        tdc=dict(step_ps=4.6, edges_ps=[4.6 * (i + 1) for i in range(16)]),
+        tdc=dict(step_ps=4.7, mean_step_ps=4.6, edges_ps=[4.6 * (i + 1) for i in range(16)]),
         div={"12": [12] * 8}, div_delay_ps=97.0, det=dict(delta_s=15.2e-12))
     p = mr.fit_params(blocks)
     # band 13 at fine 32 is the measured point nearest 3.0 GHz

@@ -64,19 +64,18 @@ the loop's gain depend on the bin that lock sat in (review R-8, W-4).
   selector's decision delay is set against it).
 - Every net carries 0.15 fF·kc·wire, each port 1 fF·kc·wire. 238 FinFETs (the first cut: 116).
 
-Sweep of the TDC (`benches/tdc_meas.py`, every edge bracketed to 0.19 ps), runs of 2026-12-22 outside
-sign-off on the cells of this design:
+Sweep of the TDC (`benches/tdc_meas.py`, every edge bracketed to 0.19 ps): blocks bench runs of 2026-12-22
+outside sign-off on 9445039 (tt, ss, ff) and a run of the same sweep at the slow and cold crossing:
 
-| corner | step ps | largest interior bin error | span ps |
-|---|---|---|---|
-| tt | 4.69 | 8.0 % | 75.0 |
-| ss | 6.36 | 6.3 % | 101.6 |
-| ff | 3.65 | 7.8 % | 58.6 |
-| sc (crossing) | 5.37 | 12.9 % | 85.0 |
-| fh (crossing) | 4.71 | 4.3 % | 74.8 |
+| corner | mean bin ps | largest interior bin error | widest, narrowest bin (steps) | span ps |
+|---|---|---|---|---|
+| tt | 4.68 | 4.3 % | 1.043, 0.963 | 74.8 |
+| ss | 6.34 | 3.6 % | 1.036, 0.976 | 101.4 |
+| ff | 3.66 | 7.5 % | 1.075, 0.973 | 58.6 |
+| sc (crossing) | 5.28 | 6.6 % | 1.066, 0.960 | 84.4 |
 
-The last bin is the widest at every corner (1.04 to 1.13 of the mean); neither the 17th stage's load (0.54
-to 1.6 fF) nor sb's driver changed it, and its cause is not found.
+The last bin is the widest at every corner: sb's edge is the decision, and the passes' gate load falls as
+more cells are set, so a slow sb closes earlier at high codes; a 32-fin driver halved it (docs/failures.md).
 
 ## Phase selector (`analog/phsel.sp`)
 
