@@ -4,7 +4,7 @@ one run a corner (architecture.md, `loop`; design review DR-9 revised, P-1 to P-
 1. Measures on transistors, at this corner and at the loop deck's own maximum step (STEP_PS), what the run
    needs: the band holding 3.0 GHz and the fine code of 3.0 GHz in it, with KDCO (benches/decks/loop_dco.sp:
    the DCO with every load it has in the loop), and the TDC step (benches/tdc_meas.py). Kp and Ki come from
-   model/coeffs.py (12.5 MHz, 60 deg); NTAP = T/8 over the TDC step (the NTAP calibration is not built yet,
+   model/coeffs.py (its design bandwidth, 60 deg); NTAP = T/8 over the TDC step (the NTAP calibration is not built yet,
    so the bench hands the logic the measured value).
 2. A start run (benches/decks/loop.sp, the whole deck, with the reference left low after the DCO's start
    edge, so that the code stays as the start left it): the DCO's frequency in the loop deck at the code in

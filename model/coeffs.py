@@ -49,6 +49,10 @@ from scipy import optimize
 
 EXTRA_DELAY = 1      # reference periods of the RTL's input register (rtl/pipra_core.sv)
 G_NOM = 0.5          # the G at which the firmware's KP0, KI0 are designed (gain_cal rescales by G_NOM/G)
+# The design's bandwidth: the specification's window is 10 to 15 MHz, and the transistor loop's fitted step
+# response runs 1.03 to 1.23 times this model's (loop bench runs of 2026-12-22 at ff and tt, R-8), so the
+# model is designed at 11.75 MHz: gain calibration's -10 % leaves 10.2 MHz, tt's transistors about 14.5
+BW_DESIGN_HZ = 11.75e6
 KP_FRAC = 8          # kp: unsigned Q4.8
 KP_BITS = 12
 KI_FRAC = 16         # ki: unsigned Q0.16
@@ -145,7 +149,7 @@ class Design:
 
 
 def design(kdco_hz_per_lsb: float, tdc_step_s: float, f_out: float = 3e9, f_ref: float = 250e6,
-           bw_hz: float = 12.5e6, pm_deg: float = 60.0) -> Design:
+           bw_hz: float = BW_DESIGN_HZ, pm_deg: float = 60.0) -> Design:
     t_ref = 1.0 / f_ref
     g = dco_gain(kdco_hz_per_lsb, tdc_step_s, f_out, f_ref)
     k = g / t_ref                               # steps per second per LSB
@@ -175,7 +179,7 @@ def design(kdco_hz_per_lsb: float, tdc_step_s: float, f_out: float = 3e9, f_ref:
                   bw_hz=bw_q, pm_deg=pm_q, bw_real_hz=bw_r, pm_real_deg=pm_r)
 
 
-def design_g(g: float, bw_hz: float = 12.5e6, pm_deg: float = 60.0, f_ref: float = 250e6) -> Design:
+def design_g(g: float, bw_hz: float = BW_DESIGN_HZ, pm_deg: float = 60.0, f_ref: float = 250e6) -> Design:
     """design() for a given G (steps a reference cycle a LSB): e.g. G_NOM, the firmware's KP0 and KI0."""
     f_out = 3e9
     step = 5e-12
@@ -206,7 +210,7 @@ def main() -> None:
     ap.add_argument("--step-ps", type=float, default=5.5, help="TDC step, ps")
     ap.add_argument("--fout-ghz", type=float, default=3.0)
     ap.add_argument("--fref-mhz", type=float, default=250.0)
-    ap.add_argument("--bw-mhz", type=float, default=12.5)
+    ap.add_argument("--bw-mhz", type=float, default=BW_DESIGN_HZ / 1e6)
     ap.add_argument("--pm-deg", type=float, default=60.0)
     a = ap.parse_args()
     d = design(a.kdco_mhz * 1e6, a.step_ps * 1e-12, a.fout_ghz * 1e9, a.fref_mhz * 1e6,

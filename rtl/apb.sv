@@ -5,8 +5,8 @@
 // ckr: every transfer ends in two pclk cycles whatever the reference does (DR-8).
 //   addr  name    access  fields
 //   0x00  CTRL    rw      [0] enable, [4:1] N (10..14, reset 12), [5] auto_relock
-//   0x04  KP0     rw      [11:0] Kp at G_NOM, Q4.8 (reset 87 = 0.340)
-//   0x08  KI0     rw      [15:0] Ki at G_NOM, Q0.16 (reset 696 = 0.0106)
+//   0x04  KP0     rw      [11:0] Kp at G_NOM, Q4.8 (reset 83 = 0.324)
+//   0x08  KI0     rw      [15:0] Ki at G_NOM, Q0.16 (reset 688 = 0.0105)
 //   0x0C  STATUS  ro      [3:0] state, [4] locked, [5] lol, [10:8] error code, [16] cfg transfer in flight
 //   0x10  BAND    ro      [4:0] coarse code in use
 //   0x14  FINE    ro      [5:0] fine code, [29:16] u (Q6.8: pipra_core's u_out without its 2 lowest bits)
@@ -83,8 +83,8 @@ module apb (
     input  logic [15:0] st_ki,
     input  logic [13:0] st_bstep
 );
-    localparam logic [11:0] KP0_RST = 12'd87;
-    localparam logic [15:0] KI0_RST = 16'd696;
+    localparam logic [11:0] KP0_RST = 12'd83;
+    localparam logic [15:0] KI0_RST = 16'd688;
     localparam logic [3:0]  N_RST   = 4'd12;
     localparam int          ST_W    = 4 + 3 + 1 + 1 + 5 + 6 + 14 + 16 + 8 + 12 + 16 + 14;   // 100
     localparam int          CFG_W   = 4 + 1 + 12 + 16;                                     // 33

@@ -45,7 +45,7 @@ def test_quantized_coefficients_meet_targets(kdco, step):
     lz, hz = coeffs.loop(d.kp_code / 256, d.ki_code / 65536, d.g, T_REF)
     assert np.all(np.abs(control.poles(hz)) < 1)
     bw = coeffs.bandwidth_hz(hz, T_REF)
-    assert bw == pytest.approx(12.5e6, rel=0.10)
+    assert bw == pytest.approx(coeffs.BW_DESIGN_HZ, rel=0.10)
     gm, pm, *_ = control.stability_margins(lz)
     assert pm == pytest.approx(60.0, abs=3.0)
     assert d.bw_hz == pytest.approx(bw, rel=1e-6)
@@ -83,7 +83,7 @@ def test_latency_is_the_rtls():
 @pytest.mark.parametrize("kdco,step", PAIRS)
 def test_gain_calibration_tolerance(kdco, step):
     """R-2: with the calibrated G within +-10 % of the true G, the loop stays within 10..15 MHz and keeps
-    at least 50 degrees of margin, at the specification's target (12.5 MHz, 60 degrees)."""
+    at least 50 degrees of margin, at the design's target (coeffs.BW_DESIGN_HZ, 60 degrees)."""
     d = coeffs.design(kdco, step)
     for m in (0.9, 1.0, 1.1):
         bw, pm = coeffs.figures(d.kp_q, d.ki_q, d.g * m, T_REF)
@@ -95,7 +95,7 @@ def test_design_at_g_nom():
     """The firmware's KP0, KI0: designed at G_NOM; rescaled by G_NOM/G they give the same loop at any G."""
     d = coeffs.design_g(coeffs.G_NOM)
     assert d.g == pytest.approx(coeffs.G_NOM, rel=1e-9)
-    assert d.bw_hz == pytest.approx(12.5e6, rel=0.10) and d.pm_deg == pytest.approx(60.0, abs=3.0)
+    assert d.bw_hz == pytest.approx(coeffs.BW_DESIGN_HZ, rel=0.10) and d.pm_deg == pytest.approx(60.0, abs=3.0)
     for g in (0.3, 0.6, 1.2):
         r = coeffs.G_NOM / g
         bw, pm = coeffs.figures(d.kp_q * r, d.ki_q * r, g, T_REF)

@@ -29,10 +29,29 @@ Aa2d [ref2 sec7 sec6 sec5 sec4 sec3 sec2 sec1 sec0 t15 t14 t13 t12 t11 t10 t9 t8
 Acore [d_ref2 d_sec7 d_sec6 d_sec5 d_sec4 d_sec3 d_sec2 d_sec1 d_sec0 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9
 + d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_elq]
 + [d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_sync d_os d_cal d_n2 d_n1 d_n0 d_locked d_lol] core
-* logic to analog: the code and control registers' outputs, 10 ps edges
+* logic to analog: the code and control registers' outputs, 10 ps edges, each through rsrc (a register's
+* output driver); driven ideally, a code line's branch current stalled the ss start at the DCO's first edge
 .model d2a dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)
 Ad2a [d_c4 d_c3 d_c2 d_c1 d_c0 d_f5 d_f4 d_f3 d_f2 d_f1 d_f0 d_en d_sync d_os d_cal d_n2 d_n1 d_n0 d_locked d_lol]
-+ [c4 c3 c2 c1 c0 f5 f4 f3 f2 f1 f0 en sync os cal n2 n1 n0 locked lol] d2a
++ [c4i c3i c2i c1i c0i f5i f4i f3i f2i f1i f0i eni synci osi cali n2i n1i n0i locked lol] d2a
+Rc4 c4i c4 {rsrc}
+Rc3 c3i c3 {rsrc}
+Rc2 c2i c2 {rsrc}
+Rc1 c1i c1 {rsrc}
+Rc0 c0i c0 {rsrc}
+Rf5 f5i f5 {rsrc}
+Rf4 f4i f4 {rsrc}
+Rf3 f3i f3 {rsrc}
+Rf2 f2i f2 {rsrc}
+Rf1 f1i f1 {rsrc}
+Rf0 f0i f0 {rsrc}
+Ren eni en {rsrc}
+Rsy synci sync {rsrc}
+Ros osi os {rsrc}
+Rca cali cal {rsrc}
+Rn2 n2i n2 {rsrc}
+Rn1 n1i n1 {rsrc}
+Rn0 n0i n0 {rsrc}
 * trap, the maximum step hstep (the loop's step at this corner), from 0 V (uic): the circuit powers up
 .tran {hstep} {tstop} 0 {hstep} uic
 .save v(ref) v(p0) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5)

@@ -132,10 +132,10 @@ module tb_apb;
         pclks(3);
         #1 presetn = 1'b1;
         rd(8'h00, d, e); ok = (d == 32'h18) && !e;
-        rd(8'h04, d, e); ok &= (d == 32'd87) && !e;
-        rd(8'h08, d, e); ok &= (d == 32'd696) && !e;
+        rd(8'h04, d, e); ok &= (d == 32'd83) && !e;
+        rd(8'h08, d, e); ok &= (d == 32'd688) && !e;
         rd(8'h0C, d, e); ok &= (d == 32'd0) && !e;
-        check(ok, "reset: CTRL = enable 0, N 12, auto_relock 0; KP0 = 87, KI0 = 696; STATUS 0");
+        check(ok, "reset: CTRL = enable 0, N 12, auto_relock 0; KP0 = 83, KI0 = 688; STATUS 0");
         pclks(20);
         check(!rst_n && !cfg_valid, "enable 0: the loop reset is asserted, no configuration on the ckr side");
 
@@ -179,8 +179,8 @@ module tb_apb;
               "CTRL with N = 0, 9, 15: PSLVERR, CTRL keeps its whole value, no loop restart");
         ok = 1'b1;
         for (int a = 0; a <= 40; a += 4) begin rd(8'(a), d, e); ok &= !e; end
-        wr(8'h04, 32'd87, e); ok &= !e;
-        wr(8'h08, 32'd696, e); ok &= !e;
+        wr(8'h04, 32'd83, e); ok &= !e;
+        wr(8'h08, 32'd688, e); ok &= !e;
         check(ok, "no PSLVERR for reads of every mapped address and writes to KP0, KI0");
 
         // ---------------------------------------------------------------- 4. loop reset and configuration

@@ -16,7 +16,7 @@
 //            stopped ring reads sec = 8'h0F, t' = 0.
 // sec, tdc and elq change at the reference edge and are registered by the logic at the ckr edge 2 ns later.
 // pclk 100 MHz, asynchronous; an AMBA 3 APB master writes KP0, KI0 (model/coeffs.py at G_NOM = 0.5:
-// `python3 model/coeffs.py --kdco-mhz 2 --step-ps 5.3333` gives kp_code 87, ki_code 696) and CTRL.
+// `python3 model/coeffs.py --kdco-mhz 2 --step-ps 5.3333` gives kp_code 83, ki_code 688) and CTRL.
 // Model numbers: T0 250 ps, A 10 ps, B 1/3 ps, STEP 16/3 ps: at N = 12 the tap is 41.7 ps = 7.81 steps and
 // G = N*B/STEP = 0.75 steps a cycle a LSB (1.5 G_NOM); at N = 10: 0.625, at N = 14: 0.875. The band step A/B =
 // 30 LSB is the transistor DCO's at tt (20 to 49 LSB over the corners in the blocks bench's measurement);
@@ -77,7 +77,7 @@ module tb_pipra_top;
         $display("model: band step A = %.1f ps (%.1f LSB), restart latency L = %.1f ps, fb delay DFB = %.1f ps",
                  A, A / B, L, DFB);
     end
-    localparam int  KP0 = 87, KI0 = 696;
+    localparam int  KP0 = 83, KI0 = 688;
     localparam real GN = 0.5;           // pipra_top's G_NOM
     real t_scale = 1.0;                 // hook: period factor
     real t_off = 0.0;                   // hook: period offset, ps

@@ -124,7 +124,7 @@ CAL is 177 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve and fiv
 header gives the edge count).
 
 G_NOM = 0.5 steps a cycle a LSB (a parameter of pipra_top; KP0 and KI0 reset to model/coeffs.py's design
-at G_NOM, 87 and 696). It is the geometric middle of the G that the reworked DCO gives over the corners and
+at G_NOM, 83 and 688: the design bandwidth of 11.75 MHz, below the middle of the window because the transistor loop runs faster than the model, R-8). It is the geometric middle of the G that the reworked DCO gives over the corners and
 ratios (about 0.36 at ss, N = 10, to 0.82 at ff, N = 14, in the blocks bench's fits), so that the window 0.5
 to 2 of G_NOM holds all of them with about a third to spare on each side.
 
@@ -154,8 +154,8 @@ to 2 of G_NOM holds all of them with about a third to spare on each side.
 | addr | name | access | fields |
 |---|---|---|---|
 | 0x00 | CTRL | rw | [0] enable, [4:1] N (10..14; reset 12), [5] auto_relock |
-| 0x04 | KP0 | rw | [11:0] Kp at G_NOM, Q4.8 (reset 87) |
-| 0x08 | KI0 | rw | [15:0] Ki at G_NOM, Q0.16 (reset 696) |
+| 0x04 | KP0 | rw | [11:0] Kp at G_NOM, Q4.8 (reset 83) |
+| 0x08 | KI0 | rw | [15:0] Ki at G_NOM, Q0.16 (reset 688) |
 | 0x0C | STATUS | ro | [3:0] state, [4] locked, [5] lol, [10:8] error code, [16] cfg transfer pending |
 | 0x10 | BAND | ro | [4:0] coarse code in use |
 | 0x14 | FINE | ro | [5:0] fine code, [29:16] u, the code before the sigma-delta (Q6.8) |
