@@ -1,14 +1,16 @@
 """The phase detector as measured, for the benches that fit the model (blocks, wire2, loop): the phase
 selector and the TDC on transistors behind an ideal eight-phase source (benches/decks/phsel_dr5.sp) at
-N = 12, the reference swept across the pin phase of lock one cycle at a time.
+N = 12, the reference swept across the pin phases that the loop's T/16 step covers, one cycle at a time.
 
 A first deck of PRE_CYC cycles finds the tapbuf's delay (the source phase against the pin phase t_ref - t_p0
-that the deck measures); the sweep then puts SWEEP_CYC cycles on pin phases from -SPAN to +SPAN TDC steps
-around the pins' alignment. Each cycle's e is decoded as rtl/pd_decode.sv does. The model's detector
-(model/phsel_tdc.sv: decision at t_ref + D, the TDC's code edges from the TDC sweep) is fitted to the cycles
-whose |e| <= FIT_E (the bins within 2 steps of lock): D is the middle of the widest interval of D giving the
-fewest cycles whose model e differs from the transistors'. Printed by the caller: the fitted D, the
-pin-referred zero (least-squares line of e against the pin phase) and that mismatch count."""
+that the deck measures); the sweep then puts SWEEP_CYC cycles on pin phases from -LOW TDC steps to T/16 +
+HIGH steps: lock, and the sector boundary that the step crosses. Each cycle's e is decoded as
+rtl/pd_decode.sv does. The model's detector (model/phsel_tdc.sv: the samplers decide at t_r + Ds, the TDC
+starts at t_r + D, its code edges from the TDC sweep) is fitted to every cycle: over a grid of (D, Ds), the
+pairs giving the fewest cycles whose model e differs from the transistors'; D is the middle of the widest
+interval of D among them, Ds the middle of its interval at that D. Printed by the caller: D, Ds, the
+pin-referred zero (least-squares line of e against the pin phase over the cycles within FIT_E of it) and the
+mismatch count."""
 import math
 import sys
 from pathlib import Path
@@ -21,9 +23,11 @@ DECK = Path(__file__).resolve().parent / "decks" / "phsel_dr5.sp"
 T_REF = 4e-9
 N = 12
 PRE_CYC = 1               # cycles of the first deck (after its start-up cycle)
-SWEEP_CYC = 10            # cycles of the sweep (12: 4.9 to 5.5 CPU minutes under load, budget 5)
-SPAN = 2.5                # the sweep's half width, TDC steps of pin phase
-FIT_E = 2.5               # cycles used in the fit: |e| within this many steps
+SWEEP_CYC = 14            # cycles of the sweep
+LOW, HIGH = 2.0, 1.5      # the sweep from -LOW steps to T/16 + HIGH steps of pin phase
+FIT_E = 2.5               # the zero's line: cycles with |e| within this many steps
+GRID_PS = 0.2             # the fit's grid of D and Ds
+OFF_LO, OFF_HI = 15.0, 25.0   # Ds - D searched from -OFF_LO to +OFF_HI ps
 TB_GUESS = 0.3            # the first deck's guess of the tapbuf's delay, in tap intervals
 
 
@@ -72,9 +76,9 @@ def _cycles(c, d, ncyc, ntap):
 
 
 def measure_detector(c, tdc, h_ps=None, wire=1, name="det"):
-    """The detector at corner c around lock, its model fitted. tdc: measure_tdc's dict (its edges and mean bin);
-    h_ps the decks' step (None: the loop's); wire the wire-load factor.
-    Returns dict(delta_s, delta_steps, zero_ps, mismatch, fit_cycles, width_ps, rows, tapbuf_ps)."""
+    """The detector at corner c over the step's pin phases, its model fitted. tdc: measure_tdc's dict (its
+    edges and mean bin); h_ps the decks' step (None: the loop's); wire the wire-load factor. Returns
+    dict(delta_s, sector_s, zero_ps, mismatch, cycles, width_ps, sector_width_ps, tapbuf_ps, rows, ...)."""
     step = tdc["mean_step_ps"] * 1e-12
     tp = T_REF / N
     ntap = round(tp / 8 / step * 8) / 8
@@ -83,40 +87,53 @@ def measure_detector(c, tdc, h_ps=None, wire=1, name="det"):
     d = _run(c, f"{name}_pre", tp, ph_src, 0.0, PRE_CYC, h_ps, wire)
     pre = _cycles(c, d, PRE_CYC, ntap)
     tb = ph_src - sum(r[0] for r in pre) / len(pre)
-    # the sweep: pin phases -SPAN..+SPAN steps; cycle 0 (start-up) one pitch before the first
-    dph = 2 * SPAN * step / (SWEEP_CYC - 1)
-    ph0 = tb - SPAN * step - dph
+    # the sweep: pin phases -LOW steps .. T/16 + HIGH steps; cycle 0 (start-up) one pitch before the first
+    lo, hi = -LOW * step, tp / 16 + HIGH * step
+    dph = (hi - lo) / (SWEEP_CYC - 1)
+    ph0 = tb + lo - dph
     d = _run(c, name, tp, ph0, dph, SWEEP_CYC, h_ps, wire)
     rows = _cycles(c, d, SWEEP_CYC, ntap)
     for ph, e, code, k in rows:
         print(f"detector: pin phase {ph * 1e12:7.2f} ps sector {k} t' {code} e {e:.3f}", file=sys.stderr)
-    fit = [r for r in rows if abs(r[1]) <= FIT_E]
-    if len(fit) < 4:
-        raise spice.SimError(f"detector: {len(fit)} cycles with |e| <= {FIT_E} (the sweep missed lock)")
     params = dict(f_ref=1 / T_REF, tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]])
 
-    def miss(dl):
-        params["det_delta"] = dl
-        return sum(1 for ph, e, _, _ in fit if abs(model_run.reading_of_phase(params, ph, ntap, N) - e) > 1e-9)
-    grid = [i * 0.02e-12 for i in range(1, int(round((tp / 8 + 2 * SPAN * step) / 0.02e-12)))]
-    m = [miss(x) for x in grid]
-    best = min(m)
-    runs, i = [], 0
-    while i < len(grid):                              # the widest interval of D at the fewest mismatches
-        if m[i] == best:
-            j = i
-            while j + 1 < len(grid) and m[j + 1] == best:
-                j += 1
-            runs.append((grid[j] - grid[i], grid[i], grid[j]))
-            i = j + 1
-        else:
-            i += 1
-    w, lo, hi = max(runs)
-    dl = (lo + hi) / 2
+    def miss(dl, ds):
+        params["det_delta"], params["det_sector"] = dl, ds
+        return sum(1 for ph, e, _, _ in rows if abs(model_run.reading_of_phase(params, ph, ntap, N) - e) > 1e-9)
+    g = GRID_PS * 1e-12
+    d_grid = [i * g for i in range(1, int(round((tp / 8 + (LOW + HIGH) * step) / g)))]
+    off = [i * g for i in range(-int(round(OFF_LO / GRID_PS)), int(round(OFF_HI / GRID_PS)) + 1)]
+
+    def widest(vals, m):
+        """The middle of the widest run of vals whose m is the least, and the run's width."""
+        least = min(m)
+        runs, i = [], 0
+        while i < len(vals):
+            if m[i] == least:
+                j = i
+                while j + 1 < len(vals) and m[j + 1] == least:
+                    j += 1
+                runs.append((vals[j] - vals[i], vals[i], vals[j]))
+                i = j + 1
+            else:
+                i += 1
+        w, a, b = max(runs)
+        return (a + b) / 2, w
+    table = [[miss(dl, dl + o) for o in off] for dl in d_grid]
+    best = min(min(r) for r in table)
+    dl, w = widest(d_grid, [min(r) for r in table])
+    row = [miss(dl, dl + o) for o in off]
+    o, wds = widest(off, row)
+    ds = dl + o
+    best = min(row)
+    fit = [r for r in rows if abs(r[1]) <= FIT_E and r[3] == 0]
+    if len(fit) < 3:
+        raise spice.SimError(f"detector: {len(fit)} cycles of the lock sector with |e| <= {FIT_E}")
     n = len(fit)
     mx = sum(r[0] for r in fit) / n
     my = sum(r[1] for r in fit) / n
     sl = sum((r[0] - mx) * (r[1] - my) for r in fit) / sum((r[0] - mx) ** 2 for r in fit)
-    return dict(delta_s=dl, delta_steps=dl / step, zero_ps=(mx - my / sl) * 1e12, slope=sl * step, mismatch=best,
-                fit_cycles=n, width_ps=w * 1e12, tapbuf_ps=tb * 1e12, ntap=ntap,
+    return dict(delta_s=dl, delta_steps=dl / step, sector_s=ds, sector_steps=ds / step,
+                zero_ps=(mx - my / sl) * 1e12, slope=sl * step, mismatch=best, cycles=len(rows),
+                width_ps=w * 1e12, sector_width_ps=wds * 1e12, tapbuf_ps=tb * 1e12, ntap=ntap,
                 rows=[dict(phase_ps=r[0] * 1e12, e=r[1], code=r[2], sector=r[3]) for r in rows])

@@ -286,7 +286,7 @@ def model_step(c, pre, tdc, det, st, state):
                   # reference on the model's own tap-0 edge, so the start's latency does not enter the run
                   dco_latency=st["first_edge_s"],
                   tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]], tdc_step=tdc["mean_step_ps"] * 1e-12,
-                  det_delta=det["delta_s"],
+                  det_delta=det["delta_s"], det_sector=det["sector_s"],
                   div_delay=oneshot_delay_ps(c) * 1e-12, dco_df=0.0)
     model_run.write_params(c.dir / "model_params.txt", params, all_bands=False)
     binary = model_run.build(c.dir / "model")

@@ -61,7 +61,7 @@ def build(d, rtl=None):
 def write_params(path, p, all_bands=True):
     """p: f_ref (Hz), dco_band {band: [f at fine 0, 16, 32, 48, 63] Hz} (32 bands; with all_bands=False the
     bands a run uses, as the loop bench's one band: model/dco.sv stops a run that uses a band not given),
-    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), div_delay (s), dco_df (Hz)."""
+    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), det_sector (s), div_delay (s), dco_df (Hz)."""
     bands = {int(k): v for k, v in p["dco_band"].items()}
     if all_bands and sorted(bands) != list(range(32)):
         raise ModelError(f"dco_band: bands {sorted(bands)}, not 0..31")
@@ -82,6 +82,7 @@ def write_params(path, p, all_bands=True):
         lines.append(f"tdc_edge {i} {s:.6g}")
     lines.append(f"tdc_step {p['tdc_step']:.6g}")
     lines.append(f"det_delta {p['det_delta']:.6g}")
+    lines.append(f"det_sector {p['det_sector']:.6g}")
     lines.append(f"div_delay {p['div_delay']:.6g}")
     lines.append(f"dco_df {p.get('dco_df', 0.0):.6g}")
     Path(path).write_text("\n".join(lines) + "\n")
@@ -102,7 +103,7 @@ def read_params(path):
             p["tdc_edge"][int(w[1]) - 1] = float(w[2])
         else:
             p[w[0]] = float(w[1])
-    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "tdc_step", "det_delta", "div_delay"}
+    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "tdc_step", "det_delta", "det_sector", "div_delay"}
     if need - seen:
         raise ModelError(f"{path}: no {', '.join(sorted(need - seen))}")
     return p
@@ -114,8 +115,8 @@ def fit_params(blocks):
       dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
                    bench measures three codes; the model takes one value)
       tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones; tdc_step its mean bin
-      det_delta    the detector's decision after the reference edge, fitted to the phase selector and TDC
-                   on transistors around lock (benches/det_meas.py)
+      det_delta    the TDC's start after the reference edge and det_sector the samplers' decision, both
+                   fitted to the phase selector and TDC on transistors (benches/det_meas.py)
       div_delay    fb's delay after the clock edge #4N of the one-shot, measured by the blocks bench (div_meas)."""
     dco = {int(k): [x * 1e9 for x in v] for k, v in blocks["dco"].items()}
     if not blocks.get("div_delay_ps", 0) > 0:
@@ -135,6 +136,7 @@ def fit_params(blocks):
         raise ModelError("blocks: no measured detector (det: delta_s)")
     return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
                 tdc_step=tdc["mean_step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
+                det_sector=blocks["det"]["sector_s"],
                 div_delay=blocks["div_delay_ps"] * 1e-12,
                 dco_df=0.0, latency_code=(near["cc"], near["ff"]))
 
@@ -204,7 +206,7 @@ def reading_of_phase(params, phase_s, ntap, n):
     """The model detector's e (TDC steps) for tap 0 rising phase_s before the reference edge, the ring at
     n * f_ref (model/phsel_tdc.sv's equations and rtl/pd_decode.sv's decode)."""
     T = 1 / (n * params["f_ref"])
-    x = 8 * (phase_s + params["det_delta"]) / T
+    x = 8 * (phase_s + params["det_sector"]) / T
     nl = math.ceil(x - 1e-9) - 1
     k = nl % 8
     dt = (nl + 1) * T / 8 - (phase_s + params["det_delta"])

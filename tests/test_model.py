@@ -41,7 +41,7 @@ def bands():
 PARAMS = dict(f_ref=F_REF, dco_band=bands(), dco_latency=31.7e-12,
               tdc_edge=[e * 1e-12 for e in (5.1, 8.9, 13.2, 18.3, 22.0, 27.2, 31.0, 36.6, 40.5, 45.8, 49.9,
                                             55.1, 59.3, 64.4, 68.9, 73.8)],
-              tdc_step=4.6e-12, det_delta=14.1e-12, div_delay=97e-12, dco_df=0.0)
+              tdc_step=4.6e-12, det_delta=14.1e-12, det_sector=17.3e-12, div_delay=97e-12, dco_df=0.0)
 
 
 def write_case(name, **over):
@@ -112,9 +112,9 @@ def test_tap_spacing(base):
 def expected_reading(p, t_s, t_r, f):
     """(sec pattern as the harness prints it, t') for the ring restarted at t_s (enr's rise): phase 1/2 held
     until t_s + L, then 1/2 + f (t - t_s - L); tap j rises at phase m + j/8."""
-    td = t_r + p["det_delta"]
+    t_sec, td = t_r + p["det_sector"], t_r + p["det_delta"]     # the samplers' decision, the TDC's start
     t0 = t_s + p["dco_latency"]
-    phi = 0.5 + f * max(0.0, td - t0)
+    phi = 0.5 + f * max(0.0, t_sec - t0)
     x = 8 * phi
     n = math.ceil(x - 1e-9) - 1
     k = n % 8
@@ -186,13 +186,14 @@ def test_fit_params():
         dco={str(cc): [x / 1e9 for x in v] for cc, v in bands().items()},
         latency=[dict(cc=0, ff=0, lat_ps=20.0), dict(cc=13, ff=32, lat_ps=33.0), dict(cc=31, ff=63, lat_ps=70.0)],
         tdc=dict(step_ps=4.7, mean_step_ps=4.6, edges_ps=[4.6 * (i + 1) for i in range(16)]),
-        div={"12": [12] * 8}, div_delay_ps=97.0, det=dict(delta_s=15.2e-12))
+        div={"12": [12] * 8}, div_delay_ps=97.0, det=dict(delta_s=15.2e-12, sector_s=18.0e-12))
     p = mr.fit_params(blocks)
     # band 13 at fine 32 is the measured point nearest 3.0 GHz
     f13 = bands()[13][2]
     assert abs(f13 - 3.0e9) < abs(bands()[0][0] - 3.0e9)
     assert p["dco_latency"] == pytest.approx(33.0e-12)
     assert p["det_delta"] == pytest.approx(15.2e-12)
+    assert p["det_sector"] == pytest.approx(18.0e-12)
     assert p["tdc_step"] == pytest.approx(4.6e-12)
     assert p["dco_band"][5][1] == pytest.approx(bands()[5][1])
     assert p["tdc_edge"][15] == pytest.approx(16 * 4.6e-12)

@@ -630,3 +630,16 @@ tapbuf.sp).
   wall time for about 8 of CPU). Cause: CI runs every bench at once and the heavier ring made the analog
   benches slower, so dr1's wall time under load passed its time-out. Fix: every bench's time-out at least
   about twice the wall time that run measured (signoff/pipra.toml).
+- **The loop's ss start stopped at the DCO's first edge with the even-bin TDC** ("timestep too small" at 16.99 ns
+  on the logic bridge's output branch, at 2.5 and at 1.25 ps: loop bench runs of 2026-12-22 on 813759b). Cause:
+  the logic's outputs drove the analog top's code lines as ideal sources. Fix: each through rsrc, a register's
+  output driver (benches/decks/loop.sp), as the reference and the bias enable already were.
+- **The model and the transistor loop still disagree on the T/16 step** (loop bench runs of 2026-12-22 on
+  813759b with the even-bin TDC and the detector fitted around lock: step_err 35.7 % at tt, 22.5 % at ff, limit
+  20). Cause: the step starts 4.4 steps (tt) from lock, past the sector boundary, where the detector on
+  transistors reads the TDC's first bins in place (code 1 at 6.2 ps from the stop, where the sweep's cells give
+  code 2 from 3.8 ps: the phase selector's start and stop edges against the sweep's sources), so the
+  transistors read one step more there and move faster; the model, fitted within 2.5 steps of lock, starts
+  4 ps further out for the same first reading. Next: the detector measured over the step's whole range, its
+  code edges there given to the model.
+
