@@ -468,6 +468,7 @@ def main():
     det = measure_detector(c, tdc, None, wire)
     print(f"det_delta_ps = {det['delta_s'] * 1e12:.3f}")
     print(f"det_delta_steps = {det['delta_steps']:.3f}")
+    print(f"det_sector_ps = {det['sector_s'] * 1e12:.3f}")
     print(f"det_zero_ps = {det['zero_ps']:.3f}")
     print(f"det_mismatch = {det['mismatch']}")
     out["det"] = det

@@ -325,6 +325,7 @@ def main():
     det = measure_detector(c, tdc, None if h == STEP_PS[c.name] else h)
     print(f"det_delta_ps = {det['delta_s'] * 1e12:.3f}")
     print(f"det_delta_steps = {det['delta_steps']:.3f}")
+    print(f"det_sector_ps = {det['sector_s'] * 1e12:.3f}")
     print(f"det_zero_ps = {det['zero_ps']:.3f}")
     print(f"det_mismatch = {det['mismatch']}")
     print(f"det_cpu_min = {(spice.cpu_s() - cpu0) / 60:.2f}")
