@@ -107,6 +107,23 @@ path passes the reference as the start.
   is low. stop - start = t(tap k+1) - t(ref) - (ra + rb) at the pins, plus what the paths do not match.
 - cal: the port is present and not implemented (NTAP comes from CAL's ramps).
 
+### The detector as measured (`benches/det_meas.py`)
+
+The model's detector (model/phsel_tdc.sv) has the TDC's code edges from the sweep above and two delays
+after the reference edge: the samplers' decision Ds (the sector) and the TDC's start D. Both are fitted at
+every corner, in the blocks, wire2 and loop benches, to the phase selector and TDC on transistors behind an
+ideal eight-phase source (benches/decks/phsel_dr5.sp) at N = 12: 14 reference cycles on pin phases from 2
+steps before lock to 1.5 steps past T/16 (lock and the sector boundary that the loop's T/16 step crosses),
+each decoded as pd_decode does; the pair giving the fewest cycles whose model reading differs is kept. The
+design's figure for both was 3 TDC steps. Runs of 2026-12-22 outside sign-off on 813759b's cells, at the
+loop's step:
+
+| corner | D (ps, steps) | Ds (ps, steps) | pin-referred zero (ps) | cycles read otherwise | CPU min |
+|---|---|---|---|---|---|
+| tt | 16.2, 3.47 | 19.5, 4.17 | +3.4 | 1 of 14 (a DR-5 fault: sector 1 with code 1) | 4.6 |
+| ss | 29.0, 4.58 | 27.8, 4.39 | -1.8 | 1 of 14 | 4.5 |
+| ff | 10.3, 2.81 | 11.4, 3.11 | +5.5 | 3 of 14 | 7.9 (its 2.5 ps run stalls at a reference edge and runs again at 1.25 ps) |
+
 ## Divider (`analog/div.sp`)
 
 N = 10 + {n2, n1, n0} (10..14); with os = 1 a one-shot holds fb high from clock edge #4N after sync's
