@@ -642,4 +642,13 @@ tapbuf.sp).
   transistors read one step more there and move faster; the model, fitted within 2.5 steps of lock, starts
   4 ps further out for the same first reading. Next: the detector measured over the step's whole range, its
   code edges there given to the model.
+- **P-4's half-step check missed again on the even-bin TDC** (the whole loop bench at h and h/2, runs of
+  2026-12-22 outside sign-off: at 2.5 ps on 813759b, at 1.25 ps on bf91850, the loop deck before its logic
+  outputs went through rsrc): tt DJ 4.49 -> 3.79 ps (-0.70), SPE 2.01 -> 2.54 ps (+0.53), lock cycle 22 and 22;
+  ff DJ 2.49 -> 3.58 ps (+1.09), SPE 2.21 -> 3.02 ps (+0.82), lock cycle 22 and 21. Allowed 0.5 ps and one
+  cycle: DJ and SPE over at both. The half-step runs' model comparison (step_err) failed to build against the
+  model changed while they ran (det_sector), so step_err has no half-step figure; ss did not run at either step
+  on that deck (its start stalled, above). The 1.25 ps main run takes 66 CPU minutes a corner against the
+  budget's 60, so the smaller step is not taken into CI; in lock DJ and SPE are the limit cycle of one fine
+  LSB and one TDC step, whose pattern the step moves (signoff/pending, loop_half_step).
 
