@@ -651,4 +651,12 @@ tapbuf.sp).
   on that deck (its start stalled, above). The 1.25 ps main run takes 66 CPU minutes a corner against the
   budget's 60, so the smaller step is not taken into CI; in lock DJ and SPE are the limit cycle of one fine
   LSB and one TDC step, whose pattern the step moves (signoff/pending, loop_half_step).
+- **The clean-clone CI run of 164aac9 ended SIGNOFF FAIL at ff** (2026-12-22, 07:56 to about 09:30). Two causes,
+  both at ff, not mended yet: (1) the detector's sweep (det_meas.py) stopped at the loop's 2.5 ps step at a
+  reference edge ("trouble with node ref") and ran again at 1.25 ps; the run then counts as a half-step deck,
+  so the blocks bench (all of whose figures were printed) exits non-zero and every blocks row at ff has no
+  value; (2) the loop's main run at ff stopped with "timestep too small" at 65 ns, after a start run that put
+  the DCO 2826 ppm off its preset (the logic's outputs now through rsrc, benches/decks/loop.sp; the runs
+  outside CI that validated rsrc were at ss only). Next: the detector's deck at a step that converges at ff
+  (or its reference edge moved off the stalling instant), and the ff start with the code lines through rsrc.
 
