@@ -1,16 +1,5 @@
-"""The phase detector as measured, for the benches that fit the model (blocks, wire2, loop): the phase
-selector and the TDC on transistors behind an ideal eight-phase source (benches/decks/phsel_dr5.sp) at
-N = 12, the reference swept across the pin phases that the loop's T/16 step covers, one cycle at a time.
-
-A first deck of PRE_CYC cycles finds the tapbuf's delay (the source phase against the pin phase t_ref - t_p0
-that the deck measures); the sweep then puts SWEEP_CYC cycles on pin phases from -LOW TDC steps to T/16 +
-HIGH steps: lock, and the sector boundary that the step crosses. Each cycle's e is decoded as
-rtl/pd_decode.sv does. The model's detector (model/phsel_tdc.sv: the samplers decide at t_r + Ds, the TDC
-starts at t_r + D, its code edges from the TDC sweep) is fitted to every cycle: over a grid of (D, Ds), the
-pairs giving the fewest cycles whose model e differs from the transistors'; D is the middle of the widest
-interval of D among them, Ds the middle of its interval at that D. Printed by the caller: D, Ds, the
-pin-referred zero (least-squares line of e against the pin phase over the cycles within FIT_E of it) and the
-mismatch count."""
+"""The phase detector as measured at a corner, the model's two delays fitted to it (docs/analog.md, the
+detector as measured)."""
 import math
 import sys
 from pathlib import Path

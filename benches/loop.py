@@ -1,30 +1,6 @@
-"""Command bench `loop`: the whole transistor loop with the real RTL through d_cosim, at 3.0 GHz (N = 12),
-one run a corner (architecture.md, `loop`; design review DR-9 revised, P-1 to P-4).
-
-1. Measures on transistors, at this corner and at the loop deck's own maximum step (STEP_PS), what the run
-   needs: the band holding 3.0 GHz and the fine code of 3.0 GHz in it, with KDCO (benches/decks/loop_dco.sp:
-   the DCO with every load it has in the loop), and the TDC step (benches/tdc_meas.py). Kp and Ki come from
-   model/coeffs.py (its design bandwidth, 60 deg); NTAP = T/8 over the TDC step (the NTAP calibration is not built yet,
-   so the bench hands the logic the measured value).
-2. A start run (benches/decks/loop.sp, the whole deck, with the reference left low after the DCO's start
-   edge, so that the code stays as the start left it): the DCO's frequency in the loop deck at the code in
-   force corrects the integrator preset, and the tap-0 pin edge nearest the first tracking reference edge,
-   moved by the corrected preset's start codes, is the start offset.
-3. The main run: a 4-cycle reset, the DCO started on a reference edge from the preset codes, and 64
-   tracking cycles whose reference edges are placed on the measured tap-0 edge plus T/16 (the reference
-   phase stepped by T/16 at the first tracking cycle, P-1). lock_det counts 16 good cycles.
-4. Prints (the last 40 tracking cycles are the window): locked (flag high and |e| <= 2 TDC steps throughout),
-   lock_cycle (the tracking cycle from which the flag stays high), dj_pp_ps (TIE of p0's rising edges over
-   the window against a fitted ideal clock), spe_ps (|mean(t_ref - t_p0)| at the pins over the window), the
-   step h, sim_rate_ms_per_ns (CPU of the main run a simulated ns) and bench_wall_min; writes
-   loop_step.json: the pin phase cycle by cycle from the step and the run's state at the step (first phase
-   reading, integrator code, frequency offset).
-5. P-2: the block models with the real logic (benches/model_run.py), fitted to this bench's own measurements,
-   run from that state, and step_err_pct by the second review's S-1 measure on the pin phase, with the
-   closed-loop bandwidth fitted to each response (step_bw_transistor_mhz, step_bw_model_mhz).
-Every corner runs the same bench; `make loop` runs it at tt alone. Nothing here shortens a run; `--half-step`
-runs the whole bench at half the corner's step, for P-4's record in docs/failures.md (not in CI).
-"""
+"""Command bench `loop`: the whole transistor loop with the real RTL through d_cosim at 3.0 GHz (N = 12), one
+run a corner, and the block models from its state at the step (README, the loop bench). `--half-step` runs
+the whole bench at half the corner's step, for P-4's record (not in CI)."""
 import json
 import math
 import re
@@ -112,15 +88,18 @@ def ref_edges(shift_s, last_edge):
     return [T0_NS * 1e-9 + 4e-9 * k + (shift_s if k > START_EDGE else 0.0) for k in range(last_edge + 1)]
 
 
-def reference_line(c, edges):
+def reference_line(c, edges, h_ps):
     """PWL of the reference source, through rsrc to its pin: 20 ps edges, high 1.98 ns from each rising
-    edge's start."""
-    pts = ["0 0"]
+    edge's start. A second PWL, into a resistor alone, puts breakpoints every half step for 12 steps from
+    each rising edge's start, where the samplers decide (as decks/phsel_dr5.sp does)."""
+    pts, win = ["0 0"], ["0 0"]
     for t in edges:
         a = t - 10e-12                           # 50 % point at t
         pts += [f"{a * 1e9:.6f}n 0", f"{(a + 20e-12) * 1e9:.6f}n {c.vdd}",
                 f"{(a + 2.0e-9) * 1e9:.6f}n {c.vdd}", f"{(a + 2.02e-9) * 1e9:.6f}n 0"]
-    return "Vref refi 0 PWL(" + " ".join(pts) + ")\nRref refi ref {rsrc}"
+        win += [f"{(a + k * h_ps / 2 * 1e-12) * 1e9:.6f}n {k % 2}" for k in range(25)]
+    return ("Vref refi 0 PWL(" + " ".join(pts) + ")\nRref refi ref {rsrc}\n"
+            "Vbk bk 0 PWL(" + " ".join(win) + ")\nRbk bk 0 1k")
 
 
 def loop_deck(c, h_ps, edges, stop_s):
@@ -129,7 +108,7 @@ def loop_deck(c, h_ps, edges, stop_s):
                       vlo=f"{0.45 * c.vdd:.4f}", vhi=f"{0.55 * c.vdd:.4f}")
     if text.count("\nREFERENCE\n") != 1:
         raise spice.SimError("loop deck has no REFERENCE line")
-    return text.replace("\nREFERENCE\n", "\n" + reference_line(c, edges) + "\n")
+    return text.replace("\nREFERENCE\n", "\n" + reference_line(c, edges, h_ps) + "\n")
 
 
 def run_loop(c, name, h_ps, params, edges, stop_s):

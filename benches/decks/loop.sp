@@ -8,7 +8,8 @@
 * source impedance: about an 8-fin clock driver's on-resistance
 .param rsrc=1k
 Vdd vdd 0 {vdd}
-* the reference (250 MHz, 20 ps edges) through rsrc to its pin: written by the script
+* the reference (250 MHz, 20 ps edges) through rsrc to its pin, and breakpoints where the samplers decide:
+* written by the script
 REFERENCE
 * the bias enable through rsrc too: driven ideally, its branch current stalled the solver at a reference
 * edge at ss (timestep too small on von#branch; 1 Ohm did not help)

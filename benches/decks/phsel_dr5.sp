@@ -10,6 +10,22 @@ Vcal cal 0 0
 * reference: period 4 ns + dph, its phase against r0 walking by dph a cycle
 Vref refi 0 PULSE(0 {vdd} {1n-7.5p+ph0} 15p 15p {2n-15p} {4n+dph})
 Rref refi ref {rsrc}
+* time points every half step for 12 steps from each reference edge, where the samplers decide: a whole
+* step there can jump the tail's discharge in a sampler deciding near balance, which stalls the solver
+* at ff; each pulse gives four breakpoints
+.param hw={tstep/2}
+Vbk0 bk0 0 PULSE(0 1 {1n-7.5p+ph0+0*hw} {hw} {hw} {hw} {4n+dph})
+Rbk0 bk0 0 1k
+Vbk1 bk1 0 PULSE(0 1 {1n-7.5p+ph0+4*hw} {hw} {hw} {hw} {4n+dph})
+Rbk1 bk1 0 1k
+Vbk2 bk2 0 PULSE(0 1 {1n-7.5p+ph0+8*hw} {hw} {hw} {hw} {4n+dph})
+Rbk2 bk2 0 1k
+Vbk3 bk3 0 PULSE(0 1 {1n-7.5p+ph0+12*hw} {hw} {hw} {hw} {4n+dph})
+Rbk3 bk3 0 1k
+Vbk4 bk4 0 PULSE(0 1 {1n-7.5p+ph0+16*hw} {hw} {hw} {hw} {4n+dph})
+Rbk4 bk4 0 1k
+Vbk5 bk5 0 PULSE(0 1 {1n-7.5p+ph0+20*hw} {hw} {hw} {hw} {4n+dph})
+Rbk5 bk5 0 1k
 * ideal eight-phase ring nodes: r_k rises k*tp/8 after r0
 Vr0 r0i 0 PULSE(0 {vdd} {1n-2*tp+0*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})
 Vr1 r1i 0 PULSE(0 {vdd} {1n-2*tp+1*tp/8-7.5p} 15p 15p {tp/2-15p} {tp})

@@ -40,6 +40,42 @@ bias level, and the coarse bank alone covers 2.4 to 3.65 GHz at every corner wit
 overlapping 35 to 41 % (blocks bench runs of 2026-12-22 on a8a51a7), which is the case the architecture's
 bias row allows.
 
+### Phase noise: the estimate and a second method
+
+The random-jitter row's figure is an estimate (`benches/noise_meas.py`, blocks bench at ss): the ring's
+impulse sensitivity from 38 charge kicks in one transient, .noise of a stage's FinFETs at 32 instants of
+the cycle, and from them white, flicker and memory terms of L(f) (the memory term: a kick's lasting
+frequency shift, fitted from the kick runs and counted for good), then the TDC's measured bins and the fine
+code's sigma-delta through the calibrated loop.
+
+The second method (`benches/noise_tran.py`, deck `benches/decks/dco_trnoise.sp`, outside CI) runs the same
+ring, band and fine code in a transient with one seeded current source, drain to source, on each of the 112
+noisy FinFETs of the eight stages: sqrt(S_w(x)/2h) g_n + sqrt(B(x)) n_f(t), with S_w and B the same .noise
+densities at the ring's own phase x (the angle of the taps' first spatial harmonic, within 0.041 rad of
+linear over the cycle), g_n white of unit variance a time point and n_f a seeded 1/f sequence. L(1 MHz)
+is the white-FM level of r0's TIE spectrum over 3 to 48 MHz, over 6 seeds of 1,800 periods; a source into
+1 pF alone checks each seed's density (0.94 to 1.02 of the design); the ISF spectrum, drawn into records of
+the same length and count, goes through the same estimator; a memory check kicks gpa0 by 5.5 fC and follows
+120 periods. Run of 2026-12-22 at ss on 2f7c070's ring (band 6, fine 51, 3.007 GHz, 2.11 mW), 178 CPU
+minutes:
+
+| L(1 MHz), dBc/Hz | figure |
+|---|---|
+| transient, 6 seeds (TIE spectrum; accumulated-jitter slope over lags 8 to 64) | -97.11 ± 0.35 (-97.21 ± 0.48) |
+| the estimate: white + flicker + memory | -91.05 |
+| the estimate without its memory term | -94.72 |
+| its white term alone | -95.28 |
+| the ISF spectrum through the transient's estimator (without memory) | -95.17 (-95.31) |
+
+Over 3 MHz to 1.5 GHz the transient reads 2.0 to 2.9 dB under the estimate's white term band by band (0.4
+dB at 12 to 24 MHz), so the two agree within 3 dB without the memory term (-2.39 dB) and differ by 6.05 dB
+with it. The memory term is what the transient does not show: the kick on gpa0 moves the period by about 5
+fs a period for the next 6 periods, then by 0.07 to 0.09 fs a period, where the estimate counts 4.36 fs a
+period for good, and the transient's accumulated jitter a period stays 5,400 to 7,100 fs² out to 300 lags
+where the memory term would grow it. The rows keep the estimate, memory included: on the present ring its
+memory share is 0.288 ps of the DCO's 0.834 ps rms (blocks run of 2026-12-22 at ss, the one this
+comparison read), and without it rj_ps would be 1.274 ps rather than 1.306 (shares in quadrature).
+
 ## TDC (`analog/tdc.sp`)
 
 A pseudo-differential delay line: two inverter lines a and b, started by `start` through an always-on
@@ -113,16 +149,21 @@ The model's detector (model/phsel_tdc.sv) has the TDC's code edges from the swee
 after the reference edge: the samplers' decision Ds (the sector) and the TDC's start D. Both are fitted at
 every corner, in the blocks, wire2 and loop benches, to the phase selector and TDC on transistors behind an
 ideal eight-phase source (benches/decks/phsel_dr5.sp) at N = 12: 14 reference cycles on pin phases from 2
-steps before lock to 1.5 steps past T/16 (lock and the sector boundary that the loop's T/16 step crosses),
-each decoded as pd_decode does; the pair giving the fewest cycles whose model reading differs is kept. The
-design's figure for both was 3 TDC steps. Runs of 2026-12-22 outside sign-off on 813759b's cells, at the
+steps before lock to 1.5 steps past T/16 (lock and the sector boundary that the loop's T/16 step crosses;
+a first one-cycle deck finds the tap buffer's delay, so that the sweep is placed on pin phases),
+each decoded as pd_decode does; over a 0.2 ps grid of (D, Ds), D is the middle of the widest run of D with
+the fewest cycles whose model reading differs, Ds the middle of its run at that D; the pin-referred zero is
+the least-squares line of e against the pin phase over the lock sector's cycles within 2.5 steps. The
+design's figure for both was 3 TDC steps. For 12 steps from each reference edge the deck (and the loop deck)
+takes time points every half step: a whole step there stalled the solver at ff where a sampler decides near
+balance (docs/failures.md). Runs of 2026-12-22 outside sign-off on 813759b's cells, at the
 loop's step:
 
 | corner | D (ps, steps) | Ds (ps, steps) | pin-referred zero (ps) | cycles read otherwise | CPU min |
 |---|---|---|---|---|---|
 | tt | 16.2, 3.47 | 19.5, 4.17 | +3.4 | 1 of 14 (a DR-5 fault: sector 1 with code 1) | 4.6 |
 | ss | 29.0, 4.58 | 27.8, 4.39 | -1.8 | 1 of 14 | 4.5 |
-| ff | 10.3, 2.81 | 11.4, 3.11 | +5.5 | 3 of 14 | 7.9 (its 2.5 ps run stalls at a reference edge and runs again at 1.25 ps) |
+| ff | 10.3, 2.81 | 11.4, 3.11 | +5.5 | 3 of 14 | 7.9 (its 2.5 ps run stalled at a reference edge and ran again at 1.25 ps; 4.8 at 2.5 ps with the decision window below) |
 
 ## Divider (`analog/div.sp`)
 

@@ -660,3 +660,15 @@ tapbuf.sp).
   outside CI that validated rsrc were at ss only). Next: the detector's deck at a step that converges at ff
   (or its reference edge moved off the stalling instant), and the ff start with the code lines through rsrc.
 
+- **The ff stalls of that run were one fault: a sampler deciding near balance** (runs of 2026-12-22 outside
+  sign-off on 2f7c070). The detector's deck stopped at 5.0155 ns in its second cycle, pin phase 2 steps before
+  lock, where sampler 0's inputs (q0 falling, q4 rising) cross as its clock rises: the tail node fell 0.30 V in
+  one 2.4 ps step and no step down to 1e-24 s converged from there ("trouble with node ref"). The loop's ff
+  main run stopped 15 ps after a reference edge in tracking cycle 12, on its way to lock through the same
+  phase. Which step stalls is chance: 2.4 ps ran that deck through but stopped the loop bench's own detector
+  deck (its grid from the loop's TDC step); a 0.45 fF tail capacitor (was 0.35), 10 times the reference
+  pin's capacitor, or looser vntol or abstol still stopped; 0.6 fF, gear, 500 Ohm of source or reltol 1e-4
+  ran through. Fix: the decks where the reference clocks the phase selector's samplers (phsel_dr5.sp, the
+  loop deck) take time points every half step for 12 steps from each reference edge (breakpoints of a
+  source into a resistor alone); the rest of each cycle stays at the loop's step. The detector's deck then
+  ran through at 2.5 and 2.4 ps.

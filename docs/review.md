@@ -83,7 +83,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | R-6 the one-shot fires before the ring starts at ss | the divider holds every one-shot and counter node through any gap between sync's release and the first clock edge (a start hold w, `analog/div.sp`, 124 FinFETs); `dr1` bench (row `dr1_one_shot`): the clock held high and low through 0 and 8 ns gaps at N = 10 and 14, fb at edge #4N and the right sign; `--full` outside CI: gaps 0, 2, 4, 8 ns, N = 10..14, at every corner and the fast and hot crossing; `search` bench (row `search_step`): one step of the analog top on transistors driven by the real `search_sar` and `pipra_core` through d_cosim, the ring 1 % fast and 1 % slow at N = 12 | CI run of 19f49fb: search 0 wrong signs at tt and ff (flips at +0.83 and +0.35 %), 1 at ss (flips at about +1.57 %): open, a new cause: after a hold the reworked ring's first half period is about 138 ps long at ss (`search_step` pending); the divider's one-shot itself holds (dr1 as DR-1 above) |
 | R-7 the DCO runs on without a reference | the enable retimer is a static flop with an asynchronous clear (`analog/enff.sp`): en low stops the ring at once, en high starts it on the next reference edge; `stop` bench (rows `stop_pins_still`, `stop_within_10ns`, `stop_start_on_ref`): the top without the logic, the reference gone, en falling, at the reset and the fastest codes; the model (`model/analog_top.sv`) the same, and the model rows (rows `noref_en_fall`, `noref_pins_stop`, `noref_cases`): the reference stopped low and high while locked, CTRL.enable = 0 without a reference, absent from power-up; `tb_pipra_top`: en falls inside 645.6..680 ns of the last reference edge (docs/logic.md, NO_REF) | CI run of bf12e11: 0 pin edges later than 10 ns after en falls at tt, ss, ff, the last 110, 100 and 52 ps after it; no pin edge with en high before a reference edge; the model's en falls 662, 656 and 650 ns after the last reference edge, no tap edge after, every no-reference case right (STATUS ERROR/NO_REF, locked 0); the logic bench passes (RTL en 653.8 to 659.8 ns after the last edge in runs of 2026-12-21) |
-| R-8 bandwidth_high on the model only | not yet: the model's detector from a measured transfer around lock and Kp, Ki recentred belong to the loop-gain work; the loop deck's logic outputs now change 30 ps after ckr, not d_cosim's default 1 ns, as the model and model/coeffs.py assume | `model_agreement` pending with its figures |
+| R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | runs of 2026-12-22 outside sign-off (docs/analog.md, the detector as measured): D 16.2, 29.0, 10.3 ps and Ds 19.5, 27.8, 11.4 ps at tt, ss, ff; the figures of the rows are in the README's table (CI run named there); `model_agreement` pending with its figure |
 | R-9 single-ended samplers | the enable retimer a static flop; the early/late sampler reads fb against its complement; `mismatch` bench (row `samplers_mismatch`): the sampler and the flop, 32 seeded copies of 20 mV/√fin delvtrand at ss and ff, the input at 0.95 VDD and 0, and a staircase of levels; 200 seeds at each once outside CI (`--seeds 200`) | CI run of bf12e11: 32 seeds, 0 wrong reads at ss and ff, margins at least 282.6 and 312.4 mV. Outside CI (runs of 2026-12-21): 200 seeds, 0 wrong reads at ss and ff, margins at least 266 and 294 mV (decision level 321 mV, sigma 13.8 mV at ss); the old single-ended connection gives 320 wrong reads over 32 seeds at ss |
 | R-10 ACQUIRE's timeout past 2 µs | not yet: with the logic sized to its job | `signoff/pending`, lock_phases |
 
@@ -94,5 +94,5 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | W-1 releasing sync on the restart edge races the ring | sync stays released half a reference period before the restart (`rtl/search_sar.sv`); the static one-shot alone repairs R-6; the search trials at ±1 % (`search` bench); the gap tests at the fast and hot crossing (`dr1 --full`) | as R-6 |
 | W-2 a 10 ns stop from the reference's last edge cannot be met | the stop counted from en falling (`stop` bench); the 670 ns of the NO_REF watchdog on the RTL and the model (R-7) | as R-7 |
 | W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search`, `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
-| W-4 paired bins | not yet: even TDC bins belong to the loop-gain work | `model_agreement` pending |
+| W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | blocks runs of 2026-12-22 outside sign-off: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (mean 4.68, 6.34, 3.66 ps), 6.6 % at the slow and cold crossing; the paired bins were 0.51 to 1.35 of the mean |
 | W-5 8,000 cells in the flow | not yet: the logic sized to its job | `flow_time` pending |
