@@ -32,8 +32,9 @@ TRACK = 64                # tracking cycles: reference edges START_EDGE + 1 .. S
 # set at that edge, which answers reference edge k - 1 (loop_top.v)
 WINDOW = 40               # the last cycles judged
 STEP_FRAC = 1 / 16        # reference phase step at the first tracking cycle, in DCO periods
-START_RUN_NS = 4.0        # the start runs go on this long past the first tracking edge: the DCO's period at
-                          # the start code is taken there, after its start-up transient
+START_RUN_NS = 16.0       # the start run goes on this long past the first tracking edge
+SETTLE_NS = 12.0          # the DCO's period at the start code is taken from this long after the start edge on: at
+                          # ff the code lines (through rsrc) settle about 8 ns after the start, moving it 3500 ppm
 # The loop deck's maximum step at each corner (trap): the largest at which the whole deck converges; the
 # run repeated at half the step (P-4, recorded in docs/failures.md; not run in CI)
 STEP_PS = spice.LOOP_STEP_PS
@@ -141,7 +142,7 @@ def sigma_delta_start(u):
 def start_run(c, h_ps, params, kdco):
     """The DCO's start in the loop deck: the reference stops after the start edge (its falling edge gives
     ckr edge 5, still in preset), so the code holds from then on and the DCO runs free. Measures the code in
-    force and the DCO's frequency there (over the START_RUN_NS after the first tracking edge's time), and
+    force and the DCO's frequency there (from SETTLE_NS after the start edge to the run's end), and
     the tap-0 pin edge nearest the first tracking edge. Returns the preset of exactly 3.0 GHz in the loop
     deck and that tap-0 edge moved to it: the codes of ckr edges 4 and 5 (each held about half the 4 ns from
     the start to the first tracking edge) change by the sigma-delta of the new preset, each LSB moving the
@@ -151,7 +152,7 @@ def start_run(c, h_ps, params, kdco):
     stop = t_track + START_RUN_NS * 1e-9
     r = run_loop(c, "start", h_ps, params, ref_edges(0.0, START_EDGE), stop)
     early = [x for x in r["p0"] if t_start + 2.4e-9 < x < t_track]
-    late = [x for x in r["p0"] if x > t_track]
+    late = [x for x in r["p0"] if x > t_start + SETTLE_NS * 1e-9]
     if len(early) < 4 or len(late) < 10:
         raise spice.SimError(f"start: the DCO did not start (see {r['dir']})")
     f = (len(late) - 1) / (late[-1] - late[0])

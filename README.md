@@ -12,9 +12,10 @@ blocks bench prints the bootstrapped cells' boost and device voltages. The DCO (
 ring of two cross-coupled chains of bootstrapped cells whose restores are gated by their neighbours' boosted
 nodes, with binary PMOS-varactor banks: about 3 mW at tt, sized for noise. Start, stop and search run on
 transistors: the divider's one-shot holds through any gap, one search step of the top reads the sign, the
-ring stops with its enable without a reference, and the samplers read against complements. The loop gain and
-the model's agreement, the logic's size, the firmware, the faults and the rest of the datasheet come next
-(`signoff/pending`).
+ring stops with its enable without a reference, and the samplers read against complements. The TDC is a
+pseudo-differential line with even bins, the detector is measured at every corner and the model decides where
+it does, and Kp, Ki are designed for the bandwidth the transistor loop shows. The logic's size, the
+firmware, the faults and the rest of the datasheet come next (`signoff/pending`).
 
 ## Block diagram
 
@@ -30,7 +31,7 @@ the model's agreement, the logic's size, the firmware, the faults and the rest o
 ```
 
 Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbuf`, `refbuf`, `sampler`,
-`phsel`, `tdc`, `div`, `enff`, and the analog top `top.sp`: 663 FinFETs in the loop deck; its pins in
+`phsel`, `tdc`, `div`, `enff`, and the analog top `top.sp`: 785 FinFETs in the loop deck; its pins in
 `docs/datasheet.md`); `rtl/` the logic, one module
 a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
 `model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
@@ -119,18 +120,21 @@ tables were written.
 | noref_cases (project) | `blocks.noref_case_errors` | 0 | 0 | 0 | ≤ 0 cases | yes |
 | stop_within_10ns (project) | `stop.stop_last_edge_ns` | 0.1341 | 0.1531 | 0.1092 | ≤ 10 ns | yes |
 
-The loop bench (one run a corner; architecture.md, `loop`): the band and fine code of 3.0 GHz and KDCO
-measured at the corner at the loop's own 2.5 ps step (`benches/decks/loop_dco.sp`), the preset corrected
-by a start run of the whole deck, a 4-cycle reset, the DCO started on a reference edge through the enable
-flop, the reference's tracking edges placed on the measured tap-0 edge plus T/16, and 64 tracking cycles;
-`locked`, `dj_pp_ps` and `spe_ps` over the last 40. The logic is pipra_core with its input register: the code
-answers a reference edge 1.5 periods later, and Kp, Ki (model/coeffs.py) are designed for that latency; the
-logic's outputs now change 30 ps after ckr (d_cosim's default delay was 1 ns, a quarter period more than the
-design has). lock_det's frequency check held: the fb sample did not change in the window at any corner
-(`fb_sample_changes` 0). The table below is written by `benches/results_table.py --loop` from the same CI
-run's loop logs. The deck holds 663 FinFETs; under CI's load it ran at about 8 to 9 s of CPU a simulated ns
-(about 6 s alone outside CI, and 2 s on the first cut's ring of 625 FinFETs; which of the reworked ring's
-changes costs the time was not isolated).
+The loop bench (one run a corner; architecture.md, `loop`; `benches/loop.py`): the TDC swept and the detector
+measured at the corner (`benches/tdc_meas.py`, `benches/det_meas.py`), Kp and Ki from model/coeffs.py on the
+TDC's mean bin, NTAP as T/8 over it; the band and fine code of 3.0 GHz and KDCO measured at the loop's own
+2.5 ps step (`benches/decks/loop_dco.sp`); the preset corrected by a start run of the whole deck (the period
+taken from 12 ns after the start, once the code lines have settled); a 4-cycle reset, the DCO started on a
+reference edge through the enable flop, the reference's tracking edges placed on the measured tap-0 edge plus
+T/16, and 64 tracking cycles; `locked`, `dj_pp_ps` and `spe_ps` over the last 40. The logic is pipra_core
+with its input register: the code answers a reference edge 1.5 periods later, and Kp, Ki are designed for
+that latency; the logic's outputs change 30 ps after ckr and drive the analog top through rsrc. For 12 steps
+from each reference edge the deck takes time points every half step, where the samplers decide (a whole step
+there stalled the solver at ff). lock_det's frequency check: the fb sample must not change in the window
+(`fb_sample_changes`). The table below is written by `benches/results_table.py --loop` from the CI run's
+loop logs. The analog top holds 785 FinFETs (the TDC 238, the DCO 196, the phase selector 126, the divider
+124), over the 600 the review's DR-9 sized the loop deck for; its main run's CPU minutes are in the table,
+against the architecture's 60 a corner.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -221,7 +225,7 @@ On a machine of this project's kind (ngspice 45, Verilator, Yosys, OpenROAD-flow
     signoff sim signoff/pipra.toml review --corner tt     # one bench at one corner (a few minutes)
     make logic                                            # the RTL benches alone (three minutes)
     make loop CORNER=ss                                   # the loop bench at one corner (about an hour)
-    python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 87 --ki0 696
+    python3 benches/model_run.py BLOCKS_JSON --corner tt --dir build/model --kp0 83 --ki0 688
                                                           # the block models with the real logic from reset
                                                           # (BLOCKS_JSON: a blocks bench run's blocks.json)
 

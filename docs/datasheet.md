@@ -13,7 +13,7 @@ sign-off run they name; do not edit them by hand.
 | ref | in | the reference at the pin, 250 MHz (the benches drive it through 1 kΩ, about an 8-fin clock driver) |
 | on | in | bias enable (chip enable) |
 | en | in | DCO enable from the logic: a static flop (`enff`) starts the ring on the next rising reference edge and stops it at once when en falls, with or without a reference |
-| c0..c4, f0..f5 | in | coarse and fine codes; a larger code is more load and a lower frequency |
+| c0..c4, f0..f5 | in | coarse and fine codes; a larger code is more load and a lower frequency. Each line carries 25 to 390 fF of varactor (flow/loads.py) and its level moves with the varactors' charge: through 1 kΩ at ff the DCO settles about 8 ns after a start and runs 1900 ppm under its frequency with the lines at 1 Ω (docs/failures.md); the benches drive them through 1 kΩ |
 | n0..n2, sync, os | in | divider ratio N = 10 + n; sync holds the divider; os selects the one-shot (search) |
 | cal | in | phase selector's NTAP mode (held at 0: NTAP comes from CAL's ramps) |
 | p0..p7 | out | the eight taps at the pins, each into 3 fF of interpolator and wire |
@@ -22,8 +22,8 @@ sign-off run they name; do not edit them by hand.
 | ref2 | out | the buffered reference, its own polarity (the logic's clock ckr is ref2 inverted) |
 
 FinFETs (the loop deck): bias 6, dco 196 (eight cells of 12), tapbuf 8 × 4, refbuf 12 × 2 (detector reference, sampler clock,
-eight tap replicas, refbuf2 as two), phsel 126 (four samplers of 17), tdc 116, div 124, the early/late
-sampler 17 with fb's complement 2, the enable flop 20: 663.
+eight tap replicas, refbuf2 as two), phsel 126 (four samplers of 17), tdc 238 (pseudo-differential), div 124, the
+early/late sampler 17 with fb's complement 2, the enable flop 20: 785.
 
 ## Margins under doubled wiring
 

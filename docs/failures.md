@@ -672,3 +672,18 @@ tapbuf.sp).
   loop deck) take time points every half step for 12 steps from each reference edge (breakpoints of a
   source into a resistor alone); the rest of each cycle stays at the loop's step. The detector's deck then
   ran through at 2.5 and 2.4 ps.
+- **At ff the loop started 1.1 LSB off its preset and overshot the T/16 step by 57 %** (loop bench run of
+  2026-12-22 on cd0c736 outside sign-off: fitted bandwidth 19.3 MHz on transistors against 12.5 on the model,
+  step_err 50.4 %, lock flag from cycle 58). Cause: with the code lines through rsrc (1 kOhm) the DCO's
+  frequency at a fixed code falls about 3500 ppm over the first 8 ns after the start (at ff only; tt and ss
+  hold within 2 ppm), and then sits 1900 ppm under its frequency with the lines at 1 Ohm: the varactors'
+  charge moves the code lines' level. The start run took the period 4 to 8 ns after the start, so the preset
+  was 1.1 LSB fast of the code the loop then settled at (19.5 against 20.6). Fix: the start run takes the
+  period from 12 ns after the start (benches/loop.py, SETTLE_NS). The code lines' drive is for the flow to
+  size (the datasheet's pins).
+- **At ss the transistor loop read one sector wrong as the T/16 step crossed the sector boundary** (the same
+  run: cycle 4, sector 1 with code 0, e +9.75 steps where its neighbours read +3.75 and +3.125; the detector
+  deck at ss reads that boundary right). The misread kicks the fine code by 2 LSB, so the fitted bandwidth is
+  19.8 MHz on transistors against 13.0 on the model and step_err 33.1 %. This is DR-5's fault (a sector change
+  read with the other tap's stop; `dr5_one_edge_held`), now in the loop at ss; the phase selector's select
+  window against the samplers' resolution is the rework it needs.
