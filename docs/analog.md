@@ -156,14 +156,13 @@ the fewest cycles whose model reading differs, Ds the middle of its run at that 
 the least-squares line of e against the pin phase over the lock sector's cycles within 2.5 steps. The
 design's figure for both was 3 TDC steps. For 12 steps from each reference edge the deck (and the loop deck)
 takes time points every half step: a whole step there stalled the solver at ff where a sampler decides near
-balance (docs/failures.md). Runs of 2026-12-22 outside sign-off on 813759b's cells, at the
-loop's step:
+balance (docs/failures.md). Blocks bench of the clean-clone CI run of 188720a (2026-12-22), at the loop's step:
 
-| corner | D (ps, steps) | Ds (ps, steps) | pin-referred zero (ps) | cycles read otherwise | CPU min |
+| corner | D (ps, steps) | Ds (ps) | pin-referred zero (ps) | cycles read otherwise | CPU min |
 |---|---|---|---|---|---|
-| tt | 16.2, 3.47 | 19.5, 4.17 | +3.4 | 1 of 14 (a DR-5 fault: sector 1 with code 1) | 4.6 |
-| ss | 29.0, 4.58 | 27.8, 4.39 | -1.8 | 1 of 14 | 4.5 |
-| ff | 10.3, 2.81 | 11.4, 3.11 | +5.5 | 3 of 14 | 7.9 (its 2.5 ps run stalled at a reference edge and ran again at 1.25 ps; 4.8 at 2.5 ps with the decision window below) |
+| tt | 16.3, 3.49 | 18.2 | +3.4 | 0 of 14 | 4.35 |
+| ss | 28.9, 4.56 | 26.3 | -1.8 | 0 of 14 | 4.27 |
+| ff | 10.3, 2.81 | 11.4 | +5.5 | 3 of 14 | 4.57 |
 
 ## Divider (`analog/div.sp`)
 

@@ -676,11 +676,13 @@ tapbuf.sp).
   2026-12-22 on cd0c736 outside sign-off: fitted bandwidth 19.3 MHz on transistors against 12.5 on the model,
   step_err 50.4 %, lock flag from cycle 58). Cause: with the code lines through rsrc (1 kOhm) the DCO's
   frequency at a fixed code falls about 3500 ppm over the first 8 ns after the start (at ff only; tt and ss
-  hold within 2 ppm), and then sits 1900 ppm under its frequency with the lines at 1 Ohm: the varactors'
+  hold within 3 ppm), and then sits 1900 ppm under its frequency with the lines at 1 Ohm: the varactors'
   charge moves the code lines' level. The start run took the period 4 to 8 ns after the start, so the preset
-  was 1.1 LSB fast of the code the loop then settled at (19.5 against 20.6). Fix: the start run takes the
+  was 1.1 LSB off the code the loop then settled at (20.6 against 19.5). Fix: the start run takes the
   period from 12 ns after the start (benches/loop.py, SETTLE_NS). The code lines' drive is for the flow to
   size (the datasheet's pins).
+  With the settled preset (loop bench run of 2026-12-22 on 188720a at ff): locked, DJ 3.44 ps, SPE 2.43 ps,
+  fitted bandwidth 12.63 MHz on transistors against 12.79 on the model, step_err 11.3 %.
 - **At ss the transistor loop read one sector wrong as the T/16 step crossed the sector boundary** (the same
   run: cycle 4, sector 1 with code 0, e +9.75 steps where its neighbours read +3.75 and +3.125; the detector
   deck at ss reads that boundary right). The misread kicks the fine code by 2 LSB, so the fitted bandwidth is
