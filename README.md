@@ -50,55 +50,52 @@ failures; `tests/` the unit tests.
 ## Results
 
 Every row of the specification (locked in `signoff/pipra.limits.toml`) and the project's own rows (marked
-"project"), as measured in the clean-clone CI run of commit 19f49fb on this machine (2026-12-22, started 02:07;
-each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by
+"project"), as measured in the clean-clone CI run of commit 188720a on this machine (2026-12-22, 16:30 to
+17:31; each bench's `build/signoff/pipra/spec/BENCH/CORNER/command.log`). The table is written by
 `benches/results_table.py` from that run's `spec/values.csv`. Power is judged at tt only, the TDC step, fine
 LSB and sampler at ss only, the samplers' mismatch at ss and ff; '·' marks a corner a row is not judged at.
-Stretch rows gate nothing; the logic and flow rows are judged once, at tt.
-That run ended SIGNOFF FAIL on two rows outside `signoff/pending`: dr1's runs at tt and ss passed their
-20-minute time-out under CI's load and gave no value (the time-outs were raised after it, signoff/pipra.toml),
-and DR-5 faulted at tt and ff (the larger tapbufs against the phase selector's select window, since pending).
-A clean-clone CI run of the commit with both changes (92362fd) was started at 03:13 and had not ended when these
-tables were written.
+Stretch rows gate nothing; the logic and flow rows are judged once, at tt. That run ended SIGNOFF FAIL on
+one item outside the rows: `signoff/pending` still held p5_gain_residual, which it met at every corner; the
+row was removed, and the commit with that change (a18716c) went through a second clean-clone CI run.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
 | range_low | `blocks.f_min_ghz` | 2.106 | 1.703 | 2.356 | ≤ 2.5 GHz | yes |
 | range_high | `blocks.f_max_ghz` | 4.989 | 3.85 | 6.251 | ≥ 3.5 GHz | yes |
 | band_overlap | `blocks.band_overlap_pct` | 35.62 | 38.24 | 38.57 | ≥ 25 % | yes |
-| random_jitter | `blocks.rj_ps` | · | 1.383 | · | ≤ 5 ps rms | yes |
-| power | `blocks.power_mw` | 3.377 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | 11.99 | 13.54 | 11.63 | ≥ 10 MHz | yes |
-| bandwidth_high | `blocks.bw_max_mhz` | 12.71 | 14.8 | 12.65 | ≤ 15 MHz | yes |
-| phase_margin | `blocks.pm_min_deg` | 59.98 | 58.8 | 60.05 | ≥ 50 deg | yes |
-| lock_time | `blocks.lock_us` | 1.542 | 1.458 | 1.562 | ≤ 2 us | yes |
+| random_jitter | `blocks.rj_ps` | · | 1.307 | · | ≤ 5 ps rms | yes |
+| power | `blocks.power_mw` | 3.382 | · | · | ≤ 32 mW | yes |
+| bandwidth_low | `blocks.bw_min_mhz` | 11.41 | 11.39 | 11.66 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 11.96 | 12.09 | 12.05 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 59.96 | 59.86 | 59.9 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.542 | 1.45 | 1.618 | ≤ 2 us | yes |
 | phase_spacing | `spacing.err_max_ps` | 1.674 | 1.88 | 1.528 | ≤ 4 ps | yes |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
-| deterministic_jitter | `loop.dj_pp_ps` | 4.306 | 4.718 | 3.92 | ≤ 10 ps pk-pk | yes |
-| static_phase_error | `loop.spe_ps` | 0.636 | 4.826 | 3.255 | ≤ 12 ps | yes |
-| model_agreement | `loop.step_err_pct` | 13.66 | 69.72 | 16.04 | ≤ 20 % | no |
-| tdc_step | `blocks.tdc_step_ps` | · | 6.761 | · | ≤ 12 ps | yes |
-| tdc_span | `blocks.tdc_span_taps` | 1.49 | 2.164 | 1.167 | ≥ 1.0 tap intervals | yes |
+| deterministic_jitter | `loop.dj_pp_ps` | 3.906 | 4.014 | 3.441 | ≤ 10 ps pk-pk | yes |
+| static_phase_error | `loop.spe_ps` | 2.082 | 4.699 | 2.434 | ≤ 12 ps | yes |
+| model_agreement | `loop.step_err_pct` | 13.12 | 30.83 | 11.33 | ≤ 20 % | no |
+| tdc_step | `blocks.tdc_step_ps` | · | 6.364 | · | ≤ 12 ps | yes |
+| tdc_span | `blocks.tdc_span_taps` | 1.502 | 2.036 | 1.182 | ≥ 1.0 tap intervals | yes |
 | divider | `blocks.div_errors` | 0 | 0 | 0 | ≤ 0 errors | yes |
 | logic_tests | `logic.failures` | 0 | · | · | ≤ 0 failed checks | yes |
 | logic_setup | `flow.setup_slack_ns` | 0.2037 | · | · | ≥ 0 ns | yes |
 | logic_hold | `flow.hold_slack_ns` | 0.0164 | · | · | ≥ 0 ns | yes |
 | logic_drc | `flow.drc_errors` | 149 | · | · | ≤ 0 violations | no |
-| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 1.383 | · | ≤ 4 ps rms | yes |
-| power_stretch (stretch) | `blocks.power_mw` | 3.377 | · | · | ≤ 24 mW | yes |
+| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 1.307 | · | ≤ 4 ps rms | yes |
+| power_stretch (stretch) | `blocks.power_mw` | 3.382 | · | · | ≤ 24 mW | yes |
 | wire2_range_low (stretch) | `wire2.f_min_ghz` | 2.096 | 1.693 | 2.349 | ≤ 2.5 GHz | yes |
 | wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.941 | 3.804 | 6.205 | ≥ 3.5 GHz | yes |
 | wire2_band_overlap (stretch) | `wire2.band_overlap_pct` | 35.42 | 38.34 | 38.2 | ≥ 25 % | yes |
-| wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 9.767 | · | ≤ 12 ps | yes |
-| wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 2.027 | 3.126 | 1.315 | ≥ 1.0 tap intervals | yes |
-| wire2_power (stretch) | `wire2.power_mw` | 3.406 | · | · | ≤ 32 mW | yes |
-| dr1_one_shot (project) | `dr1.dr1_errors` | – | – | 0* | ≤ 0 wrong cases | no (bench error) |
+| wire2_tdc_step (stretch) | `wire2.tdc_step_ps` | · | 7.4 | · | ≤ 12 ps | yes |
+| wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 1.687 | 2.368 | 1.257 | ≥ 1.0 tap intervals | yes |
+| wire2_power (stretch) | `wire2.power_mw` | 3.413 | · | · | ≤ 32 mW | yes |
+| dr1_one_shot (project) | `dr1.dr1_errors` | 0 | 0 | 0 | ≤ 0 wrong cases | yes |
 | search_step (project) | `search.search_wrong_signs` | 0 | 1 | 0 | ≤ 0 wrong signs | no |
 | stop_pins_still (project) | `stop.stop_pin_edges` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | stop_start_on_ref (project) | `stop.stop_edges_before_ref` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | samplers_mismatch (project) | `mismatch.mm_wrong_reads` | · | 0 | 0 | ≤ 0 wrong reads | yes |
-| dr5_one_edge_held (project) | `review.dr5_errors` | 1 | 0 | 1 | ≤ 0 faults | no |
-| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 2.078 | 3.822 | 5.411 | ≤ 7 ps | yes |
+| dr5_one_edge_held (project) | `review.dr5_errors` | 0 | 0 | 1 | ≤ 0 faults | no |
+| dr6_detector_offset (project) | `review.dr6_abs_offset_ps` | 3.803 | 3.67 | 5.308 | ≤ 7 ps | yes |
 | dco_restart_latency (project) | `blocks.restart_latency_ps` | 25.27 | 28.88 | 23.03 | ≤ 50 ps | yes |
 | dco_start_mode (project) | `blocks.start_phase_err_deg` | 0.26 | 1.43 | 0.1 | ≤ 10 deg | yes |
 | boost_high (project) | `blocks.boost_hi_vdd` | 1.865 | 1.873 | 1.835 | ≥ 1.7 VDD | yes |
@@ -107,14 +104,17 @@ tables were written.
 | fine_lsb (project) | `blocks.fine_lsb_mhz` | · | 2.369 | · | ≤ 3 MHz | yes |
 | fine_monotonic (project) | `blocks.fine_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
 | tdc_monotonic (project) | `blocks.tdc_monotonic` | 1 | 1 | 1 | ≥ 1 (1 = monotonic) | yes |
-| tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.141 | 1.353 | 1.438 | ≤ 1.5 steps | yes |
+| tdc_worst_bin (project) | `blocks.tdc_bin_max_steps` | 1.043 | 1.036 | 1.075 | ≤ 1.5 steps | yes |
+| tdc_even_bins (project) | `blocks.tdc_bin_err_pct` | 4.28 | 3.55 | 7.51 | ≤ 10 % of the mean step | yes |
+| loop_bw_low (project) | `loop.step_bw_transistor_mhz` | 13.32 | 19.54 | 12.63 | ≥ 10 MHz | yes |
+| loop_bw_high (project) | `loop.step_bw_transistor_mhz` | 13.32 | 19.54 | 12.63 | ≤ 15 MHz | no |
 | sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 21.63 | · | ≤ 20 ps | no |
 | dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 32.97 | 33.56 | 27.2 | ≥ 10 % of the fine range | yes |
 | dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 2.675 | 10.07 | 4.642 | ≤ 2 % | no |
-| dr4_gain (project) | `blocks.dr4_g_err_pct` | 2.727 | 10.46 | 5.44 | ≤ 5 % | no |
-| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 5.115 | 10.01 | 5.999 | ≤ 5 % | no |
-| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 6.5 | · | ≤ 10 ps pk-pk | yes |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 0.512 | 0.184 | 1.634 | ≤ 2 % | yes |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.742 | 0.551 | 0.658 | ≤ 5 % | yes |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 1.087 | 1.841 | 4.607 | ≤ 5 % | yes |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 5.43 | · | ≤ 10 ps pk-pk | yes |
 | noref_en_fall (project) | `blocks.noref_en_fall_ns` | 654 | 662 | 654 | ≥ 645.6 and ≤ 680 ns | yes |
 | noref_pins_stop (project) | `blocks.noref_pin_edges_after` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | noref_cases (project) | `blocks.noref_case_errors` | 0 | 0 | 0 | ≤ 0 cases | yes |
@@ -138,9 +138,9 @@ against the architecture's 60 a corner.
 
 | corner | step (ps) | TDC step (ps) | KDCO (MHz/LSB) | band | preset fine | lock cycle | locked | DJ (ps pk-pk) | SPE (ps) | rate (ms of CPU a ns) | main run (CPU min) | bench (wall min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 2.5 | 4.656 | 1.9391 | 15 | 32.984 | 22 | 1 | 4.306 | 0.636 | 8018.0 | 37.1 | 42.8 |
-| ss | 2.5 | 6.761 | 2.2416 | 7 | 14.964 | 23 | 1 | 4.718 | 4.826 | 7862.5 | 36.4 | 43.2 |
-| ff | 2.5 | 3.646 | 1.8362 | 21 | 16.490 | 22 | 1 | 3.920 | 3.255 | 9090.3 | 42.0 | 48.8 |
+| tt | 2.5 | 4.694 | 1.9391 | 15 | 34.747 | 22 | 1 | 3.906 | 2.082 | 6502.7 | 30.1 | 44.4 |
+| ss | 2.5 | 6.364 | 2.2416 | 7 | 15.461 | 22 | 1 | 4.014 | 4.699 | 6256.0 | 28.9 | 42.4 |
+| ff | 2.5 | 3.693 | 1.8362 | 21 | 19.637 | 22 | 1 | 3.441 | 2.434 | 7291.2 | 33.7 | 49.5 |
 
 Model against transistors (P-2): each corner's loop bench then runs the block models with the real logic,
 fitted to its own measurements, from its transistor run's state at the step, and compares the pin phase by
@@ -149,20 +149,21 @@ loop fitted to each response (same CI run, `loop/CORNER/command.log`):
 
 | corner | step_err_pct (≤ 20) | cycles compared | transistors' fitted bandwidth (MHz) | model's fitted bandwidth (MHz) |
 |---|---|---|---|---|
-| tt | 13.66 | 28 | 13.90 | 12.62 |
-| ss | 69.72 | 58 | 13.14 | 16.30 |
-| ff | 16.04 | 9 | 15.35 | 13.92 |
+| tt | 13.12 | 9 | 13.32 | 13.03 |
+| ss | 30.83 | 10 | 19.54 | 12.83 |
+| ff | 11.33 | 9 | 12.63 | 12.79 |
 
-On the reworked DCO the model agrees at tt and ff and not at ss, where its fitted bandwidth is 24 % over the
-transistors' and it settles about 12 ps from them: the model's detector has the mean TDC bin and the design's
-decision delay, while the ss TDC's bins come in pairs (R-1, R-8). Open (`model_agreement`); the transistor
-loop's own bandwidth at ff (15.35 MHz) is over the 10 to 15 MHz the loop-gain work will hold it to.
+The model agrees at tt and ff, and the transistor loop's fitted bandwidth is within 10 to 15 MHz there
+(`loop_bw_low`, `loop_bw_high`): the TDC's bins are even, the model's samplers and TDC decide at the delays
+measured at the corner (docs/analog.md, the detector as measured) and Kp, Ki are designed at 11.75 MHz. At
+ss the transistor loop reads one sector wrong as the T/16 step crosses the sector boundary (sector 1 with code
+0: DR-5's fault), the fine code jumps 2 LSB and the response fitted is 19.5 MHz: open (`model_agreement`,
+`loop_bw_high`), with the phase selector's rework (`dr5_one_edge_held`).
 
 Start, stop and search on transistors (review R-6, R-7, R-9): the divider's one-shot holds every state node
 through any gap between sync's release and the first clock edge (a start hold, 124 FinFETs), and the `dr1`
-bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at ff in
-this run (tt and ss stopped at their time-out; 0 at every corner in the CI run of bf12e11, whose divider and
-sampler are the same). One search step of the analog top on transistors, driven by the real search_sar through
+bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at every
+corner. One search step of the analog top on transistors, driven by the real search_sar through
 d_cosim with the ring 1 % fast and 1 % slow at N = 12, reads the right sign at tt and ff (it reads fast above
 +0.83 and +0.35 % of N·f_ref) and the wrong one at ss, where it reads fast only above about +1.57 %: after a
 hold the reworked ring's first half period is about 138 ps long at ss, its gate nodes starting from the
@@ -175,45 +176,48 @@ tt, ss and ff; DR-5 one fault at tt (N = 10) and at ff (N = 14), a sector change
 stop, since the tapbufs grew for the spacing row (`dr5_one_edge_held`, pending). The crossings of the ranges
 (`make crossings`, docs/crossings.md, on the reworked DCO): the DCO, bias, divider and one-shot hold at slow
 and cold, fast and hot at low supply and both passive ends; the TDC's paired bins, the sampler at slow and
-cold and DR-5 at three crossings do not (`signoff/pending`).
+cold and DR-5 at three crossings do not (`signoff/pending`; that run predates the even-bin TDC).
 
 The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
 measurements (the divider's one-shot delay measured: 122.5, 171.3 and 91.0 ps at tt, ss and ff) run the real
-logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at most 1.54, 1.46 and
-1.56 µs; with the Kp, Ki that gain calibration set (G_NOM now 0.5 for the new ring's gain, KP0 87, KI0 696),
-the loop's bandwidth is 11.99..12.71, 13.54..14.80 and 11.63..12.65 MHz and its margin at least 60.0, 58.8
-and 60.1°. DR-3's forced bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's
-sweep at ss gives 6.5 ps of DJ at worst (limit 10). Open, each with its cause in `signoff/pending`: DR-4's NTAP
-(tt, ss, ff) and G (ss, ff) and P-5's G (tt, ss, ff), all following the TDC's paired bins.
+logic from reset at N = 10..14: every ratio locked at N·f_ref at every corner, in at most 1.54, 1.45 and
+1.62 µs; with the Kp, Ki that gain calibration set (G_NOM 0.5, KP0 83, KI0 688, designed at 11.75 MHz), the
+loop's bandwidth is 11.41..11.96, 11.39..12.09 and 11.66..12.05 MHz and its margin at least 59.9°. DR-3's forced
+bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's sweep at ss gives 5.4 ps of
+DJ at worst (limit 10). Calibration with even bins: NTAP within 0.51, 0.18 and 1.63 % (DR-4, limit 2), G within
+0.74, 0.55 and 0.66 % (limit 5), and G with FINE's residual forced within 1.09, 1.84 and 4.61 % (P-5, limit 5)
+at tt, ss and ff.
 
 Margins (blocks bench and the spacing bench) on the reworked DCO (review R-3 to R-5; `docs/analog.md`): the
 ring covers 1.70..3.85, 2.11..4.99 and 2.36..6.25 GHz at ss, tt and ff, adjacent bands overlap at least 38.2,
 35.6 and 38.6 %, and the fine LSB is 2.37 MHz at ss (limit 3), every code monotonic. The noise budget at ss
 (an estimate: impulse sensitivity from 38 charge kicks in one transient, .noise of the stage's FinFETs at 32
 instants of the cycle, the TDC's measured bins and the fine code's ΣΔ through the loop the logic calibrated)
-gives 1.38 ps rms (limit 5, stretch 4, plan 1.8): DCO 0.79, TDC 0.83 and ΣΔ 0.77 ps, the ring at 2.11 mW
-with a FOM of -157.4 dB. The spacing bench gives 1.67, 1.88 and 1.53 ps at worst over 20 seeds × 8 pairs at
+gives 1.31 ps rms (limit 5, stretch 4, plan 1.8): DCO 0.84 (its memory term 0.29), TDC 0.65 and ΣΔ 0.76 ps,
+the ring at 2.11 mW with L(1 MHz) -91.1 dBc/Hz, a FOM of -157.4 dB. A second method, a transient of the ring
+with seeded device noise (outside CI, docs/analog.md), reads -97.1 dBc/Hz: 2.4 dB under the estimate without
+its memory term, which the transient does not show; the row keeps the estimate. The spacing bench gives 1.67, 1.88 and 1.53 ps at worst over 20 seeds × 8 pairs at
 tt, ss and ff (limit 4) and a pair sigma of 0.615 ps at ss (budget 1.05). The bootstrapped cells' weakest
 gate nodes reach 1.865, 1.873 and 1.835 VDD on the n side and -0.819, -0.830 and -0.777 VDD on the p side
 (rows 1.7 and -0.7), with at most 1.35 V across a FinFET's gate and 0.74 V across its channel. The whole
 analog top draws 3.38 mW at tt (2.30 at ss, 5.01 at ff). The datasheet (`docs/datasheet.md`) gives the
 analog top's pins, every blocks row at wire 1 and 2 and the cell's device voltages; under doubled wiring the
-TDC's step grows to 9.77 ps at ss and its worst bin to 2.2 steps, and at ss N = 14 then ends in ERROR(CAL)
-in the model rows (its tap interval under ntap_cal's 4-step floor; `wire2_lock`).
+TDC's step grows to 7.40 ps at ss and its worst bin to 1.10 steps, and the model rows lock every ratio at every
+corner.
 
-Open (all in `signoff/pending` with their figures and reasons): the model's agreement with the transistor
-loop at ss, the search step at ss, DR-5 at tt and ff, the model rows named above, the sampler's 20 ps
-clock-to-q at ss (21.6 ps after three attempts), the crossings, even TDC bins, the logic's DRC, the flow's
-time budget, the loop's half-step check (P-4), the model's lock at N = 14 under doubled wiring at ss, and what
-is not built yet: eight start phases a ratio (R-10), firmware, faults and the rest of the datasheet.
+Open (all in `signoff/pending` with their figures and reasons): the model's agreement and the transistor
+loop's bandwidth at ss (DR-5's sector misread in the loop), the search step at ss, DR-5 at ff, the sampler's
+20 ps clock-to-q at ss (21.6 ps after three attempts), the crossings, the logic's DRC, the flow's time budget,
+the loop's half-step check (P-4), and what is not built yet: eight start phases a ratio (R-10), firmware,
+faults and the rest of the datasheet.
 
-CI time: `.ci/run` of commit 19f49fb on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 02:07 to 03:11, 64 minutes, with `make crossings` (two ngspice runs) beside it for its first
-40 minutes; it ended SIGNOFF FAIL (above). Under that load the wall times were: the flow 49.5 minutes on four
-cores, its KLayout DRC 30.9 of them (6,245 cells, setup slack +0.204 ns at the slow corner, hold +0.016 ns at the fast corner, 149 DRC
-items, as before); the loop bench 42.8, 43.2 and 48.8 minutes at tt, ss and ff (its main run 36 to 42 minutes
-of CPU, within the architecture's 60 a corner for a deck of 663 FinFETs); blocks 14 to 21 and wire2 17 to 25;
-spacing 7 to 10; search 9 to 11; dr1 19 at ff; review 3 to 5; stop 3 to 4; mismatch about 9 minutes of CPU.
+CI time: `.ci/run` of commit 188720a on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 16:30 to 17:31, 61 minutes, with one loop bench outside CI beside it for its first 30. Its
+wall and CPU times: the flow 35.4 minutes on four cores, its KLayout DRC 22.4 of them (6,245 cells, setup
+slack +0.204 ns at the slow corner, hold +0.016 ns at the fast corner, 149 DRC items, as before); the loop
+bench 44.4, 42.4 and 49.5 minutes at tt, ss and ff (its main run 30.1, 28.9 and 33.7 minutes of CPU, within
+the architecture's 60 a corner); blocks 20 to 25 and wire2 17 to 21; spacing 6 to 9; of CPU, dr1 15 to 16,
+review 11, search 8 to 10, mismatch 8, stop 3 to 4 minutes.
 
 ## Quick start
 

@@ -13,7 +13,7 @@ run named in the README unless a row says otherwise.
 | DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (`search` bench, R-6); the model with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
 | DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L fitted from it) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff: open at ff (at N = 10 the one-shot comparator's bias leaves the wanted code at 5.8, below the held 11: `signoff/pending`) |
 | DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
-| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of a665238: NTAP 2.04, 10.1, 2.28 % and G 0.88, 9.48, 1.89 % at tt, ss, ff (tb_gain_cal's sweep: G within 5 % at 94.7 % of its points, NTAP within 2 % at 74.7 %): open at tt, ss and ff (NTAP) and ss (G): the fit counts the TDC's code edges over a tap interval, which at ss start at -3.2 ps and come in pairs (R-1), while the rows compare with the mean bin (`signoff/pending`) |
+| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 188720a: NTAP within 0.51, 0.18, 1.63 % and G within 0.74, 0.55, 0.66 % at tt, ss, ff: met (the even-bin TDC and the measured detector) |
 | DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of 19f49fb: 1 fault at tt (N = 10) and ff (N = 14), none at ss: open. A sector change read with the previous tap's stop; the first cut's tapbufs passed at every corner, the 10+10 and 20+20 tapbufs that DR-10 needed give faster pin edges against the phase selector's select window (`dr5_one_edge_held` pending) |
 | DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of bf12e11: worst 3.66, 5.62, 5.71 ps at tt, ss, ff (limit 7; at N = 10, 12, 14 in runs outside sign-off on e1631d0: tt 3.66, 2.92, 2.70, ss 5.62, 2.11, -0.62, ff 5.71, 5.39, 5.31 ps), every deck at 2.5 ps; the loop's `spe_ps` at the pins 1.42, 0.02, 4.73 ps |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of 19f49fb: the model's sweep at ss 6.50 ps at worst (limit 10): met, with the fine LSB of 2.37 MHz at ss (R-3; 10.23 ps on the first cut's 4.49 MHz); the transistor loop's DJ in the README's loop table (met at every corner) |
@@ -75,7 +75,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of a665238: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
 | P-3 the CI budget at ff | the loop deck: 625 FinFETs (the divider's start hold, R-6; the enable flop and fb's complement, R-7, R-9), over the architecture's about 600, which allows more where the loop bench's measured time stays within 60 minutes of one core a corner; ff converges at 2.5 ps through the whole run; the bench prints `main_cpu_min` and `sim_rate_ms_per_ns` | CI run of 19f49fb: the loop deck now 663 FinFETs (the reworked DCO's cells of 12); locked at tt, ss and ff at 2.5 ps; main runs 37.1, 36.4 and 42.0 CPU minutes under CI's load (25.0, 23.5 and 28.5 alone, runs of 2026-12-22 outside sign-off), inside 60 a corner; the loop deck's bias enable goes through 1 kOhm, since its ideal source stalled the ss start (docs/failures.md) |
 | P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
-| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of a665238: 6.84, 8.51, 3.91 % at tt, ss, ff: open at tt and ss (the TDC's paired bins, as DR-4) |
+| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of 188720a: 1.09, 1.84, 4.61 % at tt, ss, ff: met |
 
 ## Review of the loop on transistors (R-6 to R-10)
 
@@ -83,7 +83,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 |---|---|---|
 | R-6 the one-shot fires before the ring starts at ss | the divider holds every one-shot and counter node through any gap between sync's release and the first clock edge (a start hold w, `analog/div.sp`, 124 FinFETs); `dr1` bench (row `dr1_one_shot`): the clock held high and low through 0 and 8 ns gaps at N = 10 and 14, fb at edge #4N and the right sign; `--full` outside CI: gaps 0, 2, 4, 8 ns, N = 10..14, at every corner and the fast and hot crossing; `search` bench (row `search_step`): one step of the analog top on transistors driven by the real `search_sar` and `pipra_core` through d_cosim, the ring 1 % fast and 1 % slow at N = 12 | CI run of 19f49fb: search 0 wrong signs at tt and ff (flips at +0.83 and +0.35 %), 1 at ss (flips at about +1.57 %): open, a new cause: after a hold the reworked ring's first half period is about 138 ps long at ss (`search_step` pending); the divider's one-shot itself holds (dr1 as DR-1 above) |
 | R-7 the DCO runs on without a reference | the enable retimer is a static flop with an asynchronous clear (`analog/enff.sp`): en low stops the ring at once, en high starts it on the next reference edge; `stop` bench (rows `stop_pins_still`, `stop_within_10ns`, `stop_start_on_ref`): the top without the logic, the reference gone, en falling, at the reset and the fastest codes; the model (`model/analog_top.sv`) the same, and the model rows (rows `noref_en_fall`, `noref_pins_stop`, `noref_cases`): the reference stopped low and high while locked, CTRL.enable = 0 without a reference, absent from power-up; `tb_pipra_top`: en falls inside 645.6..680 ns of the last reference edge (docs/logic.md, NO_REF) | CI run of bf12e11: 0 pin edges later than 10 ns after en falls at tt, ss, ff, the last 110, 100 and 52 ps after it; no pin edge with en high before a reference edge; the model's en falls 662, 656 and 650 ns after the last reference edge, no tap edge after, every no-reference case right (STATUS ERROR/NO_REF, locked 0); the logic bench passes (RTL en 653.8 to 659.8 ns after the last edge in runs of 2026-12-21) |
-| R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | runs of 2026-12-22 outside sign-off (docs/analog.md, the detector as measured): D 16.2, 29.0, 10.3 ps and Ds 19.5, 27.8, 11.4 ps at tt, ss, ff; the figures of the rows are in the README's table (CI run named there); `model_agreement` pending with its figure |
+| R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | CI run of 188720a: D 16.3, 28.9, 10.3 ps and Ds 18.2, 26.3, 11.4 ps at tt, ss, ff (0, 0, 3 of 14 cycles read otherwise); the transistor loop's fitted bandwidth 13.32, 19.54, 12.63 MHz against the model's 13.03, 12.83, 12.79, step_err 13.1, 30.8, 11.3 %: met at tt and ff; at ss the loop reads one sector wrong as the step crosses the sector boundary (DR-5's fault), pending (`model_agreement`, `loop_bw_high`) |
 | R-9 single-ended samplers | the enable retimer a static flop; the early/late sampler reads fb against its complement; `mismatch` bench (row `samplers_mismatch`): the sampler and the flop, 32 seeded copies of 20 mV/√fin delvtrand at ss and ff, the input at 0.95 VDD and 0, and a staircase of levels; 200 seeds at each once outside CI (`--seeds 200`) | CI run of bf12e11: 32 seeds, 0 wrong reads at ss and ff, margins at least 282.6 and 312.4 mV. Outside CI (runs of 2026-12-21): 200 seeds, 0 wrong reads at ss and ff, margins at least 266 and 294 mV (decision level 321 mV, sigma 13.8 mV at ss); the old single-ended connection gives 320 wrong reads over 32 seeds at ss |
 | R-10 ACQUIRE's timeout past 2 µs | not yet: with the logic sized to its job | `signoff/pending`, lock_phases |
 
@@ -94,5 +94,5 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | W-1 releasing sync on the restart edge races the ring | sync stays released half a reference period before the restart (`rtl/search_sar.sv`); the static one-shot alone repairs R-6; the search trials at ±1 % (`search` bench); the gap tests at the fast and hot crossing (`dr1 --full`) | as R-6 |
 | W-2 a 10 ns stop from the reference's last edge cannot be met | the stop counted from en falling (`stop` bench); the 670 ns of the NO_REF watchdog on the RTL and the model (R-7) | as R-7 |
 | W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search`, `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
-| W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | blocks runs of 2026-12-22 outside sign-off: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (mean 4.68, 6.34, 3.66 ps), 6.6 % at the slow and cold crossing; the paired bins were 0.51 to 1.35 of the mean |
+| W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | CI run of 188720a: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (TDC step 4.69, 6.36, 3.69 ps), worst bin 1.04, 1.04, 1.08 steps; met |
 | W-5 8,000 cells in the flow | not yet: the logic sized to its job | `flow_time` pending |
