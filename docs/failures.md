@@ -689,3 +689,10 @@ tapbuf.sp).
   19.8 MHz on transistors against 13.0 on the model and step_err 33.1 %. This is DR-5's fault (a sector change
   read with the other tap's stop; `dr5_one_edge_held`), now in the loop at ss; the phase selector's select
   window against the samplers' resolution is the rework it needs.
+- **The model's agreement, second and third attempts** (`model_agreement`, limit 20 %). Second: the detector
+  measured over the step's whole range, the model's samplers deciding at their own fitted delay (det_sector)
+  beside the TDC's start (det_delta), Kp and Ki designed at 11.75 MHz: tt 14.1 % (loop bench run of 2026-12-22
+  on 2f7c070), ss 33.1 %, ff 50.4 % (runs on cd0c736; ff with the preset off, above). Third: the start run's
+  period taken after the code lines settle: ff 11.3 %. In the clean-clone CI run of 188720a: tt 13.1, ss 30.8,
+  ff 11.3 %. Still missed at ss, where the transistor loop reads DR-5's sector fault as the step crosses the
+  sector boundary (above); the model reads that boundary as the detector deck does.
