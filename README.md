@@ -56,7 +56,8 @@ Every row of the specification (locked in `signoff/pipra.limits.toml`) and the p
 LSB and sampler at ss only, the samplers' mismatch at ss and ff; '·' marks a corner a row is not judged at.
 Stretch rows gate nothing; the logic and flow rows are judged once, at tt. That run ended SIGNOFF FAIL on
 one item outside the rows: `signoff/pending` still held p5_gain_residual, which it met at every corner; the
-row was removed, and the commit with that change (a18716c) went through a second clean-clone CI run.
+row was removed, and the clean-clone CI run of the commit with that change (a18716c, 17:41 to 18:40, 59
+minutes) ended SIGNOFF OPEN with the same figures: every row met or listed in `signoff/pending`.
 
 | row | figure | tt | ss | ff | limit | met |
 |---|---|---|---|---|---|---|
