@@ -55,10 +55,12 @@
 //                                                         the slope over 16, end points)
 //   edge 86: u_offset = 0; edge 87: coarse back to coarse0 (the DCO leaves the adjacent band after the last
 //   reading's period, fine and band at the same edge)
-// ntap_cal's solve runs from edge 71 and raises its done at edge 70 + ntap_cal's SOLVE_CYCLES (130); the
-// edge after (131) forms Y, X and the window, and edges 132 .. 176 run the five divisions on one restoring
+// ntap_cal's solve runs from edge 71 and raises its done at edge 70 + ntap_cal's SOLVE_CYCLES (203); the
+// edge after (204) forms Y and the window, and edges 205 .. 249 run the five divisions on one restoring
 // divider (16 quotient bits, two a cycle: one load cycle and 8, DIV_CYC = 9 each, always the full count);
-// done is high for the cycle after edge 176, busy and hold fall at edge 177: CAL is 177 cycles (708 ns)
+// X's two products (du*Y, ntap_f*dK_2) are formed bit-serially during the first division and X is read at
+// the second's load.
+// done is high for the cycle after edge 249, busy and hold fall at edge 250: CAL is 250 cycles (1000 ns)
 // with busy high (tb_gain_cal counts it). With
 // err the divisions still run; kp, ki and bstep are then kp0, ki0 and 0. kp0 and ki0 are read when their
 // division runs. seq presets u0 again on done (preset wins over hold in pipra_core). start is taken only
@@ -166,6 +168,12 @@ module gain_cal #(
     assign dk_tot = dk_acc + 9'(signed'(dk3));
 
     // ---- Y, X, window (combinational from ntap_cal's results, taken when ntap_done) ----
+    // X's products du*Y and ntap_f*dK_2 are formed during the first division (g), one bit of du and of dK_2
+    // a cycle, MSB first; X is read at the second division's load.
+    logic signed [49:0] pr, pr_t, pr_next;
+    logic               pr_neg;
+    logic signed [31:0] pn, pn_t, pn_next;
+    logic               pn_neg;
     logic signed [44:0] y;
     logic signed [31:0] p2;                        // dT_2*2^16 - ntap_f*dK_2
     logic signed [49:0] x;
@@ -173,11 +181,15 @@ module gain_cal #(
     logic        [33:0] ya;                        // Y, 0 .. 2^34 - 1
     logic               gwin;
     assign y    = 45'(sn0) - 45'(sn1);
-    assign p2   = (32'(dt2) <<< 16) - 32'(signed'({1'b0, ntap_f})) * 32'(dk2);
-    assign x    = 50'(p2) * 50'(SMM) - (50'(sn1) <<< 4) - 50'(du) * 50'(y);
-    assign xa   = (x < 0) ? (((-x) >= 50'sd1099511627775) ? '1 : 40'(-x))
-                          : ((x >= 50'sd1099511627775) ? '1 : 40'(x));
-    assign ya   = (y < 0) ? '0 : ((y >= 45'sd17179869183) ? '1 : 34'(y));
+    assign p2   = (32'(dt2) <<< 16) - pn;
+    assign x    = 50'(p2) * 50'(SMM) - (50'(sn1) <<< 4) - pr;
+    // saturations by the top bits (a magnitude with its top bit set is the most negative value)
+    logic [49:0] xm;
+    logic [43:0] sm;
+    assign xm   = x[49] ? 50'(-x) : 50'(x);
+    assign xa   = (!xm[49] && (xm[48:40] != '0 || &xm[39:0])) ? '1 : xm[39:0];
+    assign ya   = y[44] ? '0 : ((y[43:34] != '0 || &y[33:0]) ? '1 : y[33:0]);
+    assign sm   = sn1[43] ? 44'(-sn1) : 44'(sn1);
     assign gwin = (y >= Y_LO) && (y <= Y_HI);
 
     // ---- Divider: q = round(n/d) = floor((2n + d)/(2d)), 16 quotient bits, all ones on overflow ----
@@ -185,14 +197,13 @@ module gain_cal #(
     logic [35:0] sr;                               // |sn_1| (at most 2^36 - 1) and its sign, registered
     logic        sneg;
     logic [3:0]  dcnt;                             // 0: load; 1 .. 8: two quotient bits each
-    logic [39:0] xr;                               // |X| and Y, registered
-    logic [33:0] yr;
+    logic [33:0] yr;                               // Y, registered
     logic [47:0] n_op;
     logic [33:0] d_op;
     always_comb begin
         unique case (dsel)
             3'd0:    begin n_op = 48'(yr);                               d_op = 34'(GDIV);   end
-            3'd1:    begin n_op = {xr, 8'd0};                            d_op = yr;          end
+            3'd1:    begin n_op = {xa, 8'd0};                            d_op = yr;          end
             3'd2:    begin n_op = 48'({20'd0, kp0} * {16'd0, G_NOM});    d_op = {18'd0, g};  end
             3'd3:    begin n_op = 48'({16'd0, ki0} * {16'd0, G_NOM});    d_op = {18'd0, g};  end
             default: begin n_op = {sr, 12'd0};                          d_op = yr;          end
@@ -207,14 +218,25 @@ module gain_cal #(
     assign n2     = {1'b0, n_op, 1'b0} + 50'(d_op);
     assign d2     = {1'b0, d_op, 1'b0};
     // One restoring step: {quotient bit, remainder} from the remainder and the next numerator bit.
+    // The borrow of t - d is the compare; t - d is below d when taken.
+    /* verilator lint_off UNUSEDSIGNAL */
     function automatic logic [36:0] dstep(input logic [35:0] r, input logic b, input logic [35:0] d);
-        logic [36:0] t = {r, b};
-        return (t >= {1'b0, d}) ? {1'b1, 36'(t - {1'b0, d})} : {1'b0, t[35:0]};
+        logic [37:0] t = {1'b0, r, b} - {2'b00, d};
+        return t[37] ? {1'b0, r[34:0], b} : {1'b1, t[35:0]};
     endfunction
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [36:0] ds1, ds2;                         // two steps a cycle
     assign ds1    = dstep(rem, low[15], d2);
     assign ds2    = dstep(ds1[35:0], low[14], d2);
     assign q_next = {q, ds1[36], ds2[36]};
+
+    // du*Y, MSB first: the sign bit's weight is negative
+    assign pr_neg  = (dcnt == 4'd0) && du[7];
+    assign pr_t    = du[3'd7 - dcnt[2:0]] ? 50'(y) : 50'sd0;
+    assign pr_next = ((dcnt == 4'd0) ? 50'sd0 : (pr <<< 1)) + (pr_neg ? ~pr_t : pr_t) + 50'(pr_neg);
+    assign pn_neg  = (dcnt == 4'd0) && dk2[8];
+    assign pn_t    = dk2[4'd8 - dcnt] ? 32'(signed'({1'b0, ntap_f})) : 32'sd0;
+    assign pn_next = ((dcnt == 4'd0) ? 32'sd0 : (pn <<< 1)) + (pn_neg ? ~pn_t : pn_t) + 32'(pn_neg);
 
     // u_lock = 256*u_A - 4096*sn_1/Y (q the rounded magnitude), clamped to Q6.8 0 .. 16383
     function automatic logic [13:0] ulock_of(input logic [5:0] a, input logic neg, input logic [15:0] qm);
@@ -244,7 +266,8 @@ module gain_cal #(
             u_lock   <= '0;
             sr       <= '0;
             sneg     <= 1'b0;
-            xr       <= '0;
+            pr       <= '0;
+            pn       <= '0;
             yr       <= '0;
             dsel     <= '0;
             dcnt     <= '0;
@@ -291,16 +314,16 @@ module gain_cal #(
                 end
                 S_WAIT: if (ntap_done) begin
                     err   <= bad || !ntap_ok || !gwin;
-                    xr    <= xa;
                     yr    <= ya;
                     sneg  <= sn1 < 0;
-                    sr    <= (sn1 < 0) ? (((-sn1) >= 44'sd68719476735) ? '1 : 36'(-sn1))
-                                       : ((sn1 >= 44'sd68719476735) ? '1 : 36'(sn1));
+                    sr    <= (!sm[43] && (sm[42:36] != '0 || &sm[35:0])) ? '1 : sm[35:0];
                     dsel  <= 3'd0;
                     dcnt  <= 4'd0;
                     state <= S_DIV;
                 end
                 S_DIV: begin
+                    if (dsel == 3'd0 && dcnt <= 4'd7) pr <= pr_next;
+                    if (dsel == 3'd0)                 pn <= pn_next;
                     if (dcnt == 4'd0) begin
                         ovf  <= (36'(n2[49:16]) >= d2);      // quotient beyond 16 bits
                         rem  <= 36'(n2[49:16]);

@@ -14,18 +14,17 @@
 //
 // Timing: e[n] is the decoder's combinational output for the reading that pipra_core's input register took
 // at the previous ckr edge; decode, PI and sigma-delta are one path of a whole reference period into the
-// fine register (docs/logic.md: the code answers reference edge n 1.5 periods after it). For depth the sums
-// are formed side by side from e: the product Ki*e[n-1] is kept in a register (q, with the Ki of edge n-1),
+// fine register (docs/logic.md: the code answers reference edge n 1.5 periods after it). The sums are
+// chained from e: the product Ki*e[n-1] is kept in a register (q, with the Ki of edge n-1),
 // so that
 //   s[n]               = acc[n-1] + q[n-1] + Ki*e[n]
-//   s[n] + Kp*e[n]     = acc[n-1] + q[n-1] + (Kp + Ki)*e[n]        (one product of e, weights below)
-//   (s[n] + Kp*e[n]) + f[n-1]/2^10                                 (the sigma-delta's sum, in the same adder)
-// each one multiply-accumulate, and the clamps choose among them by the sums' top bits. e comes from the
-// decoder as e_raw + e_wrap*span (pd_decode.sv): the products are taken of e_raw, and the wrap adds the
-// registered products of span, so the multipliers start before the wrap is decided. The coefficient's
-// derived terms (the weight kp*2^9 + ki and the two products of span) are registered from kp, ki and span
-// at every edge: a new kp, ki or ntap is used from the edge after it arrives (they change only at the end
-// of CAL, while the sequencer presets the integrator).
+//   s[n] + Kp*e[n]     = acc[n-1] + q[n-1] + (Kp + Ki)*e[n]        (s[n] plus Kp*e[n], weights below)
+//   (s[n] + Kp*e[n]) + f[n-1]/2^10                                 (the sigma-delta's sum)
+// and the clamps choose among them by the sums' top bits. e comes from the decoder as e_raw + e_wrap*span
+// (pd_decode.sv): the wrap is added first, and the two products taken are ki*e and kp*e at the coefficients'
+// own widths, (kp*2^9 + ki)*e being kp*e*2^9 + ki*e. kp, ki and span are registered at every edge: a new kp,
+// ki or ntap is used from the edge after it arrives (they change only at the end of CAL, while the sequencer
+// presets the integrator).
 //
 // Formats (chosen so that the integrator is exact, see model/coeffs.py for the coefficient ranges):
 //   e        signed Q8.3 (TDC steps)
@@ -73,36 +72,38 @@ module lf (
     logic signed [39:0]   s_u, s_sd;                        // read from Q.10 up; s_sd below 2^27 when used
     /* verilator lint_on UNUSEDSIGNAL */
 
-    // The coefficients, registered (Q.20 weights of one step of e): ki, kpi = kp*2^9 + ki, and the products of
-    // one span with kpi and with ki; all are used from the edge after kp, ki or span change.
-    logic [21:0]        kpi;
-    logic [15:0]        ki_r;
-    logic signed [39:0] kspan, ispan;
+    // The coefficients and span, registered: all are used from the edge after kp, ki or span change.
+    logic [11:0] kp_r;
+    logic [15:0] ki_r;
+    logic [12:0] span_r;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            kpi   <= '0;
-            ki_r  <= '0;
-            kspan <= '0;
-            ispan <= '0;
+            kp_r   <= '0;
+            ki_r   <= '0;
+            span_r <= '0;
         end else begin
-            kpi   <= {1'b0, kp, 9'd0} + {6'd0, ki};
-            ki_r  <= ki;
-            kspan <= $signed({5'd0, 35'({13'd0, kp, 9'd0} + {19'd0, ki}) * {22'd0, span}});
-            ispan <= $signed({11'd0, {13'd0, ki} * {16'd0, span}});
+            kp_r   <= kp;
+            ki_r   <= ki;
+            span_r <= span;
         end
     end
 
+    // e with its wrap, then the two products: kpi*e = (kp*e)*2^9 + ki*e, so ki*e is shared.
+    logic signed [15:0] e_w;
+    logic signed [31:0] ki_e;
+    logic signed [28:0] kp_e;
+    assign e_w  = 16'(e_raw) + ((e_wrap == 2'sd1) ? $signed({3'd0, span_r})
+                             : ((e_wrap == -2'sd1) ? -$signed({3'd0, span_r}) : 16'sd0));
+    assign ki_e = $signed({1'b0, ki_r}) * e_w;
+    assign kp_e = $signed({1'b0, kp_r}) * e_w;
+
     // The sums of the tracking mode, 40-bit signed, Q.20.
-    logic signed [39:0] ki_s, kpi_s, e_s, step_s, kw, iw, s_int;
-    assign ki_s   = $signed({24'd0, ki_r});
-    assign kpi_s  = $signed({18'd0, kpi});
-    assign e_s    = 40'(e_raw);
-    assign kw     = (e_wrap == 2'sd1) ? kspan : ((e_wrap == -2'sd1) ? -kspan : 40'sd0);
-    assign iw     = (e_wrap == 2'sd1) ? ispan : ((e_wrap == -2'sd1) ? -ispan : 40'sd0);
+    logic signed [39:0] step_s, base, s_int;
     assign step_s = acc_step ? (40'(acc_delta) <<< (AF - 8)) : 40'sd0;
-    assign s_int  = $signed({14'd0, acc}) + 40'(q) + ki_s * e_s + iw + step_s;
-    assign s_u    = $signed({14'd0, acc}) + 40'(q) + kpi_s * e_s + kw + step_s;
-    assign s_sd   = $signed({14'd0, acc}) + 40'(q) + kpi_s * e_s + kw + step_s + $signed({20'd0, sd, 10'd0});
+    assign base   = $signed({14'd0, acc}) + 40'(q) + step_s;
+    assign s_int  = base + 40'(ki_e);
+    assign s_u    = s_int + (40'(kp_e) <<< 9);
+    assign s_sd   = s_u + $signed({20'd0, sd, 10'd0});
 
     // Clamps by the top bits: x < 0 is the sign; x >= 64 (above 2^26 - 1 in Q6.20) is a set bit above 25.
     logic int_lo, int_hi, u_lo, u_hi;
@@ -158,7 +159,7 @@ module lf (
             u_out <= 16'd1 << (UF + 5);
         end else begin
             acc   <= acc_next;
-            q     <= (preset || hold) ? 29'sd0 : 29'(ki_s * e_s + iw);
+            q     <= (preset || hold) ? 29'sd0 : 29'(ki_e);
             sd    <= sd_sum[UF-1:0];
             fine  <= fine_next;
             u_out <= u_q;

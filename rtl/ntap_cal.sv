@@ -13,7 +13,8 @@
 //   W*Sxy~ = W*Sxy - Smm*Sx*Sy - M*Smx*Smy                     (x, y: K or t of one ramp)
 //   ntap   = NUM/DEN,  NUM = sum_g W*SKt~_g,  DEN = sum_g W*SKK~_g
 //   s_g    = (Smt_g - ntap*SmK_g)/Smm                          the ramp's phase slope (t's slope at fixed K)
-// so the readings are summed per ramp into SK, St, SmK, Smt, and over both ramps into SKK, SKt.
+// so the readings are summed per ramp into SK, St, SmK, Smt, and over both ramps into SKK, SKt. SmK and Smt
+// take no product a reading: 16*SK - WK, WK the sum of the running SK before each reading (the same for t).
 // Outputs: ntap_f = floor(2^16 * NUM/DEN) (Q5.16, truncated: 0 .. 2^-16 steps low), ntap = the Q5.3 rounding
 // of ntap_f, floor((ntap_f + 2^12)/2^13) (within 1/16 + 2^-16 step of NUM/DEN), and per ramp
 //   sn_g = Smt_g*2^16 - ntap_f*SmK_g  = 2^16*Smm*s_g        (exact from ntap_f)
@@ -29,8 +30,8 @@
 //
 // The solve starts at the edge after the one that takes the last of the 2*M readings (S_MUL's first cycle)
 // and runs twelve products on one shared radix-4 Booth multiplier (a 26-bit signed multiplicand, an 18-bit
-// signed multiplier of nine digits, three digits a cycle: one load cycle and 3 digit cycles a product, the
-// partial products added straight into the target sum), the division in between (restoring, two quotient
+// signed multiplier of nine digits, one digit a cycle: one load cycle and 9 digit cycles a product, each
+// partial product added straight into the target sum by one adder), the division in between (restoring, two quotient
 // bits a cycle: one load cycle and 11 for 22 bits, floor(2^17*NUM/DEN), of which ntap_f keeps the top 21),
 // and sets done:
 //   products 0 .. 9: DEN = W*SKK - Smm*SK_0^2 - Smm*SK_1^2 - M*SmK_0^2 - M*SmK_1^2,
@@ -38,7 +39,7 @@
 //   division:        ntap_f = floor(2^16*NUM/DEN), all ones (31.99998) at or above 32, 0 for NUM <= 0 or
 //                    DEN < W/2
 //   products 10, 11: sn_0, sn_1
-// SOLVE_CYCLES = 12*4 + 12 = 60: done rises at the 60th edge after the one that takes the last reading
+// SOLVE_CYCLES = 12*10 + 12 = 133: done rises at the 133rd edge after the one that takes the last reading
 // (tb_ntap_cal counts it) and holds until clear. All sums are exact integers (widths below); the only
 // roundings are ntap_f's floor and ntap's rounding.
 // Widths: |K| <= 3*32 = 96 (128 with a change of 4, which clears ok), so |SK| <= 3168, St <= 528,
@@ -69,7 +70,7 @@ module ntap_cal (
     localparam logic [7:0]  NTAP_HI = 8'd120;      // 15.0 steps, Q5.3
     // The solve's length; not used in the logic, read by the benches against the cycles they count.
     /* verilator lint_off UNUSEDPARAM */
-    localparam int          SOLVE_CYCLES = 12 * 4 + 1 + QB / 2;
+    localparam int          SOLVE_CYCLES = 12 * 10 + 1 + QB / 2;
     /* verilator lint_on UNUSEDPARAM */
 
     typedef enum logic [1:0] {S_ACC, S_MUL, S_DIV, S_DONE} state_t;
@@ -81,6 +82,8 @@ module ntap_cal (
     logic [2:0]         kprev;
     logic signed [13:0] sk [2];
     logic [10:0]        st [2];
+    logic signed [16:0] wk [2];                    // the ramp's running SK summed before each reading
+    logic [13:0]        wt [2];                    // the same of St
     logic signed [16:0] smk [2];
     logic signed [13:0] smt [2];
     logic [20:0]        skk;
@@ -89,55 +92,64 @@ module ntap_cal (
 
     logic               acc_en;
     logic [5:0]         cr;                        // the count of this reading's ramp
-    logic signed [6:0]  m;                         // its centred index, -16 .. 16
     logic [2:0]         dk3;
     logic signed [7:0]  kn;                        // this reading's K
     logic [4:0]         tc;                        // t' read as at most 16
     logic signed [5:0]  tcs;
     assign cr     = cnt[ramp];
     assign acc_en = (state == S_ACC) && take && (cr < 6'(M));
-    assign m      = 7'(signed'({1'b0, cr})) - 7'sd16;
+    // Smx = sum (n - 16)*x_n = 16*Sx - W over n = 0 .. 32, W the sum of the running Sx before each reading
+    for (genvar g = 0; g < 2; g++) begin : g_sm
+        assign smk[g] = (17'(sk[g]) <<< 4) - wk[g];
+        assign smt[g] = $signed((14'(st[g]) << 4) - wt[g]);
+    end
     assign dk3    = rd_k - kprev;
     assign kn     = (cr == 6'd0) ? 8'sd0 : kacc + 8'(signed'(dk3));
     assign tc     = (rd_t > 5'd16) ? 5'd16 : rd_t;
     assign tcs    = $signed({1'b0, tc});
 
-    // ---- Multiplier: radix-4 Booth, target += a*b ----
+    // ---- Multiplier: radix-4 Booth, target += a*b, one digit a cycle ----
     logic [3:0]         op;                        // 0 .. 11
-    logic [1:0]         mcnt;                      // 0: load; 1 .. 3: three digits each
-    logic signed [43:0] pa;                        // a, shifted 6 bits a cycle
-    logic [18:0]        pb;                        // {b, 0}, shifted 6 bits a cycle (arithmetic)
+    logic [3:0]         mcnt;                      // 0: load; 1 .. 9: one digit each
+    logic signed [43:0] pa;                        // a, shifted 2 bits a cycle
+    logic [18:0]        pb;                        // {b, 0}, shifted 2 bits a cycle (arithmetic)
+    logic               pneg;                      // the product is subtracted
     logic signed [43:0] num, den;
+    logic signed [25:0] x_op;                      // a's sum before its weight
     logic signed [25:0] a_op;
     logic signed [17:0] b_op;
+    logic               n_op;
     always_comb begin
         unique case (op)
-            4'd0:    begin a_op = 26'(signed'({1'b0, skk}));          b_op = 18'(W);      end
-            4'd1:    begin a_op = -26'(sk[0]) * 26'(SMM);             b_op = 18'(sk[0]);  end
-            4'd2:    begin a_op = -26'(sk[1]) * 26'(SMM);             b_op = 18'(sk[1]);  end
-            4'd3:    begin a_op = -26'(smk[0]) * 26'(M);              b_op = 18'(smk[0]); end
-            4'd4:    begin a_op = -26'(smk[1]) * 26'(M);              b_op = 18'(smk[1]); end
-            4'd5:    begin a_op = 26'(skt);                           b_op = 18'(W);      end
-            4'd6:    begin a_op = -26'(sk[0]) * 26'(SMM);             b_op = 18'(signed'({1'b0, st[0]})); end
-            4'd7:    begin a_op = -26'(sk[1]) * 26'(SMM);             b_op = 18'(signed'({1'b0, st[1]})); end
-            4'd8:    begin a_op = -26'(smk[0]) * 26'(M);              b_op = 18'(smt[0]); end
-            4'd9:    begin a_op = -26'(smk[1]) * 26'(M);              b_op = 18'(smt[1]); end
-            4'd10:   begin a_op = -26'(signed'({1'b0, ntap_f}));      b_op = 18'(smk[0]); end
-            default: begin a_op = -26'(signed'({1'b0, ntap_f}));      b_op = 18'(smk[1]); end
+            4'd0:    begin x_op = 26'(signed'({1'b0, skk}));    b_op = 18'(W);      end
+            4'd1:    begin x_op = 26'(sk[0]);                   b_op = 18'(sk[0]);  end
+            4'd2:    begin x_op = 26'(sk[1]);                   b_op = 18'(sk[1]);  end
+            4'd3:    begin x_op = 26'(smk[0]);                  b_op = 18'(smk[0]); end
+            4'd4:    begin x_op = 26'(smk[1]);                  b_op = 18'(smk[1]); end
+            4'd5:    begin x_op = 26'(skt);                     b_op = 18'(W);      end
+            4'd6:    begin x_op = 26'(sk[0]);                   b_op = 18'(signed'({1'b0, st[0]})); end
+            4'd7:    begin x_op = 26'(sk[1]);                   b_op = 18'(signed'({1'b0, st[1]})); end
+            4'd8:    begin x_op = 26'(smk[0]);                  b_op = 18'(smt[0]); end
+            4'd9:    begin x_op = 26'(smk[1]);                  b_op = 18'(smt[1]); end
+            4'd10:   begin x_op = 26'(signed'({1'b0, ntap_f})); b_op = 18'(smk[0]); end
+            default: begin x_op = 26'(signed'({1'b0, ntap_f})); b_op = 18'(smk[1]); end
         endcase
     end
-    // One radix-4 Booth digit's partial product: bits (b[2i+1], b[2i], b[2i-1]) times x.
-    function automatic logic signed [43:0] booth(input logic [2:0] d, input logic signed [43:0] x);
-        unique case (d)
-            3'b001, 3'b010: return x;
-            3'b011:         return x <<< 1;
-            3'b100:         return -(x <<< 1);
-            3'b101, 3'b110: return -x;
-            default:        return '0;
-        endcase
-    endfunction
-    logic signed [43:0] pp;                        // this cycle's three partial products
-    assign pp = booth(pb[2:0], pa) + booth(pb[4:2], pa <<< 2) + booth(pb[6:4], pa <<< 4);
+    // weights: Smm for SK, M for SmK, 1 for SKK, SKt and ntap_f; all but SKK and SKt subtracted
+    assign a_op = (op == 4'd1 || op == 4'd2 || op == 4'd6 || op == 4'd7) ? x_op * 26'(SMM)
+                : ((op == 4'd3 || op == 4'd4 || op == 4'd8 || op == 4'd9) ? x_op * 26'(M) : x_op);
+    assign n_op = (op != 4'd0) && (op != 4'd5);
+    // One radix-4 Booth digit (b[2i+1], b[2i], b[2i-1]): its magnitude and sign.
+    logic [2:0]         dg;
+    logic signed [43:0] mag;
+    logic               dneg;
+    assign dg   = pb[2:0];
+    assign mag  = (dg == 3'b011 || dg == 3'b100) ? (pa <<< 1) : ((dg == 3'b000 || dg == 3'b111) ? 44'sd0 : pa);
+    assign dneg = dg[2] ^ pneg;
+    // one adder for the four target sums
+    logic signed [43:0] acc_tgt, acc_sum;
+    assign acc_tgt = (op <= 4'd4) ? den : ((op <= 4'd9) ? num : ((op == 4'd10) ? sn0 : sn1));
+    assign acc_sum = acc_tgt + (dneg ? ~mag : mag) + 44'(dneg);
 
     // ---- Divider: floor(2^17*NUM/DEN), restoring, two of its QB quotient bits a cycle ----
     // ntap_f is its top QB - 1 bits (the floor of a floor: floor(2^16*NUM/DEN)).
@@ -152,10 +164,13 @@ module ntap_cal (
     assign nn = {num[43] ? 44'd0 : num, 17'd0};
     assign dd = den[42:0];
     // One restoring step: {quotient bit, remainder} from the remainder and the next numerator bit.
+    // The borrow of t - d is the compare; t - d is below d when taken.
+    /* verilator lint_off UNUSEDSIGNAL */
     function automatic logic [43:0] dstep(input logic [42:0] r, input logic b, input logic [42:0] d);
-        logic [43:0] t = {r, b};
-        return (t >= {1'b0, d}) ? {1'b1, 43'(t - {1'b0, d})} : {1'b0, t[42:0]};
+        logic [44:0] t = {1'b0, r, b} - {2'b00, d};
+        return t[44] ? {1'b0, r[41:0], b} : {1'b1, t[42:0]};
     endfunction
+    /* verilator lint_on UNUSEDSIGNAL */
     logic [43:0] ds1, ds2;
     assign ds1 = dstep(rem, low[QB-1], dd);
     assign ds2 = dstep(ds1[42:0], low[QB-2], dd);
@@ -169,8 +184,8 @@ module ntap_cal (
             for (int g = 0; g < 2; g++) begin
                 sk[g]  <= '0;
                 st[g]  <= '0;
-                smk[g] <= '0;
-                smt[g] <= '0;
+                wk[g]  <= '0;
+                wt[g]  <= '0;
             end
             skk    <= '0;
             skt    <= '0;
@@ -179,6 +194,7 @@ module ntap_cal (
             mcnt   <= '0;
             pa     <= '0;
             pb     <= '0;
+            pneg   <= 1'b0;
             num    <= '0;
             den    <= '0;
             sn0    <= '0;
@@ -197,8 +213,8 @@ module ntap_cal (
             for (int g = 0; g < 2; g++) begin
                 sk[g]  <= '0;
                 st[g]  <= '0;
-                smk[g] <= '0;
-                smt[g] <= '0;
+                wk[g]  <= '0;
+                wt[g]  <= '0;
             end
             skk    <= '0;
             skt    <= '0;
@@ -213,8 +229,8 @@ module ntap_cal (
                         if (rd_err || (cr != 6'd0 && dk3 == 3'd4)) bad <= 1'b1;
                         sk[ramp]   <= sk[ramp] + 14'(kn);
                         st[ramp]   <= st[ramp] + 11'(tc);
-                        smk[ramp]  <= smk[ramp] + 17'(m * 15'(kn));
-                        smt[ramp]  <= smt[ramp] + 14'(m * 13'(tcs));
+                        wk[ramp]   <= wk[ramp] + 17'(sk[ramp]);
+                        wt[ramp]   <= wt[ramp] + 14'(st[ramp]);
                         skk        <= skk + 21'($unsigned(16'(kn * kn)));
                         skt        <= skt + 19'(kn * 14'(tcs));
                         // The solve starts once both ramps have their M readings.
@@ -228,21 +244,22 @@ module ntap_cal (
                     end
                 end
                 S_MUL: begin
-                    if (mcnt == 2'd0) begin
+                    if (mcnt == 4'd0) begin
                         pa   <= 44'(a_op);
                         pb   <= {b_op, 1'b0};
-                        mcnt <= 2'd1;
+                        pneg <= n_op;
+                        mcnt <= 4'd1;
                         if (op == 4'd10) sn0 <= 44'(smt[0]) <<< 16;
                         if (op == 4'd11) sn1 <= 44'(smt[1]) <<< 16;
                     end else begin
-                        if (op <= 4'd4)       den <= den + pp;
-                        else if (op <= 4'd9)  num <= num + pp;
-                        else if (op == 4'd10) sn0 <= sn0 + pp;
-                        else                  sn1 <= sn1 + pp;
-                        pa <= pa <<< 6;
-                        pb <= 19'($signed(pb) >>> 6);
-                        if (mcnt == 2'd3) begin
-                            mcnt <= 2'd0;
+                        if (op <= 4'd4)       den <= acc_sum;
+                        else if (op <= 4'd9)  num <= acc_sum;
+                        else if (op == 4'd10) sn0 <= acc_sum;
+                        else                  sn1 <= acc_sum;
+                        pa <= pa <<< 2;
+                        pb <= 19'($signed(pb) >>> 2);
+                        if (mcnt == 4'd9) begin
+                            mcnt <= 4'd0;
                             op   <= op + 4'd1;
                             if (op == 4'd9) begin
                                 state <= S_DIV;
@@ -250,7 +267,7 @@ module ntap_cal (
                             end
                             if (op == 4'd11) state <= S_DONE;
                         end else begin
-                            mcnt <= mcnt + 2'd1;
+                            mcnt <= mcnt + 4'd1;
                         end
                     end
                 end

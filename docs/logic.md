@@ -120,8 +120,9 @@ frozen, u = acc + u_offset), and gain_cal runs three ramps, each a fixed code fo
 5. u_lock = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref. ACQUIRE starts from it (FINE's
    comparator bias does not reach the loop).
 6. kp = KP0 * G_NOM / G, ki = KI0 * G_NOM / G (R-2: the loop gain Kp*G held at KP0*G_NOM).
-CAL is 177 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve and five divisions (gain_cal.sv's
-header gives the edge count).
+CAL is 250 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve (133 cycles on one serial Booth
+multiplier, from the last fitted reading) and five divisions; gain_cal waits for ntap_cal's done flag
+(gain_cal.sv's header gives the edge count).
 
 G_NOM = 0.5 steps a cycle a LSB (a parameter of pipra_top; KP0 and KI0 reset to model/coeffs.py's design
 at G_NOM, 83 and 688: the design bandwidth of 11.75 MHz, below the middle of the window because the transistor loop runs faster than the model, R-8). It is the geometric middle of the G that the reworked DCO gives over the corners and
@@ -146,8 +147,8 @@ to 2 of G_NOM holds all of them with about a third to spare on each side.
   without auto-relock), 6 CFG (N outside 10..14 reached the ckr side). With auto-relock, lol restarts from
   BAND. ERROR holds until the loop reset (CTRL write, NO_REF's end, enable); in ERROR the DCO is stopped and
   the integrator held.
-- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 177 + ACQUIRE (at least 16 with the lock count) and the
-  configuration transfer: about 300 to 400 reference cycles, 1.2 to 1.6 us (the blocks bench's `lock_us`).
+- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 250 + ACQUIRE (at least 16 with the lock count) and the
+  configuration transfer: about 370 to 470 reference cycles, 1.5 to 1.9 us (the blocks bench's `lock_us`).
 
 ## Register map (apb; 32-bit words, byte addresses, zero wait states: PREADY is always 1)
 
