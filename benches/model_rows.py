@@ -3,8 +3,9 @@ corner from the blocks bench's own measurements, run with the real logic (rtl/pi
 benches/model_run.py, from reset at N = 10..14, and the review's cases that the model carries.
 
 Printed (`name = number`; architecture.md, How each row is measured, `blocks`):
-  lock_us            reset release to a lock flag that then stays high 1 us, worst ratio (a ratio that does not
-                     lock within the run counts as the run's whole length, and lock_missing says how many)
+  lock_us            reset release to a lock flag that then stays high 1 us, worst of the ratios and of eight
+                     start phases a ratio (R-10: the DCO's phase advanced by K/8 of its period as ACQUIRE begins,
+                     K = 0..7); a run that does not lock counts as its whole length, lock_missing says how many
   bw_min_mhz         closed-loop -3 dB bandwidth of model/coeffs.py's discrete loop (the RTL's latency) with
   bw_max_mhz         the Kp, Ki that the logic calibrated (read through APB) against the fitted G at the code the
   pm_min_deg         loop locked at, worst over the ratios; and its phase margin
@@ -46,6 +47,7 @@ F_REF = model_run.F_REF
 RATIOS = range(10, 15)
 FORCE_OFF_HZ = (100e6, 130e6, 150e6)
 RESIDUALS = (0.0, 0.1, 0.5)
+START_PHASES = range(8)    # acq_phase hook: K/8 of a DCO period
 DR7_STEPS = 21            # 0, 5, ..., 100 % of one fine LSB
 RESET_CYCLES = 1000       # reference cycles a run from reset (4 us): lock within 2 us and held 1 us fits
 DJ_WINDOW = 40            # reference cycles of the DR-7 TIE window (as the transistor loop's)
@@ -83,7 +85,14 @@ def rows(c, blocks, out, params=None):
     res = {}
     locks, bws, pms, missing = [], [], [], 0
     for n in RATIOS:
-        r = model_run.run_reset(binary, params, n, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES)
+        for k in START_PHASES[1:]:
+            rk = model_run.run_reset(binary, params, n, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES, acq_phase=k)
+            okk = rk["lock_us"] >= 0 and rk["locked"] == 1 and abs(rk["f_mean_hz"] / (n * F_REF) - 1) < 1e-4
+            locks.append(rk["lock_us"] if okk else RESET_CYCLES / F_REF * 1e6)
+            missing += 0 if okk else 1
+            print(f"model N = {n}, start phase {k}/8: lock {rk['lock_us']:.3f} us, state {rk['state']} "
+                  f"error {rk['error']}", file=sys.stderr)
+        r = model_run.run_reset(binary, params, n, kp0=kp0, ki0=ki0, cycles=RESET_CYCLES, acq_phase=0)
         g_fit, kdco = fitted_g(params, step_s, r["coarse"], r["u"], n)
         ok = r["lock_us"] >= 0 and r["locked"] == 1 and abs(r["f_mean_hz"] / (n * F_REF) - 1) < 1e-4
         if ok:
@@ -95,7 +104,7 @@ def rows(c, blocks, out, params=None):
             missing += 1
             locks.append(RESET_CYCLES / F_REF * 1e6)
             bw = pm = float("nan")
-        print(f"model N = {n}: lock {r['lock_us']:.3f} us, state {r['state']} error {r['error']}, band {r['coarse']} "
+        print(f"model N = {n}, start phase 0/8: lock {r['lock_us']:.3f} us, state {r['state']} error {r['error']}, band {r['coarse']} "
               f"fine {r['fine']} u {r['u']:.3f}, f {r['f_mean_hz'] / 1e9:.6f} GHz, G {r['g']:.4f} (fitted {g_fit:.4f}), "
               f"NTAP {r['ntap']:.3f}, Kp {r['kp']} Ki {r['ki']}, bw {bw / 1e6:.3f} MHz, pm {pm:.2f} deg",
               file=sys.stderr)

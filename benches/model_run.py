@@ -58,10 +58,11 @@ def build(d, rtl=None):
     return binary
 
 
-def write_params(path, p, all_bands=True):
+def write_params(path, p, all_bands=True, note=()):
     """p: f_ref (Hz), dco_band {band: [f at fine 0, 16, 32, 48, 63] Hz} (32 bands; with all_bands=False the
     bands a run uses, as the loop bench's one band: model/dco.sv stops a run that uses a band not given),
-    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), det_sector (s), div_delay (s), dco_df (Hz)."""
+    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), det_sector (s), div_delay (s), dco_df (Hz).
+    note: comment lines after the first (where the file comes from)."""
     bands = {int(k): v for k, v in p["dco_band"].items()}
     if all_bands and sorted(bands) != list(range(32)):
         raise ModelError(f"dco_band: bands {sorted(bands)}, not 0..31")
@@ -71,7 +72,7 @@ def write_params(path, p, all_bands=True):
     if len(edges) != 16:
         raise ModelError(f"tdc_edge: {len(edges)} values, not 16")
     lines = ["# model parameters (SI units), written by benches/model_run.py's write_params: do not edit",
-             f"f_ref {p['f_ref']:.10g}"]
+             *(f"# {x}" for x in note), f"f_ref {p['f_ref']:.10g}"]
     for cc in sorted(bands):
         f = bands[cc]
         if len(f) != len(FINE_CODES) or min(f) <= 0:
@@ -181,14 +182,14 @@ def _run(binary, params, args, tag):
 
 
 HOOKS = ("kp0", "ki0", "auto_relock", "cycles", "duty", "trace", "force_band_off_hz", "residual_lsb", "df_sweep",
-         "dj_window", "noref", "ref_stop_high")
+         "dj_window", "noref", "ref_stop_high", "acq_phase")
 
 
 def run_reset(binary, params, n, **hooks):
     """Reset to lock at ratio n. hooks: kp0, ki0 (codes, required: model/coeffs.py's at G_NOM), auto_relock,
     cycles (reference-cycle limit, default 1000), duty, trace (adds res['trace']: (cycle, state, coarse, fine,
-    e) a ckr edge), force_band_off_hz, residual_lsb, df_sweep, dj_window, noref, ref_stop_high (see
-    benches/model/model_tb.sv)."""
+    e) a ckr edge), force_band_off_hz, residual_lsb, df_sweep, dj_window, noref, ref_stop_high, acq_phase (K =
+    0..7: the DCO's phase advanced K/8 of a period at ACQUIRE's first ckr edge) (see benches/model/model_tb.sv)."""
     bad = set(hooks) - set(HOOKS)
     if bad:
         raise ModelError(f"run_reset: unknown hooks {sorted(bad)}")

@@ -5,11 +5,11 @@
 //                        2 BAND    band_search: 5 SAR steps on coarse, fine preset to 11 (S-6)
 //                        3 FINE    fine_search: 6 SAR steps on fine (DR-3)
 //                        4 CAL     one preset edge (u0 = FINE's code), then gain_cal with ntap_cal
-//                        5 ACQUIRE the loop closed, lock_det counting; timeout 256 cycles
+//                        5 ACQUIRE the loop closed, lock_det counting; ERROR(NO_LOCK) 480 cycles after BIAS
 //                        6 LOCKED  band_track enabled
 //                        7 ERROR   code in err; held until the loop reset
-// Error codes (STATUS[10:8]): 1 NO_REF (apb writes it in pclk, never this module), 2 NO_LOCK (ACQUIRE's
-// timeout), 3 CAL (gain_cal's err: NTAP or G outside its window), 4 RANGE (FINE ended at code 0 or 63),
+// Error codes (STATUS[10:8]): 1 NO_REF (apb writes it in pclk, never this module), 2 NO_LOCK (the lock
+// timer), 3 CAL (gain_cal's err: NTAP or G outside its window), 4 RANGE (FINE ended at code 0 or 63),
 // 5 LOL (loss of lock without auto-relock), 6 CFG (the transferred N outside 10..14).
 //
 // Timing (ckr edges; every start is a registered one-cycle pulse, every done is sampled at an edge):
@@ -19,8 +19,9 @@
 //   to u0 = {fs_fine, 8'd0} (one edge before gain_cal's start), the second carries gc_start and nc_clear;
 //   CAL -> ACQUIRE at the edge that sees gc_done without gc_err: the first ACQUIRE cycle presets gain_cal's
 //   u_lock, the code of N*f_ref that the ramps measured
-//   (hold released); ACQUIRE -> LOCKED at the edge that sees locked, or ERROR(NO_LOCK) at the 256th edge
-//   after entry without it. LOCKED and lol: with auto-relock back to BAND (bs_start), else ERROR(LOL).
+//   (hold released); ACQUIRE -> LOCKED at the edge that sees locked, or ERROR(NO_LOCK) at the 480th edge
+//   after BIAS's entry without it (1.92 us: LOCKED inside 2 us of the reset's release, R-10; an
+//   auto-relock restarts the timer at 25, as if BIAS had just ended). LOCKED and lol: with auto-relock back to BAND (bs_start), else ERROR(LOL).
 //   lol is also acted on in ACQUIRE. ld_en (lock_det counts) is high in ACQUIRE and LOCKED, so that lock_det
 //   restarts from nothing at every ACQUIRE (pipra_core clears lock_det while ld_en is low), and in
 //   ERROR(LOL), so that STATUS keeps showing the sticky lol that caused it.
@@ -92,11 +93,11 @@ module seq (
     localparam logic [3:0] S_RESET = 4'd0, S_BIAS = 4'd1, S_BAND = 4'd2, S_FINE = 4'd3, S_CAL = 4'd4,
                            S_ACQ = 4'd5, S_LOCKED = 4'd6, S_ERROR = 4'd7;
     localparam logic [2:0] E_NO_LOCK = 3'd2, E_CAL = 3'd3, E_RANGE = 3'd4, E_LOL = 3'd5, E_CFG = 3'd6;
-    localparam logic [7:0] BIAS_LAST = 8'd24;   // BIAS lasts 25 cycles: counts 0..24
-    localparam logic [7:0] ACQ_LAST  = 8'd255;  // ACQUIRE times out 256 cycles after entry
+    localparam logic [8:0] BIAS_LAST = 9'd24;   // BIAS lasts 25 cycles: counts 0..24
+    localparam logic [8:0] LOCK_LAST = 9'd479;  // no lock 480 cycles after BIAS's entry: ERROR(NO_LOCK)
     localparam logic [7:0] NTAP_RST  = 8'd64;   // 8.0 steps (Q5.3) until CAL has measured NTAP
 
-    logic [7:0] cnt;        // BIAS and ACQUIRE cycle counter
+    logic [8:0] cnt;        // the lock timer: cycles since BIAS's entry
     logic       pre;        // this cycle presets the integrator (first cycle of CAL: u0; of ACQUIRE: u_lock)
     logic       lk_first;   // first LOCKED cycle: band_track loads coarse_in at the edge that ends it
     logic       ntap_sel;   // ntap_cal's measurement is in use
@@ -135,26 +136,33 @@ module seq (
                         cnt   <= '0;
                     end
                     S_BIAS: begin
-                        cnt <= cnt + 8'd1;
+                        cnt <= cnt + 9'd1;
                         if (cnt == BIAS_LAST) begin
                             state    <= S_BAND;
                             bs_start <= 1'b1;
                         end
                     end
-                    S_BAND: if (bs_done) begin
-                        state    <= S_FINE;
-                        fs_start <= 1'b1;
+                    S_BAND: begin
+                        cnt <= cnt + 9'd1;
+                        if (bs_done) begin
+                            state    <= S_FINE;
+                            fs_start <= 1'b1;
+                        end
                     end
-                    S_FINE: if (fs_done) begin
-                        if (fs_fine == 6'd0 || fs_fine == 6'd63) begin
-                            state <= S_ERROR;
-                            err   <= E_RANGE;
-                        end else begin
-                            state <= S_CAL;
-                            pre   <= 1'b1;
+                    S_FINE: begin
+                        cnt <= cnt + 9'd1;
+                        if (fs_done) begin
+                            if (fs_fine == 6'd0 || fs_fine == 6'd63) begin
+                                state <= S_ERROR;
+                                err   <= E_RANGE;
+                            end else begin
+                                state <= S_CAL;
+                                pre   <= 1'b1;
+                            end
                         end
                     end
                     S_CAL: begin
+                        cnt <= cnt + 9'd1;
                         if (pre) begin
                             gc_start <= 1'b1;
                             nc_clear <= 1'b1;
@@ -165,18 +173,18 @@ module seq (
                             end else begin
                                 state    <= S_ACQ;
                                 pre      <= 1'b1;
-                                cnt      <= '0;
                                 ntap_sel <= 1'b1;
                             end
                         end
                     end
                     S_ACQ, S_LOCKED: begin
-                        cnt <= cnt + 8'd1;
+                        if (state == S_ACQ) cnt <= cnt + 9'd1;
                         if (lol) begin
                             if (cfg_ar) begin
                                 state    <= S_BAND;
                                 bs_start <= 1'b1;
                                 ntap_sel <= 1'b0;
+                                cnt      <= BIAS_LAST + 9'd1;
                             end else begin
                                 state <= S_ERROR;
                                 err   <= E_LOL;
@@ -185,7 +193,7 @@ module seq (
                             if (locked) begin
                                 state    <= S_LOCKED;
                                 lk_first <= 1'b1;
-                            end else if (cnt == ACQ_LAST) begin
+                            end else if (cnt >= LOCK_LAST) begin
                                 state <= S_ERROR;
                                 err   <= E_NO_LOCK;
                             end

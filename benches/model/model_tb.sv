@@ -19,12 +19,19 @@
 //                                whose fine-32 frequency is nearest N*f_ref (DR-7)
 //          +dj_window=C          dj_pp_ps (p0's TIE against a least-squares ideal clock over the last C
 //                                reference cycles) and spe_ps (|mean(t_ref - t_p0)| over the same cycles)
+//          +acq_phase=K          at the first ckr edge with the sequencer in ACQUIRE, the DCO's phase advanced
+//                                by K/8 of its period (K = 0..7; R-10: the start phase of acquisition)
 //          +noref=locked|disable|absent  the reference stopped once the lock flag has held 1 us, or at the
 //                                cycle limit (noref_lock_held says which), after a whole cycle, or high
 //                                with +ref_stop_high=1, then NOREF_PCLK pclk cycles;
 //                                disable: also CTRL.enable = 0 NOREF_DIS_PCLK pclk cycles after the stop
 //                                and CTRL.enable = 1 again NOREF_PCLK later; absent: no reference from
 //                                power-up. Prints the noref_* lines instead of the registers.
+// +mode=check  the logic's self-checking run: PASS/FAIL lines and `DONE checks = C`, +case=NAME labels them.
+//   +expect=lock: from reset at N = 10, 12, 14 (CTRL only, KP0 and KI0 at their reset values); STATUS LOCKED
+//   within 2 us of the release and held 1 us, the mean frequency over that 1 us, NTAP and G against the
+//   parameter file's own. +expect=cal_error: from reset at +n= (default 12), STATUS ERROR(CAL) within 2 us,
+//   then the DCO stopped (en low, no tap-0 edge) and ERROR(CAL) held over 1 us.
 // +mode=loop   pipra_core alone, wired as benches/cosim/loop_top.v wires it: the loop reset over ckr edges
 //   0..3, en (with the band and ratio) raised at ckr edge 4 (the DCO starts at reference edge 4), the
 //   integrator preset at ckr edges 4, 5 and 6 (+preset_edges=P: edges 4 .. 3 + P, default 3), the divider in
@@ -45,6 +52,7 @@ module model_tb;
     real   duty, f_ref, t_ref;
     real   f_tab [32][5];
     real   dco_df0;
+    real   tdc_step;
     int    xs [5] = '{0, 16, 32, 48, 63};
 
     function automatic real now_s();
@@ -71,6 +79,7 @@ module model_tb;
         bit have_ref;
         have_ref = 0;
         dco_df0 = 0.0;
+        tdc_step = -1.0;
         fd = $fopen(pfile, "r");
         if (fd == 0) $fatal(1, "model_tb: cannot open %s", pfile);
         while ($fgets(line, fd) != 0) begin
@@ -89,6 +98,10 @@ module model_tb;
                 n = $sscanf(line, "%s %f", name, a);
                 if (n != 2) $fatal(1, "model_tb: bad line: %s", line);
                 dco_df0 = a;
+            end else if (name == "tdc_step") begin
+                n = $sscanf(line, "%s %f", name, a);
+                if (n != 2 || a <= 0.0) $fatal(1, "model_tb: bad line: %s", line);
+                tdc_step = a;
             end
         end
         $fclose(fd);
@@ -313,6 +326,15 @@ module model_tb;
     int    dj_window;
     bit    forced;
 
+    task automatic reset_release();
+        sel = 0;
+        #1000 presetn = 1'b0;                       // a falling edge for the asynchronous resets
+        #(100.0e6);
+        @(posedge pclk);
+        #1000 presetn = 1'b1;
+        t_rel = now_s();
+    endtask
+
     task automatic run_reset();
         logic err;
         logic [31:0] d, st;
@@ -323,12 +345,7 @@ module model_tb;
         if (!$value$plusargs("ki0=%d", ki0)) $fatal(1, "model_tb: reset mode needs +ki0=");
         if (!$value$plusargs("auto_relock=%d", ar)) ar = 0;
         lim = cycles;
-        sel = 0;
-        #1000 presetn = 1'b0;                       // a falling edge for the asynchronous resets
-        #(100.0e6);
-        @(posedge pclk);
-        #1000 presetn = 1'b1;
-        t_rel = now_s();
+        reset_release();
         apb_write(8'h04, 32'(kp0), err);
         if (err) $fatal(1, "model_tb: KP0 write: PSLVERR");
         apb_write(8'h08, 32'(ki0), err);
@@ -519,6 +536,145 @@ module model_tb;
         st_q = u_top.u_seq.state;
     end
 
+    // the start phase of acquisition: the model's phase re-anchored K/8 ahead and its edge schedule restarted
+    // (a hierarchical write into model/dco.sv's state, its equations unchanged): the taps pass the K skipped
+    // edges at this instant, so the divider counts them as it would for a ring that ran ahead
+    int acq_k;
+    bit has_acq, acq_done = 0;
+    always @(posedge ckr) if (sel == 0 && has_acq && !acq_done) begin
+        #1;
+        if (u_top.u_seq.state == 4'd5) begin
+            real t;
+            acq_done = 1;
+            t = now_s();
+            if (!ph_run || t <= ph_ta) $fatal(1, "model_tb: acq_phase: the DCO is not running at ACQUIRE");
+            u_an.u_dco.ph_p = ph_p + ph_f * (t - ph_ta) + real'(acq_k) / 8.0;
+            u_an.u_dco.ph_ta = t;
+            u_an.u_dco.schedule();
+            $display("MODEL acq_phase_ns = %0.3f", (t - t_rel) * 1.0e9);
+        end
+    end
+
+    // mode check
+    localparam real CHK_LOCK_S = 2.0e-6;      // LOCKED within 2 us of the reset release (specification)
+    localparam real CHK_HOLD_S = 1.0e-6;      // and held 1 us
+    localparam real CHK_NTAP_TOL = 0.02;      // DR-4's test: NTAP within 2 % of T/(8*step)
+    localparam real CHK_G_TOL = 0.05;         // DR-4's test: G within 5 % of the table's at the locked code
+    localparam real CHK_STOP_S = 0.1e-6;      // ERROR's en low reaches the ring well within this
+    string chk_case;
+    int    checks = 0;
+
+    task automatic check(input bit ok, input string what);
+        checks++;
+        if (ok) $display("PASS model %s: %s", chk_case, what);
+        else    $display("FAIL model %s: %s", chk_case, what);
+    endtask
+
+    // STATUS read until state s or the limit after the release: the time it was read (-1: not seen)
+    task automatic wait_state(input logic [3:0] s, output real t, output logic [31:0] st);
+        t = -1.0;
+        do begin
+            apb_read(8'h0C, st);
+            if (st[3:0] == s) t = now_s();
+        end while (t < 0.0 && now_s() - t_rel <= CHK_LOCK_S);
+    endtask
+
+    task automatic check_lock(input int n);
+        logic err;
+        logic [31:0] st, d;
+        real t_lk, t_end, f, fr, tol, tp, nt, nt_own, g, g_own, u, lo, hi;
+        bit held;
+        int cc;
+        n_ratio = n;
+        reset_release();
+        apb_write(8'h00, 32'(1 | (n << 1)), err);
+        wait_state(4'd6, t_lk, st);
+        check(t_lk >= 0.0 && t_lk - t_rel <= CHK_LOCK_S,
+              $sformatf("N = %0d: STATUS LOCKED %0.3f us after the reset release (limit %0.1f us; state %0d error %0d)",
+                        n, (t_lk < 0.0) ? -1.0 : (t_lk - t_rel) * 1.0e6, CHK_LOCK_S * 1.0e6, st[3:0], st[10:8]));
+        held = (t_lk >= 0.0);
+        t_end = (t_lk >= 0.0 ? t_lk : now_s()) + CHK_HOLD_S;
+        while (now_s() < t_end) begin
+            apb_read(8'h0C, st);
+            if (st[3:0] != 4'd6 || !st[4] || st[5]) held = 0;
+        end
+        check(held, $sformatf("N = %0d: LOCKED held %0.1f us (state 6, locked, no lol at every read)",
+                              n, CHK_HOLD_S * 1.0e6));
+        // in lock the phase stays within a tap (T/8) of the reference, else lol: over the window the DCO
+        // counts N cycles a reference cycle to within 2 taps, T/4 over the window's length
+        tp = 1.0 / (real'(n) * f_ref);
+        f = f_mean(t_end - CHK_HOLD_S, t_end);
+        fr = f / (real'(n) * f_ref) - 1.0;
+        tol = 0.25 * tp / CHK_HOLD_S;
+        check(held && rabs(fr) <= tol,
+              $sformatf("N = %0d: mean frequency over the 1 us %0.6f GHz, %0.1f ppm from N*f_ref (limit %0.0f ppm, T/4 over the window)",
+                        n, f * 1.0e-9, fr * 1.0e6, tol * 1.0e6));
+        apb_read(8'h1C, d);
+        nt = real'(d[7:0]) / 8.0;
+        nt_own = tp / 8.0 / tdc_step;
+        check(rabs(nt / nt_own - 1.0) <= CHK_NTAP_TOL,
+              $sformatf("N = %0d: NTAP %0.3f against T/(8*step) %0.3f, %0.2f %% (limit %0.0f %%)",
+                        n, nt, nt_own, (nt / nt_own - 1.0) * 100.0, CHK_NTAP_TOL * 100.0));
+        // G against the table's slope over +-1 LSB at the locked band and code (as the model rows)
+        apb_read(8'h10, d);
+        cc = int'(d[4:0]);
+        apb_read(8'h14, d);
+        u = real'(d[29:16]) / 256.0;
+        apb_read(8'h18, d);
+        g = real'(d[15:0]) / 16384.0;
+        lo = (u - 1.0 < 0.0) ? 0.0 : u - 1.0;
+        hi = (u + 1.0 > 63.0) ? 63.0 : u + 1.0;
+        g_own = (f_at(cc, lo) - f_at(cc, hi)) / (hi - lo) / (f_ref * real'(n) * f_ref * tdc_step);
+        check(rabs(g / g_own - 1.0) <= CHK_G_TOL,
+              $sformatf("N = %0d: G %0.4f against the table's %0.4f at band %0d code %0.2f, %0.2f %% (limit %0.0f %%)",
+                        n, g, g_own, cc, u, (g / g_own - 1.0) * 100.0, CHK_G_TOL * 100.0));
+    endtask
+
+    task automatic check_cal_error(input int n);
+        logic err;
+        logic [31:0] st, d;
+        real t_er, g_nom;
+        int  n0;
+        bit  ok;
+        g_nom = real'(u_top.G_NOM) / 16384.0;
+        n_ratio = n;
+        reset_release();
+        apb_write(8'h00, 32'(1 | (n << 1)), err);
+        wait_state(4'd7, t_er, st);
+        apb_read(8'h18, d);
+        check(t_er >= 0.0 && st[10:8] == 3'd3,
+              $sformatf("N = %0d: STATUS ERROR(CAL) %0.3f us after the reset release (state %0d error %0d; G read %0.4f, window %0.2f to %0.2f)",
+                        n, (t_er < 0.0) ? -1.0 : (t_er - t_rel) * 1.0e6, st[3:0], st[10:8], real'(d[15:0]) / 16384.0,
+                        0.5 * g_nom, 2.0 * g_nom));
+        #(CHK_STOP_S * 1.0e15);
+        n0 = t_p0.size();
+        ok = (t_er >= 0.0) && !en_t && !ph_run;
+        #(CHK_HOLD_S * 1.0e15);
+        ok = ok && !en_t && !ph_run && t_p0.size() == n0;
+        check(ok, $sformatf("N = %0d: the DCO stopped from %0.1f us after ERROR on: en %0d, ring running %0d, %0d tap-0 edges in %0.1f us",
+                            n, CHK_STOP_S * 1.0e6, en_t, ph_run, t_p0.size() - n0, CHK_HOLD_S * 1.0e6));
+        apb_read(8'h0C, st);
+        check(t_er >= 0.0 && st[3:0] == 4'd7 && st[10:8] == 3'd3,
+              $sformatf("N = %0d: ERROR(CAL) held (state %0d error %0d)", n, st[3:0], st[10:8]));
+    endtask
+
+    task automatic run_check();
+        string what;
+        if (!$value$plusargs("expect=%s", what)) $fatal(1, "model_tb: check mode needs +expect=lock|cal_error");
+        if (!$value$plusargs("case=%s", chk_case)) chk_case = pfile;
+        if (tdc_step <= 0.0) $fatal(1, "model_tb: no tdc_step line in %s", pfile);
+        if (what == "lock") begin
+            check_lock(10);
+            check_lock(12);
+            check_lock(14);
+        end else if (what == "cal_error") begin
+            check_cal_error(n_ratio);
+        end else begin
+            $fatal(1, "model_tb: +expect=%s", what);
+        end
+        $display("DONE checks = %0d", checks);
+    endtask
+
     // mode loop
     task automatic run_loop();
         int cc, up, kp, ki, nt;
@@ -685,6 +841,8 @@ module model_tb;
         has_resid = $value$plusargs("residual_lsb=%f", residual_lsb);
         has_sweep = $value$plusargs("df_sweep=%f", df_sweep);
         if (!$value$plusargs("dj_window=%d", dj_window)) dj_window = 0;
+        has_acq = $value$plusargs("acq_phase=%d", acq_k);
+        if (has_acq && (acq_k < 0 || acq_k > 7)) $fatal(1, "model_tb: acq_phase %0d outside 0..7", acq_k);
         read_params();
         df = dco_df0;
         if (has_sweep) begin
@@ -716,10 +874,13 @@ module model_tb;
         end else if (mode == "blocks") begin
             presetn = 1'b0;
             run_blocks();
+        end else if (mode == "check") begin
+            ref_go = 1;
+            run_check();
         end else begin
             $fatal(1, "model_tb: unknown mode %s", mode);
         end
-        $display("MODEL done = 1");
+        if (mode != "check") $display("MODEL done = 1");
         $finish;
     end
 endmodule

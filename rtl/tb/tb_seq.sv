@@ -8,7 +8,7 @@
 // coarse, band_track's coarse) is a fresh random value every cycle, so that a wrong mux shows.
 // Every cycle is recorded at the falling ckr edge (mid-cycle); the checks read the record against the
 // state table of docs/logic.md and seq's header, rewritten here: the state sequence and the cycle of each
-// start pulse, BIAS's 25 cycles, ACQUIRE's 256-cycle timeout (not at 255), every error code, ERROR held,
+// start pulse, BIAS's 25 cycles, the lock timer's ERROR(NO_LOCK) 480 cycles after BIAS's entry (not at 479), every error code, ERROR held,
 // auto-relock, the restart by the loop reset (a CTRL write) and the wait for the configuration in RESET.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
@@ -298,16 +298,18 @@ module tb_seq;
         restart(12, 1'b0);
         t0 = tr.size();
         wait_state(7, 3000);
-        tacq = first_of(5, t0); terr = first_of(7, t0);
-        check(state == 4'd7 && err == 3'd2 && terr - tacq == 256,
-              $sformatf("no lock: ERROR(NO_LOCK) 256 cycles after ACQUIRE's entry (%0d)", terr - tacq));
-        lock_after = 255;
+        tb = first_of(1, t0); terr = first_of(7, t0);
+        check(state == 4'd7 && err == 3'd2 && terr - tb == 480,
+              $sformatf("no lock: ERROR(NO_LOCK) 480 cycles after BIAS's entry (%0d)", terr - tb));
+        tb = first_of(1, t0); tacq = first_of(5, t0);
+        lock_after = 480 - (tacq - tb) - 1;
         restart(12, 1'b0);
         t0 = tr.size();
         wait_state(6, 3000);
         cycles(2);
-        check(first_of(6, t0) >= 0 && first_of(7, t0) < 0 && first_of(6, t0) - first_of(5, t0) == 256,
-              "locked seen at the 256th edge of ACQUIRE: LOCKED, not ERROR (the timeout is not at 255)");
+        check(first_of(6, t0) >= 0 && first_of(7, t0) < 0 && first_of(6, t0) - first_of(1, t0) == 480,
+              $sformatf("locked seen at the 480th edge after BIAS's entry: LOCKED, not ERROR (not at 479; ACQUIRE %0d cycles)",
+                        lock_after + 1));
         lock_after = 20;
 
         // ---------------------------------------------------------------- 6. CAL error

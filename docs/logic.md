@@ -142,7 +142,8 @@ to 2 of G_NOM holds all of them with about a third to spare on each side.
   below 4, coarse - 1 and +BSTEP, the band and the integrator at the same ckr edge; then waits 16 cycles
   before it may step again (and 16 after LOCKED is entered).
 - seq: RESET (waits for the configuration transfer, S-3) -> BIAS (25 cycles, DCO off) -> BAND -> FINE -> CAL ->
-  ACQUIRE (timeout 256 cycles, else ERROR(NO_LOCK)) -> LOCKED. ERROR codes: 1 NO_REF (written by apb),
+  ACQUIRE -> LOCKED; the lock timer ends ACQUIRE in ERROR(NO_LOCK) 480 cycles (1.92 us) after BIAS's entry
+  (R-10: LOCKED inside 2 us of the reset's release; an auto-relock restarts it at 25 cycles). ERROR codes: 1 NO_REF (written by apb),
   2 NO_LOCK, 3 CAL (NTAP or G outside its window), 4 RANGE (FINE ended at 0 or 63), 5 LOL (loss of lock
   without auto-relock), 6 CFG (N outside 10..14 reached the ckr side). With auto-relock, lol restarts from
   BAND. ERROR holds until the loop reset (CTRL write, NO_REF's end, enable); in ERROR the DCO is stopped and
