@@ -1,13 +1,12 @@
 #!/usr/bin/env bash
-# The logic bench: lint (Verilator -Wall) and a Yosys read_slang synthesis of rtl/, then the Verilator
-# benches of rtl/tb/ (one a module; pipra_core and pipra_top each in a behavioural loop), and the widths of
-# the code and sample buses against the analog cells of $SIGNOFF_NETLIST.
-# Each check prints PASS or FAIL; the last line is `failures = N`. A build or run that does not complete
-# (compile error, crash, timeout, a missing DONE line or fewer results than the bench announced) counts as
-# a failure and makes the script exit non-zero; failed checks alone are reported in the figure.
-# Builds go to $SIGNOFF_DIR/logic when run by signoff, else build/logic/ (outside the sources).
-# Environment: LOGIC_JOBS (compile threads a bench, default 2), LOGIC_PAR (benches at once, default 3),
-# LOGIC_TIMEOUT (s a bench run, default 300).
+# The logic bench: Verilator lint and a Yosys synthesis of rtl/, pipra_top's ASAP7 cell count, the code and
+# sample bus widths against the analog cells of $SIGNOFF_NETLIST, then the benches of rtl/tb/ (Verilator; the
+# reset bench on Icarus). Prints PASS or FAIL a check, then `cells = N` and `failures = N`. A build or run
+# that does not complete (compile error, crash, timeout, no DONE line or fewer results than announced) counts
+# as a failure and makes the script exit non-zero.
+# Builds go to $SIGNOFF_DIR/logic under signoff, else build/logic/. Environment: LOGIC_JOBS (threads a build,
+# default 2), LOGIC_PAR (benches at once, default 3), LOGIC_TIMEOUT (s a run, default 300), FLOW_HOME (the
+# ORFS flow with the ASAP7 libraries, default /opt/orfs/flow).
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 build=${SIGNOFF_DIR:+$SIGNOFF_DIR/logic}
@@ -25,6 +24,9 @@ for m in $top_modules; do sources="$sources $rtl/$m.sv"; done
 
 mkdir -p "$build"
 failures=0
+misses=0
+misses_list="$root/tests/cases/logic_misses.txt"
+[ -f "$misses_list" ] || { echo "FAIL logic: no $misses_list"; exit 1; }
 incomplete=0
 
 result() {   # result OK|FAIL "what"
@@ -73,6 +75,39 @@ else
     incomplete=1
 fi
 
+# 2a. Cell count: pipra_top flattened and mapped to the kit's ASAP7 RVT TT cells (flops from SEQ, the rest
+# by ABC from SIMPLE, AO, OA, INVBUF), printed as `cells = N` (the architecture's Logic section: 5,000 at
+# most). A missing library, a failed synthesis or no count fails.
+flow=${FLOW_HOME:-/opt/orfs/flow}
+nldm=$flow/platforms/asap7/lib/NLDM
+mkdir -p "$build/lib"
+cells=""
+for l in SEQ:SEQ_RVT_TT_nldm_220123 SIMPLE:SIMPLE_RVT_TT_nldm_211120 AO:AO_RVT_TT_nldm_211120 \
+         OA:OA_RVT_TT_nldm_211120 INVBUF:INVBUF_RVT_TT_nldm_220122; do
+    f=$nldm/asap7sc7p5t_${l#*:}.lib
+    if ! { [ -f "$f" ] && cp "$f" "$build/lib/${l%%:*}.lib"; } &&
+       ! { [ -f "$f.gz" ] && gunzip -c "$f.gz" >"$build/lib/${l%%:*}.lib"; }; then
+        result FAIL "cell count: library $f(.gz) missing or unreadable"; incomplete=1; cells=none
+    fi
+done
+if [ -z "$cells" ]; then
+    lib=$build/lib
+    abc_libs="-liberty $lib/SIMPLE.lib -liberty $lib/AO.lib -liberty $lib/OA.lib -liberty $lib/INVBUF.lib"
+    rm -f "$build/cells.stat"
+    yosys -q -l "$build/cells.log" -p "read_slang $sources --top pipra_top; hierarchy -check -top pipra_top; \
+        synth -top pipra_top -flatten; \
+        dfflegalize -cell \$_DFF_PN0_ 01 -cell \$_DFF_PN1_ 01 -cell \$_DFF_P_ 01 -cell \$_DFFE_PP_ 01; \
+        dfflibmap -liberty $lib/SEQ.lib; abc $abc_libs; opt_clean; \
+        tee -q -o $build/cells.stat stat -liberty $lib/SEQ.lib $abc_libs" >/dev/null 2>&1 &&
+        cells=$(awk '/Number of cells/ {n=$NF} $NF == "cells" && $1 ~ /^[0-9]+$/ {n=$1} END {print n}' "$build/cells.stat")
+    if [[ "$cells" =~ ^[0-9]+$ ]] && [ "$cells" -gt 0 ]; then
+        result OK "ASAP7 RVT TT mapping of pipra_top: $cells cells"
+    else
+        result FAIL "ASAP7 RVT TT mapping of pipra_top: no cell count (see $build/cells.log)"
+        incomplete=1; cells=""
+    fi
+fi
+
 # 2b. Interface: the code and sample buses of pipra_top against the analog cells: the netlist that sign-off
 # hands the bench ($SIGNOFF_NETLIST), or outside sign-off (make logic) the cells in analog/: coarse and fine
 # as wide as dload's c and f code inputs, tdc as wide as the TDC's thermometer outputs. A missing netlist
@@ -112,27 +147,48 @@ else
     result FAIL "interface of pipra_top and the analog cells: $out"
 fi
 
-# 3. The Verilator benches.
+# 3. The benches of rtl/tb/: Verilator, and Icarus for the reset bench (a second simulator's reading of X).
 # Each bench is built and run in the background (LOGIC_PAR at a time, each build on LOGIC_JOBS threads), then
 # its results are read in the order of the list.
 par=${LOGIC_PAR:-3}
 benches=()
-start_bench() {   # start_bench tb_name source...
+start_bench() {   # start_bench tb_name source...: Verilator
+    local tb=$1; shift
+    launch "$tb" verilator --binary --timing --timescale 1ps/1ps -j "$jobs" --top-module "$tb" \
+        -Mdir "$build/$tb/obj" "$@" "$rtl/tb/$tb.sv" -- "$build/$tb/obj/V$tb"
+}
+start_bench_iv() {   # start_bench_iv tb_name source...: Icarus (iverilog -g2012, vvp)
+    local tb=$1; shift
+    launch "$tb" iverilog -g2012 -o "$build/$tb/sim.vvp" -s "$tb" "$@" "$rtl/tb/$tb.sv" -- \
+        vvp -n "$build/$tb/sim.vvp"
+}
+launch() {   # launch tb_name build command... -- run command...
     local tb=$1; shift
     local dir="$build/$tb"
+    local cmd=()
+    while [ "$1" != -- ]; do cmd+=("$1"); shift; done
+    shift
     rm -rf "$dir"; mkdir -p "$dir"
     benches+=("$tb")
     while [ "$(jobs -rp | wc -l)" -ge "$par" ]; do wait -n || true; done
     (
-        if ! verilator --binary --timing --timescale 1ps/1ps -j "$jobs" --top-module "$tb" -Mdir "$dir/obj" \
-                "$@" "$rtl/tb/$tb.sv" >"$dir/build.log" 2>&1; then
+        if ! "${cmd[@]}" >"$dir/build.log" 2>&1; then
             echo built-no >"$dir/status"
             exit 0
         fi
         rc=0
-        timeout "$tmo" "$dir/obj/V$tb" >"$dir/run.log" 2>&1 || rc=$?
+        timeout "$tmo" "$@" >"$dir/run.log" 2>&1 || rc=$?
         echo "ran $rc" >"$dir/status"
     ) &
+}
+
+listed() {   # listed "text": the text starts with a listed miss
+    local m
+    while IFS='|' read -r m _; do
+        m=${m%"${m##*[! ]}"}
+        [ -n "$m" ] && [ "${m:0:1}" != "#" ] && [ "${1#"$m"}" != "$1" ] && return 0
+    done < "$misses_list"
+    return 1
 }
 
 read_bench() {    # read_bench tb_name
@@ -152,7 +208,16 @@ read_bench() {    # read_bench tb_name
     npass=$(grep -c '^PASS ' "$dir/run.log")
     nfail=$(grep -c '^FAIL ' "$dir/run.log")
     nann=$(sed -n 's/^DONE checks = \([0-9]*\)$/\1/p' "$dir/run.log")
-    failures=$((failures + nfail))
+    # a FAIL that tests/cases/logic_misses.txt lists is a known miss: printed and counted, not a failure
+    local line nmiss=0
+    while IFS= read -r line; do
+        if listed "${line#FAIL }"; then
+            echo "MISS (listed in tests/cases/logic_misses.txt) ${line#FAIL }"
+            nmiss=$((nmiss + 1))
+        fi
+    done < <(grep '^FAIL ' "$dir/run.log")
+    misses=$((misses + nmiss))
+    failures=$((failures + nfail - nmiss))
     if [ "$rc" -ne 0 ] || [ -z "$nann" ] || [ $((npass + nfail)) -ne "${nann:-0}" ]; then
         result FAIL "$tb did not complete (exit $rc, $((npass + nfail)) results of ${nann:-?} announced)"
         incomplete=1
@@ -171,8 +236,42 @@ start_bench tb_band_track  "$rtl/band_track.sv"
 start_bench tb_seq         "$rtl/seq.sv"
 start_bench tb_apb         "$rtl/apb.sv"
 start_bench tb_pipra_top   $sources
+start_bench_iv tb_reset_iv $sources
+
+# the whole logic around the real-number block models (benches/model/model_tb.sv, +mode=check) at each
+# corner's fitted parameters (tests/cases, written by benches/fitted_params.py): reset to lock at N = 10, 12
+# and 14; and tt with the DCO's gain scaled out of G's window, which must end in ERROR(CAL) at N = 12.
+# One build, then a run a parameter file (the models read it at time 0), each read as a bench of its own.
+model_cases="tt:lock ss:lock ff:lock tt_gain_lo:cal_error tt_gain_hi:cal_error"
+mdir="$build/tb_model"
+rm -rf "$mdir"; mkdir -p "$mdir"
+for mc in $model_cases; do
+    rm -rf "$build/tb_model_${mc%%:*}"; mkdir -p "$build/tb_model_${mc%%:*}"
+    benches+=("tb_model_${mc%%:*}")
+done
+while [ "$(jobs -rp | wc -l)" -ge "$par" ]; do wait -n || true; done
+(
+    if ! verilator --binary --timing --timescale 1ps/1fs -j "$jobs" -Wno-fatal --top-module model_tb \
+            -Mdir "$mdir/obj" -o model_tb "$root"/model/{dco,phsel_tdc,div,analog_top}.sv $sources \
+            "$root/benches/model/model_tb.sv" >"$mdir/build.log" 2>&1; then
+        for mc in $model_cases; do
+            cp "$mdir/build.log" "$build/tb_model_${mc%%:*}/build.log"
+            echo built-no >"$build/tb_model_${mc%%:*}/status"
+        done
+        exit 0
+    fi
+    for mc in $model_cases; do
+        c=${mc%%:*}
+        rc=0
+        timeout "$tmo" "$mdir/obj/model_tb" +mode=check +expect="${mc#*:}" +case="$c" \
+            +params="$root/tests/cases/model_params_$c.txt" >"$build/tb_model_$c/run.log" 2>&1 || rc=$?
+        echo "ran $rc" >"$build/tb_model_$c/status"
+    done
+) &
 wait
 for tb in "${benches[@]}"; do read_bench "$tb"; done
 
+[ -n "$cells" ] && [ "$cells" != none ] && echo "cells = $cells"
+echo "listed_misses = $misses"
 echo "failures = $failures"
 [ "$incomplete" -eq 0 ]

@@ -1,54 +1,5 @@
-// apb: PIPRA's register block (pclk), the loop reset, the clock crossings both ways and the NO_REF watchdog.
-//
-// APB (AMBA 3): zero wait states, PREADY = 1 always. A write is taken at the access phase's pclk edge
-// (psel & penable & pwrite); PRDATA is combinational from paddr while psel & !pwrite. No transfer waits on
-// ckr: every transfer ends in two pclk cycles whatever the reference does (DR-8).
-//   addr  name    access  fields
-//   0x00  CTRL    rw      [0] enable, [4:1] N (10..14, reset 12), [5] auto_relock
-//   0x04  KP0     rw      [11:0] Kp at G_NOM, Q4.8 (reset 83 = 0.324)
-//   0x08  KI0     rw      [15:0] Ki at G_NOM, Q0.16 (reset 688 = 0.0105)
-//   0x0C  STATUS  ro      [3:0] state, [4] locked, [5] lol, [10:8] error code, [16] cfg transfer in flight
-//   0x10  BAND    ro      [4:0] coarse code in use
-//   0x14  FINE    ro      [5:0] fine code, [29:16] u (Q6.8: pipra_core's u_out without its 2 lowest bits)
-//   0x18  G       ro      [15:0] measured G, Q2.14
-//   0x1C  NTAP    ro      [7:0] ntap in use, Q5.3
-//   0x20  KP      ro      [11:0] calibrated Kp, Q4.8
-//   0x24  KI      ro      [15:0] calibrated Ki, Q0.16
-//   0x28  BSTEP   ro      [13:0] measured band step, LSB, Q6.8
-// PSLVERR (with the access phase): an address not in the map (unaligned included), a write to a read-only
-// register, CTRL written with N outside 10..14 (CTRL keeps its whole value, no restart). Reads of an address
-// not in the map return 0. KP0, KI0 reset values are model/coeffs.py's design at G_NOM = 0.5 (KDCO 2 MHz a
-// LSB, 5.33 ps steps, 3.0 GHz); firmware writes its own.
-//
-// Loop reset (ckr domain, rst_n): asserted asynchronously by lrst_n = presetn & loop_run, loop_run a pclk
-// register that is low while CTRL.enable = 0 or NO_REF, and for one pclk cycle after every accepted CTRL
-// write (the restart); released through a two-flop ckr synchroniser (rst_n rises at the second ckr edge
-// after lrst_n), so every ckr register starts from reset even with the reference away.
-//
-// Configuration (pclk to ckr): toggle request and acknowledge. The pclk side copies {N, auto_relock, KP0,
-// KI0} into cfg_hold and toggles creq; the ckr side sees the toggle through two flops, loads cfg_* from
-// cfg_hold (stable since the toggle), sets cfg_valid and toggles cack, which returns through two pclk flops.
-// A transfer is sent at the first pclk edge with loop_run after every release of the loop reset (S-3: seq
-// waits in RESET for cfg_valid) and after every KP0 or KI0 write (one more transfer when a write comes while
-// one is in flight). While loop_run is low the handshake's pclk flops are cleared (pending requests are
-// cancelled) and the ckr flops are in reset. The ckr side's cfg_* reset to N = 12, auto_relock 0 and the
-// KP0, KI0 reset values.
-// Status (ckr to pclk): snapshots by the same handshake, requested again by pclk as soon as each one
-// arrives (a round trip of about 2 ckr + 3 pclk cycles). The ckr side loads its hold register and toggles
-// sack; the pclk side copies the hold register at the edge that sees the toggle. With the reference away the
-// last snapshot stays; NO_REF overrides STATUS in pclk (state 7, error 1, locked 0, lol 0). While loop_run is
-// low STATUS's state, error, locked and lol read as the reset state (0, 0, 0, 0), so a read just after a CTRL
-// write never shows the previous lock.
-//
-// NO_REF (DR-8), wholly in pclk: ref8, ckr divided by 8 (a 3-bit counter), is outside the loop reset: its
-// reset is presetn, asserted asynchronously and released through its own two-flop ckr synchroniser (so the
-// counter leaves reset on a ckr edge; with no reference it stays in reset and ref8 stays 0). ref8 passes two
-// pclk flops and an edge detector; nr_cnt counts pclk edges since its last change, and the 64th edge without
-// a change sets no_ref (a register), which asserts the loop reset at the same edge. The next change clears
-// no_ref; the loop reset is released one pclk edge later (if enabled) and the configuration sent again.
-// ref8 changes every 4 ckr cycles (16 ns at 250 MHz); a change reaches nr_cnt's clear 2 to 3 pclk edges later,
-// so no_ref is set at the 66th or 67th pclk edge after ref8's last change: within 67 pclk edges of the
-// reference's stop (DR-8 allows 68); at the 64th edge after presetn's release with no reference at all.
+// apb: PIPRA's register block (pclk): the registers, the loop reset, the clock crossings both ways and the
+// NO_REF watchdog (docs/logic.md, register map).
 module apb (
     input  logic        pclk,
     input  logic        presetn,
@@ -89,7 +40,7 @@ module apb (
     localparam int          ST_W    = 4 + 3 + 1 + 1 + 5 + 6 + 14 + 16 + 8 + 12 + 16 + 14;   // 100
     localparam int          CFG_W   = 4 + 1 + 12 + 16;                                     // 33
 
-    // ---------------------------------------------------------------- registers (pclk)
+    // registers (pclk)
     logic        ctrl_en, ctrl_ar;
     logic [3:0]  ctrl_n;
     logic [11:0] kp0;
@@ -121,7 +72,7 @@ module apb (
         end
     end
 
-    // ---------------------------------------------------------------- NO_REF watchdog
+    // NO_REF watchdog
     // ref/8 in ckr, reset by presetn only (through its own synchroniser).
     logic       rr1, rr2;                   // presetn synchronised into ckr
     logic [2:0] div8;
@@ -157,7 +108,7 @@ module apb (
     logic no_ref_next;
     assign no_ref_next = r8_chg ? 1'b0 : (nr_cnt == 6'd63) ? 1'b1 : no_ref;
 
-    // ---------------------------------------------------------------- loop reset
+    // loop reset
     logic loop_run, lrst_n, rs1;
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) loop_run <= 1'b0;
@@ -169,7 +120,7 @@ module apb (
         else         {rst_n, rs1} <= {rs1, 1'b1};
     end
 
-    // ---------------------------------------------------------------- configuration, pclk side
+    // configuration, pclk side
     logic [CFG_W-1:0] cfg_hold;
     logic             creq, cack_1, cack_2, want, cack;
     logic             cfg_busy;
@@ -193,28 +144,29 @@ module apb (
         end
     end
 
-    // configuration, ckr side
+    // configuration, ckr side. N and auto_relock change only with a CTRL write, which resets this side first:
+    // while cfg_valid is high cfg_hold's copy of them is stable, so they need no ckr register.
     logic creq_1, creq_2;
+    assign cfg_n  = cfg_valid ? cfg_hold[32:29] : N_RST;
+    assign cfg_ar = cfg_valid & cfg_hold[28];
     always_ff @(posedge ckr or negedge rst_n) begin
         if (!rst_n) begin
             {creq_2, creq_1} <= 2'b00;
             cack      <= 1'b0;
             cfg_valid <= 1'b0;
-            cfg_n     <= N_RST;
-            cfg_ar    <= 1'b0;
             cfg_kp0   <= KP0_RST;
             cfg_ki0   <= KI0_RST;
         end else begin
             {creq_2, creq_1} <= {creq_1, creq};
             if (creq_2 != cack) begin
-                {cfg_n, cfg_ar, cfg_kp0, cfg_ki0} <= cfg_hold;
+                {cfg_kp0, cfg_ki0} <= cfg_hold[27:0];
                 cfg_valid <= 1'b1;
                 cack      <= creq_2;
             end
         end
     end
 
-    // ---------------------------------------------------------------- status, ckr side
+    // status, ckr side
     logic [ST_W-1:0] st_hold;
     logic            sreq, sreq_1, sreq_2, sack;
     always_ff @(posedge ckr or negedge rst_n) begin
@@ -264,25 +216,22 @@ module apb (
         end
     end
 
-    // ---------------------------------------------------------------- read data
+    // read data, decoded from paddr alone (the master takes it only in a read's access phase)
     always_comb begin
-        prdata = '0;
-        if (psel && !pwrite) begin
-            unique case (paddr)
-                8'h00: prdata = {26'd0, ctrl_ar, ctrl_n, ctrl_en};
-                8'h04: prdata = {20'd0, kp0};
-                8'h08: prdata = {16'd0, ki0};
-                8'h0C: prdata = no_ref ? {15'd0, 1'b0, 5'd0, 3'd1, 2'b00, 2'b00, 4'd7}
-                                       : {15'd0, cfg_busy, 5'd0, p_err, 2'b00, p_lol, p_locked, p_state};
-                8'h10: prdata = {27'd0, p_coarse};
-                8'h14: prdata = {2'd0, p_u, 10'd0, p_fine};
-                8'h18: prdata = {16'd0, p_g};
-                8'h1C: prdata = {24'd0, p_ntap};
-                8'h20: prdata = {20'd0, p_kp};
-                8'h24: prdata = {16'd0, p_ki};
-                8'h28: prdata = {18'd0, p_bstep};
-                default: prdata = '0;
-            endcase
-        end
+        unique case (paddr)
+            8'h00: prdata = {26'd0, ctrl_ar, ctrl_n, ctrl_en};
+            8'h04: prdata = {20'd0, kp0};
+            8'h08: prdata = {16'd0, ki0};
+            8'h0C: prdata = no_ref ? {15'd0, 1'b0, 5'd0, 3'd1, 2'b00, 2'b00, 4'd7}
+                                   : {15'd0, cfg_busy, 5'd0, p_err, 2'b00, p_lol, p_locked, p_state};
+            8'h10: prdata = {27'd0, p_coarse};
+            8'h14: prdata = {2'd0, p_u, 10'd0, p_fine};
+            8'h18: prdata = {16'd0, p_g};
+            8'h1C: prdata = {24'd0, p_ntap};
+            8'h20: prdata = {20'd0, p_kp};
+            8'h24: prdata = {16'd0, p_ki};
+            8'h28: prdata = {18'd0, p_bstep};
+            default: prdata = '0;
+        endcase
     end
 endmodule

@@ -7,8 +7,9 @@
 // against the status the ckr side gave it (snapshot); PSLVERR for addresses not in the map, writes to
 // read-only registers and CTRL with N outside 10..14 (CTRL kept, no restart); no PSLVERR otherwise; PREADY
 // always 1 and every transfer two pclk cycles with ckr running, stopped and stopped in the middle of a
-// write; the loop reset (asserted while disabled, pulsed by a CTRL write, not by KP0/KI0 writes), the
-// configuration transfer after every release (cfg_valid, the values) and after KP0/KI0 writes; STATUS
+// write; the loop reset (asserted while disabled, pulsed by a CTRL write, not by KP0/KI0 writes) with the
+// ckr side's configuration at its reset values meanwhile, the configuration transfer after every release
+// (cfg_valid, the values) and after KP0/KI0 writes; STATUS
 // right after a CTRL write not showing the old lock; NO_REF from power-up and with the reference stopped
 // within 68 pclk (state 7, error 1, locked 0, loop reset asserted), not before 64; the ref/8 watchdog
 // running while the loop is held in reset (enable 0); the reference's return releasing the loop reset and
@@ -137,7 +138,8 @@ module tb_apb;
         rd(8'h0C, d, e); ok &= (d == 32'd0) && !e;
         check(ok, "reset: CTRL = enable 0, N 12, auto_relock 0; KP0 = 83, KI0 = 688; STATUS 0");
         pclks(20);
-        check(!rst_n && !cfg_valid, "enable 0: the loop reset is asserted, no configuration on the ckr side");
+        check(!rst_n && !cfg_valid && cfg_n == 4'd12 && !cfg_ar && cfg_kp0 == 12'd83 && cfg_ki0 == 16'd688,
+              "enable 0: the loop reset is asserted, no configuration on the ckr side (N 12, ar 0, KP0, KI0 reset)");
 
         // ---------------------------------------------------------------- 2. rw registers
         ok = 1'b1;
@@ -191,6 +193,7 @@ module tb_apb;
         wr(8'h00, ctrl(1'b1, 13, 1'b1), e);
         pclks(1);
         #1 ok = !rst_n || (n_rst_fall == n0 + 1);
+        ok &= rst_n || (cfg_n == 4'd12 && !cfg_ar && !cfg_valid);
         pclks(20);
         check(ok && n_rst_fall == n0 + 1 && rst_n, "a CTRL write pulses the loop reset once; the reset is released");
         check(n_cfg_rise == nc + 1 && cfg_valid && cfg_n == 4'd13 && cfg_ar && cfg_kp0 == 12'd77 &&
