@@ -11,7 +11,8 @@
 // tap-to-tap counts lose (S-5); the resonant ramp (a whole tap a cycle: every reading the same phase) gives
 // ok = 0 and no division by zero; an invalid sector and a sector change of 4 give ok = 0; the window's bounds
 // exactly (readings without floor error at ntap 4.0 and 15.0 are in, at 3.5 and 15.5 out); readings without
-// take and readings beyond 33 a ramp are not counted; clear; reset mid-count.
+// take, beyond 33 a ramp, or of the second ramp before the first has its 33 are not counted; clear, also
+// during a solve; reset mid-count.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_ntap_cal;
@@ -248,6 +249,27 @@ module tb_ntap_cal;
             for (int i = 0; i < 200 && !done; i++) begin @(posedge ckr); #1; end
             check(done && ntap_f == f1 && sn0 == a1 && sn1 == b1,
                   "untaken readings and 5 more after the first ramp's 33: the same ntap_f, sn_0, sn_1");
+            // the second ramp's sums reuse the first's registers: its readings count only after the first's 33
+            do_clear();
+            for (int n = 0; n < M; n++) begin
+                reading(kk[0][n], tt[0][n], 1'b0);
+                if (n == 9) for (int j = 0; j < 4; j++) reading((j * 5) % 8, 3 + j, 1'b1);
+            end
+            for (int n = 0; n < M; n++) reading(kk[1][n], tt[1][n], 1'b1);
+            edge_last = edges - 1;
+            for (int i = 0; i < 200 && !done; i++) begin @(posedge ckr); #1; end
+            check(done && edges - 1 - edge_last == dut.SOLVE_CYCLES && ntap_f == f1 && sn0 == a1 && sn1 == b1,
+                  "second-ramp readings before the first ramp's 33 are not counted: the same results, done on time");
+            // clear during the solve: the next two ramps are solved afresh
+            do_clear();
+            for (int g = 0; g < 2; g++) for (int n = 0; n < M; n++) reading(kk[g][n], tt[g][n], 1'(g));
+            repeat (60) @(posedge ckr);
+            make(8.3, 3.0, 6.0, 3.0 - 204.0, -6.0);
+            feed();
+            fit();
+            check(done && edge_done - edge_last == dut.SOLVE_CYCLES && agrees(),
+                  $sformatf("clear 60 cycles into a solve, then two ramps at 8.3 steps: ntap %.3f, fit %.4f, done on time",
+                            real'(ntap) / 8.0, ls_nt));
         end
 
         // 7. done holds; clear forgets.

@@ -120,9 +120,68 @@ frozen, u = acc + u_offset), and gain_cal runs three ramps, each a fixed code fo
 5. u_lock = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref. ACQUIRE starts from it (FINE's
    comparator bias does not reach the loop).
 6. kp = KP0 * G_NOM / G, ki = KI0 * G_NOM / G (R-2: the loop gain Kp*G held at KP0*G_NOM).
-CAL is 250 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve (133 cycles on one serial Booth
-multiplier, from the last fitted reading) and five divisions; gain_cal waits for ntap_cal's done flag
-(gain_cal.sv's header gives the edge count).
+CAL is 250 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve (132 edges from the edge that takes
+the last fitted reading to done, on one shared adder) and five divisions; gain_cal waits for ntap_cal's done
+flag (gain_cal.sv's header gives the edge count).
+
+#### ntap_cal's arithmetic
+
+The readings of ramp g (n = 0 .. 32, m = n - 16, K unwrapped from the ramp's first reading, a change taken
+in -3 .. +3, a change of 4 marks the ramp bad) are summed into SK, St, WK and WT (WK: the running SK summed
+before each reading, so that SmK = sum m*K = 16*SK - WK; the same for t), and over both ramps into SKK and
+SKt. The two ramps share one set of SK, St, WK, WT: ramp 1's readings count only after ramp 0 has its 33
+(gain_cal's order; earlier ones are ignored). kn^2 and kn*t are formed on |kn| (0 .. 128), the square's
+cross terms once, t = 16 as a shift.
+
+DEN and NUM are taken over 11 = gcd(M, Smm), which leaves the quotient and every test unchanged:
+
+| term | formula | range |
+|---|---|---|
+| DEN/11 | 8976*SKK - sum_g (272*SK_g^2 + 3*SmK_g^2) | 0 .. 3.29e9 (DEN >= 0: a sum of squared residuals) |
+| NUM/11 | 8976*SKt - sum_g (272*SK_g*St_g + 3*SmK_g*Smt_g) | below 2^29 in magnitude |
+| ill | DEN/11 < 4488 (DEN < W/2) | ntap_f = 0 |
+| sn_g | Smt_g*2^16 - ntap_f*SmK_g | below 2^35.1 in magnitude |
+
+Sums and their widths (every input sequence, a change of 4 included: K_n within -4n .. 3n):
+
+| sum | range | bits |
+|---|---|---|
+| K | -128 .. 96 | 8 |
+| SK | -2112 .. 1584 | 13 |
+| St | 0 .. 528 | 10 |
+| WK | within +-21824 | 16 |
+| WT | 0 .. 8448 | 14 |
+| SmK | within +-16728 | 16 |
+| Smt | within +-2176 | 13 |
+| SKK | 0 .. 366080 | 19 |
+| SKt | within +-67584 | 18 |
+| DEN, NUM, sn_g | see above | 37 |
+
+The solve runs on one 37-bit adder: target += d*MA, d a radix-4 Booth digit (-2 .. 2) of the multiplier MB
+(one digit a cycle, MB shifted right and MA left by two bits), the target DEN, NUM or the weight (272*SK or
+3*SmK, held in the quotient register while no division runs). At the edge after ramp 0's 33rd reading, ramp
+0's SK and St move into the DEN and NUM registers (free until their first product) and SmK_0, Smt_0 into a
+29-bit holding register; ramp 0's six products run while ramp 1 is read.
+
+| step | product | digits |
+|---|---|---|
+| 0 | weight = 272*SK_g | 7 |
+| 1 | DEN -= weight*SK_g | 7 |
+| 2 | NUM -= weight*St_g | 6 |
+| 3 | weight = 3*SmK_g | 8 |
+| 4 | DEN -= weight*SmK_g | 8 |
+| 5 | NUM -= weight*Smt_g | 7 |
+| 6 | DEN += 8976*SKK | 10 |
+| 7 | NUM += 8976*SKt | 9 |
+| division | floor(2^16*NUM/DEN), non-restoring, one quotient bit a cycle: 22 bits, the first one set at 32 steps or more (ntap_f all ones) | 22 |
+| 8, 9 | DEN = Smt_0*2^16 - ntap_f*SmK_0 (sn0), NUM = Smt_1*2^16 - ntap_f*SmK_1 (sn1) | 8 each |
+
+Steps 0 .. 5 run once for ramp 0 (during ramp 1) and once for ramp 1; each step has one load cycle. With the
+ramps back to back (ramp 1's last reading 33 edges after ramp 0's), the work ends 129 edges after the edge
+that takes the last reading; done rises at the 132nd (SOLVE_CYCLES, as before, so CAL stays 250 cycles;
+130 would do) and holds until clear. ntap_f = 0 for NUM <= 0 or DEN < W/2; ok = done, no bad reading, ntap within 32 .. 120 (Q5.3;
+ntap_f = 0 for an undetermined fit gives ntap 0, outside).
+
 
 G_NOM = 0.5 steps a cycle a LSB (a parameter of pipra_top; KP0 and KI0 reset to model/coeffs.py's design
 at G_NOM, 83 and 688: the design bandwidth of 11.75 MHz, below the middle of the window because the transistor loop runs faster than the model, R-8). It is the geometric middle of the G that the reworked DCO gives over the corners and
@@ -193,3 +252,24 @@ State codes: 0 RESET, 1 BIAS, 2 BAND, 3 FINE, 4 CAL, 5 ACQUIRE, 6 LOCKED, 7 ERRO
   The logic bench checks this window on the RTL, and the model rows (`noref_en_fall_ns`,
   `noref_pin_edges_after`) check it on the block models. Power-up without a reference: `en` never rises,
   NO_REF is set at the 64th pclk edge after presetn's release.
+
+### apb (pclk)
+
+- APB (AMBA 3): a write is taken at the access phase's pclk edge (psel & penable & pwrite). PRDATA is decoded
+  from paddr alone, whether or not a read is in progress (the master takes it only in a read's access
+  phase); an address not in the map reads 0. No transfer waits on ckr (DR-8).
+- Loop reset: lrst_n = presetn & loop_run, loop_run a pclk register, low while CTRL.enable = 0 or NO_REF and
+  for one pclk cycle after every accepted CTRL write; rst_n rises at the second ckr edge after lrst_n.
+- Configuration (pclk to ckr): the pclk side copies {N, auto_relock, KP0, KI0} into cfg_hold and toggles
+  creq; the ckr side sees the toggle through two flops, loads cfg_kp0 and cfg_ki0 from cfg_hold, sets
+  cfg_valid and toggles cack, which returns through two pclk flops. A transfer is sent at the first pclk
+  edge with loop_run after every release and after every KP0 or KI0 write (one more if a write comes while
+  one is in flight); while loop_run is low the pclk flops of the handshake are cleared. cfg_n and cfg_ar
+  are cfg_hold's N and auto_relock while cfg_valid is high, else 12 and 0: they change only with a CTRL
+  write, which resets the ckr side (cfg_valid low) before cfg_hold takes the new value, so they need no
+  ckr register. cfg_kp0 and cfg_ki0 reset to KP0's and KI0's reset values.
+- Status (ckr to pclk): the same handshake, requested again by pclk as soon as each snapshot arrives (a
+  round trip of about 2 ckr + 3 pclk cycles); the ckr side loads its hold register and toggles sack, the
+  pclk side copies it at the edge that sees the toggle. While loop_run is low STATUS's state, error, locked
+  and lol are cleared, so a read just after a CTRL write never shows the previous lock.
+- STATUS[16] is set from a transfer's request until its acknowledge reaches pclk.
