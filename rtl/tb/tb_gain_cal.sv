@@ -136,6 +136,7 @@ module tb_gain_cal;
     // The readings that the modules take: those with take (per ramp), and the adjacent ramp's
     int rk[2][M], rt[2][M], nrd[2];
     int k_a2, t_a2, k_b2, t_b2, dk2_un, kprev2;
+    bit bad2;                                            // an invalid or four-sector reading in the adjacent ramp
     always @(posedge ckr) begin
         if (rst_n) begin
             if (start && !busy) begin nrd[0] = 0; nrd[1] = 0; end
@@ -149,11 +150,36 @@ module tb_gain_cal;
                 automatic int dk = int'(rd_k) - kprev2;
                 if (dk > 3) dk -= 8;
                 if (dk < -4) dk += 8;
-                if (since + 1 == F2) begin dk2_un = 0; t_a2 = int'(rd_t); end
-                else dk2_un += dk;
+                if (since + 1 == F2) begin dk2_un = 0; t_a2 = int'(rd_t); bad2 = rd_err; end
+                else begin dk2_un += dk; if (dk == -4 || rd_err) bad2 = 1'b1; end
                 if (since + 1 == L2) t_b2 = int'(rd_t);
                 kprev2 = int'(rd_k);
             end
+        end
+    end
+
+    // Ties: ntap_cal's results replaced after the ramps (edge 100) by constructed ones, held to done.
+    // Y = 8192*TC; mode 1, 2: 4096*|sn1|/Y = k + 1/2 (sn1 < 0, > 0); mode 3, 4: 256*X/Y = k + 1/2 (V < 0,
+    // V > 0); mode 5: 256*X/Y a whole number, V < 0 (the remainder 0 in the negative division); mode 6:
+    // 256*X/Y = -(k + 1/2) with V > 0.
+    localparam longint TC = 200000;
+    int tie_mode = 0;
+    always @(posedge ckr) begin
+        if (rst_n && tie_mode != 0 && since == 100) begin
+            automatic longint nf = 543949, p2, v, s1, du = longint'(u2_of(int'(u0), int'(coarse0)))
+                                                      - longint'(ua_of(int'(u0)));
+            p2 = (longint'(t_b2) - longint'(t_a2)) * 65536 - nf * longint'(dk2_un);
+            unique case (tie_mode)
+                1: s1 = -(2 * 1234 + 1) * TC;
+                2: s1 = (2 * 1234 + 1) * TC;
+                3: begin v = (2 * -15000 + 1 + 512 * du) * TC; s1 = 187 * p2 - v; end
+                4: begin v = (2 * 5000 + 1 + 512 * du) * TC; s1 = 187 * p2 - v; end
+                6: begin v = (2 * -5000 + 1 + 512 * du) * TC; s1 = 187 * p2 - v; end
+                default: begin v = (2 * -15000 + 512 * du) * TC; s1 = 187 * p2 - v; end
+            endcase
+            force ntap_f = 21'(nf);
+            force sn1 = 44'(s1);
+            force sn0 = 44'(s1 + 8192 * TC);
         end
     end
 
@@ -257,6 +283,38 @@ module tb_gain_cal;
         if (done_at >= 0) fit(ua_of(uu), u2_of(uu, c0));
     endtask
 
+    // The header's integer formulas from ntap_cal's outputs and the adjacent ramp's end points: 1 when
+    // g, bstep, kp, ki, u_lock and err all equal them (rounding half up in magnitude, saturated to the ports).
+    function automatic longint rhalf(input longint n, input longint d, input longint sat);   // round(n/d), n >= 0
+        longint q;
+        q = (2 * n + d) / (2 * d);
+        return (q > sat) ? sat : q;
+    endfunction
+    string whyx;
+    bit    okx;
+    function automatic bit exact(input int uu, input int c0);
+        longint y, ya, p2, x, s1, gx, bx, kpx, kix, qx, vx, ulx;
+        int     ua = ua_of(uu), u2 = u2_of(uu, c0);
+        bit     ex;
+        y   = longint'(sn0) - longint'(sn1);
+        s1  = longint'(sn1);
+        ya  = (y < 0) ? 0 : ((y > 64'h3_FFFF_FFFF) ? 64'h3_FFFF_FFFF : y);
+        gx  = rhalf(ya, 191488, 65535);
+        ex  = bad2 || !ntap_ok || y < longint'(G_NOM) * 95744 || y > 4 * longint'(G_NOM) * 95744;
+        p2  = (longint'(t_b2) - longint'(t_a2)) * 65536 - longint'(ntap_f) * longint'(dk2_un);
+        x   = 2992 * p2 - 16 * s1 - (longint'(u2) - longint'(ua)) * y;
+        bx  = ex ? 0 : rhalf(256 * ((x < 0) ? -x : x), y, 16383);
+        kpx = ex ? longint'(kp0) : rhalf(longint'(kp0) * longint'(G_NOM), gx, 4095);
+        kix = ex ? longint'(ki0) : rhalf(longint'(ki0) * longint'(G_NOM), gx, 65535);
+        qx  = ex ? 0 : rhalf(4096 * ((s1 < 0) ? -s1 : s1), y, 65535);
+        vx  = 256 * ua + ((s1 < 0) ? qx : -qx);
+        ulx = ex ? 256 * longint'(uu) : ((vx < 0) ? 0 : ((vx > 16383) ? 16383 : vx));
+        whyx = $sformatf(" g %0d/%0d bstep %0d/%0d kp %0d/%0d ki %0d/%0d u_lock %0d/%0d err %0d/%0d",
+                         g, gx, bstep, bx, kp, kpx, ki, kix, u_lock, ulx, err, ex);
+        return longint'(g) == gx && longint'(bstep) == bx && longint'(kp) == kpx && longint'(ki) == kix
+               && longint'(u_lock) == ulx && err == ex;
+    endfunction
+
     function automatic real absr(input real x);
         return x < 0 ? -x : x;
     endfunction
@@ -331,6 +389,8 @@ module tb_gain_cal;
         // 1. The sweep.
         begin
             automatic real   vg[$], vn[$];
+            automatic int    nex = 0;
+            automatic string lex = "";
             automatic int    npts = 0, nbad = 0, ng5 = 0, ng2 = 0, nn5 = 0, nn2 = 0, nb10 = 0, nok = 0, ne = 0, nu = 0;
             automatic string lst = "", le = "";
             automatic int    pt = 0;
@@ -346,6 +406,8 @@ module tb_gain_cal;
                 cal(gs[gi], ns[ni], rs[ri], bs, ph0);
                 errors();
                 npts++;
+                if (done_at >= 0 && exact(30, 14)) nex++;
+                else lex = {lex, $sformatf("\n  G %.2f ntap %.2f r %.1f:%s", G, NT, R, whyx)};
                 if (!agrees()) begin
                     nbad++;
                     lst = {lst, $sformatf("\n  G %.2f ntap %.2f r %.1f phase %.2f:%s", G, NT, R, ph0, why)};
@@ -362,6 +424,8 @@ module tb_gain_cal;
             end
             check(nbad == 0, $sformatf("g, bstep, kp, ki, ntap and err agree with the bench's least squares at %0d of %0d points%s",
                                        npts - nbad, npts, lst));
+            check(nex == npts, $sformatf("g, bstep, kp, ki, u_lock and err equal the header's integer formulas from ntap_cal's sn0, sn1, ntap_f at %0d of %0d points%s",
+                                         nex, npts, lex));
             check(ng5 * 10 >= npts * 9, $sformatf("G within 5 %% of the DCO's at %0d of %0d points (%.1f %%, at least 90 %%, DR-4; a point with err counts as a miss)",
                                                   ng5, npts, 100.0 * ng5 / npts));
             $display("gain_cal figure: %0d points (G 0.4 .. 1.4 steps a cycle a LSB, ntap 5 .. 14.5, KDCO up to 6 MHz/LSB, r 0, 0.1, 0.5, two phases), err at %0d (G, ntap, r):%s",
@@ -402,10 +466,10 @@ module tb_gain_cal;
                   && !(rec_whole[last_p + 1] != 0 && rec_roff[last_p + 1] == 9),
                   $sformatf("no whole-period reading left out: +8 taken from cycle %0d, -8 from %0d (%0d discarded)",
                             first_p, first_m, first_m - last_p - 1));
-            check(done_at == L1 + u_nc.SOLVE_CYCLES + 1 + 5 * u_gc.DIV_CYC && n_busy == done_at + 1
-                  && rec_hold[done_at] != 0,
-                  $sformatf("done at cycle %0d, busy and hold for %0d cycles (the last reading at %0d, ntap_cal's solve %0d, one cycle, 5 divisions of %0d)",
-                            done_at, n_busy, L1, u_nc.SOLVE_CYCLES, u_gc.DIV_CYC));
+            check(done_at == L1 + u_nc.SOLVE_CYCLES + u_gc.CALC_CYC && n_busy == done_at + 1
+                  && rec_hold[done_at] != 0 && done_at + 1 <= 250,
+                  $sformatf("done at cycle %0d, busy and hold for %0d cycles (the last reading at %0d, ntap_cal's solve %0d, then %0d cycles; CAL at most 250)",
+                            done_at, n_busy, L1, u_nc.SOLVE_CYCLES, u_gc.CALC_CYC));
             check(!busy && !hold && !done && !take, "after done: idle, hold released");
         end
 
@@ -437,9 +501,10 @@ module tb_gain_cal;
                 s = "";
                 for (int i = 0; i < nr; i++) s = {s, $sformatf(" (%0d, band %0d) x %0d", ro[i] + uus[c], rb[i], rl[i])};
                 errors();
-                check(ok_seq && agrees() && !err,
-                      $sformatf("u0 %0d: the DCO's fine codes and bands from the start edge to done:%s; g %.4f (G %.2f), bstep %.2f (%.1f), err %0d%s",
-                                uus[c], s, real'(g) / 16384.0, G, real'(bstep) / 256.0, BS, err, why));
+                okx = exact(uus[c], c0);
+                check(ok_seq && agrees() && !err && okx,
+                      $sformatf("u0 %0d: the DCO's fine codes and bands from the start edge to done:%s; g %.4f (G %.2f), bstep %.2f (%.1f), err %0d%s; exact:%s",
+                                uus[c], s, real'(g) / 16384.0, G, real'(bstep) / 256.0, BS, err, why, whyx));
             end
         end
 
@@ -449,16 +514,19 @@ module tb_gain_cal;
         begin
             automatic bit saw30 = 1'b0;
             for (int i = 0; i <= done_at; i++) if (rec_band[i] == 30) saw30 = 1'b1;
-            check(saw30 && !err && agrees(),
-                  $sformatf("coarse0 = 31: adjacent band 30, bstep %.2f for %.1f, g %.4f (fit %.4f), err %0d%s",
-                            real'(bstep) / 256.0, BS, real'(g) / 16384.0, ls_g, err, why));
+            okx = exact(30, 31);
+            check(saw30 && !err && agrees() && okx,
+                  $sformatf("coarse0 = 31: adjacent band 30, bstep %.2f for %.1f, g %.4f (fit %.4f), err %0d%s; exact:%s",
+                            real'(bstep) / 256.0, BS, real'(g) / 16384.0, ls_g, err, why, whyx));
         end
 
         // 5. The window on G and ntap; the resonant case.
         for (int i = 0; i < 2; i++) begin
             automatic real gx = (i == 0) ? 0.30 : 1.70;     // outside 0.375 .. 1.5
             cal(gx, 8.3, 0.1, 2.0 * 8.3 / gx, 5.0);
-            check(done_at >= 0 && err && agrees(), $sformatf("G %.2f (g %.4f, fit %.4f): err%s", gx, real'(g) / 16384.0, ls_g, why));
+            okx = exact(30, 14);
+            check(done_at >= 0 && err && agrees() && okx,
+                  $sformatf("G %.2f (g %.4f, fit %.4f): err%s; exact:%s", gx, real'(g) / 16384.0, ls_g, why, whyx));
         end
         cal(0.75, 3.5, 0.1, 2.0 * 3.5 / 0.75, 1.0);
         check(done_at >= 0 && err && ntap_done && !ntap_ok, $sformatf("ntap 3.5 steps (reads %.3f): err", real'(ntap) / 8.0));
@@ -498,6 +566,26 @@ module tb_gain_cal;
                             done_at, g, d1, g1));
         end
 
+        // 7b. Ties and exact quotients: the header's rounding (half up in magnitude) and saturations.
+        begin
+            automatic int    nt = 0;
+            automatic string lt = "";
+            automatic int    ex[7] = '{0, 0, 0, 0, 0, 0, 0};
+            for (int m = 1; m <= 6; m++) begin
+                tie_mode = m;
+                cal(0.75, 8.3, 0.1, 30.0, 1.0);
+                okx = exact(30, 14) && !err;
+                tie_mode = 0;
+                // the expected halves, by hand: u_lock 256*23 +- 1235, bstep 15000, 5001, 15000, 5000
+                ex = '{0, 23 * 256 + 1235, 23 * 256 - 1235, 15000, 5001, 15000, 5000};
+                if (okx && (m <= 2 ? int'(u_lock) == ex[m] : int'(bstep) == ex[m])) nt++;
+                else lt = {lt, $sformatf("\n  mode %0d:%s", m, whyx)};
+                release ntap_f; release sn1; release sn0;
+            end
+            check(nt == 6, $sformatf("ties: 4096*|sn1|/Y and 256*|X|/Y at k + 1/2 (both signs of sn1, V and X) and a whole 256*X/Y with V < 0 round as the header states at %0d of 6%s",
+                                     nt, lt));
+        end
+
         // 8. Reset mid-CAL: idle at once; the next CAL gives what the same CAL gives without the reset.
         begin
             automatic logic [15:0] g1, ki1;
@@ -512,7 +600,7 @@ module tb_gain_cal;
             check(!busy && !hold && !take && !done && u_offset == 0 && coarse == 5'd0 && !ntap_done,
                   "reset at cycle 100 of CAL (ntap_cal solving): idle, no hold, u_offset 0, ntap_cal cleared");
             cal(0.75, 8.3, 0.1, 30.0, 2.0);
-            check(done_at == L1 + u_nc.SOLVE_CYCLES + 1 + 5 * u_gc.DIV_CYC && !err && g == g1 && bstep == b1
+            check(done_at == L1 + u_nc.SOLVE_CYCLES + u_gc.CALC_CYC && !err && g == g1 && bstep == b1
                   && kp == kp1 && ki == ki1 && ntap == n1,
                   $sformatf("after the reset a CAL completes as without it: g %0d, ntap %0d, bstep %0d (%0d, %0d, %0d)",
                             g, ntap, bstep, g1, n1, b1));

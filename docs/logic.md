@@ -120,9 +120,9 @@ frozen, u = acc + u_offset), and gain_cal runs three ramps, each a fixed code fo
 5. u_lock = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref. ACQUIRE starts from it (FINE's
    comparator bias does not reach the loop).
 6. kp = KP0 * G_NOM / G, ki = KI0 * G_NOM / G (R-2: the loop gain Kp*G held at KP0*G_NOM).
-CAL is 250 reference cycles: 34 + 34 + 18 for the ramps, the fit's solve (132 edges from the edge that takes
-the last fitted reading to done, on one shared adder) and five divisions; gain_cal waits for ntap_cal's done
-flag (gain_cal.sv's header gives the edge count).
+CAL is 249 reference cycles (busy and hold high; tb_gain_cal counts them): 34 + 34 + 18 for the ramps, the fit's solve (ntap_cal, from the last fitted
+reading) and gain_cal's arithmetic, 46 cycles from the edge that sees ntap_cal's done; the edge count is in
+"gain_cal: ramps, latency, arithmetic" below.
 
 #### ntap_cal's arithmetic
 
@@ -178,10 +178,108 @@ The solve runs on one 37-bit adder: target += d*MA, d a radix-4 Booth digit (-2 
 
 Steps 0 .. 5 run once for ramp 0 (during ramp 1) and once for ramp 1; each step has one load cycle. With the
 ramps back to back (ramp 1's last reading 33 edges after ramp 0's), the work ends 129 edges after the edge
-that takes the last reading; done rises at the 132nd (SOLVE_CYCLES, as before, so CAL stays 250 cycles;
+that takes the last reading; done rises at the 132nd (SOLVE_CYCLES, as before, so CAL stays 249 cycles;
 130 would do) and holds until clear. ntap_f = 0 for NUM <= 0 or DEN < W/2; ok = done, no bad reading, ntap within 32 .. 120 (Q5.3;
 ntap_f = 0 for an undetermined fit gives ntap 0, outside).
 
+
+#### gain_cal: ramps, latency, arithmetic
+
+Ramps. Before start seq presets the integrator to FINE's code u0; gain_cal then holds it (hold: frozen,
+u = acc + u_offset, no P term) and runs three ramps, each a fixed code for a whole number of reference cycles:
+
+| ramp | fine code | band | readings | slope |
+|---|---|---|---|---|
+| 0 | u_B = u_A + 16 | coarse0 | 33, to ntap_cal | s_B |
+| 1 | u_A = min(max(u0 - 7, 0), 47) | coarse0 | 33, to ntap_cal | s_A |
+| 2 | u_2 | coarse0 + 1 if u0 >= 32 or band 0 (u_2 = max(u0 - 32, 0)), else coarse0 - 1 (u_2 = min(u0 + 32, 63)); band 31 always coarse0 - 1 | 17, end points | s_2 |
+
+u_A and u_B sit 7 and 9 LSB from u0 where both fit in 0 .. 63 (else the pair moves off the rail): with the
+DCO near u0, two equal rates (8 and 8) make one resonance (8G a whole number of taps a cycle) that leaves the
+fit undetermined for both ramps; 7G and 9G cannot both be. The adjacent band is taken with the fine code 32
+LSB against it so that the ramp stays slow (a band step is 20 to 50 LSB; at u0 in the adjacent band the
+phase would move 3 to 4 taps a cycle, the edge of what the sector can unwrap). u_offset is u_B - u0, then
+u_A - u0, then u_2 - u0 (a function of gain_cal's registers, no register of its own).
+
+Slopes. ntap_cal fits ntap and the two slopes over ramps 0 and 1 and hands sn_g = 2^16*Smm*s_g
+(Smm = 2992). A larger code is more load and slower: with the DCO fast by r LSB at u0 the phase slope at
+code u is s = G*(u - u0 - r), so
+
+| quantity | formula | gain_cal's integer |
+|---|---|---|
+| G | (s_B - s_A)/16 | Y = sn0 - sn1 = 2^16*Smm*16*G |
+| s_2 | (dT_2 - ntap*dK_2)/16 (sector change dK_2, t' change dT_2 over 16 cycles) | |
+| s_u2 | s_A + (u_2 - u_A)*G, the slope at u_2 in band coarse0 | |
+| band step | abs(s_2 - s_u2)/G | X = 16*2^16*Smm*(s_2 - s_u2) = 16*V - (u_2 - u_A)*Y, V = 187*(dT_2*2^16 - ntap_f*dK_2) - sn1 |
+| lock code | u_A - s_A/G (zero slope: the DCO at N*f_ref; ACQUIRE's preset) | u_A - 16*sn1/Y |
+| Kp, Ki | KP0*G_NOM/G, KI0*G_NOM/G (R-2: the loop gain held at KP0*G_NOM) | |
+
+Outputs (ntap_f Q5.16; every term an exact integer; rounding half up in magnitude, floor((2n + d)/(2d))):
+
+| output | value | format |
+|---|---|---|
+| g | round(Y/191488), all ones from 2^16 (Y below 0 reads 0) | Q2.14 |
+| bstep | round(256*abs(X)/Y), saturated to 14 bits; 0 with err | Q6.8 |
+| kp | round(kp0*G_NOM/g), saturated to 12 bits; kp0 with err | Q4.8 |
+| ki | round(ki0*G_NOM/g), saturated to 16 bits; ki0 with err | Q0.16 |
+| u_lock | 256*u_A - sign(sn1)*round(4096*abs(sn1)/Y), clamped to 0 .. 16383; 256*u0 with err | Q6.8 |
+| err | Y outside G_NOM*95744 .. 4*G_NOM*95744 (G outside G_NOM/2 .. 2*G_NOM), ntap_cal not ok, or an invalid or four-sector reading in the adjacent ramp | |
+
+g is the least-squares G within 1/2 LSB of its rounding plus ntap_f's truncation (under 2^-16 step, a
+relative 2^-18 at 4 steps: below 0.1 LSB of g at 2*G_NOM). The results are exact for G_NOM below 2^15.
+
+Latency. u_offset changes at edge A and pipra_core's fine register takes u0 + u_offset at edge j = A + 1;
+coarse goes to the analog top through seq's mux without a register, so gain_cal changes it one edge after
+u_offset (at A + 1) and the DCO gets both at edge j. The code set at edge j holds from half a reference
+period before reference edge j, and the reading of reference edge m is registered at edge m + 1. The first
+reading with a whole period at the new code is the one registered at j + 2 (the readings registered at j
+and j + 1 are not the ramp's; the one at j is still the previous ramp's last), and gain_cal samples a
+reading one edge after it is registered. Edges counted from the one that takes start (edge 0):
+
+| edge | action |
+|---|---|
+| 0 | hold, u_offset = u_B - u0; readings sampled at edges 4 .. 36 (33, ramp 0) |
+| 34 | u_offset = u_A - u0; readings sampled at edges 38 .. 70 (33, ramp 1) |
+| 68, 69 | u_offset = u_2 - u0; the adjacent band; readings sampled at edges 72 .. 88 (17, end points) |
+| 86, 87 | u_offset = 0; coarse back to coarse0 (fine and band leave the adjacent band at the same edge) |
+| 89 .. 98 | 187*dK_2 and 187*dT_2 on the shared adder (the only products of ramp data alone) |
+| 70 + SOLVE_CYCLES | ntap_cal's done (its solve runs from edge 71) |
+| c0 = 71 + SOLVE_CYCLES | gain_cal sees done: Y = sn0 - sn1 |
+| c1 .. c8 | V's product: v = 4*v - d*ntap_f over the radix-4 digits d of 187*dK_2, from 4*187*dT_2 |
+| c2 .. c10 | g's division (Y >> 9)/187, two quotient bits a cycle, on its own 8-bit remainder |
+| c9 | V = v - sn1 |
+| c10 .. c26 | 8192*abs(V)/Y, 17 quotient bits (the first flags 2^16 and above) |
+| c11 | g and err written; kp's division loaded |
+| c12 .. c25 | kp: 2*kp0*G_NOM/g, 14 quotient bits, one a cycle |
+| c26 | kp written; ki's division loaded (c27 .. c44: 18 quotient bits) |
+| c27 | P = Q + [V < 0 and remainder 0] -+ 512*(u_2 - u_A); bstep written |
+| c28 | abs(sn1) |
+| c29 .. c44 | 8192*abs(sn1)/Y, 16 quotient bits (the first flags 2^15 and above) |
+| c45 | u_lock = 256*u_A -+ round(Q/2) on the adder; ki and u_lock written; done is high after c45 |
+
+With ntap_cal's SOLVE_CYCLES = 132, c0 is edge 203 and done is high for the cycle after edge 248; busy and
+hold fall at edge 249: CAL is 249 cycles (996 ns) with busy high (tb_gain_cal counts c0 .. c45 as
+CALC_CYC = 46 after ntap_cal's SOLVE_CYCLES). The products of ramp data alone (edges 89 .. 98) need ntap_cal's
+done at least 11 edges after the adjacent ramp's last reading; done holds until the next CAL's start. With
+err all divisions still run; kp, ki, bstep and u_lock then take kp0, ki0, 0 and 256*u0. kp0 is read at c11
+(kp's numerator) and c26 (with err), ki0 at c26 and c45: each when its division runs. g and err are written
+at c11, kp at c26, bstep at c27, ki and u_lock at c45; all hold until the next CAL writes them (err is
+cleared at start). seq presets u0 again on done (preset wins over hold in pipra_core). start is taken only
+when idle: a start while busy (done's cycle included) is ignored.
+
+Datapath. One 39-bit adder (sum = A + B, B inverted with a carry in for subtraction) and its register v do
+Y, V's product, the two divisions by Y and the two final additions; a divider of 15 to 17 bits (by g) does
+kp and ki; a constant divider (by 187, two bits a cycle) does g. The divisions by Y are restoring on
+v*2^13 with the remainder in v[38:4]; a negative V (the sign of s_2 - s_A) divides with remainders in
+[-Y, 0) (Y added, the step taken while the sum stays negative), so no absolute value is formed; a flag z
+follows the division (this step's difference 0, or z held and a 0 shifted in) and gives the remainder's
+zero for the rounding of P: floor(512*abs(X)/Y) = P, or ~P + z for P < 0, then halved and rounded. The
+window is taken from g's quotient floor(Y/95744) and its remainder. Ranges (ntap_cal's sums): abs(sn) < 2^37,
+abs(Y) < 2^38; without err abs(sn1) < 2^35, abs(V) < 2^36, Y <= 4*G_NOM*95744 (below 2^32 at G_NOM = 8192),
+g <= 2*G_NOM.
+
+Formats: u0 6 bits, rd_k 3 bits, rd_t 0 .. 16 (read as at most 16), ntap_f Q5.16, sn0/sn1 signed integers,
+g and G_NOM Q2.14, kp0/kp Q4.8, ki0/ki Q0.16, bstep Q6.8, u_offset signed LSB.
 
 G_NOM = 0.5 steps a cycle a LSB (a parameter of pipra_top; KP0 and KI0 reset to model/coeffs.py's design
 at G_NOM, 83 and 688: the design bandwidth of 11.75 MHz, below the middle of the window because the transistor loop runs faster than the model, R-8). It is the geometric middle of the G that the reworked DCO gives over the corners and
@@ -207,7 +305,7 @@ to 2 of G_NOM holds all of them with about a third to spare on each side.
   without auto-relock), 6 CFG (N outside 10..14 reached the ckr side). With auto-relock, lol restarts from
   BAND. ERROR holds until the loop reset (CTRL write, NO_REF's end, enable); in ERROR the DCO is stopped and
   the integrator held.
-- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 250 + ACQUIRE (at least 16 with the lock count) and the
+- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 249 + ACQUIRE (at least 16 with the lock count) and the
   configuration transfer: about 370 to 470 reference cycles, 1.5 to 1.9 us (the blocks bench's `lock_us`).
 
 ## Register map (apb; 32-bit words, byte addresses, zero wait states: PREADY is always 1)
