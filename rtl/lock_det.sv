@@ -1,25 +1,11 @@
-// lock_det: lock and loss-of-lock flags, with the frequency check of fb against the reference.
-//
-//   locked : set at the ckr edge that sees the 16th consecutive good cycle (architecture: 16 cycles),
-//            good = |e| <= 2 TDC steps, a valid sector and the fb sample of the run (below). Between
-//            2 steps and ntap the flag holds (hysteresis).
-//   lol    : while locked, set at the edge that sees the 4th consecutive bad cycle (|e| > ntap, or an
-//            invalid sector pattern), or the 4th consecutive cycle with the fine code register at 0 or
-//            63. lol clears locked; both stay so until reset (the sequencer restarts the loop).
-// Before the first lock nothing counts towards lol.
-//
-// Frequency check (DR-3): the 16 good cycles must also see the same fb sample (elq, the early/late
-// sampler's reading of the divider's fb at the reference edge, the divider in its normal mode). At N*f_ref
-// fb's edges follow r0 edges that the loop holds still against the reference, so the sample never changes;
-// at (N +- 1)*f_ref fb slips one DCO period a reference cycle and the sample changes within N <= 14 cycles,
-// so 16 cycles cannot pass. A change restarts the count (the changed cycle is the first of the new run). The
-// divider's one-shot (4N cycles) cannot make this check: N +- 1 moves its edge by 4/(N -+ 1) of a reference
-// period, less than the sampler's one-period resolution (docs/logic.md).
-// ld_en low (outside ACQUIRE and LOCKED) holds the detector in its reset state.
+// lock_det: lock and loss-of-lock flags, with the frequency check of fb against the reference (DR-3).
+//   good = valid sector, |e| <= 2 steps and the fb sample of the run; locked at the 16th good cycle in a row
+//   bad  = invalid sector or |e| > ntap; while locked, the 4th bad or pinned (fine 0 or 63) cycle in a row
+//          sets lol, which clears locked; both stay until reset; ld_en low holds the reset state
 module lock_det (
     input  logic               clk,      // ckr
     input  logic               rst_n,
-    input  logic signed [11:0] e,        // Q8.3, the decoder's error at this edge
+    input  logic signed [9:0]  e,        // Q.3, within +-4*ntap
     input  logic               sec_err,  // the decoder's invalid-sector flag at this edge
     input  logic [7:0]         ntap,     // Q5.3
     input  logic [5:0]         fine,     // the fine code register (the code the DCO has now)
@@ -28,12 +14,12 @@ module lock_det (
     output logic               locked,
     output logic               lol
 );
-    logic [11:0] mag;                    // |e|, Q8.3 (e >= -2048 + 1 in use: |e| <= 4*ntap)
-    assign mag = e[11] ? 12'(-e) : 12'(e);
+    logic [8:0] m1;                      // |e| for e >= 0, |e| - 1 for e < 0
+    assign m1 = e[8:0] ^ {9{e[9]}};
 
     logic good, bad, pinned;
-    assign good   = !sec_err && (mag <= 12'd16);                 // 2.0 steps
-    assign bad    = sec_err || (mag > {4'd0, ntap});
+    assign good   = !sec_err && (m1 < 9'd16 || (m1 == 9'd16 && !e[9]));             // |e| <= 2.0 steps
+    assign bad    = sec_err || ({1'b0, m1} > {2'd0, ntap}) || (e[9] && {1'b0, m1} == {2'd0, ntap});
     assign pinned = (fine == 6'd0) || (fine == 6'd63);
 
     logic [3:0] n_good;                  // 0 .. 15

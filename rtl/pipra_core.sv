@@ -1,22 +1,8 @@
-// pipra_core: the loop datapath of PIPRA: input register, decode, PI filter with sigma-delta, lock detection.
-//
-// Clock ckr is the buffered reference inverted: its rising edge j comes half a reference period after
-// reference edge j - 1, at which the phase selector, the TDC and the early/late sampler captured sec, tdc and
-// elq. The input register takes them at edge j (1.2 ns after they settle at the slow corner: nothing but a
-// register in that window, R-2, S-2); the decode, the PI filter and the sigma-delta then have the whole
-// reference period to the fine register at edge j + 1. So the code that answers reference edge n holds from
-// 1.5 to 2.5 reference periods after it, and the DCO's phase obeys
-//     theta[n+1] = theta[n] - G*(u[n-2] + u[n-1])/2
-// which model/coeffs.py designs Kp and Ki for (docs/logic.md).
-//
-// The registered reading is also given out for the searches and calibration (rd_k sector, rd_t the TDC's
-// ones count, rd_err an invalid sector pattern, rd_elq the fb sample), valid for the cycle after the edge
-// that took it. The coarse band, en, sync, os and the coefficients come from the sequencer (pipra_top).
-//
-// ntap, kp and ki enter registers inside pd_decode and lf (their derived constants) and are used from the
-// edge after they change: the sequencer changes them only while it presets the integrator.
-// Formats: ntap Q5.3 TDC steps; kp Q4.8, ki Q0.16 (LSB per step); u_preset Q6.8, acc_delta Q7.8 LSB; u_offset
-// integer LSB; e Q8.3 steps; u_out Q6.10.
+// pipra_core: the loop datapath: input register, pd_decode, lf (PI and sigma-delta), lock_det.
+//   the reading of reference edge n is registered at the ckr edge half a period later; decode, filter and
+//   sigma-delta take one whole period to the fine register: theta[n+1] = theta[n] - G*(u[n-2] + u[n-1])/2
+// Formats: ntap Q5.3; kp Q4.8 up to 511, ki Q0.16 up to 8191 (above: read as those); u_preset Q6.8;
+// acc_delta Q7.8; u_offset LSB; e Q.3 within +-4*ntap; u_out Q6.10.
 module pipra_core (
     input  logic               ckr,
     input  logic               rst_n,
@@ -58,19 +44,18 @@ module pipra_core (
         end
     end
 
-    logic signed [13:0] e_raw;
-    logic signed [1:0]  e_wrap;
+    logic signed [9:0] e_q3;                 // Q.3, -480 .. 479
     pd_decode u_pd (
-        .clk(ckr), .rst_n, .sec(sec_q), .tdc(tdc_q), .ntap, .e, .e_raw, .e_wrap, .sec_err(rd_err), .k(rd_k),
-        .tp(rd_t)
+        .clk(ckr), .rst_n, .sec(sec_q), .tdc(tdc_q), .ntap, .e(e_q3), .sec_err(rd_err), .k(rd_k), .tp(rd_t)
     );
+    assign e = 12'(e_q3);
 
     lf u_lf (
-        .clk(ckr), .rst_n, .e_raw, .e_wrap, .span({2'b00, ntap, 3'b000}), .kp, .ki, .preset, .u_preset, .hold,
-        .u_offset, .acc_step, .acc_delta, .fine, .u_out
+        .clk(ckr), .rst_n, .e(e_q3), .kp, .ki, .preset, .u_preset, .hold, .u_offset, .acc_step, .acc_delta,
+        .fine, .u_out
     );
 
     lock_det u_ld (
-        .clk(ckr), .rst_n, .e, .sec_err(rd_err), .ntap, .fine, .elq(rd_elq), .ld_en, .locked, .lol
+        .clk(ckr), .rst_n, .e(e_q3), .sec_err(rd_err), .ntap, .fine, .elq(rd_elq), .ld_en, .locked, .lol
     );
 endmodule

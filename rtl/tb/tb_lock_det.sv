@@ -6,7 +6,7 @@
 `timescale 1ps/1ps
 module tb_lock_det;
     logic               clk = 1'b0, rst_n = 1'b1;
-    logic signed [11:0] e = '0;
+    logic signed [9:0]  e = '0;
     logic               sec_err = 1'b0;
     logic [7:0]         ntap = 8'd64;       // 8.0 steps
     logic [5:0]         fine = 6'd32;
@@ -28,7 +28,7 @@ module tb_lock_det;
     task automatic run(input int n, input real ev, input logic [5:0] f = 6'd32, input bit se = 1'b0);
         for (int i = 0; i < n; i++) begin
             @(negedge clk);
-            e = 12'(int'($floor(ev * 8.0)));
+            e = 10'(int'($floor(ev * 8.0)));
             fine = f;
             sec_err = se;
             @(posedge clk); #1;
@@ -39,7 +39,7 @@ module tb_lock_det;
     task automatic reset();
         @(negedge clk);
         rst_n = 1'b0;
-        e = 12'sd800;                       // 100 steps: not good
+        e = 10'sd480;                       // 60 steps (4*ntap at 15): not good
         @(posedge clk); #1;
         rst_n = 1'b1;
     endtask
@@ -96,6 +96,17 @@ module tb_lock_det;
         check(!locked && lol, "lol is sticky: 40 good cycles later still lol, not locked");
         reset();
         check(!locked && !lol, "reset clears lol");
+
+        // 5b. The bounds for a negative e: -ntap is not bad, -ntap - 1/8 is; -2.125 is not good.
+        lock_up();
+        run(4, -8.0);
+        check(locked && !lol, "locked, 4 cycles with e = -ntap: still locked");
+        run(4, -8.125);
+        check(!locked && lol, "4 cycles with e = -ntap - 1/8: lol");
+        reset();
+        run(15, -2.0);
+        run(1, -2.125);
+        check(!locked, "15 cycles at e = -2.0, then -2.125: not locked");
 
         // 6. Pinned fine code while locked.
         lock_up();

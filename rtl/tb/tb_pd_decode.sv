@@ -1,5 +1,6 @@
-// Bench of pd_decode: every sector and the wrap, mid-rise, invalid sector patterns, TDC bubbles, the split
-// of e into e_raw and e_wrap, and ntap used from the edge after it changes.
+// Bench of pd_decode: every sector and the wrap, every reading at every ntap of the designed range (4.0 to
+// 15.0 steps), mid-rise, invalid sector patterns and the sector given for them, TDC bubbles, and ntap used
+// from the edge after it changes.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_pd_decode;
@@ -7,14 +8,12 @@ module tb_pd_decode;
     logic [7:0]         sec = 8'b0000_1111;
     logic [15:0]        tdc = '0;
     logic [7:0]         ntap = 8'd64;
-    logic signed [11:0] e;
-    logic signed [13:0] e_raw;
-    logic signed [1:0]  e_wrap;
+    logic signed [9:0]  e;
     logic               sec_err;
     logic [2:0]         k_out;
     logic [4:0]         tp_out;
 
-    pd_decode dut (.clk, .rst_n, .sec, .tdc, .ntap, .e, .e_raw, .e_wrap, .sec_err, .k(k_out), .tp(tp_out));
+    pd_decode dut (.clk, .rst_n, .sec, .tdc, .ntap, .e, .sec_err, .k(k_out), .tp(tp_out));
 
     // ntap enters the sector multiples' registers: a new value is used from the next edge.
     task automatic set_ntap(input logic [7:0] v);
@@ -50,7 +49,7 @@ module tb_pd_decode;
         return r;
     endfunction
 
-    function automatic real e_real(input logic signed [11:0] v);
+    function automatic real e_real(input logic signed [9:0] v);
         return real'(v) / 8.0;
     endfunction
 
@@ -70,7 +69,7 @@ module tb_pd_decode;
         int bad;
         real nt, phi, tr, err;
         int k, tp;
-        logic signed [11:0] held;
+        logic signed [9:0]  held;
 
         #10 rst_n = 1'b0;      // an edge, so that the asynchronous reset acts
         #990 rst_n = 1'b1;
@@ -84,12 +83,36 @@ module tb_pd_decode;
                 for (tp = 0; tp <= 16; tp++) begin
                     sec = sector(k); tdc = thermo(tp); #1;
                     if (sec_err || e_real(e) != e_ref(k, tp, nt)) bad++;
-                    // the filter's view: e = e_raw + e_wrap*8*ntap, and the reading's sector and count
-                    if (int'(e) != int'(e_raw) + int'(e_wrap) * 8 * int'(ntap)) bad++;
                     if (int'(k_out) != k || int'(tp_out) != tp) bad++;
                 end
-            check(bad == 0, $sformatf("equation at all 8 sectors x 17 counts, ntap = %.3f; e_raw + e_wrap*span = e; k, t' out (%0d mismatches)", nt, bad));
+            check(bad == 0, $sformatf("equation at all 8 sectors x 17 counts, ntap = %.3f; k, t' out (%0d mismatches)", nt, bad));
         end
+
+        // 1b. Every ntap code of the designed range, 32 .. 120 (4.0 to 15.0 steps), every sector and count.
+        bad = 0;
+        for (int c = 32; c <= 120; c++) begin
+            set_ntap(8'(c));
+            nt = real'(c) / 8.0;
+            for (k = 0; k < 8; k++)
+                for (tp = 0; tp <= 16; tp++) begin
+                    sec = sector(k); tdc = thermo(tp); #1;
+                    if (sec_err || e_real(e) != e_ref(k, tp, nt)) bad++;
+                end
+        end
+        check(bad == 0, $sformatf("equation at every ntap 4.0 .. 15.0 steps (Q5.3 32 .. 120), 8 sectors x 17 counts (%0d mismatches)", bad));
+
+        // 1c. All 256 sector patterns: sec_err unless exactly one 1-to-0 boundary, k the highest boundary
+        //     (0 with none), t' whatever the pattern.
+        bad = 0;
+        for (int p = 0; p < 256; p++) begin
+            int nb, hi;
+            nb = 0; hi = 0;
+            for (int j = 0; j < 8; j++)
+                if (p[j] && !p[(j + 1) % 8]) begin nb++; hi = j; end
+            sec = 8'(p); tdc = thermo(p % 17); #1;
+            if (sec_err != (nb != 1) || int'(k_out) != hi || int'(tp_out) != p % 17) bad++;
+        end
+        check(bad == 0, $sformatf("all 256 sector patterns: sec_err, k (the highest boundary) and t' (%0d mismatches)", bad));
 
         // 2. Physical sweep: tap 0 leads the reference by x steps, over a whole DCO period in 1/16 step;
         //    the decision is at ref + 3 steps. Decoded e within [true - 1/2, true + 1/2) of x - 3.
@@ -126,12 +149,10 @@ module tb_pd_decode;
         set_ntap(8'd60);                                           // 7.5: 4*ntap = 30
         sec = sector(4); tdc = thermo(7); #1;                   // 37.5 - 7 - 3.5 = 27, inside
         check(e_real(e) == 27.0, $sformatf("ntap 7.5, k = 4, t' = 7: 27.0 (got %.3f)", e_real(e)));
-        set_ntap(8'd28);                                           // 3.5: 4*ntap = 14, raw exactly 14 wraps
-        sec = sector(4); tdc = thermo(0); #1;                   // 17.5 - 3.5 = 14 -> -14
-        check(e_real(e) == -14.0, $sformatf("raw = 4*ntap wraps to -4*ntap (got %.3f)", e_real(e)));
-        set_ntap(8'd24);                                           // 3.0: k = 0, t' = 16: 3 - 19.5 = -16.5 -> 7.5
-        sec = sector(0); tdc = thermo(16); #1;
-        check(e_real(e) == 7.5, $sformatf("wrap from the bottom: ntap 3, k = 0, t' = 16 gives 7.5 (got %.3f)", e_real(e)));
+        set_ntap(8'd36);                                           // 4.5: 4*ntap = 18, raw exactly 18 wraps
+        sec = sector(4); tdc = thermo(1); #1;                   // 22.5 - 1 - 3.5 = 18 -> -18
+        check(e_real(e) == -18.0, $sformatf("raw = 4*ntap wraps to -4*ntap (got %.3f)", e_real(e)));
+        // the lowest raw, k = 0 and t' = 16, stays above -4*ntap from ntap 4.0 up: no wrap from the bottom
         set_ntap(8'd32);                                           // 4.0: k = 0, t' = 16: 4 - 19.5 = -15.5 >= -16
         sec = sector(0); tdc = thermo(16); #1;
         check(e_real(e) == -15.5, $sformatf("raw just above -4*ntap is kept: -15.5 (got %.3f)", e_real(e)));
@@ -144,7 +165,7 @@ module tb_pd_decode;
         sec = sector(0); tdc = thermo(4); #1;
         check(e_real(e) == 0.5, $sformatf("mid-rise: k = 0, t' = ntap - 4 gives +0.5 (got %.3f)", e_real(e)));
         bad = 0;
-        for (int n = 3; n <= 15; n++) begin
+        for (int n = 4; n <= 15; n++) begin
             set_ntap(8'(n * 8));
             for (k = 0; k < 8; k++)
                 for (tp = 0; tp <= 16; tp++) begin
@@ -152,7 +173,7 @@ module tb_pd_decode;
                     if (e == 0 || e[2:0] != 3'b100) bad++;
                 end
         end
-        check(bad == 0, $sformatf("mid-rise: whole ntap 3..15, every code is +-(m + 1/2), never 0 (%0d bad)", bad));
+        check(bad == 0, $sformatf("mid-rise: whole ntap 4..15, every code is +-(m + 1/2), never 0 (%0d bad)", bad));
 
         // 4b. ntap is taken at an edge: before it, e still uses the old ntap.
         set_ntap(8'd64);

@@ -696,3 +696,18 @@ tapbuf.sp).
   period taken after the code lines settle: ff 11.3 %. In the clean-clone CI run of 188720a: tt 13.1, ss 30.8,
   ff 11.3 %. Still missed at ss, where the transistor loop reads DR-5's sector fault as the step crosses the
   sector boundary (above); the model reads that boundary as the detector deck does.
+
+## The logic's size (architecture, Logic: pipra_top at most 5,000 cells; W-5)
+
+Counts from a Yosys and ABC synthesis of pipra_top on the kit's RVT TT libraries (the logic bench's `cells`).
+- **Attempt 1** (runs of 2026-12-22, commit 09d42e5): lf's products at the coefficients' widths, ntap_cal's
+  solve on one serial Booth multiplier, gain_cal's divisions shared: 19,613 to 14,112 cells. CAL grew from
+  177 to 249 cycles for the serial solve.
+- **Attempt 2** (commits 5b1c4d4, 16a260e and the loop datapath's): each block on one shared adder with the
+  same results bit for bit (checked against the previous modules on random and edge cases): ntap_cal 4,803 to
+  2,594 (ramp 0's products during ramp 1, the ramps sharing one set of sums, DEN and NUM over 11), gain_cal
+  4,586 to 2,004 (one divider by Y, the band's interpolation as a correction of the quotient), apb 1,158 to
+  1,118. What is left in CAL: a square and a product of the sector at every reading (about 290 cells; a
+  reading comes every cycle), the sums and results that must hold (about 4 cells a bit), one adder and its
+  input muxes in each block. apb's 300 data flops (two copies of the status for a crossing with no wait
+  state) hold it near 1,100.

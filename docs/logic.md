@@ -72,6 +72,105 @@ output [5:0] fine, [15:0] u_out (Q6.10), locked, lol
 Priority at one edge: preset > hold > tracking. `fine` leaves the lf register: u's integer part plus the
 sigma-delta's carry, saturated to 0..63.
 
+#### pipra_core's ranges
+
+```
+output signed [11:0] e                          Q.3, decoded from the registered reading (combinational);
+                                                within [-4*ntap, 4*ntap), so -480 .. 479 at ntap 15.0:
+                                                10 bits, sign-extended to the port's 12
+input  [7:0] ntap (Q5.3)                        in use 32 .. 120 (4.0 to 15.0 steps, ntap_cal's window;
+                                                8.0 before CAL); codes above 127 are read as 127
+input  [11:0] kp (Q4.8)                         codes above 511 (1.996) are read as 511
+input  [15:0] ki (Q0.16)                        codes above 8191 (0.12498) are read as 8191
+```
+The designed coefficients are kp 37 .. 257 and ki 635 .. 4442 (model/coeffs.py); the limits leave twice
+the top code for gain_cal's rescaling (G down to half the nominal).
+
+#### Timing of the loop datapath
+
+ckr's rising edge j comes half a reference period after reference edge j - 1, at which the phase selector,
+the TDC and the early/late sampler captured sec, tdc and elq. The input register takes them at edge j
+(1.2 ns after they settle at the slow corner: nothing but a register in that window, R-2, S-2); the decode,
+the PI filter and the sigma-delta then have the whole reference period to the fine register at edge j + 1.
+So the code that answers reference edge n holds from 1.5 to 2.5 reference periods after it, and the DCO's
+phase obeys theta[n+1] = theta[n] - G*(u[n-2] + u[n-1])/2, which model/coeffs.py designs Kp and Ki for.
+The registered reading (rd_k, rd_t, rd_err, rd_elq) is valid for the cycle after the edge that took it.
+ntap, kp and ki enter registers inside pd_decode and lf and are used from the edge after they change: the
+sequencer changes them only while it presets the integrator.
+
+The path from the registered reading to the fine register, in order: popcount and sector, the sector
+multiple minus t', the wrap (one add of 0 or -+4*ntap), the Booth digits of e, ki*e, the integrator's sum,
+then one sum of floor(s/2^9) with kp*e and the sigma-delta's fraction, whose bits 17..1 are floor(u*2^10) + f
+directly: the clamps of u only choose, at the end, between that sum, f alone (u below 0) and an early sum
+(the rail 63.999, the preset or the hold value, plus f).
+
+#### pd_decode
+
+  k  = the highest j with sec[j] = 1 and sec[(j+1) % 8] = 0; sec_err unless there is exactly one such j
+  t' = the ones in tdc (bubble tolerant), 0 .. 16
+  e  = (k+1)*ntap - t' - 3.5 wrapped into [-4*ntap, 4*ntap), computed as
+       d = (k%4 + 1)*ntap - t' - 3.5,   e = d for k < 4, d + 4*ntap for k >= 4 and d < 0, else d - 4*ntap
+For ntap >= 4.0 steps the lowest raw value, ntap - 19.5 (k = 0, t' = 16), stays at or above -4*ntap, so no
+reading wraps from the bottom, and one subtraction of 8*ntap (k >= 4 only) is the whole wrap. The -1/2 puts
+the decision mid-rise: with a whole ntap, e is never 0 and the true error lies within [e - 1/2, e + 1/2).
+e > 0: the reference is late against tap 0, the DCO leads and must slow down. If the sector pattern is not
+exactly one 1-to-0 boundary (a broken 8-phase clock or a metastable sampler), sec_err is raised and e
+repeats the last valid value. ntap is registered (7 bits, 15.875 steps at most); 2*ntap, 3*ntap and
+4*ntap are formed from the register.
+
+#### lf
+
+  s[n]   = acc[n-1] + Ki*(e[n] + e[n-1])/2 (+ acc_delta on acc_step)
+  acc[n] = clamp(s[n], 0, 64),  u[n] = clamp(s[n] + Kp*e[n], 0, 64)
+  {c[n], f[n]} = f[n-1] + frac(u[n]),   fine[n] = min(floor(u[n]) + c[n], 63)
+
+The PI is the bilinear (Tustin) transform of R + 1/(sC), with Kp = R and Ki = T_ref/C. u takes the
+integrator's sum before its clamp: the two differ only while the integrator is pinned at a rail, where the
+code is pinned too and lock_det reports it. The first-order sigma-delta ("A 0.5 V Low Power All-Digital
+Phase-Locked Loop", Section 4.3.4) adds the carry of a fractional accumulator to the integer part, so that
+the mean fine code equals u. A larger code is more load and a lower frequency: positive Kp and Ki move fine
+up when e > 0. Ki*e[n-1] is kept in a register (q, with the Ki of edge n-1), so s[n] = acc + q + Ki*e[n].
+
+| quantity | format | range (designed inputs) | bits |
+|---|---|---|---|
+| e | Q.3 | -480 .. 479 | 10 signed |
+| kp, ki (registered) | Q4.8, Q0.16 | 0 .. 511, 0 .. 8191 | 9, 13 |
+| ki*e, q | Q.20 (Ki*e/2) | within +-8191*480 < 2^22 | 23 signed |
+| kp*e | Q.11 | within +-511*480 < 2^18 | 19 signed |
+| acc | Q6.20 | 0 .. 64 - 2^-20 | 26 |
+| s = acc + q + step + ki*e | Q.20 | -2^27 < s < 2^28 | 29 signed |
+| s + kp*e*2^9, read from bit 9 | Q.11 | -2^19 < x < 2^19 (at most 522,231 + 2*1023) | 20 signed |
+| u_out | Q6.10 | 0 .. 64 - 2^-10 | 16 |
+
+The products are radix-4 Booth products: e's five digits (-2 .. 2) are shared by ki*e and kp*e, five rows
+each of the coefficient's bits plus two. Nothing is rounded in the integrator (Ki*e/2 is ki*e read with 20
+fractional bits), so small errors integrate without bias; u is truncated to 10 fractional bits before the
+sigma-delta (resolution KDCO/1024). The clamps read the sums' top bits: below 0 is the sign, 64 and above
+a set bit at 26 (or 17 in the 20-bit sum).
+
+Control (priority preset > hold > tracking):
+- preset: acc := u_preset and u = u_preset (no proportional term: the error seen while presetting, e.g.
+  before the DCO runs, must not move the code); q cleared, so the integrator restarts from no history.
+- hold: open loop for CAL's ramps: acc frozen, u = clamp(floor(acc) + u_offset) with acc's fraction, no
+  proportional term, q cleared. (Before the width cut the hold sum was a 28-bit signed value, so
+  acc + u_offset of 128 or more read as negative and gave u = 0; it now gives the top rail. gain_cal's
+  offsets are a few LSB, far from it.)
+- acc_step: adds acc_delta (Q7.8, signed) to the integrator's sum at this edge, with the tracking update
+  (band_track's move by the measured band step).
+Reset: acc 32.0, u 32.0, fine 32.
+
+#### lock_det
+
+Frequency check (DR-3): the 16 good cycles must also see the same fb sample (elq, the early/late sampler's
+reading of the divider's fb at the reference edge, the divider in its normal mode). At N*f_ref fb's edges
+follow r0 edges that the loop holds still against the reference, so the sample never changes; at
+(N +- 1)*f_ref fb slips one DCO period a reference cycle and the sample changes within N <= 14 cycles, so
+16 cycles cannot pass. A change restarts the count (the changed cycle is the first of the new run). The
+divider's one-shot (4N cycles) cannot make this check: N +- 1 moves its edge by 4/(N -+ 1) of a reference
+period, less than the sampler's one-period resolution. Between 2 steps and ntap the locked flag holds
+(hysteresis); before the first lock nothing counts towards lol. |e| is compared as e's ones' complement
+(|e| for e >= 0, |e| - 1 for e < 0), with the bound moved by one for negative e.
+
 ### The search step (band_search, fine_search)
 
 One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
