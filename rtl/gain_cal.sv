@@ -23,6 +23,15 @@ module gain_cal #(
     /* verilator lint_on UNUSEDSIGNAL */
     input  logic               ntap_done,
     input  logic               ntap_ok,
+    output logic [39:0]        ad_a,               // to ntap_cal's adder (idle once ntap_done); 0 outside c0 .. c45
+    output logic [39:0]        ad_b,
+    output logic               ad_i,
+    output logic               ad_c,
+    /* verilator lint_off UNUSEDSIGNAL */
+    input  logic [39:0]        ad_s,               // ad_a + (ad_i ? ~ad_b : ad_b) + ad_c, the low VW bits read
+    /* verilator lint_on UNUSEDSIGNAL */
+    output logic               ad_w,               // c0: Y into ntap_cal's DEN
+    input  logic [33:0]        ad_y,               // Y from c1 (yneg, ybig saturate it)
     input  logic [11:0]        kp0,                // Q4.8 at G_NOM
     input  logic [15:0]        ki0,                // Q0.16 at G_NOM
     output logic               take,               // to ntap_cal: this cycle's reading is ramp `ramp`'s
@@ -51,7 +60,6 @@ module gain_cal #(
     localparam int L1       = F1 + RAMP;
     localparam int F2       = A2 + F0;
     localparam int L2       = F2 + RAMP_ADJ;
-    localparam int WEND     = L2 + 11;             // the wait's products 187*dK_2, 187*dT_2 done
     localparam int YQ       = 95744;               // Smm*32: g = round(Y/(2*YQ))
     // edges from the one that sees ntap_done to the one that raises done; read by the bench
     /* verilator lint_off UNUSEDPARAM */
@@ -64,9 +72,9 @@ module gain_cal #(
 
     typedef enum logic [2:0] {S_IDLE, S_RUN, S_WAIT, S_CALC, S_DONE} state_t;
     state_t state;
-    logic [6:0] cnt;                               // RUN: edge number; WAIT: L2 + 1 .. WEND; CALC: c1 .. c45
+    logic [6:0] cnt;                               // RUN: edge number; CALC: c1 .. c45
     logic       go;                                // c0: the edge that sees ntap_done
-    assign go = (state == S_WAIT) && (cnt == 7'(WEND)) && ntap_done;
+    assign go = (state == S_WAIT) && ntap_done;
 
     // ramp codes
     logic [5:0]        u0_q;
@@ -101,51 +109,51 @@ module gain_cal #(
 
     // adjacent ramp: sector unwrapped reading to reading
     logic [2:0]         k_prev;
-    logic [14:0]        dkc;                       // dK_2 (-64 .. 48), then 187*dK_2
+    logic [11:0]        dkc;                       // dK_2 (-64 .. 48) in [6:0]; U[28:17] from c4
     logic signed [5:0]  dt2;                       // t'_first, then dT_2 (-16 .. 16)
     logic               bad;
     logic [2:0]         dk3;
     assign dk3 = rd_k - k_prev;
 
-    // wide datapath: one adder; v holds the products, then each division's remainder
+    // wide datapath: ntap_cal's adder, free from ntap_done; v holds the products, then each division's remainder
     // division by Y: v*2^13 over Y, 17 quotient bits (the first flags >= 2^16), the remainder in v[VW-1:4];
     // a negative v keeps its remainder in [-Y, 0): Y added, the step taken while the sum stays negative
     logic [VW-1:0] v, a_op, b_op, sum;
-    logic [33:0]   yr;                             // 187*dT_2 at c0, then Y (yneg, ybig saturate it)
+    logic [33:0]   yr;
+    assign yr   = ad_y;
+    assign ad_w = go;
     logic          yneg, ybig, sv, z;
-    logic [16:0]   qs;                             // quotient bits
-    logic          a_sh2, a_sh1, a_v, a_sn0, a_k, a_q, a_ua;
-    logic          b_nf, b_nf2, b_y, b_sn1, b_sm, b_du, b_qh, inv, cin, cown;
-    logic [6:0]    sm;                             // the wait's multiplicand: dK_2, then dT_2
+    logic [16:0]   qs;                             // quotient bits; U[16:0] from c4 to c8
+    logic          a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua;
+    logic          b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, inv, cin, cown;
     logic          dv, msign, taken;               // division step, its sign mode, its quotient bit
-    logic [2:0]    bd;                             // Booth bits of 187*dK_2
-    logic [2:0]    di;                             // digit index
+    logic [7:0]    dk8;                            // dK_2 sign-extended
+    logic [2:0]    bd;                             // Booth bits of dK_2
+    logic [1:0]    di;                             // digit index
+    logic signed [28:0] uh;                        // U = dT_2*2^16 - ntap_f*dK_2, |U| < 2^28
+    assign dk8 = {dkc[6], dkc[6:0]};
+    assign uh  = {dkc, qs};
 
     always_comb begin
-        {a_sh2, a_sh1, a_v, a_sn0, a_k, a_q, a_ua} = '0;
-        {b_nf, b_nf2, b_y, b_sn1, b_sm, b_du, b_qh, inv} = '0;
+        {a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua} = '0;
+        {b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, inv} = '0;
         cin = 1'b0; cown = 1'b0;
         dv = 1'b0; msign = 1'b0;
-        di = 3'(4'd8 - 4'(cnt));
-        bd = {(di == 3'd7) ? dkc[14] : dkc[2 * di + 1], dkc[2 * di], (di == 3'd0) ? 1'b0 : dkc[2 * di - 1]};
-        if (state == S_WAIT && !go) begin
-            unique case (cnt)
-                7'(L2 + 1), 7'(L2 + 6): b_sm = 1'b1;                  // 187*x: x, 3x, 12x, 47x, 187x
-                7'(L2 + 3), 7'(L2 + 8): a_sh2 = 1'b1;
-                7'(L2 + 2), 7'(L2 + 4), 7'(L2 + 5), 7'(L2 + 7), 7'(L2 + 9), 7'(L2 + 10): begin
-                    a_sh2 = 1'b1; b_sm = 1'b1; inv = 1'b1;
-                end
-                default: a_v = 1'b1;
-            endcase
-        end else if (go) begin                                     // c0: Y
+        di = 2'(3'd4 - 3'(cnt));
+        bd = {dk8[2 * di + 1], dk8[2 * di], (di == 2'd0) ? 1'b0 : dk8[2 * di - 1]};
+        if (go) begin                                              // c0: Y
             a_sn0 = 1'b1; b_sn1 = 1'b1; inv = 1'b1;
         end else if (state == S_CALC) begin
-            if (cnt <= 7'd8) begin                                 // c1 .. c8: v = 4v - d*ntap_f
-                a_k   = (cnt == 7'd1);
+            if (cnt <= 7'd4) begin                                 // c1 .. c4: U, v = 4v - d*ntap_f
+                a_dt  = (cnt == 7'd1);
                 a_sh2 = (cnt != 7'd1);
                 b_nf  = bd[1] ^ bd[0];
                 b_nf2 = (bd == 3'b100) || (bd == 3'b011);
                 inv   = !bd[2] && (bd[1] || bd[0]);
+            end else if (cnt <= 7'd8) begin                        // c5 .. c8: 3U, 12U, 47U, 187U
+                a_sh2 = 1'b1;
+                b_u   = (cnt != 7'd6);
+                inv   = (cnt != 7'd6);
             end else if (cnt == 7'd9) begin                        // c9: V = v - sn1
                 a_v = 1'b1; b_sn1 = 1'b1; inv = 1'b1;
             end else if (cnt == 7'd27) begin                       // c27: P = Q + [z and V < 0] -+ 512*du
@@ -161,8 +169,6 @@ module gain_cal #(
                 msign = (cnt <= 7'd26) && sv;
                 inv = !msign;
             end
-        end else begin
-            a_v = 1'b1;
         end
         if (!cown) cin = inv;
     end
@@ -170,18 +176,21 @@ module gain_cal #(
                 | ({VW{a_sh1}} & {v[VW-2:0], 1'b0})
                 | ({VW{a_v}}   & v)
                 | ({VW{a_sn0}} & sn0[VW-1:0])
-                | ({VW{a_k}}   & (VW'(signed'(yr[15:0])) << 2))
+                | ({VW{a_dt}}  & (VW'(signed'(dt2)) << 10))
                 | ({VW{a_q}}   & VW'(qs[15:0]))
                 | ({VW{a_ua}}  & (VW'(ua) << 8));
     assign b_op = (({VW{b_nf}}  & VW'(ntap_f))
                 |  ({VW{b_nf2}} & (VW'(ntap_f) << 1))
                 |  ({VW{b_y}}   & (VW'(yr[YW-1:0]) << 4))
                 |  ({VW{b_sn1}} & sn1[VW-1:0])
-                |  ({VW{b_sm}}  & VW'(signed'(sm)))
+                |  ({VW{b_u}}   & VW'(signed'(uh)))
                 |  ({VW{b_du}}  & (VW'(du) << 9))
-                |  ({VW{b_qh}}  & VW'(qs[15:1]))) ^ {VW{inv}};
-    assign sm    = (cnt <= 7'(L2 + 5)) ? dkc[6:0] : 7'(dt2);
-    assign sum   = a_op + b_op + VW'(cin);
+                |  ({VW{b_qh}}  & VW'(qs[15:1])));
+    assign ad_a  = 40'(a_op);
+    assign ad_b  = 40'(b_op);
+    assign ad_c  = cin;
+    assign ad_i  = inv;
+    assign sum   = ad_s[VW-1:0];
     assign taken = (sum[VW-1] == msign);
 
     // bstep from P (c27): floor(512*|X|/Y) = P, or ~P + z for P < 0; z: 8192*|V| a multiple of Y
@@ -246,7 +255,6 @@ module gain_cal #(
             ki     <= '0;
             u_lock <= '0;
             v      <= '0;
-            yr     <= '0;
             yneg   <= 1'b0;
             ybig   <= 1'b0;
             sv     <= 1'b0;
@@ -257,7 +265,8 @@ module gain_cal #(
             q3     <= '0;
         end else begin
             v    <= (dv && !taken) ? a_op : sum;
-            qs   <= {qs[15:0], taken};
+            if (dv)                                 qs <= {qs[15:0], taken};
+            else if (state == S_CALC && cnt == 7'd4) qs <= sum[16:0];
             rem8 <= gt2[9] ? gx2[7:0] : gt2[7:0];
             if (state == S_CALC && cnt >= 7'd2 && cnt <= 7'd10)
                 q3 <= {q3[15:0], !gt1[9], !gt2[9]};
@@ -294,10 +303,7 @@ module gain_cal #(
                     if (cnt == 7'(L2)) state <= S_WAIT;
                 end
                 S_WAIT: begin
-                    if (cnt != 7'(WEND)) cnt <= cnt + 7'd1;
-                    if (cnt == 7'(L2 + 6)) dkc <= v[14:0];             // 187*dK_2
                     if (go) begin
-                        yr    <= v[33:0];                                 // 187*dT_2
                         yneg  <= sum[VW-1];
                         ybig  <= !sum[VW-1] && (sum[VW-2:34] != '0);
                         cnt   <= 7'd1;
@@ -306,7 +312,7 @@ module gain_cal #(
                 end
                 S_CALC: begin
                     cnt <= cnt + 7'd1;
-                    if (cnt == 7'd1) yr <= v[33:0];                       // Y
+                    if (cnt == 7'd4) dkc <= sum[28:17];                   // U
                     if (cnt == 7'd9) sv <= sum[VW-1];
                     if (cnt == 7'd11) begin
                         g   <= (q3h[17:16] != 2'd0) ? 16'hFFFF : q3h[15:0];

@@ -6,7 +6,10 @@
 //   ntap   = floor((ntap_f + 2^12)/2^13),  sn_g = Smt_g*2^16 - ntap_f*SmK_g
 // ok: no invalid sector and no sector change of 4, DEN >= W/2, ntap within 32 .. 120 (Q5.3).
 // Ramp 1's readings count once ramp 0 has its 33 (its sums reuse ramp 0's registers). done rises
-// SOLVE_CYCLES = 132 edges after the edge that takes ramp 1's last reading and holds until clear.
+// SOLVE_CYCLES = 132 edges after the edge that takes ramp 1's last reading and holds until clear. While done,
+// the adder adds gain_cal's operands, ad_s = ad_a + (ad_i ? ~ad_b : ad_b) + ad_c (they are 0 while ntap_cal
+// is not done, its own are 0 while done), and ad_w writes the sum into DEN: sn0 is valid from done to that
+// write, and ad_y is gain_cal's register from it.
 module ntap_cal (
     input  logic               ckr,
     input  logic               rst_n,
@@ -16,6 +19,13 @@ module ntap_cal (
     input  logic [2:0]         rd_k,      // registered sector
     input  logic [4:0]         rd_t,      // TDC ones count t' (0 .. 16; read as at most 16)
     input  logic               rd_err,    // invalid sector pattern
+    input  logic [39:0]        ad_a,      // gain_cal's operands, added while done
+    input  logic [39:0]        ad_b,
+    input  logic               ad_i,      // ad_b inverted
+    input  logic               ad_c,
+    output logic [39:0]        ad_s,
+    input  logic               ad_w,      // write ad_s into DEN (sn0's register)
+    output logic [33:0]        ad_y,      // DEN's low bits
     output logic [7:0]         ntap,      // Q5.3 steps; valid when done
     output logic [20:0]        ntap_f,    // Q5.16 steps; valid when done
     output logic signed [43:0] sn0,       // 2^16*Smm*s_0, s_0 the first ramp's slope (steps a cycle)
@@ -128,18 +138,24 @@ module ntap_cal (
     // the adder
     logic [2:0]         dg;
     logic signed [36:0] mag, x_a, x_b, sum;
-    logic               neg;
-    assign dg  = (state == S_DIV) ? 3'b001 : mb[2:0];            // the division: D itself
+    logic               neg, lend;
+    logic [39:0]        ax, bx;
+    assign dg  = (state == S_DIV) ? 3'b001 : (lend ? 3'b000 : mb[2:0]);   // the division: D itself
     assign mag = (dg == 3'b011 || dg == 3'b100) ? (ma <<< 1) : ((dg == 3'b000 || dg == 3'b111) ? 37'sd0 : ma);
-    assign neg = (state == S_DIV) ? !num[36] : (dg[2] ^ sub);   // non-restoring: adds D after a negative step
+    assign neg = (state == S_DIV) ? !num[36] : (dg[2] ^ sub) && !lend;   // non-restoring: adds D after a negative step
     always_comb begin
-        if (state == S_DIV)                        x_a = {num[35:0], qd[21]};     // 2*rem + next bit
+        if (lend)                                  x_a = '0;
+        else if (state == S_DIV)                   x_a = {num[35:0], qd[21]};     // 2*rem + next bit
         else if (op == 4'd0 || op == 4'd3)          x_a = 37'(signed'(qd));
         else if (op == 4'd2 || op == 4'd5 || op == 4'd7 || op == 4'd9) x_a = num;
         else                                       x_a = den;
     end
     assign x_b = mag;
-    assign sum = x_a + (neg ? ~x_b : x_b) + 37'(neg);
+    assign lend = (state == S_DONE);
+    assign ax   = ad_a | 40'(x_a);
+    assign bx   = (ad_b | 40'(x_b)) ^ {40{ad_i | neg}};
+    assign ad_s = ax + bx + 40'(ad_c | neg);
+    assign sum  = ad_s[36:0];
 
     logic last;
     assign last = (dc == nd);
@@ -260,6 +276,7 @@ module ntap_cal (
                     end
                 end
                 S_PAD: if (cnt == 8'(M + SOLVE_CYCLES - 1)) state <= S_DONE;
+                S_DONE: if (ad_w) den <= sum;
                 default: ;
             endcase
         end
@@ -270,6 +287,7 @@ module ntap_cal (
     assign nq   = 9'((22'(ntap_f) + 22'd4096) >> 13);
     assign ntap = nq[8] ? 8'd255 : nq[7:0];
     assign sn0  = 44'(den);
+    assign ad_y = den[33:0];
     assign sn1  = 44'(num);
     assign done = (state == S_DONE);
     assign ok   = done && !bad && (ntap >= NTAP_LO) && (ntap <= NTAP_HI);

@@ -64,6 +64,9 @@ module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
     logic [7:0]  nc_ntap;                       // Q5.3
     logic [20:0] nc_ntap_f;                     // Q5.16
     logic signed [43:0] nc_sn0, nc_sn1;         // the ramps' slopes, scaled (ntap_cal's header)
+    logic [39:0] ad_a, ad_b, ad_s;              // ntap_cal's adder, gain_cal's once ntap_cal is done
+    logic        ad_c, ad_i, ad_w;
+    logic [33:0] ad_y;
     logic        gc_start, gc_hold, gc_busy, gc_done, gc_err;
     logic signed [7:0] gc_u_offset;
     logic [13:0] gc_u_lock;
@@ -109,12 +112,13 @@ module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
 
     ntap_cal u_ntap (
         .ckr, .rst_n, .clear(nc_clear), .take(nc_take), .ramp(nc_ramp), .rd_k, .rd_t, .rd_err, .ntap(nc_ntap),
-        .ntap_f(nc_ntap_f), .sn0(nc_sn0), .sn1(nc_sn1), .done(nc_done), .ok(nc_ok)
+        .ad_a, .ad_b, .ad_i, .ad_c, .ad_s, .ad_w, .ad_y, .ntap_f(nc_ntap_f), .sn0(nc_sn0), .sn1(nc_sn1), .done(nc_done), .ok(nc_ok)
     );
 
     gain_cal #(.G_NOM(G_NOM)) u_gc (
         .ckr, .rst_n, .start(gc_start), .u0(fs_fine), .coarse0(bs_coarse), .rd_k, .rd_t, .rd_err,
-        .ntap_f(nc_ntap_f), .sn0(nc_sn0), .sn1(nc_sn1), .ntap_done(nc_done), .ntap_ok(nc_ok), .kp0(cfg_kp0),
+        .ntap_f(nc_ntap_f), .sn0(nc_sn0), .sn1(nc_sn1), .ntap_done(nc_done), .ntap_ok(nc_ok), .ad_a, .ad_b, .ad_i, .ad_c,
+        .ad_s, .ad_w, .ad_y, .kp0(cfg_kp0),
         .ki0(cfg_ki0), .take(nc_take), .ramp(nc_ramp), .hold(gc_hold),
         .u_offset(gc_u_offset), .coarse(gc_coarse), .busy(gc_busy), .done(gc_done), .err(gc_err), .g(gc_g),
         .bstep(gc_bstep), .kp, .ki, .u_lock(gc_u_lock)

@@ -53,6 +53,11 @@ module tb_gain_cal;
     logic [20:0]       ntap_f;
     logic signed [43:0] sn0, sn1;
     logic              ntap_done, ntap_ok;
+    logic [39:0]       ad_a, ad_b, ad_s;
+    logic signed [43:0] sn0_q;                          // sn0 at the edge that first sees ntap_done
+    logic              ntap_done_d = 1'b0;
+    logic              ad_c, ad_i, ad_w;
+    logic [33:0]       ad_y;
     logic [11:0]       kp0 = 12'd128;                   // 0.5, Q4.8
     logic [15:0]       ki0 = 16'd2000;                  // 0.0305, Q0.16
     logic              take, ramp, hold, busy, done, err;
@@ -65,10 +70,21 @@ module tb_gain_cal;
 
     // as seq wires them: ntap_cal forgets its readings at the start that gain_cal takes.
     ntap_cal u_nc (.ckr, .rst_n, .clear(start && !busy), .take, .ramp, .rd_k, .rd_t, .rd_err, .ntap, .ntap_f,
-                   .sn0, .sn1, .done(ntap_done), .ok(ntap_ok));
+                   .ad_a, .ad_b, .ad_i, .ad_c, .ad_s, .ad_w, .ad_y, .sn0, .sn1, .done(ntap_done), .ok(ntap_ok));
     gain_cal #(.G_NOM(G_NOM)) u_gc (.*);
 
     always #2000 ckr = ~ckr;
+    // sn0 is valid from ntap_cal's done until gain_cal's Y takes its register
+    always @(posedge ckr) begin
+        if (ntap_done && !ntap_done_d) sn0_q <= sn0;
+        ntap_done_d <= ntap_done;
+    end
+    // ntap_cal's adder is gain_cal's only while ntap_cal is done: its operands are 0 otherwise
+    int n_solve = 0, n_intrude = 0;
+    always @(posedge ckr) if (rst_n && !ntap_done) begin
+        n_solve++;
+        if (ad_a != '0 || ad_b != '0 || ad_i || ad_c || ad_w) n_intrude++;
+    end
 
     int checks = 0;
     task automatic check(input bit good, input string what);
@@ -296,7 +312,7 @@ module tb_gain_cal;
         longint y, ya, p2, x, s1, gx, bx, kpx, kix, qx, vx, ulx;
         int     ua = ua_of(uu), u2 = u2_of(uu, c0);
         bit     ex;
-        y   = longint'(sn0) - longint'(sn1);
+        y   = longint'(sn0_q) - longint'(sn1);
         s1  = longint'(sn1);
         ya  = (y < 0) ? 0 : ((y > 64'h3_FFFF_FFFF) ? 64'h3_FFFF_FFFF : y);
         gx  = rhalf(ya, 191488, 65535);
@@ -606,6 +622,9 @@ module tb_gain_cal;
                             g, ntap, bstep, g1, n1, b1));
         end
 
+        check(n_solve > 0 && n_intrude == 0,
+              $sformatf("gain_cal's operands to ntap_cal's adder are 0 while ntap_cal is not done (%0d cycles of %0d not)",
+                        n_intrude, n_solve));
         $display("DONE checks = %0d", checks);
         $finish;
     end

@@ -12,7 +12,8 @@
 // ok = 0 and no division by zero; an invalid sector and a sector change of 4 give ok = 0; the window's bounds
 // exactly (readings without floor error at ntap 4.0 and 15.0 are in, at 3.5 and 15.5 out); readings without
 // take, beyond 33 a ramp, or of the second ramp before the first has its 33 are not counted; clear, also
-// during a solve; reset mid-count.
+// during a solve; reset mid-count. gain_cal's operands and DEN's write (random every cycle while done, else 0):
+// the adder's output is their sum, ntap_f, sn1 and ok hold, and sn0 holds or takes the sum.
 // Prints one PASS or FAIL line per check and "DONE checks = N" at the end.
 `timescale 1ps/1ps
 module tb_ntap_cal;
@@ -27,6 +28,9 @@ module tb_ntap_cal;
     logic [20:0]       ntap_f;
     logic signed [43:0] sn0, sn1;
     logic              done, ok;
+    logic [39:0]       ad_a = '0, ad_b = '0, ad_s;
+    logic              ad_c = 1'b0, ad_i = 1'b0, ad_w = 1'b0;
+    logic [33:0]       ad_y;
 
     ntap_cal dut (.*);
 
@@ -48,6 +52,33 @@ module tb_ntap_cal;
     int  edge_last, edge_done;                            // edge counts: last reading taken, done seen
     int  edges = 0;
     always @(posedge ckr) edges <= edges + 1;
+
+    // gain_cal's operands: random each cycle; while done the sum is theirs and the results stay
+    int          lent = 0, lent_bad = 0, held = 0, held_bad = 0;
+    logic [20:0] nf_d;
+    logic [43:0] s0_d, s1_d;
+    logic        ok_d, w_d, done_d = 1'b0;
+    logic [36:0] s_d;
+    always @(negedge ckr) begin
+        ad_a = done ? 40'({$urandom, $urandom}) : '0;
+        ad_b = done ? 40'({$urandom, $urandom}) : '0;
+        ad_i = done && 1'($urandom);
+        ad_c = done && 1'($urandom);
+        ad_w = done && 1'($urandom);
+        #1;
+        if (done) begin
+            lent++;
+            if (ad_s != ad_a + (ad_i ? ~ad_b : ad_b) + 40'(ad_c)) lent_bad++;
+        end
+    end
+    always @(posedge ckr) begin
+        if (done && done_d && !clear && rst_n) begin
+            held++;
+            if (ntap_f != nf_d || sn0 != (w_d ? 44'(signed'(s_d)) : s0_d) || sn1 != s1_d || ok != ok_d
+                || ad_y != sn0[33:0]) held_bad++;
+        end
+        done_d <= done; nf_d <= ntap_f; s0_d <= sn0; s1_d <= sn1; ok_d <= ok; w_d <= ad_w; s_d <= ad_s[36:0];
+    end
 
     // One reading: presented after a falling edge, taken at the next rising edge.
     task automatic reading(input int k, input int t, input bit r, input bit tk = 1'b1, input bit er = 1'b0);
@@ -287,6 +318,9 @@ module tb_ntap_cal;
         repeat (200) @(posedge ckr); #1;
         check(!done, "reset after 53 readings, 13 more: done = 0 (the count restarted)");
 
+        check(lent > 0 && lent_bad == 0 && held > 0 && held_bad == 0,
+              $sformatf("while done: the adder adds gain_cal's operands (%0d wrong of %0d cycles), ntap_f, sn1, ok hold, sn0 holds or takes the sum (%0d wrong of %0d)",
+                        lent_bad, lent, held_bad, held));
         $display("DONE checks = %0d", checks);
         $finish;
     end

@@ -256,7 +256,7 @@ Sums and their widths (every input sequence, a change of 4 included: K_n within 
 | SKt | within +-67584 | 18 |
 | DEN, NUM, sn_g | see above | 37 |
 
-The solve runs on one 37-bit adder: target += d*MA, d a radix-4 Booth digit (-2 .. 2) of the multiplier MB
+The solve runs on one adder (40 bits, the solve's 37 read): target += d*MA, d a radix-4 Booth digit (-2 .. 2) of the multiplier MB
 (one digit a cycle, MB shifted right and MA left by two bits), the target DEN, NUM or the weight (272*SK or
 3*SmK, held in the quotient register while no division runs). At the edge after ramp 0's 33rd reading, ramp
 0's SK and St move into the DEN and NUM registers (free until their first product) and SmK_0, Smt_0 into a
@@ -280,6 +280,15 @@ ramps back to back (ramp 1's last reading 33 edges after ramp 0's), the work end
 that takes the last reading; done rises at the 132nd (SOLVE_CYCLES, as before, so CAL stays 249 cycles;
 130 would do) and holds until clear. ntap_f = 0 for NUM <= 0 or DEN < W/2; ok = done, no bad reading, ntap within 32 .. 120 (Q5.3;
 ntap_f = 0 for an undetermined fit gives ntap 0, outside).
+
+Once done, ntap_cal's adder is gain_cal's: its own operands are 0 in S_DONE, gain_cal's are 0 outside its
+c0 .. c45, and the adder takes their OR (A = ad_a | x_a, B = (ad_b | x_b) inverted with ad_i or ntap_cal's
+subtract, carry ad_c or ntap_cal's; 40 bits, ntap_cal's solve reads 37), so no multiplexer of the two
+modules' operands is needed. gain_cal's c0 writes Y into the DEN register (ad_w): sn0 is valid from done
+to gain_cal's c0, DEN's low 34 bits are then gain_cal's Y (ad_y), and ntap_f (the quotient register) and
+sn1 (NUM) hold until clear. The two modules share the adder
+and DEN; ntap_cal's solve and gain_cal's arithmetic never overlap (gain_cal starts at the edge that sees
+done).
 
 
 #### gain_cal: ramps, latency, arithmetic
@@ -341,12 +350,12 @@ reading one edge after it is registered. Edges counted from the one that takes s
 | 34 | u_offset = u_A - u0; readings sampled at edges 38 .. 70 (33, ramp 1) |
 | 68, 69 | u_offset = u_2 - u0; the adjacent band; readings sampled at edges 72 .. 88 (17, end points) |
 | 86, 87 | u_offset = 0; coarse back to coarse0 (fine and band leave the adjacent band at the same edge) |
-| 89 .. 98 | 187*dK_2 and 187*dT_2 on the shared adder (the only products of ramp data alone) |
 | 70 + SOLVE_CYCLES | ntap_cal's done (its solve runs from edge 71) |
-| c0 = 71 + SOLVE_CYCLES | gain_cal sees done: Y = sn0 - sn1 |
-| c1 .. c8 | V's product: v = 4*v - d*ntap_f over the radix-4 digits d of 187*dK_2, from 4*187*dT_2 |
-| c2 .. c10 | g's division (Y >> 9)/187, two quotient bits a cycle, on its own 8-bit remainder |
+| c0 = 71 + SOLVE_CYCLES | gain_cal sees done: Y = sn0 - sn1 on ntap_cal's adder, into ntap_cal's DEN |
+| c1 .. c4 | U = dT_2*2^16 - ntap_f*dK_2: v = 4*v - d*ntap_f over the radix-4 digits d of dK_2, from 4*2^8*dT_2; U kept from c4 |
+| c5 .. c8 | 187*U: v = 4*v - U, 4*v, 4*v - U, 4*v - U (3U, 12U, 47U, 187U) |
 | c9 | V = v - sn1 |
+| c2 .. c10 | g's division (Y >> 9)/187, two quotient bits a cycle, on its own 8-bit remainder |
 | c10 .. c26 | 8192*abs(V)/Y, 17 quotient bits (the first flags 2^16 and above) |
 | c11 | g and err written; kp's division loaded |
 | c12 .. c25 | kp: 2*kp0*G_NOM/g, 14 quotient bits, one a cycle |
@@ -358,16 +367,19 @@ reading one edge after it is registered. Edges counted from the one that takes s
 
 With ntap_cal's SOLVE_CYCLES = 132, c0 is edge 203 and done is high for the cycle after edge 248; busy and
 hold fall at edge 249: CAL is 249 cycles (996 ns) with busy high (tb_gain_cal counts c0 .. c45 as
-CALC_CYC = 46 after ntap_cal's SOLVE_CYCLES). The products of ramp data alone (edges 89 .. 98) need ntap_cal's
-done at least 11 edges after the adjacent ramp's last reading; done holds until the next CAL's start. With
+CALC_CYC = 46 after ntap_cal's SOLVE_CYCLES). ntap_cal's done holds until the next CAL's start; it may come at any edge after the adjacent ramp's last
+reading (gain_cal has no arithmetic of its own before c0). With
 err all divisions still run; kp, ki, bstep and u_lock then take kp0, ki0, 0 and 256*u0. kp0 is read at c11
 (kp's numerator) and c26 (with err), ki0 at c26 and c45: each when its division runs. g and err are written
 at c11, kp at c26, bstep at c27, ki and u_lock at c45; all hold until the next CAL writes them (err is
 cleared at start). seq presets u0 again on done (preset wins over hold in pipra_core). start is taken only
 when idle: a start while busy (done's cycle included) is ignored.
 
-Datapath. One 39-bit adder (sum = A + B, B inverted with a carry in for subtraction) and its register v do
-Y, V's product, the two divisions by Y and the two final additions; a divider of 15 to 17 bits (by g) does
+Datapath. ntap_cal's adder, free from its done (sum = A + B, B inverted with a carry in for subtraction, 39 bits
+of its 40 read), and gain_cal's register v do Y, V's product, the two divisions by Y and the two final
+additions; Y stays in ntap_cal's DEN register (sn0 is not needed after c0), U = dT_2*2^16 - ntap_f*dK_2
+(abs(U) < 2^28) in the 29 bits of the adjacent ramp's dK_2 register and the quotient register (both free
+from c4 to c9); a divider of 15 to 17 bits (by g) does
 kp and ki; a constant divider (by 187, two bits a cycle) does g. The divisions by Y are restoring on
 v*2^13 with the remainder in v[38:4]; a negative V (the sign of s_2 - s_A) divides with remainders in
 [-Y, 0) (Y added, the step taken while the sum stays negative), so no absolute value is formed; a flag z

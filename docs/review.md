@@ -11,7 +11,7 @@ run named in the README unless a row says otherwise.
 | finding | test | status |
 |---|---|---|
 | DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (`search` bench, R-6); the model with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
-| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L fitted from it) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff: open at ff (at N = 10 the one-shot comparator's bias leaves the wanted code at 5.8, below the held 11: `signoff/pending`) |
+| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L fitted from it) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff in that run (at N = 10 the one-shot comparator's bias left the wanted code at 5.8, below the held 11). On the reworked DCO (its bands' overlap) with the comparator's known offset unchanged, CI run of 188720a: 32.97, 33.56, 27.20 % at tt, ss, ff: met; CAL measures the frequency itself and ACQUIRE starts from u_lock, so FINE's bias does not reach the loop |
 | DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
 | DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 188720a: NTAP within 0.51, 0.18, 1.63 % and G within 0.74, 0.55, 0.66 % at tt, ss, ff: met (the even-bin TDC and the measured detector) |
 | DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of 19f49fb: 1 fault at tt (N = 10) and ff (N = 14), none at ss: open. A sector change read with the previous tap's stop; the first cut's tapbufs passed at every corner, the 10+10 and 20+20 tapbufs that DR-10 needed give faster pin edges against the phase selector's select window (`dr5_one_edge_held` pending) |
