@@ -35,62 +35,21 @@ module lf (
         end
     end
 
-    // radix-4 Booth digits of e, shared by both products: e = sum of g[j]*4^j, g in -2 .. 2
-    logic [10:0] eb;
-    logic [4:0]  one, two, neg;
-    assign eb = {e, 1'b0};
-    always_comb begin
-        for (int j = 0; j < 5; j++) begin
-            one[j] = eb[2*j] ^ eb[2*j+1];
-            two[j] = (eb[2*j+2] & ~eb[2*j+1] & ~eb[2*j]) | (~eb[2*j+2] & eb[2*j+1] & eb[2*j]);
-            neg[j] = eb[2*j+2];
-        end
-    end
-
-    // Booth rows g*c, ones' complement with the sign bit inverted; the negations' +1 and the
-    // sign corrections (-2^msb a row) go into one more row
-    logic [22:0] ki_rows [5];
-    logic [19:0] kp_rows [5];
-    logic [22:0] ki_fix;
-    logic [19:0] kp_fix;
-    always_comb begin
-        ki_fix = '0;
-        kp_fix = '0;
-        for (int j = 0; j < 5; j++) begin
-            logic [14:0] ri;
-            logic [10:0] rp;
-            ri = (({15{one[j]}} & {2'b0, ki_r}) | ({15{two[j]}} & {1'b0, ki_r, 1'b0})) ^ {15{neg[j]}};
-            rp = (({11{one[j]}} & {2'b0, kp_r}) | ({11{two[j]}} & {1'b0, kp_r, 1'b0})) ^ {11{neg[j]}};
-            ki_rows[j] = 23'({~ri[14], ri[13:0]}) << (2*j);
-            kp_rows[j] = 20'({~rp[10], rp[9:0]}) << (2*j);
-            ki_fix = ki_fix - (23'd1 << (2*j + 14)) + (23'(neg[j]) << (2*j));
-            kp_fix = kp_fix - (20'd1 << (2*j + 10)) + (20'(neg[j]) << (2*j));
-        end
-    end
-
-    // ki*e, Q.20: |ki*e| <= 8191*480 < 2^22
+    // the products at the coefficients' widths: ki*e Q.19 read as Ki*e/2 in Q.20, kp*e Q.11
     logic signed [22:0] ki_e;
-    assign ki_e = $signed(ki_fix + ki_rows[0] + ki_rows[1] + ki_rows[2] + ki_rows[3] + ki_rows[4]);
+    logic signed [18:0] kp_e;
+    assign ki_e = $signed({1'b0, ki_r}) * e;
+    assign kp_e = $signed({1'b0, kp_r}) * e;
 
-    // s_int = acc + q + step + ki*e, Q.20: -2^27 < s_int < 2^28 (signs as inverted top bits, corrected)
-    logic [14:0] dl;
     logic signed [28:0] s_int;
-    assign dl    = acc_step ? acc_delta : 15'd0;
-    assign s_int = $signed({3'd0, acc} + {6'd0, ~q[22], q[21:0]} + {2'd0, ~dl[14], dl[13:0], 12'd0}
-                 + {6'd0, ~ki_e[22], ki_e[21:0]} - (29'd1 << 23) - (29'd1 << 26));
+    assign s_int = $signed({3'd0, acc}) + 29'(q) + (29'(acc_step ? acc_delta : 15'sd0) <<< 12) + 29'(ki_e);
 
-    // u = s_int + kp*e*2^9 from bit 9 up: floor(u/2^10) = floor((floor(s_int/2^9) + kp*e)/2); |u/2^9| < 2^19
     /* verilator lint_off UNUSEDSIGNAL */
     logic signed [19:0] s_u;
+    logic [19:0]        s_v;
     /* verilator lint_on UNUSEDSIGNAL */
-    assign s_u = $signed(20'(s_int[28:9]) + kp_fix + kp_rows[0] + kp_rows[1] + kp_rows[2] + kp_rows[3]
-                 + kp_rows[4]);
-    // the same with the sigma-delta's fraction: floor(u*2^10) + f, for 0 <= u < 64 (the end of the path)
-    /* verilator lint_off UNUSEDSIGNAL */
-    logic [19:0] s_v;
-    /* verilator lint_on UNUSEDSIGNAL */
-    assign s_v = 20'(s_int[28:9]) + kp_fix + kp_rows[0] + kp_rows[1] + kp_rows[2] + kp_rows[3] + kp_rows[4]
-               + {9'd0, sd, 1'b0};
+    assign s_u = $signed(s_int[28:9]) + 20'(kp_e);
+    assign s_v = 20'(s_u) + {9'd0, sd, 1'b0};
 
     logic int_lo, int_hi, u_lo, u_hi;
     assign int_lo = s_int[28];

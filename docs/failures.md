@@ -711,3 +711,16 @@ Counts from a Yosys and ABC synthesis of pipra_top on the kit's RVT TT libraries
   reading comes every cycle), the sums and results that must hold (about 4 cells a bit), one adder and its
   input muxes in each block. apb's 300 data flops (two copies of the status for a crossing with no wait
   state) hold it near 1,100.
+- **Attempt 3** (commit ab0b9f9): ntap_cal and gain_cal share one adder and the DEN register (their
+  operands ORed, each zero while the other computes): the pair 4,507 to 4,149 cells. A ripple adder of 40
+  bits costs only about 120 cells in this kit, so sharing it saves little; the registers that must hold are
+  most of what is left. pipra_top 7,802 cells with the loop datapath's products as `*` (below): pipra_core
+  2,228, ntap_cal and gain_cal 4,149, apb 1,118, the rest about 300. Not met: 5,000 needs CAL's sums kept
+  in fewer bits than exact least squares needs, or the status crossing a register at a time (apb about 930,
+  each register refreshed about 6 times more slowly), neither taken here.
+- **The loop datapath's Booth rows missed setup** (the flow on pipra_core, run of 2026-12-22 outside sign-off on
+  5ea74ca): lf's products written as five hand-made radix-4 Booth rows each, shared digits of e, summed in one
+  expression: setup slack -0.195 ns at the slow corner (+0.204 in the CI run of 188720a). Cause: synthesis
+  mapped the rows' sums to ripple chains of full adders (57 cells deep) where it maps a `*` to a faster tree;
+  the cell-count mapping at TT did not show it. Fix: the two products written as `*` at the coefficients'
+  widths (13 x 10 and 9 x 10 bits), bit for bit the same: +0.175 ns, 228 cells more (pipra_top 7,802).

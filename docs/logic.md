@@ -99,7 +99,7 @@ ntap, kp and ki enter registers inside pd_decode and lf and are used from the ed
 sequencer changes them only while it presets the integrator.
 
 The path from the registered reading to the fine register, in order: popcount and sector, the sector
-multiple minus t', the wrap (one add of 0 or -+4*ntap), the Booth digits of e, ki*e, the integrator's sum,
+multiple minus t', the wrap (one add of 0 or -+4*ntap), ki*e, the integrator's sum,
 then one sum of floor(s/2^9) with kp*e and the sigma-delta's fraction, whose bits 17..1 are floor(u*2^10) + f
 directly: the clamps of u only choose, at the end, between that sum, f alone (u below 0) and an early sum
 (the rail 63.999, the preset or the hold value, plus f).
@@ -142,8 +142,9 @@ up when e > 0. Ki*e[n-1] is kept in a register (q, with the Ki of edge n-1), so 
 | s + kp*e*2^9, read from bit 9 | Q.11 | -2^19 < x < 2^19 (at most 522,231 + 2*1023) | 20 signed |
 | u_out | Q6.10 | 0 .. 64 - 2^-10 | 16 |
 
-The products are radix-4 Booth products: e's five digits (-2 .. 2) are shared by ki*e and kp*e, five rows
-each of the coefficient's bits plus two. Nothing is rounded in the integrator (Ki*e/2 is ki*e read with 20
+The products are written as products at the coefficients' widths (13 x 10 and 9 x 10 bits), which the
+flow's synthesis maps to fast multipliers: rows of hand-written Booth digits summed as one expression
+mapped to ripple adders and missed the half-period path by 0.19 ns (docs/failures.md). Nothing is rounded in the integrator (Ki*e/2 is ki*e read with 20
 fractional bits), so small errors integrate without bias; u is truncated to 10 fractional bits before the
 sigma-delta (resolution KDCO/1024). The clamps read the sums' top bits: below 0 is the sign, 64 and above
 a set bit at 26 (or 17 in the 20-bit sum).

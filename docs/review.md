@@ -95,4 +95,4 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | W-2 a 10 ns stop from the reference's last edge cannot be met | the stop counted from en falling (`stop` bench); the 670 ns of the NO_REF watchdog on the RTL and the model (R-7) | as R-7 |
 | W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search`, `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
 | W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | CI run of 188720a: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (TDC step 4.69, 6.36, 3.69 ps), worst bin 1.04, 1.04, 1.08 steps; met |
-| W-5 8,000 cells in the flow | not yet: the logic sized to its job | `flow_time` pending |
+| W-5 8,000 cells in the flow | the logic bench's count of pipra_top on the kit's RVT TT libraries (row `logic_cells`, at most 5,000), every block rewritten on a shared adder with its results bit for bit (`tb_ntap_cal`, `tb_gain_cal`, `tb_lf` against the previous modules); the flow on the loop datapath (`flow` bench) | logic bench run of 2026-12-22: 7,802 cells (19,613 before), pending after three recorded attempts (docs/failures.md); the flow on the loop datapath 10.9 minutes on 4 cores, its DRC 5.7 (run of 2026-12-22 outside sign-off; 35.4 and 22.4 in the CI run of 188720a), setup +0.175 ns, hold +0.016 ns: the budget of 30 minutes met; the whole logic's flow not yet (with the flow's own work) |
