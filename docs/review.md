@@ -85,7 +85,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | R-7 the DCO runs on without a reference | the enable retimer is a static flop with an asynchronous clear (`analog/enff.sp`): en low stops the ring at once, en high starts it on the next reference edge; `stop` bench (rows `stop_pins_still`, `stop_within_10ns`, `stop_start_on_ref`): the top without the logic, the reference gone, en falling, at the reset and the fastest codes; the model (`model/analog_top.sv`) the same, and the model rows (rows `noref_en_fall`, `noref_pins_stop`, `noref_cases`): the reference stopped low and high while locked, CTRL.enable = 0 without a reference, absent from power-up; `tb_pipra_top`: en falls inside 645.6..680 ns of the last reference edge (docs/logic.md, NO_REF) | CI run of bf12e11: 0 pin edges later than 10 ns after en falls at tt, ss, ff, the last 110, 100 and 52 ps after it; no pin edge with en high before a reference edge; the model's en falls 662, 656 and 650 ns after the last reference edge, no tap edge after, every no-reference case right (STATUS ERROR/NO_REF, locked 0); the logic bench passes (RTL en 653.8 to 659.8 ns after the last edge in runs of 2026-12-21) |
 | R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | CI run of 188720a: D 16.3, 28.9, 10.3 ps and Ds 18.2, 26.3, 11.4 ps at tt, ss, ff (0, 0, 3 of 14 cycles read otherwise); the transistor loop's fitted bandwidth 13.32, 19.54, 12.63 MHz against the model's 13.03, 12.83, 12.79, step_err 13.1, 30.8, 11.3 %: met at tt and ff; at ss the loop reads one sector wrong as the step crosses the sector boundary (DR-5's fault), pending (`model_agreement`, `loop_bw_high`) |
 | R-9 single-ended samplers | the enable retimer a static flop; the early/late sampler reads fb against its complement; `mismatch` bench (row `samplers_mismatch`): the sampler and the flop, 32 seeded copies of 20 mV/√fin delvtrand at ss and ff, the input at 0.95 VDD and 0, and a staircase of levels; 200 seeds at each once outside CI (`--seeds 200`) | CI run of bf12e11: 32 seeds, 0 wrong reads at ss and ff, margins at least 282.6 and 312.4 mV. Outside CI (runs of 2026-12-21): 200 seeds, 0 wrong reads at ss and ff, margins at least 266 and 294 mV (decision level 321 mV, sigma 13.8 mV at ss); the old single-ended connection gives 320 wrong reads over 32 seeds at ss |
-| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, whatever CAL's length (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`), `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | runs of 2026-12-22 on 7226bcf outside sign-off (tests/cases' fitted parameters of the CI run of 188720a): worst of eight phases 1.830, 1.798 and 1.878 µs at tt, ss, ff |
+| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, whatever CAL's length (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`), `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | CI run of b3eed7f: worst of eight phases 1.830, 1.798 and 1.878 µs at tt, ss, ff (every run locked); the bench around the model locked at N = 10, 12, 14 at every corner within 2 µs and both ERROR(CAL) cases right: met |
 
 ## Review of the work orders (W-1 to W-5)
 
@@ -95,4 +95,4 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | W-2 a 10 ns stop from the reference's last edge cannot be met | the stop counted from en falling (`stop` bench); the 670 ns of the NO_REF watchdog on the RTL and the model (R-7) | as R-7 |
 | W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search`, `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
 | W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | CI run of 188720a: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (TDC step 4.69, 6.36, 3.69 ps), worst bin 1.04, 1.04, 1.08 steps; met |
-| W-5 8,000 cells in the flow | the logic bench's count of pipra_top on the kit's RVT TT libraries (row `logic_cells`, at most 5,000), every block rewritten on a shared adder with its results bit for bit (`tb_ntap_cal`, `tb_gain_cal`, `tb_lf` against the previous modules); the flow on the loop datapath (`flow` bench) | logic bench run of 2026-12-22: 7,802 cells (19,613 before), pending after three recorded attempts (docs/failures.md); the flow on the loop datapath 10.9 minutes on 4 cores, its DRC 5.7 (run of 2026-12-22 outside sign-off; 35.4 and 22.4 in the CI run of 188720a), setup +0.175 ns, hold +0.016 ns: the budget of 30 minutes met; the whole logic's flow not yet (with the flow's own work) |
+| W-5 8,000 cells in the flow | the logic bench's count of pipra_top on the kit's RVT TT libraries (row `logic_cells`, at most 5,000), every block rewritten on a shared adder with its results bit for bit (`tb_ntap_cal`, `tb_gain_cal`, `tb_lf` against the previous modules); the flow on the loop datapath (`flow` bench) | CI run of b3eed7f: 7,802 cells (19,613 before), pending after three recorded attempts (docs/failures.md); the flow on the loop datapath 11.8 minutes on 4 cores, its DRC 6.0 (35.4 and 22.4 in the CI run of 188720a), setup +0.175 ns, hold +0.016 ns: the budget of 30 minutes met; the whole logic's flow not yet (with the flow's own work) |
