@@ -85,7 +85,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | R-7 the DCO runs on without a reference | the enable retimer is a static flop with an asynchronous clear (`analog/enff.sp`): en low stops the ring at once, en high starts it on the next reference edge; `stop` bench (rows `stop_pins_still`, `stop_within_10ns`, `stop_start_on_ref`): the top without the logic, the reference gone, en falling, at the reset and the fastest codes; the model (`model/analog_top.sv`) the same, and the model rows (rows `noref_en_fall`, `noref_pins_stop`, `noref_cases`): the reference stopped low and high while locked, CTRL.enable = 0 without a reference, absent from power-up; `tb_pipra_top`: en falls inside 645.6..680 ns of the last reference edge (docs/logic.md, NO_REF) | CI run of bf12e11: 0 pin edges later than 10 ns after en falls at tt, ss, ff, the last 110, 100 and 52 ps after it; no pin edge with en high before a reference edge; the model's en falls 662, 656 and 650 ns after the last reference edge, no tap edge after, every no-reference case right (STATUS ERROR/NO_REF, locked 0); the logic bench passes (RTL en 653.8 to 659.8 ns after the last edge in runs of 2026-12-21) |
 | R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | CI run of 188720a: D 16.3, 28.9, 10.3 ps and Ds 18.2, 26.3, 11.4 ps at tt, ss, ff (0, 0, 3 of 14 cycles read otherwise); the transistor loop's fitted bandwidth 13.32, 19.54, 12.63 MHz against the model's 13.03, 12.83, 12.79, step_err 13.1, 30.8, 11.3 %: met at tt and ff; at ss the loop reads one sector wrong as the step crosses the sector boundary (DR-5's fault), pending (`model_agreement`, `loop_bw_high`) |
 | R-9 single-ended samplers | the enable retimer a static flop; the early/late sampler reads fb against its complement; `mismatch` bench (row `samplers_mismatch`): the sampler and the flop, 32 seeded copies of 20 mV/√fin delvtrand at ss and ff, the input at 0.95 VDD and 0, and a staircase of levels; 200 seeds at each once outside CI (`--seeds 200`) | CI run of bf12e11: 32 seeds, 0 wrong reads at ss and ff, margins at least 282.6 and 312.4 mV. Outside CI (runs of 2026-12-21): 200 seeds, 0 wrong reads at ss and ff, margins at least 266 and 294 mV (decision level 321 mV, sigma 13.8 mV at ss); the old single-ended connection gives 320 wrong reads over 32 seeds at ss |
-| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, whatever CAL's length (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`), `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | CI run of b3eed7f: worst of eight phases 1.830, 1.798 and 1.878 µs at tt, ss, ff (every run locked); the bench around the model locked at N = 10, 12, 14 at every corner within 2 µs and both ERROR(CAL) cases right: met |
+| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, for any CAL that ends before the timer (the 9-bit count wraps at 512; CAL ends at about cycle 353) (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`), `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | CI run of b3eed7f: worst of eight phases 1.830, 1.798 and 1.878 µs at tt, ss, ff (every run locked); the bench around the model locked at N = 10, 12, 14 at every corner within 2 µs and both ERROR(CAL) cases right: met |
 
 ## Review of the work orders (W-1 to W-5)
 
