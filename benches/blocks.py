@@ -19,6 +19,9 @@ measurements of tdc_meas.py and div_meas.py, all run by ngspice:
   det   the phase selector and TDC behind an ideal eight-phase source swept across lock at N = 12
         (benches/det_meas.py): the decision delay that the model takes, fitted around lock
   div   every ratio 10..14 clocked at 1.1 x the DCO's measured top frequency: wrong counts
+  search the two trial steps of the `search` bench (benches/search_step.py: the analog top with the real search
+        logic, N = 12) in the band of 3.0 GHz at the codes of this table nearest 1 % fast and 1 % slow: each
+        trial's fb lead and ring frequency give the model's restart slip (model_run.fit_slip; the mean is taken)
   power all analog blocks together at 3.0 GHz with the reference (decks/power.sp: the analog top with
         static codes, one reference period after the start)
 and prints `name = number` figures, the CPU minutes of each part and bench_wall_min. Then the model rows
@@ -359,6 +362,53 @@ def power(c, wire, cc, fc):
     return got["power_mw"], 1e-9 / T, step_ps
 
 
+SEARCH_N = 12
+SEARCH_OFFSET = 0.01
+
+
+def search_trials(c, table, fall, cc):
+    """The search step's trials on transistors SEARCH_OFFSET fast and slow of SEARCH_N * f_ref, PIPRA_JOBS at a
+    time: the figures of each trial. Each trial's code: the code of band cc (fall: GHz of every fine code)
+    nearest its target where that is within SEARCH_OFFSET / 2 of it, else in the band of the table (GHz at
+    FINE) that holds the target nearest fine 32, interpolated in period; the trial measures its own ring."""
+    import search_step
+    h = spice.loop_step_ps(c)
+    f_out = SEARCH_N * model_run.F_REF
+    p = dict(dco_band={k: [x * 1e9 for x in v] for k, v in table.items()})
+    codes = {}
+    for k, sign in (("fast", 1), ("slow", -1)):
+        want = f_out * (1 + sign * SEARCH_OFFSET)
+        x = min(range(64), key=lambda i: abs(fall[i] * 1e9 - want))
+        band, f_pred = cc, fall[x] * 1e9
+        if abs(f_pred / f_out - 1 - sign * SEARCH_OFFSET) > SEARCH_OFFSET / 2:
+            near = [(b, model_run.code_of(p, b, want)) for b in sorted(p["dco_band"])]
+            near = [(b, u) for b, u in near if u is not None]
+            if not near:
+                raise spice.SimError(f"search trial {k}: no band holds {want / 1e9:.4f} GHz")
+            band, u = min(near, key=lambda q: abs(q[1] - 32))
+            x = min(63, max(0, round(u)))
+            f_pred = model_run.f_at(p, band, x)
+        if abs(f_pred / f_out - 1 - sign * SEARCH_OFFSET) > SEARCH_OFFSET / 2:
+            raise spice.SimError(f"search trial {k}: band {band} fine {x} at {f_pred / 1e9:.4f} GHz, not near "
+                                 f"{want / 1e9:.4f}")
+        codes[k] = (band, x, f_pred)
+    jobs = min(2, max(1, int(os.environ.get("PIPRA_JOBS", "1"))))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {k: ex.submit(search_step.trial, c, h, f"search_{k}", b, x) for k, (b, x, _) in codes.items()}
+        got = {k: fu.result() for k, fu in futs.items()}
+    trials = {}
+    for k, r in got.items():
+        if r["fb_lead"] is None:
+            raise spice.SimError(f"search trial {k}: fb did not rise in the step")
+        band, x, f_pred = codes[k]
+        trials[k] = dict(band=band, fine=x, f_table_hz=f_pred, f_hz=r["f"],
+                         step_offset_pct=100 * (r["f"] / f_out - 1), fb_lead_ps=r["fb_lead"] * 1e12,
+                         kept=r["kept"], step_ps=r["step_ps"],
+                         release_to_restart_ns=r["t_release_to_restart"] * 1e9,
+                         restart_to_sample_ns=r["t_sample_from_restart"] * 1e9)
+    return dict(n=SEARCH_N, trials=trials)
+
+
 def part_rate(part, i0, c, out):
     """Print the CPU minutes of the runs since spice.RUNS[i0] (one part of the bench) and their rate; write
     blocks.json with the parts so far."""
@@ -481,6 +531,28 @@ def main():
     out["div_delay_ps"] = oneshot_delay_ps(c, wire)
     print(f"div_delay_ps = {out['div_delay_ps']:.1f}")
     i0 = part_rate("div", i0, c, out)
+
+    srch = search_trials(c, table, fall, c3)
+    out["search_step"] = srch
+    slip = model_run.fit_params(out)
+    for k, t in sorted(srch["trials"].items()):
+        print(f"search {k}: band {t['band']} fine {t['fine']}, ring {t['step_offset_pct']:+.3f} % at the step, fb "
+              f"{t['fb_lead_ps']:.1f} ps before the sample, read {'fast' if t['kept'] else 'slow'}, step "
+              f"{t['step_ps']} ps: slip {slip['slip_trials'][k] * 1e12:.2f} ps", file=sys.stderr)
+    print(f"search_slip_ps = {slip['dco_slip'] * 1e12:.2f}")
+    # the search step's row (R-6, W-1): a trial whose reading differs from the sign of its ring's own offset
+    tr = srch["trials"]
+    for k, t in tr.items():
+        if abs(t["step_offset_pct"]) < 100 * SEARCH_OFFSET / 2:
+            raise spice.SimError(f"search trial {k}: the ring {t['step_offset_pct']:+.3f} % at the step, not near "
+                                 f"{'+' if k == 'fast' else '-'}{100 * SEARCH_OFFSET:.0f} %")
+    print(f"search_wrong_signs = {sum(int(t['kept'] != (t['step_offset_pct'] > 0)) for t in tr.values())}")
+    fa, fs = tr["fast"], tr["slow"]
+    # where fb would rise on the sampler's clock edge, linear in the ring's offset between the trials
+    x = fs["step_offset_pct"] + (fa["step_offset_pct"] - fs["step_offset_pct"]) * fs["fb_lead_ps"] / (
+        fs["fb_lead_ps"] - fa["fb_lead_ps"])
+    print(f"search_threshold_pct = {x:.3f}")
+    i0 = part_rate("search", i0, c, out)
 
     model_rows.rows(c, out, out)
     (c.dir / "blocks.json").write_text(json.dumps(out, indent=1, default=str))

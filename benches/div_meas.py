@@ -19,7 +19,7 @@ def measure_div(c, wire, fclk_ghz):
         N = 10 + nsel
         # at the loop deck's step: the divider must count right and converge at it
         text = spice.set_params((DECKS / "div_ratio.sp").read_text(), wire=wire, fclk=f"{fclk_ghz:.4f}g",
-                                nsel=nsel, ncyc=8 * N, hstep=f"{spice.LOOP_STEP_PS[c.name]}p")
+                                nsel=nsel, ncyc=8 * N, hstep=f"{spice.loop_step_ps(c)}p")
         _, d = spice.run(c, f"div_n{N}", text, ["done"])
         t, (clk, fb) = spice.read_wrdata(d / "div.txt", 2)
         ck = spice.crossings(t, clk, c.vdd / 2)

@@ -1,14 +1,19 @@
 """Each corner's fitted model parameters as test cases in tests/cases:
   blocks_<corner>.json         the blocks bench's measurements that model_run.fit_params reads, trimmed from
                                one run's blocks.json (the run named in the file)
+  search_step_<corner>.json    the search step's trials on transistors (N, each trial's ring frequency and fb
+                               lead) from a `search` bench run, for the slip where the blocks json has none
   model_params_<corner>.txt    fit_params and write_params on them
   model_params_tt_gain_lo.txt  tt with the DCO's gain scaled so that CAL's G leaves its window (0.5 to 2 of
   model_params_tt_gain_hi.txt  G_NOM) below and above: calibration cannot succeed, ERROR(CAL)
 
-  python3 benches/fitted_params.py import DIR RUN   DIR/<corner>/blocks.json to blocks_<corner>.json
+  python3 benches/fitted_params.py import DIR RUN   DIR/<corner>/blocks.json to blocks_<corner>.json (tt, ss, ff)
+  python3 benches/fitted_params.py import-corner CORNER FILE RUN   one blocks.json to blocks_<corner>.json
+  python3 benches/fitted_params.py search CORNER LOG RUN   a search bench's printed figures to search_step_<corner>.json
   python3 benches/fitted_params.py                  the parameter files from the committed json
 """
 import json
+import re
 import sys
 import tempfile
 from pathlib import Path
@@ -18,7 +23,9 @@ sys.path.insert(0, str(HERE))
 import model_run  # noqa: E402
 
 CASES = HERE.parent / "tests" / "cases"
-CORNERS = ("tt", "ss", "ff")
+SIGNOFF_CORNERS = ("tt", "ss", "ff")
+CORNERS = SIGNOFF_CORNERS + ("sc",)      # sc: the slow and cold crossing (benches/at_corner.py)
+SEARCH_N = 12              # benches/search_step.py's ratio
 # the table's distance from 3.0 GHz scaled: every band's fine slope (so G at lock) by the factor, the bands
 # keep their overlap, so BAND and FINE end where they did. tt's G at N = 10..14 is 0.46 to 0.64 (the blocks
 # bench's fit), the window 0.25 to 1.0: a quarter puts it at 0.16 at most, three times at 1.38 at least.
@@ -26,19 +33,56 @@ F_CENTRE = model_run.N_CENTRE * model_run.F_REF
 GAIN_CASES = {"gain_lo": 0.25, "gain_hi": 3.0}
 
 
+def trim_search(search):
+    """The search step's figures that fit_params reads."""
+    return dict(n=search["n"], trials={k: {q: t[q] for q in ("step_offset_pct", "f_hz", "fb_lead_ps")}
+                                       for k, t in search["trials"].items()})
+
+
 def trim(blocks, run):
     """The keys of one corner's blocks dict that fit_params reads, and the run they come from."""
-    return dict(run=run, dco=blocks["dco"],
-                latency=[{k: x[k] for k in ("cc", "ff", "lat_ps")} for x in blocks["latency"]],
-                tdc={k: blocks["tdc"][k] for k in ("edges_ps", "mean_step_ps")},
-                det={k: blocks["det"][k] for k in ("delta_s", "sector_s")},
-                div_delay_ps=blocks["div_delay_ps"])
+    out = dict(run=run, dco=blocks["dco"],
+               latency=[{k: x[k] for k in ("cc", "ff", "lat_ps")} for x in blocks["latency"]],
+               tdc={k: blocks["tdc"][k] for k in ("edges_ps", "mean_step_ps")},
+               det={k: blocks["det"][k] for k in ("delta_s", "sector_s")},
+               div_delay_ps=blocks["div_delay_ps"])
+    if "search_step" in blocks:
+        out["search_step"] = trim_search(blocks["search_step"])
+    return out
+
+
+def import_search(corner, log, run):
+    """search_step_<corner>.json from a search bench's printed figures (search_<k>_step_offset_pct, the ring's
+    frequency over the step, and search_<k>_fb_lead_ps)."""
+    got = dict(re.findall(r"(?m)^(search_\w+) = (\S+)$", Path(log).read_text()))
+    trials = {}
+    for k in ("fast", "slow"):
+        a, b = f"search_{k}_step_offset_pct", f"search_{k}_fb_lead_ps"
+        if a not in got or b not in got:
+            raise SystemExit(f"{log}: no {a if a not in got else b}")
+        pct = float(got[a])
+        trials[k] = dict(step_offset_pct=pct, f_hz=SEARCH_N * model_run.F_REF * (1 + pct / 100),
+                         fb_lead_ps=float(got[b]))
+    rec = dict(run=run, **trim_search(dict(n=SEARCH_N, trials=trials)))
+    (CASES / f"search_step_{corner}.json").write_text(json.dumps(rec, indent=1) + "\n")
+
+
+def with_search(c, b):
+    """The blocks dict with its search step: its own, else the committed search record's."""
+    if "search_step" in b:
+        return b, None
+    rec = json.loads((CASES / f"search_step_{c}.json").read_text())
+    return dict(b, search_step=rec), rec["run"]
+
+
+def import_corner(c, path, run):
+    b = json.loads(Path(path).read_text())
+    (CASES / f"blocks_{c}.json").write_text(json.dumps(trim(b, f"{run}, corner {c}"), indent=1) + "\n")
 
 
 def import_run(d, run):
-    for c in CORNERS:
-        b = json.loads((Path(d) / c / "blocks.json").read_text())
-        (CASES / f"blocks_{c}.json").write_text(json.dumps(trim(b, f"{run}, corner {c}"), indent=1) + "\n")
+    for c in SIGNOFF_CORNERS:
+        import_corner(c, Path(d) / c / "blocks.json", run)
 
 
 def scaled(p, s):
@@ -52,9 +96,11 @@ def files():
     with tempfile.TemporaryDirectory() as d:
         tmp = Path(d) / "params.txt"
         for c in CORNERS:
-            b = json.loads((CASES / f"blocks_{c}.json").read_text())
+            b, srun = with_search(c, json.loads((CASES / f"blocks_{c}.json").read_text()))
             p = model_run.fit_params(b)
             src = [f"generated by benches/fitted_params.py from tests/cases/blocks_{c}.json", f"from the {b['run']}"]
+            if srun:
+                src += [f"dco_slip from tests/cases/search_step_{c}.json, the {srun}"]
             model_run.write_params(tmp, p, note=src)
             out[f"model_params_{c}.txt"] = tmp.read_text()
             if c == "tt":
@@ -71,8 +117,16 @@ def main():
         if len(sys.argv) != 4:
             sys.exit("usage: fitted_params.py import DIR RUN")
         import_run(sys.argv[2], sys.argv[3])
+    elif sys.argv[1:2] == ["import-corner"]:
+        if len(sys.argv) != 5:
+            sys.exit("usage: fitted_params.py import-corner CORNER FILE RUN")
+        import_corner(sys.argv[2], sys.argv[3], sys.argv[4])
+    elif sys.argv[1:2] == ["search"]:
+        if len(sys.argv) != 5:
+            sys.exit("usage: fitted_params.py search CORNER LOG RUN")
+        import_search(sys.argv[2], sys.argv[3], sys.argv[4])
     elif len(sys.argv) > 1:
-        sys.exit("usage: fitted_params.py [import DIR RUN]")
+        sys.exit("usage: fitted_params.py [import DIR RUN | import-corner CORNER FILE RUN | search CORNER LOG RUN]")
     for name, text in files().items():
         (CASES / name).write_text(text)
         print(f"tests/cases/{name}")

@@ -239,10 +239,11 @@ start_bench tb_pipra_top   $sources
 start_bench_iv tb_reset_iv $sources
 
 # the whole logic around the real-number block models (benches/model/model_tb.sv, +mode=check) at each
-# corner's fitted parameters (tests/cases, written by benches/fitted_params.py): reset to lock at N = 10, 12
+# corner's fitted parameters and the slow and cold crossing's (tests/cases, written by benches/fitted_params.py,
+# the search step's slip included): reset to lock at N = 10, 12
 # and 14; and tt with the DCO's gain scaled out of G's window, which must end in ERROR(CAL) at N = 12.
 # One build, then a run a parameter file (the models read it at time 0), each read as a bench of its own.
-model_cases="tt:lock ss:lock ff:lock tt_gain_lo:cal_error tt_gain_hi:cal_error"
+model_cases="tt:lock ss:lock ff:lock sc:lock tt_gain_lo:cal_error tt_gain_hi:cal_error"
 mdir="$build/tb_model"
 rm -rf "$mdir"; mkdir -p "$mdir"
 for mc in $model_cases; do

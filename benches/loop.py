@@ -265,6 +265,8 @@ def model_step(c, pre, tdc, det, st, state):
                   # the start run's first tap-0 pin edge after the start edge; the loop mode places the
                   # reference on the model's own tap-0 edge, so the start's latency does not enter the run
                   dco_latency=st["first_edge_s"],
+                  # nor its slip: the reference follows the model's own phase from the start on
+                  dco_slip=0.0,
                   tdc_edge=[x * 1e-12 for x in tdc["edges_ps"]], tdc_step=tdc["mean_step_ps"] * 1e-12,
                   det_delta=det["delta_s"], det_sector=det["sector_s"],
                   div_delay=oneshot_delay_ps(c) * 1e-12, dco_df=0.0)

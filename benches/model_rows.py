@@ -6,6 +6,10 @@ Printed (`name = number`; architecture.md, How each row is measured, `blocks`):
   lock_us            reset release to a lock flag that then stays high 1 us, worst of the ratios and of eight
                      start phases a ratio (R-10: the DCO's phase advanced by K/8 of its period as ACQUIRE begins,
                      K = 0..7); a run that does not lock counts as its whole length, lock_missing says how many
+  search_band_misses the ratios (start phase 0) whose band in the first ACQUIRE cycle does not hold N*f_ref
+                     within its fine range 0..63 by the table (a run that never reached ACQUIRE counts)
+  search_model_lead_err_ps  the model's search step at each transistor trial's frequency with the model's one
+                     slip (the trials' mean) against the trial's fb lead, worst of the trials (blocks dict only)
   bw_min_mhz         closed-loop -3 dB bandwidth of model/coeffs.py's discrete loop (the RTL's latency) with
   bw_max_mhz         the Kp, Ki that the logic calibrated (read through APB) against the fitted G at the code the
   pm_min_deg         loop locked at, worst over the ratios; and its phase margin
@@ -66,6 +70,53 @@ def fitted_g(params, step_s, cc, x, n):
     return kdco / (F_REF * n * F_REF * step_s), kdco
 
 
+def search_check(binary, params, search):
+    """The model's search step (the harness's blocks mode) at each transistor trial's ring frequency, with the
+    model's slip: its fb lead against the trial's. Prints search_model_lead_err_ps."""
+    slips = model_run.search_slips(params, search)
+    errs = []
+    for k, t in sorted(search["trials"].items()):
+        best = None
+        for b in params["dco_band"]:
+            x = model_run.code_of(params, b, t["f_hz"])
+            if x is not None and (best is None or abs(x - 32) < abs(best[1] - 32)):
+                best = (int(b), x)
+        if best is None:
+            raise model_run.ModelError(f"search trial {k}: no band holds {t['f_hz']:.6g} Hz")
+        cc, ff = best[0], round(best[1])
+        p = dict(params, dco_df=t["f_hz"] - model_run.f_at(params, cc, ff))
+        r = model_run.run_blocks(binary, p, cc, ff, n=search["n"])
+        if "os_fb_lead_ps" not in r:
+            raise model_run.ModelError(f"search trial {k}: the model's fb did not rise")
+        errs.append(abs(r["os_fb_lead_ps"] - t["fb_lead_ps"]))
+        print(f"model search {k}: ring {r['f_hz'] / 1e9:.6f} GHz (trial {t['f_hz'] / 1e9:.6f}), slip "
+              f"{params['dco_slip'] * 1e12:.2f} ps (this trial's own {slips[k] * 1e12:.2f}): fb lead {r['os_fb_lead_ps']:.2f} ps, read "
+              f"{'fast' if r['os_fast'] else 'slow'} (transistors {t['fb_lead_ps']:.2f} ps)", file=sys.stderr)
+    print(f"search_model_lead_err_ps = {max(errs):.3f}")
+
+
+def band_misses(params, res):
+    """The ratios whose first ACQUIRE band (acq_band) does not hold N*f_ref within its fine range by the
+    table (f at fine 63 <= N*f_ref <= f at fine 0); a run that never reached ACQUIRE is a miss."""
+    miss = 0
+    for n, r in sorted(res.items()):
+        tgt = n * F_REF
+        acq = r.get("acq_band", -1)
+        x = model_run.code_of(params, acq, tgt) if acq >= 0 else None
+        if acq < 0:
+            where = "ACQUIRE not reached"
+        elif x is None:
+            f = params["dco_band"][acq]
+            where = (f"{tgt / 1e9:.4f} GHz outside band {acq}'s {f[-1] / 1e9:.4f} .. {f[0] / 1e9:.4f} GHz "
+                     f"({'slower' if tgt < f[-1] else 'faster'} than it reaches)")
+        else:
+            where = f"N*f_ref at fine {x:.2f}"
+        miss += 0 if x is not None else 1
+        print(f"model N = {n}: band_search band {r.get('search_band')}, fine_search code {r.get('fine_code')}, "
+              f"ACQUIRE band {acq}: {where}", file=sys.stderr)
+    return miss
+
+
 def rows(c, blocks, out, params=None):
     """Runs the model at corner c (spice.Corner: name, dir) from the blocks bench's dict `blocks`, or from a
     parameter dict `params` (blocks None); prints the rows; adds its results to `out`. Raises model_run.ModelError when a run
@@ -77,7 +128,10 @@ def rows(c, blocks, out, params=None):
     model_run.write_params(c.dir / "model_params.txt", params)          # written beside the figures
     print(f"model_dco_latency_ps = {params['dco_latency'] * 1e12:.2f}")
     print(f"model_div_delay_ps = {params['div_delay'] * 1e12:.1f}")
+    print(f"model_dco_slip_ps = {params['dco_slip'] * 1e12:.2f}")
     binary = model_run.build(c.dir / "model")
+    if blocks is not None:
+        search_check(binary, params, blocks["search_step"])
     nom = coeffs.design_g(coeffs.G_NOM)
     kp0, ki0 = nom.kp_code, nom.ki_code
     print(f"model_kp0 = {kp0}")
@@ -112,6 +166,7 @@ def rows(c, blocks, out, params=None):
                       bw_hz=bw, pm_deg=pm, ok=ok)
     print(f"lock_us = {max(locks):.4f}")
     print(f"lock_missing = {missing}")
+    print(f"search_band_misses = {band_misses(params, res)}")
     if bws:
         print(f"bw_min_mhz = {min(bws) / 1e6:.4f}")
         print(f"bw_max_mhz = {max(bws) / 1e6:.4f}")
@@ -236,7 +291,7 @@ def main():
     ap.add_argument("--corner", required=True, help="the corner's name (ss runs DR-7 too)")
     ap.add_argument("--dir", required=True, help="run folder")
     a = ap.parse_args()
-    c = SimpleNamespace(name=a.corner, dir=Path(a.dir))
+    c = SimpleNamespace(name=a.corner, dir=Path(a.dir).resolve())
     c.dir.mkdir(parents=True, exist_ok=True)
     out = {}
     if a.blocks:

@@ -5,7 +5,8 @@ real-number analog top of model/*.sv) with Verilator, writes its parameter file 
   write_params(path, p)              the parameter file (text, `name value...` a line, SI units)
   read_params(path)                  the parameter dict of such a file
   fit_params(blocks)                 the parameter dict from the blocks bench's measurement dict
-                                     (blocks.json: dco, latency, tdc, div)
+                                     (blocks.json: dco, latency, tdc, det, div_delay_ps, search_step)
+  fit_slip(params, n, f, fb_lead)    the restart's slip that puts the model's search step on a measured one
   run_reset(binary, params, n, ...)  reset to lock through APB at ratio n: lock_us, the registers, hooks
   run_loop(binary, params, state)    the transistor loop bench's run from its state at the T/16 step
                                      (loop_step.json's "state"): the pin phase cycle by cycle
@@ -30,6 +31,7 @@ FINE_CODES = (0, 16, 32, 48, 63)   # the codes the blocks bench measures each ba
 F_REF = 250e6                      # the reference (specification)
 N_CENTRE = 12                      # the ratio of the product's 3.0 GHz: the restart latency nearest it is used
 START_EDGE = 4                     # benches/cosim/loop_top.v: the DCO starts at reference edge 4
+SEARCH_REFS = 4                    # a search step samples fb at reference edge R + 4, R the restart
 RUN_TIMEOUT_S = 900                # a harness run that has not ended by then is a hang (the runs are bounded by
                                    # reference cycles; the longest, 1000 cycles, takes seconds)
 
@@ -61,7 +63,8 @@ def build(d, rtl=None):
 def write_params(path, p, all_bands=True, note=()):
     """p: f_ref (Hz), dco_band {band: [f at fine 0, 16, 32, 48, 63] Hz} (32 bands; with all_bands=False the
     bands a run uses, as the loop bench's one band: model/dco.sv stops a run that uses a band not given),
-    dco_latency (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), det_sector (s), div_delay (s), dco_df (Hz).
+    dco_latency (s), dco_slip (s), tdc_edge [16 intervals, s], tdc_step (s), det_delta (s), det_sector (s),
+    div_delay (s), dco_df (Hz).
     note: comment lines after the first (where the file comes from)."""
     bands = {int(k): v for k, v in p["dco_band"].items()}
     if all_bands and sorted(bands) != list(range(32)):
@@ -79,6 +82,9 @@ def write_params(path, p, all_bands=True, note=()):
             raise ModelError(f"dco_band {cc}: {f}")
         lines.append(f"dco_band {cc} " + " ".join(f"{x:.10g}" for x in f))
     lines.append(f"dco_latency {p['dco_latency']:.6g}")
+    if p.get("dco_slip") is None or not p["dco_slip"] >= 0:
+        raise ModelError(f"dco_slip {p.get('dco_slip')}: none, or the model's ring started early")
+    lines.append(f"dco_slip {p['dco_slip']:.6g}")
     for i, s in enumerate(edges, 1):
         lines.append(f"tdc_edge {i} {s:.6g}")
     lines.append(f"tdc_step {p['tdc_step']:.6g}")
@@ -104,10 +110,35 @@ def read_params(path):
             p["tdc_edge"][int(w[1]) - 1] = float(w[2])
         else:
             p[w[0]] = float(w[1])
-    need = {"f_ref", "dco_band", "dco_latency", "tdc_edge", "tdc_step", "det_delta", "det_sector", "div_delay"}
+    need = {"f_ref", "dco_band", "dco_latency", "dco_slip", "tdc_edge", "tdc_step", "det_delta", "det_sector",
+            "div_delay"}
     if need - seen:
         raise ModelError(f"{path}: no {', '.join(sorted(need - seen))}")
     return p
+
+
+def fit_slip(params, n, f_hz, fb_lead_s):
+    """The restart's slip S that gives the model's search step a measured fb_lead (the sampler's clock edge
+    minus fb's rise) at the step's own ring frequency f_hz: in the model the ring restarts at reference edge
+    R (model/analog_top.sv's retimer has no delay), edge #4n of the one-shot comes (4n - 1/2)/f after the
+    later edges' start t_R + L + S (model/div.sv, model/dco.sv), fb Tf after it, and the sample is at R + 4:
+        fb_lead = 4/f_ref - L - S - (4n - 1/2)/f - Tf."""
+    return (SEARCH_REFS / params["f_ref"] - params["dco_latency"] - (4 * n - 0.5) / f_hz - params["div_delay"]
+            - fb_lead_s)
+
+
+def search_slips(params, search):
+    """fit_slip of each trial of a search-step record (blocks["search_step"]: n, trials {name: f_hz,
+    fb_lead_ps}), by trial name."""
+    trials = search.get("trials") or {}
+    if len(trials) < 2:
+        raise ModelError(f"search_step: {len(trials)} trials, not the two of the step")
+    out = {}
+    for k, t in sorted(trials.items()):
+        if t.get("fb_lead_ps") is None or not t.get("f_hz", 0) > 0:
+            raise ModelError(f"search_step: trial {k} has no fb lead or frequency ({t})")
+        out[k] = fit_slip(params, search["n"], t["f_hz"], t["fb_lead_ps"] * 1e-12)
+    return out
 
 
 def fit_params(blocks):
@@ -115,6 +146,7 @@ def fit_params(blocks):
       dco_band     the measured table (GHz to Hz)
       dco_latency  the restart latency measured at the code whose frequency is nearest N_CENTRE * f_ref (the
                    bench measures three codes; the model takes one value)
+      dco_slip     the mean of fit_slip over the search step's trials on transistors (search_step)
       tdc_edge     the TDC sweep's interval at which the code reaches 1..16 ones; tdc_step its mean bin
       det_delta    the TDC's start after the reference edge and det_sector the samplers' decision, both
                    fitted to the phase selector and TDC on transistors (benches/det_meas.py)
@@ -135,11 +167,21 @@ def fit_params(blocks):
         raise ModelError(f"blocks: TDC edges {tdc['edges_ps']}")
     if not blocks.get("det", {}).get("delta_s", 0) > 0:
         raise ModelError("blocks: no measured detector (det: delta_s)")
-    return dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
-                tdc_step=tdc["mean_step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
-                det_sector=blocks["det"]["sector_s"],
-                div_delay=blocks["div_delay_ps"] * 1e-12,
-                dco_df=0.0, latency_code=(near["cc"], near["ff"]))
+    if not blocks.get("search_step"):
+        raise ModelError("blocks: no search step on transistors (search_step): the restart's slip is fitted to it")
+    p = dict(f_ref=F_REF, dco_band=dco, dco_latency=near["lat_ps"] * 1e-12, tdc_edge=edges,
+             tdc_step=tdc["mean_step_ps"] * 1e-12, det_delta=blocks["det"]["delta_s"],
+             det_sector=blocks["det"]["sector_s"],
+             div_delay=blocks["div_delay_ps"] * 1e-12,
+             dco_df=0.0, latency_code=(near["cc"], near["ff"]))
+    slips = search_slips(p, blocks["search_step"])
+    p["dco_slip"] = sum(slips.values()) / len(slips)
+    p["slip_trials"] = slips
+    if p["dco_slip"] < 0:
+        raise ModelError(f"search_step: slip {p['dco_slip'] * 1e12:.2f} ps below zero (trials "
+                         f"{', '.join(f'{k} {v * 1e12:.2f}' for k, v in slips.items())} ps): the model's ring "
+                         f"cannot start early")
+    return p
 
 
 def _num(s):

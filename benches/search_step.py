@@ -1,6 +1,7 @@
-"""Command bench `search`: one step of the search on the analog top on transistors, driven by the real
-search_sar and pipra_core's input register, at N = 12, with the ring 1 % fast and 1 % slow (design review
-R-6, W-1; architecture, `review`). Prints search_wrong_signs and each trial's figures."""
+"""One step of the search on the analog top on transistors, driven by the real search_sar and pipra_core's
+input register, at N = 12 (design review R-6, W-1): trial() and read_trial() serve the blocks bench's search
+part; run alone (benches/at_corner.py) it finds its own codes 1 % fast and 1 % slow on transistors and prints
+search_wrong_signs and each trial's figures."""
 import os
 import re
 import resource
@@ -138,11 +139,7 @@ def read_trial(c, d):
 
 def main():
     c = spice.Corner()
-    # a crossing (benches/at_corner.py) runs at its devices' corner's step
-    dev = c.name if c.name in spice.LOOP_STEP_PS else os.environ.get("PIPRA_DEVICES", "")
-    if dev not in spice.LOOP_STEP_PS:
-        raise spice.SimError(f"no loop step chosen for corner {c.name}")
-    h = spice.LOOP_STEP_PS[dev]
+    h = spice.loop_step_ps(c)
     pre = loop.presets(c, h)
     print(f"step_ps = {h}")
     print(f"search_band = {pre['coarse']}")

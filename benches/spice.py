@@ -37,6 +37,15 @@ RUNS = []
 # converges (benches/loop.py; P-4's half-step record in docs/failures.md). The block decks that must show
 # they converge at the loop's step (the divider's count, DR-1, the sampler, DR-5) run at it too.
 LOOP_STEP_PS = {"tt": 2.5, "ss": 2.5, "ff": 2.5}
+
+
+def loop_step_ps(corner):
+    """The loop's step at a corner; a crossing (benches/at_corner.py) takes its devices' corner's."""
+    dev = corner.name if corner.name in LOOP_STEP_PS else os.environ.get("PIPRA_DEVICES", "")
+    if dev not in LOOP_STEP_PS:
+        raise SimError(f"no loop step chosen for corner {corner.name}")
+    return LOOP_STEP_PS[dev]
+
 # the decks of this process that stopped at the loop's step and ran at half of it (run_at_loop_step)
 HALF_STEP = []
 _RUNS_LOCK = threading.Lock()
@@ -129,7 +138,7 @@ def run_at_loop_step(corner, name, make_text, figures=()):
     """Run a block deck at the loop's step; if ngspice stops there with "timestep too small", say so on
     stderr, note it in HALF_STEP and run it again at half the step (name + "_h2"). make_text(step_ps)
     returns the deck. Returns (figures, folder, the step used in ps)."""
-    h = LOOP_STEP_PS[corner.name]
+    h = loop_step_ps(corner)
     try:
         got, d = run(corner, name, make_text(h), figures)
         return got, d, h

@@ -34,7 +34,7 @@ def pin_edges(d, vdd):
 
 
 def one(c, cc, fc):
-    h = spice.LOOP_STEP_PS[c.name]
+    h = spice.loop_step_ps(c)
     text = spice.set_params(DECK.read_text(), cc=cc, fc=fc, hstep=f"{h}p", tstop=f"{TSTOP * 1e9:.4f}n",
                             ten1=f"{TEN1 * 1e9}n", tr1=f"{TR1 * 1e9}n", tenf=f"{TENF * 1e9}n",
                             tenr=f"{TENR * 1e9}n", tr2=f"{TR2 * 1e9}n")

@@ -3,6 +3,8 @@
 // Parameters (read at time 0 from the parameter file named by +params=FILE, SI units):
 //   dco_band CC F0 F16 F32 F48 F63   the blocks bench's measured frequency of band CC at fine 0, 16, 32, 48, 63
 //   dco_latency L                    the blocks bench's restart latency: en's retimed edge to the first ring edge
+//   dco_slip S                       the later edges' delay after a restart beyond L (S >= 0): fitted to the search
+//                                    step on transistors (benches/model_run.py, fit_slip)
 // and the input df (Hz), the test hook dco_df of the parameter file, driven by the harness.
 //
 // Equations:
@@ -18,11 +20,14 @@
 //                       phase of the running ring just before r4 rises, p = the next m + 1/2 at or above phi
 //                       (r0 rises then if it was low, as the forced node does), and holds: r0..r3 high,
 //                       r4..r7 low
-//   restart   en's rise at t_en: phi holds p until t_en + L (dco_latency), then runs; the first ring edge,
-//                       r4 rising with r0 falling, is at t_en + L                   (dco_latency)
+//   restart   en's rise at t_en: the first ring edge, r4 rising with r0 falling, is at t_en + L (dco_latency);
+//                       every later edge as if the ring had started then: phi holds p until t_en + L + S
+//                       (dco_slip), then runs (the first half period after a hold is long)
 // Exported for the phase selector and the harness: ph_p, ph_ta, ph_f, ph_run, with
 //   phi(t) = ph_p + ph_f * max(0, t - ph_ta) while ph_run, else ph_p (times in s, ph_ta may lie ahead: the
-//   pending restart). Not modelled: noise, the start-up transient of the chains' phase, and the latency's
+//   pending restart). The exported phase follows the later edges: the first edge's early placement matters
+//   for no reading (it is r0's fall, which the divider does not count, and the logic takes no detector reading
+//   in a search step). Not modelled: noise, the start-up transient of the chains' phase, and the latency's
 //   dependence on the code (one measured value).
 `timescale 1fs/1fs
 module dco (
@@ -38,9 +43,10 @@ module dco (
 );
     real f_tab [32][5];           // dco_band, Hz
     real lat;                     // dco_latency, s
+    real slip;                    // dco_slip, s
     int  xs [5] = '{0, 16, 32, 48, 63};
     bit  have_band [32];
-    bit  have_lat;
+    bit  have_lat, have_slip;
 
     // ---- parameters -------------------------------------------------------------------------------
     initial begin
@@ -48,6 +54,7 @@ module dco (
         int fd, cc, n;
         real a, b, c, d, e;
         have_lat = 0;
+        have_slip = 0;
         foreach (have_band[i]) have_band[i] = 0;
         if (!$value$plusargs("params=%s", fname)) $fatal(1, "dco: no +params=FILE");
         fd = $fopen(fname, "r");
@@ -65,12 +72,18 @@ module dco (
                 if (n != 2 || a < 0.0) $fatal(1, "dco: bad line: %s", line);
                 lat = a;
                 have_lat = 1;
+            end else if (name == "dco_slip") begin
+                n = $sscanf(line, "%s %f", name, a);
+                if (n != 2 || a < 0.0) $fatal(1, "dco: bad line: %s", line);
+                slip = a;
+                have_slip = 1;
             end
         end
         $fclose(fd);
         // a run may give only the bands it uses (the loop bench measures the band of its run): a band used
         // without its line stops the run (retune)
         if (!have_lat) $fatal(1, "dco: no dco_latency line");
+        if (!have_slip) $fatal(1, "dco: no dco_slip line");
     end
 
     // P(c, x): piecewise linear in period between the measured codes
@@ -91,6 +104,8 @@ module dco (
     // ---- phase state and tap edges ----------------------------------------------------------------
     longint n_emit;               // index of the last tap edge put out: phase n_emit / 8
     int     gen;                  // schedule generation: a stale wake-up does nothing
+    longint n_first;              // the restart's first edge, due at t_first (-1: none pending)
+    real    t_first;
 
     function automatic real now_s();
         return $realtime * 1.0e-15;
@@ -113,6 +128,7 @@ module dco (
 
     task automatic emit();
         n_emit = n_emit + 1;
+        if (n_emit >= n_first) n_first = -1;
         r = taps_after(n_emit);
         schedule();
     endtask
@@ -122,6 +138,7 @@ module dco (
         gen = gen + 1;
         if (!ph_run || ph_f <= 0.0) return;
         t_e = ph_ta + (real'(n_emit + 1) / 8.0 - ph_p) / ph_f;   // next edge's phase reached
+        if (n_emit + 1 == n_first) t_e = t_first;
         d = t_e - now_s();
         if (d < 0.0) d = 0.0;
         fork
@@ -161,6 +178,7 @@ module dco (
         ph_run = 1'b0;
         n_emit = 3;
         gen    = 0;
+        n_first = -1;
         r      = taps_after(3);
         #1;                    // after the parameter file
         retune();
@@ -180,13 +198,16 @@ module dco (
             n_emit = longint'($floor(ph_p * 8.0 + 0.5)) - 1; // every edge below the stop phase is out
             r      = taps_after(n_emit);
             gen    = gen + 1;
+            n_first = -1;
         end
     end
 
     always @(posedge en) begin
         if (!have_band[coarse]) $fatal(1, "dco: started in band %0d, which the parameter file does not give", coarse);
         if (!ph_run) begin
-            ph_ta  = now_s() + lat;
+            t_first = now_s() + lat;
+            n_first = n_emit + 1;
+            ph_ta  = t_first + slip;
             ph_run = 1'b1;
             schedule();
         end

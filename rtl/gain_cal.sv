@@ -1,10 +1,13 @@
-// gain_cal: CAL's three open-loop ramps, then G, the band step, the lock code and Kp, Ki rescaled (DR-3, S-4, R-2).
+// gain_cal: CAL's three open-loop ramps, then G, the band step, the lock band and code and Kp, Ki rescaled (DR-3, S-4, R-2).
 // Ramps, edges and datapath: docs/logic.md (CAL). From ntap_cal's sn0, sn1 (2^16*Smm*s_B, s_A) and ntap_f:
 //   Y = sn0 - sn1,  V = 187*(dT_2*2^16 - ntap_f*dK_2) - sn1,  X = 16*V - (u_2 - u_A)*Y   (exact integers)
 //   g = round(Y/191488), bstep = round(256*|X|/Y), kp = round(kp0*G_NOM/g), ki = round(ki0*G_NOM/g),
-//   u_lock = 256*u_A - sign(sn1)*round(4096*|sn1|/Y); rounded half up in magnitude, saturated to the ports
+//   v = 256*u_A - sign(sn1)*round(4096*|sn1|/Y), the lock code in coarse0; rounded half up in magnitude
+//   lock band: coarse0 + 1 and u_lock = v - bstep where 2v - bstep > 256*63, coarse0 - 1 and v + bstep where
+//   2v + bstep < 256*63 (the band whose code of N*f_ref lies nearest the fine range's middle), else coarse0
+//   and v; u_lock saturated to the port
 //   err: Y outside G_NOM*95744 .. 4*G_NOM*95744, ntap_cal not ok or a bad adjacent reading (then bstep 0,
-//   kp0, ki0, 256*u0). done rises CALC_CYC = 46 edges after the one that sees ntap_done. G_NOM below 2^15.
+//   kp0, ki0, 256*u0, coarse0). done rises CALC_CYC = 47 edges after the one that sees ntap_done. G_NOM below 2^15.
 module gain_cal #(
     parameter logic [15:0] G_NOM = 16'd8192        // 0.5 in Q2.14
 ) (
@@ -46,7 +49,8 @@ module gain_cal #(
     output logic [13:0]        bstep,              // Q6.8
     output logic [11:0]        kp,                 // Q4.8
     output logic [15:0]        ki,                 // Q0.16
-    output logic [13:0]        u_lock              // Q6.8, the code of N*f_ref: ACQUIRE's preset
+    output logic [13:0]        u_lock,             // Q6.8, the code of N*f_ref in lock_band: ACQUIRE's preset
+    output logic [4:0]         lock_band           // ACQUIRE's band
 );
     localparam int DISC     = 2;                   // readings discarded at each code change
     localparam int RAMP     = 32;                  // the fitted ramps: 33 readings each
@@ -63,7 +67,7 @@ module gain_cal #(
     localparam int YQ       = 95744;               // Smm*32: g = round(Y/(2*YQ))
     // edges from the one that sees ntap_done to the one that raises done; read by the bench
     /* verilator lint_off UNUSEDPARAM */
-    localparam int CALC_CYC = 46;
+    localparam int CALC_CYC = 47;
     /* verilator lint_on UNUSEDPARAM */
     localparam longint Y_HI = 4 * longint'(G_NOM) * YQ;
     localparam int YW       = (Y_HI >= (64'd1 << 34)) ? 34 : $clog2(Y_HI + 1);   // Y within the window
@@ -124,8 +128,16 @@ module gain_cal #(
     assign ad_w = go;
     logic          yneg, ybig, sv, z;
     logic [16:0]   qs;                             // quotient bits; U[16:0] from c4 to c8
-    logic          a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua;
-    logic          b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, inv, cin, cown;
+    logic          a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua, a_ur;
+    logic          b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, b_bs, inv, cin, cown;
+    logic signed [15:0] ur;                        // v, the lock code in coarse0 (Q8.8), from c45
+    logic          ovf;                            // v beyond 2^15/256 LSB
+    logic          mv_up, mv_dn;                   // c46: the band move, never with err or ovf, never past 0 or 31
+    logic signed [17:0] ur2m, ur2p;                // 2v - bstep, 2v + bstep
+    assign ur2m  = 18'(signed'({ur, 1'b0})) - $signed({4'b0, bstep});
+    assign ur2p  = 18'(signed'({ur, 1'b0})) + $signed({4'b0, bstep});
+    assign mv_up = !err && !ovf && coarse0 != 5'd31 && ur2m > 18'sd16128;
+    assign mv_dn = !err && !ovf && coarse0 != 5'd0 && ur2p < 18'sd16128;
     logic          dv, msign, taken;               // division step, its sign mode, its quotient bit
     logic [7:0]    dk8;                            // dK_2 sign-extended
     logic [2:0]    bd;                             // Booth bits of dK_2
@@ -135,8 +147,8 @@ module gain_cal #(
     assign uh  = {dkc, qs};
 
     always_comb begin
-        {a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua} = '0;
-        {b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, inv} = '0;
+        {a_sh2, a_sh1, a_v, a_sn0, a_dt, a_q, a_ua, a_ur} = '0;
+        {b_nf, b_nf2, b_y, b_sn1, b_u, b_du, b_qh, b_bs, inv} = '0;
         cin = 1'b0; cown = 1'b0;
         dv = 1'b0; msign = 1'b0;
         di = 2'(3'd4 - 3'(cnt));
@@ -160,8 +172,10 @@ module gain_cal #(
                 a_q = 1'b1; b_du = 1'b1; inv = !sv; cown = 1'b1; cin = !sv || z;
             end else if (cnt == 7'd28) begin                       // c28: |sn1|
                 b_sn1 = 1'b1; inv = sn1[43];
-            end else if (cnt == 7'd45) begin                       // c45: 256*u_A -+ round(Q/2)
+            end else if (cnt == 7'd45) begin                       // c45: v = 256*u_A -+ round(Q/2)
                 a_ua = 1'b1; b_qh = 1'b1; inv = !sn1[43]; cown = 1'b1; cin = !(sn1[43] ^ qs[0]);
+            end else if (cnt == 7'd46) begin                       // c46: v -+ bstep, or v
+                a_ur = 1'b1; b_bs = mv_up || mv_dn; inv = mv_up;
             end else begin                                         // c10 .. c26, c29 .. c44
                 dv = 1'b1; b_y = 1'b1;
                 a_sh2 = (cnt == 7'd29);                            // 2*|sn1|: 16 quotient bits
@@ -178,14 +192,16 @@ module gain_cal #(
                 | ({VW{a_sn0}} & sn0[VW-1:0])
                 | ({VW{a_dt}}  & (VW'(signed'(dt2)) << 10))
                 | ({VW{a_q}}   & VW'(qs[15:0]))
-                | ({VW{a_ua}}  & (VW'(ua) << 8));
+                | ({VW{a_ua}}  & (VW'(ua) << 8))
+                | ({VW{a_ur}}  & VW'(ur));
     assign b_op = (({VW{b_nf}}  & VW'(ntap_f))
                 |  ({VW{b_nf2}} & (VW'(ntap_f) << 1))
                 |  ({VW{b_y}}   & (VW'(yr[YW-1:0]) << 4))
                 |  ({VW{b_sn1}} & sn1[VW-1:0])
                 |  ({VW{b_u}}   & VW'(signed'(uh)))
                 |  ({VW{b_du}}  & (VW'(du) << 9))
-                |  ({VW{b_qh}}  & VW'(qs[15:1])));
+                |  ({VW{b_qh}}  & VW'(qs[15:1]))
+                |  ({VW{b_bs}}  & VW'(bstep)));
     assign ad_a  = 40'(a_op);
     assign ad_b  = 40'(b_op);
     assign ad_c  = cin;
@@ -254,6 +270,9 @@ module gain_cal #(
             kp     <= '0;
             ki     <= '0;
             u_lock <= '0;
+            lock_band <= '0;
+            ur     <= '0;
+            ovf    <= 1'b0;
             v      <= '0;
             yneg   <= 1'b0;
             ybig   <= 1'b0;
@@ -330,12 +349,19 @@ module gain_cal #(
                     if (cnt == 7'd27)
                         bstep <= err ? 14'd0 : ((qs[16] || rb > 18'd16383) ? 14'h3FFF : rb[13:0]);
                     if (cnt == 7'd45) begin
-                        ki     <= err ? ki0 : ((q3h[17:16] != 2'd0) ? 16'hFFFF : q3h[15:0]);
-                        if (err)                 u_lock <= {u0_q, 8'd0};
-                        else if (qs[15])         u_lock <= sn1[43] ? 14'h3FFF : 14'd0;
-                        else if (sum[VW-1])      u_lock <= 14'd0;
+                        ki  <= err ? ki0 : ((q3h[17:16] != 2'd0) ? 16'hFFFF : q3h[15:0]);
+                        ovf <= qs[15];
+                        if (sum[VW-1] && sum[VW-2:15] != '1)       ur <= 16'sh8000;
+                        else if (!sum[VW-1] && sum[VW-2:15] != '0) ur <= 16'sh7FFF;
+                        else                                       ur <= sum[15:0];
+                    end
+                    if (cnt == 7'd46) begin
+                        if (err)                     u_lock <= {u0_q, 8'd0};
+                        else if (ovf)                u_lock <= sn1[43] ? 14'h3FFF : 14'd0;
+                        else if (sum[VW-1])          u_lock <= 14'd0;
                         else if (sum[VW-2:14] != '0) u_lock <= 14'h3FFF;
-                        else                     u_lock <= sum[13:0];
+                        else                         u_lock <= sum[13:0];
+                        lock_band <= mv_up ? coarse0 + 5'd1 : (mv_dn ? coarse0 - 5'd1 : coarse0);
                         state  <= S_DONE;
                     end
                 end

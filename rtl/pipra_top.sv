@@ -70,6 +70,7 @@ module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
     logic        gc_start, gc_hold, gc_busy, gc_done, gc_err;
     logic signed [7:0] gc_u_offset;
     logic [13:0] gc_u_lock;
+    logic [4:0]  gc_lock_band;
     logic [4:0]  gc_coarse;
     logic [15:0] gc_g;
     logic [13:0] gc_bstep;
@@ -88,7 +89,7 @@ module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
         .bs_start, .bs_done, .bs_coarse, .bs_fine, .bs_en, .bs_sync, .bs_os,
         .fs_start, .fs_done, .fs_fine, .fs_en, .fs_sync, .fs_os,
         .nc_clear, .nc_ntap,
-        .gc_start, .gc_busy, .gc_done, .gc_err, .gc_hold, .gc_u_offset, .gc_coarse, .gc_u_lock,
+        .gc_start, .gc_busy, .gc_done, .gc_err, .gc_hold, .gc_u_offset, .gc_coarse, .gc_u_lock, .gc_lock_band,
         .bt_enable, .bt_coarse,
         .preset, .u_preset, .hold, .u_offset, .ld_en, .ntap(ntap_core), .locked, .lol,
         .coarse, .en, .sync, .os, .nsel
@@ -121,11 +122,11 @@ module pipra_top #(parameter logic [15:0] G_NOM = 16'd8192) (
         .ad_s, .ad_w, .ad_y, .kp0(cfg_kp0),
         .ki0(cfg_ki0), .take(nc_take), .ramp(nc_ramp), .hold(gc_hold),
         .u_offset(gc_u_offset), .coarse(gc_coarse), .busy(gc_busy), .done(gc_done), .err(gc_err), .g(gc_g),
-        .bstep(gc_bstep), .kp, .ki, .u_lock(gc_u_lock)
+        .bstep(gc_bstep), .kp, .ki, .u_lock(gc_u_lock), .lock_band(gc_lock_band)
     );
 
     band_track u_bt (
-        .ckr, .rst_n, .enable(bt_enable), .fine, .coarse_in(bs_coarse), .bstep(gc_bstep), .coarse(bt_coarse),
+        .ckr, .rst_n, .enable(bt_enable), .fine, .coarse_in(gc_lock_band), .bstep(gc_bstep), .coarse(bt_coarse),
         .acc_step, .acc_delta
     );
 

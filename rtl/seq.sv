@@ -17,8 +17,8 @@
 //   first BAND cycle; BAND -> FINE at the edge that sees bs_done, fs_start high for the first FINE cycle;
 //   FINE -> CAL at the edge that sees fs_done (fine not 0 or 63): the first CAL cycle presets the integrator
 //   to u0 = {fs_fine, 8'd0} (one edge before gain_cal's start), the second carries gc_start and nc_clear;
-//   CAL -> ACQUIRE at the edge that sees gc_done without gc_err: the first ACQUIRE cycle presets gain_cal's
-//   u_lock, the code of N*f_ref that the ramps measured
+//   CAL -> ACQUIRE at the edge that sees gc_done without gc_err: ACQUIRE runs in gain_cal's lock band (the
+//   band result or a neighbour), its first cycle presets gain_cal's u_lock, the code of N*f_ref there
 //   (hold released); ACQUIRE -> LOCKED at the edge that sees locked, or ERROR(NO_LOCK) at the 480th edge
 //   after BIAS's entry without it (1.92 us: LOCKED inside 2 us of the reset's release, R-10; an
 //   auto-relock restarts the timer at 25, as if BIAS had just ended). LOCKED and lol: with auto-relock back to BAND (bs_start), else ERROR(LOL).
@@ -35,9 +35,9 @@
 //   FINE         band_search's result      preset fine_search's trial     fine_search's
 //   CAL          gain_cal's while busy,    preset u0 one edge, then hold  1  0    0
 //                else the band result      with gain_cal's u_offset
-//   ACQUIRE      the band result           preset u_lock one edge, then PI 1  0    0
-//   LOCKED       band_track's (the band    PI (+ band_track's steps)      1  0    0
-//                result in the first cycle, while band_track loads it)
+//   ACQUIRE      gain_cal's lock band      preset u_lock one edge, then PI 1  0    0
+//   LOCKED       band_track's (the lock    PI (+ band_track's steps)      1  0    0
+//                band in the first cycle, while band_track loads it)
 //   ERROR        the last code, held       integrator held, no offset     0  1    1   DCO off
 // os = 0 and sync = 0 from CAL on: the divider runs in its normal mode (fb = j1) for lock_det's frequency
 // check (DR-3), and the DCO, running since FINE's last restart, is never stopped until ERROR or reset.
@@ -73,6 +73,7 @@ module seq (
     input  logic signed [7:0] gc_u_offset,
     input  logic [4:0]        gc_coarse,
     input  logic [13:0]       gc_u_lock,    // Q6.8: the code of N*f_ref that CAL measured (ACQUIRE's preset)
+    input  logic [4:0]        gc_lock_band, // the band of that code
     // band_track
     output logic              bt_enable,
     input  logic [4:0]        bt_coarse,
@@ -97,7 +98,9 @@ module seq (
     localparam logic [8:0] LOCK_LAST = 9'd479;  // no lock 480 cycles after BIAS's entry: ERROR(NO_LOCK)
     localparam logic [7:0] NTAP_RST  = 8'd64;   // 8.0 steps (Q5.3) until CAL has measured NTAP
 
-    logic [8:0] cnt;        // the lock timer: cycles since BIAS's entry
+    logic [8:0] cnt;        // the lock timer: cycles since BIAS's entry, held at LOCK_LAST
+    logic [8:0] cnt_inc;
+    assign cnt_inc = (cnt == LOCK_LAST) ? cnt : cnt + 9'd1;
     logic       pre;        // this cycle presets the integrator (first cycle of CAL: u0; of ACQUIRE: u_lock)
     logic       lk_first;   // first LOCKED cycle: band_track loads coarse_in at the edge that ends it
     logic       ntap_sel;   // ntap_cal's measurement is in use
@@ -136,21 +139,21 @@ module seq (
                         cnt   <= '0;
                     end
                     S_BIAS: begin
-                        cnt <= cnt + 9'd1;
+                        cnt <= cnt_inc;
                         if (cnt == BIAS_LAST) begin
                             state    <= S_BAND;
                             bs_start <= 1'b1;
                         end
                     end
                     S_BAND: begin
-                        cnt <= cnt + 9'd1;
+                        cnt <= cnt_inc;
                         if (bs_done) begin
                             state    <= S_FINE;
                             fs_start <= 1'b1;
                         end
                     end
                     S_FINE: begin
-                        cnt <= cnt + 9'd1;
+                        cnt <= cnt_inc;
                         if (fs_done) begin
                             if (fs_fine == 6'd0 || fs_fine == 6'd63) begin
                                 state <= S_ERROR;
@@ -162,7 +165,7 @@ module seq (
                         end
                     end
                     S_CAL: begin
-                        cnt <= cnt + 9'd1;
+                        cnt <= cnt_inc;
                         if (pre) begin
                             gc_start <= 1'b1;
                             nc_clear <= 1'b1;
@@ -178,7 +181,7 @@ module seq (
                         end
                     end
                     S_ACQ, S_LOCKED: begin
-                        if (state == S_ACQ) cnt <= cnt + 9'd1;
+                        if (state == S_ACQ) cnt <= cnt_inc;
                         if (lol) begin
                             if (cfg_ar) begin
                                 state    <= S_BAND;
@@ -242,10 +245,11 @@ module seq (
                 {en, sync, os} = 3'b100;
                 preset   = pre;
                 u_preset = gc_u_lock;
+                coarse   = gc_lock_band;
             end
             S_LOCKED: begin
                 {en, sync, os} = 3'b100;
-                if (!lk_first) coarse = bt_coarse;
+                coarse = lk_first ? gc_lock_band : bt_coarse;
             end
             default: begin                      // ERROR
                 coarse = coarse_q;

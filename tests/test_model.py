@@ -2,7 +2,8 @@
 through the model harness's blocks mode (the logic disconnected, the harness driving the analog top as one
 search step does), against expectations computed here from the models' stated equations:
   - frequency at a code between the measured ones (piecewise linear in period), with and without dco_df;
-  - the restart latency (en's retimed edge to the first ring edge) and the stop state (r0..r3 high);
+  - the restart latency (en's retimed edge to the first ring edge), the later edges' slip and the stop state
+    (r0..r3 high);
   - the tap spacing (T/8, taps in dco.sp's order);
   - 40 detector readings after a restart at a known frequency: the sector and the TDC code of the interval
     from the decision instant to tap k+1, counted against non-uniform tdc_edge values (which a uniform
@@ -10,6 +11,7 @@ search step does), against expectations computed here from the models' stated eq
   - the divider: ratio N = 10..14 and j1's high time in the normal mode, from a gate-level run of the divider's
     equations (docs/analog.md) (prescaler and Johnson counter) written here, and the one-shot's time (edge #4N plus
     div_delay, counted from the release with r0 high in the stop state);
+  - fit_slip: the slip it gives for a search step's fb lead puts the model's step on that lead;
 and fit_params on a small blocks dict. The parameter set is this file's own (tests/cases/model_params.txt,
 written by the test), not measured data. The harness is built once (Verilator, -j 2) in a temporary folder.
 """
@@ -38,7 +40,7 @@ def bands():
     return out
 
 
-PARAMS = dict(f_ref=F_REF, dco_band=bands(), dco_latency=31.7e-12,
+PARAMS = dict(f_ref=F_REF, dco_band=bands(), dco_latency=31.7e-12, dco_slip=23.9e-12,
               tdc_edge=[e * 1e-12 for e in (5.1, 8.9, 13.2, 18.3, 22.0, 27.2, 31.0, 36.6, 40.5, 45.8, 49.9,
                                             55.1, 59.3, 64.4, 68.9, 73.8)],
               tdc_step=4.6e-12, det_delta=14.1e-12, det_sector=17.3e-12, div_delay=97e-12, dco_df=0.0)
@@ -111,9 +113,9 @@ def test_tap_spacing(base):
 
 def expected_reading(p, t_s, t_r, f):
     """(sec pattern as the harness prints it, t') for the ring restarted at t_s (enr's rise): phase 1/2 held
-    until t_s + L, then 1/2 + f (t - t_s - L); tap j rises at phase m + j/8."""
+    until t_s + L + S, then 1/2 + f (t - t_s - L - S); tap j rises at phase m + j/8."""
     t_sec, td = t_r + p["det_sector"], t_r + p["det_delta"]     # the samplers' decision, the TDC's start
-    t0 = t_s + p["dco_latency"]
+    t0 = t_s + p["dco_latency"] + p["dco_slip"]
     phi = 0.5 + f * max(0.0, t_sec - t0)
     x = 8 * phi
     n = math.ceil(x - 1e-9) - 1
@@ -175,10 +177,40 @@ def test_divider(binary, n):
     assert r["div_ratio"] == n and r["div_ratio2"] == n
     assert r["div_high"] == high
     # one-shot: edge #0 is the release (r0 high in the stop state), edge #k at phase 1/2 + k - 1/2 after the
-    # restart, so edge #4N comes (4N - 1/2) periods after the first ring edge, and fb div_delay later
+    # restart, so edge #4N comes (4N - 1/2) periods after the later edges' start (L + S), and fb div_delay later
     f = freq(p, CC, FF)
-    exp = p["dco_latency"] + (4 * n - 0.5) / f + p["div_delay"]
+    exp = p["dco_latency"] + p["dco_slip"] + (4 * n - 0.5) / f + p["div_delay"]
     assert r["os_fb_ps"] == pytest.approx(exp * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("lead_ps", [-37.0, 12.5, 61.0])
+def test_fit_slip_puts_the_step_on_the_lead(binary, tmp_path, lead_ps):
+    # a transistor step's fb lead at a ring frequency near 12 * f_ref: the slip fitted to it, and the model's
+    # own step at that frequency (dco_df) must read the same lead, and the sign that goes with it
+    f = 12 * F_REF * 1.004
+    df = f - freq(PARAMS, CC, FF)
+    s = mr.fit_slip(PARAMS, 12, f, lead_ps * 1e-12)
+    assert s > 0
+    path = tmp_path / "params.txt"
+    mr.write_params(path, dict(PARAMS, dco_slip=s, dco_df=df))
+    r = mr.run_blocks(binary, path, CC, FF, n=12)
+    assert r["f_hz"] == pytest.approx(f, rel=1e-6)
+    assert r["os_fb_lead_ps"] == pytest.approx(lead_ps, abs=0.01)
+    assert r["os_fast"] == (1 if lead_ps > 0 else 0)
+    assert r["lat_ps"] == pytest.approx(PARAMS["dco_latency"] * 1e12, abs=0.01)
+
+
+def test_slip_is_required(tmp_path):
+    with pytest.raises(mr.ModelError):
+        mr.write_params(tmp_path / "p.txt", {k: v for k, v in PARAMS.items() if k != "dco_slip"})
+    with pytest.raises(mr.ModelError):
+        mr.write_params(tmp_path / "p.txt", dict(PARAMS, dco_slip=-1e-12))
+    mr.write_params(tmp_path / "p.txt", PARAMS)
+    text = (tmp_path / "p.txt").read_text()
+    (tmp_path / "q.txt").write_text("".join(ln + "\n" for ln in text.splitlines() if not ln.startswith("dco_slip")))
+    with pytest.raises(mr.ModelError):
+        mr.read_params(tmp_path / "q.txt")
+    assert mr.read_params(tmp_path / "p.txt")["dco_slip"] == pytest.approx(PARAMS["dco_slip"])
 
 
 def test_fit_params():
@@ -186,8 +218,15 @@ def test_fit_params():
         dco={str(cc): [x / 1e9 for x in v] for cc, v in bands().items()},
         latency=[dict(cc=0, ff=0, lat_ps=20.0), dict(cc=13, ff=32, lat_ps=33.0), dict(cc=31, ff=63, lat_ps=70.0)],
         tdc=dict(step_ps=4.7, mean_step_ps=4.6, edges_ps=[4.6 * (i + 1) for i in range(16)]),
-        div={"12": [12] * 8}, div_delay_ps=97.0, det=dict(delta_s=15.2e-12, sector_s=18.0e-12))
+        div={"12": [12] * 8}, div_delay_ps=97.0, det=dict(delta_s=15.2e-12, sector_s=18.0e-12),
+        search_step=dict(n=12, trials=dict(fast=dict(f_hz=3.031e9, fb_lead_ps=18.4),
+                                           slow=dict(f_hz=2.969e9, fb_lead_ps=-310.2))))
     p = mr.fit_params(blocks)
+    # the slip: 4 reference periods less L, (4N - 1/2) periods of the trial's ring, Tf and the trial's lead,
+    # the mean over the trials
+    own = [4 / F_REF - 33.0e-12 - 47.5 / f - 97.0e-12 - lead * 1e-12
+           for f, lead in ((3.031e9, 18.4), (2.969e9, -310.2))]
+    assert p["dco_slip"] == pytest.approx(sum(own) / 2, abs=1e-16)
     # band 13 at fine 32 is the measured point nearest 3.0 GHz
     f13 = bands()[13][2]
     assert abs(f13 - 3.0e9) < abs(bands()[0][0] - 3.0e9)
@@ -199,7 +238,7 @@ def test_fit_params():
     assert p["tdc_edge"][15] == pytest.approx(16 * 4.6e-12)
     assert p["div_delay"] == pytest.approx(97.0e-12)
     # the divider's delay and the detector are measured: a blocks dict without either is refused
-    for key in ("div_delay_ps", "det"):
+    for key in ("div_delay_ps", "det", "search_step"):
         b = dict(blocks)
         del b[key]
         with pytest.raises(mr.ModelError):

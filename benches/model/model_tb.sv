@@ -9,7 +9,9 @@
 //   (enable, N, +auto_relock=0|1); runs until the lock flag (pipra_core's locked, u_top.u_core.locked) has
 //   stayed high 1 us or +cycles=C reference cycles (default 1000) have passed; then reads STATUS, BAND, FINE,
 //   G, NTAP, KP, KI, BSTEP through APB. Prints lock_us (presetn's release to the flag's last rise if it then
-//   stayed high 1 us, else -1), the registers, and f_mean_hz (the DCO over the last 100 reference cycles).
+//   stayed high 1 us, else -1), the registers, f_mean_hz (the DCO over the last 100 reference cycles),
+//   search_band and fine_code (band_search's and fine_search's first results) and acq_band (the analog top's
+//   coarse input in the first ACQUIRE cycle), each -1 if not reached.
 //   +trace=1: a TRACE line a ckr edge (cycle, state, coarse, fine, e in TDC steps).
 //   Hooks: +force_band_off_hz=X  when BAND is done, band_search's result is forced to the band whose fine-32
 //                                frequency is nearest N*f_ref + X (DR-3)
@@ -43,7 +45,8 @@
 // +mode=blocks the logic disconnected; the harness drives the analog top itself: coarse +coarse=, fine
 //   +fine=, the DCO stopped, then restarted on a reference edge with the divider's count released (the
 //   search step's s1), the one-shot, 40 detector readings (REF lines), the frequency, the tap spacing,
-//   the divider's normal mode (ratio, j1's high edges), and the stop state.
+//   the divider's normal mode (ratio, j1's high edges), and the stop state; os_fb_lead_ps (reference edge
+//   R + 4 minus fb's rise, R the restart) and os_fast (the early/late sample there).
 `timescale 1fs/1fs
 module model_tb;
     // plusargs and parameters
@@ -393,6 +396,9 @@ module model_tb;
         $display("MODEL bstep = %0.4f", real'(d[13:0]) / 256.0);
         $display("MODEL f_mean_hz = %0.6e", f_last);
         $display("MODEL f_target_hz = %0.6e", real'(n_ratio) * f_ref);
+        $display("MODEL search_band = %0d", sr_band);
+        $display("MODEL fine_code = %0d", sr_fine);
+        $display("MODEL acq_band = %0d", sr_acq);
         if (dj_window > 0) begin
             $display("MODEL dj_pp_ps = %0.4f", dj);
             $display("MODEL spe_ps = %0.4f", spe);
@@ -498,6 +504,15 @@ module model_tb;
         lk_q = u_top.u_core.locked;
         if (lk_q && now_s() - t_lock_rise >= 1.0e-6) lock_held = 1;
         if (!lk_q) lock_held = 0;
+    end
+
+    // the search's results and the band of the first ACQUIRE cycle
+    int sr_band = -1, sr_fine = -1, sr_acq = -1;
+    always @(posedge ckr) if (sel == 0 && presetn) begin
+        #1500;
+        if (sr_band < 0 && u_top.u_bs.done) sr_band = int'(u_top.u_bs.coarse);
+        if (sr_fine < 0 && u_top.u_fs.done) sr_fine = int'(u_top.u_fs.fine_code);
+        if (sr_acq < 0 && u_top.u_seq.state == 4'd5) sr_acq = int'(coarse_a);
     end
 
     // hooks
@@ -744,7 +759,7 @@ module model_tb;
 
     int cnt, c_rise [$], c_fall [$];
     task automatic run_blocks();
-        int cc, ff, k_st;
+        int cc, ff, k_st, os_fast;
         real ta, tb, tk [8];
         if (!$value$plusargs("coarse=%d", cc)) $fatal(1, "model_tb: blocks mode needs +coarse=");
         if (!$value$plusargs("fine=%d", ff)) $fatal(1, "model_tb: blocks mode needs +fine=");
@@ -765,12 +780,16 @@ module model_tb;
         k_st = t_r.size() - 1;
         $display("MODEL t_start_ps = %0.4f", t_start * 1.0e12);
         // 40 detector readings, each after the reading's own reference edge (sec and tdc are held)
+        os_fast = -1;
         for (int i = 0; i < 40; i++) begin
             @(negedge ref_c);
             $display("REF %0d %0.4f %b %0d", i, t_r[t_r.size() - 1] * 1.0e12, sec, $countones(tdc));
+            if (t_r.size() - 1 == k_st + 4) os_fast = int'(elq);
         end
         if (seen_first) $display("MODEL lat_ps = %0.4f", (t_first - t_start) * 1.0e12);
         if (seen_fb) $display("MODEL os_fb_ps = %0.4f", (t_fb - t_start) * 1.0e12);
+        if (seen_fb) $display("MODEL os_fb_lead_ps = %0.4f", (t_r[k_st + 4] - t_fb) * 1.0e12);
+        $display("MODEL os_fast = %0d", os_fast);
         // frequency over 20 reference cycles
         ta = t_r[t_r.size() - 21];
         tb = t_r[t_r.size() - 1];

@@ -26,7 +26,9 @@
 // and bstep's share within 10 %, printed as figures. The window on G (0.30 and 1.70) and ntap (3.5, 15.5);
 // the resonant case (a whole tap a cycle in both ramps) gives err; the ramps' codes at u0 = 2, 32, 60 (u_A
 // and u_B = u_A + 16 inside 0 .. 63) and the adjacent ramp's band and code; u_lock, the zero-slope code, against
-// the fit and (a share of at least 90 %) within 1/4 LSB of the DCO's lock code; an invalid sector in a ramp; the ramps' u_offset, coarse and take
+// the fit and (a share of at least 90 %) within 1/4 LSB of the DCO's lock code; the lock band for lock codes
+// far from FINE's (the search step's offset): the neighbour whose code lies nearer the fine range's middle,
+// never past band 0 or 31, u_lock within 1/2 LSB of the code there; an invalid sector in a ramp; the ramps' u_offset, coarse and take
 // sequence against the latency above (every reading taken had a whole period at its ramp's code, none more
 // was discarded, and the DCO's fine code and band change at the same edges); the band at coarse0 = 31;
 // CAL's length; start while busy; reset mid-CAL.
@@ -67,6 +69,7 @@ module tb_gain_cal;
     logic [13:0]       bstep;
     logic [11:0]       kp;
     logic [13:0]       u_lock;
+    logic [4:0]        lock_band;
 
     // as seq wires them: ntap_cal forgets its readings at the start that gain_cal takes.
     ntap_cal u_nc (.ckr, .rst_n, .clear(start && !busy), .take, .ramp, .rd_k, .rd_t, .rd_err, .ntap, .ntap_f,
@@ -309,9 +312,10 @@ module tb_gain_cal;
     string whyx;
     bit    okx;
     function automatic bit exact(input int uu, input int c0);
-        longint y, ya, p2, x, s1, gx, bx, kpx, kix, qx, vx, ulx;
+        longint y, ya, p2, x, s1, gx, bx, kpx, kix, qx, vx, vs, wx, ulx;
+        int     lbx;
         int     ua = ua_of(uu), u2 = u2_of(uu, c0);
-        bit     ex;
+        bit     ex, ovx, up, dn;
         y   = longint'(sn0_q) - longint'(sn1);
         s1  = longint'(sn1);
         ya  = (y < 0) ? 0 : ((y > 64'h3_FFFF_FFFF) ? 64'h3_FFFF_FFFF : y);
@@ -324,11 +328,18 @@ module tb_gain_cal;
         kix = ex ? longint'(ki0) : rhalf(longint'(ki0) * longint'(G_NOM), gx, 65535);
         qx  = ex ? 0 : rhalf(4096 * ((s1 < 0) ? -s1 : s1), y, 65535);
         vx  = 256 * ua + ((s1 < 0) ? qx : -qx);
-        ulx = ex ? 256 * longint'(uu) : ((vx < 0) ? 0 : ((vx > 16383) ? 16383 : vx));
-        whyx = $sformatf(" g %0d/%0d bstep %0d/%0d kp %0d/%0d ki %0d/%0d u_lock %0d/%0d err %0d/%0d",
-                         g, gx, bstep, bx, kp, kpx, ki, kix, u_lock, ulx, err, ex);
+        // the band move: to the neighbour whose code of N*f_ref lies nearer the fine range's middle
+        ovx = !ex && 4096 * ((s1 < 0) ? -s1 : s1) >= 16384 * ya;
+        vs  = (vx < -32768) ? -32768 : ((vx > 32767) ? 32767 : vx);
+        up  = !ex && !ovx && c0 != 31 && 2 * vs - bx > 256 * 63;
+        dn  = !ex && !ovx && c0 != 0 && 2 * vs + bx < 256 * 63;
+        wx  = up ? vs - bx : (dn ? vs + bx : vs);
+        lbx = up ? c0 + 1 : (dn ? c0 - 1 : c0);
+        ulx = ex ? 256 * longint'(uu) : (ovx ? ((s1 < 0) ? 16383 : 0) : ((wx < 0) ? 0 : ((wx > 16383) ? 16383 : wx)));
+        whyx = $sformatf(" g %0d/%0d bstep %0d/%0d kp %0d/%0d ki %0d/%0d u_lock %0d/%0d lock_band %0d/%0d err %0d/%0d",
+                         g, gx, bstep, bx, kp, kpx, ki, kix, u_lock, ulx, lock_band, lbx, err, ex);
         return longint'(g) == gx && longint'(bstep) == bx && longint'(kp) == kpx && longint'(ki) == kix
-               && longint'(u_lock) == ulx && err == ex;
+               && longint'(u_lock) == ulx && int'(lock_band) == lbx && err == ex;
     endfunction
 
     function automatic real absr(input real x);
@@ -364,12 +375,19 @@ module tb_gain_cal;
             if (longint'(kp) != kpx || longint'(ki) != kix) begin
                 a = 1'b0; why = {why, $sformatf(" kp %0d ki %0d vs %0d %0d", kp, ki, kpx, kix)};
             end
-            // u_lock: the fit's zero-slope code within its rounding (and ntap_f's truncation), clamped
-            if (absr(real'(u_lock) - 256.0 * (ls_u < 0 ? 0.0 : (ls_u > 63.996 ? 63.996 : ls_u))) > 0.6) begin
-                a = 1'b0; why = {why, $sformatf(" u_lock %.3f vs %.3f", real'(u_lock) / 256.0, ls_u)};
+            // u_lock: the fit's zero-slope code, moved by the fit's band step into lock_band, within its
+            // rounding (and ntap_f's truncation, bstep's rounding), clamped
+            begin
+                automatic real lu = ls_u - real'(int'(lock_band) - int'(coarse0)) * ls_b;
+                automatic real tol = (lock_band == coarse0) ? 0.6 : 1.2;
+                if (absr(real'(u_lock) - 256.0 * (lu < 0 ? 0.0 : (lu > 63.996 ? 63.996 : lu))) > tol
+                    || (int'(lock_band) - int'(coarse0)) * (int'(lock_band) - int'(coarse0)) > 1) begin
+                    a = 1'b0; why = {why, $sformatf(" u_lock %.3f in band %0d vs %.3f", real'(u_lock) / 256.0,
+                                                    lock_band, lu)};
+                end
             end
-        end else if (bstep != 0 || kp != kp0 || ki != ki0 || u_lock != {u0, 8'd0}) begin
-            a = 1'b0; why = {why, " with err: bstep not 0, or kp, ki, u_lock not kp0, ki0, u0"};
+        end else if (bstep != 0 || kp != kp0 || ki != ki0 || u_lock != {u0, 8'd0} || lock_band != coarse0) begin
+            a = 1'b0; why = {why, " with err: bstep not 0, or kp, ki, u_lock, lock_band not kp0, ki0, u0, coarse0"};
         end
         return a;
     endfunction
@@ -379,7 +397,7 @@ module tb_gain_cal;
         e_g = absr((real'(g) / 16384.0) / G - 1.0);
         e_n = absr((real'(ntap) / 8.0) / NT - 1.0);
         e_b = absr((real'(bstep) / 256.0) / BS - 1.0);
-        e_u = absr(real'(u_lock) / 256.0 - (real'(u0) + R));     // LSB from the DCO's true lock code
+        e_u = absr(real'(u_lock) / 256.0 - (real'(u0) + R - real'(int'(lock_band) - int'(coarse0)) * BS));   // LSB from the DCO's true lock code
     endtask
 
     // the q-th fraction's value of a list (sorted here)
@@ -453,6 +471,31 @@ module tb_gain_cal;
             $display("gain_cal figure: bstep within 10 %% of the band step at %0d of the %0d points without err", nb10, nok);
             check(nu * 10 >= nok * 9, $sformatf("u_lock within 1/4 LSB of the DCO's lock code u0 + r at %0d of the %0d points without err (at least 90 %%)",
                                                 nu, nok));
+        end
+
+        // 1b. The lock band: lock codes far from FINE's code (the search step's offset), in a middle band, at
+        // the range's ends, and each side's threshold.
+        begin
+            automatic int cs[7]  = '{14, 14, 31, 0, 14, 14, 14};
+            automatic int us[7]  = '{45, 11, 45, 11, 30, 40, 14};
+            automatic real rv[7] = '{23.0, -15.0, 15.0, -8.0, 0.0, 14.0, -10.0};
+            automatic real bv[7] = '{39.0, 39.0, 24.0, 24.0, 39.0, 39.0, 39.0};
+            foreach (cs[i]) begin
+                automatic real want_u;
+                automatic int  want_b;
+                cal(0.75, 8.0, rv[i], bv[i], 2.3, cs[i], us[i]);
+                // the band nearest the middle by the true lock code (with 39: 54 > 51 = (63 + 39)/2, 4 < 12)
+                want_u = real'(us[i]) + rv[i];
+                want_b = cs[i];
+                if (2.0 * want_u - bv[i] > 63.0 && cs[i] != 31) begin want_b = cs[i] + 1; want_u -= bv[i]; end
+                else if (2.0 * want_u + bv[i] < 63.0 && cs[i] != 0) begin want_b = cs[i] - 1; want_u += bv[i]; end
+                want_u = want_u < 0.0 ? 0.0 : (want_u > 63.996 ? 63.996 : want_u);
+                okx = done_at >= 0 && exact(us[i], cs[i]);
+                check(okx && !err && int'(lock_band) == want_b
+                      && absr(real'(u_lock) / 256.0 - want_u) <= 0.5,
+                      $sformatf("lock code %.1f in band %0d (FINE's %0d, band step %.0f): lock_band %0d (want %0d), u_lock %.3f (want %.3f within 1/2 LSB), err %0d; exact:%s",
+                                real'(us[i]) + rv[i], cs[i], us[i], bv[i], lock_band, want_b, real'(u_lock) / 256.0, want_u, err, whyx));
+            end
         end
 
         // 2. The sequence of one CAL against the latency of docs/logic.md.

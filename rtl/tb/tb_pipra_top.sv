@@ -262,6 +262,15 @@ module tb_pipra_top;
             if (L + 4.0 * n * period(cc, 11) + DFB < 4.0 * TREF) c = cc;
         return c;
     endfunction
+    // the band ACQUIRE runs in: the search's, or the neighbour whose code of N*f_ref lies nearer the fine
+    // range's middle by the band step A/B (gain_cal)
+    function automatic int acq_band_expected(input int n);
+        int  c = band_expected(n);
+        real u = (TREF / real'(n) - T0 - A * c) / B;
+        if (2.0 * u - A / B > 63.0 && c < 31) return c + 1;
+        if (2.0 * u + A / B < 63.0 && c > 0) return c - 1;
+        return c;
+    endfunction
     // DCO cycles a reference period, mean over the last k edges (running throughout), else -1
     function automatic real ratio_last(input int k);
         int n = phi_at.size();
@@ -312,7 +321,7 @@ module tb_pipra_top;
         g = real'(gr[15:0]) / 16384.0;
         nt = real'(ntr[7:0]) / 8.0;
         bs = real'(bsr[13:0]) / 256.0;
-        cexp = band_expected(n);
+        cexp = acq_band_expected(n);
         c0 = (TREF / real'(n) - T0 - A * cexp) / B;     // the fine code at exactly N*f_ref in that band
         fm = fine_mean(100);
         $display("N = %0d: LOCKED %.0f ns after enable; band %0d (model %0d), fine mean %.3f (model %.3f), FINE's code %0d",
@@ -324,7 +333,8 @@ module tb_pipra_top;
         check(fabs(r - real'(n)) < 0.001 && lm <= 2.0,
               $sformatf("N = %0d: DCO at %.5f*f_ref over the last 100 cycles, |phase error| <= 2 steps (%.2f)", n, r, lm));
         check(band[4:0] == 5'(cexp) && fabs(fm - c0) <= 0.1,
-              $sformatf("N = %0d: band %0d as the model's search, mean fine code within 0.1 of the model's %.2f", n, band[4:0], c0));
+              $sformatf("N = %0d: band %0d as the model's search and CAL's move (search %0d), mean fine code within 0.1 of the model's %.2f",
+                        n, band[4:0], band_expected(n), c0));
         check(fabs(g / gm - 1.0) <= 0.05, $sformatf("N = %0d: G within 5 %% of the model's (ratio %.3f)", n, g / gm));
         // DR-4's NTAP criterion (2 %) is a figure of the model rows (benches/model_rows.py, dr4_ntap_err_pct): the
         // least-squares NTAP over 66 readings has a standard error of about 1/sqrt(66) step (gain_cal.sv)

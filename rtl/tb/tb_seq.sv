@@ -29,6 +29,7 @@ module tb_seq;
     logic signed [7:0] gc_u_offset = 8'sd0;
     logic [13:0]       gc_u_lock = 14'd9000;
     logic [4:0]        gc_coarse = 5'd0;
+    logic [4:0]        gc_lock_band = 5'd0;
     logic [4:0]        bt_coarse = 5'd0;
     logic              preset, hold, ld_en;
     logic [13:0]       u_preset;
@@ -54,6 +55,7 @@ module tb_seq;
 
     // ------------------------------------------------------------------ stand-ins
     int  bs_cnt = -1, fs_cnt = -1, gc_cnt = -1, ld_cnt = 0;
+    int  gc_len = GC_LEN;                       // gain_cal's busy edges (a long CAL in case 5)
     int  lock_after = 20;                       // cycles of ld_en before locked; < 0: never
     logic [4:0] bs_result = 5'd17;
     logic [5:0] fs_result = 6'd30;
@@ -76,7 +78,7 @@ module tb_seq;
         end
         if (gc_start) begin gc_cnt <= 0; gc_busy <= 1'b1; end
         else if (gc_cnt >= 0) begin
-            if (gc_cnt == GC_LEN - 1) begin gc_done <= 1'b1; gc_busy <= 1'b0; gc_err <= gc_err_case; gc_cnt <= -1; end
+            if (gc_cnt == gc_len - 1) begin gc_done <= 1'b1; gc_busy <= 1'b0; gc_err <= gc_err_case; gc_cnt <= -1; end
             else gc_cnt <= gc_cnt + 1;
         end
         // lock_det: reset while ld_en is low
@@ -91,6 +93,7 @@ module tb_seq;
         gc_u_offset <= 8'($urandom);
         gc_u_lock   <= 14'($urandom);
         gc_coarse   <= 5'($urandom);
+        gc_lock_band <= 5'($urandom);
         bt_coarse   <= 5'($urandom);
         bs_coarse   <= (bs_cnt >= 0 && !(bs_cnt == BS_LEN - 1)) ? 5'($urandom) : bs_result;
         fs_fine     <= (fs_cnt >= 0 && !(fs_cnt == FS_LEN - 1)) ? 6'($urandom) : fs_result;
@@ -105,7 +108,7 @@ module tb_seq;
         logic bs_en, bs_sync, bs_os; logic [4:0] bs_coarse; logic [5:0] bs_fine;
         logic fs_en, fs_sync, fs_os; logic [5:0] fs_fine;
         logic gc_busy, gc_hold; logic [7:0] gc_u_offset; logic [4:0] gc_coarse; logic [4:0] bt_coarse;
-        logic [13:0] gc_u_lock;
+        logic [13:0] gc_u_lock; logic [4:0] gc_lock_band;
         logic [2:0] nsel; logic rst_n;
     } rec_t;
     rec_t tr[$];
@@ -113,7 +116,7 @@ module tb_seq;
         tr.push_back('{state, err, en, sync, os, coarse, preset, u_preset, hold, u_offset, ld_en, ntap,
                        bt_enable, bs_start, fs_start, gc_start, nc_clear, bs_en, bs_sync, bs_os, bs_coarse,
                        bs_fine, fs_en, fs_sync, fs_os, fs_fine, gc_busy, gc_hold, gc_u_offset, gc_coarse,
-                       bt_coarse, gc_u_lock, nsel, rst_n});
+                       bt_coarse, gc_u_lock, gc_lock_band, nsel, rst_n});
     end
 
     // The muxes against the table of docs/logic.md (seq's header), in cycles [a, b): the number of cycles
@@ -139,8 +142,8 @@ module tb_seq;
                     ess = 3'b100; pr = first; ho = r.gc_busy ? r.gc_hold : 1'b1;
                     uo = r.gc_busy ? r.gc_u_offset : 8'd0; if (r.gc_busy) c = r.gc_coarse;
                 end
-                4'd5: begin ess = 3'b100; pr = first; le = 1'b1; up = r.gc_u_lock; end
-                4'd6: begin ess = 3'b100; le = 1'b1; be = 1'b1; if (!first) c = r.bt_coarse; end
+                4'd5: begin ess = 3'b100; pr = first; le = 1'b1; up = r.gc_u_lock; c = r.gc_lock_band; end
+                4'd6: begin ess = 3'b100; le = 1'b1; be = 1'b1; c = first ? r.gc_lock_band : r.bt_coarse; end
                 default: begin ess = 3'b011; ho = 1'b1; c = last_coarse; le = (r.err == 3'd5); end
             endcase
             if (r.state != 4'd7) last_coarse = r.coarse;
@@ -310,6 +313,16 @@ module tb_seq;
         check(first_of(6, t0) >= 0 && first_of(7, t0) < 0 && first_of(6, t0) - first_of(1, t0) == 480,
               $sformatf("locked seen at the 480th edge after BIAS's entry: LOCKED, not ERROR (not at 479; ACQUIRE %0d cycles)",
                         lock_after + 1));
+        // a CAL longer than the timer (the 9-bit count would wrap at 512 without its hold): ERROR(NO_LOCK) at
+        // the first ACQUIRE edge
+        gc_len = 600;
+        restart(12, 1'b0);
+        t0 = tr.size();
+        wait_state(7, 3000);
+        check(state == 4'd7 && err == 3'd2 && first_of(5, t0) >= 0 && first_of(7, t0) - first_of(5, t0) == 1,
+              $sformatf("CAL of %0d cycles: ERROR(NO_LOCK) one cycle after ACQUIRE's entry (%0d)", gc_len,
+                        first_of(7, t0) - first_of(5, t0)));
+        gc_len = GC_LEN;
         lock_after = 20;
 
         // ---------------------------------------------------------------- 6. CAL error

@@ -11,12 +11,16 @@ budget (an estimate) and a spacing bench over 20 mismatch seeds judge the jitter
 blocks bench prints the bootstrapped cells' boost and device voltages. The DCO (review R-3 to R-5) is a
 ring of two cross-coupled chains of bootstrapped cells whose restores are gated by their neighbours' boosted
 nodes, with binary PMOS-varactor banks: about 3 mW at tt, sized for noise. Start, stop and search run on
-transistors: the divider's one-shot holds through any gap, one search step of the top reads the sign, the
-ring stops with its enable without a reference, and the samplers read against complements. The TDC is a
+transistors: the divider's one-shot holds through any gap, one search step of the top is run at every
+corner (it reads the sign at tt and ff; at ss its offset reads a 1 % fast ring as slow), the ring stops with
+its enable without a reference, and the samplers read against complements. The TDC is a
 pseudo-differential line with even bins, the detector is measured at every corner and the model decides where
 it does, and Kp, Ki are designed for the bandwidth the transistor loop shows. The logic is benched as
 the specification asks (an Icarus reset test, the whole logic around each corner's fitted block models, a
-case where calibration fails) and locks within 2 µs from eight start phases a ratio; it is 7,802 cells
+case where calibration fails). On block models that carry the search step's offset as the transistors show
+it, the logic locks within 2 µs from eight start phases a ratio at tt, ss, ff and the slow and cold crossing:
+calibration moves the loop into the neighbouring band where the band search's choice cannot reach N·f_ref.
+It is 8,037 cells
 against its budget of 5,000 (pending). The firmware, the faults and the rest of the datasheet come next
 (`signoff/pending`).
 
@@ -38,8 +42,9 @@ Files: `analog/` one subcircuit a block (`dcell`, `dload`, `dco`, `bias`, `tapbu
 `docs/datasheet.md`); `rtl/` the logic, one module
 a file, each with its Verilator bench under `rtl/tb/` (`docs/logic.md`: structure, latency, register map);
 `model/` the loop coefficients (`coeffs.py`) and the real-number block models (`dco.sv`, `phsel_tdc.sv`,
-`div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks` and `wire2`, `spacing`,
-`search` (one search step of the top on transistors, `search_step.py`), `dr1` (the one-shot through gaps),
+`div.sv`, `analog_top.sv`); `benches/` the sign-off benches (`loop`, `blocks` and `wire2` (with one search step of the top on
+transistors, `search_step.py`), `spacing`,
+`dr1` (the one-shot through gaps),
 `review` (DR-5, DR-6, the sampler), `stop` (the top with the reference gone), `mismatch` (the early/late
 sampler and the enable flop over 32 seeds), `logic`), the crossings' runner (`crossings.py`, `make crossings`,
 outside CI; `docs/crossings.md`), their plain ngspice decks under `benches/decks/`, the boost and device-voltage runs

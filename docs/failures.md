@@ -724,3 +724,48 @@ Counts from a Yosys and ABC synthesis of pipra_top on the kit's RVT TT libraries
   mapped the rows' sums to ripple chains of full adders (57 cells deep) where it maps a `*` to a faster tree;
   the cell-count mapping at TT did not show it. Fix: the two products written as `*` at the coefficients'
   widths (13 x 10 and 9 x 10 bits), bit for bit the same: +0.175 ns, 228 cells more (pipra_top 7,802).
+
+## The search step's offset and the band the search keeps (runs of 2026-12-23 outside sign-off)
+
+- **Symptom**: at slow and cold (ss devices, 0.665 V, -40 °C) the PLL ended in ERROR(NO_LOCK) at N = 10, 11
+  and 12 (24 of 40 runs; 2 more in ERROR(LOL)), and at ss at N = 13 (8 of 8 start phases): the band the search
+  kept could not reach N·f_ref inside its fine range (at sc, N = 12: band 13 reaches down to 3.0002 GHz only;
+  at ss, N = 13: band 3 to 3.2641 GHz). Seen with the whole logic of 4c5053d around the block models once the
+  model carried the search step as the transistors run it; the project's model rows had passed, since the
+  model started the ring after the restart latency alone and its step read fast from -0.35 to +0.18 % of
+  N·f_ref.
+- **Cause**: after a hold the ring's first half period is long (its gate nodes start from the hold's clamps,
+  not the rails) and the enable flop adds its delay: on transistors one search step reads fast only above
+  +0.83, +1.56, +0.35 and +1.21 % of N·f_ref at tt, ss, ff and sc (search steps at N = 12 on 4c5053d).
+  band_search holds fine at 11 and keeps the slowest band whose fine-11 step reads fast, so the wanted code
+  of that band lies in 11 + d .. 11 + d + one band step, d the offset in fine LSB (up to about 22): up to
+  about 75, where the fine range ends at 63. CAL measured the right code and clamped it; ACQUIRE cannot move
+  the band.
+- **Shown**: the model's restart slip (`dco_slip`, 153.1, 217.9, 108.7 and 180.7 ps at tt, ss, ff and sc)
+  fitted to the transistor step's fb against the sampler's clock (the blocks bench's search part, both
+  trials within 1.2 ps of the model's one slip); rows `search_band_holds` (the band ACQUIRE starts in holds
+  N·f_ref in its fine range on the transistor table) and `lock_time` with it; the logic bench runs the sc
+  parameters too. On 4c5053d: sc 3 ratios missed, ss 1; lock_us 4.0 (the whole run) at ss and sc.
+- **Fix** (rtl/gain_cal.sv, seq.sv, pipra_top.sv): CAL's lock code v in the search's band is moved into the
+  neighbouring band whose code of N·f_ref lies nearest the fine range's middle (coarse + 1 and v - BSTEP where
+  2v - BSTEP > 63, coarse - 1 and v + BSTEP where 2v + BSTEP < 63), by the band step CAL already measures;
+  ACQUIRE and band_track start from that band. CAL is one cycle longer (250). With it, every ratio locks at
+  tt, ss, ff and sc in at most 1.842, 1.814, 1.850 and 1.834 µs (worst of eight start phases) and
+  search_band_misses is 0 at every corner (the committed parameter files).
+- **Not mended**: the offset itself (the ring's restart after a hold). The search step at ss and sc still
+  reads the +1 % trial slow (`search_step`, pending); the band search and FINE's code carry the offset, and
+  CAL absorbs it.
+- **Seen beside it** (DR-4 at ss): CAL's ramps run around FINE's code, which the offset places 1.5 to 2 %
+  above N·f_ref in frequency, and, where the band moves, in the neighbouring band; the fine code's gain grows
+  about as f², so G reads high. On the blocks of the ss run of 2026-12-23 (the CI's deck and seeds) G is
+  5.08 % off at N = 14 (row `dr4_gain`, limit 5; 5.03 % with the logic of 4c5053d on the same blocks, where
+  band_track made the same move in LOCKED), and 6.4 % at N = 11, which the row does not run. NTAP: its
+  register is Q5.3, 2.2 % of NTAP at 5.6 steps, and the fit's error moves with the phases the ramps visit:
+  over eleven slips 3 ps apart around the fitted one (committed ss parameters), six of eleven miss 2 % at
+  N = 14 (worst -2.40, +2.03 %) and two at N = 10 (worst -3.35 %), none at tt and one at ff.
+- **Attempt** (not kept): CAL's ramps centred on FINE's code plus a constant D, the search step's mean
+  offset in LSB (5.7 to 21.8 over the corners): D = 8, 13, 15 and 20 on the committed parameters. G at ss
+  came to 2.6 % (D = 15) but stayed at 6.2 % at sc (N = 10: the lock code lies beyond 63 in the search's band,
+  the ramps stop at 47 .. 63, then the band moves), NTAP's misses moved rather than fell (ss 2.03 to 3.35 %),
+  P-5 came to 4.9 % at tt (D = 15) and D = 20 lost lock at tt. G measured at the lock code in the lock band
+  needs the ramps placed after the band is known; not done here.

@@ -47,7 +47,7 @@ the comparator's bias below).
 | `band_search` | 5-step SAR on coarse with fine held at 11 (S-6) | coarse, en, sync, os, fine (preset) |
 | `fine_search` | 6-step SAR on fine in the chosen band (DR-3) | en, sync, os, fine (preset) |
 | `ntap_cal` | NTAP and the ramps' slopes by least squares over 66 tap-to-reference readings during CAL's ramps (DR-4, S-5, P-5) | ntap |
-| `gain_cal` | CAL's ramps at u0 - 7, u0 + 9 and in the adjacent band: G, band step, the lock code, Kp and Ki rescaled (DR-3, S-4, R-2) | hold, u_offset, coarse, kp, ki, u_lock |
+| `gain_cal` | CAL's ramps at u0 - 7, u0 + 9 and in the adjacent band: G, band step, the lock band and code, Kp and Ki rescaled (DR-3, S-4, R-2) | hold, u_offset, coarse, kp, ki, u_lock, lock band |
 | `band_track` | in lock, fine beyond 4..59 steps the band and moves the integrator by the measured step (S-4) | coarse, acc step |
 | `seq` | RESET, BIAS, BAND, FINE, CAL, ACQUIRE, LOCKED, ERROR(code); the muxes of the codes | everything above |
 | `apb` (pclk) | registers, CDC both ways, NO_REF watchdog, loop reset (DR-8, S-3) | rst_n, cfg |
@@ -184,20 +184,24 @@ One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
 - rd_elq = 1: fast (the DCO counted 4N cycles within 4 reference periods).
 - The comparator's bias: the divider counts sync's release as edge #0 (r0 is high in the DCO's stop state,
   analog/div.sp), so fb rises 4N - 1/2 DCO periods after the restart, plus the restart latency L and fb's
-  delay, against 4 reference periods less the sampler's clock path. On the measured blocks this puts the
-  read-fast threshold 0.55 % below to 0.25 % above N*f_ref (model harness on the blocks of the CI run of
-  7599877, model_run's fit). On transistors (the `search` bench, the analog top driven by the real
-  search_sar at N = 12, CI run of bf12e11) the step reads fast only above +0.43, +0.80 and +0.20 % at tt, ss
-  and ff, interpolated between its +1 % and -1 % trials. The model's enable carries no retimer delay, where the
-  enable flop takes 17 to 40 ps from ref2 (the stop bench); the rest of the difference is not yet placed.
-  FINE's code can sit several LSB either side of the target. CAL measures the frequency itself and ACQUIRE
-  starts from its figure (u_lock below).
+  delay, against 4 reference periods less the sampler's clock path. On transistors (the search step of the
+  analog top driven by the real search_sar at N = 12, runs of 2026-12-23 outside sign-off on 4c5053d) the
+  step reads fast only above +0.83, +1.56 and +0.35 % of N*f_ref at tt, ss and ff and +1.21 % at the slow
+  and cold crossing, interpolated between its +1 % and -1 % trials (at ss and sc the +1 % trial reads slow).
+  After a hold the ring's first half period is long (its gate nodes start from the hold's clamps, not the
+  rails) and the enable flop adds 17 to 40 ps. The block model carries both as one delay, dco_slip (the
+  ring's edges after the first one later by S; model/dco.sv), fitted to the transistor step's fb against
+  the sampler's clock (model_run.fit_slip). FINE's code therefore sits up to about 25 LSB above the target.
+  CAL measures the frequency itself and ACQUIRE starts from its figure (u_lock below).
 
 band_search (S-6 in this DCO's polarity): fine is held at 11, near the fine range's fast end; the SAR keeps
 a coarse bit when the trial reads fast, so it ends at the largest coarse code (the slowest band) whose
-fine-11 frequency still reads fast. The wanted fine code then lies above 11 by less than one band step, with
-room on both sides for CAL's +-8 ramps (the review's "fastest band not above the target", read for a DCO
-whose codes count down in frequency). fine_search: the SAR on fine keeps a bit when the trial reads fast and
+fine-11 frequency still reads fast (the review's "fastest band not above the target", read for a DCO whose
+codes count down in frequency). With the comparator's offset d (in fine LSB, positive where the step reads
+fast only above N*f_ref) the wanted fine code of that band lies in 11 + d .. 11 + d + one band step: up to
+about 75 at the slow corners, beyond the fine range. FINE's code lies in 11 .. 11 + one band step whatever d
+is, so CAL's ramps always run inside the range; CAL measures the wanted code itself and moves ACQUIRE to the
+neighbouring band where the code lies nearer the middle there (CAL, step 5). fine_search: the SAR on fine keeps a bit when the trial reads fast and
 ends at the largest fine code that reads fast, within one LSB above the target frequency.
 
 ### CAL (ntap_cal, gain_cal)
@@ -217,11 +221,15 @@ frozen, u = acc + u_offset), and gain_cal runs three ramps, each a fixed code fo
    phase would move 3 to 4 taps a cycle, at the edge of what the sector can unwrap): u0 >= 32 (or band 0):
    coarse0 + 1 at u0 - 32; else (or band 31): coarse0 - 1 at u0 + 32. Its slope against the slope at that
    code in coarse0, over G, is the band step in LSB (BSTEP, Q6.8, S-4).
-5. u_lock = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref. ACQUIRE starts from it (FINE's
-   comparator bias does not reach the loop).
+5. v = u_A - s_A/G, the code where the slope is zero: the DCO at N*f_ref in band coarse0. The lock band is
+   the band of coarse0 and its neighbours whose code of N*f_ref lies nearest the fine range's middle:
+   coarse0 + 1 with u_lock = v - BSTEP where 2v - BSTEP > 63, coarse0 - 1 with u_lock = v + BSTEP where
+   2v + BSTEP < 63, else coarse0 with u_lock = v (never past band 0 or 31, never with err). ACQUIRE runs in
+   the lock band from u_lock (the search step's offset does not reach the loop), and band_track starts from
+   it in LOCKED.
 6. kp = KP0 * G_NOM / G, ki = KI0 * G_NOM / G (R-2: the loop gain Kp*G held at KP0*G_NOM).
-CAL is 249 reference cycles (busy and hold high; tb_gain_cal counts them): 34 + 34 + 18 for the ramps, the fit's solve (ntap_cal, from the last fitted
-reading) and gain_cal's arithmetic, 46 cycles from the edge that sees ntap_cal's done; the edge count is in
+CAL is 250 reference cycles (busy and hold high; tb_gain_cal counts them): 34 + 34 + 18 for the ramps, the fit's solve (ntap_cal, from the last fitted
+reading) and gain_cal's arithmetic, 47 cycles from the edge that sees ntap_cal's done; the edge count is in
 "gain_cal: ramps, latency, arithmetic" below.
 
 #### ntap_cal's arithmetic
@@ -278,7 +286,7 @@ The solve runs on one adder (40 bits, the solve's 37 read): target += d*MA, d a 
 
 Steps 0 .. 5 run once for ramp 0 (during ramp 1) and once for ramp 1; each step has one load cycle. With the
 ramps back to back (ramp 1's last reading 33 edges after ramp 0's), the work ends 129 edges after the edge
-that takes the last reading; done rises at the 132nd (SOLVE_CYCLES, as before, so CAL stays 249 cycles;
+that takes the last reading; done rises at the 132nd (SOLVE_CYCLES;
 130 would do) and holds until clear. ntap_f = 0 for NUM <= 0 or DEN < W/2; ok = done, no bad reading, ntap within 32 .. 120 (Q5.3;
 ntap_f = 0 for an undetermined fit gives ntap 0, outside).
 
@@ -331,7 +339,9 @@ Outputs (ntap_f Q5.16; every term an exact integer; rounding half up in magnitud
 | bstep | round(256*abs(X)/Y), saturated to 14 bits; 0 with err | Q6.8 |
 | kp | round(kp0*G_NOM/g), saturated to 12 bits; kp0 with err | Q4.8 |
 | ki | round(ki0*G_NOM/g), saturated to 16 bits; ki0 with err | Q0.16 |
-| u_lock | 256*u_A - sign(sn1)*round(4096*abs(sn1)/Y), clamped to 0 .. 16383; 256*u0 with err | Q6.8 |
+| v | 256*u_A - sign(sn1)*round(4096*abs(sn1)/Y), saturated to 16 bits signed | Q8.8 |
+| u_lock | v - bstep, v + bstep or v by the lock band (CAL, step 5), clamped to 0 .. 16383; all ones or 0 (by sn1's sign) when Q reaches 2^15; 256*u0 with err | Q6.8 |
+| lock band | coarse0 + 1, coarse0 - 1 or coarse0 (CAL, step 5); coarse0 with err or when Q reaches 2^15 | |
 | err | Y outside G_NOM*95744 .. 4*G_NOM*95744 (G outside G_NOM/2 .. 2*G_NOM), ntap_cal not ok, or an invalid or four-sector reading in the adjacent ramp | |
 
 g is the least-squares G within 1/2 LSB of its rounding plus ntap_f's truncation (under 2^-16 step, a
@@ -364,15 +374,16 @@ reading one edge after it is registered. Edges counted from the one that takes s
 | c27 | P = Q + [V < 0 and remainder 0] -+ 512*(u_2 - u_A); bstep written |
 | c28 | abs(sn1) |
 | c29 .. c44 | 8192*abs(sn1)/Y, 16 quotient bits (the first flags 2^15 and above) |
-| c45 | u_lock = 256*u_A -+ round(Q/2) on the adder; ki and u_lock written; done is high after c45 |
+| c45 | v = 256*u_A -+ round(Q/2) on the adder, held (16 bits, signed); ki written |
+| c46 | u_lock = v -+ bstep or v on the adder, the band move from v and bstep (two 18-bit compares); u_lock and the lock band written; done is high after c46 |
 
-With ntap_cal's SOLVE_CYCLES = 132, c0 is edge 203 and done is high for the cycle after edge 248; busy and
-hold fall at edge 249: CAL is 249 cycles (996 ns) with busy high (tb_gain_cal counts c0 .. c45 as
-CALC_CYC = 46 after ntap_cal's SOLVE_CYCLES). ntap_cal's done holds until the next CAL's start; it may come at any edge after the adjacent ramp's last
+With ntap_cal's SOLVE_CYCLES = 132, c0 is edge 203 and done is high for the cycle after edge 249; busy and
+hold fall at edge 250: CAL is 250 cycles (1000 ns) with busy high (tb_gain_cal counts c0 .. c46 as
+CALC_CYC = 47 after ntap_cal's SOLVE_CYCLES). ntap_cal's done holds until the next CAL's start; it may come at any edge after the adjacent ramp's last
 reading (gain_cal has no arithmetic of its own before c0). With
-err all divisions still run; kp, ki, bstep and u_lock then take kp0, ki0, 0 and 256*u0. kp0 is read at c11
+err all divisions still run; kp, ki, bstep, u_lock and the lock band then take kp0, ki0, 0, 256*u0 and coarse0. kp0 is read at c11
 (kp's numerator) and c26 (with err), ki0 at c26 and c45: each when its division runs. g and err are written
-at c11, kp at c26, bstep at c27, ki and u_lock at c45; all hold until the next CAL writes them (err is
+at c11, kp at c26, bstep at c27, ki at c45, u_lock and the lock band at c46; all hold until the next CAL writes them (err is
 cleared at start). seq presets u0 again on done (preset wins over hold in pipra_core). start is taken only
 when idle: a start while busy (done's cycle included) is ignored.
 
@@ -411,13 +422,13 @@ to 2 of G_NOM holds all of them with about a third to spare on each side.
   below 4, coarse - 1 and +BSTEP, the band and the integrator at the same ckr edge; then waits 16 cycles
   before it may step again (and 16 after LOCKED is entered).
 - seq: RESET (waits for the configuration transfer, S-3) -> BIAS (25 cycles, DCO off) -> BAND -> FINE -> CAL ->
-  ACQUIRE -> LOCKED; the lock timer ends ACQUIRE in ERROR(NO_LOCK) 480 cycles (1.92 us) after BIAS's entry
+  ACQUIRE (in CAL's lock band) -> LOCKED; the lock timer (held at its last count) ends ACQUIRE in ERROR(NO_LOCK) 480 cycles (1.92 us) after BIAS's entry
   (R-10: LOCKED inside 2 us of the reset's release; an auto-relock restarts it at 25 cycles). ERROR codes: 1 NO_REF (written by apb),
   2 NO_LOCK, 3 CAL (NTAP or G outside its window), 4 RANGE (FINE ended at 0 or 63), 5 LOL (loss of lock
   without auto-relock), 6 CFG (N outside 10..14 reached the ckr side). With auto-relock, lol restarts from
   BAND. ERROR holds until the loop reset (CTRL write, NO_REF's end, enable); in ERROR the DCO is stopped and
   the integrator held.
-- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 249 + ACQUIRE (at least 16 with the lock count) and the
+- Lock from reset: BIAS 25 + BAND 35 + FINE 42 + CAL 250 + ACQUIRE (at least 16 with the lock count) and the
   configuration transfer: about 370 to 470 reference cycles, 1.5 to 1.9 us (the blocks bench's `lock_us`).
 
 ## Register map (apb; 32-bit words, byte addresses, zero wait states: PREADY is always 1)
