@@ -366,9 +366,9 @@ SEARCH_N = 12
 SEARCH_OFFSET = 0.01
 
 
-def search_trials(c, table, fall, cc):
-    """The search step's trials on transistors SEARCH_OFFSET fast and slow of SEARCH_N * f_ref, PIPRA_JOBS at a
-    time: the figures of each trial. Each trial's code: the code of band cc (fall: GHz of every fine code)
+def search_trials(c, wire, table, fall, cc):
+    """The search step's trials on transistors (wire loads times wire) SEARCH_OFFSET fast and slow of SEARCH_N *
+    f_ref, PIPRA_JOBS at a time: the figures of each trial. Each trial's code: the code of band cc (fall: GHz of every fine code)
     nearest its target where that is within SEARCH_OFFSET / 2 of it, else in the band of the table (GHz at
     FINE) that holds the target nearest fine 32, interpolated in period; the trial measures its own ring."""
     import search_step
@@ -394,7 +394,7 @@ def search_trials(c, table, fall, cc):
         codes[k] = (band, x, f_pred)
     jobs = min(2, max(1, int(os.environ.get("PIPRA_JOBS", "1"))))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        futs = {k: ex.submit(search_step.trial, c, h, f"search_{k}", b, x) for k, (b, x, _) in codes.items()}
+        futs = {k: ex.submit(search_step.trial, c, h, f"search_{k}", b, x, wire) for k, (b, x, _) in codes.items()}
         got = {k: fu.result() for k, fu in futs.items()}
     trials = {}
     for k, r in got.items():
@@ -532,7 +532,7 @@ def main():
     print(f"div_delay_ps = {out['div_delay_ps']:.1f}")
     i0 = part_rate("div", i0, c, out)
 
-    srch = search_trials(c, table, fall, c3)
+    srch = search_trials(c, wire, table, fall, c3)
     out["search_step"] = srch
     slip = model_run.fit_params(out)
     for k, t in sorted(srch["trials"].items()):

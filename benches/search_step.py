@@ -60,13 +60,13 @@ def build(d, coarse, fine):
         raise spice.SimError(f"cosim build failed (see {d / 'vlnggen.log'})")
 
 
-def trial(c, h, name, coarse, fine):
+def trial(c, h, name, coarse, fine, wire=1):
     d = c.dir / name
     build(d, coarse, fine)
     tstop = REF0_NS + 4 * (R_EDGE + REFS + 1) + 3.0            # past the decision edge, ckr edge 10
 
     def text(h_ps):
-        return spice.set_params(DECK.read_text(), hstep=f"{h_ps}p", tstop=f"{tstop}n", cdivin=CDIVIN,
+        return spice.set_params(DECK.read_text(), wire=wire, hstep=f"{h_ps}p", tstop=f"{tstop}n", cdivin=CDIVIN,
                                 vlo=f"{0.45 * c.vdd:.4f}", vhi=f"{0.55 * c.vdd:.4f}", tref0=f"{REF0_NS}n")
     try:
         _, d = spice.run(c, name, text(h), ["done"])

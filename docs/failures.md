@@ -755,6 +755,9 @@ Counts from a Yosys and ABC synthesis of pipra_top on the kit's RVT TT libraries
 - **Not mended**: the offset itself (the ring's restart after a hold). The search step at ss and sc still
   reads the +1 % trial slow (`search_step`, pending); the band search and FINE's code carry the offset, and
   CAL absorbs it.
+- **The search part under doubled wiring** (clean-clone CI run of e607c30): the wire2 bench stopped at tt
+  (the slow trial's ring at -0.13 %, not near -1 %): the search deck kept its wire loads at 1 while the table
+  it took its codes from was measured at 2. Fix: the trial takes the bench's wire factor.
 - **Seen beside it** (DR-4 at ss): CAL's ramps run around FINE's code, which the offset places 1.5 to 2 %
   above N·f_ref in frequency, and, where the band moves, in the neighbouring band; the fine code's gain grows
   about as f², so G reads high. On the blocks of the ss run of 2026-12-23 (the CI's deck and seeds) G is

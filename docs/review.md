@@ -10,7 +10,7 @@ run named in the README unless a row says otherwise.
 
 | finding | test | status |
 |---|---|---|
-| DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (`search` bench, R-6); the model with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
+| DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (the blocks bench's search part, R-6); the model, its search step's slip fitted to that step, with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`, `search_band_holds`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
 | DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L and the search step's slip fitted) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); row `search_band_holds`: the band ACQUIRE starts in holds N·f_ref inside its fine range on the transistor table at N = 10..14; `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff in that run (at N = 10 the one-shot comparator's bias left the wanted code at 5.8, below the held 11). On the reworked DCO (its bands' overlap) with the comparator's known offset unchanged, CI run of 188720a: 32.97, 33.56, 27.20 % at tt, ss, ff: met; CAL measures the frequency itself and ACQUIRE starts from u_lock, so FINE's bias does not reach the loop |
 | DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
 | DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 188720a: NTAP within 0.51, 0.18, 1.63 % and G within 0.74, 0.55, 0.66 % at tt, ss, ff: met (the even-bin TDC and the measured detector) |
@@ -91,8 +91,8 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 
 | finding | test | status |
 |---|---|---|
-| W-1 releasing sync on the restart edge races the ring | sync stays released half a reference period before the restart (`rtl/search_sar.sv`); the static one-shot alone repairs R-6; the search trials at ±1 % (`search` bench); the gap tests at the fast and hot crossing (`dr1 --full`) | as R-6 |
+| W-1 releasing sync on the restart edge races the ring | sync stays released half a reference period before the restart (`rtl/search_sar.sv`); the static one-shot alone repairs R-6; the search trials at ±1 % (the blocks bench's search part); the gap tests at the fast and hot crossing (`dr1 --full`) | as R-6 |
 | W-2 a 10 ns stop from the reference's last edge cannot be met | the stop counted from en falling (`stop` bench); the 670 ns of the NO_REF watchdog on the RTL and the model (R-7) | as R-7 |
-| W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search`, `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
+| W-3 CI would not close at 90 minutes | every new bench prints its CPU minutes (`dr1_cpu_min`, `search_cpu_min`, `stop_cpu_min`, `mm_cpu_min`, `review_cpu_min`); the full seed and gap sets run outside CI; the review bench split into `review`, `dr1`, `search` (since folded into the blocks bench, which fits the model's slip to it), `stop` and `mismatch`; the flow listed first | CI run of bf12e11: 65 minutes in all, set by the flow (58.3 minutes, its DRC 38.1 on one core); the loop bench 12.3 to 13.2 minutes of wall time a corner, dr1 6.7 to 7.9 minutes of CPU, search 2.8 to 3.2, review 2.4 to 2.7, stop about 1, mismatch 2.3 to 2.4 |
 | W-4 paired bins | a pseudo-differential TDC line (`analog/tdc.sp`, 238 FinFETs): cross-coupled pairs at every stage, every cell reading a rising edge through the same NMOS pass, a lead-in stage and a 17th unsampled stage; row `tdc_even_bins` (every interior bin within 10 % of the mean, blocks bench, every corner); the model and the loop design take the mean bin as the step | CI run of 188720a: interior bins within 4.28, 3.55, 7.51 % of the mean at tt, ss, ff (TDC step 4.69, 6.36, 3.69 ps), worst bin 1.04, 1.04, 1.08 steps; met |
 | W-5 8,000 cells in the flow | the logic bench's count of pipra_top on the kit's RVT TT libraries (row `logic_cells`, at most 5,000), every block rewritten on a shared adder with its results bit for bit (`tb_ntap_cal`, `tb_gain_cal`, `tb_lf` against the previous modules); the flow on the loop datapath (`flow` bench) | CI run of b3eed7f: 7,802 cells (19,613 before), pending after three recorded attempts (docs/failures.md); the flow on the loop datapath 11.8 minutes on 4 cores, its DRC 6.0 (35.4 and 22.4 in the CI run of 188720a), setup +0.175 ns, hold +0.016 ns: the budget of 30 minutes met; the whole logic's flow not yet (with the flow's own work) |
