@@ -70,12 +70,12 @@ every row met or listed in `signoff/pending`.
 | range_low | `blocks.f_min_ghz` | 2.106 | 1.703 | 2.356 | ≤ 2.5 GHz | yes |
 | range_high | `blocks.f_max_ghz` | 4.989 | 3.85 | 6.251 | ≥ 3.5 GHz | yes |
 | band_overlap | `blocks.band_overlap_pct` | 35.62 | 38.24 | 38.57 | ≥ 25 % | yes |
-| random_jitter | `blocks.rj_ps` | · | 1.307 | · | ≤ 5 ps rms | yes |
+| random_jitter | `blocks.rj_ps` | · | 1.306 | · | ≤ 5 ps rms | yes |
 | power | `blocks.power_mw` | 3.382 | · | · | ≤ 32 mW | yes |
-| bandwidth_low | `blocks.bw_min_mhz` | 11.4 | 11.39 | 11.66 | ≥ 10 MHz | yes |
-| bandwidth_high | `blocks.bw_max_mhz` | 11.96 | 12.09 | 12.05 | ≤ 15 MHz | yes |
-| phase_margin | `blocks.pm_min_deg` | 59.96 | 59.86 | 59.9 | ≥ 50 deg | yes |
-| lock_time | `blocks.lock_us` | 1.83 | 1.798 | 1.878 | ≤ 2 us | yes |
+| bandwidth_low | `blocks.bw_min_mhz` | 11.42 | 10.87 | 11.29 | ≥ 10 MHz | yes |
+| bandwidth_high | `blocks.bw_max_mhz` | 11.94 | 11.66 | 12.33 | ≤ 15 MHz | yes |
+| phase_margin | `blocks.pm_min_deg` | 59.91 | 60.12 | 59.82 | ≥ 50 deg | yes |
+| lock_time | `blocks.lock_us` | 1.842 | 1.854 | 1.846 | ≤ 2 us | yes |
 | phase_spacing | `spacing.err_max_ps` | 1.674 | 1.88 | 1.528 | ≤ 4 ps | yes |
 | transistor_lock | `loop.locked` | 1 | 1 | 1 | ≥ 1 (1 = locked) | yes |
 | deterministic_jitter | `loop.dj_pp_ps` | 3.906 | 4.014 | 3.441 | ≤ 10 ps pk-pk | yes |
@@ -88,7 +88,7 @@ every row met or listed in `signoff/pending`.
 | logic_setup | `flow.setup_slack_ns` | 0.1751 | · | · | ≥ 0 ns | yes |
 | logic_hold | `flow.hold_slack_ns` | 0.0156 | · | · | ≥ 0 ns | yes |
 | logic_drc | `flow.drc_errors` | 100 | · | · | ≤ 0 violations | no |
-| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 1.307 | · | ≤ 4 ps rms | yes |
+| random_jitter_stretch (stretch) | `blocks.rj_ps` | · | 1.306 | · | ≤ 4 ps rms | yes |
 | power_stretch (stretch) | `blocks.power_mw` | 3.382 | · | · | ≤ 24 mW | yes |
 | wire2_range_low (stretch) | `wire2.f_min_ghz` | 2.096 | 1.693 | 2.349 | ≤ 2.5 GHz | yes |
 | wire2_range_high (stretch) | `wire2.f_max_ghz` | 4.941 | 3.804 | 6.205 | ≥ 3.5 GHz | yes |
@@ -97,7 +97,9 @@ every row met or listed in `signoff/pending`.
 | wire2_tdc_span (stretch) | `wire2.tdc_span_taps` | 1.687 | 2.368 | 1.257 | ≥ 1.0 tap intervals | yes |
 | wire2_power (stretch) | `wire2.power_mw` | 3.413 | · | · | ≤ 32 mW | yes |
 | dr1_one_shot (project) | `dr1.dr1_errors` | 0 | 0 | 0 | ≤ 0 wrong cases | yes |
-| search_step (project) | `search.search_wrong_signs` | 0 | 1 | 0 | ≤ 0 wrong signs | no |
+| search_step (project) | `blocks.search_wrong_signs` | 0 | 1 | 0 | ≤ 0 wrong signs | no |
+| search_model_fit (project) | `blocks.search_model_lead_err_ps` | 0.916 | 0.898 | 0.644 | ≤ 2 ps | yes |
+| search_band_holds (project) | `blocks.search_band_misses` | 0 | 0 | 0 | ≤ 0 ratios | yes |
 | stop_pins_still (project) | `stop.stop_pin_edges` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | stop_start_on_ref (project) | `stop.stop_edges_before_ref` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | samplers_mismatch (project) | `mismatch.mm_wrong_reads` | · | 0 | 0 | ≤ 0 wrong reads | yes |
@@ -118,15 +120,15 @@ every row met or listed in `signoff/pending`.
 | sampler_clk_to_q (project) | `review.sampler_tcq_ps` | · | 21.63 | · | ≤ 20 ps | no |
 | dr2_search_margin (project) | `blocks.dr2_margin_min_pct` | 32.97 | 33.56 | 27.2 | ≥ 10 % of the fine range | yes |
 | dr3_no_wrong_lock (project) | `blocks.dr3_wrong_locks` | 0 | 0 | 0 | ≤ 0 cases | yes |
-| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 0.512 | 0.184 | 1.634 | ≤ 2 % | yes |
-| dr4_gain (project) | `blocks.dr4_g_err_pct` | 0.742 | 0.603 | 0.658 | ≤ 5 % | yes |
-| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 1.096 | 1.841 | 4.577 | ≤ 5 % | yes |
-| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 5.644 | · | ≤ 10 ps pk-pk | yes |
-| noref_en_fall (project) | `blocks.noref_en_fall_ns` | 662 | 666 | 652 | ≥ 645.6 and ≤ 680 ns | yes |
+| dr4_ntap (project) | `blocks.dr4_ntap_err_pct` | 1.825 | 1.769 | 1.268 | ≤ 2 % | yes |
+| dr4_gain (project) | `blocks.dr4_g_err_pct` | 1.14 | 5.079 | 3.303 | ≤ 5 % | no |
+| p5_gain_residual (project) | `blocks.p5_g_err_pct` | 0.95 | 0.605 | 2.794 | ≤ 5 % | yes |
+| dr7_model_dj (project) | `blocks.dr7_dj_max_ps` | · | 5.388 | · | ≤ 10 ps pk-pk | yes |
+| noref_en_fall (project) | `blocks.noref_en_fall_ns` | 664 | 652 | 660 | ≥ 645.6 and ≤ 680 ns | yes |
 | noref_pins_stop (project) | `blocks.noref_pin_edges_after` | 0 | 0 | 0 | ≤ 0 edges | yes |
 | noref_cases (project) | `blocks.noref_case_errors` | 0 | 0 | 0 | ≤ 0 cases | yes |
 | stop_within_10ns (project) | `stop.stop_last_edge_ns` | 0.1341 | 0.1531 | 0.1092 | ≤ 10 ns | yes |
-| logic_cells (project) | `logic.cells` | 7802 | · | · | ≤ 5000 cells | no |
+| logic_cells (project) | `logic.cells` | 8037 | · | · | ≤ 5000 cells | no |
 
 The loop bench (one run a corner; architecture.md, `loop`; `benches/loop.py`): the TDC swept and the detector
 measured at the corner (`benches/tdc_meas.py`, `benches/det_meas.py`), Kp and Ki from model/coeffs.py on the
@@ -171,11 +173,15 @@ ss the transistor loop reads one sector wrong as the T/16 step crosses the secto
 Start, stop and search on transistors (review R-6, R-7, R-9): the divider's one-shot holds every state node
 through any gap between sync's release and the first clock edge (a start hold, 124 FinFETs), and the `dr1`
 bench holds the clock high and low through 0 and 8 ns gaps at N = 10 and 14: 0 wrong cases of 32 at every
-corner. One search step of the analog top on transistors, driven by the real search_sar through
-d_cosim with the ring 1 % fast and 1 % slow at N = 12, reads the right sign at tt and ff (it reads fast above
-+0.83 and +0.35 % of N·f_ref) and the wrong one at ss, where it reads fast only above about +1.57 %: after a
-hold the reworked ring's first half period is about 138 ps long at ss, its gate nodes starting from the
-hold's clamps (`search_step`, pending). The DCO's enable is a static flop: with the reference gone, the pins
+corner. One search step of the analog top on transistors (the blocks bench's search part), driven by the
+real search_sar through d_cosim with the ring about 1 % fast and 1 % slow at N = 12, reads the right sign at
+tt and ff (it reads fast above +0.84 and +0.35 % of N·f_ref) and the wrong one at ss, where it reads fast
+only above +1.57 % (+1.22 % at the slow and cold crossing): after a hold the ring's first half period is
+long, its gate nodes starting from the hold's clamps, and the enable flop adds its delay (`search_step`,
+pending). The block model carries both as a restart slip fitted to that step (153, 218 and 109 ps at tt, ss
+and ff; the model's step within 0.92 ps of both trials, row `search_model_fit`); the band search then keeps
+a band whose fine range cannot reach N·f_ref at ss (N = 13) and at slow and cold (N = 10..12), and CAL moves
+ACQUIRE into the neighbouring band (row `search_band_holds`: 0 ratios missed at every corner). The DCO's enable is a static flop: with the reference gone, the pins
 stop within 109 to 153 ps of en falling (`stop`), and the model with the real logic lowers en 654 to 664 ns
 after the last reference edge through the NO_REF watchdog, its pins still after it. The early/late sampler
 reads fb against its complement: over 32 seeds of mismatch with its input 5 % of VDD below its supply, no
@@ -186,26 +192,31 @@ stop, since the tapbufs grew for the spacing row (`dr5_one_edge_held`, pending).
 and cold, fast and hot at low supply and both passive ends; the TDC's paired bins, the sampler at slow and
 cold and DR-5 at three crossings do not (`signoff/pending`; that run predates the even-bin TDC).
 
-The model rows (blocks bench, `benches/model_rows.py`): the block models fitted to the corner's blocks
-measurements (the divider's one-shot delay measured: 122.5, 171.3 and 91.0 ps at tt, ss and ff) run the real
-logic from reset at N = 10..14, eight start phases a ratio (the DCO's phase moved by K/8 of its period as
-ACQUIRE begins, R-10): every run locked at N·f_ref at every corner, in at most 1.83, 1.80 and 1.88 µs (CAL
-is 249 cycles; the lock timer ends ACQUIRE in ERROR(NO_LOCK) 1.92 µs after BIAS); with the Kp, Ki that gain calibration set (G_NOM 0.5, KP0 83, KI0 688, designed at 11.75 MHz), the
-loop's bandwidth is 11.40..11.96, 11.39..12.09 and 11.66..12.05 MHz and its margin at least 59.9°. DR-3's forced
-bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's sweep at ss gives 5.6 ps of
-DJ at worst (limit 10). Calibration with even bins: NTAP within 0.51, 0.18 and 1.63 % (DR-4, limit 2), G within
-0.74, 0.60 and 0.66 % (limit 5), and G with FINE's residual forced within 1.10, 1.84 and 4.58 % (P-5, limit 5)
-at tt, ss and ff.
+The model rows (blocks bench, `benches/model_rows.py`, clean-clone CI run of 8270c9d): the block models fitted
+to the corner's blocks measurements (the divider's one-shot delay measured: 122.5, 171.3 and 91.0 ps at tt, ss
+and ff; the search step's slip above) run the real logic from reset at N = 10..14, eight start phases a ratio
+(the DCO's phase moved by K/8 of its period as ACQUIRE begins, R-10): every run locked at N·f_ref at every
+corner, in at most 1.842, 1.854 and 1.846 µs (CAL is 250 cycles; the lock timer ends ACQUIRE in ERROR(NO_LOCK)
+1.92 µs after BIAS); with the Kp, Ki that gain calibration set (G_NOM 0.5, KP0 83, KI0 688, designed at 11.75
+MHz), the loop's bandwidth is 11.42..11.94, 10.87..11.66 and 11.29..12.33 MHz and its margin at least 59.8°.
+DR-3's forced bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's sweep at ss
+gives 5.4 ps of DJ at worst (limit 10). Calibration: NTAP within 1.83, 1.77 and 1.27 % (DR-4, limit 2), G
+within 1.14, 5.08 and 3.30 % (limit 5: missed at ss, pending; CAL's ramps run around FINE's code, which the
+search step's offset places 1.5 to 2 % above N·f_ref, and the fine gain grows about as f²), and G with
+FINE's residual forced within 0.95, 0.61 and 2.79 % (P-5, limit 5) at tt, ss and ff. At the slow and cold
+crossing (the committed `tests/cases/blocks_sc.json`, a blocks run at that crossing outside CI): every ratio
+locks within 1.834 µs.
 
 The logic (logic bench, `benches/logic.sh`; `docs/logic.md`): a Verilator bench a module; pipra_top in a
 behavioural loop; an Icarus reset test (every output of pipra_top known after reset, with the reference
-running and absent); the whole logic around the block models at each corner's fitted parameters
-(`tests/cases`, written by `benches/fitted_params.py` from the blocks measurements of the CI run of 188720a):
-LOCKED through APB within 2 µs at N = 10, 12 and 14, the frequency, NTAP and G, and two tables with the DCO's
-gain out of CAL's window that end in ERROR(CAL) with the DCO stopped. Two cases miss (NTAP at N = 12 at ss and
-ff, 2.67 and 2.18 % against DR-4's 2 %, the fit's information limit) and stay listed in
-`tests/cases/logic_misses.txt`, printed as MISS and counted apart. pipra_top maps to 7,802 ASAP7 cells (RVT
-TT, Yosys and ABC; 19,613 before): every block rewritten on one shared adder with its results bit for bit,
+running and absent); the whole logic around the block models at each corner's fitted parameters and the
+slow and cold crossing's (`tests/cases`, written by `benches/fitted_params.py` from the blocks measurements of
+the CI run of 188720a and the search steps of 2026-12-23, and a blocks run at sc): LOCKED through APB within
+2 µs at N = 10, 12 and 14, the frequency, NTAP and G, and two tables with the DCO's gain out of CAL's window
+that end in ERROR(CAL) with the DCO stopped. Three cases miss (NTAP at ss at N = 12 and 14, -3.04 and
+-2.40 %, and at sc at N = 12, -3.47 %, against DR-4's 2 %: Q5.3 is 2.2 % of NTAP at 5.6 steps and the fit's
+error moves with the phases the ramps visit) and stay listed in `tests/cases/logic_misses.txt`, printed as
+MISS and counted apart. pipra_top maps to 8,037 ASAP7 cells (RVT TT, Yosys and ABC; 19,613 before): every block rewritten on one shared adder with its results bit for bit,
 over the budget of 5,000 after three attempts (pending). The flow on the loop datapath: 3,046 cells, 332 µm²,
 setup +0.175 ns at the slow corner, hold +0.016 ns at the fast corner, 100 DRC items (of the kinds the stock gcd design shows).
 
@@ -223,20 +234,20 @@ gate nodes reach 1.865, 1.873 and 1.835 VDD on the n side and -0.819, -0.830 and
 (rows 1.7 and -0.7), with at most 1.35 V across a FinFET's gate and 0.74 V across its channel. The whole
 analog top draws 3.38 mW at tt (2.30 at ss, 5.01 at ff). The datasheet (`docs/datasheet.md`) gives the
 analog top's pins, every blocks row at wire 1 and 2 and the cell's device voltages; under doubled wiring the
-TDC's step grows to 7.40 ps at ss and its worst bin to 1.10 steps, and the model rows lock every ratio at every
-corner.
+TDC's step grows to 7.40 ps at ss and its worst bin to 1.10 steps, and the model rows lock every ratio at tt
+and ff; at ss N = 14 ends in ERROR(CAL) in all eight start phases (the search step's offset puts CAL's ramps too
+far from the lock code for the sector to unwrap; not a row, pending as `wire2_lock`).
 
 Open (all in `signoff/pending` with their figures and reasons): the model's agreement and the transistor
-loop's bandwidth at ss (DR-5's sector misread in the loop), the search step at ss, DR-5 at ff, the sampler's
-20 ps clock-to-q at ss (21.6 ps after three attempts), the crossings, the logic's DRC and its size (7,802
-cells against 5,000), the loop's half-step check (P-4), and what is not built yet: firmware, faults and the
+loop's bandwidth at ss (DR-5's sector misread in the loop), the search step at ss, DR-4's G at ss, DR-5 at
+ff, the sampler's 20 ps clock-to-q at ss (21.6 ps after three attempts), the crossings, the logic's DRC and
+its size (8,037 cells against 5,000), the loop's half-step check (P-4), and what is not built yet: firmware, faults and the
 rest of the datasheet.
 
-CI time: `.ci/run` of commit b3eed7f on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 22:27 to 23:20, 53 minutes, with nothing else beside it. Its wall and CPU times: the flow
-11.8 minutes on four cores, its KLayout DRC 6.0 of them (3,046 cells); the loop bench 38.5, 36.4 and 42.8
-minutes at tt, ss and ff (its main run 26.1, 24.1 and 30.4 minutes of CPU, within the architecture's 60 a
-corner); blocks 17 to 20 and wire2 16 to 19; spacing 5 to 8 minutes.
+CI time: `.ci/run` of commit 8270c9d on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 09:49 to 10:42, 53 minutes, with nothing else beside it: SIGNOFF OPEN, every open item in
+`signoff/pending`. The loop bench 37.5, 35.5 and 41.0 minutes of wall time at tt, ss and ff; the blocks bench
+23.9, 26.2 and 26.7 (its search part about 5 to 6 minutes of CPU a corner).
 
 ## Quick start
 

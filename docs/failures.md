@@ -772,3 +772,7 @@ Counts from a Yosys and ABC synthesis of pipra_top on the kit's RVT TT libraries
   the ramps stop at 47 .. 63, then the band moves), NTAP's misses moved rather than fell (ss 2.03 to 3.35 %),
   P-5 came to 4.9 % at tt (D = 15) and D = 20 lost lock at tt. G measured at the lock code in the lock band
   needs the ramps placed after the band is known; not done here.
+- **Under doubled wiring** (the wire2 bench, clean-clone CI run of 8270c9d): at ss N = 14 every start phase
+  ends in ERROR(CAL); the offset puts CAL's ramps too far from the lock code for the sector to unwrap (as at
+  a slip of 260 ps on the ss parameters). Not mended (pending `wire2_lock`): the ramps need placing nearer
+  the lock code, as for DR-4's G.
