@@ -19,9 +19,9 @@ it does, and Kp, Ki are designed for the bandwidth the transistor loop shows. Th
 the specification asks (an Icarus reset test, the whole logic around each corner's fitted block models, a
 case where calibration fails). On block models that carry the search step's offset as the transistors show
 it, the logic locks within 2 µs from eight start phases a ratio at tt, ss, ff and the slow and cold crossing:
-calibration moves the loop into the neighbouring band where the band search's choice cannot reach N·f_ref.
-It is 8,037 cells
-against its budget of 5,000 (pending). The firmware, the faults and the rest of the datasheet come next
+calibration moves the loop into the neighbouring band where the band search's choice cannot reach N·f_ref
+(under doubled wiring ss at N = 14 still ends in ERROR(CAL), pending). It is 8,037 cells against its budget
+of 5,000 (pending). The firmware, the faults and the rest of the datasheet come next
 (`signoff/pending`).
 
 ## Block diagram
@@ -195,8 +195,8 @@ cold and DR-5 at three crossings do not (`signoff/pending`; that run predates th
 The model rows (blocks bench, `benches/model_rows.py`, clean-clone CI run of 8270c9d): the block models fitted
 to the corner's blocks measurements (the divider's one-shot delay measured: 122.5, 171.3 and 91.0 ps at tt, ss
 and ff; the search step's slip above) run the real logic from reset at N = 10..14, eight start phases a ratio
-(the DCO's phase moved by K/8 of its period as ACQUIRE begins, R-10): every run locked at N·f_ref at every
-corner, in at most 1.842, 1.854 and 1.846 µs (CAL is 250 cycles; the lock timer ends ACQUIRE in ERROR(NO_LOCK)
+(the DCO's phase moved by K/8 of its period as ACQUIRE begins, R-10): every run locked at N·f_ref at tt, ss
+and ff, in at most 1.842, 1.854 and 1.846 µs (CAL is 250 cycles; the lock timer ends ACQUIRE in ERROR(NO_LOCK)
 1.92 µs after BIAS); with the Kp, Ki that gain calibration set (G_NOM 0.5, KP0 83, KI0 688, designed at 11.75
 MHz), the loop's bandwidth is 11.42..11.94, 10.87..11.66 and 11.29..12.33 MHz and its margin at least 59.8°.
 DR-3's forced bands never lock at a wrong frequency, DR-2's margin is at least 27.2 % and DR-7's sweep at ss

@@ -184,10 +184,11 @@ One step is 7 ckr edges, counted s0..s6 from the edge that sets the trial code:
 - rd_elq = 1: fast (the DCO counted 4N cycles within 4 reference periods).
 - The comparator's bias: the divider counts sync's release as edge #0 (r0 is high in the DCO's stop state,
   analog/div.sp), so fb rises 4N - 1/2 DCO periods after the restart, plus the restart latency L and fb's
-  delay, against 4 reference periods less the sampler's clock path. On transistors (the search step of the
-  analog top driven by the real search_sar at N = 12, runs of 2026-12-23 outside sign-off on 4c5053d) the
-  step reads fast only above +0.83, +1.56 and +0.35 % of N*f_ref at tt, ss and ff and +1.21 % at the slow
-  and cold crossing, interpolated between its +1 % and -1 % trials (at ss and sc the +1 % trial reads slow).
+  delay, against 4 reference periods less the sampler's clock path. On transistors (the blocks bench's search part:
+  the analog top's search step driven by the real search_sar at N = 12; clean-clone CI run of 8270c9d at tt,
+  ss and ff, the committed blocks run at the slow and cold crossing, tests/cases/blocks_sc.json) the step
+  reads fast only above +0.84, +1.57 and +0.35 % of N*f_ref at tt, ss and ff and +1.21 % at the slow and cold
+  crossing, interpolated between its +1 % and -1 % trials (at ss and sc the +1 % trial reads slow).
   After a hold the ring's first half period is long (its gate nodes start from the hold's clamps, not the
   rails) and the enable flop adds 17 to 40 ps. The block model carries both as one delay, dco_slip (the
   ring's edges after the first one later by S; model/dco.sv), fitted to the transistor step's fb against

@@ -11,7 +11,7 @@ run named in the README unless a row says otherwise.
 | finding | test | status |
 |---|---|---|
 | DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (the blocks bench's search part, R-6); the model, its search step's slip fitted to that step, with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`, `search_band_holds`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
-| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L and the search step's slip fitted) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); row `search_band_holds`: the band ACQUIRE starts in holds N·f_ref inside its fine range on the transistor table at N = 10..14; `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of a665238: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 31.1, 25.1, 49.1 ps at tt, ss, ff (row `dco_restart_latency` met; 68.4, 89.4, 50.7 ps at the DCO's extreme codes, `restart_latency_extreme_ps`), the model's L from the band of 3.0 GHz; the margin 23.3 %, 20.6 %, 9.1 % at tt, ss, ff in that run (at N = 10 the one-shot comparator's bias left the wanted code at 5.8, below the held 11). On the reworked DCO (its bands' overlap) with the comparator's known offset unchanged, CI run of 188720a: 32.97, 33.56, 27.20 % at tt, ss, ff: met; CAL measures the frequency itself and ACQUIRE starts from u_lock, so FINE's bias does not reach the loop With the search step's slip in the model (CI run of 8270c9d): 32.97, 33.56, 27.20 %, and `search_band_holds` 0 ratios at every corner (CAL moved the band at ss at N = 11, 13, 14) |
+| DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L and the search step's slip fitted) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); row `search_band_holds`: the band ACQUIRE starts in holds N·f_ref inside its fine range on the transistor table at N = 10..14; `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of 8270c9d: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 25.27, 28.88, 23.03 ps at tt, ss, ff (row `dco_restart_latency` met; 28.85, 40.89, 23.93 ps at the DCO's extreme codes); with the search step's slip in the model the margin is 32.97, 33.56, 27.20 % at tt, ss, ff, and `search_band_holds` 0 ratios at every corner (CAL moved ACQUIRE's band at tt at N = 11, at ss at N = 11, 13, 14, at ff at N = 12, 14). CAL measures the frequency itself and ACQUIRE starts from u_lock, so FINE's bias does not reach the loop: met |
 | DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
 | DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 188720a: NTAP within 0.51, 0.18, 1.63 % and G within 0.74, 0.55, 0.66 % at tt, ss, ff: met (the even-bin TDC and the measured detector) |
 | DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of 19f49fb: 1 fault at tt (N = 10) and ff (N = 14), none at ss: open. A sector change read with the previous tap's stop; the first cut's tapbufs passed at every corner, the 10+10 and 20+20 tapbufs that DR-10 needed give faster pin edges against the phase selector's select window (`dr5_one_edge_held` pending) |
@@ -81,11 +81,11 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 
 | finding | test | status |
 |---|---|---|
-| R-6 the one-shot fires before the ring starts at ss | the divider holds every one-shot and counter node through any gap between sync's release and the first clock edge (a start hold w, `analog/div.sp`, 124 FinFETs); `dr1` bench (row `dr1_one_shot`): the clock held high and low through 0 and 8 ns gaps at N = 10 and 14, fb at edge #4N and the right sign; `--full` outside CI: gaps 0, 2, 4, 8 ns, N = 10..14, at every corner and the fast and hot crossing; the blocks bench's search part (row `search_step`): one step of the analog top on transistors driven by the real `search_sar` and `pipra_core` through d_cosim, the ring 1 % fast and 1 % slow at N = 12 | CI run of 19f49fb: search 0 wrong signs at tt and ff (flips at +0.83 and +0.35 %), 1 at ss (flips at about +1.57 %): open, a new cause: after a hold the reworked ring's first half period is about 138 ps long at ss (`search_step` pending); the divider's one-shot itself holds (dr1 as DR-1 above) The blocks bench's search part on the reworked ring (CI run of 8270c9d): 0, 1, 0 wrong signs at tt, ss, ff (fast above +0.84, +1.57, +0.35 %), the model's slip fitted to it |
+| R-6 the one-shot fires before the ring starts at ss | the divider holds every one-shot and counter node through any gap between sync's release and the first clock edge (a start hold w, `analog/div.sp`, 124 FinFETs); `dr1` bench (row `dr1_one_shot`): the clock held high and low through 0 and 8 ns gaps at N = 10 and 14, fb at edge #4N and the right sign; `--full` outside CI: gaps 0, 2, 4, 8 ns, N = 10..14, at every corner and the fast and hot crossing; the blocks bench's search part (row `search_step`): one step of the analog top on transistors driven by the real `search_sar` and `pipra_core` through d_cosim, the ring 1 % fast and 1 % slow at N = 12 | CI run of 8270c9d, the blocks bench's search part on the reworked ring: 0, 1, 0 wrong signs at tt, ss, ff (fast only above +0.84, +1.57, +0.35 %): open, after a hold the ring's first half period is long (its gate nodes start from the hold's clamps), so at ss a ring 1.24 % fast reads slow (`search_step` pending); the model's slip is fitted to the step (`search_model_fit` 0.92, 0.90, 0.64 ps) and CAL's band move keeps the loop's band (DR-2); the divider's one-shot itself holds (dr1 as DR-1 above) |
 | R-7 the DCO runs on without a reference | the enable retimer is a static flop with an asynchronous clear (`analog/enff.sp`): en low stops the ring at once, en high starts it on the next reference edge; `stop` bench (rows `stop_pins_still`, `stop_within_10ns`, `stop_start_on_ref`): the top without the logic, the reference gone, en falling, at the reset and the fastest codes; the model (`model/analog_top.sv`) the same, and the model rows (rows `noref_en_fall`, `noref_pins_stop`, `noref_cases`): the reference stopped low and high while locked, CTRL.enable = 0 without a reference, absent from power-up; `tb_pipra_top`: en falls inside 645.6..680 ns of the last reference edge (docs/logic.md, NO_REF) | CI run of bf12e11: 0 pin edges later than 10 ns after en falls at tt, ss, ff, the last 110, 100 and 52 ps after it; no pin edge with en high before a reference edge; the model's en falls 662, 656 and 650 ns after the last reference edge, no tap edge after, every no-reference case right (STATUS ERROR/NO_REF, locked 0); the logic bench passes (RTL en 653.8 to 659.8 ns after the last edge in runs of 2026-12-21) |
 | R-8 bandwidth_high on the model only | the detector measured at each corner (`benches/det_meas.py`, run by the blocks, wire2 and loop benches): the phase selector and TDC on transistors behind an ideal eight-phase source, 14 cycles from 2 steps before lock to 1.5 steps past T/16; the model's samplers decide at the fitted delay `det_sector`, its TDC starts at `det_delta` (`model/phsel_tdc.sv`); Kp and Ki designed at 11.75 MHz (`model/coeffs.py`); the bandwidth fitted to the transistor loop's step response, rows `loop_bw_low` and `loop_bw_high` (10 to 15 MHz), beside `model_agreement` | CI run of 188720a: D 16.3, 28.9, 10.3 ps and Ds 18.2, 26.3, 11.4 ps at tt, ss, ff (0, 0, 3 of 14 cycles read otherwise); the transistor loop's fitted bandwidth 13.32, 19.54, 12.63 MHz against the model's 13.03, 12.83, 12.79, step_err 13.1, 30.8, 11.3 %: met at tt and ff; at ss the loop reads one sector wrong as the step crosses the sector boundary (DR-5's fault), pending (`model_agreement`, `loop_bw_high`) |
 | R-9 single-ended samplers | the enable retimer a static flop; the early/late sampler reads fb against its complement; `mismatch` bench (row `samplers_mismatch`): the sampler and the flop, 32 seeded copies of 20 mV/√fin delvtrand at ss and ff, the input at 0.95 VDD and 0, and a staircase of levels; 200 seeds at each once outside CI (`--seeds 200`) | CI run of bf12e11: 32 seeds, 0 wrong reads at ss and ff, margins at least 282.6 and 312.4 mV. Outside CI (runs of 2026-12-21): 200 seeds, 0 wrong reads at ss and ff, margins at least 266 and 294 mV (decision level 321 mV, sigma 13.8 mV at ss); the old single-ended connection gives 320 wrong reads over 32 seeds at ss |
-| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, its count held at the last value, so a CAL of any length ends in it (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED, a CAL of 600 cycles); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`) with the search step's slip fitted to the transistor step, `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | CI run of b3eed7f: worst of eight phases 1.830, 1.798 and 1.878 µs at tt, ss, ff (every run locked); the bench around the model locked at N = 10, 12, 14 at every corner within 2 µs and both ERROR(CAL) cases right: met With the search step's slip (CI run of 8270c9d): 1.842, 1.854, 1.846 µs, every run locked |
+| R-10 ACQUIRE's timeout past 2 µs | a lock timer in `rtl/seq.sv`: ERROR(NO_LOCK) 480 cycles (1.92 µs) after BIAS's entry, its count held at the last value, so a CAL of any length ends in it (`tb_seq`: the error at the 480th edge, a lock seen at it still LOCKED, a CAL of 600 cycles); the model rows run eight start phases a ratio (the DCO's phase advanced by K/8 of its period as ACQUIRE begins, `acq_phase`) with the search step's slip fitted to the transistor step, `lock_us` the worst of the 40 runs at every corner (blocks bench, row `lock_time`); the logic bench's bench around the model (`model_tb.sv +mode=check`) reads LOCKED through APB within 2 µs at N = 10, 12, 14 at each corner's fitted parameters | CI run of 8270c9d, the model carrying the search step's slip: worst of eight phases 1.842, 1.854 and 1.846 µs at tt, ss, ff, every run locked; at the slow and cold crossing (the committed blocks run at sc, outside CI) every ratio locks within 1.834 µs; the bench around the model locked at N = 10, 12, 14 at every corner and sc within 2 µs and both ERROR(CAL) cases ended right: met |
 
 ## Review of the work orders (W-1 to W-5)
 
