@@ -244,10 +244,11 @@ ff, the sampler's 20 ps clock-to-q at ss (21.6 ps after three attempts), the cro
 its size (8,037 cells against 5,000), the loop's half-step check (P-4), and what is not built yet: firmware, faults and the
 rest of the datasheet.
 
-CI time: `.ci/run` of commit 8270c9d on a clean clone (empty HOME, `../shared` beside it, this machine's 8
-cores) ran from 09:49 to 10:42, 53 minutes, with nothing else beside it: SIGNOFF OPEN, every open item in
-`signoff/pending`. The loop bench 37.5, 35.5 and 41.0 minutes of wall time at tt, ss and ff; the blocks bench
-23.9, 26.2 and 26.7 (its search part about 5 to 6 minutes of CPU a corner).
+CI time: `.ci/run` of commit b0417f2 on a clean clone (empty HOME, `../shared` beside it, this machine's 8
+cores) ran from 15:17 to 16:18 on 2026-12-23, 60 minutes, with nothing else beside it: SIGNOFF OPEN, every open
+item in `signoff/pending`; b0417f2 changed documents only, and the tables above stay those of the run of 8270c9d. The
+loop bench 42.8, 39.3 and 47.5 minutes of wall time at tt, ss and ff; the blocks bench 24.3, 28.1 and 28.2
+(its search part about 5 to 6 minutes of CPU a corner).
 
 ## Quick start
 
