@@ -13,9 +13,9 @@ run named in the README unless a row says otherwise.
 | DR-1 band search aliases | `dr1` bench, row `dr1_one_shot` (`benches/dr1.py`, `benches/div_meas.py`, deck `benches/decks/div_dr1.sp`): divider (transistors, 0.15 fF on every net) in one-shot mode and the early/late `sampler` (fb against its complement) clocked by the reference, ideal DCO clocks 9 % fast, 13 % slow, 2 % fast and 2 % slow at N = 10 and 14, the clock held high and low through gaps of 0 and 8 ns after sync's release (R-6); a case is wrong if the sample after the 4th reference edge reads the wrong sign or fb rises at any edge but #4N. The search itself: `rtl/band_search.sv` and `rtl/fine_search.sv` restart the DCO on a reference edge with the divider's one-shot for every trial (`tb_band_search`, `tb_fine_search`); one step of the analog top on transistors driven by the real search logic (the blocks bench's search part, R-6); the model, its search step's slip fitted to that step, with the real logic from reset at N = 10..14 at every corner (blocks bench, `lock_us`, `lock_missing`, `search_band_holds`) | CI run of 19f49fb: 0 wrong at ff; the runs at tt and ss passed their 20-minute time-out under CI's load and gave no value (time-outs raised after it); the divider and sampler are those of the CI run of bf12e11, where dr1 gave 0 wrong at tt, ss and ff |
 | DR-2 band search resolution | the `blocks` bench prints the DCO restart latency L (`restart_latency_ps`); the model (L and the search step's slip fitted) runs band and fine search from reset at N = 10 and 14 and the row `dr2_search_margin` takes the locked band's fine-range margin around the wanted code (at least 10 % each side); row `search_band_holds`: the band ACQUIRE starts in holds N·f_ref inside its fine range on the transistor table at N = 10..14; `tb_band_search`/`tb_fine_search` check the margin on their tables | CI run of 8270c9d: L at fine 32 of the bands that hold 2.5..3.5 GHz at most 25.27, 28.88, 23.03 ps at tt, ss, ff (row `dco_restart_latency` met; 28.85, 40.89, 23.93 ps at the DCO's extreme codes); with the search step's slip in the model the margin is 32.97, 33.56, 27.20 % at tt, ss, ff, and `search_band_holds` 0 ratios at every corner (CAL moved ACQUIRE's band at tt at N = 11, at ss at N = 11, 13, 14, at ff at N = 12, 14). CAL measures the frequency itself and ACQUIRE starts from u_lock, so FINE's bias does not reach the loop: met |
 | DR-3 capture and N ± 1 | the 6-step fine search (`rtl/fine_search.sv`), CAL's window on G (`rtl/gain_cal.sv`: ERROR(CAL)), ACQUIRE's 256-cycle timeout (`rtl/seq.sv`, `tb_seq`: ERROR(NO_LOCK) at the 256th edge), and lock_det's frequency check: the fb sample (the divider in its normal mode) must not change over the 16 counted cycles (`tb_lock_det`: the DCO at (N ± 1)·f_ref with e = 0.5 step never locks in 70 cases, at N·f_ref all 35 lock; `tb_pipra_top`: the DCO held at 11·f_ref with N = 12 ends ERROR(NO_LOCK)). The one-shot cannot make this check (N ± 1 moves its edge by 4/(N ∓ 1) of a reference period, under the sampler's one-period resolution: docs/logic.md), so the normal mode is used. Model: the band forced 100, 130 and 150 MHz off (both signs) at N = 10 and 14 at every corner, row `dr3_no_wrong_lock` | CI run of a665238: 0 wrong locks in 12 cases at every corner (each ends LOCKED at N·f_ref or in ERROR(RANGE)); the logic bench's checks pass (751, 0 failed): met |
-| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of 188720a: NTAP within 0.51, 0.18, 1.63 % and G within 0.74, 0.55, 0.66 % at tt, ss, ff: met (the even-bin TDC and the measured detector) |
-| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of 19f49fb: 1 fault at tt (N = 10) and ff (N = 14), none at ss: open. A sector change read with the previous tap's stop; the first cut's tapbufs passed at every corner, the 10+10 and 20+20 tapbufs that DR-10 needed give faster pin edges against the phase selector's select window (`dr5_one_edge_held` pending) |
-| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of bf12e11: worst 3.66, 5.62, 5.71 ps at tt, ss, ff (limit 7; at N = 10, 12, 14 in runs outside sign-off on e1631d0: tt 3.66, 2.92, 2.70, ss 5.62, 2.11, -0.62, ff 5.71, 5.39, 5.31 ps), every deck at 2.5 ps; the loop's `spe_ps` at the pins 1.42, 0.02, 4.73 ps |
+| DR-4 NTAP before BAND | order BAND, FINE, CAL; NTAP and G by least squares over CAL's two ramps (`rtl/ntap_cal.sv`, `rtl/gain_cal.sv`; `tb_ntap_cal`, `tb_gain_cal`: each result equal to the bench's own fit, G within 5 % at no less than 90 % of a sweep over G, NTAP, FINE's residual and phase); the model at N = 10 and 14 at every corner: rows `dr4_ntap` (2 %) and `dr4_gain` (5 %) | CI run of b0417f2: NTAP within 1.83, 1.77, 1.27 % at tt, ss, ff (met); G within 1.14, 5.08, 3.30 %: open at ss (`dr4_gain` pending: CAL's ramps run around FINE's code, which the search step's offset places 1.5 to 2 % above N·f_ref, and the fine gain grows about as f²) |
+| DR-5 TDC overwritten | review bench, row `dr5_one_edge_held` (deck `benches/decks/phsel_dr5.sp`): phsel and tdc on transistors behind tapbufs, pins and replicas, an ideal 8-phase source through 1 kΩ at N = 10, 12 and 14, the reference stepped across one tap interval, one phase a cycle: exactly one start and one stop edge a cycle, code and sector held to the next reference edge, exactly one sector boundary, the position (sector, then TDC count) never going back, and the TDC count spanning at least 0.75·ntap over the sweep | CI run of b0417f2: 1 fault at ff (N = 14), none at tt and ss: open. A sector change read with the previous tap's stop; the first cut's tapbufs passed at every corner, the 10+10 and 20+20 tapbufs that DR-10 needed give faster pin edges against the phase selector's select window (`dr5_one_edge_held` pending) |
+| DR-6 static phase error by design | review bench, row `dr6_detector_offset`: the same sweep, the decoded e = (k+1)·ntap − t' − 3.5 against the pin phase (reference pin against tap-0 pin), its least-squares zero, at N = 10, 12 and 14 (the row takes the worst); the loop bench prints `spe_ps` at the pins | CI run of b0417f2: worst of N = 10, 12, 14 3.80, 3.67, 5.31 ps at tt, ss, ff (limit 7); the loop's `spe_ps` at the pins 2.08, 4.70, 2.43 ps: met |
 | DR-7 DJ from step and LSB drift | the loop bench's `dj_pp_ps` (transistor loop, noiseless, ΣΔ on the fine code, mid-rise decode) at tt, ss and ff; the model at ss with the wanted frequency swept across one fine LSB in 5 % steps (21 runs, N = 12): row `dr7_model_dj` (the worst peak-to-peak TIE of tap 0 in lock); the blocks bench measures every fine code of the 3.0 GHz band (`fine_step_max_mhz`, `fine_dnl_lsb`) | CI run of 19f49fb: the model's sweep at ss 6.50 ps at worst (limit 10): met, with the fine LSB of 2.37 MHz at ss (R-3; 10.23 ps on the first cut's 4.49 MHz); the transistor loop's DJ in the README's loop table (met at every corner) |
 | DR-8 NO_REF in the stopped domain | `rtl/apb.sv`: NO_REF wholly in pclk (ref/8 outside the loop reset), STATUS written there, pending transfers cancelled, the loop reset asserted asynchronously and released through a ckr synchroniser, zero-wait APB; `tb_apb` (NO_REF within 67 pclk of the reference's stop, from power-up at 65; every transfer two pclk cycles with ckr running or stopped; the configuration sent again on the return) and `tb_pipra_top` (no reference from power-up; the reference stopped in BAND, CAL, ACQUIRE and LOCKED and returning: LOCKED again within 2 µs; a write in the middle of the stop). The C firmware cases come with the firmware | CI run of a665238: the logic bench's checks pass (NO_REF within 67 pclk; LOCKED again 1.45 µs after the reference returns); the firmware's C cases are not yet (`signoff/pending`, firmware) |
 | DR-9 loop bench length and CI time (revised: one run a corner of 64 tracking cycles, every node well defined, ≤ 600 FinFETs) | the loop bench (`benches/loop.py`, decks `loop.sp`, `loop_dco.sp`) runs at tt, ss and ff in CI at a 2.5 ps step with 598 FinFETs, and prints `step_ps`, `sim_rate_ms_per_ns`, `main_cpu_min`, `bench_wall_min` and `lock_cycle`; the README gives each corner's step, rate and minutes and CI's wall time | CI run of a665238: locked at tt, ss, ff (lock cycle 22, 22, 21, with the logic's extra reference period); the bench 40.1, 39.0 and 41.2 minutes of wall time with its model comparison, the whole `.ci/run` 57 minutes (set by the flow's 48); P-4's half-step check missed at tt and ff and did not run at ss (row P-4, recorded on the detector before its refc clock and on the first-cut latency) |
@@ -75,7 +75,7 @@ were recomputed, nothing was simulated for them). Each now has its part and its 
 | P-2 the model comparison measured initial conditions | the loop bench runs the block models with the real logic (`benches/model_run.py`, mode loop) fitted to its own measurements (the run's band at fine 0, 16, 32, 48 and 63, its TDC sweep), from the transistor run's state at the step (its first phase reading, integrator code and frequency offset), and prints `step_err_pct` by S-1's measure with the closed-loop bandwidth fitted to each response (`step_bw_transistor_mhz`, `step_bw_model_mhz`) | CI run of a665238: step_err_pct 25.0, 53.6, 39.0 % at tt, ss, ff; fitted bandwidths 13.2, 14.8, 16.0 MHz (transistors) and 11.0, 11.9, 13.5 MHz (model): open (`signoff/pending` model_agreement: the model's detector has no fitted offset or local bins) |
 | P-3 the CI budget at ff | the loop deck: 625 FinFETs (the divider's start hold, R-6; the enable flop and fb's complement, R-7, R-9), over the architecture's about 600, which allows more where the loop bench's measured time stays within 60 minutes of one core a corner; ff converges at 2.5 ps through the whole run; the bench prints `main_cpu_min` and `sim_rate_ms_per_ns` | CI run of 19f49fb: the loop deck now 663 FinFETs (the reworked DCO's cells of 12); locked at tt, ss and ff at 2.5 ps; main runs 37.1, 36.4 and 42.0 CPU minutes under CI's load (25.0, 23.5 and 28.5 alone, runs of 2026-12-22 outside sign-off), inside 60 a corner; the loop deck's bias enable goes through 1 kOhm, since its ideal source stalled the ss start (docs/failures.md) |
 | P-4 the step-accuracy rule | the whole loop bench at h/2 = 1.25 ps (`benches/loop.py --half-step`, not in CI) against the CI run of 6bf07d3 at 2.5 ps, recorded in docs/failures.md | tt: lock cycle 20 both, DJ +0.56 ps, SPE -0.05 ps; ff: lock cycle 19 both, DJ +0.25, SPE +0.78 ps: missed (0.5 allowed) at tt and ff; ss: the half-step run stops with "timestep too small" at a reference edge's corner; the step's period offset 0.22 (tt) and 0.26 (ff) fine LSB: open (`loop_half_step`) |
-| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of 188720a: 1.09, 1.84, 4.61 % at tt, ss, ff: met |
+| P-5 NTAP from a free-running sweep | NTAP from the 66 readings of CAL's ramps (`rtl/ntap_cal.sv`); `tb_gain_cal` sweeps FINE's residual 0, 0.1 and 0.5 LSB; the model with FINE's residual forced to 0, 0.1 and 0.5 LSB at N = 12 at every corner: row `p5_gain_residual` | CI run of b0417f2: 0.95, 0.61, 2.79 % at tt, ss, ff: met |
 
 ## Review of the loop on transistors (R-6 to R-10)
 
